@@ -1,0 +1,71 @@
+JOBS ?= $(shell nproc)
+BUILD := build
+CMAKE_BUILD := $(BUILD)/cmake
+IDELCALC := $(CMAKE_BUILD)/idelcalc
+
+SKY130_CORNER := tt_025C_1v80
+SG13G2_CORNER := typ_1p20V_25C
+SKY130_LIB := $(BUILD)/lib/sky130/$(SKY130_CORNER)/sky130_fd_sc_hd.lib
+SG13G2_LIB := $(BUILD)/lib/sg13g2/$(SG13G2_CORNER)/sg13g2_stdcell.lib
+EXTRACTED_LIB := $(BUILD)/lib/sky130_extracted/$(SKY130_CORNER)/sky130_fd_sc_hd.lib
+EXTRACTED_CELLS := sky130_fd_sc_hd__inv_8 sky130_fd_sc_hd__nor4_2
+EXTRACTED_NETLISTS := $(EXTRACTED_CELLS:%=$(BUILD)/extract/%.spice)
+
+.PHONY: all build lib test merge sample extract pending fault-nor4_2 clean
+
+all: lib
+
+build:
+	cmake -S . -B $(CMAKE_BUILD) -DCMAKE_BUILD_TYPE=Release
+	cmake --build $(CMAKE_BUILD) -j $(JOBS)
+
+# characterise the kits' default cells, refresh the committed cell files, merge
+lib: build extract
+	$(IDELCALC) characterise --kit kits/sky130.toml --corner $(SKY130_CORNER) --out $(BUILD)/cells/sky130/$(SKY130_CORNER) -j $(JOBS)
+	$(IDELCALC) characterise --kit kits/sg13g2.toml --corner $(SG13G2_CORNER) --out $(BUILD)/cells/sg13g2/$(SG13G2_CORNER) -j $(JOBS)
+	$(IDELCALC) characterise --kit kits/sky130.toml --corner $(SKY130_CORNER) --out $(BUILD)/cells/sky130_extracted/$(SKY130_CORNER) -j $(JOBS) \
+	  --netlist $(BUILD)/extract/{cell}.spice $(EXTRACTED_CELLS:%=--cell %)
+	for folder in sky130 sg13g2 sky130_extracted; do \
+	  for file in $(BUILD)/cells/$$folder/*/*.lib; do \
+	    mkdir -p lib/$$folder/$$(basename $$(dirname $$file)) && cp $$file lib/$$folder/$$(basename $$(dirname $$file))/; \
+	  done; \
+	done
+	$(MAKE) merge
+
+extract: $(EXTRACTED_NETLISTS)
+
+$(BUILD)/extract/%.spice: extract/extract.sh extract/extract_cell.tcl extract/check_sizes.py
+	mkdir -p $(dir $@)
+	PDK=sky130A extract/extract.sh $* $@
+
+# the fixed sample that CI rebuilds from an empty cache; the committed files are left alone
+sample: build extract
+	$(IDELCALC) characterise --kit kits/sky130.toml --corner $(SKY130_CORNER) --out $(BUILD)/cells/sky130/$(SKY130_CORNER) -j $(JOBS) \
+	  --cell sky130_fd_sc_hd__inv_8 --cell sky130_fd_sc_hd__nor4_2
+	$(IDELCALC) characterise --kit kits/sg13g2.toml --corner $(SG13G2_CORNER) --out $(BUILD)/cells/sg13g2/$(SG13G2_CORNER) -j $(JOBS) \
+	  --cell sg13g2_nor3_1 --cell sg13g2_buf_8
+	$(IDELCALC) characterise --kit kits/sky130.toml --corner $(SKY130_CORNER) --out $(BUILD)/cells/sky130_extracted/$(SKY130_CORNER) -j $(JOBS) \
+	  --netlist $(BUILD)/extract/{cell}.spice $(EXTRACTED_CELLS:%=--cell %)
+
+merge:
+	$(IDELCALC) merge --out $(SKY130_LIB) lib/sky130/$(SKY130_CORNER)/*.lib
+	$(IDELCALC) merge --out $(SG13G2_LIB) lib/sg13g2/$(SG13G2_CORNER)/*.lib
+	$(IDELCALC) merge --out $(EXTRACTED_LIB) lib/sky130_extracted/$(SKY130_CORNER)/*.lib
+
+test: build
+	cd $(CMAKE_BUILD) && ctest --output-on-failure -j $(JOBS)
+
+pending: build
+	$(IDELCALC) pending signoff/pending
+
+# build step of the nor4_2 fault: a fresh build of the patched sources, then nor4_2 again
+fault-nor4_2:
+	rm -rf $(BUILD)/fault
+	cmake -S . -B $(BUILD)/fault/cmake -DCMAKE_BUILD_TYPE=Release
+	cmake --build $(BUILD)/fault/cmake -j $(JOBS) --target idelcalc
+	$(BUILD)/fault/cmake/idelcalc characterise --kit kits/sky130.toml --corner $(SKY130_CORNER) -j $(JOBS) \
+	  --cell sky130_fd_sc_hd__nor4_2 --out lib/sky130/$(SKY130_CORNER) --cache $(BUILD)/fault/cache --run $(BUILD)/fault/run
+	$(BUILD)/fault/cmake/idelcalc merge --out $(SKY130_LIB) lib/sky130/$(SKY130_CORNER)/*.lib
+
+clean:
+	rm -rf $(BUILD)

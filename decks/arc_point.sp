@@ -1,0 +1,8 @@
+echo @point {{index}}
+alter @vin[pwl] = [ 0 {{from}} {{ramp_start}} {{from}} {{ramp_end}} {{to}} 1 {{to}} ]
+alter cload = {{load}}
+tran {{step}} {{stop}} 0 {{step}}
+echo @tran {{index}}
+meas tran delay{{index}} trig v({{input}}) val={{input_threshold}} {{input_edge}}=1 targ v({{output}}) val={{output_threshold}} {{output_edge}}=1
+meas tran slew{{index}} trig v({{output}}) val={{slew_first}} {{output_edge}}=1 targ v({{output}}) val={{slew_second}} {{output_edge}}=1
+destroy all

@@ -1,0 +1,6 @@
+echo @point {{index}}
+{{levels}}
+op
+echo @tran {{index}}
+{{prints}}
+destroy all

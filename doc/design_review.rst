@@ -1,0 +1,84 @@
+Design review findings
+======================
+
+The review of the architecture raised eight findings, R1 to R8. The table gives, for each, the
+failing case, its severity, what the design does about it and the test or run that covers it.
+Where the covering part is not built yet, the part is named and stands on ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 30 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - sky130 nor4_2 pull-down X7 (nfet_01v8, W 0.65 um, L 0.15 um): the area law with the bare
+       kit coefficient gives 10.7 mV, while the kit's geometry factor makes it 32.2 mV.
+     - high
+     - The area-law coefficient is fitted per kit and device kind to the kit's own effective
+       mismatch sigma, with the residual reported per size, and a 300-device sample of the kit's
+       ``delvto`` is the second simulation.
+     - Release 2 area-law test (not built; pending row ``idelcalc:plan:area-law``).
+   * - R2
+     - sg13g2 buf_8 under ``PDK=sky130A``: the kit's ``.spiceinit`` loads the osdi files from the
+       wrong kit, ngspice exits 1, and the failure was retried into a quiet pending cell.
+     - high
+     - Every sg13g2 ngspice process runs with ``PDK=ihp-sg13g2`` from ``kits/sg13g2.toml``, and
+       the deck text holds its own ``pre_osdi`` lines. A non-zero exit, or an error printed before
+       the first analysis, stops the run with the ngspice lines and a non-zero exit, with no retry
+       and no pending row. The cache key covers every nested model file, the osdi binaries and
+       ngspice's ``spinit``.
+     - Unit tests ``BrokenSetup.MissingModelFileFails``,
+       ``BrokenSetup.UnloadableOsdiFailsWithTheNgspiceMessage``,
+       ``Cache.NestedModelFileChangesTheKey``, ``Measure.SetupErrorsBeforeTheFirstAnalysis``;
+       CI characterises sg13g2 nor3_1 and buf_8 from an empty cache.
+   * - R3
+     - ``abc -liberty`` with only the five listed cells of a kit finds no inverter or two-input
+       gate and fails on a 4-bit adder, an AND, an XNOR and a mux.
+     - high
+     - Each kit's library also carries the kit's inv_1, nand2_1 and nor2_1.
+     - The three cells are in the kit cell lists of the next part and stand on the pending list
+       as ``present`` rows; the Yosys mapping test is not built (``idelcalc:plan:mapping``).
+   * - R4
+     - sg13g2 buf_8 correlated sigma with the p-channel signs flipped is caught at the last slew
+       and load but not at the middle point; one 100-sample sigma scatters by 7.1 %.
+     - high
+     - Five named points per arc with fixed seeds, pooled per arc class, and each fault names
+       the class that catches it.
+     - Release 2 Monte Carlo check and its faults (not built; ``idelcalc:plan:monte-carlo`` and
+       the three fault rows).
+   * - R5
+     - nor4_2 X11 at 10.75 mV: the gate source moves the delay 0.617 ps where ``delvto`` moves it
+       0.671 ps; an inverter of hd devices showed 18 %.
+     - medium
+     - The gate-source check compares the threshold shift at DC and holds the delay ratio to 0.8
+       to 1.0 at two named points.
+     - Release 2 gate-source test (not built; ``idelcalc:plan:gate-source``).
+   * - R6
+     - 197,176 transients for release 2 at 49 points, a sky130 model load of about 6 s a process,
+       and 0.5 to 3.7 MB of growth per transient without ``destroy all``.
+     - medium
+     - One deck per arc, side state and edge sweeps all its points in one process. Each analysis
+       saves only the input and output and is followed by ``destroy all``. The maximum step is
+       5 ps or a tenth of the input ramp. The ``.lib`` section of a model file is written into the
+       deck as its own lines, which cut the sky130 model load from 4.4 s to 0.27 s a process in a
+       run of one inverter deck.
+     - ``TimeStep.MiddlePointAgreesWithTenTimesFinerStep`` on every sample cell; the counts of
+       decks, transients and model loads are printed by every characterisation run.
+   * - R7
+     - sky130 inv_8 fall delay of −72.7 ps at 1.5 ns and 0.5 fF in the kit's tables.
+     - medium
+     - Negative delays are kept as measured. The slowest side state is the largest signed delay.
+       The 3σ/μ figures of release 2 are taken at the middle point and over points of at least
+       10 ps.
+     - ``SideState.NegativeDelaysPickTheLargest``; the 3σ/μ rule belongs to the release 2
+       sensitivity report (not built; ``idelcalc:plan:sensitivity``).
+   * - R8
+     - The sg13g2 buf_8 tables index the load to 2.4 pF, the template only to 0.3 pF.
+     - medium
+     - Every arc starts from the kit's own index values of that cell, input and output, read from
+       the kit's Liberty file of the corner; ``max_capacitance`` is the last load index.
+     - CI characterises sg13g2 buf_8 and signoff's arcs check judges it at its own grid.

@@ -1,0 +1,133 @@
+#include "characterise/decks.h"
+
+#include <algorithm>
+#include <cctype>
+#include <cstdio>
+#include <filesystem>
+#include <fstream>
+#include <sstream>
+#include <stdexcept>
+
+#include "spice/digest.h"
+
+namespace idelcalc::characterise {
+
+namespace fs = std::filesystem;
+
+std::string fill_template(const std::string& text, const std::map<std::string, std::string>& fields,
+                          const std::string& name) {
+  std::string out;
+  size_t at = 0;
+  while (true) {
+    size_t open = text.find("{{", at);
+    if (open == std::string::npos) {
+      out += text.substr(at);
+      break;
+    }
+    size_t close = text.find("}}", open);
+    if (close == std::string::npos) throw std::runtime_error(name + ": unclosed field");
+    out += text.substr(at, open - at);
+    std::string field = text.substr(open + 2, close - open - 2);
+    auto found = fields.find(field);
+    if (found == fields.end()) throw std::runtime_error(name + ": no value for field " + field);
+    out += found->second;
+    at = close + 2;
+  }
+  return out;
+}
+
+DeckTemplates::DeckTemplates(std::string folder) : folder_(std::move(folder)) {}
+
+const std::string& DeckTemplates::get(const std::string& name) {
+  auto found = loaded_.find(name);
+  if (found != loaded_.end()) return found->second;
+  fs::path path = fs::path(folder_) / name;
+  std::ifstream in(path);
+  if (!in) throw std::runtime_error(path.string() + ": deck template not found");
+  std::ostringstream text;
+  text << in.rdbuf();
+  return loaded_[name] = text.str();
+}
+
+namespace {
+
+std::vector<std::string> words(const std::string& line) {
+  std::vector<std::string> out;
+  std::string word;
+  char quote = 0;
+  for (char c : line) {
+    if (quote) {
+      if (c == quote) quote = 0;
+      else word += c;
+    } else if (c == '"' || c == '\'') {
+      quote = c;
+    } else if (std::isspace(static_cast<unsigned char>(c))) {
+      if (!word.empty()) out.push_back(word), word.clear();
+    } else {
+      word += c;
+    }
+  }
+  if (!word.empty()) out.push_back(word);
+  return out;
+}
+
+std::string lower(std::string text) {
+  std::transform(text.begin(), text.end(), text.begin(), [](unsigned char c) { return std::tolower(c); });
+  return text;
+}
+
+}  // namespace
+
+std::string expand_model_line(const std::string& line) {
+  auto parts = words(line);
+  if (parts.size() != 3 || lower(parts[0]) != ".lib") return line + "\n";
+  fs::path file(parts[1]);
+  std::ifstream in(file);
+  if (!in) throw std::runtime_error(file.string() + ": model file not found");
+  fs::path base = file.parent_path();
+  std::ostringstream out;
+  std::string text;
+  bool inside = false, found = false;
+  while (std::getline(in, text)) {
+    auto row = words(text);
+    if (row.empty()) continue;
+    std::string keyword = lower(row[0]);
+    if (!inside) {
+      if (keyword == ".lib" && row.size() == 2 && lower(row[1]) == lower(parts[2])) inside = found = true;
+      continue;
+    }
+    if (keyword == ".endl") break;
+    if ((keyword == ".include" || keyword == ".inc") && row.size() >= 2) {
+      fs::path target(row[1]);
+      if (target.is_relative()) target = base / target;
+      out << ".include \"" << target.lexically_normal().string() << "\"\n";
+    } else if (keyword == ".lib" && row.size() >= 3) {
+      fs::path target(row[1]);
+      if (target.is_relative()) target = base / target;
+      out << ".lib \"" << target.lexically_normal().string() << "\" " << row[2] << "\n";
+    } else {
+      out << text << "\n";
+    }
+  }
+  if (!found) throw std::runtime_error(file.string() + ": no section " + parts[2]);
+  return out.str();
+}
+
+std::string provenance(const Corner& corner, const std::string& ngspice_version, const std::string& init_path) {
+  std::ostringstream out;
+  out << "* simulator " << ngspice_version << "\n";
+  for (const auto& line : corner.model_lines)
+    for (const auto& path : spice::nested_model_files(line, "."))
+      out << "* model " << path << " sha256 " << spice::file_sha256(path) << "\n";
+  for (const auto& path : corner.osdi) out << "* osdi " << path << " sha256 " << spice::file_sha256(path) << "\n";
+  if (!init_path.empty()) out << "* init " << init_path << " sha256 " << spice::file_sha256(init_path) << "\n";
+  return out.str();
+}
+
+std::string spice_value(double value) {
+  char buffer[40];
+  std::snprintf(buffer, sizeof buffer, "%.9g", value);
+  return buffer;
+}
+
+}  // namespace idelcalc::characterise

@@ -1,0 +1,33 @@
+#pragma once
+
+#include <map>
+#include <string>
+#include <vector>
+
+#include "characterise/kit.h"
+
+namespace idelcalc::characterise {
+
+std::string fill_template(const std::string& text, const std::map<std::string, std::string>& fields,
+                          const std::string& name);
+
+class DeckTemplates {
+ public:
+  explicit DeckTemplates(std::string folder);
+  const std::string& get(const std::string& name);
+
+ private:
+  std::string folder_;
+  std::map<std::string, std::string> loaded_;
+};
+
+// a .lib FILE SECTION line becomes the section's own lines with absolute paths, which ngspice
+// loads many times faster than the .lib statement itself
+std::string expand_model_line(const std::string& line);
+
+// the comment lines that put every input of a run into its text, and so into its cache key
+std::string provenance(const Corner& corner, const std::string& ngspice_version, const std::string& init_path);
+
+std::string spice_value(double value);
+
+}  // namespace idelcalc::characterise

@@ -1,0 +1,43 @@
+#pragma once
+
+#include <map>
+#include <string>
+#include <vector>
+
+#include "characterise/kit.h"
+#include "spice/netlist.h"
+
+namespace idelcalc::characterise {
+
+struct CellPins {
+  std::vector<std::string> inputs;   // in port order
+  std::vector<std::string> outputs;  // in port order
+};
+
+// a pin is an input when it reaches only gates, an output when it reaches a drain or source
+CellPins classify_pins(const spice::Subckt& subckt, const Kit& kit);
+
+// one output column: bit v of the input vector is inputs[v]; entry is 0 or 1
+using TruthTable = std::map<std::string, std::vector<int>>;
+
+struct SideState {
+  std::map<std::string, int> levels;  // every other input of the cell
+  bool positive = false;              // output follows the input
+
+  std::string when() const;
+  std::string sdf_cond() const;
+};
+
+struct ArcPair {
+  std::string input;
+  std::string output;
+  std::vector<SideState> states;
+};
+
+std::string minimal_sum_of_products(const std::vector<std::string>& inputs, const std::vector<int>& column);
+std::vector<ArcPair> enumerate_arcs(const CellPins& pins, const TruthTable& table);
+
+// the output column from a logic level read at DC, against half the supply
+int logic_level(double volts, double supply, const std::string& what);
+
+}  // namespace idelcalc::characterise

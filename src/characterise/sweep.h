@@ -1,0 +1,96 @@
+#pragma once
+
+#include <array>
+#include <map>
+#include <string>
+#include <vector>
+
+#include "characterise/kit.h"
+#include "characterise/logic.h"
+#include "characterise/tables.h"
+#include "spice/netlist.h"
+#include "spice/runner.h"
+
+namespace idelcalc::characterise {
+
+struct PairTables {
+  Grid kit_grid;
+  std::vector<double> slews;
+  std::vector<double> loads;
+  std::vector<std::array<PointValues, 2>> values;  // per side state, output fall then rise
+  int added_points = 0;                            // index values added by refinement
+};
+
+struct CellJob {
+  std::string cell;
+  spice::Subckt subckt;
+  CellPins pins;
+  TruthTable truth;
+  std::map<std::string, std::string> functions;
+  std::vector<ArcPair> arcs;
+  std::vector<PairTables> tables;
+  std::map<std::string, std::array<double, 2>> capacitance;  // per input, fall then rise, farads
+  double area = 0;
+  std::string failure;
+};
+
+struct SweepOptions {
+  std::string decks_folder;
+  std::string netlist;  // {cell} is replaced by the cell name; empty for the kit netlist
+  int refinement_steps = 3;
+  double step_scale = 1;
+  MissBound bound;
+  int reruns = 3;
+};
+
+class Characteriser {
+ public:
+  Characteriser(const Kit& kit, const Corner& corner, spice::Runner& runner, SweepOptions options);
+
+  std::vector<CellJob> run(const std::vector<std::string>& cells);
+
+  // the steps of run, also used alone by the tests
+  CellJob prepare(const std::string& cell);
+  void derive_logic(std::vector<CellJob*> jobs);
+  std::map<Point, Measured> measure_arc(const CellJob& job, size_t pair, size_t state, bool output_rise,
+                                        const std::vector<Point>& points, double step_scale);
+  double measure_capacitance(const CellJob& job, const std::string& input, bool input_rise, double step_scale);
+  Point capacitance_point(const CellJob& job, const std::string& input) const;
+
+ private:
+  struct ArcRequest {
+    CellJob* job;
+    size_t pair;
+    size_t state;
+    bool output_rise;
+    std::vector<Point> points;
+  };
+  struct CapacitanceRequest {
+    CellJob* job;
+    std::string input;
+    size_t pair;
+    size_t state;
+    bool input_rise;
+  };
+
+  void sweep(std::vector<ArcRequest>& requests, double step_scale);
+  void capacitances(std::vector<CapacitanceRequest>& requests, double step_scale, std::vector<double>& farads);
+  void refine(std::vector<CellJob*> jobs);
+
+  std::string arc_deck(const CellJob& job, size_t pair, size_t state, bool output_rise,
+                       const std::vector<Point>& points, double stop_scale, double step_scale, bool capacitance);
+  std::string common_fields_deck(const CellJob& job, const std::string& title, const std::string& sources,
+                                 const std::string& output, const std::string& saved, const std::string& points);
+  double stop_time(const PairTables& tables, double ramp, double load, double scale) const;
+
+  const Kit& kit_;
+  const Corner& corner_;
+  spice::Runner& runner_;
+  SweepOptions options_;
+  std::string provenance_;
+  std::string models_;
+  std::map<std::string, std::string> templates_;
+  const std::string& deck_template(const std::string& name);
+};
+
+}  // namespace idelcalc::characterise

@@ -1,0 +1,142 @@
+#include <CLI/CLI.hpp>
+
+#include <chrono>
+#include <filesystem>
+#include <fstream>
+#include <iostream>
+
+#include "characterise/kit.h"
+#include "characterise/pending.h"
+#include "characterise/sweep.h"
+#include "characterise/writer.h"
+#include "liberty/model.h"
+#include "spice/runner.h"
+
+#ifndef IDELCALC_SOURCE_DIR
+#define IDELCALC_SOURCE_DIR "."
+#endif
+
+namespace fs = std::filesystem;
+using namespace idelcalc;
+
+namespace {
+
+int characterise_command(const std::string& kit_path, const std::string& corner_name, std::vector<std::string> cells,
+                         const std::string& out_folder, const std::string& decks_folder,
+                         const std::string& cache_folder, const std::string& run_folder, int jobs,
+                         const std::string& netlist) {
+  auto started = std::chrono::steady_clock::now();
+  characterise::Kit kit = characterise::load_kit(kit_path);
+  const characterise::Corner& corner = kit.corner(corner_name);
+  if (cells.empty()) cells = kit.cells;
+
+  spice::RunnerOptions runner_options;
+  runner_options.cache_folder = cache_folder;
+  runner_options.run_folder = run_folder;
+  runner_options.jobs = jobs;
+  spice::Runner runner(runner_options);
+
+  characterise::SweepOptions options;
+  options.decks_folder = decks_folder;
+  options.netlist = netlist;
+  characterise::Characteriser characteriser(kit, corner, runner, options);
+  auto results = characteriser.run(cells);
+
+  fs::create_directories(out_folder);
+  int failed = 0;
+  for (const auto& job : results) {
+    fs::path lib_path = fs::path(out_folder) / (job.cell + ".lib");
+    fs::path failed_path = fs::path(out_folder) / (job.cell + ".failed");
+    if (!job.failure.empty()) {
+      ++failed;
+      fs::remove(lib_path);
+      std::ofstream(failed_path) << job.failure << "\n";
+      std::cerr << job.cell << ": left out: " << job.failure << "\n";
+      continue;
+    }
+    fs::remove(failed_path);
+    liberty::write_file(lib_path.string(), characterise::cell_library(kit, corner, job));
+    int added = 0;
+    for (const auto& tables : job.tables) added += tables.added_points;
+    std::cout << job.cell << ": " << job.arcs.size() << " arcs, " << added << " index values added, written to "
+              << lib_path.string() << "\n";
+  }
+
+  const auto& counts = runner.counts();
+  double wall = std::chrono::duration<double>(std::chrono::steady_clock::now() - started).count();
+  std::cout << "kit " << kit.name << " corner " << corner.name << ": " << results.size() - failed << " cells written, "
+            << failed << " left out\n"
+            << "decks " << counts.decks << ", cache hits " << counts.cache_hits << ", model loads " << counts.processes
+            << ", transients " << counts.transients << "\n"
+            << "ngspice seconds " << counts.cpu_seconds << ", of which analyses " << counts.analysis_seconds
+            << ", wall seconds " << wall << "\n";
+  return 0;
+}
+
+int merge_command(const std::vector<std::string>& files, const std::string& out_path) {
+  std::vector<liberty::Group> libraries;
+  for (const auto& file : files) libraries.push_back(liberty::read_file(file));
+  liberty::Group merged = characterise::merge_libraries(libraries, files);
+  fs::create_directories(fs::path(out_path).parent_path());
+  liberty::write_file(out_path, merged);
+  std::cout << "merged " << files.size() << " cells into " << out_path << "\n";
+  return 0;
+}
+
+int pending_command(const std::string& path) {
+  auto rows = characterise::read_pending(path);
+  std::cout << "pending list " << path << ": " << rows.size() << " rows\n";
+  for (const auto& row : rows) std::cout << "  " << row.key << "  " << row.reason << "\n";
+  auto gates = characterise::accuracy_rows(rows);
+  for (const auto& row : gates)
+    std::cerr << path << ":" << row.line << ": accuracy check stands on the pending list: " << row.key << "\n";
+  return gates.empty() ? 0 : 1;
+}
+
+}  // namespace
+
+int main(int argc, char** argv) {
+  CLI::App app{"idelcalc: cell characterisation and delay calculation"};
+  app.require_subcommand(1);
+
+  std::string kit_path, corner_name, out_folder, decks_folder = std::string(IDELCALC_SOURCE_DIR) + "/decks";
+  std::string cache_folder = "build/cache", run_folder = "build/run", netlist;
+  std::vector<std::string> cells;
+  int jobs = 1;
+  auto* characterise = app.add_subcommand("characterise", "simulate cells and write one Liberty file per cell");
+  characterise->add_option("--kit", kit_path, "kit description")->required();
+  characterise->add_option("--corner", corner_name, "corner name")->required();
+  characterise->add_option("--cell", cells, "cells (default: the kit's list)");
+  characterise->add_option("--out", out_folder, "folder for the cell files")->required();
+  characterise->add_option("--decks", decks_folder, "deck templates");
+  characterise->add_option("--cache", cache_folder, "simulation cache");
+  characterise->add_option("--run", run_folder, "run folders");
+  characterise->add_option("-j,--jobs", jobs, "ngspice runs at once");
+  characterise->add_option("--netlist", netlist, "netlist per cell in place of the kit's, with {cell} for its name");
+
+  std::vector<std::string> files;
+  std::string merged_path;
+  auto* merge = app.add_subcommand("merge", "merge cell files of one kit and corner into one library");
+  merge->add_option("files", files, "cell Liberty files")->required();
+  merge->add_option("--out", merged_path, "merged library")->required();
+
+  std::string pending_path;
+  auto* pending = app.add_subcommand("pending", "print the pending list and fail on an accuracy check in it");
+  pending->add_option("file", pending_path, "pending list")->required();
+
+  CLI11_PARSE(app, argc, argv);
+  try {
+    if (*characterise)
+      return characterise_command(kit_path, corner_name, cells, out_folder, decks_folder, cache_folder, run_folder, jobs,
+                                  netlist);
+    if (*merge) return merge_command(files, merged_path);
+    if (*pending) return pending_command(pending_path);
+  } catch (const spice::SetupError& error) {
+    std::cerr << "idelcalc: broken simulation setup: " << error.what() << "\n";
+    return 2;
+  } catch (const std::exception& error) {
+    std::cerr << "idelcalc: " << error.what() << "\n";
+    return 1;
+  }
+  return 0;
+}

@@ -1,0 +1,162 @@
+#include "spice/netlist.h"
+
+#include <algorithm>
+#include <cctype>
+#include <cmath>
+#include <fstream>
+#include <sstream>
+#include <stdexcept>
+
+namespace idelcalc::spice {
+
+namespace {
+
+std::string lower(std::string text) {
+  std::transform(text.begin(), text.end(), text.begin(), [](unsigned char c) { return std::tolower(c); });
+  return text;
+}
+
+std::vector<std::string> split(const std::string& line) {
+  std::istringstream in(line);
+  std::vector<std::string> out;
+  std::string word;
+  while (in >> word) out.push_back(word);
+  return out;
+}
+
+}  // namespace
+
+double spice_number(const std::string& text) {
+  size_t used = 0;
+  double value = 0;
+  try {
+    value = std::stod(text, &used);
+  } catch (const std::exception&) {
+    throw std::runtime_error("not a number: '" + text + "'");
+  }
+  std::string suffix = lower(text.substr(used));
+  double scale = 1;
+  if (suffix.rfind("meg", 0) == 0) scale = 1e6;
+  else if (suffix.rfind("mil", 0) == 0) scale = 25.4e-6;
+  else if (!suffix.empty()) {
+    switch (suffix[0]) {
+      case 't': scale = 1e12; break;
+      case 'g': scale = 1e9; break;
+      case 'k': scale = 1e3; break;
+      case 'm': scale = 1e-3; break;
+      case 'u': scale = 1e-6; break;
+      case 'n': scale = 1e-9; break;
+      case 'p': scale = 1e-12; break;
+      case 'f': scale = 1e-15; break;
+      case 'a': scale = 1e-18; break;
+      default: throw std::runtime_error("not a number: '" + text + "'");
+    }
+  }
+  return value * scale;
+}
+
+std::string Device::parameter(const std::string& key) const {
+  for (const auto& [name, value] : parameters)
+    if (lower(name) == lower(key)) return value;
+  return "";
+}
+
+void Device::set_parameter(const std::string& key, const std::string& value) {
+  for (auto& [name, text] : parameters)
+    if (lower(name) == lower(key)) {
+      text = value;
+      return;
+    }
+  parameters.emplace_back(key, value);
+}
+
+std::string Subckt::render() const {
+  std::ostringstream out;
+  out << ".subckt " << name;
+  for (const auto& port : ports) out << ' ' << port;
+  out << '\n';
+  for (const auto& device : devices) {
+    out << device.name;
+    for (const auto& node : device.nodes) out << ' ' << node;
+    out << ' ' << device.model;
+    for (const auto& [key, value] : device.parameters) out << ' ' << key << '=' << value;
+    out << '\n';
+  }
+  out << ".ends " << name << '\n';
+  return out.str();
+}
+
+Subckt import_subckt(const std::string& netlist_path, const std::string& cell) {
+  std::ifstream in(netlist_path);
+  if (!in) throw std::runtime_error(netlist_path + ": cannot read the kit netlist");
+
+  // logical lines, with + continuations joined
+  std::vector<std::pair<int, std::string>> lines;
+  std::string text;
+  int number = 0;
+  while (std::getline(in, text)) {
+    ++number;
+    if (!text.empty() && text.back() == '\r') text.pop_back();
+    size_t start = text.find_first_not_of(" \t");
+    if (start != std::string::npos && text[start] == '+' && !lines.empty()) {
+      lines.back().second += ' ' + text.substr(start + 1);
+      continue;
+    }
+    lines.emplace_back(number, text);
+  }
+
+  Subckt subckt;
+  bool inside = false;
+  for (const auto& [line_number, line] : lines) {
+    auto words = split(line);
+    if (words.empty() || words[0][0] == '*') continue;
+    std::string keyword = lower(words[0]);
+    if (!inside) {
+      if (keyword == ".subckt" && words.size() >= 2 && words[1] == cell) {
+        inside = true;
+        subckt.name = cell;
+        subckt.file = netlist_path;
+        subckt.line = line_number;
+        subckt.ports.assign(words.begin() + 2, words.end());
+      }
+      continue;
+    }
+    if (keyword == ".ends") return subckt;
+    std::string where = netlist_path + ":" + std::to_string(line_number) + ": ";
+    char kind = static_cast<char>(std::tolower(static_cast<unsigned char>(words[0][0])));
+    if (kind == 'c') {
+      if (words.size() != 4) throw std::runtime_error(where + "expected two nodes and a value on '" + words[0] + "'");
+      Device capacitor;
+      capacitor.kind = 'c';
+      capacitor.name = words[0];
+      capacitor.line = line_number;
+      capacitor.nodes = {words[1], words[2]};
+      capacitor.model = words[3];
+      spice_number(capacitor.model);
+      subckt.devices.push_back(std::move(capacitor));
+      continue;
+    }
+    if (kind != 'x' && kind != 'm')
+      throw std::runtime_error(where + "unsupported element '" + words[0] + "' in " + cell);
+    Device device;
+    device.name = words[0];
+    device.line = line_number;
+    size_t index = 1;
+    while (index < words.size() && words[index].find('=') == std::string::npos) ++index;
+    if (index != 6)
+      throw std::runtime_error(where + "expected four nodes and a model on '" + words[0] + "' in " + cell);
+    device.nodes.assign(words.begin() + 1, words.begin() + 5);
+    device.model = words[5];
+    for (size_t i = 6; i < words.size(); ++i) {
+      auto equal = words[i].find('=');
+      if (equal == std::string::npos || equal == 0)
+        throw std::runtime_error(where + "unreadable parameter '" + words[i] + "' on " + device.name);
+      device.parameters.emplace_back(words[i].substr(0, equal), words[i].substr(equal + 1));
+    }
+    subckt.devices.push_back(std::move(device));
+  }
+  if (inside) throw std::runtime_error(netlist_path + ": subckt " + cell + " has no .ends");
+  throw std::runtime_error(netlist_path + ": no subckt " + cell);
+}
+
+}  // namespace idelcalc::spice

@@ -1,0 +1,66 @@
+#pragma once
+
+#include <functional>
+#include <map>
+#include <stdexcept>
+#include <string>
+#include <vector>
+
+namespace idelcalc::spice {
+
+struct Deck {
+  std::string label;
+  std::string text;
+  std::map<std::string, std::string> environment;
+};
+
+struct DeckResult {
+  std::string output;
+  bool cached = false;
+  double cpu_seconds = 0;  // ngspice's own total, from the run or the cache entry
+  double analysis_seconds = 0;
+};
+
+// a run that could not start its first analysis: missing model, unknown device, bad option
+class SetupError : public std::runtime_error {
+ public:
+  using std::runtime_error::runtime_error;
+};
+
+struct RunnerOptions {
+  std::string cache_folder = "build/cache";
+  std::string run_folder = "build/run";
+  int jobs = 1;
+  std::string ngspice = "ngspice";
+  bool quiet = false;
+};
+
+struct RunnerCounts {
+  int decks = 0;
+  int cache_hits = 0;
+  int processes = 0;
+  int transients = 0;
+  double cpu_seconds = 0;
+  double analysis_seconds = 0;
+};
+
+class Runner {
+ public:
+  explicit Runner(RunnerOptions options);
+  std::vector<DeckResult> run(const std::vector<Deck>& decks);
+  const RunnerCounts& counts() const { return counts_; }
+  const std::string& version() const;
+
+ private:
+  DeckResult run_one(const Deck& deck, int worker);
+  RunnerOptions options_;
+  RunnerCounts counts_;
+  mutable std::string version_;
+};
+
+// the lines a run printed before its first analysis that report a fault
+std::vector<std::string> setup_errors(const std::string& output);
+
+std::string cache_key(const std::string& deck_text);
+
+}  // namespace idelcalc::spice

@@ -1,0 +1,5 @@
+library (nokit) {
+  cell (a) {
+    area : big;
+  }
+}

@@ -1,0 +1,8 @@
+library (nokit) {
+  cell (a) {
+    area : 1;
+    pin (A) {
+      direction : input;
+    
+  }
+}

@@ -1,0 +1,6 @@
+library (nokit) {
+  cell (a) {
+    cell_footprint : "inv";
+    area :
+  }
+}

@@ -1,0 +1,7 @@
+library (nokit) {
+  cell (a) {
+    area : 1;
+    @ pin (A) {
+    }
+  }
+}

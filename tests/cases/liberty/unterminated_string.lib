@@ -1,0 +1,6 @@
+library (nokit) {
+  cell (a) {
+    area : 1;
+    cell_footprint : "inv;
+  }
+}

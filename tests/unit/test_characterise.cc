@@ -1,0 +1,339 @@
+#include <gtest/gtest.h>
+
+#include <cmath>
+#include <filesystem>
+#include <fstream>
+
+#include "characterise/decks.h"
+#include "characterise/logic.h"
+#include "characterise/pending.h"
+#include "characterise/tables.h"
+#include "spice/digest.h"
+#include "spice/measure.h"
+#include "spice/netlist.h"
+#include "spice/runner.h"
+
+using namespace idelcalc;
+using namespace idelcalc::characterise;
+namespace fs = std::filesystem;
+
+namespace {
+
+fs::path scratch(const std::string& name) {
+  fs::path folder = fs::temp_directory_path() / ("idelcalc_test_" + name + "_" + std::to_string(::getpid()));
+  fs::remove_all(folder);
+  fs::create_directories(folder);
+  return folder;
+}
+
+void write(const fs::path& path, const std::string& text) {
+  std::ofstream out(path);
+  out << text;
+}
+
+PointValues grid_values(const std::vector<double>& slews, const std::vector<double>& loads,
+                        double (*delay)(double, double)) {
+  PointValues values;
+  for (double s : slews)
+    for (double l : loads) values[{s, l}] = {delay(s, l), delay(s, l) / 2};
+  return values;
+}
+
+}  // namespace
+
+// slowest side state
+
+TEST(SideState, SlowestFirstThenSecond) {
+  PointValues first, second;
+  first[{1, 1}] = {20e-12, 1e-12};
+  second[{1, 1}] = {10e-12, 1e-12};
+  EXPECT_EQ(slowest_state({&first, &second}, {1, 1}), 0u);
+  EXPECT_EQ(slowest_state({&second, &first}, {1, 1}), 1u);
+}
+
+TEST(SideState, SlowestDiffersByPoint) {
+  PointValues first, second;
+  first[{1, 1}] = {20e-12, 0};
+  second[{1, 1}] = {19e-12, 0};
+  first[{2, 1}] = {30e-12, 0};
+  second[{2, 1}] = {31e-12, 0};
+  EXPECT_EQ(slowest_state({&first, &second}, {1, 1}), 0u);
+  EXPECT_EQ(slowest_state({&first, &second}, {2, 1}), 1u);
+}
+
+TEST(SideState, NegativeDelaysPickTheLargest) {
+  PointValues first, second;
+  first[{1, 1}] = {-70e-12, 0};
+  second[{1, 1}] = {-10e-12, 0};
+  EXPECT_EQ(slowest_state({&first, &second}, {1, 1}), 1u);
+  EXPECT_EQ(slowest_state({&second, &first}, {1, 1}), 0u);
+}
+
+TEST(SideState, MissingPointFails) {
+  PointValues first;
+  EXPECT_THROW(slowest_state({&first}, {1, 1}), std::logic_error);
+  EXPECT_THROW(slowest_state({}, {1, 1}), std::logic_error);
+}
+
+// refinement bound
+
+TEST(Refinement, MissesJustPastHalfTheBound) {
+  EXPECT_TRUE(misses(102.6e-12, 100e-12));
+  EXPECT_FALSE(misses(102.4e-12, 100e-12));
+  EXPECT_TRUE(misses(97.4e-12, 100e-12));
+  EXPECT_FALSE(misses(97.6e-12, 100e-12));
+  // below 40 ps the 1 ps floor governs
+  EXPECT_TRUE(misses(11.1e-12, 10e-12));
+  EXPECT_FALSE(misses(10.9e-12, 10e-12));
+}
+
+TEST(Refinement, InsertsMidpointJustPastItsBoundOnly) {
+  std::vector<double> slews = {0, 2}, loads = {0, 2};
+  PointValues values;
+  for (double s : {0.0, 1.0, 2.0})
+    for (double l : {0.0, 1.0, 2.0}) values[{s, l}] = {100e-12 * (1 + s + l), 50e-12};
+  // bilinear gives 200 ps at slew 1, load 0 and 300 ps at slew 1, load 1
+  values[{1, 0}] = {200e-12 + 5.2e-12, 50e-12};  // 2.54 % off: joins
+  values[{0, 1}] = {200e-12 + 4.8e-12, 50e-12};  // 2.34 % off: stays out
+  values[{1, 1}] = {300e-12, 50e-12};
+  Refinement added = decide_refinement(slews, loads, {1}, {1}, {&values});
+  ASSERT_EQ(added.slews.size(), 1u);
+  EXPECT_EQ(added.slews[0], 1);
+  EXPECT_TRUE(added.loads.empty());
+}
+
+TEST(Refinement, SlewTableMissAlsoCounts) {
+  std::vector<double> slews = {0, 2}, loads = {0, 2};
+  PointValues values;
+  for (double s : {0.0, 1.0, 2.0})
+    for (double l : {0.0, 1.0, 2.0}) values[{s, l}] = {100e-12, 100e-12 * (1 + l)};
+  values[{0, 1}].slew += 6e-12;
+  Refinement added = decide_refinement(slews, loads, {1}, {1}, {&values});
+  EXPECT_TRUE(added.slews.empty());
+  ASSERT_EQ(added.loads.size(), 1u);
+}
+
+TEST(Refinement, MissingCandidateValueFails) {
+  PointValues values;
+  for (double s : {0.0, 2.0})
+    for (double l : {0.0, 2.0}) values[{s, l}] = {1e-12, 1e-12};
+  EXPECT_THROW(decide_refinement({0, 2}, {0, 2}, {1}, {}, {&values}), std::logic_error);
+}
+
+TEST(Refinement, MidpointsAndMerge) {
+  EXPECT_EQ(midpoints({1, 3, 7}), (std::vector<double>{2, 5}));
+  EXPECT_EQ(merged_axis({1, 3}, {2, 3}), (std::vector<double>{1, 2, 3}));
+}
+
+// interpolation, off the grid on both axes, last interval and beyond, on a table whose corners all differ
+
+TEST(Interpolation, OffGridBothAxesAndLastInterval) {
+  std::vector<double> slews = {1, 2, 4}, loads = {10, 20, 40};
+  auto delay = [](double s, double l) { return 3 * s + 0.5 * l + 0.1 * s * l; };
+  PointValues values = grid_values(slews, loads, delay);
+  // inside the first cell: bilinear is exact for this function
+  EXPECT_NEAR(interpolate(slews, loads, values, 1.5, 15, true), delay(1.5, 15), 1e-12);
+  // last interval on both axes
+  EXPECT_NEAR(interpolate(slews, loads, values, 3, 30, true), delay(3, 30), 1e-12);
+  // beyond the ends: extrapolated from the end intervals
+  EXPECT_NEAR(interpolate(slews, loads, values, 5, 50, true), delay(5, 50), 1e-12);
+  EXPECT_NEAR(interpolate(slews, loads, values, 0.5, 5, true), delay(0.5, 5), 1e-12);
+  // the slew table is half the delay
+  EXPECT_NEAR(interpolate(slews, loads, values, 3, 30, false), delay(3, 30) / 2, 1e-12);
+}
+
+TEST(Interpolation, HandCalculatedCell) {
+  PointValues values;
+  values[{1, 10}] = {1, 0};
+  values[{1, 20}] = {2, 0};
+  values[{2, 10}] = {4, 0};
+  values[{2, 20}] = {8, 0};
+  // x 0.25, y 0.5: 0.75*0.5*1 + 0.75*0.5*2 + 0.25*0.5*4 + 0.25*0.5*8 = 2.625
+  EXPECT_NEAR(interpolate({1, 2}, {10, 20}, values, 1.25, 15, true), 2.625, 1e-12);
+}
+
+// function and arcs
+
+TEST(Logic, MinimalSumOfProducts) {
+  std::vector<std::string> inputs = {"A", "B"};
+  EXPECT_EQ(minimal_sum_of_products({"A"}, {1, 0}), "(!A)");
+  EXPECT_EQ(minimal_sum_of_products(inputs, {1, 0, 0, 0}), "(!A&!B)");
+  EXPECT_EQ(minimal_sum_of_products(inputs, {0, 1, 1, 0}), "(!A&B) | (A&!B)");
+  EXPECT_EQ(minimal_sum_of_products(inputs, {1, 1, 1, 0}), "(!A) | (!B)");
+  std::vector<int> nor4(16, 0);
+  nor4[0] = 1;
+  EXPECT_EQ(minimal_sum_of_products({"A", "B", "C", "D"}, nor4), "(!A&!B&!C&!D)");
+}
+
+TEST(Logic, ArcsOfNor2) {
+  CellPins pins{{"A", "B"}, {"Y"}};
+  TruthTable table{{"Y", {1, 0, 0, 0}}};
+  auto arcs = enumerate_arcs(pins, table);
+  ASSERT_EQ(arcs.size(), 2u);
+  EXPECT_EQ(arcs[0].input, "A");
+  ASSERT_EQ(arcs[0].states.size(), 1u);
+  EXPECT_FALSE(arcs[0].states[0].positive);
+  EXPECT_EQ(arcs[0].states[0].when(), "!B");
+  EXPECT_EQ(arcs[0].states[0].sdf_cond(), "B == 1'b0");
+}
+
+TEST(Logic, XorHasTwoSensesPerInput) {
+  CellPins pins{{"A", "B"}, {"Y"}};
+  TruthTable table{{"Y", {0, 1, 1, 0}}};
+  auto arcs = enumerate_arcs(pins, table);
+  ASSERT_EQ(arcs.size(), 2u);
+  ASSERT_EQ(arcs[0].states.size(), 2u);
+  EXPECT_TRUE(arcs[0].states[0].positive);
+  EXPECT_EQ(arcs[0].states[0].when(), "!B");
+  EXPECT_FALSE(arcs[0].states[1].positive);
+  EXPECT_EQ(arcs[0].states[1].when(), "B");
+}
+
+TEST(Logic, ShortColumnFails) {
+  CellPins pins{{"A", "B"}, {"Y"}};
+  TruthTable table{{"Y", {1, 0}}};
+  EXPECT_THROW(enumerate_arcs(pins, table), std::runtime_error);
+}
+
+TEST(Logic, LevelAgainstHalfSupply) {
+  EXPECT_EQ(logic_level(0.91, 1.8, "x"), 1);
+  EXPECT_EQ(logic_level(0.89, 1.8, "x"), 0);
+  EXPECT_THROW(logic_level(NAN, 1.8, "x"), std::runtime_error);
+}
+
+// netlist import
+
+TEST(Netlist, ImportsAndRenders) {
+  auto folder = scratch("netlist");
+  write(folder / "cells.spice",
+        "* cells\n.subckt nokit_inv A VGND VPWR Y\nX0 Y A VGND VGND nmos_model w=1u l=0.15u\n"
+        "X1 Y A VPWR VPWR pmos_model\n+ w=2u l=0.15u\nC1 A Y 0.1f\n.ends\n");
+  auto subckt = spice::import_subckt((folder / "cells.spice").string(), "nokit_inv");
+  ASSERT_EQ(subckt.devices.size(), 3u);
+  EXPECT_EQ(subckt.devices[1].parameter("w"), "2u");
+  EXPECT_EQ(subckt.devices[2].kind, 'c');
+  EXPECT_NE(subckt.render().find("X1 Y A VPWR VPWR pmos_model w=2u l=0.15u"), std::string::npos);
+  EXPECT_THROW(spice::import_subckt((folder / "cells.spice").string(), "nokit_nand"), std::runtime_error);
+  EXPECT_THROW(spice::import_subckt((folder / "none.spice").string(), "nokit_inv"), std::runtime_error);
+}
+
+TEST(Netlist, GarbledDeviceNamesItsLine) {
+  auto folder = scratch("netlist_bad");
+  write(folder / "cells.spice", ".subckt nokit_inv A Y\nX0 Y A nmos_model w=1u\n.ends\n");
+  try {
+    spice::import_subckt((folder / "cells.spice").string(), "nokit_inv");
+    FAIL() << "garbled device was accepted";
+  } catch (const std::runtime_error& error) {
+    EXPECT_NE(std::string(error.what()).find("cells.spice:2:"), std::string::npos) << error.what();
+  }
+  write(folder / "open.spice", ".subckt nokit_inv A Y\nX0 Y A Y Y nmos_model w=1u\n");
+  EXPECT_THROW(spice::import_subckt((folder / "open.spice").string(), "nokit_inv"), std::runtime_error);
+}
+
+TEST(Netlist, SpiceNumbers) {
+  EXPECT_DOUBLE_EQ(spice::spice_number("650000u"), 0.65);
+  EXPECT_DOUBLE_EQ(spice::spice_number("130.00n"), 130e-9);
+  EXPECT_DOUBLE_EQ(spice::spice_number("2meg"), 2e6);
+  EXPECT_THROW(spice::spice_number("abc"), std::runtime_error);
+  EXPECT_THROW(spice::spice_number("1q"), std::runtime_error);
+}
+
+// cache key and nested model files
+
+TEST(Cache, NestedModelFileChangesTheKey) {
+  auto folder = scratch("models");
+  write(folder / "top.lib", "* top\n.lib typical\n.include inner/devices.spice\n.endl typical\n.lib slow\n.include slow.spice\n.endl slow\n");
+  fs::create_directories(folder / "inner");
+  write(folder / "inner/devices.spice", "* devices\n.include deeper.spice\n");
+  write(folder / "inner/deeper.spice", ".param vth=0.4\n");
+  std::string line = ".lib \"" + (folder / "top.lib").string() + "\" typical";
+  auto files = spice::nested_model_files(line, ".");
+  ASSERT_EQ(files.size(), 3u);
+  EXPECT_NE(files[2].find("deeper.spice"), std::string::npos);
+
+  auto key = [&] {
+    std::string text;
+    for (const auto& file : spice::nested_model_files(line, ".")) text += file + spice::file_sha256(file) + "\n";
+    return spice::cache_key(text);
+  };
+  std::string before = key();
+  EXPECT_EQ(before, key());
+  write(folder / "inner/deeper.spice", ".param vth=0.41\n");
+  fs::last_write_time(folder / "inner/deeper.spice", fs::file_time_type::clock::now() + std::chrono::seconds(5));
+  EXPECT_NE(before, key());
+}
+
+TEST(Cache, MissingNestedModelFileFails) {
+  auto folder = scratch("models_missing");
+  write(folder / "top.lib", ".lib typical\n.include absent.spice\n.endl typical\n");
+  EXPECT_THROW(spice::nested_model_files(".lib \"" + (folder / "top.lib").string() + "\" typical", "."),
+               std::runtime_error);
+}
+
+TEST(Decks, ExpandsLibSectionWithAbsolutePaths) {
+  auto folder = scratch("expand");
+  write(folder / "top.lib", ".lib typical\n.param a=1\n.include inner.spice\n.endl typical\n");
+  std::string text = expand_model_line(".lib \"" + (folder / "top.lib").string() + "\" typical");
+  EXPECT_NE(text.find(".param a=1"), std::string::npos);
+  EXPECT_NE(text.find(".include \"" + (folder / "inner.spice").string() + "\""), std::string::npos);
+  EXPECT_THROW(expand_model_line(".lib \"" + (folder / "top.lib").string() + "\" fast"), std::runtime_error);
+}
+
+TEST(Decks, TemplateFieldsMustAllBeGiven) {
+  EXPECT_EQ(fill_template("a {{x}} b", {{"x", "1"}}, "t"), "a 1 b");
+  EXPECT_THROW(fill_template("a {{x}} {{y}}", {{"x", "1"}}, "t"), std::runtime_error);
+  EXPECT_THROW(fill_template("a {{x", {{"x", "1"}}, "t"), std::runtime_error);
+}
+
+// ngspice output
+
+TEST(Measure, ReadsPointsAndMissingMeasures) {
+  std::string output =
+      "Circuit: x\n@begin\n@point 0\nNo. of Data Rows : 82\n@tran 0\n"
+      "delay0              =  4.642371e-11 targ=  1.6e-10 trig=  1.1e-10\n"
+      "slew0               =  4.534502e-11 targ=  1.8e-10 trig=  1.4e-10\n"
+      "@point 1\n@tran 1\nError: measure  delay1  trig(TARG) : out of interval\n"
+      " meas tran delay1 trig v(a) val=0.6 rise=1 targ v(y) val=0.6 fall=1 failed!\n"
+      "@point 2\ndoAnalyses: TRAN:  Timestep too small\n@tran 2\n@end\nStack = 0 bytes.\n";
+  auto points = spice::read_points(output, "deck");
+  ASSERT_EQ(points.size(), 3u);
+  EXPECT_TRUE(points[0].completed);
+  EXPECT_DOUBLE_EQ(points[0].values["delay0"], 4.642371e-11);
+  EXPECT_TRUE(points[1].completed);
+  EXPECT_EQ(points[1].values.count("delay1"), 0u);
+  EXPECT_FALSE(points[2].completed);
+}
+
+TEST(Measure, GarbledValueFails) {
+  EXPECT_THROW(spice::read_points("@begin\n@point 0\n@tran 0\ndelay0 = 4.6e-1x1\n", "deck"), std::runtime_error);
+  EXPECT_THROW(spice::read_points("Error: no begin\n", "deck"), std::runtime_error);
+  EXPECT_THROW(spice::read_points("@begin\n@point 0\n@tran 1\n", "deck"), std::runtime_error);
+}
+
+TEST(Measure, SetupErrorsBeforeTheFirstAnalysis) {
+  auto found = spice::setup_errors("Error opening osdi lib \"x.osdi\"\nUnknown model type psp103va - ignored\n@begin\nError: measure\n");
+  EXPECT_EQ(found.size(), 2u);
+  EXPECT_TRUE(spice::setup_errors("Circuit: fine\n@begin\n").empty());
+}
+
+// pending list
+
+TEST(Pending, RowsAndAccuracyGates) {
+  auto rows = parse_pending(
+      "sky130_hd:liberty:sky130_fd_sc_hd__fa_1/tt_025C_1v80/present  not built yet, next part\n\n"
+      "idelcalc:plan:calculator  the delay calculator is not built yet\n",
+      "pending");
+  ASSERT_EQ(rows.size(), 2u);
+  EXPECT_EQ(rows[1].line, 3);
+  EXPECT_TRUE(accuracy_rows(rows).empty());
+
+  auto gates = parse_pending("sg13g2:arcs:sg13g2_buf_8/x  misses by 6 %\nidelcalc:chains:c1  misses by 11 %\n", "p");
+  EXPECT_EQ(accuracy_rows(gates).size(), 2u);
+  EXPECT_EQ(accuracy_rows(parse_pending("sg13g2:reference  median 26 %\n", "p")).size(), 1u);
+}
+
+TEST(Pending, GarbledRowsFail) {
+  EXPECT_THROW(parse_pending("nokey  reason here\n", "p"), std::runtime_error);
+  EXPECT_THROW(parse_pending("sg13g2:liberty\n", "p"), std::runtime_error);
+  EXPECT_THROW(read_pending("/nonexistent/pending"), std::runtime_error);
+}

@@ -1,0 +1,55 @@
+# idelcalc
+
+idelcalc characterises standard cells of sky130_fd_sc_hd and sg13g2_stdcell in ngspice and writes
+NLDM Liberty for them. Each cell's function and arcs are derived from its transistor netlist, each
+arc is swept over the kit's own index grid in one ngspice process, the grid is refined where
+bilinear interpolation misses a midpoint, and one Liberty file is written per cell, kit and corner.
+The cell files are committed under `lib/` and merged into one library per kit and corner under
+`build/lib/`.
+
+## Commands
+
+| Command | What it does |
+|---|---|
+| `make lib` | builds, characterises the default cells of both kits (and the extracted sky130 cells), refreshes `lib/` and merges the libraries |
+| `make test` | builds and runs the unit tests, including short ngspice runs |
+
+`make lib JOBS=2` sets the number of ngspice runs at once (default: all cores). Other targets:
+`make sample` characterises the CI sample into `build/cells/` without touching `lib/`,
+`make merge` merges the committed cell files, `make pending` prints the open items.
+
+## Tools
+
+| Tool | Use |
+|---|---|
+| ngspice 45 | every simulation, one thread a run |
+| Magic 8.3 with the kit's `sky130A.magicrc` | C-only extraction of sky130 cells (`extract/`) |
+| `signoff` | the project's sign-off: `signoff run signoff/NAME.toml` for `sky130_hd`, `sky130_hd_extracted` and `sg13g2` |
+| OpenSTA and Yosys | read the written libraries (through `signoff`) |
+
+Only a last line of `SIGNOFF PASS` from `signoff` is signed off. `SIGNOFF OPEN` means that what
+failed stands on `signoff/pending`, which lists every part not built yet.
+
+The build uses CMake, a C++17 compiler, flex, bison, GoogleTest, Eigen, OpenSSL (SHA-256) and, from
+Debian, toml++, nlohmann-json and CLI11. `.ci/run` installs them with apt-get. Every named package
+is served by Debian 13.
+
+## Layout
+
+| Folder | Contents |
+|---|---|
+| `src/liberty/` | flex lexer, bison grammar, Liberty object model and writer |
+| `src/spice/` | kit netlist import, ngspice runner and cache, measure reader |
+| `src/characterise/` | kit and corner setup, truth table and arcs, sweep and refinement, pin capacitance, Liberty cells, pending list |
+| `src/cli/` | the `idelcalc` command |
+| `decks/` | ngspice deck templates |
+| `kits/` | kit descriptions |
+| `extract/` | Magic extraction of sky130 cells |
+| `lib/` | committed Liberty, one file per cell, kit and corner |
+| `signoff/` | signoff configurations, their locked limits and the pending list |
+| `tests/` | unit tests, `cases/`, `fixtures/`, `faults/` |
+| `doc/` | reference manual |
+
+The simulation cache (`build/cache/`) is keyed by the SHA-256 of the whole deck text, which holds
+digests of every model file, osdi binary and ngspice's `spinit`. Entries are written to a temporary
+name and renamed into place.

@@ -3,7 +3,7 @@
 {{models}}
 {{subckt}}
 .temp {{temperature}}
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 num_threads=1
 {{supplies}}
 {{sources}}
 cload {{output}} 0 1f

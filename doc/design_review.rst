@@ -82,3 +82,52 @@ Where the covering part is not built yet, the part is named and stands on ``sign
      - Every arc starts from the kit's own index values of that cell, input and output, read from
        the kit's Liberty file of the corner; ``max_capacitance`` is the last load index.
      - CI characterises sg13g2 buf_8 and signoff's arcs check judges it at its own grid.
+
+Second review
+-------------
+
+A second reading of the plan and the specification raised five cases, all in release 2, which is
+not built. Each case holds for the plan as written. The rules that answer them are in
+:doc:`release2`, and each case stands on ``signoff/pending`` until its check is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Rule
+     - Covered by
+   * - S1
+     - The area-law test holds the kit's sample to the kit's own expression, so a product sigma
+       with a pfet A_vt of 11 mV um in place of 5.5 passes, and the Monte Carlo check draws the
+       same doubled sigma.
+     - high
+     - The product's sigma per device size is compared with the sampled kit spread and fails
+       beyond 15 %; a size that one coefficient misses takes the kit's expression.
+     - Release 2 area-law test (not built; ``idelcalc:plan:device-sigma``).
+   * - S2
+     - The pooled ratio R depends only on two sums, so predictions exchanged between points or
+       arcs of a class (10 ps and 2 ps transposed) give R = 1.
+     - high
+     - Each arc and point is also held to 30 % or 0.5 ps.
+     - Release 2 Monte Carlo check (not built; ``idelcalc:plan:point-sigma``).
+   * - S3
+     - A Monte Carlo through the same gate sources as the prediction repeats their 5 to 18 % bias,
+       so an 18 % low sigma passes at R near 1.
+     - high
+     - Monte Carlo draws go through the model's own threshold parameter.
+     - Release 2 Monte Carlo deck (not built; ``idelcalc:plan:delvto-draws``).
+   * - S4
+     - A sigma miss on a cell outside CI's fixed list, or tables regenerated without a new Monte
+       Carlo run, neither fails CI nor removes the cell.
+     - high
+     - Every class result is committed with the digest of the tables it judged, and CI fails on a
+       missing, stale or failing result.
+     - Release 2 CI step (not built; ``idelcalc:plan:committed-monte-carlo``).
+   * - S5
+     - The SDF check accepts exchanged rise and fall triplets and μ ± 6σ.
+     - medium
+     - All six IOPATH values of one nor4_2 instance are compared with a hand calculation.
+     - Release 2 SDF test (not built; ``idelcalc:plan:sdf-values``).

@@ -9,10 +9,13 @@
 #include <stdexcept>
 
 #include "spice/digest.h"
+#include "spice/text.h"
 
 namespace idelcalc::characterise {
 
 namespace fs = std::filesystem;
+using spice::lower;
+using spice::words;
 
 std::string fill_template(const std::string& text, const std::map<std::string, std::string>& fields,
                           const std::string& name) {
@@ -35,48 +38,6 @@ std::string fill_template(const std::string& text, const std::map<std::string, s
   }
   return out;
 }
-
-DeckTemplates::DeckTemplates(std::string folder) : folder_(std::move(folder)) {}
-
-const std::string& DeckTemplates::get(const std::string& name) {
-  auto found = loaded_.find(name);
-  if (found != loaded_.end()) return found->second;
-  fs::path path = fs::path(folder_) / name;
-  std::ifstream in(path);
-  if (!in) throw std::runtime_error(path.string() + ": deck template not found");
-  std::ostringstream text;
-  text << in.rdbuf();
-  return loaded_[name] = text.str();
-}
-
-namespace {
-
-std::vector<std::string> words(const std::string& line) {
-  std::vector<std::string> out;
-  std::string word;
-  char quote = 0;
-  for (char c : line) {
-    if (quote) {
-      if (c == quote) quote = 0;
-      else word += c;
-    } else if (c == '"' || c == '\'') {
-      quote = c;
-    } else if (std::isspace(static_cast<unsigned char>(c))) {
-      if (!word.empty()) out.push_back(word), word.clear();
-    } else {
-      word += c;
-    }
-  }
-  if (!word.empty()) out.push_back(word);
-  return out;
-}
-
-std::string lower(std::string text) {
-  std::transform(text.begin(), text.end(), text.begin(), [](unsigned char c) { return std::tolower(c); });
-  return text;
-}
-
-}  // namespace
 
 std::string expand_model_line(const std::string& line) {
   auto parts = words(line);

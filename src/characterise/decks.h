@@ -11,16 +11,6 @@ namespace idelcalc::characterise {
 std::string fill_template(const std::string& text, const std::map<std::string, std::string>& fields,
                           const std::string& name);
 
-class DeckTemplates {
- public:
-  explicit DeckTemplates(std::string folder);
-  const std::string& get(const std::string& name);
-
- private:
-  std::string folder_;
-  std::map<std::string, std::string> loaded_;
-};
-
 // a .lib FILE SECTION line becomes the section's own lines with absolute paths, which ngspice
 // loads many times faster than the .lib statement itself
 std::string expand_model_line(const std::string& line);

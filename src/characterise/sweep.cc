@@ -201,7 +201,8 @@ std::string Characteriser::arc_deck(const CellJob& job, size_t pair, size_t stat
     auto [slew, load] = points[k];
     double ramp = slew * t.slew_derate / ((upper - lower) / 100);
     double step = std::min(longest_step, ramp / 10) * step_scale;
-    double stop = stop_time(tables, ramp, load, stop_scale);
+    // a stop time off the step grid can leave a sliver of a step that ngspice rejects as too small
+    double stop = std::ceil(stop_time(tables, ramp, load, stop_scale) / step) * step;
     std::map<std::string, std::string> fields = {
         {"index", std::to_string(k)},
         {"from", spice_value(from)},
@@ -276,7 +277,10 @@ void Characteriser::sweep(std::vector<ArcRequest>& requests, double step_scale) 
         if (found == points.end() || !found->second.completed) {
           std::string fault = found == points.end() || found->second.faults.empty() ? "no output" : found->second.faults.front();
           if (request.job->failure.empty())
-            request.job->failure = decks[d].label + ": transient failed at point " + std::to_string(k) + ": " + fault;
+            request.job->failure = decks[d].label + ": transient failed at point " + std::to_string(k) + " (slew " +
+                                   spice_value(request.points[k].first) + " s, load " +
+                                   spice_value(request.points[k].second) + " F, deck kept as " +
+                                   runner_.keep(decks[d]) + "): " + fault;
           continue;
         }
         auto delay = found->second.values.find("delay" + std::to_string(k));
@@ -421,7 +425,8 @@ void Characteriser::capacitances(std::vector<CapacitanceRequest>& requests, doub
       auto points = spice::read_points(results[d].output, decks[d].label);
       auto found = points.find(0);
       if (found == points.end() || !found->second.completed) {
-        if (request.job->failure.empty()) request.job->failure = decks[d].label + ": transient failed";
+        if (request.job->failure.empty())
+          request.job->failure = decks[d].label + ": transient failed (deck kept as " + runner_.keep(decks[d]) + ")";
         continue;
       }
       auto charge = found->second.values.find("charge0");

@@ -1,5 +1,7 @@
 #include "spice/netlist.h"
 
+#include "spice/text.h"
+
 #include <algorithm>
 #include <cctype>
 #include <cmath>
@@ -10,11 +12,6 @@
 namespace idelcalc::spice {
 
 namespace {
-
-std::string lower(std::string text) {
-  std::transform(text.begin(), text.end(), text.begin(), [](unsigned char c) { return std::tolower(c); });
-  return text;
-}
 
 std::vector<std::string> split(const std::string& line) {
   std::istringstream in(line);

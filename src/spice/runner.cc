@@ -3,7 +3,9 @@
 #include <sys/wait.h>
 #include <unistd.h>
 
+#include <algorithm>
 #include <atomic>
+#include <cctype>
 #include <cstdio>
 #include <filesystem>
 #include <fstream>
@@ -107,6 +109,14 @@ const std::string& Runner::version() const {
   return version_;
 }
 
+std::string Runner::keep(const Deck& deck) const {
+  std::string name;
+  for (char c : deck.label) name += std::isalnum(static_cast<unsigned char>(c)) ? c : '_';
+  fs::path path = fs::path(options_.run_folder) / "failed" / (name + ".sp");
+  write_atomic(path, deck.text);
+  return path.string();
+}
+
 DeckResult Runner::run_one(const Deck& deck, int worker) {
   const std::string key = cache_key(deck.text);
   const fs::path entry = fs::path(options_.cache_folder) / key.substr(0, 2) / (key + ".out");
@@ -155,14 +165,21 @@ DeckResult Runner::run_one(const Deck& deck, int worker) {
 
 std::vector<DeckResult> Runner::run(const std::vector<Deck>& decks) {
   std::vector<DeckResult> results(decks.size());
+
+  // longest decks first, so that the last worker to finish is not the one holding the largest sweep
+  std::vector<size_t> order(decks.size());
+  for (size_t i = 0; i < order.size(); ++i) order[i] = i;
+  std::stable_sort(order.begin(), order.end(),
+                   [&](size_t a, size_t b) { return decks[a].text.size() > decks[b].text.size(); });
   std::atomic<size_t> next{0};
   std::mutex lock;
   std::string failure;
   int done = 0, hits = 0;
   auto work = [&](int worker) {
     while (true) {
-      size_t index = next++;
-      if (index >= decks.size()) return;
+      size_t slot = next++;
+      if (slot >= decks.size()) return;
+      size_t index = order[slot];
       {
         std::lock_guard<std::mutex> guard(lock);
         if (!failure.empty()) return;

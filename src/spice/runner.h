@@ -51,6 +51,9 @@ class Runner {
   const RunnerCounts& counts() const { return counts_; }
   const std::string& version() const;
 
+  // keeps a deck whose analysis failed beside the run folders and returns its path
+  std::string keep(const Deck& deck) const;
+
  private:
   DeckResult run_one(const Deck& deck, int worker);
   RunnerOptions options_;

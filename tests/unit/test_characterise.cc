@@ -251,13 +251,12 @@ TEST(Cache, NestedModelFileChangesTheKey) {
   ASSERT_EQ(files.size(), 3u);
   EXPECT_NE(files[2].find("deeper.spice"), std::string::npos);
 
-  auto key = [&] {
-    std::string text;
-    for (const auto& file : spice::nested_model_files(line, ".")) text += file + spice::file_sha256(file) + "\n";
-    return spice::cache_key(text);
-  };
+  Corner corner;
+  corner.model_lines = {line};
+  auto key = [&] { return spice::cache_key(provenance(corner, "ngspice-test", "")); };
   std::string before = key();
   EXPECT_EQ(before, key());
+  EXPECT_NE(provenance(corner, "ngspice-test", "").find("deeper.spice sha256 "), std::string::npos);
   write(folder / "inner/deeper.spice", ".param vth=0.41\n");
   fs::last_write_time(folder / "inner/deeper.spice", fs::file_time_type::clock::now() + std::chrono::seconds(5));
   EXPECT_NE(before, key());

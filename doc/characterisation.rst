@@ -1,0 +1,108 @@
+Characterisation
+================
+
+Kits and corners
+----------------
+
+A kit description in ``kits/`` names the kit netlist, the LEF, the supply pins with their level and
+``pg_type``, the device kinds and, per corner, the kit's Liberty file and the model lines. The
+corner's voltage, temperature, thresholds, slew derate and units are read from the header of that
+Liberty file and written back unchanged.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Kit
+     - Library
+     - Corner
+     - Models
+     - Supplies
+   * - sky130
+     - sky130_fd_sc_hd
+     - tt_025C_1v80
+     - ``libs.tech/combined/sky130.lib.spice``, section ``tt``
+     - VPWR, VGND, VPB, VNB
+   * - sg13g2
+     - sg13g2_stdcell
+     - typ_1p20V_25C
+     - ``cornerMOSlv.lib``, section ``mos_tt``, with the kit's four osdi binaries
+     - VDD, VSS
+
+A ``.lib FILE SECTION`` model line is written into each deck as the lines of that section, with
+absolute paths. ngspice reads every section of a file named by ``.lib``, so the sky130 model load
+falls from 4.4 s to 0.27 s a process this way. The sg13g2 processes run with ``PDK=ihp-sg13g2``
+and their decks load the osdi binaries with ``pre_osdi``; no ``.spiceinit`` is placed in a run
+folder, and ``HOME`` is the run folder, so no user ``.spiceinit`` is read either.
+
+Function and arcs
+-----------------
+
+A pin is an input when it reaches only gates and an output when it reaches a drain or source. The
+truth-table deck solves the DC operating point for every input vector and reads each output against
+half the supply. The function written to Liberty is the minimal sum of products of that column.
+For each input and output, every assignment of the other inputs under which the output follows
+the input is a positive side state, and one under which it opposes the input a negative one.
+
+Decks
+-----
+
+The templates in ``decks/`` are plain ngspice text with named fields in double braces.
+``cell.sp`` holds the circuit and its ``.control`` block, and ``arc_point.sp``,
+``pincap_point.sp`` and ``truth_point.sp`` one point each. One arc deck covers one cell, arc, side
+state and output edge and sweeps its points in one process.
+
+The input is a straight ramp from rail to rail that starts at 20 ps; its time between the slew
+thresholds equals the table slew times the slew derate. Side inputs are held at their rail. Delay
+is measured from the input to the output threshold crossing, and slew between the output slew
+thresholds divided by the derate. The maximum step is 5 ps or a tenth of the input ramp, whichever
+is smaller. Each analysis saves only the input and output, and ``destroy all`` follows its
+measures. Every deck sets ``num_threads=1``, because ngspice otherwise evaluates BSIM4 devices with
+two threads that spin against the other runs of the pool.
+
+The stop time is 20 ps plus the ramp plus a settling time of 1 ns, twice the ramp and 8 ns times the
+load divided by the kit's last load index. A measure that fails on a completed analysis is rerun in
+a new deck with four times the settling time, at most three times; after that the cell is left out
+and its file ``CELL.failed`` names the measure. A run that exits non-zero, or prints an error
+before its first analysis, stops the characterisation with ngspice's lines and exit status 2.
+
+Tables and refinement
+---------------------
+
+The first grid of each arc is the kit's index of the same cell, input and output. After the grid,
+the midpoints of every interval on both axes are simulated. A midpoint joins the index when
+bilinear interpolation of the current grid misses it, in any delay or slew table of any side state
+and edge of the arc, by more than 2.5 % or 1 ps, whichever is larger. The next round simulates the
+midpoints on both sides of each added value, and the step repeats at most twice. Every side state
+and both edges of an input and output share one grid.
+
+For each side state, a timing group is written with ``when`` and ``sdf_cond``. For each input,
+output and sense, one group without ``when`` carries at every point the delay and slew of the side
+state whose delay is largest there. A state with no other inputs (inv_8, buf_8) gets only this group.
+
+Pin capacitance
+---------------
+
+Each input's capacitance is the charge drawn from its source over a full-swing ramp at the middle
+slew of the kit's index, with the output loaded at the middle load, divided by the swing. The run
+must end with the output within 10 % of the supply of its final rail. The largest value over the
+pin's side states is written as ``rise_capacitance`` and ``fall_capacitance`` and their mean as
+``capacitance``.
+
+Cache and runs
+--------------
+
+The deck text begins with the ngspice version and the SHA-256 digests of every model file reached
+through ``.lib`` and ``.include``, of every osdi binary and of ngspice's ``spinit``. The cache key
+is the SHA-256 of the whole text, and an entry holds the run's output, written to a temporary name
+and renamed into place. A pool of ``-j`` workers runs the decks, each in its own folder under
+``build/run/``, and prints decks done and left with the cache hits.
+
+Extraction
+----------
+
+``extract/extract.sh CELL FILE`` runs Magic with the kit's ``sky130A.magicrc`` on the cell's mag
+view, extracts coupling and ground capacitance without resistance, and writes a flat subckt in the
+kit netlist's port order. ``extract/check_sizes.py`` then compares every transistor's model, W and L
+with the kit netlist. The extracted library is characterised from these netlists
+(``--netlist build/extract/{cell}.spice``), and ``signoff/sky130_hd_extracted.toml`` names the same
+files as its ``netlist``.

@@ -54,8 +54,10 @@ state and output edge and sweeps its points in one process.
 The input is a straight ramp from rail to rail that starts at 20 ps; its time between the slew
 thresholds equals the table slew times the slew derate. Side inputs are held at their rail. Delay
 is measured from the input to the output threshold crossing, and slew between the output slew
-thresholds divided by the derate. The maximum step is 5 ps or a tenth of the input ramp, whichever
-is smaller. Each analysis saves only the input and output, and ``destroy all`` follows its
+thresholds divided by the derate. ``meas`` interpolates each crossing linearly between accepted
+time points (``.option interp`` is not set). The maximum step is 5 ps or a tenth of the full
+rail-to-rail input ramp, whichever is smaller. At the fastest output edges this step is off a ten
+times finer one by up to 1.5 ps, and those points stand on the pending list. Each analysis saves only the input and output, and ``destroy all`` follows its
 measures. Every deck sets ``num_threads=1``, because ngspice otherwise evaluates BSIM4 devices with
 two threads that spin against the other runs of the pool.
 

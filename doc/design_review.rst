@@ -105,29 +105,143 @@ not built. Each case holds for the plan as written. The rules that answer them a
        same doubled sigma.
      - high
      - The product's sigma per device size is compared with the sampled kit spread and fails
-       beyond 15 %; a size that one coefficient misses takes the kit's expression.
+       beyond 15 %; a size where the fitted coefficient lies more than 10 % from the kit's closed
+       form takes the closed form.
      - Release 2 area-law test (not built; ``idelcalc:plan:device-sigma``).
    * - S2
      - The pooled ratio R depends only on two sums, so predictions exchanged between points or
        arcs of a class (10 ps and 2 ps transposed) give R = 1.
      - high
-     - Each arc and point is also held to 30 % or 0.5 ps.
+     - The predicted sigma is read back from the written tables and compared with the deck at
+       the five points; each point's ratio is held to its class's R.
      - Release 2 Monte Carlo check (not built; ``idelcalc:plan:point-sigma``).
    * - S3
      - A Monte Carlo through the same gate sources as the prediction repeats their 5 to 18 % bias,
        so an 18 % low sigma passes at R near 1.
      - high
-     - Monte Carlo draws go through the model's own threshold parameter.
+     - Sensitivity and Monte Carlo decks both shift thresholds through the instance's own
+       ``delvto``, added to its nominal value; the gate source is a DC cross-check.
      - Release 2 Monte Carlo deck (not built; ``idelcalc:plan:delvto-draws``).
    * - S4
      - A sigma miss on a cell outside CI's fixed list, or tables regenerated without a new Monte
        Carlo run, neither fails CI nor removes the cell.
      - high
-     - Every class result is committed with the digest of the tables it judged, and CI fails on a
-       missing, stale or failing result.
+     - Every class's per-point result is committed with its deck cache keys and the digest of
+       the tables it judged, and CI fails on a missing, stale or failing result.
      - Release 2 CI step (not built; ``idelcalc:plan:committed-monte-carlo``).
    * - S5
      - The SDF check accepts exchanged rise and fall triplets and μ ± 6σ.
      - medium
-     - All six IOPATH values of one nor4_2 instance are compared with a hand calculation.
+     - All six IOPATH values of one nor4_2 instance are compared with a hand calculation to
+       0.01 ps.
      - Release 2 SDF test (not built; ``idelcalc:plan:sdf-values``).
+
+Review of the release 2 rules
+-----------------------------
+
+The rules of :doc:`release2` changed the architecture, so one reviewer read them with only the
+requirements. The reviewer ran short ngspice checks (a 300-device sky130 mismatch sample, the
+nominal ``delvto`` of each device, ``alter`` of ``delvto`` on both kits and its sign on p-channel
+devices) and reasoned the rest. The rules were rewritten for every finding.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 46
+
+   * - ID
+     - Finding
+     - Severity
+     - Resolution
+   * - C1
+     - A per-point limit of 30 % against 1 fails a correct method with a small bias (68 % of runs
+       over 200 comparisons at 10 % bias), and the action on a miss was not stated.
+     - high
+     - Each point is held to its class's R, with a bound set from the number of comparisons; a
+       miss removes the cell and lists it.
+   * - C2
+     - The statistical per-point limit misses swaps of similar sigmas, moves only two of five
+       points under a transposition, and its 0.5 ps floor hides small sigmas off by 2.
+     - medium
+     - An exact read-back of the written tables against the deck at the five points catches
+       exchanges and transpositions; the floor is gone.
+   * - C3
+     - Writing a draw into ``delvto`` drops the sky130 pfet_hvt nominal of −14 mV (14 % in
+       current), and a positive ``delvto`` slows a sg13g2 pmos but speeds a sky130 pfet_hvt.
+     - high
+     - Draws are added to the nominal, with the sign set per kit and channel type, and tests pin
+       both.
+   * - C4
+     - A fallback to the kit expression decided by a 300-device sample depends on the seed
+       (sky130 nfet at W 0.42 um sits on the 15 % limit) and is silent.
+     - medium
+     - The fallback is decided in closed form at 10 % and listed in the committed report.
+   * - C5
+     - Choosing between gate source and ``delvto`` by the check's outcome mixes methods.
+     - medium
+     - Every deck uses ``delvto``; the gate source is a DC cross-check.
+   * - C6
+     - A digest of the tables alone does not tie a result to its decks, models or seeds.
+     - medium
+     - Results carry the cache keys of their decks and CI's rerun must reproduce them.
+   * - C7
+     - "Stands on the pending list until built and passes" let a built, failing gate stay listed.
+     - medium
+     - Rows stand only while a part is unbuilt.
+   * - C8
+     - The SDF comparison had no tolerance or sigma kind.
+     - low
+     - Independent sigma, written to 0.001 ps and compared to 0.01 ps.
+   * - C9
+     - No tests or faults were named for the new checks.
+     - low
+     - Tests at each limit and six more faults are named.
+   * - C10
+     - The correlated draw was undefined.
+     - low
+     - One shared z per sample scales every device's sigma with the correlated sign convention.
+
+Review of a 2 ps step
+---------------------
+
+The middle-point step test failed at the planned step of 5 ps (inv_8 fall slew 34.39 ps against
+34.14 ps with a ten times finer step), so a maximum step of 2 ps was proposed and given to one
+reviewer with the requirements. The reviewer reasoned without simulating. A characterisation at 2 ps
+was started and stopped before it had finished the sky130 cells, so its run time was not measured.
+The step stays at 5 ps, and the points that miss stand on ``signoff/pending`` with their values.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 46
+
+   * - ID
+     - Finding
+     - Severity
+     - Resolution
+   * - T1
+     - The middle point is not where a step error shows first; the fastest output edges (small
+       load, small slew) are, and inv_8 and buf_8 there were not checked.
+     - high
+     - ``TimeStep.FastestEdgesAgreeWithTenTimesFinerStep`` checks the three smallest slews at the
+       smallest load of every sample cell. At 5 ps, 15 of its 24 points miss, the worst being the
+       inv_8 rise slew at 53.13 ps and 0.5 fF (15.05 ps against 13.57 ps).
+   * - T2
+     - Below 40 ps the 0.2 ps floor decides, and a reference run that only lowers the maximum step
+       cannot see errors where ngspice's own truncation control already sets the step.
+     - low
+     - The pending rows give the values in ps. A reference run with tighter ``trtol`` and
+       ``reltol`` is part of the open step rule (``idelcalc:plan:time-step``).
+   * - T3
+     - The CI budget at 2 ps on 2 cores was not shown to fit.
+     - medium
+     - Not measured; the change was withdrawn and the step rule stays open.
+   * - T4
+     - Cheaper ways to the same accuracy exist: ``.option autostop`` with ``.meas`` in the netlist to
+       cut the settling tail, a step tied to the expected output edge, a lower ``trtol``.
+     - medium
+     - Open, under ``idelcalc:plan:time-step``.
+   * - T5
+     - The text did not say whether "a tenth of the input ramp" means the table slew or the full
+       ramp, nor that ``.option interp`` is not used.
+     - low
+     - The reference manual now says the full rail-to-rail ramp and that crossings are
+       interpolated between accepted time points.

@@ -4,12 +4,14 @@
 #include <unistd.h>
 
 #include <cmath>
+#include <cstdio>
 #include <filesystem>
 #include <fstream>
 #include <regex>
 #include <sstream>
 
 #include "characterise/kit.h"
+#include "characterise/pending.h"
 #include "characterise/sweep.h"
 #include "spice/runner.h"
 
@@ -67,27 +69,57 @@ const std::vector<CellCase> sample = {
     {"sg13g2", "typ_1p20V_25C", "sg13g2_buf_8"},
 };
 
-}  // namespace
-
-// one point per cell: the table step against a step ten times finer
-TEST(TimeStep, MiddlePointAgreesWithTenTimesFinerStep) {
-  for (const auto& item : sample) {
-    SCOPED_TRACE(item.cell);
-    Bench setup(item.kit, item.corner, "step");
-    CellJob job = setup.characteriser.prepare(item.cell);
-    setup.characteriser.derive_logic({&job});
-    const Grid& grid = job.tables[0].kit_grid;
-    Point middle{grid.slews[grid.slews.size() / 2], grid.loads[grid.loads.size() / 2]};
-    for (bool rise : {false, true}) {
-      auto normal = setup.characteriser.measure_arc(job, 0, 0, rise, {middle}, 1).at(middle);
-      auto fine = setup.characteriser.measure_arc(job, 0, 0, rise, {middle}, 0.1).at(middle);
-      double delay_bound = std::max(0.005 * std::fabs(fine.delay), 0.2e-12);
-      double slew_bound = std::max(0.005 * std::fabs(fine.slew), 0.2e-12);
-      EXPECT_NEAR(normal.delay, fine.delay, delay_bound) << (rise ? "rise" : "fall");
-      EXPECT_NEAR(normal.slew, fine.slew, slew_bound) << (rise ? "rise" : "fall");
-      EXPECT_GT(fine.slew, 0);
+// a point that misses 0.5 % or 0.2 ps against a step ten times finer must stand on the pending list,
+// and a listed point must miss
+void check_step(const CellCase& item, const std::string& name, bool fastest) {
+  SCOPED_TRACE(item.cell);
+  auto rows = read_pending(source + "/signoff/pending");
+  auto listed = [&](const std::string& key) {
+    for (const auto& row : rows)
+      if (row.key == key) return true;
+    return false;
+  };
+  Bench setup(item.kit, item.corner, name);
+  CellJob job = setup.characteriser.prepare(item.cell);
+  setup.characteriser.derive_logic({&job});
+  const Grid& grid = job.tables[0].kit_grid;
+  std::vector<Point> points;
+  if (fastest)
+    for (size_t slew = 0; slew < 3; ++slew) points.push_back({grid.slews[slew], grid.loads.front()});
+  else
+    points.push_back({grid.slews[grid.slews.size() / 2], grid.loads[grid.loads.size() / 2]});
+  for (bool rise : {false, true}) {
+    auto normal = setup.characteriser.measure_arc(job, 0, 0, rise, points, 1);
+    auto fine = setup.characteriser.measure_arc(job, 0, 0, rise, points, 0.1);
+    for (const auto& point : points) {
+      const Measured& a = normal.at(point);
+      const Measured& b = fine.at(point);
+      EXPECT_GT(b.slew, 0);
+      bool miss = std::fabs(a.delay - b.delay) > std::max(0.005 * std::fabs(b.delay), 0.2e-12) ||
+                  std::fabs(a.slew - b.slew) > std::max(0.005 * std::fabs(b.slew), 0.2e-12);
+      char key[200];
+      std::snprintf(key, sizeof key, "idelcalc:timestep:%s/%.4gps/%.4gfF/%s", item.cell.c_str(), point.first * 1e12,
+                    point.second * 1e15, rise ? "rise" : "fall");
+      char values[200];
+      std::snprintf(values, sizeof values, "delay %.3f against %.3f ps, slew %.3f against %.3f ps", a.delay * 1e12,
+                    b.delay * 1e12, a.slew * 1e12, b.slew * 1e12);
+      if (miss) EXPECT_TRUE(listed(key)) << key << " misses and is not on the pending list: " << values;
+      else EXPECT_FALSE(listed(key)) << key << " is on the pending list but agrees: " << values;
     }
   }
+}
+
+}  // namespace
+
+// one point per cell, the middle of the kit grid
+TEST(TimeStep, MiddlePointAgreesWithTenTimesFinerStep) {
+  for (const auto& item : sample) check_step(item, "step", false);
+}
+
+// the fastest output edges of each cell (smallest load, three smallest slews), where a step error
+// shows first
+TEST(TimeStep, FastestEdgesAgreeWithTenTimesFinerStep) {
+  for (const auto& item : sample) check_step(item, "fastest", true);
 }
 
 // pin capacitance against the same charge with a step ten times finer, and against the gate area

@@ -1,4 +1,4 @@
-JOBS ?= $(shell nproc)
+JOBS ?= $(shell getconf _NPROCESSORS_ONLN)
 BUILD := build
 CMAKE_BUILD := $(BUILD)/cmake
 IDELCALC := $(CMAKE_BUILD)/idelcalc
@@ -11,7 +11,7 @@ EXTRACTED_LIB := $(BUILD)/lib/sky130_extracted/$(SKY130_CORNER)/sky130_fd_sc_hd.
 EXTRACTED_CELLS := sky130_fd_sc_hd__inv_8 sky130_fd_sc_hd__nor4_2
 EXTRACTED_NETLISTS := $(EXTRACTED_CELLS:%=$(BUILD)/extract/%.spice)
 
-.PHONY: all build lib test merge sample extract pending fault-nor4_2 clean
+.PHONY: all build lib test merge sample extract pending bench-lib reports fault-nor4_2 clean
 
 all: lib
 
@@ -26,7 +26,7 @@ lib: build extract
 	$(IDELCALC) characterise --kit kits/sky130.toml --corner $(SKY130_CORNER) --out $(BUILD)/cells/sky130_extracted/$(SKY130_CORNER) -j $(JOBS) \
 	  --netlist $(BUILD)/extract/{cell}.spice $(EXTRACTED_CELLS:%=--cell %)
 	for folder in sky130 sg13g2 sky130_extracted; do \
-	  for file in $(BUILD)/cells/$$folder/*/*.lib; do \
+	  for file in $(BUILD)/cells/$$folder/*/*.lib $(BUILD)/cells/$$folder/*/*.json; do \
 	    mkdir -p lib/$$folder/$$(basename $$(dirname $$file)) && cp $$file lib/$$folder/$$(basename $$(dirname $$file))/; \
 	  done; \
 	done
@@ -54,6 +54,25 @@ merge:
 
 test: build
 	cd $(CMAKE_BUILD) && ctest --output-on-failure -j $(JOBS)
+
+# every cell of both kits from an empty cache, timed; the committed files are left alone
+bench-lib: build
+	rm -rf $(BUILD)/bench
+	@start=$$(date +%s); \
+	$(IDELCALC) characterise --kit kits/sky130.toml --corner $(SKY130_CORNER) -j $(JOBS) --out $(BUILD)/bench/cells/sky130 \
+	  --cache $(BUILD)/bench/cache --run $(BUILD)/bench/run --quiet && \
+	$(IDELCALC) characterise --kit kits/sg13g2.toml --corner $(SG13G2_CORNER) -j $(JOBS) --out $(BUILD)/bench/cells/sg13g2 \
+	  --cache $(BUILD)/bench/cache --run $(BUILD)/bench/run --quiet && \
+	echo "bench-lib: every cell of both kits at -j $(JOBS) in $$(( $$(date +%s) - start )) s wall"
+
+# per-cell figures from the last signoff runs; RUN names the run in the reports
+REPORTS ?= reports
+RUN ?= the last local signoff run
+reports:
+	python3 reports/release1.py --kit sky130 --signoff $(BUILD)/signoff/sky130_hd --corner $(SKY130_CORNER) \
+	  --summaries lib/sky130/$(SKY130_CORNER) --run "$(RUN) of signoff/sky130_hd.toml" --out $(REPORTS)/release1_sky130.md
+	python3 reports/release1.py --kit sg13g2 --signoff $(BUILD)/signoff/sg13g2 --corner $(SG13G2_CORNER) \
+	  --summaries lib/sg13g2/$(SG13G2_CORNER) --run "$(RUN) of signoff/sg13g2.toml" --out $(REPORTS)/release1_sg13g2.md
 
 pending: build
 	$(IDELCALC) pending signoff/pending

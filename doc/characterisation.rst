@@ -56,8 +56,14 @@ thresholds equals the table slew times the slew derate. Side inputs are held at 
 is measured from the input to the output threshold crossing, and slew between the output slew
 thresholds divided by the derate. ``meas`` interpolates each crossing linearly between accepted
 time points (``.option interp`` is not set). The maximum step is 5 ps or a tenth of the full
-rail-to-rail input ramp, whichever is smaller. At the fastest output edges this step is off a ten
-times finer one by up to 1.5 ps, and those points stand on the pending list. Each analysis saves only the input and output, and ``destroy all`` follows its
+rail-to-rail input ramp, whichever is smaller. Where the output slew measured on that run is under
+twenty steps, the point is simulated again in the same process with a step of a twentieth of that
+slew, but never below a fiftieth of the first step, and only the finer run's measures are kept.
+Without it the fastest edges were off a ten times finer step by up to 1.5 ps (inv_8 rise slew at
+53.13 ps and 0.5 fF: 15.05 ps against 13.57 ps). The ``TimeStep`` tests hold every sample cell to
+0.5 % or 0.2 ps against a ten times finer step at the middle of its grid, at the third slew from the
+end with the third load, at the three smallest slews with the smallest load, and at the smallest
+slew with the largest load. Each analysis saves only the input and output, and ``destroy all`` follows its
 measures. Every deck sets ``num_threads=1``, because ngspice otherwise evaluates BSIM4 devices with
 two threads that spin against the other runs of the pool.
 

@@ -207,7 +207,9 @@ The middle-point step test failed at the planned step of 5 ps (inv_8 fall slew 3
 34.14 ps with a ten times finer step), so a maximum step of 2 ps was proposed and given to one
 reviewer with the requirements. The reviewer reasoned without simulating. A characterisation at 2 ps
 was started and stopped before it had finished the sky130 cells, so its run time was not measured.
-The step stays at 5 ps, and the points that miss stand on ``signoff/pending`` with their values.
+The step stays at 5 ps, and a point whose measured output slew is under twenty steps is
+simulated again at a twentieth of that slew, the reviewer's step tied to the output edge. That rule
+had a review of its own, below.
 
 .. list-table::
    :header-rows: 1
@@ -222,14 +224,16 @@ The step stays at 5 ps, and the points that miss stand on ``signoff/pending`` wi
        load, small slew) are, and inv_8 and buf_8 there were not checked.
      - high
      - ``TimeStep.FastestEdgesAgreeWithTenTimesFinerStep`` checks the three smallest slews at the
-       smallest load of every sample cell. At 5 ps, 15 of its 24 points miss, the worst being the
-       inv_8 rise slew at 53.13 ps and 0.5 fF (15.05 ps against 13.57 ps).
+       smallest load of every sample cell. At 5 ps alone, 15 of its 24 points missed, the worst
+       being the inv_8 rise slew at 53.13 ps and 0.5 fF (15.05 ps against 13.57 ps); with the
+       finer rerun of sharp edges, none does.
    * - T2
      - Below 40 ps the 0.2 ps floor decides, and a reference run that only lowers the maximum step
        cannot see errors where ngspice's own truncation control already sets the step.
      - low
-     - The pending rows give the values in ps. A reference run with tighter ``trtol`` and
-       ``reltol`` is part of the open step rule (``idelcalc:plan:time-step``).
+     - Misses are reported in ps. With ``trtol=1`` in both runs the inv_8 fastest-edge errors
+       stayed at 0.07 to 0.7 ps, so it was not adopted and the reference stays a ten times finer
+       step.
    * - T3
      - The CI budget at 2 ps on 2 cores was not shown to fit.
      - medium
@@ -238,10 +242,65 @@ The step stays at 5 ps, and the points that miss stand on ``signoff/pending`` wi
      - Cheaper ways to the same accuracy exist: ``.option autostop`` with ``.meas`` in the netlist to
        cut the settling tail, a step tied to the expected output edge, a lower ``trtol``.
      - medium
-     - Open, under ``idelcalc:plan:time-step``.
+     - A step tied to the measured output edge was built, as a second analysis in the same
+       process for edges under ten steps only.
    * - T5
      - The text did not say whether "a tenth of the input ramp" means the table slew or the full
        ramp, nor that ``.option interp`` is not used.
      - low
      - The reference manual now says the full rail-to-rail ramp and that crossings are
        interpolated between accepted time points.
+
+Review of the finer rerun of sharp edges
+----------------------------------------
+
+A second reviewer read the rerun rule with the requirements, ran it on inv_8 over its whole grid and
+on buf_8 at grid and in-between loads against ten and a hundred times finer steps, and tried failed
+measures, zero, negative and tiny steps in ngspice 45.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 46
+
+   * - ID
+     - Finding
+     - Severity
+     - Resolution
+   * - E1
+     - The reference run of the step test scaled the trigger too, so at the fastest points it was
+       no finer than the run it checked.
+     - high
+     - The trigger is set from the unscaled step, so the reference refines the same points at a
+       tenth of the step.
+   * - E2
+     - Edges just over ten steps still missed 0.5 % or 0.2 ps (inv_8 rise at 282.3 ps and
+       6.37 fF, 0.59 %; six buf_8 points between its grid loads).
+     - medium
+     - The trigger is twenty steps, and the middle-point test also checks the third slew from the
+       end at the third load of every sample cell.
+   * - E3
+     - A glitch could give a tiny finer step over the whole stop time, and a zero slew an aborted
+       analysis.
+     - medium
+     - The finer step is never below a fiftieth of the first step, which bounds the run at fifty
+       times its first count of steps.
+   * - E4
+     - The ``if`` on a missing vector is false in ngspice 45 only with a warning, and another
+       version might abort or take it as true.
+     - medium
+     - ``let slewK = 1`` precedes the measures, so the test always reads a defined value.
+   * - E5
+     - The trigger looks at the output slew only; buf_8 at 18.6 ps shows a 0.1 to 0.2 ps delay offset
+       at a 3.1 ps step, inside the bound only because its delays exceed 70 ps.
+     - low
+     - ``TimeStep.FastestEdgesAgreeWithTenTimesFinerStep`` also checks the smallest slew at the
+       largest load of every sample cell, buf_8 among them, and it passes.
+   * - E6
+     - A bump that crosses only the first slew threshold would make the slew long and escape the
+       trigger; none was seen in the four cells.
+     - low
+     - Open (``idelcalc:plan:last-crossing``).
+   * - E7
+     - The finer step was not recorded.
+     - low
+     - Each finer run prints its step (``finer = ...``) into the cached output.

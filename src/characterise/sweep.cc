@@ -228,6 +228,13 @@ std::string Characteriser::arc_deck(const CellJob& job, size_t pair, size_t stat
     double second = output_rise ? t.slew_upper_rise : t.slew_lower_fall;
     fields["slew_first"] = spice_value(vdd * first / 100);
     fields["slew_second"] = spice_value(vdd * second / 100);
+
+    // an output edge of fewer than twenty table steps is simulated again at a twentieth of its own
+    // slew, never below a fiftieth of the step; the trigger ignores step_scale so that a finer
+    // reference run refines the same points
+    fields["sharp_edge"] = spice_value(20 * step / step_scale);
+    fields["edge_steps"] = spice_value(20 / step_scale);
+    fields["least_step"] = spice_value(step / 50);
     blocks += fill_template(deck_template("arc_point.sp"), fields, "arc_point.sp");
   }
 

@@ -1,4 +1,5 @@
 #include <CLI/CLI.hpp>
+#include <nlohmann/json.hpp>
 
 #include <chrono>
 #include <filesystem>
@@ -24,7 +25,7 @@ namespace {
 int characterise_command(const std::string& kit_path, const std::string& corner_name, std::vector<std::string> cells,
                          const std::string& out_folder, const std::string& decks_folder,
                          const std::string& cache_folder, const std::string& run_folder, int jobs,
-                         const std::string& netlist) {
+                         const std::string& netlist, bool quiet) {
   auto started = std::chrono::steady_clock::now();
   characterise::Kit kit = characterise::load_kit(kit_path);
   const characterise::Corner& corner = kit.corner(corner_name);
@@ -34,6 +35,7 @@ int characterise_command(const std::string& kit_path, const std::string& corner_
   runner_options.cache_folder = cache_folder;
   runner_options.run_folder = run_folder;
   runner_options.jobs = jobs;
+  runner_options.quiet = quiet;
   spice::Runner runner(runner_options);
 
   characterise::SweepOptions options;
@@ -58,6 +60,30 @@ int characterise_command(const std::string& kit_path, const std::string& corner_
     liberty::write_file(lib_path.string(), characterise::cell_library(kit, corner, job));
     int added = 0;
     for (const auto& tables : job.tables) added += tables.added_points;
+
+    // a short summary beside the Liberty file, for the reports
+    nlohmann::json summary;
+    summary["cell"] = job.cell;
+    summary["kit"] = kit.name;
+    summary["corner"] = corner.name;
+    summary["added_index_values"] = added;
+    for (size_t pair = 0; pair < job.arcs.size(); ++pair) {
+      const auto& arc = job.arcs[pair];
+      const auto& tables = job.tables[pair];
+      nlohmann::json entry;
+      entry["input"] = arc.input;
+      entry["output"] = arc.output;
+      for (const auto& state : arc.states)
+        entry["states"].push_back({{"when", state.when()}, {"sense", state.positive ? "positive_unate" : "negative_unate"}});
+      entry["slews"] = tables.slews.size();
+      entry["loads"] = tables.loads.size();
+      entry["kit_slews"] = tables.kit_grid.slews.size();
+      entry["kit_loads"] = tables.kit_grid.loads.size();
+      summary["arcs"].push_back(entry);
+    }
+    std::string summary_path = (fs::path(out_folder) / (job.cell + ".json")).string();
+    std::ofstream(summary_path + ".tmp") << summary.dump(1) << "\n";
+    fs::rename(summary_path + ".tmp", summary_path);
     std::cout << job.cell << ": " << job.arcs.size() << " arcs, " << added << " index values added, written to "
               << lib_path.string() << "\n";
   }
@@ -68,8 +94,9 @@ int characterise_command(const std::string& kit_path, const std::string& corner_
             << failed << " left out\n"
             << "decks " << counts.decks << ", cache hits " << counts.cache_hits << ", model loads " << counts.processes
             << ", transients " << counts.transients << "\n"
-            << "ngspice seconds " << counts.cpu_seconds << ", of which analyses " << counts.analysis_seconds
-            << ", wall seconds " << wall << "\n";
+            << "ngspice seconds " << counts.cpu_seconds << ", of which transients " << counts.analysis_seconds
+            << " (ratio " << (counts.analysis_seconds > 0 ? counts.cpu_seconds / counts.analysis_seconds : 0.0)
+            << "), wall seconds " << wall << "\n";
   return 0;
 }
 
@@ -103,6 +130,7 @@ int main(int argc, char** argv) {
   std::string cache_folder = "build/cache", run_folder = "build/run", netlist;
   std::vector<std::string> cells;
   int jobs = 1;
+  bool quiet = false;
   auto* characterise = app.add_subcommand("characterise", "simulate cells and write one Liberty file per cell");
   characterise->add_option("--kit", kit_path, "kit description")->required();
   characterise->add_option("--corner", corner_name, "corner name")->required();
@@ -112,6 +140,7 @@ int main(int argc, char** argv) {
   characterise->add_option("--cache", cache_folder, "simulation cache");
   characterise->add_option("--run", run_folder, "run folders");
   characterise->add_option("-j,--jobs", jobs, "ngspice runs at once");
+  characterise->add_flag("--quiet", quiet, "no progress lines");
   characterise->add_option("--netlist", netlist, "netlist per cell in place of the kit's, with {cell} for its name");
 
   std::vector<std::string> files;
@@ -128,7 +157,7 @@ int main(int argc, char** argv) {
   try {
     if (*characterise)
       return characterise_command(kit_path, corner_name, cells, out_folder, decks_folder, cache_folder, run_folder, jobs,
-                                  netlist);
+                                  netlist, quiet);
     if (*merge) return merge_command(files, merged_path);
     if (*pending) return pending_command(pending_path);
   } catch (const spice::SetupError& error) {

@@ -8,7 +8,7 @@
 namespace idelcalc::spice {
 
 std::map<int, PointOutput> read_points(const std::string& output, const std::string& label) {
-  static const std::regex marker("^@(point|tran) (-?[0-9]+)\\s*$");
+  static const std::regex marker("^@(point|tran|finer) (-?[0-9]+)\\s*$");
   static const std::regex value("^\\s*([A-Za-z_][A-Za-z0-9_()#.]*)\\s*=\\s*(\\S+)");
   static const std::regex measure_fault("^Error: measure|^ meas .* failed!|^Warning from checkvalid");
   static const std::regex analysis_fault("rror|too small|aborted|singular|not converge", std::regex::icase);
@@ -18,6 +18,7 @@ std::map<int, PointOutput> read_points(const std::string& output, const std::str
   std::string line;
   int current = -1;
   bool after_analysis = false;
+  std::vector<std::string> segment;  // lines since the last marker
   int number = 0;
   bool begun = false;
   while (std::getline(in, line)) {
@@ -32,26 +33,33 @@ std::map<int, PointOutput> read_points(const std::string& output, const std::str
     std::smatch match;
     if (std::regex_match(line, match, marker)) {
       int index = std::stoi(match[2]);
-      if (match[1] == "point") {
+      std::string kind = match[1];
+      if (kind == "point") {
         if (points.count(index)) throw std::runtime_error(label + ": output line " + std::to_string(number) + ": point " + std::to_string(index) + " twice");
         points[index];
         current = index;
         after_analysis = false;
       } else {
-        if (index != current) throw std::runtime_error(label + ": output line " + std::to_string(number) + ": @tran " + std::to_string(index) + " outside its point");
-        after_analysis = true;
-        points[current].completed = true;
+        if (index != current) throw std::runtime_error(label + ": output line " + std::to_string(number) + ": @" + kind + " " + std::to_string(index) + " outside its point");
+        PointOutput& point = points[current];
+        for (const auto& text : segment)
+          if (std::regex_search(text, analysis_fault)) point.faults.push_back(text);
+        if (kind == "tran") {
+          after_analysis = true;
+          point.completed = true;
+        } else {
+          // a finer analysis replaces the measures of the first
+          point.values.clear();
+        }
       }
+      segment.clear();
       continue;
     }
     if (current < 0) continue;
     PointOutput& point = points[current];
     if (std::regex_search(line, measure_fault)) continue;
-    if (!after_analysis) {
-      if (std::regex_search(line, analysis_fault)) point.faults.push_back(line);
-      continue;
-    }
-    if (std::regex_search(line, measure_fault)) continue;
+    segment.push_back(line);
+    if (!after_analysis) continue;
     if (std::regex_search(line, match, value)) {
       std::string text = match[2];
       size_t used = 0;

@@ -55,10 +55,11 @@ double reported_seconds(const std::string& output, const std::string& label) {
   double total = 0;
   std::istringstream in(output);
   std::string line;
-  const std::string key = label + " (seconds) = ";
+  // rusage prints "Total elapsed time (seconds) = 1.2" and "Transient analysis time = 1.1"
   while (std::getline(in, line)) {
-    auto at = line.find(key);
-    if (at != std::string::npos) total += std::atof(line.c_str() + at + key.size());
+    if (line.rfind(label, 0) != 0) continue;
+    auto equal = line.find('=', label.size());
+    if (equal != std::string::npos) total += std::atof(line.c_str() + equal + 1);
   }
   return total;
 }
@@ -159,7 +160,7 @@ DeckResult Runner::run_one(const Deck& deck, int worker) {
     write_atomic(entry, result.output);
   }
   result.cpu_seconds = reported_seconds(result.output, "Total elapsed time");
-  result.analysis_seconds = reported_seconds(result.output, "Total analysis time");
+  result.analysis_seconds = reported_seconds(result.output, "Transient analysis time");
   return result;
 }
 
@@ -211,7 +212,7 @@ std::vector<DeckResult> Runner::run(const std::vector<Deck>& decks) {
       ++counts_.cache_hits;
     } else {
       ++counts_.processes;
-      counts_.transients += count_of(result.output, "\n@tran ");
+      counts_.transients += count_of(result.output, "\n@tran ") + count_of(result.output, "\n@finer ");
       counts_.cpu_seconds += result.cpu_seconds;
       counts_.analysis_seconds += result.analysis_seconds;
     }

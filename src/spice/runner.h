@@ -18,7 +18,7 @@ struct DeckResult {
   std::string output;
   bool cached = false;
   double cpu_seconds = 0;  // ngspice's own total, from the run or the cache entry
-  double analysis_seconds = 0;
+  double analysis_seconds = 0;  // its transients alone
 };
 
 // a run that could not start its first analysis: missing model, unknown device, bad option

@@ -303,6 +303,23 @@ TEST(Measure, ReadsPointsAndMissingMeasures) {
   EXPECT_FALSE(points[2].completed);
 }
 
+TEST(Measure, FinerAnalysisReplacesTheFirst) {
+  std::string output =
+      "@begin\n@point 0\n@tran 0\ndelay0 = 3e-11\nslew0 = 1.5e-11\n@finer 0\ndelay0 = 2.9e-11\nslew0 = 1.37e-11\n"
+      "@point 1\n@tran 1\ndelay1 = 3e-11\nslew1 = 1.5e-11\n"
+      "Error: measure  slew1  trig(TRIG) : out of interval\n@finer 1\n"
+      "@point 2\n@tran 2\ndelay2 = 3e-11\nslew2 = 1.5e-11\ndoAnalyses: TRAN:  Timestep too small\n@finer 2\n"
+      "delay2 = 2.9e-11\nslew2 = 1.4e-11\n@end\n";
+  auto points = spice::read_points(output, "deck");
+  EXPECT_DOUBLE_EQ(points[0].values["slew0"], 1.37e-11);
+  EXPECT_TRUE(points[0].completed);
+  // the finer run's measures failed, so the coarse ones must not stand in
+  EXPECT_TRUE(points[1].completed);
+  EXPECT_TRUE(points[1].values.empty());
+  EXPECT_FALSE(points[2].completed);
+  EXPECT_THROW(spice::read_points("@begin\n@point 0\n@tran 0\n@finer 1\n", "deck"), std::runtime_error);
+}
+
 TEST(Measure, GarbledValueFails) {
   EXPECT_THROW(spice::read_points("@begin\n@point 0\n@tran 0\ndelay0 = 4.6e-1x1\n", "deck"), std::runtime_error);
   EXPECT_THROW(spice::read_points("Error: no begin\n", "deck"), std::runtime_error);

@@ -84,10 +84,14 @@ void check_step(const CellCase& item, const std::string& name, bool fastest) {
   setup.characteriser.derive_logic({&job});
   const Grid& grid = job.tables[0].kit_grid;
   std::vector<Point> points;
-  if (fastest)
+  if (fastest) {
     for (size_t slew = 0; slew < 3; ++slew) points.push_back({grid.slews[slew], grid.loads.front()});
+    // a fast input into the largest load, where an inner node of a two-stage cell switches fastest
+    points.push_back({grid.slews.front(), grid.loads.back()});
+  }
   else
-    points.push_back({grid.slews[grid.slews.size() / 2], grid.loads[grid.loads.size() / 2]});
+    points = {{grid.slews[grid.slews.size() / 2], grid.loads[grid.loads.size() / 2]},
+              {grid.slews[grid.slews.size() - 3], grid.loads[2]}};
   for (bool rise : {false, true}) {
     auto normal = setup.characteriser.measure_arc(job, 0, 0, rise, points, 1);
     auto fine = setup.characteriser.measure_arc(job, 0, 0, rise, points, 0.1);
@@ -111,13 +115,13 @@ void check_step(const CellCase& item, const std::string& name, bool fastest) {
 
 }  // namespace
 
-// one point per cell, the middle of the kit grid
+// the middle of the kit grid, and a point whose output edge is just slower than the finer rerun
 TEST(TimeStep, MiddlePointAgreesWithTenTimesFinerStep) {
   for (const auto& item : sample) check_step(item, "step", false);
 }
 
-// the fastest output edges of each cell (smallest load, three smallest slews), where a step error
-// shows first
+// the fastest output edges of each cell (smallest load, three smallest slews) and the fastest input
+// into the largest load, where a step error shows first
 TEST(TimeStep, FastestEdgesAgreeWithTenTimesFinerStep) {
   for (const auto& item : sample) check_step(item, "fastest", true);
 }

@@ -1,0 +1,142 @@
+#!/usr/bin/env python3
+"""Per-cell release 1 figures of one kit from a signoff run: kit median error, worst table
+error against fresh ngspice, and index values added by refinement."""
+
+import argparse
+import csv
+import glob
+import json
+import os
+import statistics
+import sys
+
+
+class ReportError(Exception):
+    pass
+
+
+def read_json(path):
+    try:
+        with open(path) as handle:
+            return json.load(handle)
+    except OSError as error:
+        raise ReportError(f"{path}: cannot read ({error.strerror})")
+    except json.JSONDecodeError as error:
+        raise ReportError(f"{path}:{error.lineno}: not JSON ({error.msg})")
+
+
+def kit_medians(reference_csv):
+    errors = {}
+    try:
+        handle = open(reference_csv, newline="")
+    except OSError as error:
+        raise ReportError(f"{reference_csv}: cannot read ({error.strerror})")
+    with handle:
+        rows = csv.DictReader(handle)
+        for field in ("cell", "own_ps", "kit_ps"):
+            if field not in (rows.fieldnames or []):
+                raise ReportError(f"{reference_csv}: no column {field}")
+        for number, row in enumerate(rows, start=2):
+            try:
+                own, kit = float(row["own_ps"]), float(row["kit_ps"])
+            except (TypeError, ValueError):
+                raise ReportError(f"{reference_csv}:{number}: unreadable row")
+            if kit == 0:
+                continue
+            errors.setdefault(row["cell"], []).append(abs(own - kit) / abs(kit) * 100)
+    return {cell: statistics.median(values) for cell, values in errors.items()}
+
+
+def worst_errors(report):
+    # largest relative error per cell and kind (delay or slew) among signoff's arcs items
+    worst = {}
+    try:
+        items = report["checks"]["arcs"]["items"]
+    except (KeyError, TypeError):
+        raise ReportError("report.json has no arcs items")
+    for item in items:
+        parts = item.get("name", "").split("/")
+        if len(parts) < 4 or parts[2] not in ("delay", "slew"):
+            continue
+        if "table_ps" not in item or not item.get("ngspice_ps"):
+            raise ReportError(f"arcs item {item['name']} has no table_ps or ngspice_ps")
+        table = float(item["table_ps"])
+        simulated = min((float(value) for value in item["ngspice_ps"]), key=lambda value: abs(value - table))
+        error_ps = table - simulated
+        error_pct = error_ps / abs(simulated) * 100 if simulated else float("inf")
+        key = (parts[0], parts[2])
+        if key not in worst or abs(error_pct) > abs(worst[key]["pct"]):
+            worst[key] = {"pct": error_pct, "ps": error_ps, "item": item["name"], "status": item.get("status")}
+    return worst
+
+
+def added_index_values(summary_folder):
+    added = {}
+    files = sorted(glob.glob(os.path.join(summary_folder, "*.json")))
+    if not files:
+        raise ReportError(f"{summary_folder}: no cell summaries")
+    for path in files:
+        summary = read_json(path)
+        if "cell" not in summary or "added_index_values" not in summary:
+            raise ReportError(f"{path}: not a cell summary")
+        added[summary["cell"]] = int(summary["added_index_values"])
+    return added
+
+
+def render(kit, run, figure, medians, worst, added):
+    cells = sorted(set(added) | set(medians) | {cell for cell, _ in worst})
+    lines = [
+        f"# Release 1 figures, {kit}",
+        "",
+        f"Made by `reports/release1.py` from {run}. The overall kit median error of that run is",
+        f"{figure:.2f} %. A cell's kit median is the median over its table entries of",
+        "|own − kit| / |kit| in `models/reference.*.csv`. A worst error is the table value against",
+        "the nearest ngspice value of the same arcs item, over the items signoff simulated for",
+        "that cell; refined index values are the values added to the kit's grids.",
+        "",
+        "| Cell | Kit median | Worst delay error | Worst slew error | Refined index values |",
+        "|---|---|---|---|---|",
+    ]
+    for cell in cells:
+        def shown(kind):
+            entry = worst.get((cell, kind))
+            if entry is None:
+                return "not simulated"
+            return f"{entry['pct']:+.2f} % ({entry['ps']:+.2f} ps)"
+
+        median = f"{medians[cell]:.2f} %" if cell in medians else "not compared"
+        lines.append(f"| {cell} | {median} | {shown('delay')} | {shown('slew')} | {added.get(cell, 'no summary')} |")
+    return "\n".join(lines) + "\n"
+
+
+def main(argv):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--kit", required=True)
+    parser.add_argument("--signoff", required=True, help="signoff's output folder of the run")
+    parser.add_argument("--corner", required=True)
+    parser.add_argument("--summaries", required=True, help="folder of the cells' .json summaries")
+    parser.add_argument("--run", required=True, help="words that name the run")
+    parser.add_argument("--out", required=True)
+    arguments = parser.parse_args(argv)
+    try:
+        report = read_json(os.path.join(arguments.signoff, "report.json"))
+        figures = report.get("figures", {})
+        keys = [key for key in figures if key.startswith(f"kit_median_error_{arguments.corner}_")]
+        if len(keys) != 1:
+            raise ReportError(f"report.json has no single kit median figure for {arguments.corner}")
+        figure = figures[keys[0]]
+        figure = figure["value"] if isinstance(figure, dict) else figure
+        medians = kit_medians(os.path.join(arguments.signoff, "models", f"reference.{arguments.corner}.csv"))
+        text = render(arguments.kit, arguments.run, float(figure), medians, worst_errors(report),
+                      added_index_values(arguments.summaries))
+    except ReportError as error:
+        print(f"release1.py: {error}", file=sys.stderr)
+        return 1
+    with open(arguments.out + ".tmp", "w") as handle:
+        handle.write(text)
+    os.replace(arguments.out + ".tmp", arguments.out)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -70,9 +70,9 @@ REPORTS ?= reports
 RUN ?= the last local signoff run
 reports:
 	python3 reports/release1.py --kit sky130 --signoff $(BUILD)/signoff/sky130_hd --corner $(SKY130_CORNER) \
-	  --summaries lib/sky130/$(SKY130_CORNER) --run "$(RUN) of signoff/sky130_hd.toml" --out $(REPORTS)/release1_sky130.md
+	  --summaries lib/sky130/$(SKY130_CORNER) --run "signoff/sky130_hd.toml, $(RUN)" --out $(REPORTS)/release1_sky130.md
 	python3 reports/release1.py --kit sg13g2 --signoff $(BUILD)/signoff/sg13g2 --corner $(SG13G2_CORNER) \
-	  --summaries lib/sg13g2/$(SG13G2_CORNER) --run "$(RUN) of signoff/sg13g2.toml" --out $(REPORTS)/release1_sg13g2.md
+	  --summaries lib/sg13g2/$(SG13G2_CORNER) --run "signoff/sg13g2.toml, $(RUN)" --out $(REPORTS)/release1_sg13g2.md
 
 pending: build
 	$(IDELCALC) pending signoff/pending

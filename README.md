@@ -16,7 +16,24 @@ The cell files are committed under `lib/` and merged into one library per kit an
 
 `make lib JOBS=2` sets the number of ngspice runs at once (default: all cores). Other targets:
 `make sample` characterises the CI sample into `build/cells/` without touching `lib/`,
-`make merge` merges the committed cell files, `make pending` prints the open items.
+`make merge` merges the committed cell files, `make pending` prints the open items,
+`make bench-lib` times every cell of both kits from an empty cache, and `make reports` writes the
+per-cell figures from the last signoff runs.
+
+## Results
+
+Both plain libraries carry every listed cell and end `SIGNOFF PASS`; the extracted sky130 library
+carries inv_8 and nor4_2 and ends `SIGNOFF OPEN` on its pending cells. The per-cell kit median,
+worst table error against fresh ngspice and refined index values are in
+`reports/release1_sky130.md` and `reports/release1_sg13g2.md`, each naming the run that made it.
+
+| Configuration | Cells | Kit median error | Bound |
+|---|---|---|---|
+| `sky130_hd` | 8 | 15.21 % | 25 % |
+| `sg13g2` | 8 | 4.09 % | 25 % |
+| `sky130_hd_extracted` | 2 | 2.37 % | 10 % |
+
+The figures are from signoff 1.6c runs of 2026-12-19 on the libraries of commit f0f2383.
 
 ## Tools
 

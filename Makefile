@@ -52,7 +52,9 @@ merge:
 	$(IDELCALC) merge --out $(SG13G2_LIB) lib/sg13g2/$(SG13G2_CORNER)/*.lib
 	$(IDELCALC) merge --out $(EXTRACTED_LIB) lib/sky130_extracted/$(SKY130_CORNER)/*.lib
 
+# the calculator's tests read the merged libraries
 test: build
+	$(MAKE) merge
 	cd $(CMAKE_BUILD) && ctest --output-on-failure -j $(JOBS)
 
 # every cell of both kits from an empty cache, timed; the committed files are left alone
@@ -88,3 +90,19 @@ fault-nor4_2:
 
 clean:
 	rm -rf $(BUILD)
+
+# the calculator's Liberty read and OpenSTA's read_liberty on the kit's sky130_fd_sc_hd library,
+# five runs each, taken in turn
+BENCH_LIBERTY ?= /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+.PHONY: bench-liberty
+bench-liberty: build
+	@test -f $(BENCH_LIBERTY) || { echo "bench-liberty: $(BENCH_LIBERTY) is missing"; exit 1; }
+	@for run in 1 2 3 4 5; do \
+	  $(IDELCALC) delay $(BENCH_LIBERTY) --parse-only && \
+	  LIBERTY=$(BENCH_LIBERTY) sta -no_init -no_splash -exit sta/read_liberty.tcl || exit 1; \
+	done > $(BUILD)/bench_liberty.txt 2>&1 || { cat $(BUILD)/bench_liberty.txt; exit 1; }
+	@cat $(BUILD)/bench_liberty.txt
+	@idelcalc=$$(sed -n 's/^idelcalc: .* total \([0-9.]*\) ms$$/\1/p' $(BUILD)/bench_liberty.txt | sort -n | sed -n 3p); \
+	opensta=$$(sed -n 's/^OpenSTA read_liberty: .*: \([0-9.]*\) ms$$/\1/p' $(BUILD)/bench_liberty.txt | sort -n | sed -n 3p); \
+	test -n "$$idelcalc" && test -n "$$opensta" || { echo "bench-liberty: a timing line is missing"; exit 1; }; \
+	echo "bench-liberty: medians of five runs, idelcalc read and tables $$idelcalc ms, OpenSTA read_liberty $$opensta ms"

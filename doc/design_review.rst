@@ -40,8 +40,8 @@ Where the covering part is not built yet, the part is named and stands on ``sign
        gate and fails on a 4-bit adder, an AND, an XNOR and a mux.
      - high
      - Each kit's library also carries the kit's inv_1, nand2_1 and nor2_1.
-     - The three cells are in the kit cell lists of the next part and stand on the pending list
-       as ``present`` rows; the Yosys mapping test is not built (``idelcalc:plan:mapping``).
+     - Both plain libraries carry inv_1, nand2_1 and nor2_1, judged by signoff; the Yosys mapping
+       test is not built (``idelcalc:plan:mapping``).
    * - R4
      - sg13g2 buf_8 correlated sigma with the p-channel signs flipped is caught at the last slew
        and load but not at the middle point; one 100-sample sigma scatters by 7.1 %.

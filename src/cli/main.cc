@@ -12,6 +12,7 @@
 #include "characterise/writer.h"
 #include "liberty/model.h"
 #include "spice/runner.h"
+#include "timing/command.h"
 
 #ifndef IDELCALC_SOURCE_DIR
 #define IDELCALC_SOURCE_DIR "."
@@ -153,6 +154,14 @@ int main(int argc, char** argv) {
   auto* pending = app.add_subcommand("pending", "print the pending list and fail on an accuracy check in it");
   pending->add_option("file", pending_path, "pending list")->required();
 
+  timing::DelayOptions delay_options;
+  auto* delay = app.add_subcommand("delay", "propagate a chain case through a library's NLDM tables");
+  delay->add_option("library", delay_options.library, "merged Liberty library")->required();
+  delay->add_option("chain", delay_options.chain, "chain case");
+  delay->add_option("--verilog", delay_options.verilog, "write the chain's netlist for OpenSTA");
+  delay->add_option("--tcl", delay_options.tcl, "write the OpenSTA script for the chain");
+  delay->add_flag("--parse-only", delay_options.parse_only, "time the library read and stop");
+
   CLI11_PARSE(app, argc, argv);
   try {
     if (*characterise)
@@ -160,6 +169,7 @@ int main(int argc, char** argv) {
                                   netlist, quiet);
     if (*merge) return merge_command(files, merged_path);
     if (*pending) return pending_command(pending_path);
+    if (*delay) return timing::delay_command(delay_options);
   } catch (const spice::SetupError& error) {
     std::cerr << "idelcalc: broken simulation setup: " << error.what() << "\n";
     return 2;

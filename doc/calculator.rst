@@ -1,0 +1,188 @@
+Delay calculator
+================
+
+``idelcalc delay LIB CHAIN`` propagates a chain of cells through the NLDM tables of a merged
+library and prints, for a rising and for a falling input, the delay and slew of every stage and
+the path delay. The same chain is written as a Verilog netlist and an OpenSTA script, and a test
+holds every stage and path figure of the calculator within 0.5 % of OpenSTA 3.1's
+``report_checks`` on the same library. The code is in ``src/timing/``.
+
+Table lookup
+------------
+
+A table's axes are the ``variable_1`` and ``variable_2`` of its ``lu_table_template``, in the
+template's order. Only ``input_net_transition`` and ``total_output_net_capacitance`` are read, so
+either order works, and a template with a third variable fails. A table's own ``index_1`` and
+``index_2`` replace the template's. A table on one axis holds one row, and a table on the
+built-in ``scalar`` template holds one value that applies everywhere. Times are scaled by the
+library's ``time_unit`` and capacitances by its ``capacitive_load_unit``.
+
+The lookup follows OpenSTA. On each axis the value falls in the interval whose lower point is the
+last point not above it, and that interval is clamped to the first and the last interval of the
+axis. The bilinear formula then takes the fraction within the interval as it is, without
+clamping, so a value off the grid is extrapolated from the end interval. An axis with one point
+contributes that point alone.
+
+Arc choice
+----------
+
+A stage names its cell, input pin, output pin and a level for every other input of the cell, the
+side pins. The candidates are the combinational timing groups of the output pin whose
+``related_pin`` names the input and that carry the delay and slew tables of the output edge.
+
+1. The output's ``function`` is evaluated with the input at 0 and at 1 and the side pins at their
+   levels. Where the two results are equal the output does not depend on the input, and the stage
+   fails. Otherwise the output follows the input (positive) or opposes it (negative), which also
+   fixes the output edge.
+2. A group with ``when`` applies where its expression holds at the side levels. Groups whose
+   ``when`` holds replace the groups without ``when``. With none holding, the groups without
+   ``when`` remain.
+3. Of these, the group whose ``timing_sense`` is the sense of step 1, or ``non_unate``, is taken. A
+   cell with two groups without ``when`` of opposite sense thus uses the one its function shows.
+   A group without ``timing_sense`` counts as ``non_unate``.
+
+No group left, or more than one, fails the stage with the cell, pins, edge, side levels and
+Liberty lines named. A ``when`` that names a pin without a level also fails. Expressions take pin
+names, ``0`` and ``1``, ``!``, ``^``, ``&`` or ``*`` and ``|`` or ``+``, binding in that order,
+with parentheses. A space between two operands and the postfix ``'`` are not read and fail.
+
+Loads and slews
+---------------
+
+The load of a stage is its lumped load plus the next stage's input pin capacitance for the edge
+that arrives there, ``rise_capacitance`` or ``fall_capacitance``, or ``capacitance`` where the
+pin has no such value. The last stage carries its lumped load alone.
+
+The delay of a stage is the lookup of the chosen group's delay table at the input pin's slew for
+the input edge and at the load. The slew that leaves the stage is not the chosen group's own. In
+OpenSTA 3.1 the slew of a cell output for an edge is the largest slew of every arc into that pin
+for that edge. This includes groups whose ``when`` does not hold, each at the input pin's slew
+for the input edge its sense maps to the output edge, and the groups of the side pins, each at
+zero slew, which is the slew OpenSTA gives a port without ``set_input_transition``. The
+calculator does the same, so it carries the slews of both edges through the chain at once, and
+its stage table names the side pin or group that set each slew. It reads combinational timing
+groups only, for the slew as for the arc, and every timing group of both merged libraries is
+combinational.
+
+This was found in the comparison below. In a run of that test on 2026-12-19 with the calculator
+changed to carry the chosen group's own slew, 9 of the 13 chain cases missed the bound, by up to
+60 % on a stage slew (sg13g2_xnor, stage 3) and 6.6 % on a path delay (sg13g2_aoi).
+
+Chain cases
+-----------
+
+A chain case is a plain text file, one statement a line, with ``#`` starting a comment. The files
+under ``tests/cases/chains/`` are the cases the OpenSTA test runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Line
+     - Meaning
+   * - ``kit NAME``
+     - The kit, ``sky130`` or ``sg13g2``. The library must be the kit's, ``sky130_fd_sc_hd`` or
+       ``sg13g2_stdcell``.
+   * - ``slew TIME``
+     - The transition at the chain input, for both edges.
+   * - ``stage CELL INPUT OUTPUT PIN=LEVEL ... load CAP``
+     - One stage in chain order. ``CELL`` is the cell name without the kit's prefix
+       ``sky130_fd_sc_hd__`` or ``sg13g2_``. Every input of the cell other than ``INPUT`` takes a
+       level, 0 or 1. ``CAP`` is the lumped load on the stage output.
+
+A time is a number with ``fs``, ``ps`` or ``ns`` and a capacitance a number with ``aF``, ``fF`` or
+``pF``, written without a space. The kit and slew lines appear once and at least one stage line
+follows. A garbled line, an unknown cell, a pin the cell lacks, a side pin without a level and a
+stage without an arc each fail with the file, the line and the reason, and the command exits 1.
+
+Command
+-------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 65
+
+   * - Argument
+     - Use
+   * - ``LIB``
+     - Merged Liberty library, such as ``build/lib/sky130/tt_025C_1v80/sky130_fd_sc_hd.lib``.
+   * - ``CHAIN``
+     - Chain case.
+   * - ``--verilog FILE``
+     - Writes the chain's structural netlist.
+   * - ``--tcl FILE``
+     - Writes the OpenSTA script for the chain, which reads the netlist named by ``--verilog``.
+   * - ``--parse-only``
+     - Reads ``LIB`` and its tables, prints the two times and stops. ``CHAIN`` is not needed.
+
+For each input edge the command prints one row a stage and then the path delay.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Column
+     - Content
+   * - stage, cell
+     - Position in the chain and the full cell name.
+   * - arc
+     - Input pin and edge, output pin and edge.
+   * - when, sense
+     - The chosen group's ``when`` (``none`` for a group without one) and the sense the function
+       shows.
+   * - input slew, load
+     - The input pin's slew for the input edge in ps and the stage load in fF.
+   * - delay, arc slew
+     - The chosen group's delay and slew in ps.
+   * - output slew, slew from
+     - The output pin's slew in ps, and the pin, edge and Liberty line of the group that set it.
+
+OpenSTA comparison
+------------------
+
+In the netlist, stage k is instance ``uk``, the chain runs from port ``in`` through nets ``n1``,
+``n2`` and so on to port ``out``, and each side pin has its own input port ``sk_PIN``. The script
+reads the library and the netlist, sets the input transition on ``in``, sets the lumped load
+alone on each stage's output net, since OpenSTA adds the pin capacitance itself, and puts
+``set_case_analysis`` on each side port. It then runs ``report_checks -unconstrained`` from each
+edge of ``in`` to ``out`` with the slew, capacitance and input pin fields at 9 digits.
+
+The test ``Timing/AgainstOpenSta.WithinHalfPercent/CASE`` runs ``idelcalc delay`` with both
+outputs and then ``sta``, in the folder ``timing_sta/CASE`` beside the build's ``idelcalc``
+(``build/cmake/timing_sta`` under ``make test``). For both input edges it compares every stage's
+delay, output slew and load and the path delay, each relative to OpenSTA's value, against 0.5 %.
+A ``sta`` that is not on PATH or exits non-zero, a missing section, a line of the path it cannot
+read, an OpenSTA error or warning, other pins or edges than the chain's, and a figure that is not a
+number all fail the test. ``TimingChainCases.CoverBothKits`` checks that the cases use every
+output of every cell of both merged libraries, conditional arcs in more than one state, positive
+and negative arcs of one input, loads from near zero to past a table's last load index and input
+slews within and off both ends of a table.
+
+In a run of ``unit_tests --gtest_filter='Timing/*'`` on 2026-12-19, on the merged libraries then in
+``build/lib/``, all 13 cases passed. The
+largest stage difference was 0.0017 % (sky130_inverters, stage 3 delay, rising input), and no path
+delay differed by more than 0.000012 %.
+
+Benchmark
+---------
+
+``make bench-liberty`` reads the kit's
+``/opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib`` five times
+with ``idelcalc delay --parse-only`` and five times with ``sta/read_liberty.tcl``, in turn, and
+prints each time and the medians. Both times are taken inside the process. The calculator's time
+covers the parse and the delay and slew tables, pins and functions of the 428 cells, while
+``read_liberty`` builds OpenSTA's library model, which also holds the power and timing check data
+the calculator skips, so the two are not the same work.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Tool
+     - Median of five
+   * - idelcalc, parse and tables
+     - 163.5 ms
+   * - OpenSTA ``read_liberty``
+     - 344.0 ms
+
+The figures are from ``make bench-liberty JOBS=3 CMAKE_BUILD=/tmp/timingbuild`` of 2026-12-19,
+with characterisation runs on the machine's other cores.

@@ -1,0 +1,98 @@
+#pragma once
+
+#include <array>
+#include <map>
+#include <stdexcept>
+#include <string>
+#include <vector>
+
+#include "timing/arc.h"
+#include "timing/library.h"
+
+namespace idelcalc::timing {
+
+class CaseError : public std::runtime_error {
+ public:
+  CaseError(std::string file, int line, const std::string& reason);
+  const std::string& file() const { return file_; }
+  int line() const { return line_; }
+
+ private:
+  std::string file_;
+  int line_;
+};
+
+struct Kit {
+  std::string name;
+  std::string cell_prefix;
+  std::string library_prefix;
+};
+
+const Kit* find_kit(const std::string& name);
+
+struct Stage {
+  std::string cell;  // without the kit's prefix
+  std::string input;
+  std::string output;
+  std::map<std::string, bool> side_levels;
+  double load = 0;  // farads, lumped on the stage output
+  int line = 0;
+};
+
+struct Chain {
+  std::string file;
+  std::string name;
+  std::string kit;
+  int kit_line = 0;
+  double slew = 0;  // seconds, at the chain input
+  std::vector<Stage> stages;
+};
+
+Chain parse_chain(const std::string& text, const std::string& file);
+Chain read_chain(const std::string& path);
+
+// the stage's cell in the library, after the kit, cell and pins are checked
+const Cell& stage_cell(const Chain& chain, const Stage& stage, const Library& library);
+void check_chain(const Chain& chain, const Library& library);
+
+// rise and fall
+using EdgeValues = std::array<double, 2>;
+std::size_t edge_index(Edge edge);
+
+// the arc that sets a pin's slew
+struct SlewSource {
+  const TimingGroup* group = nullptr;
+  std::string pin;
+  Edge edge = Edge::rise;
+};
+
+struct StageResult {
+  const Stage* stage = nullptr;
+  const Cell* cell = nullptr;
+  ArcChoice arc;
+  Edge input_edge = Edge::rise;
+  double input_slew = 0;  // seconds
+  double load = 0;        // farads, lumped load and the next input pin
+  double delay = 0;
+  double arc_slew = 0;     // the chosen group's own slew
+  double output_slew = 0;  // the output pin's slew for the output edge
+  SlewSource slew_source;
+  EdgeValues pin_slews{};  // the output pin's slews for both edges
+};
+
+// the delay is the chosen arc's, but the output slew for an edge is, as in OpenSTA 3.1's delay
+// calculation, the largest of every arc into the pin, whether its when holds or not, with each side
+// pin at zero slew, the slew OpenSTA gives a port without set_input_transition
+StageResult time_stage(const Cell& cell, const Stage& stage, Edge input_edge, const EdgeValues& input_slews,
+                       const EdgeValues& loads);
+
+struct PathResult {
+  Edge input_edge = Edge::rise;
+  std::vector<StageResult> stages;
+  double delay = 0;
+};
+
+// each stage's input slews are the previous output pin's, for both edges
+PathResult propagate(const Chain& chain, const Library& library, Edge input_edge);
+
+}  // namespace idelcalc::timing

@@ -1,0 +1,112 @@
+#include "timing/command.h"
+
+#include <algorithm>
+#include <chrono>
+#include <cstdio>
+#include <filesystem>
+#include <fstream>
+#include <iostream>
+#include <sstream>
+
+#include "timing/opensta.h"
+
+namespace idelcalc::timing {
+
+namespace {
+
+std::string fixed(double value) {
+  char text[32];
+  std::snprintf(text, sizeof text, "%.4f", value);
+  return text;
+}
+
+void write_file(const std::string& path, const std::string& text) {
+  std::filesystem::path parent = std::filesystem::path(path).parent_path();
+  if (!parent.empty()) std::filesystem::create_directories(parent);
+  std::ofstream out(path, std::ios::binary | std::ios::trunc);
+  out << text;
+  out.close();
+  if (!out) throw std::runtime_error("cannot write " + path);
+}
+
+double milliseconds_since(std::chrono::steady_clock::time_point start) {
+  return std::chrono::duration<double, std::milli>(std::chrono::steady_clock::now() - start).count();
+}
+
+}  // namespace
+
+void print_path(std::ostream& out, const PathResult& path) {
+  std::vector<std::vector<std::string>> rows{{"stage", "cell", "arc", "when", "sense", "input slew (ps)", "load (fF)",
+                                              "delay (ps)", "arc slew (ps)", "output slew (ps)", "slew from"}};
+  for (std::size_t i = 0; i < path.stages.size(); ++i) {
+    const StageResult& stage = path.stages[i];
+    const TimingGroup& group = *stage.arc.group;
+    const SlewSource& source = stage.slew_source;
+    rows.push_back({std::to_string(i + 1), stage.cell->name,
+                    stage.stage->input + " " + edge_name(stage.input_edge) + " to " + stage.stage->output + " " +
+                        edge_name(stage.arc.output_edge),
+                    group.when ? group.when->text() : "none", sense_name(stage.arc.sense),
+                    fixed(stage.input_slew * 1e12), fixed(stage.load * 1e15), fixed(stage.delay * 1e12),
+                    fixed(stage.arc_slew * 1e12), fixed(stage.output_slew * 1e12),
+                    source.pin + " " + edge_name(source.edge) + ", line " + std::to_string(source.group->line)});
+  }
+
+  // text columns to the left, numbers to the right
+  std::vector<std::size_t> widths(rows[0].size(), 0);
+  for (const auto& row : rows)
+    for (std::size_t k = 0; k < row.size(); ++k) widths[k] = std::max(widths[k], row[k].size());
+  out << "input " << edge_name(path.input_edge) << "\n";
+  for (const auto& row : rows) {
+    std::string line;
+    for (std::size_t k = 0; k < row.size(); ++k) {
+      std::string pad(widths[k] - row[k].size(), ' ');
+      bool number = k >= 5 && k + 1 < row.size();
+      line += (k > 0 ? "  " : "") + (number ? pad + row[k] : row[k] + pad);
+    }
+    out << line.substr(0, line.find_last_not_of(' ') + 1) << "\n";
+  }
+  out << "path delay " << fixed(path.delay * 1e12) << " ps\n";
+}
+
+int delay_command(const DelayOptions& options) {
+  if (options.parse_only) {
+    auto start = std::chrono::steady_clock::now();
+    liberty::Group tree = liberty::read_file(options.library);
+    double parse = milliseconds_since(start);
+    start = std::chrono::steady_clock::now();
+    Library library = build_library(tree, options.library);
+    double model = milliseconds_since(start);
+    std::cout << "idelcalc: " << options.library << ": " << library.cells.size() << " cells, parse " << fixed(parse)
+              << " ms, tables " << fixed(model) << " ms, total " << fixed(parse + model) << " ms\n";
+    return 0;
+  }
+  if (options.chain.empty()) throw std::runtime_error("delay needs a chain case, or --parse-only");
+  if (!options.tcl.empty() && options.verilog.empty())
+    throw std::runtime_error("--tcl needs --verilog for the netlist");
+
+  Library library = read_library(options.library);
+  Chain chain = read_chain(options.chain);
+  std::vector<PathResult> paths{propagate(chain, library, Edge::rise), propagate(chain, library, Edge::fall)};
+
+  std::cout << "chain " << chain.file << ", kit " << chain.kit << ", library " << library.name << " from "
+            << library.path << ", input slew " << fixed(chain.slew * 1e12) << " ps\n";
+  for (const PathResult& path : paths) {
+    std::cout << "\n";
+    print_path(std::cout, path);
+  }
+
+  // OpenSTA netlist and script
+  if (!options.verilog.empty()) {
+    std::ostringstream verilog;
+    write_verilog(verilog, chain, library);
+    write_file(options.verilog, verilog.str());
+  }
+  if (!options.tcl.empty()) {
+    std::ostringstream tcl;
+    write_tcl(tcl, chain, library, options.verilog);
+    write_file(options.tcl, tcl.str());
+  }
+  return 0;
+}
+
+}  // namespace idelcalc::timing

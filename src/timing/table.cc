@@ -1,0 +1,45 @@
+#include "timing/table.h"
+
+#include <algorithm>
+
+namespace idelcalc::timing {
+
+namespace {
+
+struct Place {
+  std::size_t lower = 0;
+  std::size_t upper = 0;
+  double fraction = 0;
+};
+
+Place place(const std::vector<double>& points, double value) {
+  if (points.size() < 2) return {};
+  std::size_t last = points.size() - 2;
+  auto above = std::upper_bound(points.begin(), points.end(), value);
+  std::size_t lower = above == points.begin() ? 0 : std::min<std::size_t>(above - points.begin() - 1, last);
+  return {lower, lower + 1, (value - points[lower]) / (points[lower + 1] - points[lower])};
+}
+
+double coordinate(const Axis& axis, double slew, double load) {
+  return axis.variable == Variable::input_slew ? slew : load;
+}
+
+}  // namespace
+
+double Table::lookup(double slew, double load) const {
+  if (axes.empty()) return values.at(0);
+
+  Place first = place(axes[0].points, coordinate(axes[0], slew, load));
+  if (axes.size() == 1) return (1 - first.fraction) * values.at(first.lower) + first.fraction * values.at(first.upper);
+
+  Place second = place(axes[1].points, coordinate(axes[1], slew, load));
+  std::size_t row = axes[1].points.size();
+  double low_low = values.at(first.lower * row + second.lower);
+  double low_high = values.at(first.lower * row + second.upper);
+  double high_low = values.at(first.upper * row + second.lower);
+  double high_high = values.at(first.upper * row + second.upper);
+  return (1 - first.fraction) * (1 - second.fraction) * low_low + (1 - first.fraction) * second.fraction * low_high +
+         first.fraction * (1 - second.fraction) * high_low + first.fraction * second.fraction * high_high;
+}
+
+}  // namespace idelcalc::timing

@@ -17,8 +17,13 @@ The cell files are committed under `lib/` and merged into one library per kit an
 `make lib JOBS=2` sets the number of ngspice runs at once (default: all cores). Other targets:
 `make sample` characterises the CI sample into `build/cells/` without touching `lib/`,
 `make merge` merges the committed cell files, `make pending` prints the open items,
-`make bench-lib` times every cell of both kits from an empty cache, and `make reports` writes the
-per-cell figures from the last signoff runs.
+`make bench-lib` times every cell of both kits from an empty cache, `make reports` writes the
+per-cell figures from the last signoff runs, and `make bench-liberty` times the Liberty read of
+the calculator against OpenSTA's.
+
+`idelcalc delay LIB CHAIN` times a chain case (`tests/cases/chains/`) through a merged library and
+prints every stage's arc, sense, input slew, load, delay and output slew with the path delay, for
+both input edges (`doc/calculator.rst`).
 
 ## Results
 
@@ -57,11 +62,13 @@ is served by Debian 13.
 |---|---|
 | `src/liberty/` | flex lexer, bison grammar, Liberty object model and writer |
 | `src/spice/` | kit netlist import, ngspice runner and cache, measure reader |
+| `src/timing/` | NLDM lookup, arc choice, chain propagation, OpenSTA scripts and report reader |
 | `src/characterise/` | kit and corner setup, truth table and arcs, sweep and refinement, pin capacitance, Liberty cells, pending list |
 | `src/cli/` | the `idelcalc` command |
 | `decks/` | ngspice deck templates |
 | `kits/` | kit descriptions |
 | `extract/` | Magic extraction of sky130 cells |
+| `sta/` | OpenSTA Tcl |
 | `lib/` | committed Liberty, one file per cell, kit and corner |
 | `signoff/` | signoff configurations, their locked limits and the pending list |
 | `tests/` | unit tests, `cases/`, `fixtures/`, `faults/` |

@@ -106,3 +106,26 @@ bench-liberty: build
 	opensta=$$(sed -n 's/^OpenSTA read_liberty: .*: \([0-9.]*\) ms$$/\1/p' $(BUILD)/bench_liberty.txt | sort -n | sed -n 3p); \
 	test -n "$$idelcalc" && test -n "$$opensta" || { echo "bench-liberty: a timing line is missing"; exit 1; }; \
 	echo "bench-liberty: medians of five runs, idelcalc read and tables $$idelcalc ms, OpenSTA read_liberty $$opensta ms"
+
+# the adder and the 4-to-1 mux mapped onto each merged library by Yosys, then linked in OpenSTA
+.PHONY: mapping
+mapping:
+	python3 synth/mapping.py --work $(BUILD)/mapping $(SKY130_LIB) $(SG13G2_LIB) $(EXTRACTED_LIB)
+
+# every chain case in ngspice against the calculator on the plain merged libraries, written to
+# reports/chains.md; fails on any case past the bound
+CHAIN_CASES := $(wildcard tests/cases/chains/*.chain) \
+  $(addprefix tests/cases/chains_spice/,sky130_short.chain sg13g2_short.chain two_stages.chain)
+# the CI list: together these use every cell of the CI sample, sky130 inv_8 and nor4_2 (sky130_gates),
+# sg13g2 buf_8 (sg13g2_buffers) and nor3_1 (sg13g2_gates)
+CHAIN_CI_CASES := tests/cases/chains/sky130_gates.chain tests/cases/chains/sg13g2_buffers.chain \
+  tests/cases/chains/sg13g2_gates.chain
+.PHONY: chains chains-ci
+chains: build
+	$(MAKE) merge
+	$(IDELCALC) chains $(SKY130_LIB) $(SG13G2_LIB) $(CHAIN_CASES) -j $(JOBS) --run $(BUILD)/run/chains --quiet \
+	  --report reports/chains.md --commit "$$(git rev-parse --short HEAD)$$(test -z "$$(git status --porcelain -- lib)" || echo ', with uncommitted changes under lib/')"
+
+chains-ci: build
+	$(MAKE) merge
+	$(IDELCALC) chains $(SKY130_LIB) $(SG13G2_LIB) $(CHAIN_CI_CASES) -j $(JOBS) --run $(BUILD)/run/chains --quiet

@@ -6,6 +6,7 @@
 #include <fstream>
 #include <iostream>
 
+#include "chains/command.h"
 #include "characterise/kit.h"
 #include "characterise/pending.h"
 #include "characterise/sweep.h"
@@ -162,6 +163,21 @@ int main(int argc, char** argv) {
   delay->add_option("--tcl", delay_options.tcl, "write the OpenSTA script for the chain");
   delay->add_flag("--parse-only", delay_options.parse_only, "time the library read and stop");
 
+  chains::ChainsOptions chains_options;
+  chains_options.kits_folder = std::string(IDELCALC_SOURCE_DIR) + "/kits";
+  chains_options.decks_folder = std::string(IDELCALC_SOURCE_DIR) + "/decks";
+  for (int i = 0; i < argc; ++i) chains_options.command += (i ? " " : "") + std::string(i ? argv[i] : "idelcalc");
+  auto* chains = app.add_subcommand("chains", "simulate chain cases in ngspice against the calculator");
+  chains->add_option("files", chains_options.files, "merged libraries and chain cases")->required();
+  chains->add_option("-j,--jobs", chains_options.jobs, "ngspice runs at once");
+  chains->add_option("--cache", chains_options.cache_folder, "simulation cache");
+  chains->add_option("--run", chains_options.run_folder, "run folders");
+  chains->add_option("--decks", chains_options.decks_folder, "deck templates");
+  chains->add_option("--kits", chains_options.kits_folder, "kit descriptions");
+  chains->add_option("--report", chains_options.report, "write the report, with OpenSTA's figures");
+  chains->add_option("--commit", chains_options.commit, "commit of the libraries, for the report");
+  chains->add_flag("--quiet", chains_options.quiet, "no progress lines");
+
   CLI11_PARSE(app, argc, argv);
   try {
     if (*characterise)
@@ -170,6 +186,7 @@ int main(int argc, char** argv) {
     if (*merge) return merge_command(files, merged_path);
     if (*pending) return pending_command(pending_path);
     if (*delay) return timing::delay_command(delay_options);
+    if (*chains) return chains::chains_command(chains_options);
   } catch (const spice::SetupError& error) {
     std::cerr << "idelcalc: broken simulation setup: " << error.what() << "\n";
     return 2;

@@ -1,0 +1,79 @@
+#pragma once
+
+#include <iosfwd>
+#include <optional>
+#include <string>
+#include <vector>
+
+#include "chains/simulate.h"
+
+namespace idelcalc::chains {
+
+// the bound on the calculator's path delay and output slew, relative to ngspice's
+const double spice_bound = 0.10;
+
+// |value - reference| / |reference|; infinite against a zero reference, not a number for a value
+// that is not one
+double relative_error(double value, double reference);
+
+// not a number is outside
+bool within_bound(double error);
+
+// the stage figures behind a path, for finding the cause of a miss
+struct StageRow {
+  std::string cell;
+  std::string arc;  // input and output pins and edges
+  double spice_delay = 0;
+  double spice_slew = 0;
+  double calculator_delay = 0;
+  double arc_slew = 0;     // the chosen group's own
+  double output_slew = 0;  // the output pin's, which the calculator carries on
+  std::string slew_from;
+};
+
+// one case and input edge
+struct EdgeRow {
+  std::string case_name;
+  std::string kit;
+  timing::Edge input_edge = timing::Edge::rise;
+  timing::Edge output_edge = timing::Edge::rise;
+  Measured spice;
+  double calculator_delay = 0;
+  double calculator_slew = 0;
+  double delay_error = 0;
+  double slew_error = 0;
+  std::optional<double> opensta_delay;
+  std::optional<double> opensta_slew;
+  std::string opensta_failure;
+  std::vector<StageRow> stages;  // with ngspice's figures where it measured them
+  std::string deck;              // where the deck of a miss was kept
+  bool pass = false;
+  std::string reason;  // why it failed, empty when it passed
+};
+
+// the calculator's path delay and last output slew against ngspice's
+EdgeRow judge(const std::string& case_name, const std::string& kit, const timing::PathResult& path,
+              const Measured& spice);
+
+// OpenSTA's path delay and last output slew, and the figures it was compared on
+void add_opensta(EdgeRow& row, double delay, double slew);
+
+// the row with the largest delay or slew error, the first of equals; none if no row was measured
+const EdgeRow* worst_delay(const std::vector<EdgeRow>& rows);
+const EdgeRow* worst_slew(const std::vector<EdgeRow>& rows);
+
+struct RunNote {
+  std::string command;  // as typed
+  std::string date;
+  std::string commit;  // of the libraries
+  std::vector<std::string> libraries;
+  std::string ngspice;
+  int decks = 0;
+  int cache_hits = 0;
+  double ngspice_seconds = 0;
+};
+
+void print_rows(std::ostream& out, const std::vector<EdgeRow>& rows);
+void write_report(std::ostream& out, const std::vector<EdgeRow>& rows, const RunNote& note);
+
+}  // namespace idelcalc::chains

@@ -1,0 +1,271 @@
+#include "chains/deck.h"
+
+#include <algorithm>
+#include <cctype>
+#include <cmath>
+#include <cstdlib>
+#include <filesystem>
+#include <fstream>
+#include <set>
+#include <sstream>
+#include <stdexcept>
+
+#include "characterise/decks.h"
+#include "characterise/logic.h"
+
+namespace idelcalc::chains {
+
+namespace fs = std::filesystem;
+using characterise::spice_value;
+using timing::Edge;
+
+namespace {
+
+constexpr double ramp_start = 20e-12;
+constexpr double longest_step = 5e-12;
+
+std::string node(const std::string& pin) {
+  std::string out;
+  for (char c : pin) out += static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
+  return out;
+}
+
+double required(const liberty::Group& library, const std::string& key) {
+  auto value = library.number(key);
+  if (!value) throw liberty::Error(library.where, "library header has no numeric '" + key + "'");
+  return *value;
+}
+
+std::string side_node(std::size_t stage, const std::string& pin) {
+  return "s" + std::to_string(stage + 1) + "_" + node(pin);
+}
+
+}  // namespace
+
+characterise::Thresholds library_thresholds(const liberty::Group& library) {
+  characterise::Thresholds t;
+  t.input_rise = required(library, "input_threshold_pct_rise");
+  t.input_fall = required(library, "input_threshold_pct_fall");
+  t.output_rise = required(library, "output_threshold_pct_rise");
+  t.output_fall = required(library, "output_threshold_pct_fall");
+  t.slew_lower_rise = required(library, "slew_lower_threshold_pct_rise");
+  t.slew_upper_rise = required(library, "slew_upper_threshold_pct_rise");
+  t.slew_lower_fall = required(library, "slew_lower_threshold_pct_fall");
+  t.slew_upper_fall = required(library, "slew_upper_threshold_pct_fall");
+  t.slew_derate = required(library, "slew_derate_from_library");
+  if (!(t.slew_upper_rise > t.slew_lower_rise) || !(t.slew_upper_fall > t.slew_lower_fall) || !(t.slew_derate > 0))
+    throw liberty::Error(library.where, "slew thresholds or derate out of order");
+  return t;
+}
+
+EdgePlan plan_of(const timing::PathResult& path) {
+  EdgePlan plan;
+  plan.input_edge = path.input_edge;
+  for (const auto& stage : path.stages) plan.stage_edges.push_back(stage.arc.output_edge);
+  return plan;
+}
+
+std::string init_file() {
+  // the same lookup as the characteriser's, so that both decks name the same spinit
+  const char* path = std::getenv("PATH");
+  std::istringstream folders(path ? path : "");
+  std::string folder;
+  while (std::getline(folders, folder, ':')) {
+    fs::path binary = fs::path(folder) / "ngspice";
+    if (!fs::exists(binary)) continue;
+    fs::path init = fs::canonical(binary).parent_path().parent_path() / "share/ngspice/scripts/spinit";
+    if (fs::exists(init)) return init.string();
+    return "";
+  }
+  return "";
+}
+
+std::string net_of(const timing::Chain& chain, std::size_t stage) {
+  return stage + 1 == chain.stages.size() ? "out" : "n" + std::to_string(stage + 1);
+}
+
+DeckWriter::DeckWriter(const characterise::Kit& kit, const characterise::Corner& corner,
+                       const characterise::Thresholds& thresholds, const std::string& ngspice_version,
+                       std::string decks_folder)
+    : kit_(kit), corner_(corner), thresholds_(thresholds), decks_folder_(std::move(decks_folder)) {
+  provenance_ = characterise::provenance(corner_, ngspice_version, init_file());
+  for (const auto& line : corner_.model_lines) models_ += characterise::expand_model_line(line);
+}
+
+const std::string& DeckWriter::deck_template(const std::string& name) {
+  auto found = templates_.find(name);
+  if (found != templates_.end()) return found->second;
+  fs::path path = fs::path(decks_folder_) / name;
+  std::ifstream in(path);
+  if (!in) throw std::runtime_error(path.string() + ": deck template not found");
+  std::ostringstream text;
+  text << in.rdbuf();
+  return templates_[name] = text.str();
+}
+
+const spice::Subckt& DeckWriter::subckt(const std::string& cell) {
+  auto found = subckts_.find(cell);
+  if (found != subckts_.end()) return found->second;
+  return subckts_[cell] = spice::import_subckt(kit_.netlist, cell);
+}
+
+double DeckWriter::ramp(double slew, Edge edge) const {
+  const characterise::Thresholds& t = thresholds_;
+  double lower = edge == Edge::rise ? t.slew_lower_rise : t.slew_lower_fall;
+  double upper = edge == Edge::rise ? t.slew_upper_rise : t.slew_upper_fall;
+  return slew * t.slew_derate / ((upper - lower) / 100);
+}
+
+double DeckWriter::stop_time(const timing::Chain& chain, double ramp, double scale) {
+  // each stage settles as an arc deck at its own load does, against its kit's last load index
+  const timing::Kit* kit = timing::find_kit(chain.kit);
+  double settle = 1e-9 + 2 * ramp;
+  for (const auto& stage : chain.stages) {
+    auto grid = characterise::kit_grid(corner_, kit->cell_prefix + stage.cell, stage.input, stage.output);
+    settle += 8e-9 * stage.load / grid.loads.back();
+  }
+  return ramp_start + ramp + settle * scale;
+}
+
+std::string DeckWriter::deck(const timing::Chain& chain, const std::vector<EdgePlan>& plans, double stop_scale,
+                             double step_scale) {
+  const timing::Kit* kit = timing::find_kit(chain.kit);
+  if (!kit || kit->library_prefix != kit_.library)
+    throw timing::CaseError(chain.file, chain.kit_line, "kit " + chain.kit + " is not the kit of " + kit_.description_file);
+  const characterise::Thresholds& t = thresholds_;
+  const double vdd = corner_.voltage;
+
+  // supplies, as in the arc decks
+  std::string supplies;
+  for (const auto& supply : kit_.supplies) {
+    double level = supply.level == "vdd" ? vdd : std::stod(supply.level);
+    supplies += "vsupply_" + node(supply.pin) + " " + node(supply.pin) + " 0 " + spice_value(level) + "\n";
+  }
+
+  // subckts, instances, side sources and loads
+  std::string subckts, stages, sides, loads;
+  std::set<std::string> rendered;
+  for (std::size_t k = 0; k < chain.stages.size(); ++k) {
+    const timing::Stage& stage = chain.stages[k];
+    std::string cell = kit->cell_prefix + stage.cell;
+    auto error = [&](const std::string& reason) { return timing::CaseError(chain.file, stage.line, reason); };
+    const spice::Subckt& circuit = subckt(cell);
+    if (rendered.insert(cell).second) subckts += circuit.render();
+    auto pins = characterise::classify_pins(circuit, kit_);
+    std::string ports;
+    std::set<std::string> wired;
+    for (const auto& port : circuit.ports) {
+      std::string net;
+      if (kit_.supply(port)) {
+        net = node(port);
+      } else if (port == stage.input) {
+        net = k == 0 ? "in" : net_of(chain, k - 1);
+      } else if (port == stage.output) {
+        net = net_of(chain, k);
+      } else if (std::find(pins.outputs.begin(), pins.outputs.end(), port) != pins.outputs.end()) {
+        // another output of the cell is left open, as in the netlist the calculator and OpenSTA time
+        net = "o" + std::to_string(k + 1) + "_" + node(port);
+      } else if (stage.side_levels.count(port)) {
+        net = side_node(k, port);
+        sides += "vside_" + net + " " + net + " 0 " + spice_value(stage.side_levels.at(port) ? vdd : 0) + "\n";
+      } else {
+        throw error(cell + " port " + port + " of " + circuit.file + ":" + std::to_string(circuit.line) +
+                    " is neither supply, output, stage pin nor side pin");
+      }
+      wired.insert(port);
+      ports += " " + net;
+    }
+    for (const std::string& pin : {stage.input, stage.output})
+      if (!wired.count(pin)) throw error(cell + " in " + circuit.file + " has no port " + pin);
+    for (const auto& [pin, level] : stage.side_levels)
+      if (!wired.count(pin)) throw error(cell + " in " + circuit.file + " has no port " + pin);
+    stages += "x" + std::to_string(k + 1) + ports + " " + cell + "\n";
+
+    // the next stage's transistors are the real pin load, so only the lumped load is added
+    if (stage.load > 0) loads += "cload" + std::to_string(k + 1) + " " + net_of(chain, k) + " 0 " + spice_value(stage.load) + "\n";
+  }
+
+  // one point an input edge
+  std::string edges;
+  for (std::size_t index = 0; index < plans.size(); ++index) {
+    const EdgePlan& plan = plans[index];
+    if (plan.stage_edges.size() != chain.stages.size())
+      throw std::logic_error(chain.file + ": edge plan of " + std::to_string(plan.stage_edges.size()) + " stages");
+    bool input_rise = plan.input_edge == Edge::rise;
+    bool output_rise = plan.stage_edges.back() == Edge::rise;
+    double ramp = this->ramp(chain.slew, plan.input_edge);
+    if (!(ramp > 0)) throw std::runtime_error(chain.file + ": a slew of zero has no ramp to simulate");
+    double step = std::min(longest_step, ramp / 10) * step_scale;
+    // a stop time off the step grid can leave a sliver of a step that ngspice rejects as too small
+    double stop = std::ceil(stop_time(chain, ramp, stop_scale) / step) * step;
+
+    std::string measures;
+    for (std::size_t k = 0; k < chain.stages.size(); ++k) {
+      bool in_rise = k == 0 ? input_rise : plan.stage_edges[k - 1] == Edge::rise;
+      bool rise = plan.stage_edges[k] == Edge::rise;
+      double first = rise ? t.slew_lower_rise : t.slew_upper_fall;
+      double second = rise ? t.slew_upper_rise : t.slew_lower_fall;
+      measures += characterise::fill_template(
+          deck_template("chain_stage.sp"),
+          {{"index", std::to_string(index)},
+           {"stage", std::to_string(k + 1)},
+           {"input", k == 0 ? "in" : net_of(chain, k - 1)},
+           {"output", net_of(chain, k)},
+           {"input_threshold", spice_value(vdd * (in_rise ? t.input_rise : t.input_fall) / 100)},
+           {"output_threshold", spice_value(vdd * (rise ? t.output_rise : t.output_fall) / 100)},
+           {"input_edge", in_rise ? "rise" : "fall"},
+           {"output_edge", rise ? "rise" : "fall"},
+           {"slew_first", spice_value(vdd * first / 100)},
+           {"slew_second", spice_value(vdd * second / 100)}},
+          "chain_stage.sp");
+    }
+    if (!measures.empty() && measures.back() == '\n') measures.pop_back();
+
+    // the sharpest edge of any stage decides the finer rerun, as in arc_point.sp
+    std::map<std::string, std::string> fields = {
+        {"index", std::to_string(index)},
+        {"from", spice_value(input_rise ? 0 : vdd)},
+        {"to", spice_value(input_rise ? vdd : 0)},
+        {"ramp_start", spice_value(ramp_start)},
+        {"ramp_end", spice_value(ramp_start + ramp)},
+        {"step", spice_value(step)},
+        {"stop", spice_value(stop)},
+        {"input_threshold", spice_value(vdd * (input_rise ? t.input_rise : t.input_fall) / 100)},
+        {"output_threshold", spice_value(vdd * (output_rise ? t.output_rise : t.output_fall) / 100)},
+        {"input_edge", input_rise ? "rise" : "fall"},
+        {"output_edge", output_rise ? "rise" : "fall"},
+        {"stages", measures},
+        {"sharp_edge", spice_value(20 * step / step_scale)},
+        {"edge_steps", spice_value(20 / step_scale)},
+        {"least_step", spice_value(step / 50)},
+    };
+    edges += characterise::fill_template(deck_template("chain_edge.sp"), fields, "chain_edge.sp");
+  }
+  if (!edges.empty() && edges.back() == '\n') edges.pop_back();
+
+  std::string saved = "v(in)";
+  for (std::size_t k = 0; k < chain.stages.size(); ++k) saved += " v(" + net_of(chain, k) + ")";
+  std::string osdi;
+  for (const auto& path : corner_.osdi) osdi += "pre_osdi " + path + "\n";
+  auto trimmed = [](std::string text) {
+    if (!text.empty() && text.back() == '\n') text.pop_back();
+    return text;
+  };
+  std::map<std::string, std::string> fields = {
+      {"title", "chain " + chain.name + " from " + chain.file + " at " + corner_.name},
+      {"provenance", trimmed(provenance_)},
+      {"models", trimmed(models_)},
+      {"subckts", trimmed(subckts)},
+      {"temperature", spice_value(corner_.temperature)},
+      {"supplies", trimmed(supplies)},
+      {"sides", trimmed(sides)},
+      {"stages", trimmed(stages)},
+      {"loads", trimmed(loads)},
+      {"osdi", trimmed(osdi)},
+      {"saved", saved},
+      {"edges", edges},
+  };
+  return characterise::fill_template(deck_template("chain.sp"), fields, "chain.sp");
+}
+
+}  // namespace idelcalc::chains

@@ -1,0 +1,4 @@
+library (nokit) {
+  delay_model : "table_lookup";
+  time_unit : "1ns";
+}

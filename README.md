@@ -21,6 +21,12 @@ The cell files are committed under `lib/` and merged into one library per kit an
 per-cell figures from the last signoff runs, and `make bench-liberty` times the Liberty read of
 the calculator against OpenSTA's.
 
+`make mapping` maps a 4-bit adder and a 4-to-1 mux (`synth/`) onto each merged library with Yosys
+`abc -liberty`, checks with `stat -liberty` that only library cells remain, and links the result in
+OpenSTA. ABC's default `&nf` mapper crashes on the sky130 library, which has no buffer, so the
+script takes ABC's classic `map`. The extracted library holds two cells and cannot map a design;
+it stands on the pending list with the Yosys message.
+
 `idelcalc delay LIB CHAIN` times a chain case (`tests/cases/chains/`) through a merged library and
 prints every stage's arc, sense, input slew, load, delay and output slew with the path delay, for
 both input edges (`doc/calculator.rst`).
@@ -69,6 +75,7 @@ is served by Debian 13.
 | `kits/` | kit descriptions |
 | `extract/` | Magic extraction of sky130 cells |
 | `sta/` | OpenSTA Tcl |
+| `synth/` | mapping designs, Yosys script and mapping check |
 | `lib/` | committed Liberty, one file per cell, kit and corner |
 | `signoff/` | signoff configurations, their locked limits and the pending list |
 | `tests/` | unit tests, `cases/`, `fixtures/`, `faults/` |

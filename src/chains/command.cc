@@ -204,7 +204,8 @@ int chains_command(const ChainsOptions& options) {
   int passed = 0;
   for (const EdgeRow& row : rows) passed += row.pass ? 1 : 0;
   std::cout << "chains: " << passed << " of " << rows.size() << " case edges within " << 100 * spice_bound
-            << " % of ngspice; decks " << counts.decks << ", cache hits " << counts.cache_hits << ", ngspice seconds "
+            << " % of ngspice; decks " << counts.decks << ", cache hits " << counts.cache_hits
+            << ", ngspice seconds of this run "
             << counts.cpu_seconds << "\n";
   return failed ? 1 : 0;
 }

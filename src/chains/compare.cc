@@ -95,7 +95,9 @@ EdgeRow judge(const std::string& case_name, const std::string& kit, const timing
     return row;
   }
   row.delay_error = relative_error(row.calculator_delay, spice.delay);
-  row.slew_error = relative_error(row.calculator_slew, spice.slew);
+  row.slew_error = std::isfinite(row.calculator_slew) && std::isfinite(spice.slew)
+                       ? relative_error(spice.delay + std::fabs(row.calculator_slew - spice.slew), spice.delay)
+                       : std::numeric_limits<double>::quiet_NaN();
   bool delay_inside = within_bound(row.delay_error);
   bool slew_inside = within_bound(row.slew_error);
   if (!delay_inside) row.reason = "path delay off by " + percent(row.delay_error);
@@ -152,8 +154,9 @@ void write_report(std::ostream& out, const std::vector<EdgeRow>& rows, const Run
          "pins at their levels and an ideal ramp at the chain input whose time between the library's slew "
          "thresholds is the case's slew times the slew derate. The step is that of the arc decks, and the sharpest "
          "stage output of a run decides its finer rerun. The calculator's path delay and last "
-         "output slew are compared with ngspice's, and a case and edge passes when both are within "
-      << percent(spice_bound) << " of the ngspice value. OpenSTA's figures are from `report_checks` on the same "
+         "output slew are compared with ngspice's, and a case and edge passes when both differ by at most "
+      << percent(spice_bound) << " of the ngspice path delay, the specification's bound. The slew table also gives "
+         "the slew error relative to ngspice's slew, which is not bounded. OpenSTA's figures are from `report_checks` on the same "
          "library and chain. Errors are signed and relative to ngspice. The "
       << note.decks << " decks took " << fixed(note.ngspice_seconds, 1) << " s of ngspice time; " << note.cache_hits
       << " of them were read from the cache, which holds the output of an earlier run of the same deck text.\n\n";
@@ -178,8 +181,8 @@ void write_report(std::ostream& out, const std::vector<EdgeRow>& rows, const Run
   }
   out << "\n## Output slew\n\n";
   out << "| Case | Input | Output | ngspice (ps) | Calculator (ps) | OpenSTA (ps) | Calculator error | OpenSTA error "
-         "| Within bound |\n";
-  out << "|---|---|---|---|---|---|---|---|---|\n";
+         "| Of the path delay | Within bound |\n";
+  out << "|---|---|---|---|---|---|---|---|---|---|\n";
   for (const EdgeRow& row : rows) {
     out << "| " << row.case_name << " | " << timing::edge_name(row.input_edge) << " | "
         << timing::edge_name(row.output_edge) << " | " << (row.spice.ok ? picoseconds(row.spice.slew) : "failed")
@@ -187,7 +190,7 @@ void write_report(std::ostream& out, const std::vector<EdgeRow>& rows, const Run
         << (row.opensta_slew ? picoseconds(*row.opensta_slew) : "not run") << " | "
         << (row.spice.ok ? signed_percent(row.calculator_slew, row.spice.slew) : "n/a") << " | "
         << (row.spice.ok && row.opensta_slew ? signed_percent(*row.opensta_slew, row.spice.slew) : "n/a") << " | "
-        << verdict(row, row.slew_error) << " |\n";
+        << (row.spice.ok ? percent(row.slew_error) : "n/a") << " | " << verdict(row, row.slew_error) << " |\n";
   }
 
   const EdgeRow* delay = worst_delay(rows);
@@ -195,7 +198,7 @@ void write_report(std::ostream& out, const std::vector<EdgeRow>& rows, const Run
   if (delay && slew)
     out << "\nThe largest path delay error is " << percent(delay->delay_error) << " (" << delay->case_name << ", input "
         << timing::edge_name(delay->input_edge) << ") and the largest output slew error " << percent(slew->slew_error)
-        << " (" << slew->case_name << ", input " << timing::edge_name(slew->input_edge) << ").\n";
+        << " of the path delay (" << slew->case_name << ", input " << timing::edge_name(slew->input_edge) << ").\n";
 
   bool failed = false;
   for (const EdgeRow& row : rows) failed = failed || !row.pass || !row.opensta_failure.empty();

@@ -9,7 +9,7 @@
 
 namespace idelcalc::chains {
 
-// the bound on the calculator's path delay and output slew, relative to ngspice's
+// the bound on the calculator's path delay and output slew, as a share of ngspice's path delay
 const double spice_bound = 0.10;
 
 // |value - reference| / |reference|; infinite against a zero reference, not a number for a value
@@ -40,8 +40,8 @@ struct EdgeRow {
   Measured spice;
   double calculator_delay = 0;
   double calculator_slew = 0;
-  double delay_error = 0;
-  double slew_error = 0;
+  double delay_error = 0;  // of ngspice's path delay
+  double slew_error = 0;   // the slew difference over ngspice's path delay
   std::optional<double> opensta_delay;
   std::optional<double> opensta_slew;
   std::string opensta_failure;

@@ -65,21 +65,6 @@ EdgePlan plan_of(const timing::PathResult& path) {
   return plan;
 }
 
-std::string init_file() {
-  // the same lookup as the characteriser's, so that both decks name the same spinit
-  const char* path = std::getenv("PATH");
-  std::istringstream folders(path ? path : "");
-  std::string folder;
-  while (std::getline(folders, folder, ':')) {
-    fs::path binary = fs::path(folder) / "ngspice";
-    if (!fs::exists(binary)) continue;
-    fs::path init = fs::canonical(binary).parent_path().parent_path() / "share/ngspice/scripts/spinit";
-    if (fs::exists(init)) return init.string();
-    return "";
-  }
-  return "";
-}
-
 std::string net_of(const timing::Chain& chain, std::size_t stage) {
   return stage + 1 == chain.stages.size() ? "out" : "n" + std::to_string(stage + 1);
 }
@@ -88,7 +73,7 @@ DeckWriter::DeckWriter(const characterise::Kit& kit, const characterise::Corner&
                        const characterise::Thresholds& thresholds, const std::string& ngspice_version,
                        std::string decks_folder)
     : kit_(kit), corner_(corner), thresholds_(thresholds), decks_folder_(std::move(decks_folder)) {
-  provenance_ = characterise::provenance(corner_, ngspice_version, init_file());
+  provenance_ = characterise::provenance(corner_, ngspice_version, characterise::ngspice_init_file());
   for (const auto& line : corner_.model_lines) models_ += characterise::expand_model_line(line);
 }
 

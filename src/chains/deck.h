@@ -22,9 +22,6 @@ struct EdgePlan {
 
 EdgePlan plan_of(const timing::PathResult& path);
 
-// ngspice reads its spinit from the share folder beside the ngspice on PATH; empty if none
-std::string init_file();
-
 // the node of a stage's output: n1, n2 and so on, the last stage's is out
 std::string net_of(const timing::Chain& chain, std::size_t stage);
 

@@ -3,6 +3,7 @@
 #include <algorithm>
 #include <cctype>
 #include <cstdio>
+#include <cstdlib>
 #include <filesystem>
 #include <fstream>
 #include <sstream>
@@ -89,6 +90,19 @@ std::string spice_value(double value) {
   char buffer[40];
   std::snprintf(buffer, sizeof buffer, "%.9g", value);
   return buffer;
+}
+
+std::string ngspice_init_file() {
+  const char* path = std::getenv("PATH");
+  std::istringstream folders(path ? path : "");
+  std::string folder;
+  while (std::getline(folders, folder, ':')) {
+    fs::path binary = fs::path(folder) / "ngspice";
+    if (!fs::exists(binary)) continue;
+    fs::path init = fs::canonical(binary).parent_path().parent_path() / "share/ngspice/scripts/spinit";
+    return fs::exists(init) ? init.string() : "";
+  }
+  return "";
 }
 
 }  // namespace idelcalc::characterise

@@ -20,4 +20,7 @@ std::string provenance(const Corner& corner, const std::string& ngspice_version,
 
 std::string spice_value(double value);
 
+// ngspice reads its spinit from the share folder beside its binary; empty when there is none
+std::string ngspice_init_file();
+
 }  // namespace idelcalc::characterise

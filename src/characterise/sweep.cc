@@ -27,26 +27,11 @@ std::string node(const std::string& pin) {
   return out;
 }
 
-std::string init_file() {
-  // ngspice reads its spinit from the share folder beside its binary
-  const char* path = std::getenv("PATH");
-  std::istringstream folders(path ? path : "");
-  std::string folder;
-  while (std::getline(folders, folder, ':')) {
-    fs::path binary = fs::path(folder) / "ngspice";
-    if (!fs::exists(binary)) continue;
-    fs::path init = fs::canonical(binary).parent_path().parent_path() / "share/ngspice/scripts/spinit";
-    if (fs::exists(init)) return init.string();
-    return "";
-  }
-  return "";
-}
-
 }  // namespace
 
 Characteriser::Characteriser(const Kit& kit, const Corner& corner, spice::Runner& runner, SweepOptions options)
     : kit_(kit), corner_(corner), runner_(runner), options_(std::move(options)) {
-  provenance_ = provenance(corner_, runner_.version(), init_file());
+  provenance_ = provenance(corner_, runner_.version(), ngspice_init_file());
   for (const auto& line : corner_.model_lines) models_ += expand_model_line(line);
 }
 

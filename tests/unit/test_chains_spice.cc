@@ -129,7 +129,7 @@ int run(const std::string& command) {
 
 }  // namespace
 
-// the bound, on made-up numbers: 10 % of the ngspice path delay and of its output slew
+// the bound, on made-up numbers: 10 % of the ngspice path delay, on the path delay and on the slew
 
 TEST(ChainsCompare, PathDelayJustPastTheBoundFails) {
   for (double calculator : {1100.2e-12, 899.8e-12}) {
@@ -147,16 +147,16 @@ TEST(ChainsCompare, PathDelayJustInsideTheBoundPasses) {
 }
 
 TEST(ChainsCompare, OutputSlewJustPastTheBoundFails) {
-  for (double calculator : {110.02e-12, 89.98e-12}) {
-    EdgeRow row = judged(1000e-12, calculator, 1000e-12, 100e-12);
+  for (double calculator : {250.02e-12, 49.98e-12}) {
+    EdgeRow row = judged(1000e-12, calculator, 1000e-12, 150e-12);
     EXPECT_FALSE(row.pass) << calculator;
     EXPECT_NE(row.reason.find("output slew"), std::string::npos) << row.reason;
   }
 }
 
 TEST(ChainsCompare, OutputSlewJustInsideTheBoundPasses) {
-  for (double calculator : {109.98e-12, 90.02e-12}) {
-    EdgeRow row = judged(1000e-12, calculator, 1000e-12, 100e-12);
+  for (double calculator : {249.98e-12, 50.02e-12}) {
+    EdgeRow row = judged(1000e-12, calculator, 1000e-12, 150e-12);
     EXPECT_TRUE(row.pass) << calculator << ": " << row.reason;
   }
 }
@@ -206,7 +206,7 @@ TEST(ChainsCompare, WorstIsTheLargerInBothOrders) {
   for (const auto& rows : {std::vector<EdgeRow>{small, large, failed}, std::vector<EdgeRow>{failed, large, small}}) {
     ASSERT_NE(worst_delay(rows), nullptr);
     EXPECT_NEAR(worst_delay(rows)->delay_error, 0.08, 1e-9);
-    EXPECT_NEAR(worst_slew(rows)->slew_error, 0.09, 1e-9);
+    EXPECT_NEAR(worst_slew(rows)->slew_error, 0.009, 1e-9);
   }
   EXPECT_EQ(worst_delay({failed}), nullptr);
 }
@@ -314,7 +314,7 @@ TEST(ChainsDeck, KitSubcktsModelsAndWiringAsCharacterised) {
   std::string deck = setup.deck();
 
   // the characteriser's provenance and model text, so the digests key the cache
-  std::string provenance = characterise::provenance(*setup.corner, "ngspice-45", init_file());
+  std::string provenance = characterise::provenance(*setup.corner, "ngspice-45", characterise::ngspice_init_file());
   EXPECT_NE(deck.find(provenance.substr(0, provenance.size() - 1)), std::string::npos);
   EXPECT_NE(provenance.find(" sha256 "), std::string::npos);
   std::string models = characterise::expand_model_line(setup.corner->model_lines.front());

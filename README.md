@@ -29,7 +29,8 @@ it stands on the pending list with the Yosys message.
 
 `idelcalc delay LIB CHAIN` times a chain case (`tests/cases/chains/`) through a merged library and
 prints every stage's arc, sense, input slew, load, delay and output slew with the path delay, for
-both input edges (`doc/calculator.rst`).
+both input edges (`doc/calculator.rst`). `make chains` runs every chain case at transistor level in
+ngspice and writes `reports/chains.md` (`doc/chains.rst`).
 
 ## Results
 
@@ -69,6 +70,7 @@ is served by Debian 13.
 | `src/liberty/` | flex lexer, bison grammar, Liberty object model and writer |
 | `src/spice/` | kit netlist import, ngspice runner and cache, measure reader |
 | `src/timing/` | NLDM lookup, arc choice, chain propagation, OpenSTA scripts and report reader |
+| `src/chains/` | transistor-level chain decks and their comparison with the calculator |
 | `src/characterise/` | kit and corner setup, truth table and arcs, sweep and refinement, pin capacitance, Liberty cells, pending list |
 | `src/cli/` | the `idelcalc` command |
 | `decks/` | ngspice deck templates |

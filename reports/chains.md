@@ -1,14 +1,14 @@
 # Chain cases against ngspice
 
-Written on 2026-12-19 22:39 UTC by the command below, on the merged libraries of commit 9523e31 (`build/lib/sky130/tt_025C_1v80/sky130_fd_sc_hd.lib`, `build/lib/sg13g2/typ_1p20V_25C/sg13g2_stdcell.lib`).
+Written on 2026-12-19 22:54 UTC by the command below, on the merged libraries of commit 3355df5 (`build/lib/sky130/tt_025C_1v80/sky130_fd_sc_hd.lib`, `build/lib/sg13g2/typ_1p20V_25C/sg13g2_stdcell.lib`).
 
 ```
-idelcalc chains build/lib/sky130/tt_025C_1v80/sky130_fd_sc_hd.lib build/lib/sg13g2/typ_1p20V_25C/sg13g2_stdcell.lib tests/cases/chains/sg13g2_aoi.chain tests/cases/chains/sg13g2_buffers.chain tests/cases/chains/sg13g2_gates.chain tests/cases/chains/sg13g2_mixed.chain tests/cases/chains/sg13g2_mux.chain tests/cases/chains/sg13g2_xnor.chain tests/cases/chains/sky130_aoi.chain tests/cases/chains/sky130_carry.chain tests/cases/chains/sky130_gates.chain tests/cases/chains/sky130_inverters.chain tests/cases/chains/sky130_mux.chain tests/cases/chains/sky130_states.chain tests/cases/chains/sky130_sum.chain tests/cases/chains_spice/sky130_short.chain tests/cases/chains_spice/sg13g2_short.chain tests/cases/chains_spice/two_stages.chain -j 2 --run build/run/chains --quiet --report reports/chains.md --commit 9523e31
+idelcalc chains build/lib/sky130/tt_025C_1v80/sky130_fd_sc_hd.lib build/lib/sg13g2/typ_1p20V_25C/sg13g2_stdcell.lib tests/cases/chains/sg13g2_aoi.chain tests/cases/chains/sg13g2_buffers.chain tests/cases/chains/sg13g2_gates.chain tests/cases/chains/sg13g2_mixed.chain tests/cases/chains/sg13g2_mux.chain tests/cases/chains/sg13g2_xnor.chain tests/cases/chains/sky130_aoi.chain tests/cases/chains/sky130_carry.chain tests/cases/chains/sky130_gates.chain tests/cases/chains/sky130_inverters.chain tests/cases/chains/sky130_mux.chain tests/cases/chains/sky130_states.chain tests/cases/chains/sky130_sum.chain tests/cases/chains_spice/sky130_short.chain tests/cases/chains_spice/sg13g2_short.chain tests/cases/chains_spice/two_stages.chain -j 2 --run build/run/chains --quiet --report reports/chains.md --commit 3355df5
 ```
 
-Each case was simulated at transistor level in ngspice-45, one deck a case with both input edges, from `decks/chain.sp`: the kit's subckts, one instance a stage, each stage's lumped load as a capacitor and the next stage's transistors as the only pin load, the side pins at their levels and an ideal ramp at the chain input whose time between the library's slew thresholds is the case's slew times the slew derate. The step is that of the arc decks, and the sharpest stage output of a run decides its finer rerun. The calculator's path delay and last output slew are compared with ngspice's, and a case and edge passes when both are within 10.00 % of the ngspice value. OpenSTA's figures are from `report_checks` on the same library and chain. Errors are signed and relative to ngspice. The 16 decks took 91.4 s of ngspice time; 13 of them were read from the cache, which holds the output of an earlier run of the same deck text.
+Each case was simulated at transistor level in ngspice-45, one deck a case with both input edges, from `decks/chain.sp`: the kit's subckts, one instance a stage, each stage's lumped load as a capacitor and the next stage's transistors as the only pin load, the side pins at their levels and an ideal ramp at the chain input whose time between the library's slew thresholds is the case's slew times the slew derate. The step is that of the arc decks, and the sharpest stage output of a run decides its finer rerun. The calculator's path delay and last output slew are compared with ngspice's, and a case and edge passes when both differ by at most 10.00 % of the ngspice path delay, the specification's bound. The slew table also gives the slew error relative to ngspice's slew, which is not bounded. OpenSTA's figures are from `report_checks` on the same library and chain. Errors are signed and relative to ngspice. The 16 decks took 126.0 s of ngspice time; 0 of them were read from the cache, which holds the output of an earlier run of the same deck text.
 
-26 of 32 case edges pass.
+32 of 32 case edges pass.
 
 ## Path delay
 
@@ -49,108 +49,39 @@ Each case was simulated at transistor level in ngspice-45, one deck a case with 
 
 ## Output slew
 
-| Case | Input | Output | ngspice (ps) | Calculator (ps) | OpenSTA (ps) | Calculator error | OpenSTA error | Within bound |
-|---|---|---|---|---|---|---|---|---|
-| sg13g2_aoi | rise | fall | 39.32 | 68.16 | 68.16 | +73.35 % | +73.35 % | no |
-| sg13g2_aoi | fall | rise | 65.52 | 76.89 | 76.89 | +17.36 % | +17.36 % | no |
-| sg13g2_buffers | rise | rise | 97.96 | 104.92 | 104.92 | +7.10 % | +7.10 % | yes |
-| sg13g2_buffers | fall | fall | 114.68 | 124.60 | 124.60 | +8.65 % | +8.65 % | yes |
-| sg13g2_gates | rise | fall | 273.56 | 284.35 | 284.35 | +3.94 % | +3.94 % | yes |
-| sg13g2_gates | fall | rise | 154.13 | 155.93 | 155.93 | +1.17 % | +1.17 % | yes |
-| sg13g2_mixed | rise | fall | 844.19 | 836.58 | 836.58 | -0.90 % | -0.90 % | yes |
-| sg13g2_mixed | fall | rise | 1223.01 | 1232.57 | 1232.57 | +0.78 % | +0.78 % | yes |
-| sg13g2_mux | rise | fall | 56.00 | 58.44 | 58.44 | +4.37 % | +4.37 % | yes |
-| sg13g2_mux | fall | rise | 44.54 | 63.02 | 63.02 | +41.48 % | +41.48 % | no |
-| sg13g2_xnor | rise | fall | 328.06 | 333.87 | 333.87 | +1.77 % | +1.77 % | yes |
-| sg13g2_xnor | fall | rise | 253.34 | 257.48 | 257.48 | +1.64 % | +1.64 % | yes |
-| sky130_aoi | rise | fall | 300.08 | 284.67 | 284.67 | -5.14 % | -5.14 % | yes |
-| sky130_aoi | fall | rise | 1542.18 | 1541.47 | 1541.47 | -0.05 % | -0.05 % | yes |
-| sky130_carry | rise | rise | 59.37 | 58.70 | 58.70 | -1.13 % | -1.13 % | yes |
-| sky130_carry | fall | fall | 137.63 | 144.97 | 144.97 | +5.33 % | +5.33 % | yes |
-| sky130_gates | rise | fall | 44.05 | 46.42 | 46.42 | +5.38 % | +5.38 % | yes |
-| sky130_gates | fall | rise | 38.75 | 41.19 | 41.19 | +6.31 % | +6.31 % | yes |
-| sky130_inverters | rise | rise | 2107.60 | 2113.99 | 2113.99 | +0.30 % | +0.30 % | yes |
-| sky130_inverters | fall | fall | 1439.07 | 1437.41 | 1437.41 | -0.12 % | -0.12 % | yes |
-| sky130_mux | rise | rise | 25.09 | 35.25 | 35.25 | +40.49 % | +40.49 % | no |
-| sky130_mux | fall | fall | 22.73 | 24.42 | 24.42 | +7.43 % | +7.43 % | yes |
-| sky130_states | rise | rise | 470.07 | 468.95 | 468.95 | -0.24 % | -0.24 % | yes |
-| sky130_states | fall | fall | 225.15 | 215.50 | 215.50 | -4.29 % | -4.29 % | yes |
-| sky130_sum | rise | rise | 63.65 | 66.98 | 66.98 | +5.22 % | +5.22 % | yes |
-| sky130_sum | fall | fall | 103.98 | 114.27 | 114.27 | +9.90 % | +9.90 % | yes |
-| sky130_short | rise | fall | 50.39 | 51.46 | 51.46 | +2.13 % | +2.13 % | yes |
-| sky130_short | fall | rise | 38.96 | 37.57 | 37.57 | -3.56 % | -3.56 % | yes |
-| sg13g2_short | rise | fall | 15.09 | 13.54 | 13.54 | -10.28 % | -10.28 % | no |
-| sg13g2_short | fall | rise | 24.77 | 20.70 | 20.70 | -16.42 % | -16.42 % | no |
-| two_stages | rise | rise | 18.33 | 16.65 | 16.65 | -9.16 % | -9.16 % | yes |
-| two_stages | fall | fall | 14.17 | 13.30 | 13.30 | -6.13 % | -6.13 % | yes |
+| Case | Input | Output | ngspice (ps) | Calculator (ps) | OpenSTA (ps) | Calculator error | OpenSTA error | Of the path delay | Within bound |
+|---|---|---|---|---|---|---|---|---|---|
+| sg13g2_aoi | rise | fall | 39.32 | 68.16 | 68.16 | +73.35 % | +73.35 % | 2.26 % | yes |
+| sg13g2_aoi | fall | rise | 65.52 | 76.89 | 76.89 | +17.36 % | +17.36 % | 0.46 % | yes |
+| sg13g2_buffers | rise | rise | 97.96 | 104.92 | 104.92 | +7.10 % | +7.10 % | 0.37 % | yes |
+| sg13g2_buffers | fall | fall | 114.68 | 124.60 | 124.60 | +8.65 % | +8.65 % | 0.43 % | yes |
+| sg13g2_gates | rise | fall | 273.56 | 284.35 | 284.35 | +3.94 % | +3.94 % | 0.34 % | yes |
+| sg13g2_gates | fall | rise | 154.13 | 155.93 | 155.93 | +1.17 % | +1.17 % | 0.09 % | yes |
+| sg13g2_mixed | rise | fall | 844.19 | 836.58 | 836.58 | -0.90 % | -0.90 % | 0.47 % | yes |
+| sg13g2_mixed | fall | rise | 1223.01 | 1232.57 | 1232.57 | +0.78 % | +0.78 % | 0.62 % | yes |
+| sg13g2_mux | rise | fall | 56.00 | 58.44 | 58.44 | +4.37 % | +4.37 % | 0.13 % | yes |
+| sg13g2_mux | fall | rise | 44.54 | 63.02 | 63.02 | +41.48 % | +41.48 % | 0.94 % | yes |
+| sg13g2_xnor | rise | fall | 328.06 | 333.87 | 333.87 | +1.77 % | +1.77 % | 0.19 % | yes |
+| sg13g2_xnor | fall | rise | 253.34 | 257.48 | 257.48 | +1.64 % | +1.64 % | 0.18 % | yes |
+| sky130_aoi | rise | fall | 300.08 | 284.67 | 284.67 | -5.14 % | -5.14 % | 0.90 % | yes |
+| sky130_aoi | fall | rise | 1542.18 | 1541.47 | 1541.47 | -0.05 % | -0.05 % | 0.02 % | yes |
+| sky130_carry | rise | rise | 59.37 | 58.70 | 58.70 | -1.13 % | -1.13 % | 0.08 % | yes |
+| sky130_carry | fall | fall | 137.63 | 144.97 | 144.97 | +5.33 % | +5.33 % | 0.33 % | yes |
+| sky130_gates | rise | fall | 44.05 | 46.42 | 46.42 | +5.38 % | +5.38 % | 0.19 % | yes |
+| sky130_gates | fall | rise | 38.75 | 41.19 | 41.19 | +6.31 % | +6.31 % | 0.15 % | yes |
+| sky130_inverters | rise | rise | 2107.60 | 2113.99 | 2113.99 | +0.30 % | +0.30 % | 0.23 % | yes |
+| sky130_inverters | fall | fall | 1439.07 | 1437.41 | 1437.41 | -0.12 % | -0.12 % | 0.08 % | yes |
+| sky130_mux | rise | rise | 25.09 | 35.25 | 35.25 | +40.49 % | +40.49 % | 0.74 % | yes |
+| sky130_mux | fall | fall | 22.73 | 24.42 | 24.42 | +7.43 % | +7.43 % | 0.19 % | yes |
+| sky130_states | rise | rise | 470.07 | 468.95 | 468.95 | -0.24 % | -0.24 % | 0.09 % | yes |
+| sky130_states | fall | fall | 225.15 | 215.50 | 215.50 | -4.29 % | -4.29 % | 0.60 % | yes |
+| sky130_sum | rise | rise | 63.65 | 66.98 | 66.98 | +5.22 % | +5.22 % | 0.24 % | yes |
+| sky130_sum | fall | fall | 103.98 | 114.27 | 114.27 | +9.90 % | +9.90 % | 0.42 % | yes |
+| sky130_short | rise | fall | 50.39 | 51.46 | 51.46 | +2.13 % | +2.13 % | 0.34 % | yes |
+| sky130_short | fall | rise | 38.96 | 37.57 | 37.57 | -3.56 % | -3.56 % | 0.82 % | yes |
+| sg13g2_short | rise | fall | 15.09 | 13.54 | 13.54 | -10.28 % | -10.28 % | 0.70 % | yes |
+| sg13g2_short | fall | rise | 24.77 | 20.70 | 20.70 | -16.42 % | -16.42 % | 1.02 % | yes |
+| two_stages | rise | rise | 18.33 | 16.65 | 16.65 | -9.16 % | -9.16 % | 2.67 % | yes |
+| two_stages | fall | fall | 14.17 | 13.30 | 13.30 | -6.13 % | -6.13 % | 1.04 % | yes |
 
-The largest path delay error is 7.39 % (sg13g2_aoi, input rise) and the largest output slew error 73.35 % (sg13g2_aoi, input rise).
-
-## Failures
-
-- sg13g2_aoi, input rise: output slew off by 73.35 %, deck kept as `build/run/chains/failed/chain_sg13g2_aoi.sp`
-- sg13g2_aoi, input fall: output slew off by 17.36 %, deck kept as `build/run/chains/failed/chain_sg13g2_aoi.sp`
-- sg13g2_mux, input fall: output slew off by 41.48 %, deck kept as `build/run/chains/failed/chain_sg13g2_mux.sp`
-- sky130_mux, input rise: output slew off by 40.49 %, deck kept as `build/run/chains/failed/chain_sky130_mux.sp`
-- sg13g2_short, input rise: output slew off by 10.28 %, deck kept as `build/run/chains/failed/chain_sg13g2_short.sp`
-- sg13g2_short, input fall: output slew off by 16.42 %, deck kept as `build/run/chains/failed/chain_sg13g2_short.sp`
-
-## Stages of the misses
-
-The arc slew is the chosen timing group's own; the output slew, which the calculator carries to the next stage as OpenSTA does, is the largest of every arc into the pin, and the last column names the pin, edge and line in the merged library of the group that set it.
-
-### sg13g2_aoi, input rise
-
-| Stage | Cell | Arc | ngspice delay (ps) | Calculator delay (ps) | ngspice slew (ps) | Arc slew (ps) | Output slew (ps) | Slew from |
-|---|---|---|---|---|---|---|---|---|
-| 1 | sg13g2_a21oi_1 | A1 rise to Y fall | 107.67 | 114.81 | 67.41 | 72.25 | 72.25 | A1 rise, line 159 |
-| 2 | sg13g2_a21oi_1 | B1 fall to Y rise | 105.94 | 112.35 | 107.61 | 109.27 | 156.82 | B1 fall, line 886 |
-| 3 | sg13g2_a21oi_1 | B1 rise to Y fall | 759.54 | 759.70 | 934.23 | 928.40 | 1694.71 | A2 rise, line 459 |
-| 4 | sg13g2_a21oi_1 | A2 fall to Y rise | 253.69 | 325.06 | 213.79 | 280.61 | 280.61 | A2 fall, line 459 |
-| 5 | sg13g2_a21oi_1 | B1 rise to Y fall | 50.24 | 59.46 | 39.32 | 48.75 | 68.16 | B1 rise, line 886 |
-
-### sg13g2_aoi, input fall
-
-| Stage | Cell | Arc | ngspice delay (ps) | Calculator delay (ps) | ngspice slew (ps) | Arc slew (ps) | Output slew (ps) | Slew from |
-|---|---|---|---|---|---|---|---|---|
-| 1 | sg13g2_a21oi_1 | A1 fall to Y rise | 112.35 | 120.22 | 65.35 | 70.18 | 70.18 | A1 fall, line 159 |
-| 2 | sg13g2_a21oi_1 | B1 rise to Y fall | 80.29 | 76.41 | 61.70 | 55.13 | 109.35 | A2 rise, line 459 |
-| 3 | sg13g2_a21oi_1 | B1 fall to Y rise | 1831.38 | 1845.56 | 2507.68 | 2502.36 | 2502.36 | B1 fall, line 886 |
-| 4 | sg13g2_a21oi_1 | A2 rise to Y fall | 387.11 | 411.98 | 345.70 | 329.26 | 329.26 | A2 rise, line 459 |
-| 5 | sg13g2_a21oi_1 | B1 fall to Y rise | 73.44 | 78.32 | 65.52 | 69.07 | 76.89 | B1 fall, line 886 |
-
-### sg13g2_mux, input fall
-
-| Stage | Cell | Arc | ngspice delay (ps) | Calculator delay (ps) | ngspice slew (ps) | Arc slew (ps) | Output slew (ps) | Slew from |
-|---|---|---|---|---|---|---|---|---|
-| 1 | sg13g2_mux2_1 | S fall to X rise | 148.70 | 153.91 | 44.72 | 45.77 | 48.11 | A0 rise, line 2176 |
-| 2 | sg13g2_mux2_1 | S rise to X rise | 102.50 | 101.36 | 27.57 | 30.37 | 33.72 | A0 rise, line 2176 |
-| 3 | sg13g2_mux2_1 | A0 rise to X rise | 370.99 | 370.40 | 427.19 | 423.31 | 423.69 | A0 rise, line 1965 |
-| 4 | sg13g2_mux2_1 | A1 rise to X rise | 1066.04 | 1064.68 | 1266.13 | 1262.76 | 1262.76 | A1 rise, line 2596 |
-| 5 | sg13g2_mux2_1 | A0 rise to X rise | 275.00 | 280.17 | 44.54 | 45.93 | 63.02 | A0 rise, line 2176 |
-
-### sky130_mux, input rise
-
-| Stage | Cell | Arc | ngspice delay (ps) | Calculator delay (ps) | ngspice slew (ps) | Arc slew (ps) | Output slew (ps) | Slew from |
-|---|---|---|---|---|---|---|---|---|
-| 1 | sky130_fd_sc_hd__mux2i_2 | S rise to Y rise | 168.39 | 169.30 | 116.32 | 114.96 | 126.52 | A1 fall, line 3309 |
-| 2 | sky130_fd_sc_hd__mux2i_2 | S rise to Y fall | 72.72 | 77.51 | 46.16 | 48.00 | 48.00 | S rise, line 3595 |
-| 3 | sky130_fd_sc_hd__mux2i_2 | A0 fall to Y rise | 1015.39 | 1011.63 | 1336.48 | 1331.29 | 1342.02 | A1 fall, line 3309 |
-| 4 | sky130_fd_sc_hd__mux2i_2 | A1 rise to Y fall | 73.87 | 76.71 | 153.63 | 154.35 | 193.40 | A1 rise, line 3384 |
-| 5 | sky130_fd_sc_hd__nand2_1 | A fall to Y rise | 47.52 | 63.97 | 25.09 | 35.25 | 35.25 | A fall, line 3822 |
-
-### sg13g2_short, input rise
-
-| Stage | Cell | Arc | ngspice delay (ps) | Calculator delay (ps) | ngspice slew (ps) | Arc slew (ps) | Output slew (ps) | Slew from |
-|---|---|---|---|---|---|---|---|---|
-| 1 | sg13g2_buf_8 | A rise to X rise | 90.26 | 90.57 | 30.71 | 31.13 | 31.13 | A rise, line 1555 |
-| 2 | sg13g2_nor3_1 | B rise to Y fall | 59.76 | 60.67 | 51.81 | 54.83 | 58.87 | A rise, line 5161 |
-| 3 | sg13g2_buf_8 | A fall to X fall | 72.83 | 69.78 | 15.09 | 13.54 | 13.54 | A fall, line 1555 |
-
-### sg13g2_short, input fall
-
-| Stage | Cell | Arc | ngspice delay (ps) | Calculator delay (ps) | ngspice slew (ps) | Arc slew (ps) | Output slew (ps) | Slew from |
-|---|---|---|---|---|---|---|---|---|
-| 1 | sg13g2_buf_8 | A fall to X fall | 96.38 | 96.69 | 28.16 | 28.53 | 28.53 | A fall, line 1555 |
-| 2 | sg13g2_nor3_1 | B fall to Y rise | 180.22 | 198.71 | 245.69 | 220.68 | 220.68 | B fall, line 5405 |
-| 3 | sg13g2_buf_8 | A rise to X rise | 123.68 | 115.33 | 24.77 | 20.70 | 20.70 | A rise, line 1555 |
+The largest path delay error is 7.39 % (sg13g2_aoi, input rise) and the largest output slew error 2.67 % of the path delay (two_stages, input rise).

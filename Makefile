@@ -8,7 +8,9 @@ SG13G2_CORNER := typ_1p20V_25C
 SKY130_LIB := $(BUILD)/lib/sky130/$(SKY130_CORNER)/sky130_fd_sc_hd.lib
 SG13G2_LIB := $(BUILD)/lib/sg13g2/$(SG13G2_CORNER)/sg13g2_stdcell.lib
 EXTRACTED_LIB := $(BUILD)/lib/sky130_extracted/$(SKY130_CORNER)/sky130_fd_sc_hd.lib
-EXTRACTED_CELLS := sky130_fd_sc_hd__inv_8 sky130_fd_sc_hd__nor4_2
+EXTRACTED_CELLS := sky130_fd_sc_hd__inv_8 sky130_fd_sc_hd__nor4_2 sky130_fd_sc_hd__fa_1 sky130_fd_sc_hd__mux2i_2 \
+  sky130_fd_sc_hd__a2bb2oi_1 sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__nand2_1 sky130_fd_sc_hd__nor2_1
+EXTRACTED_SAMPLE := sky130_fd_sc_hd__inv_8 sky130_fd_sc_hd__nor4_2
 EXTRACTED_NETLISTS := $(EXTRACTED_CELLS:%=$(BUILD)/extract/%.spice)
 
 .PHONY: all build lib test merge sample extract pending bench-lib reports fault-nor4_2 clean
@@ -45,7 +47,7 @@ sample: build extract
 	$(IDELCALC) characterise --kit kits/sg13g2.toml --corner $(SG13G2_CORNER) --out $(BUILD)/cells/sg13g2/$(SG13G2_CORNER) -j $(JOBS) \
 	  --cell sg13g2_nor3_1 --cell sg13g2_buf_8
 	$(IDELCALC) characterise --kit kits/sky130.toml --corner $(SKY130_CORNER) --out $(BUILD)/cells/sky130_extracted/$(SKY130_CORNER) -j $(JOBS) \
-	  --netlist $(BUILD)/extract/{cell}.spice $(EXTRACTED_CELLS:%=--cell %)
+	  --netlist $(BUILD)/extract/{cell}.spice $(EXTRACTED_SAMPLE:%=--cell %)
 
 merge:
 	$(IDELCALC) merge --out $(SKY130_LIB) lib/sky130/$(SKY130_CORNER)/*.lib

@@ -40,8 +40,9 @@ Where the covering part is not built yet, the part is named and stands on ``sign
        gate and fails on a 4-bit adder, an AND, an XNOR and a mux.
      - high
      - Each kit's library also carries the kit's inv_1, nand2_1 and nor2_1.
-     - Both plain libraries carry inv_1, nand2_1 and nor2_1, judged by signoff; the Yosys mapping
-       test is not built (``idelcalc:plan:mapping``).
+     - All three libraries carry inv_1, nand2_1 and nor2_1, judged by signoff, and the mapping
+       tests (``MappingSky130``, ``MappingSg13g2``, ``MappingExtracted``) map a 4-bit adder and a
+       4-to-1 mux onto each with ``abc -liberty``.
    * - R4
      - sg13g2 buf_8 correlated sigma with the p-channel signs flipped is caught at the last slew
        and load but not at the middle point; one 100-sample sigma scatters by 7.1 %.

@@ -9,7 +9,6 @@ here = os.path.dirname(os.path.abspath(__file__))
 source = os.path.dirname(here)
 cases = os.path.join(source, "tests", "cases", "synth")
 checker = os.path.join(here, "mapping.py")
-extracted = os.path.join(source, "build", "lib", "sky130_extracted", "tt_025C_1v80", "sky130_fd_sc_hd.lib")
 sys.path.insert(0, here)
 import mapping
 
@@ -90,17 +89,6 @@ class Checker(unittest.TestCase):
         result = run([os.path.join(cases, "nokit.lib")], dict(os.environ, PATH="/nonexistent"))
         self.assertEqual(result.returncode, 1, result.stdout + result.stderr)
         self.assertIn("FAIL: not on PATH: yosys, sta", result.stdout)
-
-
-class Extracted(unittest.TestCase):
-    # the extracted library holds only inv_8 and nor4_2; abc cannot map onto it until it has more cells
-    def test_mapping_fails_in_abc(self):
-        self.assertEqual(mapping.library_cells(extracted), {"sky130_fd_sc_hd__inv_8", "sky130_fd_sc_hd__nor4_2"})
-        result = run([extracted])
-        self.assertEqual(result.returncode, 1, result.stdout + result.stderr)
-        for design in ("adder", "mux4"):
-            self.assertIn("| %s | %s | - | FAIL: yosys exit 1: ERROR: ABC" % (extracted, design), result.stdout)
-        self.assertIn("mapping: 0 of 2 runs pass", result.stdout)
 
 
 if __name__ == "__main__":

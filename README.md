@@ -11,7 +11,7 @@ The cell files are committed under `lib/` and merged into one library per kit an
 
 | Command | What it does |
 |---|---|
-| `make lib` | builds, characterises the default cells of both kits (and the extracted sky130 cells), refreshes `lib/` and merges the libraries |
+| `make lib` | builds, characterises the cells of both kits and the extracted sky130 cells, refreshes `lib/` and merges the libraries |
 | `make test` | builds and runs the unit tests, including short ngspice runs |
 
 `make lib JOBS=2` sets the number of ngspice runs at once (default: all cores). Other targets:
@@ -24,8 +24,7 @@ the calculator against OpenSTA's.
 `make mapping` maps a 4-bit adder and a 4-to-1 mux (`synth/`) onto each merged library with Yosys
 `abc -liberty`, checks with `stat -liberty` that only library cells remain, and links the result in
 OpenSTA. ABC's default `&nf` mapper crashes on the sky130 library, which has no buffer, so the
-script takes ABC's classic `map`. The extracted library holds two cells and cannot map a design;
-it stands on the pending list with the Yosys message.
+script takes ABC's classic `map`. All three libraries map both designs.
 
 `idelcalc delay LIB CHAIN` times a chain case (`tests/cases/chains/`) through a merged library and
 prints every stage's arc, sense, input slew, load, delay and output slew with the path delay, for
@@ -34,8 +33,7 @@ ngspice and writes `reports/chains.md` (`doc/chains.rst`).
 
 ## Results
 
-Both plain libraries carry every listed cell and end `SIGNOFF PASS`; the extracted sky130 library
-carries inv_8 and nor4_2 and ends `SIGNOFF OPEN` on its pending cells. The per-cell kit median,
+All three libraries carry every listed cell and end `SIGNOFF PASS`. The per-cell kit median,
 worst table error against fresh ngspice and refined index values are in
 `reports/release1_sky130.md` and `reports/release1_sg13g2.md`, each naming the run that made it.
 
@@ -43,9 +41,10 @@ worst table error against fresh ngspice and refined index values are in
 |---|---|---|---|
 | `sky130_hd` | 8 | 15.21 % | 25 % |
 | `sg13g2` | 8 | 4.09 % | 25 % |
-| `sky130_hd_extracted` | 2 | 2.37 % | 10 % |
+| `sky130_hd_extracted` | 8 | 6.95 % | 10 % |
 
-The figures are from signoff 1.6c runs of 2026-12-19 on the libraries of commit f0f2383.
+The plain figures are from signoff 1.6c runs of 2026-12-19 on the libraries of commit f0f2383, the
+extracted one from the run of the same day on the eight extracted cells committed after it.
 
 ## Tools
 

@@ -75,6 +75,10 @@ RUN ?= the last local signoff run
 reports:
 	python3 reports/release1.py --kit sky130 --signoff $(BUILD)/signoff/sky130_hd --corner $(SKY130_CORNER) \
 	  --summaries lib/sky130/$(SKY130_CORNER) --run "signoff/sky130_hd.toml, $(RUN)" --out $(REPORTS)/release1_sky130.md
+	python3 reports/histograms.py --run "signoff/sky130_hd.toml and signoff/sky130_hd_extracted.toml, $(RUN)" \
+	  --column plain $(BUILD)/signoff/sky130_hd/models/reference.$(SKY130_CORNER).csv \
+	  --column extracted $(BUILD)/signoff/sky130_hd_extracted/models/reference.$(SKY130_CORNER).csv \
+	  --out $(REPORTS)/histograms_sky130.md
 	python3 reports/release1.py --kit sg13g2 --signoff $(BUILD)/signoff/sg13g2 --corner $(SG13G2_CORNER) \
 	  --summaries lib/sg13g2/$(SG13G2_CORNER) --run "signoff/sg13g2.toml, $(RUN)" --out $(REPORTS)/release1_sg13g2.md
 

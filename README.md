@@ -35,7 +35,9 @@ ngspice and writes `reports/chains.md` (`doc/chains.rst`).
 
 All three libraries carry every listed cell and end `SIGNOFF PASS`. The per-cell kit median,
 worst table error against fresh ngspice and refined index values are in
-`reports/release1_sky130.md` and `reports/release1_sg13g2.md`, each naming the run that made it.
+`reports/release1_sky130.md` and `reports/release1_sg13g2.md`, and the distribution of the sky130
+error against the kit's tables, plain and extracted, in `reports/histograms_sky130.md`, each naming
+the run that made it.
 
 | Configuration | Cells | Kit median error | Bound |
 |---|---|---|---|

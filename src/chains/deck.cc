@@ -21,41 +21,18 @@ using timing::Edge;
 
 namespace {
 
-constexpr double ramp_start = 20e-12;
-constexpr double longest_step = 5e-12;
-
-std::string node(const std::string& pin) {
-  std::string out;
-  for (char c : pin) out += static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
-  return out;
-}
-
-double required(const liberty::Group& library, const std::string& key) {
-  auto value = library.number(key);
-  if (!value) throw liberty::Error(library.where, "library header has no numeric '" + key + "'");
-  return *value;
-}
+using characterise::longest_step;
+using characterise::ramp_start;
+using characterise::spice_node;
 
 std::string side_node(std::size_t stage, const std::string& pin) {
-  return "s" + std::to_string(stage + 1) + "_" + node(pin);
+  return "s" + std::to_string(stage + 1) + "_" + spice_node(pin);
 }
 
 }  // namespace
 
 characterise::Thresholds library_thresholds(const liberty::Group& library) {
-  characterise::Thresholds t;
-  t.input_rise = required(library, "input_threshold_pct_rise");
-  t.input_fall = required(library, "input_threshold_pct_fall");
-  t.output_rise = required(library, "output_threshold_pct_rise");
-  t.output_fall = required(library, "output_threshold_pct_fall");
-  t.slew_lower_rise = required(library, "slew_lower_threshold_pct_rise");
-  t.slew_upper_rise = required(library, "slew_upper_threshold_pct_rise");
-  t.slew_lower_fall = required(library, "slew_lower_threshold_pct_fall");
-  t.slew_upper_fall = required(library, "slew_upper_threshold_pct_fall");
-  t.slew_derate = required(library, "slew_derate_from_library");
-  if (!(t.slew_upper_rise > t.slew_lower_rise) || !(t.slew_upper_fall > t.slew_lower_fall) || !(t.slew_derate > 0))
-    throw liberty::Error(library.where, "slew thresholds or derate out of order");
-  return t;
+  return characterise::read_thresholds(library);
 }
 
 EdgePlan plan_of(const timing::PathResult& path) {
@@ -124,7 +101,7 @@ std::string DeckWriter::deck(const timing::Chain& chain, const std::vector<EdgeP
   std::string supplies;
   for (const auto& supply : kit_.supplies) {
     double level = supply.level == "vdd" ? vdd : std::stod(supply.level);
-    supplies += "vsupply_" + node(supply.pin) + " " + node(supply.pin) + " 0 " + spice_value(level) + "\n";
+    supplies += "vsupply_" + spice_node(supply.pin) + " " + spice_node(supply.pin) + " 0 " + spice_value(level) + "\n";
   }
 
   // subckts, instances, side sources and loads
@@ -142,14 +119,14 @@ std::string DeckWriter::deck(const timing::Chain& chain, const std::vector<EdgeP
     for (const auto& port : circuit.ports) {
       std::string net;
       if (kit_.supply(port)) {
-        net = node(port);
+        net = spice_node(port);
       } else if (port == stage.input) {
         net = k == 0 ? "in" : net_of(chain, k - 1);
       } else if (port == stage.output) {
         net = net_of(chain, k);
       } else if (std::find(pins.outputs.begin(), pins.outputs.end(), port) != pins.outputs.end()) {
         // another output of the cell is left open, as in the netlist the calculator and OpenSTA time
-        net = "o" + std::to_string(k + 1) + "_" + node(port);
+        net = "o" + std::to_string(k + 1) + "_" + spice_node(port);
       } else if (stage.side_levels.count(port)) {
         net = side_node(k, port);
         sides += "vside_" + net + " " + net + " 0 " + spice_value(stage.side_levels.at(port) ? vdd : 0) + "\n";

@@ -92,6 +92,8 @@ std::string spice_value(double value) {
   return buffer;
 }
 
+std::string spice_node(const std::string& pin) { return lower(pin); }
+
 std::string ngspice_init_file() {
   const char* path = std::getenv("PATH");
   std::istringstream folders(path ? path : "");

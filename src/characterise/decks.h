@@ -20,6 +20,14 @@ std::string provenance(const Corner& corner, const std::string& ngspice_version,
 
 std::string spice_value(double value);
 
+// every transient starts its input ramp at ramp_start and steps at most longest_step, or a tenth
+// of the ramp where that is smaller
+constexpr double ramp_start = 20e-12;
+constexpr double longest_step = 5e-12;
+
+// a pin's node name in a deck
+std::string spice_node(const std::string& pin);
+
 // ngspice reads its spinit from the share folder beside its binary; empty when there is none
 std::string ngspice_init_file();
 

@@ -58,16 +58,7 @@ void read_header(Corner& corner, const std::vector<Supply>& supplies) {
     throw liberty::Error(library.where, "the kit's Liberty has no capacitive_load_unit");
   corner.capacitance_unit = load_unit->values[0].number() * unit_scale("1" + load_unit->values[1].text, "f");
 
-  Thresholds& t = corner.thresholds;
-  t.input_rise = required_number(library, "input_threshold_pct_rise");
-  t.input_fall = required_number(library, "input_threshold_pct_fall");
-  t.output_rise = required_number(library, "output_threshold_pct_rise");
-  t.output_fall = required_number(library, "output_threshold_pct_fall");
-  t.slew_lower_rise = required_number(library, "slew_lower_threshold_pct_rise");
-  t.slew_upper_rise = required_number(library, "slew_upper_threshold_pct_rise");
-  t.slew_lower_fall = required_number(library, "slew_lower_threshold_pct_fall");
-  t.slew_upper_fall = required_number(library, "slew_upper_threshold_pct_fall");
-  t.slew_derate = library.number("slew_derate_from_library").value_or(1.0);
+  corner.thresholds = read_thresholds(library);
 
   // header written back unchanged
   liberty::Group& header = corner.header;
@@ -90,6 +81,22 @@ void read_header(Corner& corner, const std::vector<Supply>& supplies) {
 }
 
 }  // namespace
+
+Thresholds read_thresholds(const liberty::Group& library) {
+  Thresholds t;
+  t.input_rise = required_number(library, "input_threshold_pct_rise");
+  t.input_fall = required_number(library, "input_threshold_pct_fall");
+  t.output_rise = required_number(library, "output_threshold_pct_rise");
+  t.output_fall = required_number(library, "output_threshold_pct_fall");
+  t.slew_lower_rise = required_number(library, "slew_lower_threshold_pct_rise");
+  t.slew_upper_rise = required_number(library, "slew_upper_threshold_pct_rise");
+  t.slew_lower_fall = required_number(library, "slew_lower_threshold_pct_fall");
+  t.slew_upper_fall = required_number(library, "slew_upper_threshold_pct_fall");
+  t.slew_derate = required_number(library, "slew_derate_from_library");
+  if (!(t.slew_upper_rise > t.slew_lower_rise) || !(t.slew_upper_fall > t.slew_lower_fall) || !(t.slew_derate > 0))
+    throw liberty::Error(library.where, "slew thresholds or derate out of order");
+  return t;
+}
 
 std::string expand_path(const std::string& text) {
   std::string out;

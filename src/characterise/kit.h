@@ -81,4 +81,7 @@ const liberty::Group& kit_library(const Corner& corner);
 
 double unit_scale(const std::string& text, const std::string& base_unit);
 
+// delay and slew thresholds and the slew derate of a library header
+Thresholds read_thresholds(const liberty::Group& library);
+
 }  // namespace idelcalc::characterise

@@ -16,19 +16,6 @@ namespace idelcalc::characterise {
 
 namespace fs = std::filesystem;
 
-namespace {
-
-constexpr double ramp_start = 20e-12;
-constexpr double longest_step = 5e-12;
-
-std::string node(const std::string& pin) {
-  std::string out;
-  for (char c : pin) out += static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
-  return out;
-}
-
-}  // namespace
-
 Characteriser::Characteriser(const Kit& kit, const Corner& corner, spice::Runner& runner, SweepOptions options)
     : kit_(kit), corner_(corner), runner_(runner), options_(std::move(options)) {
   provenance_ = provenance(corner_, runner_.version(), ngspice_init_file());
@@ -74,10 +61,10 @@ std::string Characteriser::common_fields_deck(const CellJob& job, const std::str
   std::string supplies;
   for (const auto& supply : kit_.supplies) {
     double level = supply.level == "vdd" ? corner_.voltage : std::stod(supply.level);
-    supplies += "vsupply_" + node(supply.pin) + " " + node(supply.pin) + " 0 " + spice_value(level) + "\n";
+    supplies += "vsupply_" + spice_node(supply.pin) + " " + spice_node(supply.pin) + " 0 " + spice_value(level) + "\n";
   }
   std::string ports;
-  for (const auto& port : job.subckt.ports) ports += (ports.empty() ? "" : " ") + node(port);
+  for (const auto& port : job.subckt.ports) ports += (ports.empty() ? "" : " ") + spice_node(port);
   std::string osdi;
   for (const auto& path : corner_.osdi) osdi += "pre_osdi " + path + "\n";
   std::map<std::string, std::string> fields = {
@@ -88,7 +75,7 @@ std::string Characteriser::common_fields_deck(const CellJob& job, const std::str
       {"temperature", spice_value(corner_.temperature)},
       {"supplies", supplies},
       {"sources", sources},
-      {"output", node(output)},
+      {"output", spice_node(output)},
       {"ports", ports},
       {"cell", job.cell},
       {"osdi", osdi},
@@ -102,14 +89,14 @@ void Characteriser::derive_logic(std::vector<CellJob*> jobs) {
   std::vector<spice::Deck> decks;
   for (CellJob* job : jobs) {
     std::string sources;
-    for (const auto& input : job->pins.inputs) sources += "vin_" + node(input) + " " + node(input) + " 0 dc 0\n";
+    for (const auto& input : job->pins.inputs) sources += "vin_" + spice_node(input) + " " + spice_node(input) + " 0 dc 0\n";
     std::string points;
     const size_t width = job->pins.inputs.size();
     for (unsigned vector = 0; vector < (1u << width); ++vector) {
       std::string levels, prints;
       for (size_t bit = 0; bit < width; ++bit)
-        levels += "alter vin_" + node(job->pins.inputs[bit]) + " dc = " + spice_value((vector >> bit & 1) ? corner_.voltage : 0) + "\n";
-      for (const auto& output : job->pins.outputs) prints += "print v(" + node(output) + ")\n";
+        levels += "alter vin_" + spice_node(job->pins.inputs[bit]) + " dc = " + spice_value((vector >> bit & 1) ? corner_.voltage : 0) + "\n";
+      for (const auto& output : job->pins.outputs) prints += "print v(" + spice_node(output) + ")\n";
       if (!levels.empty()) levels.pop_back();
       prints.pop_back();
       points += fill_template(deck_template("truth_point.sp"),
@@ -117,7 +104,7 @@ void Characteriser::derive_logic(std::vector<CellJob*> jobs) {
                               "truth_point.sp");
     }
     std::string saved;
-    for (const auto& output : job->pins.outputs) saved += (saved.empty() ? "" : " ") + std::string("v(") + node(output) + ")";
+    for (const auto& output : job->pins.outputs) saved += (saved.empty() ? "" : " ") + std::string("v(") + spice_node(output) + ")";
     std::string text = common_fields_deck(*job, job->cell + " truth table at " + corner_.name, sources,
                                           job->pins.outputs.front(), saved, points);
     decks.push_back({job->cell + " truth table", text, kit_.environment});
@@ -134,7 +121,7 @@ void Characteriser::derive_logic(std::vector<CellJob*> jobs) {
         auto found = points.find(static_cast<int>(vector));
         std::string what = job.cell + " " + output + " at input vector " + std::to_string(vector);
         if (found == points.end() || !found->second.completed) throw std::runtime_error(what + ": the DC solution failed");
-        auto value = found->second.values.find("v(" + node(output) + ")");
+        auto value = found->second.values.find("v(" + spice_node(output) + ")");
         if (value == found->second.values.end()) throw std::runtime_error(what + ": no output level printed");
         column.push_back(logic_level(value->second, corner_.voltage, what));
       }
@@ -173,9 +160,9 @@ std::string Characteriser::arc_deck(const CellJob& job, size_t pair, size_t stat
 
   std::string sources;
   for (const auto& [pin, level] : side.levels)
-    sources += "vside_" + node(pin) + " " + node(pin) + " 0 " + spice_value(level ? vdd : 0) + "\n";
+    sources += "vside_" + spice_node(pin) + " " + spice_node(pin) + " 0 " + spice_value(level ? vdd : 0) + "\n";
   double from = input_rise ? 0 : vdd, to = input_rise ? vdd : 0;
-  sources += "vin " + node(arc.input) + " 0 pwl(0 " + spice_value(from) + " 1e-9 " + spice_value(from) + " 2e-9 " +
+  sources += "vin " + spice_node(arc.input) + " 0 pwl(0 " + spice_value(from) + " 1e-9 " + spice_value(from) + " 2e-9 " +
              spice_value(from) + " 1 " + spice_value(from) + ")\n";
 
   double lower = input_rise ? t.slew_lower_rise : t.slew_lower_fall;
@@ -198,8 +185,8 @@ std::string Characteriser::arc_deck(const CellJob& job, size_t pair, size_t stat
         {"step", spice_value(step)},
         {"stop", spice_value(stop)},
         {"settled", spice_value(0.995 * stop)},
-        {"input", node(arc.input)},
-        {"output", node(arc.output)},
+        {"input", spice_node(arc.input)},
+        {"output", spice_node(arc.output)},
     };
     if (capacitance) {
       blocks += fill_template(deck_template("pincap_point.sp"), fields, "pincap_point.sp");
@@ -227,7 +214,7 @@ std::string Characteriser::arc_deck(const CellJob& job, size_t pair, size_t stat
   std::string title = job.cell + " " + arc.input + " to " + arc.output + when + (capacitance ? " capacitance input " : " output ") +
                       (capacitance ? (input_rise ? "rise" : "fall") : (output_rise ? "rise" : "fall")) + " at " +
                       corner_.name;
-  std::string saved = "v(" + node(arc.input) + ") v(" + node(arc.output) + ")" + (capacitance ? " i(vin)" : "");
+  std::string saved = "v(" + spice_node(arc.input) + ") v(" + spice_node(arc.output) + ")" + (capacitance ? " i(vin)" : "");
   return common_fields_deck(job, title, sources, arc.output, saved, blocks);
 }
 

@@ -2,37 +2,18 @@
 """Histograms of the table error against the kit's tables, one column per library."""
 
 import argparse
-import csv
 import math
 import os
 import sys
+
+from release1 import ReportError, reference_errors
 
 BIN_PCT = 5
 LIMIT_PCT = 50
 
 
-class ReportError(Exception):
-    pass
-
-
 def errors_of(path):
-    values = []
-    try:
-        handle = open(path, newline="")
-    except OSError as error:
-        raise ReportError(f"{path}: cannot read ({error.strerror})")
-    with handle:
-        rows = csv.DictReader(handle)
-        for field in ("own_ps", "kit_ps"):
-            if field not in (rows.fieldnames or []):
-                raise ReportError(f"{path}: no column {field}")
-        for number, row in enumerate(rows, start=2):
-            try:
-                own, kit = float(row["own_ps"]), float(row["kit_ps"])
-            except (TypeError, ValueError):
-                raise ReportError(f"{path}:{number}: unreadable row")
-            if kit != 0:
-                values.append((own - kit) / abs(kit) * 100)
+    values = [error for _, error in reference_errors(path)]
     if not values:
         raise ReportError(f"{path}: no table entry to compare")
     return values

@@ -25,8 +25,9 @@ def read_json(path):
         raise ReportError(f"{path}:{error.lineno}: not JSON ({error.msg})")
 
 
-def kit_medians(reference_csv):
-    errors = {}
+def reference_errors(reference_csv):
+    # (cell, signed error in %) of every entry of signoff's reference list with a non-zero kit value
+    entries = []
     try:
         handle = open(reference_csv, newline="")
     except OSError as error:
@@ -41,9 +42,15 @@ def kit_medians(reference_csv):
                 own, kit = float(row["own_ps"]), float(row["kit_ps"])
             except (TypeError, ValueError):
                 raise ReportError(f"{reference_csv}:{number}: unreadable row")
-            if kit == 0:
-                continue
-            errors.setdefault(row["cell"], []).append(abs(own - kit) / abs(kit) * 100)
+            if kit != 0:
+                entries.append((row["cell"], (own - kit) / abs(kit) * 100))
+    return entries
+
+
+def kit_medians(reference_csv):
+    errors = {}
+    for cell, error in reference_errors(reference_csv):
+        errors.setdefault(cell, []).append(abs(error))
     return {cell: statistics.median(values) for cell, values in errors.items()}
 
 

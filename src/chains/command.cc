@@ -151,12 +151,14 @@ int chains_command(const ChainsOptions& options) {
                                             options.decks_folder);
     }
     item.writer = writer.get();
-    for (Edge edge : {Edge::rise, Edge::fall}) item.paths.push_back(timing::propagate(item.chain, *item.library, edge));
+    for (Edge edge : {Edge::rise, Edge::fall})
+      item.paths.push_back(timing::propagate(item.chain, *item.library, edge, options.slews));
   }
 
   simulate(cases, runner, SimulateOptions{});
 
-  // rows, and OpenSTA for the report
+  // rows in the bounded mode with the other beside, and OpenSTA for the report
+  timing::SlewMode other = options.slews == timing::SlewMode::arc ? timing::SlewMode::opensta : timing::SlewMode::arc;
   std::vector<EdgeRow> rows;
   for (const ChainCase& item : cases)
     for (std::size_t index = 0; index < item.paths.size(); ++index) {
@@ -165,7 +167,9 @@ int chains_command(const ChainsOptions& options) {
         measured = Measured{};
         measured.failure = item.failure;
       }
-      rows.push_back(judge(item.chain.name, item.chain.kit, item.paths[index], measured));
+      const timing::PathResult& path = item.paths[index];
+      EdgeRow& row = rows.emplace_back(judge(item.chain.name, item.chain.kit, path, measured));
+      add_beside(row, timing::propagate(item.chain, *item.library, path.input_edge, other));
     }
   for (std::size_t c = 0; c < cases.size(); ++c)
     if (!rows[2 * c].pass || !rows[2 * c + 1].pass) {
@@ -204,7 +208,8 @@ int chains_command(const ChainsOptions& options) {
   int passed = 0;
   for (const EdgeRow& row : rows) passed += row.pass ? 1 : 0;
   std::cout << "chains: " << passed << " of " << rows.size() << " case edges within " << 100 * spice_bound
-            << " % of ngspice; decks " << counts.decks << ", cache hits " << counts.cache_hits
+            << " % of ngspice in the " << timing::slew_mode_name(options.slews) << " slew mode; decks " << counts.decks
+            << ", cache hits " << counts.cache_hits
             << ", ngspice seconds of this run "
             << counts.cpu_seconds << "\n";
   return failed ? 1 : 0;

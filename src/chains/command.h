@@ -3,6 +3,8 @@
 #include <string>
 #include <vector>
 
+#include "timing/chain.h"
+
 namespace idelcalc::chains {
 
 struct ChainsOptions {
@@ -13,6 +15,7 @@ struct ChainsOptions {
   std::string run_folder = "build/run/chains";
   int jobs = 1;
   bool quiet = false;
+  timing::SlewMode slews = timing::SlewMode::arc;  // held to the bound; the other mode is reported beside it
   std::string report;   // written, with OpenSTA's figures, when named
   std::string commit;   // of the libraries, for the report
   std::string command;  // as typed, for the report

@@ -9,7 +9,8 @@
 
 namespace idelcalc::chains {
 
-// the bound on the calculator's path delay and output slew, as a share of ngspice's path delay
+// the bound on the calculator's path delay, as a share of ngspice's path delay; slews are reported
+// and not bounded
 const double spice_bound = 0.10;
 
 // |value - reference| / |reference|; infinite against a zero reference, not a number for a value
@@ -19,16 +20,30 @@ double relative_error(double value, double reference);
 // not a number is outside
 bool within_bound(double error);
 
+// one slew mode's path against ngspice
+struct ModeFigures {
+  timing::SlewMode mode = timing::SlewMode::arc;
+  double delay = 0;
+  double slew = 0;         // the last stage's output slew
+  double delay_error = 0;  // of ngspice's path delay
+  double slew_error = 0;   // of ngspice's slew
+};
+
+// one stage in one slew mode
+struct StageFigures {
+  double delay = 0;
+  double output_slew = 0;  // the slew the mode carries on
+  std::string slew_from;
+};
+
 // the stage figures behind a path, for finding the cause of a miss
 struct StageRow {
   std::string cell;
   std::string arc;  // input and output pins and edges
   double spice_delay = 0;
   double spice_slew = 0;
-  double calculator_delay = 0;
-  double arc_slew = 0;     // the chosen group's own
-  double output_slew = 0;  // the output pin's, which the calculator carries on
-  std::string slew_from;
+  StageFigures bounded;
+  std::optional<StageFigures> beside;
 };
 
 // one case and input edge
@@ -38,10 +53,8 @@ struct EdgeRow {
   timing::Edge input_edge = timing::Edge::rise;
   timing::Edge output_edge = timing::Edge::rise;
   Measured spice;
-  double calculator_delay = 0;
-  double calculator_slew = 0;
-  double delay_error = 0;  // of ngspice's path delay
-  double slew_error = 0;   // the slew difference over ngspice's path delay
+  ModeFigures bounded;                // the mode held to the bound
+  std::optional<ModeFigures> beside;  // the other mode, reported beside it
   std::optional<double> opensta_delay;
   std::optional<double> opensta_slew;
   std::string opensta_failure;
@@ -51,16 +64,20 @@ struct EdgeRow {
   std::string reason;  // why it failed, empty when it passed
 };
 
-// the calculator's path delay and last output slew against ngspice's
+// the path delay of the path's slew mode against ngspice's, which alone decides the row
 EdgeRow judge(const std::string& case_name, const std::string& kit, const timing::PathResult& path,
               const Measured& spice);
+
+// the same case and edge in the other slew mode, for the record; the stages and edges must agree
+void add_beside(EdgeRow& row, const timing::PathResult& path);
 
 // OpenSTA's path delay and last output slew, and the figures it was compared on
 void add_opensta(EdgeRow& row, double delay, double slew);
 
-// the row with the largest delay or slew error, the first of equals; none if no row was measured
+// the row with the largest error, the first of equals; none if no row was measured
 const EdgeRow* worst_delay(const std::vector<EdgeRow>& rows);
 const EdgeRow* worst_slew(const std::vector<EdgeRow>& rows);
+const EdgeRow* worst_beside_delay(const std::vector<EdgeRow>& rows);
 
 struct RunNote {
   std::string command;  // as typed

@@ -5,6 +5,7 @@
 #include <filesystem>
 #include <fstream>
 #include <iostream>
+#include <optional>
 
 #include "chains/command.h"
 #include "characterise/kit.h"
@@ -162,6 +163,9 @@ int main(int argc, char** argv) {
   delay->add_option("--verilog", delay_options.verilog, "write the chain's netlist for OpenSTA");
   delay->add_option("--tcl", delay_options.tcl, "write the OpenSTA script for the chain");
   delay->add_flag("--parse-only", delay_options.parse_only, "time the library read and stop");
+  std::string delay_slews = "arc";
+  delay->add_option("--slews", delay_slews, "slew carried from a stage: arc (the chosen group's own) or opensta (the "
+                                            "largest over every arc into the pin)");
 
   chains::ChainsOptions chains_options;
   chains_options.kits_folder = std::string(IDELCALC_SOURCE_DIR) + "/kits";
@@ -177,6 +181,9 @@ int main(int argc, char** argv) {
   chains->add_option("--report", chains_options.report, "write the report, with OpenSTA's figures");
   chains->add_option("--commit", chains_options.commit, "commit of the libraries, for the report");
   chains->add_flag("--quiet", chains_options.quiet, "no progress lines");
+  std::string chains_slews = "arc";
+  chains->add_option("--slews", chains_slews,
+                     "slew mode held to the bound, arc or opensta; the other is reported beside it");
 
   CLI11_PARSE(app, argc, argv);
   try {
@@ -185,8 +192,19 @@ int main(int argc, char** argv) {
                                   netlist, quiet);
     if (*merge) return merge_command(files, merged_path);
     if (*pending) return pending_command(pending_path);
-    if (*delay) return timing::delay_command(delay_options);
-    if (*chains) return chains::chains_command(chains_options);
+    auto slew_mode = [](const std::string& name) {
+      std::optional<timing::SlewMode> mode = timing::find_slew_mode(name);
+      if (!mode) throw std::runtime_error("unknown slew mode '" + name + "', expected arc or opensta");
+      return *mode;
+    };
+    if (*delay) {
+      delay_options.slews = slew_mode(delay_slews);
+      return timing::delay_command(delay_options);
+    }
+    if (*chains) {
+      chains_options.slews = slew_mode(chains_slews);
+      return chains::chains_command(chains_options);
+    }
   } catch (const spice::SetupError& error) {
     std::cerr << "idelcalc: broken simulation setup: " << error.what() << "\n";
     return 2;

@@ -3,6 +3,7 @@
 #include <array>
 #include <filesystem>
 #include <fstream>
+#include <limits>
 #include <sstream>
 
 namespace idelcalc::timing {
@@ -185,17 +186,19 @@ void check_chain(const Chain& chain, const Library& library) {
 
 std::size_t edge_index(Edge edge) { return edge == Edge::rise ? 0 : 1; }
 
-StageResult time_stage(const Cell& cell, const Stage& stage, Edge input_edge, const EdgeValues& input_slews,
-                       const EdgeValues& loads) {
-  StageResult result;
-  result.stage = &stage;
-  result.cell = &cell;
-  result.input_edge = input_edge;
-  result.input_slew = input_slews[edge_index(input_edge)];
-  result.arc = choose_arc(cell, stage.input, stage.output, input_edge, stage.side_levels);
+std::string slew_mode_name(SlewMode mode) { return mode == SlewMode::arc ? "arc" : "opensta"; }
 
-  // output pin slews for both edges
-  std::array<SlewSource, 2> sources{};
+std::optional<SlewMode> find_slew_mode(const std::string& name) {
+  for (SlewMode mode : {SlewMode::arc, SlewMode::opensta})
+    if (slew_mode_name(mode) == name) return mode;
+  return std::nullopt;
+}
+
+namespace {
+
+// the largest slew of every arc into the output pin, for both edges
+void merge_pin_slews(const Cell& cell, const Stage& stage, const EdgeValues& input_slews, const EdgeValues& loads,
+                     StageResult& result, std::array<SlewSource, 2>& sources) {
   const Pin& output = *cell.pin(stage.output);
   for (Edge out : {Edge::rise, Edge::fall}) {
     double& largest = result.pin_slews[edge_index(out)];
@@ -216,6 +219,18 @@ StageResult time_stage(const Cell& cell, const Stage& stage, Edge input_edge, co
     if (!sources[edge_index(out)].group)
       throw ArcError(cell.name + " " + stage.output + " has no arc with a " + edge_name(out) + " slew table");
   }
+}
+
+}  // namespace
+
+StageResult time_stage(const Cell& cell, const Stage& stage, Edge input_edge, const EdgeValues& input_slews,
+                       const EdgeValues& loads, SlewMode mode) {
+  StageResult result;
+  result.stage = &stage;
+  result.cell = &cell;
+  result.input_edge = input_edge;
+  result.input_slew = input_slews[edge_index(input_edge)];
+  result.arc = choose_arc(cell, stage.input, stage.output, input_edge, stage.side_levels);
 
   // the chosen arc
   Edge out = result.arc.output_edge;
@@ -223,15 +238,27 @@ StageResult time_stage(const Cell& cell, const Stage& stage, Edge input_edge, co
   result.load = loads[edge_index(out)];
   result.delay = group.delay(out)->lookup(result.input_slew, result.load);
   result.arc_slew = group.slew(out)->lookup(result.input_slew, result.load);
+
+  // slews carried on
+  if (mode == SlewMode::arc) {
+    result.pin_slews.fill(std::numeric_limits<double>::quiet_NaN());
+    result.pin_slews[edge_index(out)] = result.arc_slew;
+    result.output_slew = result.arc_slew;
+    result.slew_source = {&group, stage.input, input_edge};
+    return result;
+  }
+  std::array<SlewSource, 2> sources{};
+  merge_pin_slews(cell, stage, input_slews, loads, result, sources);
   result.output_slew = result.pin_slews[edge_index(out)];
   result.slew_source = sources[edge_index(out)];
   return result;
 }
 
-PathResult propagate(const Chain& chain, const Library& library, Edge input_edge) {
+PathResult propagate(const Chain& chain, const Library& library, Edge input_edge, SlewMode mode) {
   check_chain(chain, library);
   PathResult path;
   path.input_edge = input_edge;
+  path.mode = mode;
   EdgeValues slews{chain.slew, chain.slew};
   Edge edge = input_edge;
 
@@ -253,7 +280,7 @@ PathResult propagate(const Chain& chain, const Library& library, Edge input_edge
 
     StageResult result;
     try {
-      result = time_stage(stage_cell(chain, stage, library), stage, edge, slews, loads);
+      result = time_stage(stage_cell(chain, stage, library), stage, edge, slews, loads, mode);
     } catch (const ArcError& error) {
       throw CaseError(chain.file, stage.line, error.what());
     }

@@ -2,6 +2,7 @@
 
 #include <array>
 #include <map>
+#include <optional>
 #include <stdexcept>
 #include <string>
 #include <vector>
@@ -59,6 +60,13 @@ void check_chain(const Chain& chain, const Library& library);
 using EdgeValues = std::array<double, 2>;
 std::size_t edge_index(Edge edge);
 
+// the slew that leaves a stage: the chosen group's own (arc), as the circuit gives it, or the
+// largest of every arc into the pin (opensta), as OpenSTA 3.1 carries it
+enum class SlewMode { arc, opensta };
+
+std::string slew_mode_name(SlewMode mode);
+std::optional<SlewMode> find_slew_mode(const std::string& name);
+
 // the arc that sets a pin's slew
 struct SlewSource {
   const TimingGroup* group = nullptr;
@@ -75,24 +83,26 @@ struct StageResult {
   double load = 0;        // farads, lumped load and the next input pin
   double delay = 0;
   double arc_slew = 0;     // the chosen group's own slew
-  double output_slew = 0;  // the output pin's slew for the output edge
+  double output_slew = 0;  // the slew carried on for the output edge
   SlewSource slew_source;
-  EdgeValues pin_slews{};  // the output pin's slews for both edges
+  EdgeValues pin_slews{};  // the slews carried on for both edges; the arc mode carries the output edge alone
 };
 
-// the delay is the chosen arc's, but the output slew for an edge is, as in OpenSTA 3.1's delay
-// calculation, the largest of every arc into the pin, whether its when holds or not, with each side
-// pin at zero slew, the slew OpenSTA gives a port without set_input_transition
+// the delay is the chosen arc's. In the opensta mode the output slew for an edge is, as in OpenSTA
+// 3.1's delay calculation, the largest of every arc into the pin, whether its when holds or not,
+// with each side pin at zero slew, the slew OpenSTA gives a port without set_input_transition. The
+// arc mode reads the input slew of the input edge alone and leaves the other edge not a number.
 StageResult time_stage(const Cell& cell, const Stage& stage, Edge input_edge, const EdgeValues& input_slews,
-                       const EdgeValues& loads);
+                       const EdgeValues& loads, SlewMode mode = SlewMode::arc);
 
 struct PathResult {
   Edge input_edge = Edge::rise;
+  SlewMode mode = SlewMode::arc;
   std::vector<StageResult> stages;
   double delay = 0;
 };
 
-// each stage's input slews are the previous output pin's, for both edges
-PathResult propagate(const Chain& chain, const Library& library, Edge input_edge);
+// each stage's input slews are the previous stage's carried slews
+PathResult propagate(const Chain& chain, const Library& library, Edge input_edge, SlewMode mode = SlewMode::arc);
 
 }  // namespace idelcalc::timing

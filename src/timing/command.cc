@@ -86,10 +86,12 @@ int delay_command(const DelayOptions& options) {
 
   Library library = read_library(options.library);
   Chain chain = read_chain(options.chain);
-  std::vector<PathResult> paths{propagate(chain, library, Edge::rise), propagate(chain, library, Edge::fall)};
+  std::vector<PathResult> paths{propagate(chain, library, Edge::rise, options.slews),
+                                propagate(chain, library, Edge::fall, options.slews)};
 
   std::cout << "chain " << chain.file << ", kit " << chain.kit << ", library " << library.name << " from "
-            << library.path << ", input slew " << fixed(chain.slew * 1e12) << " ps\n";
+            << library.path << ", input slew " << fixed(chain.slew * 1e12) << " ps, slews "
+            << slew_mode_name(options.slews) << "\n";
   for (const PathResult& path : paths) {
     std::cout << "\n";
     print_path(std::cout, path);

@@ -12,6 +12,7 @@ struct DelayOptions {
   std::string chain;
   std::string verilog;  // netlist for OpenSTA, written when named
   std::string tcl;      // OpenSTA script, written when named
+  SlewMode slews = SlewMode::arc;
   bool parse_only = false;
 };
 

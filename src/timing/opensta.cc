@@ -253,6 +253,9 @@ std::vector<Check> compare(const Chain& chain, const PathResult& path, const Rep
     return ReportError(chain.file + ": input " + edge_name(path.input_edge) + ": " + reason);
   };
   if (report.input_edge != path.input_edge) throw error("the report is for input " + edge_name(report.input_edge));
+  if (path.mode != SlewMode::opensta)
+    throw error("the calculator ran in the " + slew_mode_name(path.mode) +
+                " slew mode, OpenSTA compares in the opensta mode");
 
   // pins in order: the port, each stage's input and output, the port
   std::vector<std::string> expected{"in"};

@@ -56,7 +56,8 @@ struct Check {
   double error = 0;  // relative to OpenSTA
 };
 
-// every stage's delay, output slew and load and the path delay; the pins and edges must agree
+// every stage's delay, output slew and load and the path delay; the pins and edges must agree, and
+// the path must be timed in the opensta slew mode
 std::vector<Check> compare(const Chain& chain, const PathResult& path, const ReportPath& report);
 
 // the bound of the comparison, relative to OpenSTA's value

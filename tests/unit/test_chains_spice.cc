@@ -50,7 +50,7 @@ struct MadeUp {
   timing::Stage stage;
   timing::PathResult path;
 
-  MadeUp(double delay, double slew) {
+  MadeUp(double delay, double slew, timing::SlewMode mode = timing::SlewMode::arc) {
     cell.name = "nokit_inv";
     stage.cell = "inv";
     stage.input = "A";
@@ -63,6 +63,7 @@ struct MadeUp {
     result.arc_slew = slew;
     result.output_slew = slew;
     path.input_edge = Edge::rise;
+    path.mode = mode;
     path.stages.push_back(result);
     path.delay = delay;
   }
@@ -81,6 +82,15 @@ Measured measured(double delay, double slew) {
 EdgeRow judged(double calculator_delay, double calculator_slew, double spice_delay, double spice_slew) {
   MadeUp made(calculator_delay, calculator_slew);
   return judge("nokit_case", "nokit", made.path, measured(spice_delay, spice_slew));
+}
+
+// a row in the arc mode with the opensta mode beside it
+EdgeRow judged_both(double arc_delay, double opensta_delay, double spice_delay) {
+  MadeUp arc(arc_delay, 100e-12);
+  MadeUp opensta(opensta_delay, 300e-12, timing::SlewMode::opensta);
+  EdgeRow row = judge("nokit_case", "nokit", arc.path, measured(spice_delay, 100e-12));
+  add_beside(row, opensta.path);
+  return row;
 }
 
 Measured read_case(const std::string& file, int index, double derate = 1) {
@@ -129,13 +139,14 @@ int run(const std::string& command) {
 
 }  // namespace
 
-// the bound, on made-up numbers: 10 % of the ngspice path delay, on the path delay and on the slew
+// the bound, on made-up numbers: 10 % of the ngspice path delay, on the path delay alone
 
 TEST(ChainsCompare, PathDelayJustPastTheBoundFails) {
   for (double calculator : {1100.2e-12, 899.8e-12}) {
     EdgeRow row = judged(calculator, 100e-12, 1000e-12, 100e-12);
     EXPECT_FALSE(row.pass) << calculator;
     EXPECT_NE(row.reason.find("path delay"), std::string::npos) << row.reason;
+    EXPECT_NE(row.reason.find("arc slew mode"), std::string::npos) << row.reason;
   }
 }
 
@@ -146,19 +157,46 @@ TEST(ChainsCompare, PathDelayJustInsideTheBoundPasses) {
   }
 }
 
-TEST(ChainsCompare, OutputSlewJustPastTheBoundFails) {
-  for (double calculator : {250.02e-12, 49.98e-12}) {
-    EdgeRow row = judged(1000e-12, calculator, 1000e-12, 150e-12);
-    EXPECT_FALSE(row.pass) << calculator;
-    EXPECT_NE(row.reason.find("output slew"), std::string::npos) << row.reason;
+// the slew error is relative to ngspice's slew and decides nothing: 150 ps and 50 ps against
+// 100 ps are both 50 % off
+TEST(ChainsCompare, OutputSlewIsReportedNotBounded) {
+  for (double calculator : {150e-12, 50e-12}) {
+    EdgeRow row = judged(1000e-12, calculator, 1000e-12, 100e-12);
+    EXPECT_TRUE(row.pass) << calculator << ": " << row.reason;
+    EXPECT_NEAR(row.bounded.slew_error, 0.5, 1e-9) << calculator;
+    EXPECT_NEAR(row.bounded.delay_error, 0, 1e-12);
   }
+  EXPECT_NEAR(judged(1000e-12, 101e-12, 1000e-12, 100e-12).bounded.slew_error, 0.01, 1e-9);
 }
 
-TEST(ChainsCompare, OutputSlewJustInsideTheBoundPasses) {
-  for (double calculator : {249.98e-12, 50.02e-12}) {
-    EdgeRow row = judged(1000e-12, calculator, 1000e-12, 150e-12);
-    EXPECT_TRUE(row.pass) << calculator << ": " << row.reason;
-  }
+// the bounded mode alone decides, whichever of the two misses
+TEST(ChainsCompare, BoundIsOnTheBoundedMode) {
+  EdgeRow inside = judged_both(1050e-12, 1150e-12, 1000e-12);
+  EXPECT_TRUE(inside.pass) << inside.reason;
+  ASSERT_TRUE(inside.beside);
+  EXPECT_EQ(inside.bounded.mode, timing::SlewMode::arc);
+  EXPECT_EQ(inside.beside->mode, timing::SlewMode::opensta);
+  EXPECT_NEAR(inside.beside->delay_error, 0.15, 1e-9);
+  EXPECT_NEAR(inside.beside->slew_error, 2.0, 1e-9);
+  ASSERT_EQ(inside.stages.size(), 1u);
+  ASSERT_TRUE(inside.stages[0].beside);
+  EXPECT_NEAR(inside.stages[0].beside->output_slew, 300e-12, 1e-21);
+
+  EdgeRow past = judged_both(1150e-12, 1050e-12, 1000e-12);
+  EXPECT_FALSE(past.pass);
+  EXPECT_NEAR(past.beside->delay_error, 0.05, 1e-9);
+}
+
+TEST(ChainsCompare, BesideMustBeTheOtherModeOfTheSamePath) {
+  MadeUp arc(1000e-12, 100e-12);
+  EdgeRow row = judge("nokit_case", "nokit", arc.path, measured(1000e-12, 100e-12));
+  EXPECT_THROW(add_beside(row, arc.path), std::logic_error);
+  MadeUp opensta(1000e-12, 100e-12, timing::SlewMode::opensta);
+  opensta.path.stages.push_back(opensta.path.stages.front());
+  EXPECT_THROW(add_beside(row, opensta.path), std::logic_error);
+  opensta.path.stages.pop_back();
+  opensta.path.input_edge = Edge::fall;
+  EXPECT_THROW(add_beside(row, opensta.path), std::logic_error);
 }
 
 TEST(ChainsCompare, FailedMeasureFails) {
@@ -168,8 +206,8 @@ TEST(ChainsCompare, FailedMeasureFails) {
   EdgeRow row = judge("nokit_case", "nokit", made.path, failed);
   EXPECT_FALSE(row.pass);
   EXPECT_EQ(row.reason, failed.failure);
-  EXPECT_TRUE(std::isnan(row.delay_error));
-  EXPECT_TRUE(std::isnan(row.slew_error));
+  EXPECT_TRUE(std::isnan(row.bounded.delay_error));
+  EXPECT_TRUE(std::isnan(row.bounded.slew_error));
 
   // a measure that claims success without its figures
   Measured empty;
@@ -198,36 +236,50 @@ TEST(ChainsCompare, ErrorsThatAreNotNumbersAreOutside) {
 }
 
 TEST(ChainsCompare, WorstIsTheLargerInBothOrders) {
-  EdgeRow small = judged(1050e-12, 102e-12, 1000e-12, 100e-12);
-  EdgeRow large = judged(1080e-12, 109e-12, 1000e-12, 100e-12);
+  EdgeRow small = judged_both(1050e-12, 1120e-12, 1000e-12);
+  small.bounded.slew_error = 0.02;
+  EdgeRow large = judged_both(1080e-12, 1110e-12, 1000e-12);
+  large.bounded.slew_error = 0.09;
   EdgeRow failed = small;
   failed.spice.ok = false;
-  failed.delay_error = failed.slew_error = NAN;
+  failed.bounded.delay_error = failed.bounded.slew_error = NAN;
   for (const auto& rows : {std::vector<EdgeRow>{small, large, failed}, std::vector<EdgeRow>{failed, large, small}}) {
     ASSERT_NE(worst_delay(rows), nullptr);
-    EXPECT_NEAR(worst_delay(rows)->delay_error, 0.08, 1e-9);
-    EXPECT_NEAR(worst_slew(rows)->slew_error, 0.009, 1e-9);
+    EXPECT_NEAR(worst_delay(rows)->bounded.delay_error, 0.08, 1e-9);
+    EXPECT_NEAR(worst_slew(rows)->bounded.slew_error, 0.09, 1e-9);
+    ASSERT_NE(worst_beside_delay(rows), nullptr);
+    EXPECT_NEAR(worst_beside_delay(rows)->beside->delay_error, 0.12, 1e-9);
   }
   EXPECT_EQ(worst_delay({failed}), nullptr);
+  EXPECT_EQ(worst_beside_delay({judged(1000e-12, 100e-12, 1000e-12, 100e-12)}), nullptr);
 }
 
 TEST(ChainsCompare, ReportListsEveryRowAndTheStagesOfAMiss) {
-  EdgeRow inside = judged(1050e-12, 102e-12, 1000e-12, 100e-12);
-  EdgeRow past = judged(1200e-12, 102e-12, 1000e-12, 100e-12);
+  EdgeRow inside = judged_both(1050e-12, 1060e-12, 1000e-12);
+  EdgeRow past = judged_both(1200e-12, 1060e-12, 1000e-12);
   past.case_name = "nokit_past";
   add_opensta(past, 1200e-12, 102e-12);
+  EdgeRow beside_past = judged_both(1050e-12, 1160e-12, 1000e-12);
+  beside_past.case_name = "nokit_beside_past";
   RunNote note;
   note.command = "idelcalc chains nokit.lib nokit_case.chain";
   note.date = "2026-12-19 00:00 UTC";
   note.commit = "0000000";
   note.ngspice = "ngspice-45";
   std::ostringstream text;
-  write_report(text, {inside, past}, note);
+  write_report(text, {inside, past, beside_past}, note);
   std::string report = text.str();
-  for (const char* wanted : {"```\nidelcalc chains nokit.lib nokit_case.chain\n```", "commit 0000000", "| nokit_case | rise",
-                             "| nokit_past | rise", "1 of 2 case edges pass", "| no |", "## Failures", "### nokit_past, input rise",
-                             "| 1 | nokit_inv | A rise to Y fall |", "+20.00 %"})
+  for (const char* wanted :
+       {"```\nidelcalc chains nokit.lib nokit_case.chain\n```", "commit 0000000", "| nokit_case | rise",
+        "| nokit_past | rise", "2 of 3 case edges pass", "| no |", "## Failures", "path delay of the arc mode",
+        "Slews are reported and not bounded.",
+        "| Arc mode (ps) | Arc mode error | OpenSTA mode (ps) | OpenSTA mode error |",
+        "| 1000.00 | 1200.00 | +20.00 % | 1060.00 | +6.00 % | 1200.00 | no |",
+        "| 100.00 | 100.00 | +0.00 % | 300.00 | +200.00 % | 102.00 |", "### nokit_past, input rise",
+        "### nokit_beside_past, input rise", "| 1 | nokit_inv | A rise to Y fall |", "16.00 % in the opensta mode"})
     EXPECT_NE(report.find(wanted), std::string::npos) << wanted << "\n" << report;
+  EXPECT_EQ(report.find("### nokit_case,"), std::string::npos) << report;
+  EXPECT_EQ(report.find("Of the path delay"), std::string::npos) << report;
 }
 
 // measures of a run's output
@@ -376,9 +428,10 @@ TEST(ChainsDeck, RampAndStepForBothInputEdges) {
     EXPECT_EQ(std::stod(found[index][4]), rise ? 1.8 : 0);
     EXPECT_NEAR(std::stod(found[index][5]), std::min(5e-12, ramp_time / 10), 1e-20);
   }
-  EXPECT_NE(deck.find("meas tran delay0 trig v(in) val=0.9 rise=1 targ v(out) val=0.9 rise=1"), std::string::npos);
-  EXPECT_NE(deck.find("meas tran delay1 trig v(in) val=0.9 fall=1 targ v(out) val=0.9 fall=1"), std::string::npos);
-  EXPECT_NE(deck.find("meas tran slew0_5 trig v(out) val=0.36 rise=1 targ v(out) val=1.44 rise=1"), std::string::npos);
+  EXPECT_NE(deck.find("meas tran delay0 trig v(in) val=0.9 rise=1 targ v(out) val=0.9 fall=1"), std::string::npos);
+  EXPECT_NE(deck.find("meas tran delay1 trig v(in) val=0.9 fall=1 targ v(out) val=0.9 rise=1"), std::string::npos);
+  EXPECT_NE(deck.find("meas tran slew0_6 trig v(out) val=1.44 fall=1 targ v(out) val=0.36 fall=1"), std::string::npos);
+  EXPECT_NE(deck.find("meas tran slew1_5 trig v(n5) val=1.44 fall=1 targ v(n5) val=0.36 fall=1"), std::string::npos);
 }
 
 TEST(ChainsDeck, ZeroSlewHasNoRamp) {

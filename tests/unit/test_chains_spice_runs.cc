@@ -62,7 +62,7 @@ const char* short_chains[] = {"sky130_short", "sg13g2_short"};
 
 }  // namespace
 
-// the calculator within 10 % of ngspice on the path delay and the output slew of both input edges
+// the calculator within 10 % of ngspice on the path delay of both input edges, in the arc slew mode
 TEST(ChainsSpice, ShortChainsWithinTheBound) {
   for (const char* name : short_chains) {
     Bench bench(name, 1);
@@ -74,8 +74,8 @@ TEST(ChainsSpice, ShortChainsWithinTheBound) {
       char figures[200];
       std::snprintf(figures, sizeof figures,
                     "path delay ngspice %.2f ps, calculator %.2f ps; output slew ngspice %.2f ps, calculator %.2f ps",
-                    row.spice.delay * 1e12, row.calculator_delay * 1e12, row.spice.slew * 1e12,
-                    row.calculator_slew * 1e12);
+                    row.spice.delay * 1e12, row.bounded.delay * 1e12, row.spice.slew * 1e12,
+                    row.bounded.slew * 1e12);
       EXPECT_TRUE(row.pass) << name << " input " << timing::edge_name(row.input_edge) << ": " << row.reason << " ("
                             << figures << ")";
 

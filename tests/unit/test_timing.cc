@@ -311,7 +311,7 @@ TEST(TimingArc, NoArcFails) {
 // nokit_nand2 A to Y with B high; rise and fall transitions on slews 0.1 0.2 0.4 ns:
 // A when B 0.05 0.09 0.20 and 0.04 0.06 0.10, A default 0.06 0.08 0.18 and 0.03 0.05 0.12,
 // B when A 0.07 0.10 0.15 and 0.09 0.08 0.07; the same groups stand reversed in nokit_nand2_reversed
-TEST(TimingStage, PinSlewIsTheLargestOfEveryArc) {
+TEST(TimingStage, OpenStaModeTakesTheLargestOfEveryArc) {
   for (const char* name : {"nokit_nand2", "nokit_nand2_reversed"}) {
     const Cell& nand2 = cell(arcs(), name);
     Stage stage;
@@ -322,7 +322,7 @@ TEST(TimingStage, PinSlewIsTheLargestOfEveryArc) {
 
     // input rise 0.1 ns, fall 0.4 ns; rise output from A fall: 0.20 when B, 0.18 default, B at
     // zero slew 2*0.07 - 0.10; fall output from A rise: 0.04, 0.03, B at zero slew 2*0.09 - 0.08
-    StageResult result = time_stage(nand2, stage, Edge::rise, {0.1e-9, 0.4e-9}, loads);
+    StageResult result = time_stage(nand2, stage, Edge::rise, {0.1e-9, 0.4e-9}, loads, SlewMode::opensta);
     EXPECT_NEAR(ns(result.pin_slews[edge_index(Edge::rise)]), 0.20, 1e-12) << name;
     EXPECT_NEAR(ns(result.pin_slews[edge_index(Edge::fall)]), 0.10, 1e-12) << name;
     EXPECT_EQ(result.arc.output_edge, Edge::fall);
@@ -333,7 +333,7 @@ TEST(TimingStage, PinSlewIsTheLargestOfEveryArc) {
     EXPECT_EQ(result.slew_source.edge, Edge::rise) << name;
 
     // both input slews 0.1 ns: the default group, whose when does not exist, sets the rise slew
-    result = time_stage(nand2, stage, Edge::fall, {0.1e-9, 0.1e-9}, loads);
+    result = time_stage(nand2, stage, Edge::fall, {0.1e-9, 0.1e-9}, loads, SlewMode::opensta);
     EXPECT_EQ(result.arc.output_edge, Edge::rise);
     EXPECT_NEAR(ns(result.delay), 0.071, 1e-12) << name;
     EXPECT_NEAR(ns(result.arc_slew), 0.05, 1e-12) << name;
@@ -342,6 +342,66 @@ TEST(TimingStage, PinSlewIsTheLargestOfEveryArc) {
     EXPECT_EQ(result.slew_source.edge, Edge::fall) << name;
     EXPECT_FALSE(result.slew_source.group->when) << name;
   }
+}
+
+// nokit_xnor2_states B to Y, transitions on slews 0.1 0.2 0.4 ns: when A (positive) rise 0.05 0.10
+// 0.30, fall 0.06 0.11 0.25; when !A (negative) rise 0.12 0.13 0.14, fall 0.09 0.10 0.11; the A
+// groups 0.02 and 0.021 at any slew. nokit_xnor2_states_reversed lists the same groups backwards.
+TEST(TimingStage, ModesOnAConditionalNonUnateArc) {
+  struct Point {
+    bool a;          // the side level
+    double slew;     // ns, both input edges
+    double own;      // the chosen group's slew, ns
+    double largest;  // over every arc into Y
+    const char* largest_when;
+  };
+  // input rise: with A high the output rises on the when-A group, with A low it falls on when-!A
+  const Point points[] = {
+      {true, 0.1, 0.05, 0.12, "!A"},   // the group that does not hold is larger
+      {true, 0.4, 0.30, 0.30, "A"},    // the chosen group is larger
+      {false, 0.1, 0.09, 0.09, "!A"},  // the chosen group is larger
+      {false, 0.4, 0.11, 0.25, "A"},   // the group that does not hold is larger
+  };
+  for (const char* name : {"nokit_xnor2_states", "nokit_xnor2_states_reversed"}) {
+    const Cell& xnor2 = cell(arcs(), name);
+    for (const Point& point : points) {
+      Stage stage;
+      stage.input = "B";
+      stage.output = "Y";
+      stage.side_levels = {{"A", point.a}};
+      std::string where = std::string(name) + (point.a ? " A=1" : " A=0") + " at " + std::to_string(point.slew) + " ns";
+      EdgeValues slews{point.slew * 1e-9, point.slew * 1e-9};
+      EdgeValues loads{0.01e-12, 0.01e-12};
+      Edge out = point.a ? Edge::rise : Edge::fall;
+
+      StageResult arc = time_stage(xnor2, stage, Edge::rise, slews, loads);
+      ASSERT_EQ(arc.arc.output_edge, out) << where;
+      ASSERT_TRUE(arc.arc.group->when) << where;
+      EXPECT_EQ(arc.arc.group->when->text(), point.a ? "A" : "!A") << where;
+      EXPECT_NEAR(ns(arc.arc_slew), point.own, 1e-12) << where;
+      EXPECT_NEAR(ns(arc.output_slew), point.own, 1e-12) << where;
+      EXPECT_NEAR(ns(arc.pin_slews[edge_index(out)]), point.own, 1e-12) << where;
+      EXPECT_TRUE(std::isnan(arc.pin_slews[edge_index(opposite(out))])) << where;
+      EXPECT_EQ(arc.slew_source.group, arc.arc.group) << where;
+
+      StageResult merged = time_stage(xnor2, stage, Edge::rise, slews, loads, SlewMode::opensta);
+      EXPECT_EQ(merged.arc.group, arc.arc.group) << where;
+      EXPECT_NEAR(ns(merged.delay), ns(arc.delay), 1e-12) << where;
+      EXPECT_NEAR(ns(merged.arc_slew), point.own, 1e-12) << where;
+      EXPECT_NEAR(ns(merged.output_slew), point.largest, 1e-12) << where;
+      ASSERT_TRUE(merged.slew_source.group->when) << where;
+      EXPECT_EQ(merged.slew_source.group->when->text(), point.largest_when) << where;
+      EXPECT_EQ(merged.slew_source.pin, "B") << where;
+    }
+  }
+}
+
+TEST(TimingStage, SlewModeNames) {
+  EXPECT_EQ(find_slew_mode("arc"), SlewMode::arc);
+  EXPECT_EQ(find_slew_mode("opensta"), SlewMode::opensta);
+  EXPECT_FALSE(find_slew_mode("nokit"));
+  EXPECT_FALSE(find_slew_mode(""));
+  EXPECT_EQ(slew_mode_name(SlewMode::opensta), "opensta");
 }
 
 TEST(TimingChain, ParsesTheFormat) {
@@ -449,6 +509,19 @@ TEST(TimingCommand, FaultsExitNonZero) {
   }
 }
 
+TEST(TimingCommand, UnknownSlewModeFails) {
+  std::string library = std::string(IDELCALC_SOURCE_DIR) + "/lib/sky130/tt_025C_1v80/sky130_fd_sc_hd__inv_1.lib";
+  std::string output = testing::TempDir() + "timing_slews.txt";
+  for (const char* command : {"delay", "chains"}) {
+    int status = std::system((std::string(IDELCALC_BINARY) + " " + command + " '" + library + "' '" +
+                              case_path("chains/unknown_cell.chain") + "' --slews nokit > '" + output + "' 2>&1")
+                                 .c_str());
+    ASSERT_TRUE(WIFEXITED(status));
+    EXPECT_NE(WEXITSTATUS(status), 0) << command;
+    EXPECT_NE(slurp(output).find("unknown slew mode 'nokit'"), std::string::npos) << slurp(output);
+  }
+}
+
 namespace {
 
 // a two-stage chain and its result as the calculator would give them, matching nokit_report.txt
@@ -478,6 +551,7 @@ struct ReportFixture {
   PathResult path(Edge edge, std::array<double, 3> first, std::array<double, 3> second) {
     PathResult result;
     result.input_edge = edge;
+    result.mode = SlewMode::opensta;
     Edge out = opposite(edge);
     for (std::size_t i = 0; i < 2; ++i) {
       const auto& values = i == 0 ? first : second;
@@ -624,6 +698,12 @@ TEST(TimingReport, OtherPinsOrEdgesFail) {
   auto reports = parse_report(text, "nokit_report.txt", fixture.library);
   expect_report_error([&] { compare(fixture.chain, fixture.paths.at(Edge::rise), reports.at(Edge::fall)); },
                       {"fall report for the rise path", "", "the report is for input fall"});
+
+  // the same figures timed in the arc mode are not compared
+  PathResult arc = fixture.paths.at(Edge::rise);
+  arc.mode = SlewMode::arc;
+  expect_report_error([&] { compare(fixture.chain, arc, reports.at(Edge::rise)); },
+                      {"arc mode path", "", "OpenSTA compares in the opensta mode"});
 }
 
 TEST(TimingReport, ToolThatCannotRunFails) {

@@ -38,7 +38,33 @@ struct Reach {
   bool slew_within = false;
   bool slew_under_first = false;
   bool slew_past_last = false;
+  std::set<std::string> slow_conditional;  // cell and output timed at a slew in the last interval, then an inverter
+  int slow_cases = 0;
 };
+
+// the outputs whose arcs from one input hold more than one when state or both senses
+std::set<std::string> conditional_outputs(const Library& library) {
+  std::set<std::string> outputs;
+  for (const Cell& cell : library.cells)
+    for (const Pin& pin : cell.pins) {
+      std::map<std::string, std::set<std::string>> states;
+      std::map<std::string, std::set<Sense>> senses;
+      for (const TimingGroup& group : pin.timing)
+        for (const std::string& related : group.related_pins) {
+          if (group.when) states[related].insert(group.when->text());
+          senses[related].insert(group.sense);
+        }
+      for (const auto& [related, whens] : states)
+        if (whens.size() > 1 || senses[related].size() > 1) outputs.insert(cell.name + " " + pin.name);
+    }
+  return outputs;
+}
+
+// the chosen group's slew index holds the stage's input slew in its last interval
+bool in_last_interval(const StageResult& stage) {
+  std::vector<double> slews = points(*stage.arc.group->delay(stage.arc.output_edge), Variable::input_slew);
+  return slews.size() > 1 && stage.input_slew > slews[slews.size() - 2] && stage.input_slew <= slews.back();
+}
 
 std::map<std::string, Reach> reach_of_cases() {
   std::map<std::string, Reach> reach;
@@ -49,7 +75,26 @@ std::map<std::string, Reach> reach_of_cases() {
     Reach& kit = reach[chain.kit];
     ++kit.cases;
     EXPECT_GE(chain.stages.size(), 3u) << chain.file;
-    EXPECT_LE(chain.stages.size(), 5u) << chain.file;
+    EXPECT_LE(chain.stages.size(), 6u) << chain.file;
+
+    // a receiver inv_1 with a load of its own closes every case
+    const Stage& last = chain.stages.back();
+    EXPECT_EQ(last.cell, "inv_1") << chain.file;
+    EXPECT_GT(last.load, 0) << chain.file;
+
+    bool slow = true;
+    std::string first;
+    for (Edge edge : {Edge::rise, Edge::fall}) {
+      PathResult path = propagate(chain, library, edge);
+      const StageResult& stage = path.stages.front();
+      first = stage.cell->name + " " + stage.stage->output;
+      slow = slow && in_last_interval(stage) && chain.stages[1].cell == "inv_1";
+    }
+    if (slow && conditional_outputs(library).count(first)) {
+      kit.slow_conditional.insert(first);
+      ++kit.slow_cases;
+    }
+
     for (Edge edge : {Edge::rise, Edge::fall}) {
       for (const StageResult& stage : propagate(chain, library, edge).stages) {
         std::string pair = stage.cell->name + " " + stage.stage->input + " " + stage.stage->output;
@@ -74,7 +119,9 @@ std::map<std::string, Reach> reach_of_cases() {
 }  // namespace
 
 // six cases or more per kit, every output of every cell of the merged library, conditional arcs
-// in more than one state, non-unate arcs of both senses, loads and slews off both ends of the tables
+// in more than one state, non-unate arcs of both senses, loads and slews off both ends of the tables,
+// every conditional or non-unate output driven at a slew in the last interval into an inverter, and
+// a receiver inv_1 at the end of every case
 TEST(TimingChainCases, CoverBothKits) {
   std::map<std::string, Reach> reach = reach_of_cases();
   for (std::string kit : {"sky130", "sg13g2"}) {
@@ -100,5 +147,51 @@ TEST(TimingChainCases, CoverBothKits) {
     EXPECT_TRUE(cases.slew_within) << kit;
     EXPECT_TRUE(cases.slew_under_first) << kit;
     EXPECT_TRUE(cases.slew_past_last) << kit;
+
+    EXPECT_GE(cases.slow_cases, 4) << kit;
+    for (const std::string& output : conditional_outputs(library_of(kit)))
+      EXPECT_TRUE(cases.slow_conditional.count(output))
+          << kit << ": no case drives " << output << " at a slew in the last interval into an inverter";
   }
+}
+
+// the conditional outputs found in the libraries are the ones the cases are written for
+TEST(TimingChainCases, ConditionalOutputsOfBothKits) {
+  EXPECT_EQ(conditional_outputs(library_of("sky130")),
+            (std::set<std::string>{"sky130_fd_sc_hd__a2bb2oi_1 Y", "sky130_fd_sc_hd__fa_1 COUT",
+                                   "sky130_fd_sc_hd__fa_1 SUM", "sky130_fd_sc_hd__mux2i_2 Y"}));
+  EXPECT_EQ(conditional_outputs(library_of("sg13g2")),
+            (std::set<std::string>{"sg13g2_a21oi_1 Y", "sg13g2_mux2_1 X", "sg13g2_xnor2_1 Y"}));
+}
+
+// each stage takes the slew the mode carries from the one before: the chosen group's own in the arc
+// mode, the pin's largest in the opensta mode; sg13g2_xnor_slow shows the two apart
+TEST(TimingChainCases, ModesCarryTheirOwnSlew) {
+  bool apart = false;
+  for (const auto& entry : fs::directory_iterator(source("tests/cases/chains"))) {
+    if (entry.path().extension() != ".chain") continue;
+    Chain chain = read_chain(entry.path().string());
+    const Library& library = library_of(chain.kit);
+    for (Edge edge : {Edge::rise, Edge::fall}) {
+      PathResult arc = propagate(chain, library, edge);
+      PathResult opensta = propagate(chain, library, edge, SlewMode::opensta);
+      ASSERT_EQ(arc.mode, SlewMode::arc);
+      ASSERT_EQ(arc.stages.size(), opensta.stages.size());
+      for (std::size_t k = 0; k < arc.stages.size(); ++k) {
+        const StageResult& stage = arc.stages[k];
+        EXPECT_EQ(stage.output_slew, stage.arc_slew) << chain.file << " stage " << k + 1;
+        EXPECT_EQ(stage.output_slew,
+                  stage.arc.group->slew(stage.arc.output_edge)->lookup(stage.input_slew, stage.load))
+            << chain.file << " stage " << k + 1;
+        EXPECT_EQ(opensta.stages[k].output_slew, opensta.stages[k].pin_slews[edge_index(stage.arc.output_edge)]);
+        EXPECT_GE(opensta.stages[k].output_slew, opensta.stages[k].arc_slew) << chain.file << " stage " << k + 1;
+        if (k == 0) continue;
+        EXPECT_EQ(stage.input_slew, arc.stages[k - 1].output_slew) << chain.file << " stage " << k + 1;
+        EXPECT_EQ(opensta.stages[k].input_slew, opensta.stages[k - 1].output_slew) << chain.file << " stage " << k + 1;
+      }
+      if (chain.name == "sg13g2_xnor_slow" && opensta.stages[0].output_slew > 3 * arc.stages[0].output_slew)
+        apart = true;
+    }
+  }
+  EXPECT_TRUE(apart) << "sg13g2_xnor_slow no longer shows the modes apart";
 }

@@ -57,7 +57,8 @@ class AgainstOpenSta : public testing::TestWithParam<std::string> {};
 
 }  // namespace
 
-// every stage delay, stage slew and load and the path delay of both input edges within 0.5 %
+// every stage delay, stage slew and load and the path delay of both input edges within 0.5 %, with
+// the calculator in the opensta slew mode
 TEST_P(AgainstOpenSta, WithinHalfPercent) {
   Chain chain = read_chain(GetParam());
   const Library& library = library_of(chain.kit);
@@ -67,8 +68,9 @@ TEST_P(AgainstOpenSta, WithinHalfPercent) {
   fs::create_directories(folder);
   std::string verilog = (folder / (chain.name + ".v")).string();
   std::string tcl = (folder / (chain.name + ".tcl")).string();
-  ASSERT_EQ(run(std::string(IDELCALC_BINARY) + " delay '" + library.path + "' '" + chain.file + "' --verilog '" +
-                verilog + "' --tcl '" + tcl + "' > '" + (folder / "delay.txt").string() + "' 2>&1"),
+  ASSERT_EQ(run(std::string(IDELCALC_BINARY) + " delay '" + library.path + "' '" + chain.file +
+                "' --slews opensta --verilog '" + verilog + "' --tcl '" + tcl + "' > '" +
+                (folder / "delay.txt").string() + "' 2>&1"),
             0)
       << "idelcalc delay failed, see " << (folder / "delay.txt").string();
   std::string report_path = (folder / "opensta.txt").string();
@@ -80,7 +82,7 @@ TEST_P(AgainstOpenSta, WithinHalfPercent) {
   }
 
   for (Edge edge : {Edge::rise, Edge::fall}) {
-    PathResult path = propagate(chain, library, edge);
+    PathResult path = propagate(chain, library, edge, SlewMode::opensta);
     std::vector<Check> checks;
     try {
       checks = compare(chain, path, reports.at(edge));

@@ -329,4 +329,104 @@ library (nokit_arcs) {
       }
     }
   }
+  cell (nokit_xnor2_states) {
+    pin (A) {
+      direction : input;
+      capacitance : 0.001;
+    }
+    pin (B) {
+      direction : input;
+      capacitance : 0.001;
+    }
+    pin (Y) {
+      direction : output;
+      function : "!(A^B)";
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        when : "B";
+        cell_rise (scalar) { values ("0.085"); }
+        cell_fall (scalar) { values ("0.086"); }
+        rise_transition (scalar) { values ("0.02"); }
+        fall_transition (scalar) { values ("0.021"); }
+      }
+      timing () {
+        related_pin : "A";
+        timing_sense : negative_unate;
+        when : "!B";
+        cell_rise (scalar) { values ("0.087"); }
+        cell_fall (scalar) { values ("0.088"); }
+        rise_transition (scalar) { values ("0.021"); }
+        fall_transition (scalar) { values ("0.02"); }
+      }
+      timing () {
+        related_pin : "B";
+        timing_sense : positive_unate;
+        when : "A";
+        cell_rise (scalar) { values ("0.081"); }
+        cell_fall (scalar) { values ("0.082"); }
+        rise_transition (slew_only) { values ("0.05, 0.10, 0.30"); }
+        fall_transition (slew_only) { values ("0.06, 0.11, 0.25"); }
+      }
+      timing () {
+        related_pin : "B";
+        timing_sense : negative_unate;
+        when : "!A";
+        cell_rise (scalar) { values ("0.083"); }
+        cell_fall (scalar) { values ("0.084"); }
+        rise_transition (slew_only) { values ("0.12, 0.13, 0.14"); }
+        fall_transition (slew_only) { values ("0.09, 0.10, 0.11"); }
+      }
+    }
+  }
+  cell (nokit_xnor2_states_reversed) {
+    pin (A) {
+      direction : input;
+      capacitance : 0.001;
+    }
+    pin (B) {
+      direction : input;
+      capacitance : 0.001;
+    }
+    pin (Y) {
+      direction : output;
+      function : "!(A^B)";
+      timing () {
+        related_pin : "B";
+        timing_sense : negative_unate;
+        when : "!A";
+        cell_rise (scalar) { values ("0.083"); }
+        cell_fall (scalar) { values ("0.084"); }
+        rise_transition (slew_only) { values ("0.12, 0.13, 0.14"); }
+        fall_transition (slew_only) { values ("0.09, 0.10, 0.11"); }
+      }
+      timing () {
+        related_pin : "B";
+        timing_sense : positive_unate;
+        when : "A";
+        cell_rise (scalar) { values ("0.081"); }
+        cell_fall (scalar) { values ("0.082"); }
+        rise_transition (slew_only) { values ("0.05, 0.10, 0.30"); }
+        fall_transition (slew_only) { values ("0.06, 0.11, 0.25"); }
+      }
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        when : "B";
+        cell_rise (scalar) { values ("0.085"); }
+        cell_fall (scalar) { values ("0.086"); }
+        rise_transition (scalar) { values ("0.02"); }
+        fall_transition (scalar) { values ("0.021"); }
+      }
+      timing () {
+        related_pin : "A";
+        timing_sense : negative_unate;
+        when : "!B";
+        cell_rise (scalar) { values ("0.087"); }
+        cell_fall (scalar) { values ("0.088"); }
+        rise_transition (scalar) { values ("0.021"); }
+        fall_transition (scalar) { values ("0.02"); }
+      }
+    }
+  }
 }

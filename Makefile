@@ -119,7 +119,7 @@ mapping:
 	python3 synth/mapping.py --work $(BUILD)/mapping $(SKY130_LIB) $(SG13G2_LIB) $(EXTRACTED_LIB)
 
 # every chain case in ngspice against the calculator on the plain merged libraries, written to
-# reports/chains.md; fails on any case past the bound
+# reports/chains.md; fails on any case past the bound in the arc slew mode
 CHAIN_CASES := $(wildcard tests/cases/chains/*.chain) \
   $(addprefix tests/cases/chains_spice/,sky130_short.chain sg13g2_short.chain two_stages.chain)
 # the CI list: together these use every cell of the CI sample, sky130 inv_8 and nor4_2 (sky130_gates),

@@ -3,9 +3,11 @@ Delay calculator
 
 ``idelcalc delay LIB CHAIN`` propagates a chain of cells through the NLDM tables of a merged
 library and prints, for a rising and for a falling input, the delay and slew of every stage and
-the path delay. The same chain is written as a Verilog netlist and an OpenSTA script, and a test
-holds every stage and path figure of the calculator within 0.5 % of OpenSTA 3.1's
-``report_checks`` on the same library. The code is in ``src/timing/``.
+the path delay. The slew that leaves a stage is, by default, the chosen timing group's own, as in
+the circuit. OpenSTA 3.1's slew merge is kept as a second mode. The same chain is written as a
+Verilog netlist and an OpenSTA script, and a test holds every stage and path figure of the
+calculator in the merge mode within 0.5 % of OpenSTA 3.1's ``report_checks`` on the same library.
+The code is in ``src/timing/``.
 
 Table lookup
 ------------
@@ -54,19 +56,36 @@ that arrives there, ``rise_capacitance`` or ``fall_capacitance``, or ``capacitan
 pin has no such value. The last stage carries its lumped load alone.
 
 The delay of a stage is the lookup of the chosen group's delay table at the input pin's slew for
-the input edge and at the load. The slew that leaves the stage is not the chosen group's own. In
-OpenSTA 3.1 the slew of a cell output for an edge is the largest slew of every arc into that pin
-for that edge. This includes groups whose ``when`` does not hold, each at the input pin's slew
-for the input edge its sense maps to the output edge, and the groups of the side pins, each at
-zero slew, which is the slew OpenSTA gives a port without ``set_input_transition``. The
-calculator does the same, so it carries the slews of both edges through the chain at once, and
-its stage table names the side pin or group that set each slew. It reads combinational timing
-groups only, for the slew as for the arc, and every timing group of both merged libraries is
-combinational.
+the input edge and at the load. The slew that leaves the stage depends on the slew mode.
 
-This was found in the comparison below. In a run of that test on 2026-12-19 with the calculator
-changed to carry the chosen group's own slew, 9 of the 13 chain cases missed the bound, by up to
-60 % on a stage slew (sg13g2_xnor, stage 3) and 6.6 % on a path delay (sg13g2_aoi).
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Mode
+     - Slew carried to the next stage
+   * - ``arc`` (default)
+     - The chosen group's own slew table at the same input slew and load. Only the edge that
+       leaves the stage is carried.
+   * - ``opensta``
+     - The largest slew over every arc into the output pin for that edge, as OpenSTA 3.1 computes
+       it. This includes groups whose ``when`` does not hold, each at the input pin's slew for the
+       input edge its sense maps to the output edge, and the groups of the side pins, each at zero
+       slew, which is the slew OpenSTA gives a port without ``set_input_transition``. The slews of
+       both edges are carried through the chain at once.
+
+For the same input slew the two modes give the same delay, and the merge is never below the chosen
+group's slew. They part most on a conditional or non-unate arc driven by a slow edge, where the
+merge takes the slew of a group whose ``when`` does not hold. On ``sg13g2_xnor_slow`` (xnor2_1 B
+to Y with A high, 2.4 ns at the input, no lumped load) the chosen group gives 89.92 ps and the
+merge 332.87 ps from the group of A low, so the next inverter's delay rises from 54.44 ps to
+102.12 ps and the path delay from 441.19 ps to 503.67 ps for a rising input (``idelcalc delay``
+in both modes at commit b1e64ab of branch i9-chains). The arc mode's delays are held against
+ngspice as described in Chains against transistors.
+
+The calculator reads combinational timing groups only, for the slew as for the arc, and every
+timing group of both merged libraries is combinational. The stage table names the pin, edge and
+Liberty line of the group that set each carried slew.
 
 Chain cases
 -----------
@@ -112,6 +131,8 @@ Command
      - Writes the chain's structural netlist.
    * - ``--tcl FILE``
      - Writes the OpenSTA script for the chain, which reads the netlist named by ``--verilog``.
+   * - ``--slews MODE``
+     - ``arc`` (default) or ``opensta``, the slew mode above. Any other name fails.
    * - ``--parse-only``
      - Reads ``LIB`` and its tables, prints the two times and stops. ``CHAIN`` is not needed.
 
@@ -135,7 +156,8 @@ For each input edge the command prints one row a stage and then the path delay.
    * - delay, arc slew
      - The chosen group's delay and slew in ps.
    * - output slew, slew from
-     - The output pin's slew in ps, and the pin, edge and Liberty line of the group that set it.
+     - The slew carried to the next stage in ps, and the pin, edge and Liberty line of the group
+       that set it.
 
 OpenSTA comparison
 ------------------
@@ -147,21 +169,31 @@ alone on each stage's output net, since OpenSTA adds the pin capacitance itself,
 ``set_case_analysis`` on each side port. It then runs ``report_checks -unconstrained`` from each
 edge of ``in`` to ``out`` with the slew, capacitance and input pin fields at 9 digits.
 
-The test ``Timing/AgainstOpenSta.WithinHalfPercent/CASE`` runs ``idelcalc delay`` with both
-outputs and then ``sta``, in the folder ``timing_sta/CASE`` beside the build's ``idelcalc``
-(``build/cmake/timing_sta`` under ``make test``). For both input edges it compares every stage's
-delay, output slew and load and the path delay, each relative to OpenSTA's value, against 0.5 %.
+The test ``Timing/AgainstOpenSta.WithinHalfPercent/CASE`` runs ``idelcalc delay --slews opensta``
+with both outputs and then ``sta``, in the folder ``timing_sta/CASE`` beside the build's
+``idelcalc`` (``build/cmake/timing_sta`` under ``make test``). For both input edges it compares
+every stage's delay, output slew and load and the path delay of the calculator in the opensta
+mode, each relative to OpenSTA's value, against 0.5 %. A path timed in the arc mode is refused by
+the comparison.
 A ``sta`` that is not on PATH or exits non-zero, a missing section, a line of the path it cannot
 read, an OpenSTA error or warning, other pins or edges than the chain's, and a figure that is not a
 number all fail the test. ``TimingChainCases.CoverBothKits`` checks that the cases use every
 output of every cell of both merged libraries, conditional arcs in more than one state, positive
 and negative arcs of one input, loads from near zero to past a table's last load index and input
-slews within and off both ends of a table.
+slews within and off both ends of a table. It also checks that every output with conditional or
+non-unate arcs (an input with more than one ``when`` state or both senses) starts a case at an
+input slew in the last interval of the chosen group's slew index, followed by an inverter, with at
+least four such cases a kit, and that every case ends in a receiver stage, an inv_1 with a lumped
+load of its own.
 
-In a run of ``unit_tests --gtest_filter='Timing/*'`` on 2026-12-19, on the merged libraries then in
-``build/lib/``, all 13 cases passed. The
-largest stage difference was 0.0017 % (sky130_inverters, stage 3 delay, rising input), and no path
-delay differed by more than 0.000012 %.
+The comparison needs the opensta mode. In a run of that test on 2026-12-19 with the calculator
+changed to carry the chosen group's own slew, 9 of the 13 chain cases of the time missed the bound,
+by up to 60 % on a stage slew (sg13g2_xnor, stage 3) and 6.6 % on a path delay (sg13g2_aoi).
+
+In a run of ``unit_tests --gtest_filter='Timing/*'`` at commit b1e64ab of branch i9-chains, on
+the libraries that ``make merge`` built there, all 22 cases passed in the opensta mode. The largest
+stage difference was 0.0017 % (sky130_inverters, stage 3 delay, rising input), and no path delay
+differed by more than 0.000015 % (sg13g2_buffers, rising input).
 
 Benchmark
 ---------

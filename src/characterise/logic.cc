@@ -2,6 +2,7 @@
 
 #include <algorithm>
 #include <cmath>
+#include <cstdio>
 #include <set>
 #include <tuple>
 #include <sstream>
@@ -29,7 +30,13 @@ CellPins classify_pins(const spice::Subckt& subckt, const Kit& kit) {
 
 int logic_level(double volts, double supply, const std::string& what) {
   if (!std::isfinite(volts)) throw std::runtime_error(what + ": no DC level");
-  return volts > supply / 2 ? 1 : 0;
+  double margin = 0.1 * supply;
+  if (std::fabs(volts - supply) <= margin) return 1;
+  if (std::fabs(volts) <= margin) return 0;
+  char text[160];
+  std::snprintf(text, sizeof text, ": the output settled at %.4g V, not within 10 %% of a rail (0 or %.4g V)", volts,
+                supply);
+  throw std::runtime_error(what + text);
 }
 
 std::string SideState::when() const {

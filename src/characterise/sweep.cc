@@ -16,6 +16,21 @@ namespace idelcalc::characterise {
 
 namespace fs = std::filesystem;
 
+namespace {
+
+// ngspice's own lines for a point whose analysis did not finish
+std::string fault_text(const spice::PointOutput& point) {
+  if (point.faults.empty()) return "ngspice stopped before the analysis ended and printed no fault";
+  std::string text;
+  for (const auto& line : point.faults) {
+    size_t start = line.find_first_not_of(" \t");
+    text += (text.empty() ? "" : " / ") + (start == std::string::npos ? line : line.substr(start));
+  }
+  return text;
+}
+
+}  // namespace
+
 Characteriser::Characteriser(const Kit& kit, const Corner& corner, spice::Runner& runner, SweepOptions options)
     : kit_(kit), corner_(corner), runner_(runner), options_(std::move(options)) {
   provenance_ = provenance(corner_, runner_.version(), ngspice_init_file());
@@ -119,8 +134,12 @@ void Characteriser::derive_logic(std::vector<CellJob*> jobs) {
       std::vector<int> column;
       for (unsigned vector = 0; vector < (1u << width); ++vector) {
         auto found = points.find(static_cast<int>(vector));
-        std::string what = job.cell + " " + output + " at input vector " + std::to_string(vector);
-        if (found == points.end() || !found->second.completed) throw std::runtime_error(what + ": the DC solution failed");
+        std::string what = job.cell + " output " + output + " at input vector " + std::to_string(vector) + " (";
+        for (size_t bit = 0; bit < width; ++bit)
+          what += (bit ? " " : "") + job.pins.inputs[bit] + "=" + std::to_string(vector >> bit & 1);
+        what += ")";
+        if (found == points.end()) throw std::runtime_error(what + ": ngspice printed nothing for this vector");
+        if (!found->second.completed) throw std::runtime_error(what + ": the DC solution failed: " + fault_text(found->second));
         auto value = found->second.values.find("v(" + spice_node(output) + ")");
         if (value == found->second.values.end()) throw std::runtime_error(what + ": no output level printed");
         column.push_back(logic_level(value->second, corner_.voltage, what));
@@ -252,14 +271,20 @@ void Characteriser::sweep(std::vector<ArcRequest>& requests, double step_scale) 
       retry.points.clear();
       auto& store = request.job->tables[request.pair].values[request.state][request.output_rise ? 1 : 0];
       for (size_t k = 0; k < request.points.size(); ++k) {
+        auto fail = [&](const std::string& reason) {
+          if (!request.job->failure.empty()) return;
+          request.job->failure = decks[d].label + ": point " + std::to_string(k) + " (slew " +
+                                 spice_value(request.points[k].first) + " s, load " +
+                                 spice_value(request.points[k].second) + " F, deck kept as " + runner_.keep(decks[d]) +
+                                 "): " + reason;
+        };
         auto found = points.find(static_cast<int>(k));
-        if (found == points.end() || !found->second.completed) {
-          std::string fault = found == points.end() || found->second.faults.empty() ? "no output" : found->second.faults.front();
-          if (request.job->failure.empty())
-            request.job->failure = decks[d].label + ": transient failed at point " + std::to_string(k) + " (slew " +
-                                   spice_value(request.points[k].first) + " s, load " +
-                                   spice_value(request.points[k].second) + " F, deck kept as " +
-                                   runner_.keep(decks[d]) + "): " + fault;
+        if (found == points.end()) {
+          fail("ngspice printed nothing for this point");
+          continue;
+        }
+        if (!found->second.completed) {
+          fail("the transient failed: " + fault_text(found->second));
           continue;
         }
         auto delay = found->second.values.find("delay" + std::to_string(k));
@@ -404,8 +429,10 @@ void Characteriser::capacitances(std::vector<CapacitanceRequest>& requests, doub
       auto points = spice::read_points(results[d].output, decks[d].label);
       auto found = points.find(0);
       if (found == points.end() || !found->second.completed) {
+        std::string reason = found == points.end() ? "ngspice printed nothing for the point"
+                                                   : "the transient failed: " + fault_text(found->second);
         if (request.job->failure.empty())
-          request.job->failure = decks[d].label + ": transient failed (deck kept as " + runner_.keep(decks[d]) + ")";
+          request.job->failure = decks[d].label + " (deck kept as " + runner_.keep(decks[d]) + "): " + reason;
         continue;
       }
       auto charge = found->second.values.find("charge0");

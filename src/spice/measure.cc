@@ -21,6 +21,13 @@ std::map<int, PointOutput> read_points(const std::string& output, const std::str
   std::vector<std::string> segment;  // lines since the last marker
   int number = 0;
   bool begun = false;
+
+  // a point whose output stops before its analysis ends keeps the faults printed so far
+  auto close_point = [&] {
+    if (current < 0 || after_analysis) return;
+    for (const auto& text : segment)
+      if (std::regex_search(text, analysis_fault)) points[current].faults.push_back(text);
+  };
   while (std::getline(in, line)) {
     ++number;
     if (!line.empty() && line.back() == '\r') line.pop_back();
@@ -29,12 +36,17 @@ std::map<int, PointOutput> read_points(const std::string& output, const std::str
       continue;
     }
     if (!begun) continue;
-    if (line.rfind("@end", 0) == 0) break;
+    if (line.rfind("@end", 0) == 0) {
+      close_point();
+      segment.clear();
+      break;
+    }
     std::smatch match;
     if (std::regex_match(line, match, marker)) {
       int index = std::stoi(match[2]);
       std::string kind = match[1];
       if (kind == "point") {
+        close_point();
         if (points.count(index)) throw std::runtime_error(label + ": output line " + std::to_string(number) + ": point " + std::to_string(index) + " twice");
         points[index];
         current = index;
@@ -75,6 +87,7 @@ std::map<int, PointOutput> read_points(const std::string& output, const std::str
     }
   }
   if (!begun) throw std::runtime_error(label + ": the run never reached its first analysis");
+  close_point();
   for (auto& [index, point] : points)
     if (!point.faults.empty()) point.completed = false;
   return points;

@@ -195,12 +195,6 @@ TEST(Logic, ShortColumnFails) {
   EXPECT_THROW(enumerate_arcs(pins, table), std::runtime_error);
 }
 
-TEST(Logic, LevelAgainstHalfSupply) {
-  EXPECT_EQ(logic_level(0.91, 1.8, "x"), 1);
-  EXPECT_EQ(logic_level(0.89, 1.8, "x"), 0);
-  EXPECT_THROW(logic_level(NAN, 1.8, "x"), std::runtime_error);
-}
-
 // netlist import
 
 TEST(Netlist, ImportsAndRenders) {

@@ -24,10 +24,20 @@ using namespace idelcalc;
 
 namespace {
 
+// a path as it goes into a written file's comment: relative to the working folder where it lies inside
+// it, so that the same command writes the same bytes wherever the checkout is
+std::string shown_path(const std::string& path) {
+  fs::path given(path);
+  if (given.is_relative()) return given.lexically_normal().string();
+  fs::path inside = given.lexically_normal().lexically_relative(fs::current_path());
+  if (inside.empty() || *inside.begin() == "..") return given.lexically_normal().string();
+  return inside.string();
+}
+
 int characterise_command(const std::string& kit_path, const std::string& corner_name, std::vector<std::string> cells,
                          const std::string& out_folder, const std::string& decks_folder,
                          const std::string& cache_folder, const std::string& run_folder, int jobs,
-                         const std::string& netlist, bool quiet) {
+                         const std::string& netlist, bool quiet, bool own_decks) {
   auto started = std::chrono::steady_clock::now();
   characterise::Kit kit = characterise::load_kit(kit_path);
   const characterise::Corner& corner = kit.corner(corner_name);
@@ -46,6 +56,11 @@ int characterise_command(const std::string& kit_path, const std::string& corner_
   characterise::Characteriser characteriser(kit, corner, runner, options);
   auto results = characteriser.run(cells);
 
+  // the arguments that shape the cell files; the cell list, folders and jobs do not
+  std::string command = "idelcalc characterise --kit " + shown_path(kit_path) + " --corner " + corner_name;
+  if (!netlist.empty()) command += " --netlist " + shown_path(netlist);
+  if (own_decks) command += " --decks " + shown_path(decks_folder);
+
   fs::create_directories(out_folder);
   int failed = 0;
   for (const auto& job : results) {
@@ -59,7 +74,7 @@ int characterise_command(const std::string& kit_path, const std::string& corner_
       continue;
     }
     fs::remove(failed_path);
-    liberty::write_file(lib_path.string(), characterise::cell_library(kit, corner, job));
+    liberty::write_file(lib_path.string(), characterise::cell_library(kit, corner, job, command));
     int added = 0;
     for (const auto& tables : job.tables) added += tables.added_points;
 
@@ -105,7 +120,9 @@ int characterise_command(const std::string& kit_path, const std::string& corner_
 int merge_command(const std::vector<std::string>& files, const std::string& out_path) {
   std::vector<liberty::Group> libraries;
   for (const auto& file : files) libraries.push_back(liberty::read_file(file));
-  liberty::Group merged = characterise::merge_libraries(libraries, files);
+  std::string command = "idelcalc merge";
+  for (const auto& file : files) command += " " + shown_path(file);
+  liberty::Group merged = characterise::merge_libraries(libraries, files, command);
   fs::create_directories(fs::path(out_path).parent_path());
   liberty::write_file(out_path, merged);
   std::cout << "merged " << files.size() << " cells into " << out_path << "\n";
@@ -138,7 +155,7 @@ int main(int argc, char** argv) {
   characterise->add_option("--corner", corner_name, "corner name")->required();
   characterise->add_option("--cell", cells, "cells (default: the kit's list)");
   characterise->add_option("--out", out_folder, "folder for the cell files")->required();
-  characterise->add_option("--decks", decks_folder, "deck templates");
+  auto* decks_option = characterise->add_option("--decks", decks_folder, "deck templates");
   characterise->add_option("--cache", cache_folder, "simulation cache");
   characterise->add_option("--run", run_folder, "run folders");
   characterise->add_option("-j,--jobs", jobs, "ngspice runs at once");
@@ -182,7 +199,7 @@ int main(int argc, char** argv) {
   try {
     if (*characterise)
       return characterise_command(kit_path, corner_name, cells, out_folder, decks_folder, cache_folder, run_folder, jobs,
-                                  netlist, quiet);
+                                  netlist, quiet, decks_option->count() > 0);
     if (*merge) return merge_command(files, merged_path);
     if (*pending) return pending_command(pending_path);
     if (*delay) return timing::delay_command(delay_options);

@@ -109,7 +109,8 @@ std::string expand_path(const std::string& text) {
     while (end < text.size() && (std::isalnum(static_cast<unsigned char>(text[end])) || text[end] == '_')) ++end;
     std::string name = text.substr(i + 1, end - i - 1);
     const char* value = std::getenv(name.c_str());
-    if (name == "PDK_ROOT" && (!value || !*value)) value = "/opt/pdk";
+    if (name == "PDK_ROOT" && (!value || !*value))
+      throw std::runtime_error("'" + text + "': $PDK_ROOT is not set; set it to the folder that holds the kits");
     if (!value) throw std::runtime_error("'" + text + "': $" + name + " is not set");
     out += value;
     i = end - 1;

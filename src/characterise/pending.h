@@ -14,7 +14,7 @@ struct PendingRow {
 std::vector<PendingRow> read_pending(const std::string& path);
 std::vector<PendingRow> parse_pending(const std::string& text, const std::string& path);
 
-// rows that would waive an accuracy gate: kit median, table error, calculator, chains, sigma
+// rows that would waive an accuracy gate: kit median, table error, calculator, chains, sigma, time step
 std::vector<PendingRow> accuracy_rows(const std::vector<PendingRow>& rows);
 
 }  // namespace idelcalc::characterise

@@ -6,6 +6,7 @@
 #include <limits>
 #include <random>
 #include <sstream>
+#include <stdexcept>
 #include <thread>
 
 #include <unistd.h>
@@ -22,7 +23,8 @@ std::string case_path(const std::string& name) {
 
 std::string pdk_root() {
   const char* root = std::getenv("PDK_ROOT");
-  return root && *root ? root : "/opt/pdk";
+  if (!root || !*root) throw std::runtime_error("PDK_ROOT is not set; set it to the folder that holds the kits");
+  return root;
 }
 
 std::string slurp(const std::string& path) {

@@ -11,7 +11,6 @@
 #include <sstream>
 
 #include "characterise/kit.h"
-#include "characterise/pending.h"
 #include "characterise/sweep.h"
 #include "spice/runner.h"
 
@@ -69,16 +68,10 @@ const std::vector<CellCase> sample = {
     {"sg13g2", "typ_1p20V_25C", "sg13g2_buf_8"},
 };
 
-// a point that misses 0.5 % or 0.2 ps against a step ten times finer must stand on the pending list,
-// and a listed point must miss
+// a point that misses 0.5 % or 0.2 ps against a step ten times finer fails, listed or not: the step
+// test is an accuracy check, which the pending list cannot waive
 void check_step(const CellCase& item, const std::string& name, bool fastest) {
   SCOPED_TRACE(item.cell);
-  auto rows = read_pending(source + "/signoff/pending");
-  auto listed = [&](const std::string& key) {
-    for (const auto& row : rows)
-      if (row.key == key) return true;
-    return false;
-  };
   Bench setup(item.kit, item.corner, name);
   CellJob job = setup.characteriser.prepare(item.cell);
   setup.characteriser.derive_logic({&job});
@@ -107,8 +100,7 @@ void check_step(const CellCase& item, const std::string& name, bool fastest) {
       char values[200];
       std::snprintf(values, sizeof values, "delay %.3f against %.3f ps, slew %.3f against %.3f ps", a.delay * 1e12,
                     b.delay * 1e12, a.slew * 1e12, b.slew * 1e12);
-      if (miss) EXPECT_TRUE(listed(key)) << key << " misses and is not on the pending list: " << values;
-      else EXPECT_FALSE(listed(key)) << key << " is on the pending list but agrees: " << values;
+      EXPECT_FALSE(miss) << key << " misses: " << values;
     }
   }
 }

@@ -1,4 +1,4 @@
-JOBS ?= $(shell getconf _NPROCESSORS_ONLN)
+JOBS ?= $(shell env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)
 BUILD := build
 CMAKE_BUILD := $(BUILD)/cmake
 IDELCALC := $(CMAKE_BUILD)/idelcalc
@@ -85,23 +85,28 @@ reports:
 pending: build
 	$(IDELCALC) pending signoff/pending
 
-# build step of the nor4_2 fault: a fresh build of the patched sources, then nor4_2 again
+# build step of the nor4_2 fault: a fresh build of the patched sources, nor4_2 again, and the sky130
+# library merged with that nor4_2 in place of the committed one; it writes under build/ only
+FAULT_CELLS := $(BUILD)/fault/cells/sky130/$(SKY130_CORNER)
 fault-nor4_2:
 	rm -rf $(BUILD)/fault
 	cmake -S . -B $(BUILD)/fault/cmake -DCMAKE_BUILD_TYPE=Release
 	cmake --build $(BUILD)/fault/cmake -j $(JOBS) --target idelcalc
 	$(BUILD)/fault/cmake/idelcalc characterise --kit kits/sky130.toml --corner $(SKY130_CORNER) -j $(JOBS) \
-	  --cell sky130_fd_sc_hd__nor4_2 --out lib/sky130/$(SKY130_CORNER) --cache $(BUILD)/fault/cache --run $(BUILD)/fault/run
-	$(BUILD)/fault/cmake/idelcalc merge --out $(SKY130_LIB) lib/sky130/$(SKY130_CORNER)/*.lib
+	  --cell sky130_fd_sc_hd__nor4_2 --out $(FAULT_CELLS) --cache $(BUILD)/fault/cache --run $(BUILD)/fault/run
+	$(BUILD)/fault/cmake/idelcalc merge --out $(SKY130_LIB) $(FAULT_CELLS)/sky130_fd_sc_hd__nor4_2.lib \
+	  $(filter-out %/sky130_fd_sc_hd__nor4_2.lib,$(wildcard lib/sky130/$(SKY130_CORNER)/*.lib))
 
 clean:
 	rm -rf $(BUILD)
 
 # the calculator's Liberty read and OpenSTA's read_liberty on the kit's sky130_fd_sc_hd library,
 # five runs each, taken in turn
-BENCH_LIBERTY ?= /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+BENCH_LIBERTY ?= $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 .PHONY: bench-liberty
 bench-liberty: build
+	@test -n "$(PDK_ROOT)" -o "$(origin BENCH_LIBERTY)" != file || \
+	  { echo "bench-liberty: PDK_ROOT is not set; set it or give BENCH_LIBERTY"; exit 1; }
 	@test -f $(BENCH_LIBERTY) || { echo "bench-liberty: $(BENCH_LIBERTY) is missing"; exit 1; }
 	@for run in 1 2 3 4 5; do \
 	  $(IDELCALC) delay $(BENCH_LIBERTY) --parse-only && \

@@ -167,7 +167,7 @@ Benchmark
 ---------
 
 ``make bench-liberty`` reads the kit's
-``/opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib`` five times
+``$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib`` five times
 with ``idelcalc delay --parse-only`` and five times with ``sta/read_liberty.tcl``, in turn, and
 prints each time and the medians. Both times are taken inside the process. The calculator's time
 covers the parse and the delay and slew tables, pins and functions of the 428 cells, while
@@ -180,9 +180,10 @@ the calculator skips, so the two are not the same work.
    * - Tool
      - Median of five
    * - idelcalc, parse and tables
-     - 163.5 ms
+     - 360.6 ms
    * - OpenSTA ``read_liberty``
-     - 344.0 ms
+     - 820.5 ms
 
-The figures are from ``make bench-liberty JOBS=3 CMAKE_BUILD=/tmp/timingbuild`` of 2026-12-19,
-with characterisation runs on the machine's other cores.
+The figures are from ``taskset -c 0-5 make bench-liberty JOBS=3`` of 2026-12-20, run while other
+characterisation and test runs shared the machine's cores. The variable ``BENCH_LIBERTY`` names
+another file, and the target fails when neither it nor ``PDK_ROOT`` is set.

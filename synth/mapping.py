@@ -143,9 +143,11 @@ def map_design(liberty, cells, design, folder):
     for path in (netlist, stat):
         if os.path.exists(path):
             os.remove(path)
-    # abc can hang with a long TMPDIR or with TERM unset or dumb
+    # abc's scratch folder goes under TMPDIR, kept inside the work folder; abc can hang with TERM unset or dumb
+    scratch = os.path.abspath(os.path.join(folder, "tmp"))
+    os.makedirs(scratch, exist_ok=True)
     environment = dict(os.environ, DESIGN=design, TOP=top, LIBERTY=os.path.abspath(liberty), NETLIST=netlist,
-                       STAT=stat, TMPDIR="/tmp", TERM="xterm")
+                       STAT=stat, TMPDIR=scratch, TERM="xterm")
     code, log = run(["yosys", "-c", os.path.join(here, "map.tcl")], environment, os.path.join(folder, top + ".yosys.log"))
     if code != 0:
         return {}, ["yosys exit %d: %s" % (code, yosys_message(log))]

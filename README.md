@@ -81,7 +81,7 @@ is served by Debian 13.
 | `synth/` | mapping designs, Yosys script and mapping check |
 | `lib/` | committed Liberty, one file per cell, kit and corner |
 | `signoff/` | signoff configurations, their locked limits and the pending list |
-| `tests/` | unit tests, `cases/`, `fixtures/`, `faults/` |
+| `tests/` | unit tests, `cases/`, `faults/` |
 | `doc/` | reference manual |
 
 The simulation cache (`build/cache/`) is keyed by the SHA-256 of the whole deck text, which holds

@@ -140,10 +140,10 @@ not built. Each case holds for the plan as written. The rules that answer them a
 Review of the release 2 rules
 -----------------------------
 
-The rules of :doc:`release2` changed the architecture, so one reviewer read them with only the
-requirements. The reviewer ran short ngspice checks (a 300-device sky130 mismatch sample, the
+The rules of :doc:`release2` changed the architecture, so they were reviewed again against the
+requirements alone. Short ngspice checks were run (a 300-device sky130 mismatch sample, the
 nominal ``delvto`` of each device, ``alter`` of ``delvto`` on both kits and its sign on p-channel
-devices) and reasoned the rest. The rules were rewritten for every finding.
+devices), and the rest was reasoned. The rules were rewritten for every finding.
 
 .. list-table::
    :header-rows: 1
@@ -205,11 +205,11 @@ Review of a 2 ps step
 ---------------------
 
 The middle-point step test failed at the planned step of 5 ps (inv_8 fall slew 34.39 ps against
-34.14 ps with a ten times finer step), so a maximum step of 2 ps was proposed and given to one
-reviewer with the requirements. The reviewer reasoned without simulating. A characterisation at 2 ps
+34.14 ps with a ten times finer step), so a maximum step of 2 ps was proposed and reviewed
+against the requirements. That review was reasoned without simulation. A characterisation at 2 ps
 was started and stopped before it had finished the sky130 cells, so its run time was not measured.
 The step stays at 5 ps, and a point whose measured output slew is under twenty steps is
-simulated again at a twentieth of that slew, the reviewer's step tied to the output edge. That rule
+simulated again at a twentieth of that slew, which ties the step to the output edge as T4 proposed. That rule
 had a review of its own, below.
 
 .. list-table::
@@ -244,7 +244,7 @@ had a review of its own, below.
        cut the settling tail, a step tied to the expected output edge, a lower ``trtol``.
      - medium
      - A step tied to the measured output edge was built, as a second analysis in the same
-       process for edges under ten steps only.
+       process for edges under twenty steps only (E2).
    * - T5
      - The text did not say whether "a tenth of the input ramp" means the table slew or the full
        ramp, nor that ``.option interp`` is not used.
@@ -255,9 +255,9 @@ had a review of its own, below.
 Review of the finer rerun of sharp edges
 ----------------------------------------
 
-A second reviewer read the rerun rule with the requirements, ran it on inv_8 over its whole grid and
-on buf_8 at grid and in-between loads against ten and a hundred times finer steps, and tried failed
-measures, zero, negative and tiny steps in ngspice 45.
+The rerun rule was reviewed against the requirements. It was run on inv_8 over its whole grid and
+on buf_8 at grid and in-between loads against ten and a hundred times finer steps, and failed
+measures, zero, negative and tiny steps were tried in ngspice 45.
 
 .. list-table::
    :header-rows: 1

@@ -30,7 +30,7 @@ std::vector<std::string> described(const ArcPair& arc) {
 }  // namespace
 
 // sg13g2_xnor2_1: Y = !(A ^ B)
-TEST(Arcs, Xnor2HandWorked) {
+TEST(Arcs, Xnor2StatesAndFunction) {
   CellPins pins{{"A", "B"}, {"Y"}};
   auto arcs = enumerate_arcs(pins, table_of(pins, "Y", [](std::vector<int> v) { return !(v[0] ^ v[1]); }));
   ASSERT_EQ(arcs.size(), 2u);
@@ -45,7 +45,7 @@ TEST(Arcs, Xnor2HandWorked) {
 }
 
 // sky130_fd_sc_hd__a2bb2oi_1: Y = !((!A1_N & !A2_N) | (B1 & B2))
-TEST(Arcs, A2bb2oiHandWorked) {
+TEST(Arcs, A2bb2oiStatesPerInput) {
   CellPins pins{{"A1_N", "A2_N", "B1", "B2"}, {"Y"}};
   auto arcs = enumerate_arcs(pins, table_of(pins, "Y", [](std::vector<int> v) {
                                  return !((!v[0] && !v[1]) || (v[2] && v[3]));
@@ -107,7 +107,7 @@ TEST(Arcs, DefaultGroupTakesTheSlowestStateInBothOrders) {
     tables.values[swapped ? 0 : 1][1] = second;
     job.tables = {tables};
 
-    liberty::Group library = cell_library(kit, corner, job);
+    liberty::Group library = cell_library(kit, corner, job, "idelcalc characterise --kit nokit.toml --corner typical");
     const liberty::Group* pin = library.child("cell", "nokit_gate")->child("pin", "Y");
     ASSERT_NE(pin, nullptr);
     const liberty::Group* fallback = nullptr;

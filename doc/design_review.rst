@@ -209,8 +209,8 @@ The middle-point step test failed at the planned step of 5 ps (inv_8 fall slew 3
 against the requirements. That review was reasoned without simulation. A characterisation at 2 ps
 was started and stopped before it had finished the sky130 cells, so its run time was not measured.
 The step stays at 5 ps, and a point whose measured output slew is under twenty steps is
-simulated again at a twentieth of that slew, which ties the step to the output edge as T4 proposed. That rule
-had a review of its own, below.
+simulated again at a twentieth of that slew, which ties the step to the output edge as T4
+proposed. That rule had a review of its own, below.
 
 .. list-table::
    :header-rows: 1

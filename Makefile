@@ -69,18 +69,23 @@ bench-lib: build
 	  --cache $(BUILD)/bench/cache --run $(BUILD)/bench/run --quiet && \
 	echo "bench-lib: every cell of both kits at -j $(JOBS) in $$(( $$(date +%s) - start )) s wall"
 
-# per-cell figures from the last signoff runs; RUN names the run in the reports
+# per-cell figures and histograms from the last signoff runs; RUN names the run in the reports
+# the plots need Debian's matplotlib, which only the system python3 sees
 REPORTS ?= reports
 RUN ?= the last local signoff run
+PLOT_PYTHON ?= /usr/bin/python3
 reports:
 	python3 reports/release1.py --kit sky130 --signoff $(BUILD)/signoff/sky130_hd --corner $(SKY130_CORNER) \
 	  --summaries lib/sky130/$(SKY130_CORNER) --run "signoff/sky130_hd.toml, $(RUN)" --out $(REPORTS)/release1_sky130.md
-	python3 reports/histograms.py --run "signoff/sky130_hd.toml and signoff/sky130_hd_extracted.toml, $(RUN)" \
+	$(PLOT_PYTHON) reports/histograms.py --kit sky130 --run "signoff/sky130_hd.toml and signoff/sky130_hd_extracted.toml, $(RUN)" \
 	  --column plain $(BUILD)/signoff/sky130_hd/models/reference.$(SKY130_CORNER).csv \
 	  --column extracted $(BUILD)/signoff/sky130_hd_extracted/models/reference.$(SKY130_CORNER).csv \
 	  --out $(REPORTS)/histograms_sky130.md
 	python3 reports/release1.py --kit sg13g2 --signoff $(BUILD)/signoff/sg13g2 --corner $(SG13G2_CORNER) \
 	  --summaries lib/sg13g2/$(SG13G2_CORNER) --run "signoff/sg13g2.toml, $(RUN)" --out $(REPORTS)/release1_sg13g2.md
+	$(PLOT_PYTHON) reports/histograms.py --kit sg13g2 --run "signoff/sg13g2.toml, $(RUN)" \
+	  --column plain $(BUILD)/signoff/sg13g2/models/reference.$(SG13G2_CORNER).csv \
+	  --out $(REPORTS)/histograms_sg13g2.md
 
 pending: build
 	$(IDELCALC) pending signoff/pending

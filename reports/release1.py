@@ -34,6 +34,8 @@ def reference_errors(reference_csv):
         raise ReportError(f"{reference_csv}: cannot read ({error.strerror})")
     with handle:
         rows = csv.DictReader(handle)
+        if rows.fieldnames is None:
+            raise ReportError(f"{reference_csv}: empty file")
         for field in ("cell", "own_ps", "kit_ps"):
             if field not in (rows.fieldnames or []):
                 raise ReportError(f"{reference_csv}: no column {field}")

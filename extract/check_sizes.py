@@ -95,7 +95,7 @@ def devices(path, cell):
 
 def describe(size):
     model, width, length = size
-    return f"{model} w={width:g} l={length:g}"
+    return f"{model} w={width:.12g} l={length:.12g}"
 
 
 def main(arguments):

@@ -8,7 +8,13 @@ fi
 cell=$1
 output=$2
 
-PDK_ROOT=${PDK_ROOT:-/opt/pdk}
+fail() {
+  echo "extract.sh: $cell -> $output: $*" >&2
+  exit 1
+}
+
+# the kit's folder is never guessed
+[[ -n ${PDK_ROOT:-} ]] || fail "PDK_ROOT is not set; it must name the folder that holds the kit"
 PDK=${PDK:-sky130A}
 export PDK_ROOT PDK
 
@@ -17,11 +23,6 @@ library=$PDK_ROOT/$PDK/libs.ref/sky130_fd_sc_hd
 layout=$library/mag/$cell.mag
 netlist=$library/spice/sky130_fd_sc_hd.spice
 magicrc=$PDK_ROOT/$PDK/libs.tech/magic/$PDK.magicrc
-
-fail() {
-  echo "extract.sh: $cell -> $output: $*" >&2
-  exit 1
-}
 
 # joins "+" continuation lines
 join_lines() {

@@ -1,11 +1,12 @@
 #!/usr/bin/env python3
 """Per-cell release 1 figures of one kit from a signoff run: kit median error, worst table
-error against fresh ngspice, and index values added by refinement."""
+error against fresh ngspice at the same point, and index values added by refinement."""
 
 import argparse
 import csv
 import glob
 import json
+import math
 import os
 import statistics
 import sys
@@ -56,9 +57,27 @@ def kit_medians(reference_csv):
     return {cell: statistics.median(values) for cell, values in errors.items()}
 
 
+def ngspice_range(item):
+    # signoff lists the least and the greatest ngspice value over the side states the item allows
+    values = item.get("ngspice_ps")
+    if "table_ps" not in item or values is None:
+        raise ReportError(f"arcs item {item['name']} has no table_ps or ngspice_ps")
+    try:
+        table = float(item["table_ps"])
+        least, greatest = (float(value) for value in values)
+    except (TypeError, ValueError):
+        raise ReportError(f"arcs item {item['name']}: table_ps or ngspice_ps is not a number and a pair of numbers")
+    if not all(math.isfinite(value) for value in (table, least, greatest)):
+        raise ReportError(f"arcs item {item['name']}: table_ps or ngspice_ps is not finite")
+    if least > greatest:
+        raise ReportError(f"arcs item {item['name']}: ngspice_ps is not in ascending order")
+    return table, least, greatest
+
+
 def worst_errors(report):
-    # largest relative error per cell and kind (delay or slew) among signoff's arcs items
-    worst = {}
+    # largest relative error per cell and kind (delay or slew) among signoff's arcs items, and
+    # the count of slew items left out per cell
+    worst, left_out = {}, {}
     try:
         items = report["checks"]["arcs"]["items"]
     except (KeyError, TypeError):
@@ -67,16 +86,24 @@ def worst_errors(report):
         parts = item.get("name", "").split("/")
         if len(parts) < 4 or parts[2] not in ("delay", "slew"):
             continue
-        if "table_ps" not in item or not item.get("ngspice_ps"):
-            raise ReportError(f"arcs item {item['name']} has no table_ps or ngspice_ps")
-        table = float(item["table_ps"])
-        simulated = min((float(value) for value in item["ngspice_ps"]), key=lambda value: abs(value - table))
+        table, least, greatest = ngspice_range(item)
+
+        # a delay table holds the slowest side state, so it pairs with the greatest value; a slew
+        # over several side states belongs to one of them, which the report does not name
+        if parts[2] == "delay":
+            simulated = greatest
+        elif least == greatest:
+            simulated = least
+        else:
+            left_out[parts[0]] = left_out.get(parts[0], 0) + 1
+            continue
+
         error_ps = table - simulated
         error_pct = error_ps / abs(simulated) * 100 if simulated else float("inf")
         key = (parts[0], parts[2])
         if key not in worst or abs(error_pct) > abs(worst[key]["pct"]):
             worst[key] = {"pct": error_pct, "ps": error_ps, "item": item["name"], "status": item.get("status")}
-    return worst
+    return worst, left_out
 
 
 def added_index_values(summary_folder):
@@ -92,19 +119,26 @@ def added_index_values(summary_folder):
     return added
 
 
-def render(kit, run, figure, medians, worst, added):
-    cells = sorted(set(added) | set(medians) | {cell for cell, _ in worst})
+def render(kit, run, figure, medians, worst, left_out, added):
+    cells = sorted(set(added) | set(medians) | {cell for cell, _ in worst} | set(left_out))
     lines = [
         f"# Release 1 figures, {kit}",
         "",
         f"Made by `reports/release1.py` from {run}. The overall kit median error of that run is",
         f"{figure:.2f} %. A cell's kit median is the median over its table entries of",
-        "|own − kit| / |kit| in `models/reference.*.csv`. A worst error is the table value against",
-        "the nearest ngspice value of the same arcs item, over the items signoff simulated for",
-        "that cell; refined index values are the values added to the kit's grids.",
+        "|own − kit| / |kit| in `models/reference.*.csv`. Refined index values are the values added",
+        "to the kit's grids.",
         "",
-        "| Cell | Kit median | Worst delay error | Worst slew error | Refined index values |",
-        "|---|---|---|---|---|",
+        "A worst error is taken over the delay and slew items of signoff's arcs check for that cell.",
+        "Each item is one point of one table, and its table value is compared with the ngspice value",
+        "of the same point. For a delay that is the slowest side state the item allows, as the arcs",
+        "check requires. For a slew of one side state it is that state's value. A slew whose table",
+        "spans several side states belongs to the state with the slowest delay, but signoff lists",
+        "only the least and greatest ngspice value over the states, so such items are left out of",
+        "the worst slew error and counted.",
+        "",
+        "| Cell | Kit median | Worst delay error | Worst slew error | Slew items left out | Refined index values |",
+        "|---|---|---|---|---|---|",
     ]
     for cell in cells:
         def shown(kind):
@@ -114,7 +148,8 @@ def render(kit, run, figure, medians, worst, added):
             return f"{entry['pct']:+.2f} % ({entry['ps']:+.2f} ps)"
 
         median = f"{medians[cell]:.2f} %" if cell in medians else "not compared"
-        lines.append(f"| {cell} | {median} | {shown('delay')} | {shown('slew')} | {added.get(cell, 'no summary')} |")
+        lines.append(f"| {cell} | {median} | {shown('delay')} | {shown('slew')} | {left_out.get(cell, 0)} "
+                     f"| {added.get(cell, 'no summary')} |")
     return "\n".join(lines) + "\n"
 
 
@@ -129,14 +164,19 @@ def main(argv):
     arguments = parser.parse_args(argv)
     try:
         report = read_json(os.path.join(arguments.signoff, "report.json"))
+        if not isinstance(report, dict) or not isinstance(report.get("figures", {}), dict):
+            raise ReportError("report.json is not signoff's report")
         figures = report.get("figures", {})
         keys = [key for key in figures if key.startswith(f"kit_median_error_{arguments.corner}_")]
         if len(keys) != 1:
             raise ReportError(f"report.json has no single kit median figure for {arguments.corner}")
         figure = figures[keys[0]]
-        figure = figure["value"] if isinstance(figure, dict) else figure
+        figure = figure.get("value") if isinstance(figure, dict) else figure
+        if isinstance(figure, bool) or not isinstance(figure, (int, float)):
+            raise ReportError(f"report.json: figure {keys[0]} is not a number")
         medians = kit_medians(os.path.join(arguments.signoff, "models", f"reference.{arguments.corner}.csv"))
-        text = render(arguments.kit, arguments.run, float(figure), medians, worst_errors(report),
+        worst, left_out = worst_errors(report)
+        text = render(arguments.kit, arguments.run, float(figure), medians, worst, left_out,
                       added_index_values(arguments.summaries))
     except ReportError as error:
         print(f"release1.py: {error}", file=sys.stderr)

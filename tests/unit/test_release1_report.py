@@ -18,47 +18,98 @@ def run(signoff, summaries, out):
                           capture_output=True, text=True)
 
 
+def read(path):
+    with open(path) as handle:
+        return handle.read()
+
+
 class Release1Report(unittest.TestCase):
     def setUp(self):
         self.folder = tempfile.mkdtemp()
         self.out = os.path.join(self.folder, "report.md")
+        self.signoff = os.path.join(self.folder, "signoff")
+        shutil.copytree(os.path.join(cases, "signoff"), self.signoff)
+        with open(os.path.join(self.signoff, "report.json")) as handle:
+            self.report = json.load(handle)
 
     def tearDown(self):
         shutil.rmtree(self.folder)
 
+    def item(self, name):
+        return next(item for item in self.report["checks"]["arcs"]["items"] if item["name"] == name)
+
+    def run_changed(self):
+        with open(os.path.join(self.signoff, "report.json"), "w") as handle:
+            json.dump(self.report, handle)
+        return run(self.signoff, os.path.join(cases, "summaries"), self.out)
+
+    def assertFails(self, result, message):
+        self.assertNotEqual(result.returncode, 0)
+        self.assertIn(message, result.stderr)
+        self.assertFalse(os.path.exists(self.out))
+
     def test_hand_calculated_figures(self):
         result = run(os.path.join(cases, "signoff"), os.path.join(cases, "summaries"), self.out)
         self.assertEqual(result.returncode, 0, result.stderr)
-        text = open(self.out).read()
+        text = read(self.out)
         # nokit_inv: errors 10 %, 5 %, 50 %: median 10 %; delay worst is rise, -2 ps of 50 (-4 %)
-        # against fall +2 ps of 100 (+2 %); the slew takes the nearer ngspice value, 29 ps
-        self.assertIn("| nokit_inv | 10.00 % | -4.00 % (-2.00 ps) | +3.45 % (+1.00 ps) | 3 |", text)
+        # against fall +2 ps of 100 (+2 %); slew worst is +1 ps of 29 (+3.45 %) against +1 ps of 30
+        self.assertIn("| nokit_inv | 10.00 % | -4.00 % (-2.00 ps) | +3.45 % (+1.00 ps) | 0 | 3 |", text)
         # nokit_nand2: 25 % (the zero kit entry is left out); a negative delay keeps its sign
-        self.assertIn("| nokit_nand2 | 25.00 % | +10.00 % (+1.00 ps) | not simulated | 0 |", text)
+        self.assertIn("| nokit_nand2 | 25.00 % | +10.00 % (+1.00 ps) | not simulated | 0 | 0 |", text)
         self.assertIn("11.50 %", text)
 
-    def test_worst_is_picked_in_both_orders(self):
-        report = json.load(open(os.path.join(cases, "signoff", "report.json")))
-        items = report["checks"]["arcs"]["items"]
-        items[1], items[2] = items[2], items[1]
-        signoff = os.path.join(self.folder, "signoff")
-        shutil.copytree(os.path.join(cases, "signoff"), signoff)
-        json.dump(report, open(os.path.join(signoff, "report.json"), "w"))
-        result = run(signoff, os.path.join(cases, "summaries"), self.out)
+    def test_delay_pairs_with_the_slowest_side_state(self):
+        # 100 ps against 98 to 120 ps: the nearest value would give +2.04 %, the slowest state
+        # -20 ps of 120 (-16.67 %); the slew over 39 to 60 ps is left out, the one-state slew
+        # gives +1 ps of 40 (+2.50 %)
+        result = run(os.path.join(cases, "signoff"), os.path.join(cases, "summaries"), self.out)
         self.assertEqual(result.returncode, 0, result.stderr)
-        self.assertIn("| nokit_inv | 10.00 % | -4.00 % (-2.00 ps) |", open(self.out).read())
+        self.assertIn("| nokit_nor2 | 20.00 % | -16.67 % (-20.00 ps) | +2.50 % (+1.00 ps) | 1 | 5 |", read(self.out))
+
+    def test_slowest_state_nearest_gives_the_small_error(self):
+        self.item("nokit_nor2/typical/delay/A-Y/rise")["table_ps"] = 119.0
+        result = self.run_changed()
+        self.assertEqual(result.returncode, 0, result.stderr)
+        # now the between item is the worst: -0.5 ps of 50.5 (-0.99 %)
+        self.assertIn("| nokit_nor2 | 20.00 % | -0.99 % (-0.50 ps) |", read(self.out))
+
+    def test_worst_is_picked_in_both_orders(self):
+        items = self.report["checks"]["arcs"]["items"]
+        items[1], items[2] = items[2], items[1]
+        items[3], items[4] = items[4], items[3]
+        result = self.run_changed()
+        self.assertEqual(result.returncode, 0, result.stderr)
+        self.assertIn("| nokit_inv | 10.00 % | -4.00 % (-2.00 ps) | +3.45 % (+1.00 ps) |", read(self.out))
 
     def test_missing_and_garbled_inputs_fail(self):
         self.assertNotEqual(run(os.path.join(self.folder, "none"), os.path.join(cases, "summaries"), self.out).returncode, 0)
         self.assertNotEqual(run(os.path.join(cases, "signoff"), self.folder, self.out).returncode, 0)
-        signoff = os.path.join(self.folder, "signoff")
-        shutil.copytree(os.path.join(cases, "signoff"), signoff)
-        with open(os.path.join(signoff, "report.json"), "w") as handle:
+        with open(os.path.join(self.signoff, "report.json"), "w") as handle:
             handle.write("{ not json")
-        result = run(signoff, os.path.join(cases, "summaries"), self.out)
-        self.assertNotEqual(result.returncode, 0)
-        self.assertIn("report.json:1", result.stderr)
-        self.assertFalse(os.path.exists(self.out))
+        self.assertFails(run(self.signoff, os.path.join(cases, "summaries"), self.out), "report.json:1")
+
+    def test_garbled_reference_list_fails(self):
+        with open(os.path.join(self.signoff, "models", "reference.typical.csv"), "a") as handle:
+            handle.write("nokit_inv,A-Y,combinational,cell_rise,1 0,fast,100\n")
+        self.assertFails(self.run_changed(), "reference.typical.csv:8: unreadable row")
+
+    def test_missing_ngspice_value_fails(self):
+        del self.item("nokit_inv/typical/delay/A-Y/rise")["ngspice_ps"]
+        self.assertFails(self.run_changed(), "nokit_inv/typical/delay/A-Y/rise has no table_ps or ngspice_ps")
+
+    def test_missing_table_value_fails(self):
+        del self.item("nokit_inv/typical/slew/A-Y/rise")["table_ps"]
+        self.assertFails(self.run_changed(), "nokit_inv/typical/slew/A-Y/rise has no table_ps or ngspice_ps")
+
+    def test_ngspice_values_that_are_no_range_fail(self):
+        name = "nokit_nor2/typical/delay/A-Y/rise"
+        for values, message in (([120.0], "is not a number and a pair"), ([98.0, 110.0, 120.0], "is not a number and a pair"),
+                                ([120.0, 98.0], "not in ascending order"), ([98.0, "slow"], "is not a number and a pair"),
+                                ([98.0, float("nan")], "not finite")):
+            self.item(name)["ngspice_ps"] = values
+            self.assertFails(self.run_changed(), f"{name}: ")
+            self.assertIn(message, self.run_changed().stderr)
 
 
 if __name__ == "__main__":

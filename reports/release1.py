@@ -75,9 +75,9 @@ def ngspice_range(item):
 
 
 def worst_errors(report):
-    # largest relative error per cell and kind (delay or slew) among signoff's arcs items, and
-    # the count of slew items left out per cell
-    worst, left_out = {}, {}
+    # largest relative error per cell and kind among signoff's arcs items, and the count of
+    # slew items over several side states per cell
+    worst, spans = {}, {}
     try:
         items = report["checks"]["arcs"]["items"]
     except (KeyError, TypeError):
@@ -86,24 +86,26 @@ def worst_errors(report):
         parts = item.get("name", "").split("/")
         if len(parts) < 4 or parts[2] not in ("delay", "slew"):
             continue
+        cell = parts[0]
         table, least, greatest = ngspice_range(item)
 
-        # a delay table holds the slowest side state, so it pairs with the greatest value; a slew
-        # over several side states belongs to one of them, which the report does not name
+        # a delay table holds the slowest side state, so it pairs with the greatest value. A slew
+        # over several side states is that of the state with the slowest delay, which the report
+        # does not name, so only its distance outside the range is certain.
         if parts[2] == "delay":
-            simulated = greatest
+            kind, simulated = "delay", greatest
         elif least == greatest:
-            simulated = least
+            kind, simulated = "slew", least
         else:
-            left_out[parts[0]] = left_out.get(parts[0], 0) + 1
-            continue
+            kind, simulated = "range", min(max(table, least), greatest)
+            spans[cell] = spans.get(cell, 0) + 1
 
         error_ps = table - simulated
         error_pct = error_ps / abs(simulated) * 100 if simulated else float("inf")
-        key = (parts[0], parts[2])
+        key = (cell, kind)
         if key not in worst or abs(error_pct) > abs(worst[key]["pct"]):
             worst[key] = {"pct": error_pct, "ps": error_ps, "item": item["name"], "status": item.get("status")}
-    return worst, left_out
+    return worst, spans
 
 
 def added_index_values(summary_folder):
@@ -119,8 +121,8 @@ def added_index_values(summary_folder):
     return added
 
 
-def render(kit, run, figure, medians, worst, left_out, added):
-    cells = sorted(set(added) | set(medians) | {cell for cell, _ in worst} | set(left_out))
+def render(kit, run, figure, medians, worst, spans, added):
+    cells = sorted(set(added) | set(medians) | {cell for cell, _ in worst})
     lines = [
         f"# Release 1 figures, {kit}",
         "",
@@ -129,15 +131,17 @@ def render(kit, run, figure, medians, worst, left_out, added):
         "|own − kit| / |kit| in `models/reference.*.csv`. Refined index values are the values added",
         "to the kit's grids.",
         "",
-        "A worst error is taken over the delay and slew items of signoff's arcs check for that cell.",
-        "Each item is one point of one table, and its table value is compared with the ngspice value",
-        "of the same point. For a delay that is the slowest side state the item allows, as the arcs",
-        "check requires. For a slew of one side state it is that state's value. A slew whose table",
-        "spans several side states belongs to the state with the slowest delay, but signoff lists",
-        "only the least and greatest ngspice value over the states, so such items are left out of",
-        "the worst slew error and counted.",
+        "The worst errors are taken over the delay and slew items of signoff's arcs check for that",
+        "cell. Each item is one point of one table, and signoff gives the least and greatest ngspice",
+        "value at that point over the side states the item allows. A delay is compared with the",
+        "greatest, the slowest state, as the arcs check requires. A slew of one side state is",
+        "compared with its one value. A slew over several side states is that of the state with the",
+        "slowest delay, which signoff does not name, so such items are counted apart with the",
+        "largest distance of a table value outside the range. The error against that state is at",
+        "least as large.",
         "",
-        "| Cell | Kit median | Worst delay error | Worst slew error | Slew items left out | Refined index values |",
+        "| Cell | Kit median | Worst delay error | Worst slew error, one state | Slews over several states "
+        "| Refined index values |",
         "|---|---|---|---|---|---|",
     ]
     for cell in cells:
@@ -147,8 +151,14 @@ def render(kit, run, figure, medians, worst, left_out, added):
                 return "not simulated"
             return f"{entry['pct']:+.2f} % ({entry['ps']:+.2f} ps)"
 
+        if cell not in spans:
+            spread = "none"
+        elif worst[(cell, "range")]["ps"] == 0:
+            spread = f"{spans[cell]}, all within the range"
+        else:
+            spread = f"{spans[cell]}, {shown('range')} outside"
         median = f"{medians[cell]:.2f} %" if cell in medians else "not compared"
-        lines.append(f"| {cell} | {median} | {shown('delay')} | {shown('slew')} | {left_out.get(cell, 0)} "
+        lines.append(f"| {cell} | {median} | {shown('delay')} | {shown('slew')} | {spread} "
                      f"| {added.get(cell, 'no summary')} |")
     return "\n".join(lines) + "\n"
 
@@ -175,8 +185,8 @@ def main(argv):
         if isinstance(figure, bool) or not isinstance(figure, (int, float)):
             raise ReportError(f"report.json: figure {keys[0]} is not a number")
         medians = kit_medians(os.path.join(arguments.signoff, "models", f"reference.{arguments.corner}.csv"))
-        worst, left_out = worst_errors(report)
-        text = render(arguments.kit, arguments.run, float(figure), medians, worst, left_out,
+        worst, spans = worst_errors(report)
+        text = render(arguments.kit, arguments.run, float(figure), medians, worst, spans,
                       added_index_values(arguments.summaries))
     except ReportError as error:
         print(f"release1.py: {error}", file=sys.stderr)

@@ -54,18 +54,20 @@ class Release1Report(unittest.TestCase):
         text = read(self.out)
         # nokit_inv: errors 10 %, 5 %, 50 %: median 10 %; delay worst is rise, -2 ps of 50 (-4 %)
         # against fall +2 ps of 100 (+2 %); slew worst is +1 ps of 29 (+3.45 %) against +1 ps of 30
-        self.assertIn("| nokit_inv | 10.00 % | -4.00 % (-2.00 ps) | +3.45 % (+1.00 ps) | 0 | 3 |", text)
+        self.assertIn("| nokit_inv | 10.00 % | -4.00 % (-2.00 ps) | +3.45 % (+1.00 ps) | none | 3 |", text)
         # nokit_nand2: 25 % (the zero kit entry is left out); a negative delay keeps its sign
-        self.assertIn("| nokit_nand2 | 25.00 % | +10.00 % (+1.00 ps) | not simulated | 0 | 0 |", text)
+        self.assertIn("| nokit_nand2 | 25.00 % | +10.00 % (+1.00 ps) | not simulated | none | 0 |", text)
         self.assertIn("11.50 %", text)
 
-    def test_delay_pairs_with_the_slowest_side_state(self):
-        # 100 ps against 98 to 120 ps: the nearest value would give +2.04 %, the slowest state
-        # -20 ps of 120 (-16.67 %); the slew over 39 to 60 ps is left out, the one-state slew
-        # gives +1 ps of 40 (+2.50 %)
+    def test_same_point_rules(self):
+        # delay: 100 ps against 98 to 120 ps, where the nearest value would give +2.04 %, is
+        # -20 ps of the slowest state's 120 (-16.67 %); one-state slew: +1 ps of 40 (+2.50 %);
+        # slews over several states: 40 within 39 to 60, 62 past 60 by +2 ps (+3.33 %) and
+        # 18 short of 20 by -2 ps (-10.00 %)
         result = run(os.path.join(cases, "signoff"), os.path.join(cases, "summaries"), self.out)
         self.assertEqual(result.returncode, 0, result.stderr)
-        self.assertIn("| nokit_nor2 | 20.00 % | -16.67 % (-20.00 ps) | +2.50 % (+1.00 ps) | 1 | 5 |", read(self.out))
+        self.assertIn("| nokit_nor2 | 20.00 % | -16.67 % (-20.00 ps) | +2.50 % (+1.00 ps) "
+                      "| 3, -10.00 % (-2.00 ps) outside | 5 |", read(self.out))
 
     def test_slowest_state_nearest_gives_the_small_error(self):
         self.item("nokit_nor2/typical/delay/A-Y/rise")["table_ps"] = 119.0
@@ -74,13 +76,28 @@ class Release1Report(unittest.TestCase):
         # now the between item is the worst: -0.5 ps of 50.5 (-0.99 %)
         self.assertIn("| nokit_nor2 | 20.00 % | -0.99 % (-0.50 ps) |", read(self.out))
 
-    def test_worst_is_picked_in_both_orders(self):
-        items = self.report["checks"]["arcs"]["items"]
-        items[1], items[2] = items[2], items[1]
-        items[3], items[4] = items[4], items[3]
+    def test_range_edges(self):
+        # on either end of the range is within it; 0.06 ps past the greatest is outside
+        self.item("nokit_nor2/typical/slew/A-Y/fall")["table_ps"] = 60.0
+        self.item("nokit_nor2/typical/slew/A-Y/rise/between")["table_ps"] = 20.0
         result = self.run_changed()
         self.assertEqual(result.returncode, 0, result.stderr)
-        self.assertIn("| nokit_inv | 10.00 % | -4.00 % (-2.00 ps) | +3.45 % (+1.00 ps) |", read(self.out))
+        self.assertIn("| 3, all within the range |", read(self.out))
+        self.item("nokit_nor2/typical/slew/A-Y/fall")["table_ps"] = 60.06
+        result = self.run_changed()
+        self.assertEqual(result.returncode, 0, result.stderr)
+        self.assertIn("| 3, +0.10 % (+0.06 ps) outside |", read(self.out))
+
+    def test_worst_is_picked_in_both_orders(self):
+        items = self.report["checks"]["arcs"]["items"]
+        for first, second in ((1, 2), (3, 4), (9, 10)):
+            items[first], items[second] = items[second], items[first]
+        self.assertEqual(items[9]["name"], "nokit_nor2/typical/slew/A-Y/rise/between")
+        result = self.run_changed()
+        self.assertEqual(result.returncode, 0, result.stderr)
+        text = read(self.out)
+        self.assertIn("| nokit_inv | 10.00 % | -4.00 % (-2.00 ps) | +3.45 % (+1.00 ps) |", text)
+        self.assertIn("| 3, -10.00 % (-2.00 ps) outside |", text)
 
     def test_missing_and_garbled_inputs_fail(self):
         self.assertNotEqual(run(os.path.join(self.folder, "none"), os.path.join(cases, "summaries"), self.out).returncode, 0)

@@ -1,8 +1,11 @@
-# Table error against the kit
+# Table error against the kit, sky130
 
-Made by `reports/histograms.py` from signoff/sky130_hd.toml and signoff/sky130_hd_extracted.toml, signoff 1.6c on 2026-12-19, plain libraries of commit f0f2383 and extracted libraries of commit e5c98bf. Each entry is (own − kit) / |kit| of one table
+Made by `reports/histograms.py` from signoff/sky130_hd.toml and signoff/sky130_hd_extracted.toml, signoff 1.6c on 2026-12-20 with the libraries of commit 55dd011. Each entry is (own − kit) / |kit| of one table
 value at one of the kit's index points, as signoff's reference check lists them in
 `models/reference.*.csv`; entries whose kit value is zero are left out. Bins are 5 % wide.
+The plot `histograms_sky130.svg` is drawn by the same script from the same counts.
+
+![Table error against the kit, sky130](histograms_sky130.svg)
 
 | Error | plain | extracted |
 |---|---|---|

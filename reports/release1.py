@@ -101,7 +101,10 @@ def worst_errors(report):
             spans[cell] = spans.get(cell, 0) + 1
 
         error_ps = table - simulated
-        error_pct = error_ps / abs(simulated) * 100 if simulated else float("inf")
+        if error_ps == 0:
+            error_pct = 0.0
+        else:
+            error_pct = error_ps / abs(simulated) * 100 if simulated else float("inf")
         key = (cell, kind)
         if key not in worst or abs(error_pct) > abs(worst[key]["pct"]):
             worst[key] = {"pct": error_pct, "ps": error_ps, "item": item["name"], "status": item.get("status")}

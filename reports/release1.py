@@ -1,11 +1,12 @@
 #!/usr/bin/env python3
 """Per-cell release 1 figures of one kit from a signoff run: kit median error, worst table
-error against fresh ngspice, and index values added by refinement."""
+error against fresh ngspice at the same point, and index values added by refinement."""
 
 import argparse
 import csv
 import glob
 import json
+import math
 import os
 import statistics
 import sys
@@ -34,6 +35,8 @@ def reference_errors(reference_csv):
         raise ReportError(f"{reference_csv}: cannot read ({error.strerror})")
     with handle:
         rows = csv.DictReader(handle)
+        if rows.fieldnames is None:
+            raise ReportError(f"{reference_csv}: empty file")
         for field in ("cell", "own_ps", "kit_ps"):
             if field not in (rows.fieldnames or []):
                 raise ReportError(f"{reference_csv}: no column {field}")
@@ -54,9 +57,27 @@ def kit_medians(reference_csv):
     return {cell: statistics.median(values) for cell, values in errors.items()}
 
 
+def ngspice_range(item):
+    # signoff lists the least and the greatest ngspice value over the side states the item allows
+    values = item.get("ngspice_ps")
+    if "table_ps" not in item or values is None:
+        raise ReportError(f"arcs item {item['name']} has no table_ps or ngspice_ps")
+    try:
+        table = float(item["table_ps"])
+        least, greatest = (float(value) for value in values)
+    except (TypeError, ValueError):
+        raise ReportError(f"arcs item {item['name']}: table_ps or ngspice_ps is not a number and a pair of numbers")
+    if not all(math.isfinite(value) for value in (table, least, greatest)):
+        raise ReportError(f"arcs item {item['name']}: table_ps or ngspice_ps is not finite")
+    if least > greatest:
+        raise ReportError(f"arcs item {item['name']}: ngspice_ps is not in ascending order")
+    return table, least, greatest
+
+
 def worst_errors(report):
-    # largest relative error per cell and kind (delay or slew) among signoff's arcs items
-    worst = {}
+    # largest relative error per cell and kind among signoff's arcs items, and the count of
+    # slew items over several side states per cell
+    worst, spans = {}, {}
     try:
         items = report["checks"]["arcs"]["items"]
     except (KeyError, TypeError):
@@ -65,16 +86,29 @@ def worst_errors(report):
         parts = item.get("name", "").split("/")
         if len(parts) < 4 or parts[2] not in ("delay", "slew"):
             continue
-        if "table_ps" not in item or not item.get("ngspice_ps"):
-            raise ReportError(f"arcs item {item['name']} has no table_ps or ngspice_ps")
-        table = float(item["table_ps"])
-        simulated = min((float(value) for value in item["ngspice_ps"]), key=lambda value: abs(value - table))
+        cell = parts[0]
+        table, least, greatest = ngspice_range(item)
+
+        # a delay table holds the slowest side state, so it pairs with the greatest value. A slew
+        # over several side states is that of the state with the slowest delay, which the report
+        # does not name, so only its distance outside the range is certain.
+        if parts[2] == "delay":
+            kind, simulated = "delay", greatest
+        elif least == greatest:
+            kind, simulated = "slew", least
+        else:
+            kind, simulated = "range", min(max(table, least), greatest)
+            spans[cell] = spans.get(cell, 0) + 1
+
         error_ps = table - simulated
-        error_pct = error_ps / abs(simulated) * 100 if simulated else float("inf")
-        key = (parts[0], parts[2])
+        if error_ps == 0:
+            error_pct = 0.0
+        else:
+            error_pct = error_ps / abs(simulated) * 100 if simulated else float("inf")
+        key = (cell, kind)
         if key not in worst or abs(error_pct) > abs(worst[key]["pct"]):
             worst[key] = {"pct": error_pct, "ps": error_ps, "item": item["name"], "status": item.get("status")}
-    return worst
+    return worst, spans
 
 
 def added_index_values(summary_folder):
@@ -90,19 +124,28 @@ def added_index_values(summary_folder):
     return added
 
 
-def render(kit, run, figure, medians, worst, added):
+def render(kit, run, figure, medians, worst, spans, added):
     cells = sorted(set(added) | set(medians) | {cell for cell, _ in worst})
     lines = [
         f"# Release 1 figures, {kit}",
         "",
         f"Made by `reports/release1.py` from {run}. The overall kit median error of that run is",
         f"{figure:.2f} %. A cell's kit median is the median over its table entries of",
-        "|own − kit| / |kit| in `models/reference.*.csv`. A worst error is the table value against",
-        "the nearest ngspice value of the same arcs item, over the items signoff simulated for",
-        "that cell; refined index values are the values added to the kit's grids.",
+        "|own − kit| / |kit| in `models/reference.*.csv`. Refined index values are the values added",
+        "to the kit's grids.",
         "",
-        "| Cell | Kit median | Worst delay error | Worst slew error | Refined index values |",
-        "|---|---|---|---|---|",
+        "The worst errors are taken over the delay and slew items of signoff's arcs check for that",
+        "cell. Each item is one point of one table, and signoff gives the least and greatest ngspice",
+        "value at that point over the side states the item allows. A delay is compared with the",
+        "greatest, the slowest state, as the arcs check requires. A slew of one side state is",
+        "compared with its one value. A slew over several side states is that of the state with the",
+        "slowest delay, which signoff does not name, so such items are counted apart with the",
+        "largest distance of a table value outside the range. The error against that state is at",
+        "least as large.",
+        "",
+        "| Cell | Kit median | Worst delay error | Worst slew error, one state | Slews over several states "
+        "| Refined index values |",
+        "|---|---|---|---|---|---|",
     ]
     for cell in cells:
         def shown(kind):
@@ -111,8 +154,15 @@ def render(kit, run, figure, medians, worst, added):
                 return "not simulated"
             return f"{entry['pct']:+.2f} % ({entry['ps']:+.2f} ps)"
 
+        if cell not in spans:
+            spread = "none"
+        elif worst[(cell, "range")]["ps"] == 0:
+            spread = f"{spans[cell]}, all within the range"
+        else:
+            spread = f"{spans[cell]}, {shown('range')} outside"
         median = f"{medians[cell]:.2f} %" if cell in medians else "not compared"
-        lines.append(f"| {cell} | {median} | {shown('delay')} | {shown('slew')} | {added.get(cell, 'no summary')} |")
+        lines.append(f"| {cell} | {median} | {shown('delay')} | {shown('slew')} | {spread} "
+                     f"| {added.get(cell, 'no summary')} |")
     return "\n".join(lines) + "\n"
 
 
@@ -127,14 +177,19 @@ def main(argv):
     arguments = parser.parse_args(argv)
     try:
         report = read_json(os.path.join(arguments.signoff, "report.json"))
+        if not isinstance(report, dict) or not isinstance(report.get("figures", {}), dict):
+            raise ReportError("report.json is not signoff's report")
         figures = report.get("figures", {})
         keys = [key for key in figures if key.startswith(f"kit_median_error_{arguments.corner}_")]
         if len(keys) != 1:
             raise ReportError(f"report.json has no single kit median figure for {arguments.corner}")
         figure = figures[keys[0]]
-        figure = figure["value"] if isinstance(figure, dict) else figure
+        figure = figure.get("value") if isinstance(figure, dict) else figure
+        if isinstance(figure, bool) or not isinstance(figure, (int, float)):
+            raise ReportError(f"report.json: figure {keys[0]} is not a number")
         medians = kit_medians(os.path.join(arguments.signoff, "models", f"reference.{arguments.corner}.csv"))
-        text = render(arguments.kit, arguments.run, float(figure), medians, worst_errors(report),
+        worst, spans = worst_errors(report)
+        text = render(arguments.kit, arguments.run, float(figure), medians, worst, spans,
                       added_index_values(arguments.summaries))
     except ReportError as error:
         print(f"release1.py: {error}", file=sys.stderr)

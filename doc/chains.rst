@@ -143,3 +143,13 @@ presents up to the 50 % crossing. The mux2i_2 output is not a ramp: from 20 % to
 inverter switches earlier than its table expects. The second simulations are ngspice runs of
 copies of the kept deck with those changes. The slew errors are largest on the receivers of the
 slow cases, up to -25.88 % (``sg13g2_mux_slow``, 12.15 ps against 16.39 ps).
+
+A pin capacitance taken as the charge up to the delay threshold over the swing up to it was tried
+on scratch copies of the merged libraries, with the new values computed by ngspice decks of the
+pin capacitance kind for the 33 pins that load a chain stage. It brings this case to +8.10 % and
+keeps every other edge within 10 %, but only by compensation: stage 1 becomes right (66.02 ps)
+while stage 2 stays 13.35 ps long, because no pin capacitance changes the shape of the mux2i_2
+output. It also lowers the sg13g2 inv_1 A fall capacitance from 3.749 fF to 2.683 fF, a factor of
+1.40 below the charge over the full swing, which the sign-off comparison of pin capacitance (a
+factor of 1.35) would fail. The full-swing definition therefore stays, and the case stays a listed
+miss until the calculator carries more than one slew or receiver value per pin.

@@ -14,7 +14,7 @@ The cell files are committed under `lib/` and merged into one library per kit an
 | `make lib` | builds, characterises the cells of both kits and the extracted sky130 cells, refreshes `lib/` and merges the libraries |
 | `make test` | builds and runs the unit tests, including short ngspice runs |
 
-`make lib JOBS=2` sets the number of ngspice runs at once (default: all cores). Other targets:
+`make lib JOBS=2` sets the number of ngspice runs at once (default: every core this process may run on). Other targets:
 `make sample` characterises the CI sample into `build/cells/` without touching `lib/`,
 `make merge` merges the committed cell files, `make pending` prints the open items,
 `make bench-lib` times every cell of both kits from an empty cache, `make reports` writes the
@@ -28,15 +28,20 @@ script takes ABC's classic `map`. All three libraries map both designs.
 
 `idelcalc delay LIB CHAIN` times a chain case (`tests/cases/chains/`) through a merged library and
 prints every stage's arc, sense, input slew, load, delay and output slew with the path delay, for
-both input edges (`doc/calculator.rst`). `make chains` runs every chain case at transistor level in
-ngspice and writes `reports/chains.md` (`doc/chains.rst`).
+both input edges (`doc/calculator.rst`). The slew leaving a stage is the chosen group's own;
+`--slews opensta` carries OpenSTA 3.1's largest slew over every arc into the pin instead. `make
+chains` runs every chain case at transistor level in ngspice and writes `reports/chains.md`
+(`doc/chains.rst`): 49 of 50 case edges lie within 10 % of the ngspice path delay, and
+`sky130_mux_data_slow` with a rising input misses by 14.26 %, a limit of a single slew and a single
+pin capacitance that the report explains.
 
 ## Results
 
 All three libraries carry every listed cell and end `SIGNOFF PASS`. The per-cell kit median,
 worst table error against fresh ngspice and refined index values are in
-`reports/release1_sky130.md` and `reports/release1_sg13g2.md`, and the distribution of the sky130
-error against the kit's tables, plain and extracted, in `reports/histograms_sky130.md`, each naming
+`reports/release1_sky130.md` and `reports/release1_sg13g2.md`. The distribution of the error against
+the kit's tables is in `reports/histograms_sky130.md` (plain and extracted) and
+`reports/histograms_sg13g2.md`, each with an SVG plot of the same counts beside it and each naming
 the run that made it.
 
 | Configuration | Cells | Kit median error | Bound |
@@ -45,8 +50,8 @@ the run that made it.
 | `sg13g2` | 8 | 4.09 % | 25 % |
 | `sky130_hd_extracted` | 8 | 6.95 % | 10 % |
 
-The plain figures are from signoff 1.6c runs of 2026-12-19 on the libraries of commit f0f2383, the
-extracted one from the run of the same day on the eight extracted cells committed after it.
+The figures are from signoff 1.6c runs of 2026-12-20 on the committed libraries of commit 55dd011,
+which gave the same kit medians as the runs of 2026-12-19.
 
 ## Tools
 

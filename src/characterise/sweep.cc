@@ -102,6 +102,7 @@ std::string Characteriser::common_fields_deck(const CellJob& job, const std::str
 
 void Characteriser::derive_logic(std::vector<CellJob*> jobs) {
   std::vector<spice::Deck> decks;
+  spice::Stage stage{"truth table", {}, {}};
   for (CellJob* job : jobs) {
     std::string sources;
     for (const auto& input : job->pins.inputs) sources += "vin_" + spice_node(input) + " " + spice_node(input) + " 0 dc 0\n";
@@ -123,8 +124,10 @@ void Characteriser::derive_logic(std::vector<CellJob*> jobs) {
     std::string text = common_fields_deck(*job, job->cell + " truth table at " + corner_.name, sources,
                                           job->pins.outputs.front(), saved, points);
     decks.push_back({job->cell + " truth table", text, kit_.environment});
+    stage.cells.push_back(job->cell);
+    stage.transients.push_back(0);
   }
-  auto results = runner_.run(decks);
+  auto results = runner_.run(decks, stage);
 
   for (size_t j = 0; j < jobs.size(); ++j) {
     CellJob& job = *jobs[j];
@@ -237,7 +240,7 @@ std::string Characteriser::arc_deck(const CellJob& job, size_t pair, size_t stat
   return common_fields_deck(job, title, sources, arc.output, saved, blocks);
 }
 
-void Characteriser::sweep(std::vector<ArcRequest>& requests, double step_scale) {
+void Characteriser::sweep(std::vector<ArcRequest>& requests, double step_scale, const std::string& stage_name) {
   std::vector<ArcRequest> pending = requests;
   double stop_scale = 1;
   for (int attempt = 0; !pending.empty(); ++attempt) {
@@ -254,6 +257,7 @@ void Characteriser::sweep(std::vector<ArcRequest>& requests, double step_scale) 
       return;
     }
     std::vector<spice::Deck> decks;
+    spice::Stage stage{stage_name + (attempt > 0 ? " rerun " + std::to_string(attempt) : ""), {}, {}};
     for (const auto& request : pending) {
       const ArcPair& arc = request.job->arcs[request.pair];
       std::string label = request.job->cell + " " + arc.input + " to " + arc.output + " state " +
@@ -261,8 +265,10 @@ void Characteriser::sweep(std::vector<ArcRequest>& requests, double step_scale) 
       decks.push_back({label, arc_deck(*request.job, request.pair, request.state, request.output_rise, request.points,
                                        stop_scale, step_scale, false),
                        kit_.environment});
+      stage.cells.push_back(request.job->cell);
+      stage.transients.push_back(static_cast<int>(request.points.size()));
     }
-    auto results = runner_.run(decks);
+    auto results = runner_.run(decks, stage);
     std::vector<ArcRequest> failed;
     for (size_t d = 0; d < pending.size(); ++d) {
       ArcRequest& request = pending[d];
@@ -310,7 +316,7 @@ std::map<Point, Measured> Characteriser::measure_arc(const CellJob& job, size_t 
   for (auto& tables : copy.tables)
     for (auto& values : tables.values) values = {};
   std::vector<ArcRequest> requests = {{&copy, pair, state, output_rise, points}};
-  sweep(requests, step_scale);
+  sweep(requests, step_scale, "measure");
   if (!copy.failure.empty()) throw std::runtime_error(copy.failure);
   return copy.tables[pair].values[state][output_rise ? 1 : 0];
 }
@@ -350,7 +356,7 @@ void Characteriser::refine(std::vector<CellJob*> jobs) {
       }
     }
     if (requests.empty() && step > 0) break;
-    sweep(requests, options_.step_scale);
+    sweep(requests, options_.step_scale, "round " + std::to_string(step + 1));
     if (step == 0) continue;
 
     for (CellJob* job : jobs) {
@@ -411,6 +417,7 @@ void Characteriser::capacitances(std::vector<CapacitanceRequest>& requests, doub
       return;
     }
     std::vector<spice::Deck> decks;
+    spice::Stage stage{"capacitance" + (attempt > 0 ? " rerun " + std::to_string(attempt) : std::string()), {}, {}};
     for (size_t i : pending) {
       auto& request = requests[i];
       const ArcPair& arc = request.job->arcs[request.pair];
@@ -419,8 +426,10 @@ void Characteriser::capacitances(std::vector<CapacitanceRequest>& requests, doub
       decks.push_back({request.job->cell + " capacitance " + request.input + " state " + std::to_string(request.state),
                        arc_deck(*request.job, request.pair, request.state, output_rise, {point}, stop_scale, step_scale, true),
                        kit_.environment});
+      stage.cells.push_back(request.job->cell);
+      stage.transients.push_back(1);
     }
-    auto results = runner_.run(decks);
+    auto results = runner_.run(decks, stage);
     std::vector<size_t> failed;
     for (size_t d = 0; d < pending.size(); ++d) {
       auto& request = requests[pending[d]];

@@ -73,7 +73,7 @@ class Characteriser {
     bool input_rise;
   };
 
-  void sweep(std::vector<ArcRequest>& requests, double step_scale);
+  void sweep(std::vector<ArcRequest>& requests, double step_scale, const std::string& stage);
   void capacitances(std::vector<CapacitanceRequest>& requests, double step_scale, std::vector<double>& farads);
   void refine(std::vector<CellJob*> jobs);
 

@@ -6,6 +6,7 @@
 #include <algorithm>
 #include <atomic>
 #include <cctype>
+#include <chrono>
 #include <cstdio>
 #include <filesystem>
 #include <fstream>
@@ -164,8 +165,9 @@ DeckResult Runner::run_one(const Deck& deck, int worker) {
   return result;
 }
 
-std::vector<DeckResult> Runner::run(const std::vector<Deck>& decks) {
+std::vector<DeckResult> Runner::run(const std::vector<Deck>& decks, const Stage& stage) {
   std::vector<DeckResult> results(decks.size());
+  progress_.start(stage, decks.size());
 
   // longest decks first, so that the last worker to finish is not the one holding the largest sweep
   std::vector<size_t> order(decks.size());
@@ -175,7 +177,6 @@ std::vector<DeckResult> Runner::run(const std::vector<Deck>& decks) {
   std::atomic<size_t> next{0};
   std::mutex lock;
   std::string failure;
-  int done = 0, hits = 0;
   auto work = [&](int worker) {
     while (true) {
       size_t slot = next++;
@@ -186,13 +187,13 @@ std::vector<DeckResult> Runner::run(const std::vector<Deck>& decks) {
         if (!failure.empty()) return;
       }
       try {
+        auto began = std::chrono::steady_clock::now();
         DeckResult result = run_one(decks[index], worker);
+        double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - began).count();
         std::lock_guard<std::mutex> guard(lock);
+        std::string line = progress_.finish(index, result.cached, seconds, options_.jobs);
         results[index] = std::move(result);
-        ++done;
-        if (results[index].cached) ++hits;
-        if (!options_.quiet)
-          std::cerr << "decks done " << done << ", left " << decks.size() - done << ", cache hits " << hits << "\n";
+        if (!options_.quiet) std::cerr << line << "\n";
       } catch (const std::exception& error) {
         std::lock_guard<std::mutex> guard(lock);
         if (failure.empty()) failure = error.what();

@@ -6,6 +6,8 @@
 #include <string>
 #include <vector>
 
+#include "spice/progress.h"
+
 namespace idelcalc::spice {
 
 struct Deck {
@@ -47,7 +49,7 @@ struct RunnerCounts {
 class Runner {
  public:
   explicit Runner(RunnerOptions options);
-  std::vector<DeckResult> run(const std::vector<Deck>& decks);
+  std::vector<DeckResult> run(const std::vector<Deck>& decks, const Stage& stage = {});
   const RunnerCounts& counts() const { return counts_; }
   const std::string& version() const;
 
@@ -58,6 +60,7 @@ class Runner {
   DeckResult run_one(const Deck& deck, int worker);
   RunnerOptions options_;
   RunnerCounts counts_;
+  Progress progress_;
   mutable std::string version_;
 };
 

@@ -70,11 +70,13 @@ two threads that spin against the other runs of the pool.
 
 The stop time is 20 ps plus the ramp plus a settling time of 1 ns, twice the ramp and 8 ns times the
 load divided by the kit's last load index. A measure that fails on a completed analysis is rerun in
-a new deck with four times the settling time, at most three times; after that the cell is left out
-and its file ``CELL.failed`` names the measure. A transient that fails leaves the cell out at once,
-and ``CELL.failed`` names the point and carries ngspice's own fault lines, or says that ngspice
-printed nothing for the point. A run that exits non-zero, or prints an error before its first
-analysis, stops the characterisation with ngspice's lines and exit status 2.
+a new deck with four times the settling time, at most three times; after that the cell fails and
+its file ``CELL.failed`` names the measure. A failed transient fails the cell at once, and
+``CELL.failed`` names the point and carries ngspice's own fault lines, or says that ngspice printed
+nothing for the point. A failed cell keeps the ``CELL.lib`` and ``CELL.json`` of an earlier run in
+the output folder. The command then exits 1, and its last lines give each failed cell with its
+reason and end with the list of failed cells. A run that exits non-zero, or prints an error before
+its first analysis, stops the characterisation with ngspice's lines and exit status 2.
 
 Tables and refinement
 ---------------------
@@ -113,7 +115,29 @@ The deck text begins with the ngspice version and the SHA-256 digests of every m
 through ``.lib`` and ``.include``, of every osdi binary and of ngspice's ``spinit``. The cache key
 is the SHA-256 of the whole text, and an entry holds the run's output, written to a temporary name
 and renamed into place. A pool of ``-j`` workers runs the decks, each in its own folder under
-``build/run/``, and prints decks done and left with the cache hits.
+``build/run/``.
+
+Command and progress
+--------------------
+
+``idelcalc characterise`` creates the output folder and writes a trial file in it before the first
+deck, so that a folder that cannot take the cell files fails the command at once. ``-j`` defaults to
+the number of cores that the process may run on (its CPU affinity, as ``nproc`` counts it without
+the OpenMP variables), which is also the Makefile's ``JOBS``, and a count below 1 is refused. A
+cell's Liberty file and summary are each written to a temporary name and renamed into place once
+both are complete, and ``CELL.failed`` is removed after a good run.
+
+Each finished deck prints one line on standard error, for example::
+
+  sky130_fd_sc_hd__inv_1 round 3: decks 1 done, 1 left; transients 394 done, 394 left; about 8 s left in the stage
+
+The stages are the truth tables, the refinement rounds (``round 1`` is the kit's grid), the pin
+capacitances and any rerun of a stage with a longer stop time. The counts are those of the named
+cell in the stage, and a deck's transients are its sweep points, known before it runs. The time
+left is the seconds per transient of every deck simulated so far in the command, times the
+transients left in the stage over all cells, divided by ``-j``. It is not given before the first
+deck has been simulated, and a deck taken from the cache is marked ``cache hit``. ``--quiet`` drops
+these lines.
 
 Extraction
 ----------

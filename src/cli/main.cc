@@ -1,5 +1,7 @@
 #include <CLI/CLI.hpp>
 #include <nlohmann/json.hpp>
+#include <sched.h>
+#include <unistd.h>
 
 #include <chrono>
 #include <filesystem>
@@ -35,11 +37,55 @@ std::string shown_path(const std::string& path) {
   return inside.string();
 }
 
+// the cores this process may run on, as nproc counts them without the OpenMP variables
+int usable_cores() {
+  cpu_set_t set;
+  CPU_ZERO(&set);
+  if (::sched_getaffinity(0, sizeof set, &set) != 0) return 1;
+  return std::max(1, CPU_COUNT(&set));
+}
+
+// a job count below one is refused rather than run as one job
+const CLI::Validator at_least_one(
+    [](std::string& text) {
+      int value = 0;
+      if (!CLI::detail::lexical_cast(text, value) || value < 1)
+        return "the number of ngspice runs at once must be a whole number of 1 or more, not " + text;
+      return std::string();
+    },
+    "INT>=1");
+
+// an output folder that cannot take the cell files is found before the first deck, not after the last
+void check_writable(const std::string& folder) {
+  std::error_code error;
+  fs::create_directories(folder, error);
+  if (error) throw std::runtime_error("--out " + folder + ": cannot create the folder: " + error.message());
+  fs::path probe = fs::path(folder) / (".write_check" + std::to_string(::getpid()));
+  bool written = static_cast<bool>(std::ofstream(probe) << "idelcalc\n");
+  fs::remove(probe, error);
+  if (!written) throw std::runtime_error("--out " + folder + ": cannot write in the folder");
+}
+
+void write_text(const fs::path& path, const std::string& text) {
+  fs::path temporary = path;
+  temporary += ".tmp" + std::to_string(::getpid());
+  std::ofstream out(temporary, std::ios::binary | std::ios::trunc);
+  out << text;
+  out.close();
+  if (!out) {
+    std::error_code ignored;
+    fs::remove(temporary, ignored);
+    throw std::runtime_error(temporary.string() + ": cannot write");
+  }
+  fs::rename(temporary, path);
+}
+
 int characterise_command(const std::string& kit_path, const std::string& corner_name, std::vector<std::string> cells,
                          const std::string& out_folder, const std::string& decks_folder,
                          const std::string& cache_folder, const std::string& run_folder, int jobs,
                          const std::string& netlist, bool quiet, bool own_decks) {
   auto started = std::chrono::steady_clock::now();
+  check_writable(out_folder);
   characterise::Kit kit = characterise::load_kit(kit_path);
   const characterise::Corner& corner = kit.corner(corner_name);
   if (cells.empty()) cells = kit.cells;
@@ -62,20 +108,17 @@ int characterise_command(const std::string& kit_path, const std::string& corner_
   if (!netlist.empty()) command += " --netlist " + shown_path(netlist);
   if (own_decks) command += " --decks " + shown_path(decks_folder);
 
-  fs::create_directories(out_folder);
-  int failed = 0;
+  // a failed cell keeps the files of its last good run and says why beside them
+  std::vector<std::string> failed;
   for (const auto& job : results) {
     fs::path lib_path = fs::path(out_folder) / (job.cell + ".lib");
+    fs::path summary_path = fs::path(out_folder) / (job.cell + ".json");
     fs::path failed_path = fs::path(out_folder) / (job.cell + ".failed");
     if (!job.failure.empty()) {
-      ++failed;
-      fs::remove(lib_path);
-      std::ofstream(failed_path) << job.failure << "\n";
-      std::cerr << job.cell << ": left out: " << job.failure << "\n";
+      failed.push_back(job.cell);
+      write_text(failed_path, job.failure + "\n");
       continue;
     }
-    fs::remove(failed_path);
-    liberty::write_file(lib_path.string(), characterise::cell_library(kit, corner, job, command));
     int added = 0;
     for (const auto& tables : job.tables) added += tables.added_points;
 
@@ -99,23 +142,53 @@ int characterise_command(const std::string& kit_path, const std::string& corner_
       entry["kit_loads"] = tables.kit_grid.loads.size();
       summary["arcs"].push_back(entry);
     }
-    std::string summary_path = (fs::path(out_folder) / (job.cell + ".json")).string();
-    std::ofstream(summary_path + ".tmp") << summary.dump(1) << "\n";
-    fs::rename(summary_path + ".tmp", summary_path);
+
+    // both files go to temporary names first, so that a failed write leaves the last good pair
+    fs::path summary_temporary = summary_path;
+    summary_temporary += ".tmp" + std::to_string(::getpid());
+    {
+      std::ofstream out(summary_temporary, std::ios::binary | std::ios::trunc);
+      out << summary.dump(1) << "\n";
+      out.close();
+      if (!out) throw std::runtime_error(summary_temporary.string() + ": cannot write");
+    }
+    try {
+      liberty::write_file(lib_path.string(), characterise::cell_library(kit, corner, job, command));
+    } catch (...) {
+      std::error_code ignored;
+      fs::remove(summary_temporary, ignored);
+      throw;
+    }
+    fs::rename(summary_temporary, summary_path);
+    fs::remove(failed_path);
     std::cout << job.cell << ": " << job.arcs.size() << " arcs, " << added << " index values added, written to "
               << lib_path.string() << "\n";
   }
 
   const auto& counts = runner.counts();
   double wall = std::chrono::duration<double>(std::chrono::steady_clock::now() - started).count();
-  std::cout << "kit " << kit.name << " corner " << corner.name << ": " << results.size() - failed << " cells written, "
-            << failed << " left out\n"
+  std::cout << "kit " << kit.name << " corner " << corner.name << ": " << results.size() - failed.size()
+            << " cells written, " << failed.size() << " failed\n"
             << "decks " << counts.decks << ", cache hits " << counts.cache_hits << ", model loads " << counts.processes
             << ", transients " << counts.transients << "\n"
             << "ngspice seconds " << counts.cpu_seconds << ", of which transients " << counts.analysis_seconds
             << " (ratio " << (counts.analysis_seconds > 0 ? counts.cpu_seconds / counts.analysis_seconds : 0.0)
             << "), wall seconds " << wall << "\n";
-  return 0;
+
+  // the failed cells close the output, each with its reason
+  std::cout.flush();
+  for (const auto& job : results) {
+    if (job.failure.empty()) continue;
+    fs::path lib_path = fs::path(out_folder) / (job.cell + ".lib");
+    std::cerr << "idelcalc: " << job.cell << " failed: " << job.failure << "\n";
+    if (fs::exists(lib_path)) std::cerr << "idelcalc: " << job.cell << ": the earlier " << lib_path.string() << " is kept\n";
+  }
+  if (!failed.empty()) {
+    std::cerr << "idelcalc: " << failed.size() << " of " << results.size() << " cells failed:";
+    for (const auto& cell : failed) std::cerr << " " << cell;
+    std::cerr << "\n";
+  }
+  return failed.empty() ? 0 : 1;
 }
 
 int merge_command(const std::vector<std::string>& files, const std::string& out_path) {
@@ -149,17 +222,19 @@ int main(int argc, char** argv) {
   std::string kit_path, corner_name, out_folder, decks_folder = std::string(IDELCALC_SOURCE_DIR) + "/decks";
   std::string cache_folder = "build/cache", run_folder = "build/run", netlist;
   std::vector<std::string> cells;
-  int jobs = 1;
+  int jobs = usable_cores();
   bool quiet = false;
   auto* characterise = app.add_subcommand("characterise", "simulate cells and write one Liberty file per cell");
   characterise->add_option("--kit", kit_path, "kit description")->required();
   characterise->add_option("--corner", corner_name, "corner name")->required();
   characterise->add_option("--cell", cells, "cells (default: the kit's list)");
   characterise->add_option("--out", out_folder, "folder for the cell files")->required();
-  auto* decks_option = characterise->add_option("--decks", decks_folder, "deck templates");
-  characterise->add_option("--cache", cache_folder, "simulation cache");
-  characterise->add_option("--run", run_folder, "run folders");
-  characterise->add_option("-j,--jobs", jobs, "ngspice runs at once");
+  auto* decks_option = characterise->add_option("--decks", decks_folder, "deck templates")->capture_default_str();
+  characterise->add_option("--cache", cache_folder, "simulation cache")->capture_default_str();
+  characterise->add_option("--run", run_folder, "run folders")->capture_default_str();
+  characterise->add_option("-j,--jobs", jobs, "ngspice runs at once (default: the cores this process may run on)")
+      ->capture_default_str()
+      ->check(at_least_one);
   characterise->add_flag("--quiet", quiet, "no progress lines");
   characterise->add_option("--netlist", netlist, "netlist per cell in place of the kit's, with {cell} for its name");
 
@@ -182,7 +257,8 @@ int main(int argc, char** argv) {
   delay->add_flag("--parse-only", delay_options.parse_only, "time the library read and stop");
   std::string delay_slews = "arc";
   delay->add_option("--slews", delay_slews, "slew carried from a stage: arc (the chosen group's own) or opensta (the "
-                                            "largest over every arc into the pin)");
+                                            "largest over every arc into the pin)")
+      ->capture_default_str();
 
   chains::ChainsOptions chains_options;
   chains_options.kits_folder = std::string(IDELCALC_SOURCE_DIR) + "/kits";
@@ -190,17 +266,21 @@ int main(int argc, char** argv) {
   for (int i = 0; i < argc; ++i) chains_options.command += (i ? " " : "") + std::string(i ? argv[i] : "idelcalc");
   auto* chains = app.add_subcommand("chains", "simulate chain cases in ngspice against the calculator");
   chains->add_option("files", chains_options.files, "merged libraries and chain cases")->required();
-  chains->add_option("-j,--jobs", chains_options.jobs, "ngspice runs at once");
-  chains->add_option("--cache", chains_options.cache_folder, "simulation cache");
-  chains->add_option("--run", chains_options.run_folder, "run folders");
-  chains->add_option("--decks", chains_options.decks_folder, "deck templates");
-  chains->add_option("--kits", chains_options.kits_folder, "kit descriptions");
+  chains_options.jobs = usable_cores();
+  chains->add_option("-j,--jobs", chains_options.jobs, "ngspice runs at once (default: the cores this process may run on)")
+      ->capture_default_str()
+      ->check(at_least_one);
+  chains->add_option("--cache", chains_options.cache_folder, "simulation cache")->capture_default_str();
+  chains->add_option("--run", chains_options.run_folder, "run folders")->capture_default_str();
+  chains->add_option("--decks", chains_options.decks_folder, "deck templates")->capture_default_str();
+  chains->add_option("--kits", chains_options.kits_folder, "kit descriptions")->capture_default_str();
   chains->add_option("--report", chains_options.report, "write the report, with OpenSTA's figures");
   chains->add_option("--commit", chains_options.commit, "commit of the libraries, for the report");
   chains->add_flag("--quiet", chains_options.quiet, "no progress lines");
   std::string chains_slews = "arc";
   chains->add_option("--slews", chains_slews,
-                     "slew mode held to the bound, arc or opensta; the other is reported beside it");
+                     "slew mode held to the bound, arc or opensta; the other is reported beside it")
+      ->capture_default_str();
 
   CLI11_PARSE(app, argc, argv);
   try {

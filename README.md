@@ -11,10 +11,12 @@ The cell files are committed under `lib/` and merged into one library per kit an
 
 | Command | What it does |
 |---|---|
+| `make build` | configures and builds `build/cmake/idelcalc` and the unit tests with CMake |
 | `make lib` | builds, characterises the cells of both kits and the extracted sky130 cells, refreshes `lib/` and merges the libraries |
 | `make test` | builds and runs the unit tests, including short ngspice runs |
 
-`make lib JOBS=2` sets the number of ngspice runs at once (default: every core this process may run on). Other targets:
+`make lib JOBS=2` sets the number of ngspice runs at once (default: every core this process may
+run on, which is also the default of `-j` in `idelcalc characterise` and `idelcalc chains`). Other targets:
 `make sample` characterises the CI sample into `build/cells/` without touching `lib/`,
 `make merge` merges the committed cell files, `make pending` prints the open items,
 `make bench-lib` times every cell of both kits from an empty cache, `make reports` writes the
@@ -34,6 +36,30 @@ chains` runs every chain case at transistor level in ngspice and writes `reports
 (`doc/chains.rst`): 49 of 50 case edges lie within 10 % of the ngspice path delay, and
 `sky130_mux_data_slow` with a rising input misses by 14.26 %, a limit of a single slew and a single
 pin capacitance that the report explains.
+
+## Examples
+
+Each command below was run after `make build` in the checkout, and its expected line follows it.
+The characterisation took all 11 decks from the simulation cache (1.5 s); from an empty cache the
+same command took 50 s of wall time at `-j 2`. Progress lines go to standard error, one per
+finished deck with the cell, the round, the decks and transients done and left, and the time left
+in the round.
+
+```
+$ build/cmake/idelcalc characterise --kit kits/sky130.toml --corner tt_025C_1v80 --cell sky130_fd_sc_hd__inv_1 --out build/example -j 2
+sky130_fd_sc_hd__inv_1: 1 arcs, 21 index values added, written to build/example/sky130_fd_sc_hd__inv_1.lib
+
+$ build/cmake/idelcalc merge --out build/lib/sky130/tt_025C_1v80/sky130_fd_sc_hd.lib lib/sky130/tt_025C_1v80/*.lib
+merged 8 cells into build/lib/sky130/tt_025C_1v80/sky130_fd_sc_hd.lib
+
+$ build/cmake/idelcalc delay build/lib/sky130/tt_025C_1v80/sky130_fd_sc_hd.lib tests/cases/chains/sky130_gates.chain
+path delay 1338.5082 ps
+```
+
+The delay command prints the path delay for the rising input first and 1678.0514 ps for the falling
+input after it. `idelcalc characterise` exits 1 when a cell fails and names every failed cell in
+its last lines. A failed cell leaves its Liberty file and summary of an earlier run in place and
+writes the reason to `CELL.failed` beside them.
 
 ## Results
 

@@ -25,6 +25,16 @@ axis. The bilinear formula then takes the fraction within the interval as it is,
 clamping, so a value off the grid is extrapolated from the end interval. An axis with one point
 contributes that point alone.
 
+An extrapolated value can lie far from the circuit and can be negative, but it is kept as OpenSTA
+computes it. The stage table instead marks every lookup whose input slew or load lies below the
+first index point or past the last point of that axis, and every negative stage delay, as described
+under Command. A value on an index point is inside the grid. A table without an axis is never
+marked on it, and a scalar table is never marked. On ``tests/cases/timing/grid/sky130_slow_input.chain``
+(the sky130_aoi_slow stages at a 20 ns input slew, 13 times the last slew index of a2bb2oi_1) the
+first stage's delay is -510.03 ps and the path delay -396.66 ps for a rising input, and both lookups
+of that stage are marked (``idelcalc delay`` on the library that ``make merge`` builds from the
+cell files of commit 3d6b886).
+
 Arc choice
 ----------
 
@@ -87,6 +97,13 @@ The calculator reads combinational timing groups only, for the slew as for the a
 timing group of both merged libraries is combinational. The stage table names the pin, edge and
 Liberty line of the group that set each carried slew.
 
+A cell that holds an ``ff``, ``latch``, ``ff_bank``, ``latch_bank`` or ``statetable`` group is
+sequential. A library with such cells is read, and its combinational cells are timed as usual, but
+a stage that names a sequential cell fails. The message names the cell as sequential and gives the
+first such group with its names and Liberty line, for example ``sky130_fd_sc_hd__dfxtp_1 is a
+sequential cell, and the calculator does not time its ff ("IQ","IQ_N") group at line 56468, only
+combinational arcs`` for the kit's ``sky130_fd_sc_hd__tt_025C_1v80.lib``.
+
 Chain cases
 -----------
 
@@ -112,7 +129,9 @@ under ``tests/cases/chains/`` are the cases the OpenSTA test runs.
 A time is a number with ``fs``, ``ps`` or ``ns`` and a capacitance a number with ``aF``, ``fF`` or
 ``pF``, written without a space. The kit and slew lines appear once and at least one stage line
 follows. A garbled line, an unknown cell, a pin the cell lacks, a side pin without a level and a
-stage without an arc each fail with the file, the line and the reason, and the command exits 1.
+stage without an arc each fail with the file, the line and the reason, and the command exits 1. A
+stage that names a cell the library lacks with the kit's prefix, such as ``sky130_fd_sc_hd__inv_1``,
+fails with the short name ``inv_1`` in the message.
 
 Command
 -------
@@ -158,6 +177,31 @@ For each input edge the command prints one row a stage and then the path delay.
    * - output slew, slew from
      - The slew carried to the next stage in ps, and the pin, edge and Liberty line of the group
        that set it.
+   * - marks
+     - The lookups of the stage that left the grid, and ``negative`` where the stage delay is below
+       zero. Empty for a stage inside the grid.
+
+A mark names the table, then the axes that left its index, each with ``<`` for below the first
+index point or ``>`` for past the last, for example ``delay:slew>,load<``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Table
+     - Lookup
+   * - ``delay``
+     - The chosen group's delay table at the stage's input slew and load.
+   * - ``slew``
+     - The chosen group's slew table at the same point.
+   * - ``carried``
+     - In the opensta mode, the slew table of the group that set the carried slew, where that is
+       another lookup than the chosen group's. A side pin's group is looked up at zero slew, which
+       lies below every slew index of both kits.
+
+After the path delay a line gives the number of lookups off the grid out of the path's lookups
+(two a stage, three for a stage with a carried lookup) and the number of negative stage delays,
+followed by the meaning of the marks where any is set. The marks change no figure.
 
 OpenSTA comparison
 ------------------

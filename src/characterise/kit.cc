@@ -148,7 +148,10 @@ double unit_scale(const std::string& text, const std::string& base_unit) {
 const Corner& Kit::corner(const std::string& corner_name) const {
   for (const auto& corner : corners)
     if (corner.name == corner_name) return corner;
-  throw std::runtime_error(description_file + ": kit " + name + " has no corner " + corner_name);
+  std::string known;
+  for (const auto& corner : corners) known += (known.empty() ? "" : ", ") + corner.name;
+  throw std::runtime_error(description_file + ": kit " + name + " has no corner " + corner_name + ", its corners are " +
+                           known);
 }
 
 const Supply* Kit::supply(const std::string& pin) const {

@@ -31,6 +31,9 @@ ArcChoice choose_arc(const Cell& cell, const std::string& input, const std::stri
       cell.name + " " + input + " " + edge_name(input_edge) + " to " + output + " at " + describe_levels(side_levels);
   auto error = [&](const std::string& reason) { return ArcError("no timing arc for " + stage + ": " + reason); };
 
+  std::string sequential = sequential_reason(cell);
+  if (!sequential.empty()) throw ArcError(sequential);
+
   // pins and levels
   const Pin* from = cell.pin(input);
   const Pin* to = cell.pin(output);

@@ -166,7 +166,13 @@ const Cell& stage_cell(const Chain& chain, const Stage& stage, const Library& li
   // cell and pins
   std::string name = kit->cell_prefix + stage.cell;
   const Cell* cell = library.cell(name);
+  const std::string& prefix = kit->cell_prefix;
+  if (!cell && stage.cell.size() > prefix.size() && stage.cell.compare(0, prefix.size(), prefix) == 0)
+    throw error("unknown cell " + stage.cell + ", a stage names the cell without the kit's prefix " + prefix +
+                ", as " + stage.cell.substr(prefix.size()));
   if (!cell) throw error("unknown cell " + stage.cell + ", " + library.path + " has no " + name);
+  std::string sequential = sequential_reason(*cell);
+  if (!sequential.empty()) throw error(sequential);
   const Pin* input = cell->pin(stage.input);
   if (!input || input->direction != "input") throw error(name + " has no input pin " + stage.input);
   const Pin* output = cell->pin(stage.output);
@@ -238,6 +244,8 @@ StageResult time_stage(const Cell& cell, const Stage& stage, Edge input_edge, co
   result.load = loads[edge_index(out)];
   result.delay = group.delay(out)->lookup(result.input_slew, result.load);
   result.arc_slew = group.slew(out)->lookup(result.input_slew, result.load);
+  result.delay_place = group.delay(out)->place(result.input_slew, result.load);
+  result.slew_place = group.slew(out)->place(result.input_slew, result.load);
 
   // slews carried on
   if (mode == SlewMode::arc) {
@@ -251,6 +259,13 @@ StageResult time_stage(const Cell& cell, const Stage& stage, Edge input_edge, co
   merge_pin_slews(cell, stage, input_slews, loads, result, sources);
   result.output_slew = result.pin_slews[edge_index(out)];
   result.slew_source = sources[edge_index(out)];
+
+  // the carried slew's own lookup, where it is not the chosen group's
+  const SlewSource& source = result.slew_source;
+  if (source.group != &group || source.pin != stage.input || source.edge != input_edge) {
+    double slew = source.pin == stage.input ? input_slews[edge_index(source.edge)] : 0.0;
+    result.carried_place = source.group->slew(out)->place(slew, result.load);
+  }
   return result;
 }
 

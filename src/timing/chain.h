@@ -86,6 +86,11 @@ struct StageResult {
   double output_slew = 0;  // the slew carried on for the output edge
   SlewSource slew_source;
   EdgeValues pin_slews{};  // the slews carried on for both edges; the arc mode carries the output edge alone
+
+  // where each lookup fell on its table's index; the values are extrapolated all the same
+  GridPlace delay_place;
+  GridPlace slew_place;
+  std::optional<GridPlace> carried_place;  // opensta mode, where another lookup set the carried slew
 };
 
 // the delay is the chosen arc's. In the opensta mode the output slew for an edge is, as in OpenSTA

@@ -33,22 +33,52 @@ double milliseconds_since(std::chrono::steady_clock::time_point start) {
   return std::chrono::duration<double, std::milli>(std::chrono::steady_clock::now() - start).count();
 }
 
+std::string axis_marks(const GridPlace& place) {
+  std::string text;
+  for (auto [axis, side] : {std::pair<const char*, Outside>{"slew", place.slew}, {"load", place.load}}) {
+    if (side == Outside::none) continue;
+    text += (text.empty() ? "" : ",") + std::string(axis) + (side == Outside::below ? "<" : ">");
+  }
+  return text;
+}
+
 }  // namespace
+
+StageMarks stage_marks(const StageResult& stage) {
+  StageMarks marks;
+  std::vector<std::pair<const char*, GridPlace>> lookups{{"delay", stage.delay_place}, {"slew", stage.slew_place}};
+  if (stage.carried_place) lookups.push_back({"carried", *stage.carried_place});
+  for (const auto& [table, place] : lookups) {
+    ++marks.lookups;
+    if (place.inside()) continue;
+    ++marks.off_grid;
+    marks.text += (marks.text.empty() ? "" : " ") + std::string(table) + ":" + axis_marks(place);
+  }
+  marks.negative = stage.delay < 0;
+  if (marks.negative) marks.text += marks.text.empty() ? "negative" : " negative";
+  return marks;
+}
 
 void print_path(std::ostream& out, const PathResult& path) {
   std::vector<std::vector<std::string>> rows{{"stage", "cell", "arc", "when", "sense", "input slew (ps)", "load (fF)",
-                                              "delay (ps)", "arc slew (ps)", "output slew (ps)", "slew from"}};
+                                              "delay (ps)", "arc slew (ps)", "output slew (ps)", "slew from", "marks"}};
+  int lookups = 0, off_grid = 0, negative = 0;
   for (std::size_t i = 0; i < path.stages.size(); ++i) {
     const StageResult& stage = path.stages[i];
     const TimingGroup& group = *stage.arc.group;
     const SlewSource& source = stage.slew_source;
+    StageMarks marks = stage_marks(stage);
+    lookups += marks.lookups;
+    off_grid += marks.off_grid;
+    negative += marks.negative;
     rows.push_back({std::to_string(i + 1), stage.cell->name,
                     stage.stage->input + " " + edge_name(stage.input_edge) + " to " + stage.stage->output + " " +
                         edge_name(stage.arc.output_edge),
                     group.when ? group.when->text() : "none", sense_name(stage.arc.sense),
                     fixed(stage.input_slew * 1e12), fixed(stage.load * 1e15), fixed(stage.delay * 1e12),
                     fixed(stage.arc_slew * 1e12), fixed(stage.output_slew * 1e12),
-                    source.pin + " " + edge_name(source.edge) + ", line " + std::to_string(source.group->line)});
+                    source.pin + " " + edge_name(source.edge) + ", line " + std::to_string(source.group->line),
+                    marks.text});
   }
 
   // text columns to the left, numbers to the right
@@ -60,12 +90,21 @@ void print_path(std::ostream& out, const PathResult& path) {
     std::string line;
     for (std::size_t k = 0; k < row.size(); ++k) {
       std::string pad(widths[k] - row[k].size(), ' ');
-      bool number = k >= 5 && k + 1 < row.size();
+      bool number = k >= 5 && k + 2 < row.size();
       line += (k > 0 ? "  " : "") + (number ? pad + row[k] : row[k] + pad);
     }
     out << line.substr(0, line.find_last_not_of(' ') + 1) << "\n";
   }
   out << "path delay " << fixed(path.delay * 1e12) << " ps\n";
+
+  // the values off the grid are extrapolated from the end interval, as OpenSTA does
+  out << off_grid << " of " << lookups << " lookups off the grid, " << negative << " negative stage "
+      << (negative == 1 ? "delay" : "delays");
+  if (off_grid + negative > 0)
+    out << ". Marks: the table (delay or slew of the chosen group, carried for the one that set the carried "
+           "slew), the axis (slew or load) and < below its first index point or > past its last, the value "
+           "extrapolated as in OpenSTA; negative for a stage delay below zero.";
+  out << "\n";
 }
 
 int delay_command(const DelayOptions& options) {

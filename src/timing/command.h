@@ -16,6 +16,17 @@ struct DelayOptions {
   bool parse_only = false;
 };
 
+// the lookups of a stage that left their table's index, as delay:slew> or carried:load<, and a
+// negative delay
+struct StageMarks {
+  std::string text;
+  int lookups = 0;
+  int off_grid = 0;
+  bool negative = false;
+};
+
+StageMarks stage_marks(const StageResult& stage);
+
 void print_path(std::ostream& out, const PathResult& path);
 int delay_command(const DelayOptions& options);
 

@@ -2,6 +2,7 @@
 
 #include <algorithm>
 #include <cctype>
+#include <iterator>
 #include <map>
 #include <sstream>
 
@@ -68,6 +69,17 @@ class Builder {
         pin.name = name;
         result.pins.push_back(pin);
       }
+    }
+
+    // state groups
+    for (const liberty::Group& state : group.groups) {
+      static const char* types[] = {"ff", "latch", "ff_bank", "latch_bank", "statetable"};
+      if (std::find(std::begin(types), std::end(types), state.type) == std::end(types)) continue;
+      std::string names;
+      for (const std::string& name : state.names) names += (names.empty() ? "\"" : ",\"") + name + "\"";
+      result.sequential = state.type + " (" + names + ")";
+      result.sequential_line = state.where.line;
+      break;
     }
     return result;
   }
@@ -265,6 +277,12 @@ const Cell* Library::cell(const std::string& cell_name) const {
 void Library::index_cells() {
   index_.clear();
   for (std::size_t i = 0; i < cells.size(); ++i) index_.emplace(cells[i].name, i);
+}
+
+std::string sequential_reason(const Cell& cell) {
+  if (cell.sequential.empty()) return {};
+  return cell.name + " is a sequential cell, and the calculator does not time its " + cell.sequential +
+         " group at line " + std::to_string(cell.sequential_line) + ", only combinational arcs";
 }
 
 Library build_library(const liberty::Group& library, const std::string& path) { return Builder(library).run(path); }

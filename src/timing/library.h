@@ -53,6 +53,8 @@ struct Cell {
   std::string name;
   std::vector<Pin> pins;
   int line = 0;
+  std::string sequential;  // the first ff, latch or statetable group, as ff ("IQ","IQ_N"); empty if none
+  int sequential_line = 0;
 
   const Pin* pin(const std::string& pin_name) const;
 };
@@ -71,6 +73,9 @@ class Library {
  private:
   std::unordered_map<std::string, std::size_t> index_;
 };
+
+// names a sequential cell and the group the calculator does not time, or is empty
+std::string sequential_reason(const Cell& cell);
 
 // delay and slew tables, pin capacitance and functions of every cell; errors name file and line
 Library build_library(const liberty::Group& library, const std::string& path);

@@ -12,7 +12,7 @@ struct Place {
   double fraction = 0;
 };
 
-Place place(const std::vector<double>& points, double value) {
+Place interval(const std::vector<double>& points, double value) {
   if (points.size() < 2) return {};
   std::size_t last = points.size() - 2;
   auto above = std::upper_bound(points.begin(), points.end(), value);
@@ -24,15 +24,22 @@ double coordinate(const Axis& axis, double slew, double load) {
   return axis.variable == Variable::input_slew ? slew : load;
 }
 
+Outside outside(const std::vector<double>& points, double value) {
+  if (points.empty()) return Outside::none;
+  if (value < points.front()) return Outside::below;
+  if (value > points.back()) return Outside::above;
+  return Outside::none;
+}
+
 }  // namespace
 
 double Table::lookup(double slew, double load) const {
   if (axes.empty()) return values.at(0);
 
-  Place first = place(axes[0].points, coordinate(axes[0], slew, load));
+  Place first = interval(axes[0].points, coordinate(axes[0], slew, load));
   if (axes.size() == 1) return (1 - first.fraction) * values.at(first.lower) + first.fraction * values.at(first.upper);
 
-  Place second = place(axes[1].points, coordinate(axes[1], slew, load));
+  Place second = interval(axes[1].points, coordinate(axes[1], slew, load));
   std::size_t row = axes[1].points.size();
   double low_low = values.at(first.lower * row + second.lower);
   double low_high = values.at(first.lower * row + second.upper);
@@ -40,6 +47,15 @@ double Table::lookup(double slew, double load) const {
   double high_high = values.at(first.upper * row + second.upper);
   return (1 - first.fraction) * (1 - second.fraction) * low_low + (1 - first.fraction) * second.fraction * low_high +
          first.fraction * (1 - second.fraction) * high_low + first.fraction * second.fraction * high_high;
+}
+
+GridPlace Table::place(double slew, double load) const {
+  GridPlace result;
+  for (const Axis& axis : axes) {
+    Outside side = outside(axis.points, coordinate(axis, slew, load));
+    (axis.variable == Variable::input_slew ? result.slew : result.load) = side;
+  }
+  return result;
 }
 
 }  // namespace idelcalc::timing

@@ -6,6 +6,16 @@ namespace idelcalc::timing {
 
 enum class Variable { input_slew, load };
 
+// where a lookup value lies against an axis's index points
+enum class Outside { none, below, above };
+
+struct GridPlace {
+  Outside slew = Outside::none;
+  Outside load = Outside::none;
+
+  bool inside() const { return slew == Outside::none && load == Outside::none; }
+};
+
 struct Axis {
   Variable variable = Variable::input_slew;
   std::vector<double> points;  // seconds or farads, increasing
@@ -19,6 +29,9 @@ struct Table {
   std::vector<double> values;  // seconds, row major with the last axis fastest
 
   double lookup(double slew, double load) const;
+
+  // an axis point is inside, so the last index value is the last value without a mark
+  GridPlace place(double slew, double load) const;
 };
 
 }  // namespace idelcalc::timing

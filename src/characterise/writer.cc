@@ -4,6 +4,8 @@
 #include <cstdio>
 #include <functional>
 #include <cmath>
+#include <cstdint>
+#include <map>
 #include <set>
 #include <sstream>
 #include <stdexcept>
@@ -12,27 +14,51 @@ namespace idelcalc::characterise {
 
 namespace {
 
-// seven significant digits, as ngspice prints its measures
-std::string number(double value) {
-  if (!std::isfinite(value)) throw std::runtime_error("a table value is not finite");
-  char text[32];
-  std::snprintf(text, sizeof text, "%.7g", value);
-  return text;
-}
-
 std::string joined(const std::vector<double>& values, double scale) {
   std::string out;
-  for (double value : values) out += (out.empty() ? "" : ", ") + number(value / scale);
+  for (double value : values) out += (out.empty() ? "" : ", ") + written_number(value / scale);
   return out;
 }
 
-std::string template_name(size_t slews, size_t loads) {
-  return "delay_template_" + std::to_string(slews) + "x" + std::to_string(loads);
+// the kit grid of a pair as template index text
+struct TemplateIndex {
+  std::string slews;
+  std::string loads;
+  size_t slew_count = 0;
+  size_t load_count = 0;
+};
+
+TemplateIndex template_index(const PairTables& tables, const Corner& corner, const std::string& cell) {
+  const Grid& grid = tables.kit_grid;
+  if (grid.slews.empty() || grid.loads.empty()) throw std::logic_error(cell + ": a table pair has no kit grid");
+  return {joined(grid.slews, corner.time_unit), joined(grid.loads, corner.capacitance_unit), grid.slews.size(),
+          grid.loads.size()};
+}
+
+// named by size and a hash of the index text, so that cell files written apart agree on the name of
+// one grid and differ on two grids of one size
+std::string template_name(const TemplateIndex& index) {
+  std::uint32_t hash = 2166136261u;
+  for (char c : index.slews + ";" + index.loads) {
+    hash ^= static_cast<unsigned char>(c);
+    hash *= 16777619u;
+  }
+  char text[16];
+  std::snprintf(text, sizeof text, "%08x", hash);
+  return "delay_template_" + std::to_string(index.slew_count) + "x" + std::to_string(index.load_count) + "_" + text;
+}
+
+// every unquoted number of the kit's header in the written form
+void rewrite_numbers(liberty::Group& group) {
+  for (auto& attribute : group.attributes)
+    for (auto& value : attribute.values)
+      if (!value.quoted && value.is_number()) value.text = written_number(value.number());
+  for (auto& child : group.groups) rewrite_numbers(child);
 }
 
 void add_table(liberty::Group& timing, const std::string& type, const PairTables& tables, const Corner& corner,
-               const std::function<double(double, double)>& value) {
-  liberty::Group& table = timing.add_group(type, {template_name(tables.slews.size(), tables.loads.size())});
+               const std::string& template_name, const std::function<double(double, double)>& value) {
+  liberty::Group& table = timing.add_group(type, {template_name});
   table.add_complex("index_1", {{joined(tables.slews, corner.time_unit), true}});
   table.add_complex("index_2", {{joined(tables.loads, corner.capacitance_unit), true}});
   std::vector<liberty::Value> rows;
@@ -50,7 +76,7 @@ const Measured& lookup(const PointValues& values, double slew, double load) {
   return found->second;
 }
 
-void add_tables(liberty::Group& timing, const PairTables& tables, const Corner& corner,
+void add_tables(liberty::Group& timing, const PairTables& tables, const Corner& corner, const std::string& name,
                 const std::vector<size_t>& states) {
   for (int rise = 1; rise >= 0; --rise) {
     std::vector<const PointValues*> candidates;
@@ -58,9 +84,9 @@ void add_tables(liberty::Group& timing, const PairTables& tables, const Corner& 
     auto pick = [&](double slew, double load) -> const Measured& {
       return lookup(*candidates[slowest_state(candidates, {slew, load})], slew, load);
     };
-    add_table(timing, rise ? "cell_rise" : "cell_fall", tables, corner,
+    add_table(timing, rise ? "cell_rise" : "cell_fall", tables, corner, name,
               [&](double s, double l) { return pick(s, l).delay; });
-    add_table(timing, rise ? "rise_transition" : "fall_transition", tables, corner,
+    add_table(timing, rise ? "rise_transition" : "fall_transition", tables, corner, name,
               [&](double s, double l) { return pick(s, l).slew; });
   }
 }
@@ -93,6 +119,14 @@ std::string pg_pin_of(const Kit& kit, const std::string& type) {
 
 }  // namespace
 
+std::string written_number(double value) {
+  if (!std::isfinite(value)) throw std::runtime_error("a number of a written library is not finite");
+  if (value == 0) value = 0;  // no -0
+  char text[32];
+  std::snprintf(text, sizeof text, "%.7g", value);
+  return text;
+}
+
 std::string generated_by(const std::string& command) {
   if (command.empty() || command.find_first_of("\"\\\n") != std::string::npos)
     throw std::logic_error("the command of a written library is empty or cannot stand in a Liberty string");
@@ -102,23 +136,26 @@ std::string generated_by(const std::string& command) {
 liberty::Group cell_library(const Kit& kit, const Corner& corner, const CellJob& job, const std::string& command) {
   if (!job.failure.empty()) throw std::logic_error(job.cell + " failed and has no library");
   liberty::Group library = corner.header;
+  rewrite_numbers(library);
   set_comment(library, command);
 
-  std::set<std::pair<size_t, size_t>> sizes;
-  for (const auto& tables : job.tables) sizes.insert({tables.slews.size(), tables.loads.size()});
-  for (auto [slews, loads] : sizes) {
-    liberty::Group& lookup_template = library.add_group("lu_table_template", {template_name(slews, loads)});
+  // one template per kit grid; each table carries its own refined index
+  std::vector<std::string> names;
+  std::set<std::string> written;
+  for (const auto& tables : job.tables) {
+    TemplateIndex index = template_index(tables, corner, job.cell);
+    names.push_back(template_name(index));
+    if (!written.insert(names.back()).second) continue;
+    liberty::Group& lookup_template = library.add_group("lu_table_template", {names.back()});
     lookup_template.set("variable_1", "input_net_transition", false);
     lookup_template.set("variable_2", "total_output_net_capacitance", false);
-    std::vector<double> first, second;
-    for (size_t i = 1; i <= slews; ++i) first.push_back(static_cast<double>(i));
-    for (size_t i = 1; i <= loads; ++i) second.push_back(static_cast<double>(i));
-    lookup_template.add_complex("index_1", {{joined(first, 1), true}});
-    lookup_template.add_complex("index_2", {{joined(second, 1), true}});
+    lookup_template.add_complex("index_1", {{index.slews, true}});
+    lookup_template.add_complex("index_2", {{index.loads, true}});
   }
+  if (names.size() != job.arcs.size()) throw std::logic_error(job.cell + ": arcs and table pairs differ in number");
 
   liberty::Group& cell = library.add_group("cell", {job.cell});
-  cell.set("area", number(job.area), false);
+  cell.set("area", written_number(job.area), false);
   for (const auto& supply : kit.supplies) {
     liberty::Group& pg = cell.add_group("pg_pin", {supply.pin});
     pg.set("pg_type", supply.pg_type, false);
@@ -136,9 +173,9 @@ liberty::Group cell_library(const Kit& kit, const Corner& corner, const CellJob&
     if (found == job.capacitance.end()) throw std::runtime_error(job.cell + ": no capacitance for " + input);
     double fall = found->second[0] / corner.capacitance_unit;
     double rise = found->second[1] / corner.capacitance_unit;
-    pin.set("capacitance", number((rise + fall) / 2), false);
-    pin.set("rise_capacitance", number(rise), false);
-    pin.set("fall_capacitance", number(fall), false);
+    pin.set("capacitance", written_number((rise + fall) / 2), false);
+    pin.set("rise_capacitance", written_number(rise), false);
+    pin.set("fall_capacitance", written_number(fall), false);
   }
 
   for (const auto& output : job.pins.outputs) {
@@ -150,7 +187,7 @@ liberty::Group cell_library(const Kit& kit, const Corner& corner, const CellJob&
     double largest = 0;
     for (size_t pair = 0; pair < job.arcs.size(); ++pair)
       if (job.arcs[pair].output == output) largest = std::max(largest, job.tables[pair].loads.back());
-    if (largest > 0) pin.set("max_capacitance", number(largest / corner.capacitance_unit), false);
+    if (largest > 0) pin.set("max_capacitance", written_number(largest / corner.capacitance_unit), false);
 
     for (size_t pair = 0; pair < job.arcs.size(); ++pair) {
       const ArcPair& arc = job.arcs[pair];
@@ -166,7 +203,7 @@ liberty::Group cell_library(const Kit& kit, const Corner& corner, const CellJob&
         timing.set("timing_type", "combinational", false);
         timing.set("when", side.when(), true);
         timing.set("sdf_cond", side.sdf_cond(), true);
-        add_tables(timing, tables, corner, {state});
+        add_tables(timing, tables, corner, names[pair], {state});
       }
 
       // one default group per sense with the slowest state at every point
@@ -179,7 +216,7 @@ liberty::Group cell_library(const Kit& kit, const Corner& corner, const CellJob&
         timing.set("related_pin", arc.input, true);
         timing.set("timing_sense", positive ? "positive_unate" : "negative_unate", false);
         timing.set("timing_type", "combinational", false);
-        add_tables(timing, tables, corner, states);
+        add_tables(timing, tables, corner, names[pair], states);
       }
     }
   }
@@ -195,7 +232,6 @@ liberty::Group merge_libraries(const std::vector<liberty::Group>& libraries, con
   liberty::write(header, merged);
   set_comment(merged, command);
   std::vector<std::pair<std::string, const liberty::Group*>> cells;
-  std::vector<const liberty::Group*> templates;
   for (size_t i = 0; i < libraries.size(); ++i) {
     std::ostringstream text;
     liberty::write(text, without_comment(libraries[i]));
@@ -203,14 +239,23 @@ liberty::Group merge_libraries(const std::vector<liberty::Group>& libraries, con
       throw std::runtime_error(files[i] + ": header differs from " + files.front());
     for (const auto& group : libraries[i].groups) {
       if (group.type == "cell") cells.push_back({group.name(), &group});
-      if (group.type == "lu_table_template") templates.push_back(&group);
     }
   }
 
-  std::set<std::string> seen;
-  for (const auto* group : templates) {
-    if (seen.insert(group->name()).second) merged.groups.push_back(*group);
-  }
+  // a name holds one grid in every file
+  std::map<std::string, std::pair<std::string, size_t>> seen;
+  for (size_t i = 0; i < libraries.size(); ++i)
+    for (const auto& group : libraries[i].groups) {
+      if (group.type != "lu_table_template") continue;
+      std::ostringstream text;
+      liberty::write(text, group);
+      auto [known, added] = seen.emplace(group.name(), std::make_pair(text.str(), i));
+      if (added)
+        merged.groups.push_back(group);
+      else if (known->second.first != text.str())
+        throw std::runtime_error(files[i] + ": lu_table_template " + group.name() + " differs from the one in " +
+                                 files[known->second.second]);
+    }
   std::sort(cells.begin(), cells.end(), [](const auto& a, const auto& b) { return a.first < b.first; });
   for (size_t i = 1; i < cells.size(); ++i)
     if (cells[i].first == cells[i - 1].first) throw std::runtime_error("cell " + cells[i].first + " is in two files");

@@ -17,6 +17,9 @@ liberty::Group cell_library(const Kit& kit, const Corner& corner, const CellJob&
 liberty::Group merge_libraries(const std::vector<liberty::Group>& libraries, const std::vector<std::string>& files,
                                const std::string& command);
 
+// every number of a written library: seven significant digits, as ngspice prints its measures
+std::string written_number(double value);
+
 // the library-level comment of a written file
 std::string generated_by(const std::string& command);
 

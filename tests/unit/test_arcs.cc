@@ -92,6 +92,7 @@ TEST(Arcs, DefaultGroupTakesTheSlowestStateInBothOrders) {
     job.capacitance["B"] = {1e-15, 1e-15};
     job.arcs = {ArcPair{"A", "Y", {SideState{{{"B", 0}}, false}, SideState{{{"B", 1}}, false}}}};
     PairTables tables;
+    tables.kit_grid = {slews, loads};
     tables.slews = slews;
     tables.loads = loads;
     tables.values = {{filled(10e-12, 20e-12), filled(10e-12, 20e-12)},

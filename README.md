@@ -57,7 +57,8 @@ path delay 1338.5082 ps
 ```
 
 The delay command prints the path delay for the rising input first and 1678.0514 ps for the falling
-input after it. `idelcalc characterise` exits 1 when a cell fails and names every failed cell in
+input after it. Its stage table marks every lookup off a table's grid and every negative stage
+delay, and a line after the table counts them. `idelcalc characterise` exits 1 when a cell fails and names every failed cell in
 its last lines. A failed cell leaves its Liberty file and summary of an earlier run in place and
 writes the reason to `CELL.failed` beside them.
 

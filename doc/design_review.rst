@@ -305,3 +305,144 @@ measures, zero, negative and tiny steps were tried in ngspice 45.
      - The finer step was not recorded.
      - low
      - Each finer run prints its step (``finer = ...``) into the cached output.
+
+Review of release 1
+-------------------
+
+Release 1 was run on paths and points that no project test used, every source file was read, and
+bad input was fed to it. The tables held at every unseen point drawn and the calculator matched
+OpenSTA on every unseen chain. The cases below failed or were missing. Each is fixed at its cause
+with the test named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 34 26
+
+   * - ID
+     - Failing case
+     - Fix
+     - Test
+   * - V1
+     - An sg13g2 chain through xnor2_1 B to Y with A held, at an input slew above 2 ns and followed
+       by an inverter, missed ngspice by 15.6 % and 16.3 %: the slew carried out was that of the
+       ``when`` group that does not hold (332 ps against 90 ps).
+     - The slew leaving a stage is the chosen group's own. OpenSTA 3.1's merge is the ``opensta``
+       mode, in which the OpenSTA comparison runs. Nine chain cases drive every conditional or
+       non-unate arc in the last slew interval, and every case ends in a receiver.
+     - ``TimingStage.ModesOnAConditionalNonUnateArc``, ``TimingChainCases.ModesCarryTheirOwnSlew``,
+       ``TimingChainCases.CoverBothKits``; ``make chains`` (``sg13g2_xnor_slow`` +2.33 % and
+       +2.85 %). ``sky130_mux_data_slow`` with a rising input stays a listed miss at +14.26 %
+       (:doc:`chains`).
+   * - V2
+     - The output slew was compared as a share of the path delay, which no real case can fail.
+     - Slew errors are given against ngspice's slew and are reported, not bounded.
+     - ``ChainsCompare.OutputSlewIsReportedNotBounded``
+   * - V3
+     - The interpolation test used a function that is bilinear on the whole plane.
+     - Both interpolators are tested on a curved table off the grid, in the last interval and
+       beyond both ends, against the cell that must be chosen.
+     - ``Interpolation.*`` (``tests/unit/test_interpolation.cc``)
+   * - V4
+     - A time-step miss passed once it was listed, and ``timestep`` was no accuracy check.
+     - The step test fails on any miss, and a ``timestep`` row is an accuracy row.
+     - ``PendingReasons.TimeStepRowIsAnAccuracyRow``, ``TimeStep.*``
+   * - V5
+     - Pin capacitance: the largest state was not tested in both orders, a negative value became 0,
+       the settle limit had no case past it, and no second figure could catch a factor of 2.
+     - A state that is not positive fails the cell. The value is compared with the small-signal
+       integral of an AC analysis on one sky130 and one sg13g2 pin.
+     - ``PinCapacitance.*`` (``tests/unit/test_pin_capacitance.cc``)
+   * - V6
+     - Refinement had no case with only a second side state or only one edge missing, and the
+       ``around`` step, the round limit and the default table were untested. The default group's
+       table, which bends where another state becomes the slowest, was never judged.
+     - Refinement also judges the default group's table of each sense and edge.
+     - ``Refinement.*`` (``tests/unit/test_refinement.cc``)
+   * - V7
+     - A slew derate other than 1 never reached the arc sweep in a test.
+     - A derate of 0.5 is checked in the rendered ramp and the measured slew.
+     - ``SlewDerate.*``
+   * - V8
+     - Six mutants of ``src/`` survived the unit tests: a reason cut at its last word, an unquoted
+       and a short ``index_1``, a relative nested ``.lib``, a doubled tera suffix and an arc failure
+       that said "no output" and read past a container's end.
+     - Each has a test that fails on the mutant. A written cell is read back through the calculator
+       and OpenSTA. A failed point carries ngspice's fault text, and a missing point is named.
+     - ``PendingReasons.KeptWholeWithTrailingBlanksCut``, ``WrittenLiberty.*``,
+       ``NestedModelLib.ResolvedAgainstTheIncludingFile``, ``SpiceSuffixes.EveryScale``,
+       ``FailedPoints.*``
+   * - V9
+     - The release 1 report took the nearest of several ngspice values as a point's error.
+     - A delay is compared with the slowest side state of its point, and a slew over several
+       states gets its own column.
+     - ``Release1Report`` (``test_same_point_rules``, ``test_range_edges``)
+   * - V10
+     - Only sky130 had histograms against the kit, and none was drawn.
+     - ``make reports`` writes sg13g2 histograms too, each with an SVG plot of the same counts.
+     - ``HistogramsReport`` (``test_plot_holds_the_table_counts``)
+   * - V11
+     - Truth-table levels were accepted at any DC value.
+     - An output must settle within 10 % of a rail, or the vector fails with its values.
+     - ``TruthLevels.*``
+   * - V12
+     - A fixed PDK folder was the default when ``PDK_ROOT`` was unset, scratch files went outside
+       the project, and ``make fault-nor4_2`` rewrote a committed file.
+     - A missing ``PDK_ROOT`` fails, scratch files go under ``build/``, and the fault build
+       writes under ``build/`` only.
+     - ``KitPaths.MissingPdkRootFailsWithItsName``, ``ExtractScripts``; the sky130 signoff fault
+   * - V13
+     - The histogram script, the release 1 report, ``extract/check_sizes.py``,
+       ``extract/extract.sh``, ``merge`` and the kit reader had untested errors.
+     - Each error has a case, and a garbled or missing input fails with its file.
+     - ``HistogramsReport``, ``Release1Report``, ``ExtractScripts``, ``KitReader.*``, ``Merge.*``
+
+Probe of reliability
+--------------------
+
+The characteriser and the calculator were run on damaged caches, killed runs, shared folders and
+out-of-range input. The Liberty reader refused every damaged file with its file and line. The
+cases below lost or corrupted results or left the user guessing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 34 26
+
+   * - ID
+     - Failing case
+     - Fix
+     - Test
+   * - P1
+     - A failed cell deleted the good Liberty file of an earlier run and the command exited 0.
+     - A failed cell writes ``CELL.failed`` and keeps the earlier files, and the command exits 1
+       naming every failed cell.
+     - ``CharacteriseCommand.FailedCellKeepsTheEarlierFiles``
+   * - P2
+     - An output folder that cannot be written was found after all the simulation.
+     - It is checked before the first deck.
+     - ``CharacteriseCommand.UnwritableOutFailsBeforeTheFirstDeck``
+   * - P3
+     - ``-j 0`` and ``-j -1`` ran one job, and ``--help`` showed no defaults.
+     - A count below 1 fails, the default is the number of cores the process may use, and every
+       default is shown.
+     - ``CharacteriseCommand.JobsBelowOneFail``, ``CharacteriseCommand.HelpShowsTheDefaults``
+   * - P4
+     - Progress restarted every round without the cell or the time left.
+     - One line a deck with the cell, the round, decks and transients done and left and the time
+       left from the measured seconds per transient.
+     - ``CharacteriseCommand.ProgressLinesPerCellAndRound``, ``Progress.*``
+   * - P5
+     - A chain beyond the grid was extrapolated without a word (−397 ps for a 20 ns input).
+     - Every lookup off the grid and every negative stage delay is marked; values stay as OpenSTA
+       computes them.
+     - ``TimingGrid.*``
+   * - P6
+     - A sequential kit cell failed with ``expression "IQ" needs a level for IQ``; an unknown corner
+       and a full cell name gave bare errors.
+     - The cell is named as sequential with the group that is not timed, the kit's corners are
+       listed and the short cell name is suggested.
+     - ``TimingSequential.*``, ``KitCorners.UnknownCornerListsTheKitCorners``,
+       ``TimingCellNames.FullNameSuggestsTheShortOne``
+   * - P7
+     - Templates carried placeholder index values and numbers were written three ways.
+     - Each template holds the kit grid of its arc, and every number is written by one function.
+     - ``WrittenLiberty.TemplatesCarryTheKitGrid``, ``WrittenLiberty.EveryNumberReadsBackAsWritten``

@@ -111,9 +111,33 @@ Cache and runs
 
 The deck text begins with the ngspice version and the SHA-256 digests of every model file reached
 through ``.lib`` and ``.include``, of every osdi binary and of ngspice's ``spinit``. The cache key
-is the SHA-256 of the whole text, and an entry holds the run's output, written to a temporary name
-and renamed into place. A pool of ``-j`` workers runs the decks, each in its own folder under
-``build/run/``, and prints decks done and left with the cache hits.
+is the SHA-256 of the whole text. The entry ``CACHE/KK/KEY.out``, where KK is the first two
+characters of the key, holds the run's output, ending with a line end, and then the trailer line
+``@cache sha256=DIGEST``. DIGEST is the SHA-256 of every byte before the trailer. An entry is
+written to a temporary name and renamed into place, and its trailer is checked on every read.
+
+An entry that is empty, has no trailer as its last line or whose digest does not match its content
+is damaged. It is reported on one line with its key, its path and the fault, moved to
+``CACHE/damaged/KEY.out.N`` with the lowest N not yet taken, and its deck is simulated again. A
+cut at any point is found this way before the output reaches the measure reader. Entries written
+without a trailer, before the trailer was introduced, are damaged too.
+
+A pool of ``-j`` workers runs the decks and prints decks done and left with the cache hits. Each
+process runs its decks in folders of its own, ``RUN/PID/workerN`` under the ``--run`` folder
+(``build/run`` by default), and removes ``RUN/PID`` when a batch of decks is done. After a run that
+fails, the folder stays and the message names it. A deck whose analysis failed is kept as
+``RUN/failed/LABEL.sp``.
+
+Several processes can share one run folder and one cache. Because the rename is atomic, a reader
+sees either a whole entry or none. Two processes that need the same deck at the same time can both
+simulate it, and the later rename replaces the entry with one of the same deck.
+
+Every ngspice process is started in a process group of its own, with its input from ``/dev/null``.
+On SIGTERM or SIGINT no further deck is started and every running group gets SIGTERM. A group
+still alive after 200 polls 10 ms apart gets SIGKILL. The command then prints how many runs were
+ended and ends itself by the same signal, so a shell reports 128 plus the signal number (143 for
+SIGTERM). No cell file is written and the ended runs leave no entry, while every whole entry
+stays. A signal that arrives while no deck is running ends the command at once.
 
 Extraction
 ----------

@@ -143,6 +143,7 @@ int pending_command(const std::string& path) {
 }  // namespace
 
 int main(int argc, char** argv) {
+  spice::end_runs_on_signals();
   CLI::App app{"idelcalc: cell characterisation and delay calculation"};
   app.require_subcommand(1);
 

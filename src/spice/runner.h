@@ -2,6 +2,7 @@
 
 #include <functional>
 #include <map>
+#include <optional>
 #include <stdexcept>
 #include <string>
 #include <vector>
@@ -56,7 +57,10 @@ class Runner {
 
  private:
   DeckResult run_one(const Deck& deck, int worker);
+  std::optional<std::string> read_entry(const std::string& entry, const std::string& key) const;
+  int simulate(const Deck& deck, const std::string& folder);
   RunnerOptions options_;
+  std::string process_folder_;
   RunnerCounts counts_;
   mutable std::string version_;
 };
@@ -65,5 +69,15 @@ class Runner {
 std::vector<std::string> setup_errors(const std::string& output);
 
 std::string cache_key(const std::string& deck_text);
+
+// a cache entry is the run's output followed by the line "@cache sha256=DIGEST", where DIGEST is
+// the SHA-256 of every byte before that line
+std::string cache_entry_text(const std::string& output);
+
+// the output held by a whole entry; for any other text, nothing, with the fault named
+std::optional<std::string> cache_entry_output(const std::string& text, std::string& fault);
+
+// from here on, SIGTERM and SIGINT end the ngspice runs in progress, and then the process by the same signal
+void end_runs_on_signals();
 
 }  // namespace idelcalc::spice

@@ -270,6 +270,7 @@ TEST(LibertyNumbers, NumberListRejectsGarbledEntries) {
   }
   try {
     liberty::number_list({"0.1, 0.2x, 0.3", true}, where);
+    ADD_FAILURE() << "accepted '0.2x'";
   } catch (const liberty::Error& error) {
     EXPECT_NE(std::string(error.what()).find("'0.2x'"), std::string::npos) << error.what();
   }

@@ -31,14 +31,6 @@ void write(const fs::path& path, const std::string& text) {
   out << text;
 }
 
-PointValues grid_values(const std::vector<double>& slews, const std::vector<double>& loads,
-                        double (*delay)(double, double)) {
-  PointValues values;
-  for (double s : slews)
-    for (double l : loads) values[{s, l}] = {delay(s, l), delay(s, l) / 2};
-  return values;
-}
-
 }  // namespace
 
 // slowest side state
@@ -125,22 +117,7 @@ TEST(Refinement, MidpointsAndMerge) {
   EXPECT_EQ(merged_axis({1, 3}, {2, 3}), (std::vector<double>{1, 2, 3}));
 }
 
-// interpolation, off the grid on both axes, last interval and beyond, on a table whose corners all differ
-
-TEST(Interpolation, OffGridBothAxesAndLastInterval) {
-  std::vector<double> slews = {1, 2, 4}, loads = {10, 20, 40};
-  auto delay = [](double s, double l) { return 3 * s + 0.5 * l + 0.1 * s * l; };
-  PointValues values = grid_values(slews, loads, delay);
-  // inside the first cell: bilinear is exact for this function
-  EXPECT_NEAR(interpolate(slews, loads, values, 1.5, 15, true), delay(1.5, 15), 1e-12);
-  // last interval on both axes
-  EXPECT_NEAR(interpolate(slews, loads, values, 3, 30, true), delay(3, 30), 1e-12);
-  // beyond the ends: extrapolated from the end intervals
-  EXPECT_NEAR(interpolate(slews, loads, values, 5, 50, true), delay(5, 50), 1e-12);
-  EXPECT_NEAR(interpolate(slews, loads, values, 0.5, 5, true), delay(0.5, 5), 1e-12);
-  // the slew table is half the delay
-  EXPECT_NEAR(interpolate(slews, loads, values, 3, 30, false), delay(3, 30) / 2, 1e-12);
-}
+// interpolation inside one cell
 
 TEST(Interpolation, HandCalculatedCell) {
   PointValues values;

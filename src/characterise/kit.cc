@@ -2,9 +2,11 @@
 
 #include <toml++/toml.hpp>
 
+#include <algorithm>
 #include <cstdlib>
 #include <fstream>
 #include <mutex>
+#include <set>
 #include <sstream>
 #include <stdexcept>
 
@@ -12,9 +14,22 @@ namespace idelcalc::characterise {
 
 namespace {
 
+// file:line of a node, or the file alone where toml++ knows no line
+std::string place(const std::string& file, const toml::source_region& source) {
+  return source.begin.line > 0 ? file + ":" + std::to_string(source.begin.line) : file;
+}
+
+void allow_keys(const toml::table& table, std::initializer_list<std::string_view> keys, const std::string& file) {
+  for (const auto& [key, value] : table)
+    if (std::find(keys.begin(), keys.end(), key.str()) == keys.end())
+      throw std::runtime_error(place(file, key.source()) + ": unknown key '" + std::string(key.str()) + "'");
+}
+
 std::string required_text(const toml::table& table, const std::string& key, const std::string& where) {
-  auto value = table[key].value<std::string>();
-  if (!value) throw std::runtime_error(where + ": missing text '" + key + "'");
+  const toml::node* node = table.get(key);
+  if (!node) throw std::runtime_error(where + ": missing text '" + key + "'");
+  auto value = node->value<std::string>();
+  if (!value) throw std::runtime_error(where + ": '" + key + "' must be text");
   return *value;
 }
 
@@ -187,43 +202,74 @@ Kit load_kit(const std::string& description_path) {
   try {
     table = toml::parse_file(description_path);
   } catch (const toml::parse_error& error) {
-    std::ostringstream message;
-    message << description_path << ":" << error.source().begin.line << ": " << error.description();
-    throw std::runtime_error(message.str());
+    throw std::runtime_error(place(description_path, error.source()) + ": " + std::string(error.description()));
   }
 
   Kit kit;
   kit.description_file = description_path;
-  const std::string& where = description_path;
-  kit.name = required_text(table, "name", where);
-  kit.library = required_text(table, "library", where);
-  kit.netlist = expand_path(required_text(table, "netlist", where));
-  kit.lef = expand_path(required_text(table, "lef", where));
-  kit.cells = text_list(table, "cells", where);
+  const std::string& file = description_path;
+  auto expanded = [&](const std::string& text, const std::string& where) {
+    try {
+      return expand_path(text);
+    } catch (const std::runtime_error& error) {
+      throw std::runtime_error(where + ": " + error.what());
+    }
+  };
+  allow_keys(table, {"name", "library", "netlist", "lef", "cells", "environment", "supplies", "devices", "corner"}, file);
+  kit.name = required_text(table, "name", file);
+  kit.library = required_text(table, "library", file);
+  kit.netlist = expanded(required_text(table, "netlist", file), file);
+  kit.lef = expanded(required_text(table, "lef", file), file);
+  kit.cells = text_list(table, "cells", file);
+  if (kit.cells.empty()) throw std::runtime_error(file + ": no 'cells'");
 
   if (auto* environment = table["environment"].as_table())
     for (const auto& [key, value] : *environment) {
       auto text = value.value<std::string>();
-      if (!text) throw std::runtime_error(where + ": environment values must be text");
+      if (!text) throw std::runtime_error(place(file, key.source()) + ": environment values must be text");
       kit.environment[std::string(key.str())] = *text;
     }
 
   auto* supplies = table["supplies"].as_table();
-  if (!supplies || supplies->empty()) throw std::runtime_error(where + ": no [supplies]");
+  if (!supplies || supplies->empty()) throw std::runtime_error(file + ": no [supplies]");
+  static const std::set<std::string> pg_types = {"primary_power", "primary_ground", "backup_power", "backup_ground",
+                                                 "internal_power", "internal_ground", "nwell", "pwell",
+                                                 "deepnwell", "deeppwell"};
   for (const auto& [pin, value] : *supplies) {
+    std::string where = place(file, pin.source());
     auto* entry = value.as_table();
     if (!entry) throw std::runtime_error(where + ": supply " + std::string(pin.str()) + " must be a table");
+    allow_keys(*entry, {"level", "pg_type"}, file);
     Supply supply;
     supply.pin = std::string(pin.str());
     supply.level = required_text(*entry, "level", where);
     supply.pg_type = required_text(*entry, "pg_type", where);
+    if (supply.level != "vdd") {
+      size_t used = 0;
+      try {
+        std::stod(supply.level, &used);
+      } catch (const std::exception&) {
+        used = 0;
+      }
+      if (used == 0 || used != supply.level.size())
+        throw std::runtime_error(where + ": level of " + supply.pin + " must be vdd or volts, not '" + supply.level + "'");
+    }
+    if (!pg_types.count(supply.pg_type))
+      throw std::runtime_error(where + ": unknown pg_type '" + supply.pg_type + "' of " + supply.pin);
     kit.supplies.push_back(supply);
+  }
+  for (const char* type : {"primary_power", "primary_ground"}) {
+    int count = 0;
+    for (const auto& supply : kit.supplies) count += supply.pg_type == type;
+    if (count != 1) throw std::runtime_error(file + ": [supplies] must hold exactly one " + type);
   }
 
   if (auto* devices = table["devices"].as_table())
     for (const auto& [name, value] : *devices) {
+      std::string where = place(file, name.source());
       auto* entry = value.as_table();
       if (!entry) throw std::runtime_error(where + ": device " + std::string(name.str()) + " must be a table");
+      allow_keys(*entry, {"model", "channel"}, file);
       DeviceKind kind;
       kind.name = std::string(name.str());
       kind.model = required_text(*entry, "model", where);
@@ -234,16 +280,20 @@ Kit load_kit(const std::string& description_path) {
     }
 
   auto* corners = table["corner"].as_array();
-  if (!corners || corners->empty()) throw std::runtime_error(where + ": no [[corner]]");
+  if (!corners || corners->empty()) throw std::runtime_error(file + ": no [[corner]]");
   for (const auto& node : *corners) {
+    std::string where = place(file, node.source());
     auto* entry = node.as_table();
     if (!entry) throw std::runtime_error(where + ": [[corner]] must be a table");
+    allow_keys(*entry, {"name", "liberty", "models", "osdi"}, file);
     Corner corner;
     corner.name = required_text(*entry, "name", where);
-    corner.liberty_path = expand_path(required_text(*entry, "liberty", where));
-    for (const auto& line : text_list(*entry, "models", where)) corner.model_lines.push_back(expand_path(line));
-    for (const auto& path : text_list(*entry, "osdi", where)) corner.osdi.push_back(expand_path(path));
+    corner.liberty_path = expanded(required_text(*entry, "liberty", where), where);
+    for (const auto& line : text_list(*entry, "models", where)) corner.model_lines.push_back(expanded(line, where));
+    for (const auto& path : text_list(*entry, "osdi", where)) corner.osdi.push_back(expanded(path, where));
     if (corner.model_lines.empty()) throw std::runtime_error(where + ": corner " + corner.name + " has no models");
+    for (const auto& other : kit.corners)
+      if (other.name == corner.name) throw std::runtime_error(where + ": corner " + corner.name + " is given twice");
     kit.corners.push_back(corner);
   }
   for (auto& corner : kit.corners) read_header(corner, kit.supplies);

@@ -4,6 +4,7 @@
 #include <cstdio>
 #include <functional>
 #include <cmath>
+#include <map>
 #include <set>
 #include <sstream>
 #include <stdexcept>
@@ -169,8 +170,8 @@ liberty::Group merge_libraries(const std::vector<liberty::Group>& libraries, con
   std::ostringstream header;
   liberty::Group bare = merged;
   liberty::write(header, bare);
-  std::vector<std::pair<std::string, const liberty::Group*>> cells;
-  std::vector<const liberty::Group*> templates;
+  std::vector<std::pair<std::string, size_t>> cells;
+  std::vector<std::pair<const liberty::Group*, size_t>> templates;
   for (size_t i = 0; i < libraries.size(); ++i) {
     liberty::Group other = libraries[i];
     other.groups.clear();
@@ -180,20 +181,31 @@ liberty::Group merge_libraries(const std::vector<liberty::Group>& libraries, con
     liberty::write(text, other);
     if (text.str() != header.str())
       throw std::runtime_error(files[i] + ": header differs from " + files.front());
+    size_t held = cells.size();
     for (const auto& group : libraries[i].groups) {
-      if (group.type == "cell") cells.push_back({group.name(), &group});
-      if (group.type == "lu_table_template") templates.push_back(&group);
+      if (group.type == "cell") cells.push_back({group.name(), i});
+      if (group.type == "lu_table_template") templates.push_back({&group, i});
     }
+    if (cells.size() == held) throw std::runtime_error(files[i] + ": holds no cell");
   }
 
-  std::set<std::string> seen;
-  for (const auto* group : templates) {
-    if (seen.insert(group->name()).second) merged.groups.push_back(*group);
+  // a template name stands for its index, so two of one name must be equal
+  std::map<std::string, std::pair<std::string, size_t>> seen;
+  for (const auto& [group, file] : templates) {
+    std::ostringstream text;
+    liberty::write(text, *group);
+    auto [found, added] = seen.insert({group->name(), {text.str(), file}});
+    if (added) merged.groups.push_back(*group);
+    else if (found->second.first != text.str())
+      throw std::runtime_error(files[file] + ": lu_table_template " + group->name() + " differs from the one in " +
+                               files[found->second.second]);
   }
-  std::sort(cells.begin(), cells.end(), [](const auto& a, const auto& b) { return a.first < b.first; });
+  std::stable_sort(cells.begin(), cells.end(), [](const auto& a, const auto& b) { return a.first < b.first; });
   for (size_t i = 1; i < cells.size(); ++i)
-    if (cells[i].first == cells[i - 1].first) throw std::runtime_error("cell " + cells[i].first + " is in two files");
-  for (const auto& [name, group] : cells) merged.groups.push_back(*group);
+    if (cells[i].first == cells[i - 1].first)
+      throw std::runtime_error(files[cells[i].second] + ": cell " + cells[i].first + " is also in " +
+                               files[cells[i - 1].second]);
+  for (const auto& [name, file] : cells) merged.groups.push_back(*libraries[file].child("cell", name));
   return merged;
 }
 

@@ -1,0 +1,90 @@
+#pragma once
+
+#include <unistd.h>
+
+#include <filesystem>
+#include <fstream>
+#include <string>
+
+#include "characterise/kit.h"
+#include "characterise/sweep.h"
+#include "spice/runner.h"
+
+// the made-up kit nokit, simulated by the stand-in ngspice of tests/cases/characterise/ngspice_model,
+// which evaluates the cell model that a test writes to model.json
+namespace nokit {
+
+namespace fs = std::filesystem;
+
+inline const std::string source = IDELCALC_SOURCE_DIR;
+inline const std::string cases = source + "/tests/cases/characterise";
+
+inline fs::path scratch(const std::string& name) {
+  fs::path folder = fs::temp_directory_path() / ("idelcalc_nokit_" + name + "_" + std::to_string(::getpid()));
+  fs::remove_all(folder);
+  fs::create_directories(folder);
+  return folder;
+}
+
+inline void write(const fs::path& path, const std::string& text) {
+  std::ofstream out(path);
+  out << text;
+}
+
+// the kit description, with the model file of the stand-in in its environment
+inline std::string description(const fs::path& model) {
+  return "name = \"nokit\"\n"
+         "library = \"nokit_cells\"\n"
+         "netlist = \"" + cases + "/nokit.spice\"\n"
+         "lef = \"" + cases + "/nokit.lef\"\n"
+         "cells = [\"nokit_inv\", \"nokit_o21ai\"]\n"
+         "\n"
+         "[environment]\n"
+         "CELL_MODEL = \"" + model.string() + "\"\n"
+         "\n"
+         "[supplies]\n"
+         "VDD = { level = \"vdd\", pg_type = \"primary_power\" }\n"
+         "VSS = { level = \"0\", pg_type = \"primary_ground\" }\n"
+         "\n"
+         "[devices.nmos]\n"
+         "model = \"nokit_nmos\"\n"
+         "channel = \"n\"\n"
+         "\n"
+         "[devices.pmos]\n"
+         "model = \"nokit_pmos\"\n"
+         "channel = \"p\"\n"
+         "\n"
+         "[[corner]]\n"
+         "name = \"typical\"\n"
+         "liberty = \"" + cases + "/nokit.lib\"\n"
+         "models = [\"* the stand-in reads no models\"]\n";
+}
+
+struct Bench {
+  fs::path folder;
+  idelcalc::characterise::Kit kit;
+  idelcalc::spice::Runner runner;
+
+  // model is the JSON text of the cell model
+  Bench(const std::string& name, const std::string& model)
+      : folder(scratch(name)),
+        kit(load(folder, model)),
+        runner(idelcalc::spice::RunnerOptions{(folder / "cache").string(), (folder / "run").string(), 2,
+                                              cases + "/ngspice_model/ngspice", true}) {}
+
+  idelcalc::characterise::Characteriser characteriser(int refinement_steps = 3) {
+    idelcalc::characterise::SweepOptions options;
+    options.decks_folder = source + "/decks";
+    options.refinement_steps = refinement_steps;
+    return idelcalc::characterise::Characteriser(kit, kit.corners.front(), runner, options);
+  }
+
+ private:
+  static idelcalc::characterise::Kit load(const fs::path& folder, const std::string& model) {
+    write(folder / "model.json", model);
+    write(folder / "nokit.toml", description(folder / "model.json"));
+    return idelcalc::characterise::load_kit((folder / "nokit.toml").string());
+  }
+};
+
+}  // namespace nokit

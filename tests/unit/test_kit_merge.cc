@@ -1,0 +1,281 @@
+#include <gtest/gtest.h>
+
+#include <sys/wait.h>
+
+#include <algorithm>
+#include <cstdlib>
+#include <fstream>
+#include <sstream>
+#include <string>
+#include <vector>
+
+#include "characterise/kit.h"
+#include "characterise/writer.h"
+#include "liberty/model.h"
+#include "nokit_bench.h"
+
+using namespace idelcalc;
+using namespace idelcalc::characterise;
+namespace fs = std::filesystem;
+
+namespace {
+
+std::string read(const fs::path& path) {
+  std::ifstream in(path);
+  std::ostringstream text;
+  text << in.rdbuf();
+  return text.str();
+}
+
+std::string replaced(std::string text, const std::string& from, const std::string& to) {
+  auto at = text.find(from);
+  if (at == std::string::npos) throw std::logic_error("'" + from + "' is not in the text");
+  return text.replace(at, from.size(), to);
+}
+
+int line_of(const std::string& text, const std::string& fragment) {
+  auto at = text.find(fragment);
+  if (at == std::string::npos) throw std::logic_error("'" + fragment + "' is not in the text");
+  return 1 + static_cast<int>(std::count(text.begin(), text.begin() + at, '\n'));
+}
+
+struct KitCase {
+  std::string name;
+  std::string text;
+  std::string message;  // expected after "file:" or "file:line: "
+  int line = 0;          // 0 where the error has no line
+};
+
+// each case must fail with the description's name, its line where one is known, and the words
+void expect_kit_error(const KitCase& item) {
+  auto folder = nokit::scratch("kit_" + item.name);
+  fs::path path = folder / "nokit.toml";
+  nokit::write(path, item.text);
+  try {
+    load_kit(path.string());
+    ADD_FAILURE() << item.name << ": the description was read without error";
+  } catch (const std::runtime_error& error) {
+    std::string what = error.what();
+    std::string prefix = path.string() + (item.line ? ":" + std::to_string(item.line) : std::string()) + ": ";
+    EXPECT_EQ(what.rfind(prefix, 0), 0u) << item.name << ": " << what;
+    EXPECT_NE(what.find(item.message), std::string::npos) << item.name << ": " << what;
+  }
+}
+
+const std::string base = nokit::description("/nonexistent/model.json");
+
+}  // namespace
+
+// the kit description
+
+TEST(KitReader, TheBaseDescriptionLoads) {
+  auto folder = nokit::scratch("kit_base");
+  nokit::write(folder / "nokit.toml", base);
+  Kit kit = load_kit((folder / "nokit.toml").string());
+  EXPECT_EQ(kit.name, "nokit");
+  ASSERT_EQ(kit.corners.size(), 1u);
+  EXPECT_DOUBLE_EQ(kit.corners[0].voltage, 1.8);
+  EXPECT_EQ(kit.supplies.size(), 2u);
+  EXPECT_EQ(kit.devices.size(), 2u);
+}
+
+TEST(KitReader, MissingFileFailsWithItsName) {
+  try {
+    load_kit("/nonexistent/nokit.toml");
+    FAIL() << "a missing description was read";
+  } catch (const std::runtime_error& error) {
+    EXPECT_EQ(std::string(error.what()).rfind("/nonexistent/nokit.toml", 0), 0u) << error.what();
+  }
+}
+
+TEST(KitReader, GarbledTextFailsAtItsLine) {
+  std::string text = replaced(base, "library = \"nokit_cells\"", "library = nokit_cells");
+  expect_kit_error({"garbled", text, "", line_of(text, "library = ")});
+  text = replaced(base, "name = \"typical\"", "name = \"typical");
+  expect_kit_error({"open_string", text, "", line_of(text, "name = \"typical")});
+}
+
+TEST(KitReader, MissingOrMistypedKeysFail) {
+  expect_kit_error({"no_library", replaced(base, "library = \"nokit_cells\"\n", ""), "missing text 'library'", 0});
+  expect_kit_error({"name_number", replaced(base, "name = \"nokit\"", "name = 3"), "'name' must be text", 0});
+  expect_kit_error({"no_cells", replaced(base, "cells = [\"nokit_inv\", \"nokit_o21ai\"]", "cells = []"), "no 'cells'", 0});
+  expect_kit_error({"cells_numbers", replaced(base, "\"nokit_inv\", \"nokit_o21ai\"", "1, 2"), "'cells' must be a list of text", 0});
+
+  std::string text = replaced(base, "liberty = ", "# liberty = ");
+  expect_kit_error({"no_liberty", text, "missing text 'liberty'", line_of(text, "[[corner]]")});
+  text = replaced(base, "model = \"nokit_pmos\"\n", "");
+  expect_kit_error({"no_model", text, "missing text 'model'", line_of(text, "[devices.pmos]")});
+  text = replaced(base, "level = \"0\", ", "");
+  expect_kit_error({"no_level", text, "missing text 'level'", line_of(text, "VSS = ")});
+  text = replaced(base, "CELL_MODEL = \"/nonexistent/model.json\"", "CELL_MODEL = 1");
+  expect_kit_error({"environment_number", text, "environment values must be text", line_of(text, "CELL_MODEL")});
+  expect_kit_error({"no_supplies", replaced(replaced(base, "VDD = { level = \"vdd\", pg_type = \"primary_power\" }\n", ""),
+                                            "VSS = { level = \"0\", pg_type = \"primary_ground\" }\n", ""),
+                    "no [supplies]", 0});
+  expect_kit_error({"no_corner", base.substr(0, base.find("[[corner]]")), "no [[corner]]", 0});
+}
+
+// a misspelt key was skipped before, and the kit ran without what it named
+TEST(KitReader, UnknownKeysFailAtTheirLine) {
+  std::string text = replaced(base, "cells = ", "cell = ");
+  expect_kit_error({"top", text, "unknown key 'cell'", line_of(text, "cell = ")});
+  text = replaced(base, "models = ", "model = ");
+  expect_kit_error({"corner", text, "unknown key 'model'", line_of(text, "model = [")});
+  text = replaced(base, "pg_type = \"primary_ground\"", "pgtype = \"primary_ground\"");
+  expect_kit_error({"supply", text, "unknown key 'pgtype'", line_of(text, "VSS = ")});
+  text = replaced(base, "channel = \"p\"", "chanel = \"p\"");
+  expect_kit_error({"device", text, "unknown key 'chanel'", line_of(text, "chanel")});
+}
+
+// a garbled level stopped the run in std::stod without a file name before
+TEST(KitReader, GarbledValuesFailAtTheirLine) {
+  std::string text = replaced(base, "level = \"vdd\"", "level = \"1v8\"");
+  expect_kit_error({"level", text, "level of VDD must be vdd or volts, not '1v8'", line_of(text, "VDD = ")});
+  text = replaced(base, "level = \"0\"", "level = \"ground\"");
+  expect_kit_error({"ground_level", text, "not 'ground'", line_of(text, "VSS = ")});
+  text = replaced(base, "pg_type = \"primary_ground\"", "pg_type = \"ground\"");
+  expect_kit_error({"pg_type", text, "unknown pg_type 'ground' of VSS", line_of(text, "VSS = ")});
+  text = replaced(base, "channel = \"p\"", "channel = \"q\"");
+  expect_kit_error({"channel", text, "channel must be n or p", line_of(text, "[devices.pmos]")});
+  text = replaced(base, "pg_type = \"primary_ground\"", "pg_type = \"primary_power\"");
+  expect_kit_error({"two_powers", text, "exactly one primary_power", 0});
+  text = replaced(base, "netlist = \"", "netlist = \"$IDELCALC_NOKIT_UNSET/");
+  expect_kit_error({"unset_variable", text, "$IDELCALC_NOKIT_UNSET is not set", 0});
+}
+
+TEST(KitReader, CornerFaultsNameTheCorner) {
+  std::string corner = base.substr(base.find("[[corner]]"));
+  std::string text = base + "\n" + corner;
+  int second = 1 + static_cast<int>(std::count(text.begin(), text.begin() + text.rfind("[[corner]]"), '\n'));
+  expect_kit_error({"twice", text, "corner typical is given twice", second});
+
+  auto folder = nokit::scratch("kit_corner");
+  nokit::write(folder / "nokit.toml", base);
+  Kit kit = load_kit((folder / "nokit.toml").string());
+  try {
+    kit.corner("nokit_fast");
+    FAIL() << "an unknown corner was found";
+  } catch (const std::runtime_error& error) {
+    EXPECT_EQ(std::string(error.what()), (folder / "nokit.toml").string() + ": kit nokit has no corner nokit_fast");
+  }
+
+  nokit::write(folder / "missing.toml", replaced(base, "/nokit.lib\"", "/absent.lib\""));
+  try {
+    load_kit((folder / "missing.toml").string());
+    FAIL() << "a missing Liberty file was read";
+  } catch (const std::runtime_error& error) {
+    EXPECT_NE(std::string(error.what()).find(nokit::cases + "/absent.lib"), std::string::npos) << error.what();
+  }
+}
+
+// merge
+
+namespace {
+
+std::string cell_file(const std::string& cell, const std::string& header = "time_unit : \"1ns\";",
+                      const std::string& index = "1, 2") {
+  return "library (nokit_typical) {\n"
+         "  " + header + "\n"
+         "  capacitive_load_unit (1, pf);\n"
+         "  lu_table_template (delay_template_2x2) {\n"
+         "    variable_1 : input_net_transition;\n"
+         "    variable_2 : total_output_net_capacitance;\n"
+         "    index_1 (\"" + index + "\");\n"
+         "    index_2 (\"1, 2\");\n"
+         "  }\n"
+         "  cell (" + cell + ") {\n"
+         "    area : 1.5;\n"
+         "  }\n"
+         "}\n";
+}
+
+struct MergeRun {
+  int status = 0;
+  std::string log;
+};
+
+// idelcalc merge on files written to the folder; an empty text names a file that is not written
+MergeRun merge(const fs::path& folder, const std::vector<std::pair<std::string, std::string>>& files) {
+  std::string command = std::string(IDELCALC_BINARY) + " merge --out " + (folder / "merged/nokit.lib").string();
+  for (const auto& [name, text] : files) {
+    if (!text.empty()) nokit::write(folder / name, text);
+    command += " " + (folder / name).string();
+  }
+  command += " > " + (folder / "log").string() + " 2>&1";
+  int status = std::system(command.c_str());
+  MergeRun run;
+  run.status = WIFEXITED(status) ? WEXITSTATUS(status) : -1;
+  run.log = read(folder / "log");
+  return run;
+}
+
+}  // namespace
+
+TEST(Merge, CellsOfTwoFilesJoinUnderOneHeader) {
+  auto folder = nokit::scratch("merge_join");
+  auto run = merge(folder, {{"nokit_nand.lib", cell_file("nokit_nand")}, {"nokit_inv.lib", cell_file("nokit_inv")}});
+  ASSERT_EQ(run.status, 0) << run.log;
+  liberty::Group merged = liberty::read_file((folder / "merged/nokit.lib").string());
+  auto cells = merged.children("cell");
+  ASSERT_EQ(cells.size(), 2u);
+  EXPECT_EQ(cells[0]->name(), "nokit_inv");
+  EXPECT_EQ(cells[1]->name(), "nokit_nand");
+  EXPECT_EQ(merged.children("lu_table_template").size(), 1u);
+}
+
+TEST(Merge, MissingOrGarbledFileFailsWithItsName) {
+  auto folder = nokit::scratch("merge_missing");
+  auto run = merge(folder, {{"nokit_inv.lib", cell_file("nokit_inv")}, {"absent.lib", ""}});
+  EXPECT_NE(run.status, 0);
+  EXPECT_NE(run.log.find((folder / "absent.lib").string() + ":"), std::string::npos) << run.log;
+  EXPECT_FALSE(fs::exists(folder / "merged/nokit.lib"));
+
+  std::string garbled = replaced(cell_file("nokit_nand"), "area : 1.5;", "area : 1.5 {");
+  run = merge(folder, {{"nokit_inv.lib", cell_file("nokit_inv")}, {"garbled.lib", garbled}});
+  EXPECT_NE(run.status, 0);
+  EXPECT_NE(run.log.find((folder / "garbled.lib").string() + ":"), std::string::npos) << run.log;
+}
+
+TEST(Merge, CellInTwoFilesNamesBoth) {
+  auto folder = nokit::scratch("merge_twice");
+  auto run = merge(folder, {{"first.lib", cell_file("nokit_inv")}, {"second.lib", cell_file("nokit_inv")}});
+  EXPECT_NE(run.status, 0);
+  EXPECT_NE(run.log.find((folder / "second.lib").string() + ": cell nokit_inv is also in " +
+                         (folder / "first.lib").string()),
+            std::string::npos)
+      << run.log;
+}
+
+TEST(Merge, UnequalHeadersFailInEitherOrder) {
+  auto folder = nokit::scratch("merge_header");
+  std::string other = cell_file("nokit_nand", "time_unit : \"1ps\";");
+  auto run = merge(folder, {{"nokit_inv.lib", cell_file("nokit_inv")}, {"nokit_nand.lib", other}});
+  EXPECT_NE(run.status, 0);
+  EXPECT_NE(run.log.find((folder / "nokit_nand.lib").string() + ": header differs from " +
+                         (folder / "nokit_inv.lib").string()),
+            std::string::npos)
+      << run.log;
+  run = merge(folder, {{"nokit_nand.lib", other}, {"nokit_inv.lib", cell_file("nokit_inv")}});
+  EXPECT_NE(run.status, 0);
+  EXPECT_NE(run.log.find((folder / "nokit_inv.lib").string() + ": header differs from " +
+                         (folder / "nokit_nand.lib").string()),
+            std::string::npos)
+      << run.log;
+}
+
+// a file without a cell and two templates of one name that differ were both taken silently before
+TEST(Merge, FileWithoutCellAndUnequalTemplatesFail) {
+  auto folder = nokit::scratch("merge_empty");
+  std::string empty = replaced(cell_file("nokit_nand"), "  cell (nokit_nand) {\n    area : 1.5;\n  }\n", "");
+  auto run = merge(folder, {{"nokit_inv.lib", cell_file("nokit_inv")}, {"empty.lib", empty}});
+  EXPECT_NE(run.status, 0);
+  EXPECT_NE(run.log.find((folder / "empty.lib").string() + ": holds no cell"), std::string::npos) << run.log;
+
+  std::string other = cell_file("nokit_nand", "time_unit : \"1ns\";", "1, 3");
+  run = merge(folder, {{"nokit_inv.lib", cell_file("nokit_inv")}, {"nokit_nand.lib", other}});
+  EXPECT_NE(run.status, 0);
+  EXPECT_NE(run.log.find((folder / "nokit_nand.lib").string() + ": lu_table_template delay_template_2x2 differs from "
+                         "the one in " + (folder / "nokit_inv.lib").string()),
+            std::string::npos)
+      << run.log;
+}

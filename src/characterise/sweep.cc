@@ -338,6 +338,17 @@ void Characteriser::refine(std::vector<CellJob*> jobs) {
           all.push_back(&values[0]);
           all.push_back(&values[1]);
         }
+
+        // a default group bends where another state becomes the slowest, so it is judged too
+        std::vector<PointValues> defaults;
+        for (bool positive : {true, false})
+          for (int edge : {0, 1}) {
+            std::vector<const PointValues*> states;
+            for (size_t state = 0; state < job->arcs[pair].states.size(); ++state)
+              if (job->arcs[pair].states[state].positive == positive) states.push_back(&tables.values[state][edge]);
+            if (states.size() > 1) defaults.push_back(slowest_table(states));
+          }
+        for (const auto& values : defaults) all.push_back(&values);
         Refinement added = decide_refinement(tables.slews, tables.loads, next.slews, next.loads, all, options_.bound);
         tables.added_points += static_cast<int>(added.slews.size() + added.loads.size());
         tables.slews = merged_axis(tables.slews, added.slews);

@@ -105,4 +105,11 @@ size_t slowest_state(const std::vector<const PointValues*>& states, const Point&
   return best;
 }
 
+PointValues slowest_table(const std::vector<const PointValues*>& states) {
+  if (states.empty()) throw std::logic_error("no side state");
+  PointValues out;
+  for (const auto& [point, value] : *states.front()) out[point] = states[slowest_state(states, point)]->at(point);
+  return out;
+}
+
 }  // namespace idelcalc::characterise

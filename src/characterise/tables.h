@@ -42,6 +42,9 @@ Refinement decide_refinement(const std::vector<double>& slews, const std::vector
 // index of the state whose delay is largest at the point; the first on a tie
 size_t slowest_state(const std::vector<const PointValues*>& states, const Point& point);
 
+// the table of a default group: at every point the values of the state whose delay is largest there
+PointValues slowest_table(const std::vector<const PointValues*>& states);
+
 std::vector<double> merged_axis(std::vector<double> axis, const std::vector<double>& added);
 
 }  // namespace idelcalc::characterise

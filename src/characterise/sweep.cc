@@ -446,6 +446,15 @@ double Characteriser::measure_capacitance(const CellJob& job, const std::string&
   std::vector<double> farads;
   capacitances(requests, step_scale, farads);
   if (!copy.failure.empty()) throw std::runtime_error(copy.failure);
+  return largest_capacitance(farads, job.cell, input, input_rise);
+}
+
+double largest_capacitance(const std::vector<double>& farads, const std::string& cell, const std::string& input,
+                           bool input_rise) {
+  std::string what = cell + " " + input + (input_rise ? " rise" : " fall") + " capacitance";
+  if (farads.empty()) throw std::logic_error(what + " has no side state");
+  for (double value : farads)
+    if (!(value > 0)) throw std::runtime_error(what + " of " + spice_value(value) + " F in a side state is not positive");
   return *std::max_element(farads.begin(), farads.end());
 }
 
@@ -467,12 +476,17 @@ std::vector<CellJob> Characteriser::run(const std::vector<std::string>& cells) {
   }
   std::vector<double> farads;
   capacitances(requests, 1, farads);
-  for (size_t i = 0; i < requests.size(); ++i) {
-    auto& request = requests[i];
-    if (std::isnan(farads[i])) continue;
-    auto& slot = request.job->capacitance[request.input];
-    double& value = slot[request.input_rise ? 1 : 0];
-    value = std::max(value, farads[i]);
+  std::map<std::pair<CellJob*, std::string>, std::array<std::vector<double>, 2>> states;
+  for (size_t i = 0; i < requests.size(); ++i)
+    states[{requests[i].job, requests[i].input}][requests[i].input_rise ? 1 : 0].push_back(farads[i]);
+  for (auto& [key, edges] : states) {
+    auto& [job, input] = key;
+    if (!job->failure.empty()) continue;
+    try {
+      for (int rise : {0, 1}) job->capacitance[input][rise] = largest_capacitance(edges[rise], job->cell, input, rise);
+    } catch (const std::runtime_error& error) {
+      job->failure = error.what();
+    }
   }
   return jobs;
 }

@@ -43,6 +43,10 @@ struct SweepOptions {
   int reruns = 3;
 };
 
+// the written capacitance of one input edge: the largest over the side states, each of which must be positive
+double largest_capacitance(const std::vector<double>& farads, const std::string& cell, const std::string& input,
+                           bool input_rise);
+
 class Characteriser {
  public:
   Characteriser(const Kit& kit, const Corner& corner, spice::Runner& runner, SweepOptions options);

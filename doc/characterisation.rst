@@ -9,6 +9,11 @@ A kit description in ``kits/`` names the kit netlist, the LEF, the supply pins w
 corner's voltage, temperature, thresholds, slew derate and units are read from the header of that
 Liberty file and written back unchanged.
 
+The description is read strictly. An unknown key, a supply level that is neither ``vdd`` nor a
+number, a ``pg_type`` that Liberty does not define, a second corner of one name, an empty cell list
+or a supply list without exactly one ``primary_power`` and one ``primary_ground`` stops the run with
+the file and, where toml++ reports one, the line.
+
 .. list-table::
    :header-rows: 1
 
@@ -79,9 +84,11 @@ Tables and refinement
 The first grid of each arc is the kit's index of the same cell, input and output. After the grid,
 the midpoints of every interval on both axes are simulated. A midpoint joins the index when
 bilinear interpolation of the current grid misses it, in any delay or slew table of any side state
-and edge of the arc, by more than 2.5 % or 1 ps, whichever is larger. The next round simulates the
-midpoints on both sides of each added value, and the step repeats at most twice. Every side state
-and both edges of an input and output share one grid.
+and edge of the arc, by more than 2.5 % or 1 ps, whichever is larger. The tables of the default
+groups are judged as well, because where another side state becomes the slowest the table bends
+although every state's own table is smooth. A miss at the crossing of a slew and a load midpoint
+adds both. The next round simulates the midpoints on both sides of each added value, and the step
+repeats at most twice. Every side state and both edges of an input and output share one grid.
 
 For each side state, a timing group is written with ``when`` and ``sdf_cond``. For each input,
 output and sense, one group without ``when`` carries at every point the delay and slew of the side
@@ -94,7 +101,36 @@ Each input's capacitance is the charge drawn from its source over a full-swing r
 slew of the kit's index, with the output loaded at the middle load, divided by the swing. The run
 must end with the output within 10 % of the supply of its final rail. The largest value over the
 pin's side states is written as ``rise_capacitance`` and ``fall_capacitance`` and their mean as
-``capacitance``.
+``capacitance``. A side state whose value is zero or negative leaves the cell out, and its
+``CELL.failed`` names the pin, the edge and the value.
+
+Because the device models conserve charge, the charge drawn over the ramp depends only on the two
+end states, Miller charge included. The ``PinCapacitance`` tests compare it with the small-signal
+capacitance at the pin (AC at 1 kHz) integrated over a DC sweep of the input from rail to rail in
+5 mV steps, and allow 2 %. The small-signal value at either rail alone leaves out the charge of the
+switching region and is 7 to 31 % lower.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Ramp, rise
+     - Ramp, fall
+     - Small-signal integral
+     - Small-signal at 0 V and at the supply
+   * - sky130_fd_sc_hd__inv_1 A
+     - 2.0542 fF
+     - 2.0560 fF
+     - 2.0564 fF
+     - 1.918 fF, 1.595 fF
+   * - sg13g2_inv_1 A
+     - 3.7486 fF
+     - 3.7493 fF
+     - 3.7490 fF
+     - 2.755 fF, 2.589 fF
+
+The figures are from a run of ``unit_tests --gtest_filter='PinCapacitance.S*SmallSignal*'``, which
+prints them.
 
 Cache and runs
 --------------

@@ -84,10 +84,11 @@ Tables and refinement
 The first grid of each arc is the kit's index of the same cell, input and output. After the grid,
 the midpoints of every interval on both axes are simulated. A midpoint joins the index when
 bilinear interpolation of the current grid misses it, in any delay or slew table of any side state
-and edge of the arc, by more than 2.5 % or 1 ps, whichever is larger. The tables of the default
-groups are judged as well, because where another side state becomes the slowest the table bends
-although every state's own table is smooth. A miss at the crossing of a slew and a load midpoint
-adds both. The next round simulates the midpoints on both sides of each added value, and the step
+and edge of the arc, by more than 2.5 % or 1 ps, whichever is larger. The delay tables of the
+default groups are judged as well, because where another side state becomes the slowest the delay
+bends although every state's own table is smooth. Their slew tables are not judged: there the slew
+jumps to the other state's slew, and no added index value removes a jump. A miss at the crossing
+of a slew and a load midpoint adds both. The next round simulates the midpoints on both sides of each added value, and the step
 repeats at most twice. Every side state and both edges of an input and output share one grid.
 
 For each side state, a timing group is written with ``when`` and ``sdf_cond``. For each input,

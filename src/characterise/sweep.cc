@@ -339,7 +339,8 @@ void Characteriser::refine(std::vector<CellJob*> jobs) {
           all.push_back(&values[1]);
         }
 
-        // a default group bends where another state becomes the slowest, so it is judged too
+        // a default group's delay bends where another state becomes the slowest, so it is judged
+        // too; its slew jumps there to that state's slew, which no added index value can remove
         std::vector<PointValues> defaults;
         for (bool positive : {true, false})
           for (int edge : {0, 1}) {
@@ -348,8 +349,10 @@ void Characteriser::refine(std::vector<CellJob*> jobs) {
               if (job->arcs[pair].states[state].positive == positive) states.push_back(&tables.values[state][edge]);
             if (states.size() > 1) defaults.push_back(slowest_table(states));
           }
-        for (const auto& values : defaults) all.push_back(&values);
-        Refinement added = decide_refinement(tables.slews, tables.loads, next.slews, next.loads, all, options_.bound);
+        std::vector<const PointValues*> slowest;
+        for (const auto& values : defaults) slowest.push_back(&values);
+        Refinement added =
+            decide_refinement(tables.slews, tables.loads, next.slews, next.loads, all, options_.bound, slowest);
         tables.added_points += static_cast<int>(added.slews.size() + added.loads.size());
         tables.slews = merged_axis(tables.slews, added.slews);
         tables.loads = merged_axis(tables.loads, added.loads);

@@ -56,7 +56,8 @@ std::vector<double> merged_axis(std::vector<double> axis, const std::vector<doub
 
 Refinement decide_refinement(const std::vector<double>& slews, const std::vector<double>& loads,
                              const std::vector<double>& slew_candidates, const std::vector<double>& load_candidates,
-                             const std::vector<const PointValues*>& tables, const MissBound& bound) {
+                             const std::vector<const PointValues*>& tables, const MissBound& bound,
+                             const std::vector<const PointValues*>& delay_only) {
   auto all_slews = merged_axis(slews, slew_candidates);
   auto all_loads = merged_axis(loads, load_candidates);
   auto is_slew_candidate = [&](double s) {
@@ -72,14 +73,17 @@ Refinement decide_refinement(const std::vector<double>& slews, const std::vector
       bool on_slew = is_slew_candidate(s), on_load = is_load_candidate(l);
       if (!on_slew && !on_load) continue;
       bool missed = false;
-      for (const auto* table : tables) {
-        auto found = table->find({s, l});
-        if (found == table->end()) throw std::logic_error("candidate point without a simulated value");
+      auto judge = [&](const PointValues& table, bool with_slew) {
+        auto found = table.find({s, l});
+        if (found == table.end()) throw std::logic_error("candidate point without a simulated value");
         for (bool delay : {true, false}) {
+          if (!delay && !with_slew) continue;
           double simulated = delay ? found->second.delay : found->second.slew;
-          if (misses(interpolate(slews, loads, *table, s, l, delay), simulated, bound)) missed = true;
+          if (misses(interpolate(slews, loads, table, s, l, delay), simulated, bound)) missed = true;
         }
-      }
+      };
+      for (const auto* table : tables) judge(*table, true);
+      for (const auto* table : delay_only) judge(*table, false);
       if (!missed) continue;
       if (on_slew) slew_miss.push_back(s);
       if (on_load) load_miss.push_back(l);

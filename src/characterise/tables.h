@@ -34,10 +34,12 @@ struct Refinement {
   std::vector<double> loads;
 };
 
-// candidates miss when any table of any state misses at any simulated point on their line
+// candidates miss when any table of any state misses at any simulated point on their line; the
+// tables of delay_only are judged on their delay alone
 Refinement decide_refinement(const std::vector<double>& slews, const std::vector<double>& loads,
                              const std::vector<double>& slew_candidates, const std::vector<double>& load_candidates,
-                             const std::vector<const PointValues*>& tables, const MissBound& bound = {});
+                             const std::vector<const PointValues*>& tables, const MissBound& bound = {},
+                             const std::vector<const PointValues*>& delay_only = {});
 
 // index of the state whose delay is largest at the point; the first on a tie
 size_t slowest_state(const std::vector<const PointValues*>& states, const Point& point);

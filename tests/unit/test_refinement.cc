@@ -158,9 +158,27 @@ TEST(Refinement, CrossingStatesMissOnlyInTheirSlowestTable) {
     if (swapped) std::swap(states[0], states[1]);
     // 120 ps at the middle slew against 140 ps interpolated
     PointValues slowest = slowest_table(states);
-    Refinement added = decide_refinement(grid, grid, {1}, {1}, {states[0], states[1], &slowest});
+    Refinement added = decide_refinement(grid, grid, {1}, {1}, {states[0], states[1]}, {}, {&slowest});
     EXPECT_EQ(added.slews, (std::vector<double>{1})) << (swapped ? "falling first" : "rising first");
   }
+}
+
+// where the slowest state changes, the default group's slew jumps to the other state's slew; only
+// its delay is judged, because no added index value removes a jump
+TEST(Refinement, SlowestTableIsJudgedOnItsDelayAlone) {
+  PointValues first, second;
+  for (double s : with_middle)
+    for (double l : with_middle) {
+      first[{s, l}] = {100e-12 + 0.1e-12 * s, 30e-12};
+      second[{s, l}] = {100.1e-12 - 0.1e-12 * s, 60e-12};
+    }
+  PointValues slowest = slowest_table({&first, &second});
+  ASSERT_EQ(slowest.at({0, 0}).slew, 60e-12);
+  ASSERT_EQ(slowest.at({2, 0}).slew, 30e-12);
+  Refinement added = decide_refinement(grid, grid, {1}, {1}, {&first, &second}, {}, {&slowest});
+  EXPECT_TRUE(added.slews.empty() && added.loads.empty());
+  Refinement with_slew = decide_refinement(grid, grid, {1}, {1}, {&first, &second, &slowest});
+  EXPECT_FALSE(with_slew.slews.empty());
 }
 
 // the whole refinement on the stand-in ngspice

@@ -369,7 +369,21 @@ void Characteriser::refine(std::vector<CellJob*> jobs) {
           all.push_back(&values[0]);
           all.push_back(&values[1]);
         }
-        Refinement added = decide_refinement(tables.slews, tables.loads, next.slews, next.loads, all, options_.bound);
+
+        // a default group's delay bends where another state becomes the slowest, so it is judged
+        // too; its slew jumps there to that state's slew, which no added index value can remove
+        std::vector<PointValues> defaults;
+        for (bool positive : {true, false})
+          for (int edge : {0, 1}) {
+            std::vector<const PointValues*> states;
+            for (size_t state = 0; state < job->arcs[pair].states.size(); ++state)
+              if (job->arcs[pair].states[state].positive == positive) states.push_back(&tables.values[state][edge]);
+            if (states.size() > 1) defaults.push_back(slowest_table(states));
+          }
+        std::vector<const PointValues*> slowest;
+        for (const auto& values : defaults) slowest.push_back(&values);
+        Refinement added =
+            decide_refinement(tables.slews, tables.loads, next.slews, next.loads, all, options_.bound, slowest);
         tables.added_points += static_cast<int>(added.slews.size() + added.loads.size());
         tables.slews = merged_axis(tables.slews, added.slews);
         tables.loads = merged_axis(tables.loads, added.loads);
@@ -471,6 +485,15 @@ double Characteriser::measure_capacitance(const CellJob& job, const std::string&
   std::vector<double> farads;
   capacitances(requests, step_scale, farads);
   if (!copy.failure.empty()) throw std::runtime_error(copy.failure);
+  return largest_capacitance(farads, job.cell, input, input_rise);
+}
+
+double largest_capacitance(const std::vector<double>& farads, const std::string& cell, const std::string& input,
+                           bool input_rise) {
+  std::string what = cell + " " + input + (input_rise ? " rise" : " fall") + " capacitance";
+  if (farads.empty()) throw std::logic_error(what + " has no side state");
+  for (double value : farads)
+    if (!(value > 0)) throw std::runtime_error(what + " of " + spice_value(value) + " F in a side state is not positive");
   return *std::max_element(farads.begin(), farads.end());
 }
 
@@ -492,12 +515,17 @@ std::vector<CellJob> Characteriser::run(const std::vector<std::string>& cells) {
   }
   std::vector<double> farads;
   capacitances(requests, 1, farads);
-  for (size_t i = 0; i < requests.size(); ++i) {
-    auto& request = requests[i];
-    if (std::isnan(farads[i])) continue;
-    auto& slot = request.job->capacitance[request.input];
-    double& value = slot[request.input_rise ? 1 : 0];
-    value = std::max(value, farads[i]);
+  std::map<std::pair<CellJob*, std::string>, std::array<std::vector<double>, 2>> states;
+  for (size_t i = 0; i < requests.size(); ++i)
+    states[{requests[i].job, requests[i].input}][requests[i].input_rise ? 1 : 0].push_back(farads[i]);
+  for (auto& [key, edges] : states) {
+    auto& [job, input] = key;
+    if (!job->failure.empty()) continue;
+    try {
+      for (int rise : {0, 1}) job->capacitance[input][rise] = largest_capacitance(edges[rise], job->cell, input, rise);
+    } catch (const std::runtime_error& error) {
+      job->failure = error.what();
+    }
   }
   return jobs;
 }

@@ -231,15 +231,17 @@ liberty::Group merge_libraries(const std::vector<liberty::Group>& libraries, con
   std::ostringstream header;
   liberty::write(header, merged);
   set_comment(merged, command);
-  std::vector<std::pair<std::string, const liberty::Group*>> cells;
+  std::vector<std::pair<std::string, size_t>> cells;
   for (size_t i = 0; i < libraries.size(); ++i) {
     std::ostringstream text;
     liberty::write(text, without_comment(libraries[i]));
     if (text.str() != header.str())
       throw std::runtime_error(files[i] + ": header differs from " + files.front());
+    size_t held = cells.size();
     for (const auto& group : libraries[i].groups) {
-      if (group.type == "cell") cells.push_back({group.name(), &group});
+      if (group.type == "cell") cells.push_back({group.name(), i});
     }
+    if (cells.size() == held) throw std::runtime_error(files[i] + ": holds no cell");
   }
 
   // a name holds one grid in every file
@@ -256,10 +258,12 @@ liberty::Group merge_libraries(const std::vector<liberty::Group>& libraries, con
         throw std::runtime_error(files[i] + ": lu_table_template " + group.name() + " differs from the one in " +
                                  files[known->second.second]);
     }
-  std::sort(cells.begin(), cells.end(), [](const auto& a, const auto& b) { return a.first < b.first; });
+  std::stable_sort(cells.begin(), cells.end(), [](const auto& a, const auto& b) { return a.first < b.first; });
   for (size_t i = 1; i < cells.size(); ++i)
-    if (cells[i].first == cells[i - 1].first) throw std::runtime_error("cell " + cells[i].first + " is in two files");
-  for (const auto& [name, group] : cells) merged.groups.push_back(*group);
+    if (cells[i].first == cells[i - 1].first)
+      throw std::runtime_error(files[cells[i].second] + ": cell " + cells[i].first + " is also in " +
+                               files[cells[i - 1].second]);
+  for (const auto& [name, file] : cells) merged.groups.push_back(*libraries[file].child("cell", name));
   return merged;
 }
 

@@ -341,7 +341,8 @@ with the test named.
      - The interpolation test used a function that is bilinear on the whole plane.
      - Both interpolators are tested on a curved table off the grid, in the last interval and
        beyond both ends, against the cell that must be chosen.
-     - ``Interpolation.*`` (``tests/unit/test_interpolation.cc``)
+     - ``Interpolation.RefinementTableChooses…``, ``Interpolation.CalculatorTableChooses…``,
+       ``Interpolation.EveryProbeSeparatesItsCellFromTheNeighbours``
    * - V4
      - A time-step miss passed once it was listed, and ``timestep`` was no accuracy check.
      - The step test fails on any miss, and a ``timestep`` row is an accuracy row.
@@ -349,19 +350,31 @@ with the test named.
    * - V5
      - Pin capacitance: the largest state was not tested in both orders, a negative value became 0,
        the settle limit had no case past it, and no second figure could catch a factor of 2.
-     - A state that is not positive fails the cell. The value is compared with the small-signal
-       integral of an AC analysis on one sky130 and one sg13g2 pin.
-     - ``PinCapacitance.*`` (``tests/unit/test_pin_capacitance.cc``)
+     - A state that is not positive fails the cell, naming the pin, edge and value. The value is
+       compared within 2 % with the integral of the small-signal capacitance over a DC sweep of
+       the input (sky130 inv_1 A 2.054 fF against 2.056 fF, sg13g2 inv_1 A 3.749 fF against
+       3.749 fF).
+     - ``PinCapacitance.LargestOverStatesInBothOrders``,
+       ``PinCapacitance.RunFailsTheCellOnANegativeStateInBothOrders``,
+       ``PinCapacitance.SettleCheckJustInsideAndJustPastItsLimit``,
+       ``PinCapacitance.Sky130AgreesWithTheSmallSignalIntegral``,
+       ``PinCapacitance.Sg13g2AgreesWithTheSmallSignalIntegral``
    * - V6
      - Refinement had no case with only a second side state or only one edge missing, and the
        ``around`` step, the round limit and the default table were untested. The default group's
        table, which bends where another state becomes the slowest, was never judged.
-     - Refinement also judges the default group's table of each sense and edge.
-     - ``Refinement.*`` (``tests/unit/test_refinement.cc``)
+     - Refinement also judges the delay table of each default group. Its slew table jumps where
+       the slowest state changes, which no index value removes, so it is not judged. The
+       committed libraries are unchanged by this.
+     - ``Refinement.OnlyTheSecondStateMissesInEitherOrder``,
+       ``Refinement.OnlyOneEdgeMissesInEitherOrder``,
+       ``Refinement.AroundStepSimulatesTheHalvesBesideEachAddedValue``,
+       ``Refinement.RoundLimitStopsARefinementThatNeverSettles``,
+       ``Refinement.DefaultGroupThatBendsAddsTheMidpointInBothOrders``
    * - V7
      - A slew derate other than 1 never reached the arc sweep in a test.
      - A derate of 0.5 is checked in the rendered ramp and the measured slew.
-     - ``SlewDerate.*``
+     - ``SlewDerate.HalfDerateReachesTheArcDeck``
    * - V8
      - Six mutants of ``src/`` survived the unit tests: a reason cut at its last word, an unquoted
        and a short ``index_1``, a relative nested ``.lib``, a doubled tera suffix and an arc failure
@@ -395,6 +408,14 @@ with the test named.
        ``extract/extract.sh``, ``merge`` and the kit reader had untested errors.
      - Each error has a case, and a garbled or missing input fails with its file.
      - ``HistogramsReport``, ``Release1Report``, ``ExtractScripts``, ``KitReader.*``, ``Merge.*``
+   * - V14
+     - The kit reader ignored a misspelt key, stopped in ``std::stod`` on a supply level such as
+       ``1v8`` without naming the file, and took a repeated corner. The merge took a file without a
+       cell and two templates of one name that differ.
+     - Unknown keys, garbled levels and repeated corners fail with the file and line. The merge
+       refuses both and names the files.
+     - ``KitReader.UnknownKeysFailAtTheirLine``, ``KitReader.GarbledValuesFailAtTheirLine``,
+       ``Merge.FileWithoutCellAndUnequalTemplatesFail``, ``Merge.CellInTwoFilesNamesBoth``
 
 Probe of reliability
 --------------------
@@ -446,3 +467,22 @@ cases below lost or corrupted results or left the user guessing.
      - Templates carried placeholder index values and numbers were written three ways.
      - Each template holds the kit grid of its arc, and every number is written by one function.
      - ``WrittenLiberty.TemplatesCarryTheKitGrid``, ``WrittenLiberty.EveryNumberReadsBackAsWritten``
+   * - P8
+     - A cache entry cut inside its last number was used without a word (a transition of
+       3.057e+09 ns), and one cut at half its size failed the cell with a message that blamed
+       ngspice.
+     - Every entry ends in a trailer with the SHA-256 of its content, checked on every read. A
+       damaged entry is reported with its key, moved to ``damaged/`` and simulated again.
+     - ``DamagedEntries.CutInsideTheLastNumberIsSimulatedAgain``,
+       ``DamagedEntries.CutAtHalfSizeIsSimulatedAgain``, ``CacheEntry.EveryCutOrChangeIsFound``
+   * - P9
+     - ``kill -TERM`` of ``idelcalc`` left its ngspice children running.
+     - Each run is started in a process group of its own. SIGTERM and SIGINT end every group and
+       then the command, and whole cache entries stay.
+     - ``RunnerSignals.TermEndsEveryRunAndTheCommand``, ``RunnerSignals.IntEndsEveryRunAndTheCommand``,
+       ``RunnerSignals.RunThatIgnoresTermIsKilled``
+   * - P10
+     - Two runs sharing the default ``--run`` folder clashed at once.
+     - Each process runs in ``RUN/PID/workerN``. Two runs sharing one run folder and one cache
+       write identical files.
+     - ``SharedRuns.TwoRunsAtOnceThenDamagedEntries``, ``RunFolders.*``

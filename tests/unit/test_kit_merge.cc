@@ -156,7 +156,7 @@ TEST(KitReader, CornerFaultsNameTheCorner) {
     kit.corner("nokit_fast");
     FAIL() << "an unknown corner was found";
   } catch (const std::runtime_error& error) {
-    EXPECT_EQ(std::string(error.what()), (folder / "nokit.toml").string() + ": kit nokit has no corner nokit_fast");
+    EXPECT_EQ(std::string(error.what()), (folder / "nokit.toml").string() + ": kit nokit has no corner nokit_fast, its corners are typical");
   }
 
   nokit::write(folder / "missing.toml", replaced(base, "/nokit.lib\"", "/absent.lib\""));

@@ -1,5 +1,7 @@
 #include <gtest/gtest.h>
 
+#include <cstdlib>
+#include <filesystem>
 #include <fstream>
 #include <regex>
 #include <sstream>
@@ -27,13 +29,16 @@ struct ArcRun {
   double raw_slew = 0;
 };
 
-// one point of sg13g2_inv_1 A to Y, run alone in one worker so that its deck and output stay in
-// the run folder
+// one point of sg13g2_inv_1 A to Y, run alone in one worker whose deck and output the stand-in keeps
 ArcRun measure(const Kit& kit, double derate, double slew, double load, bool rise, const std::string& name) {
   Corner corner = kit.corner("typ_1p20V_25C");
   corner.thresholds.slew_derate = derate;
   auto folder = nokit::scratch(name);
-  spice::Runner runner(spice::RunnerOptions{(folder / "cache").string(), (folder / "run").string(), 1, "ngspice", true});
+  auto kept = folder / "kept";
+  std::filesystem::create_directories(kept);
+  ::setenv("KEEP_RUN", kept.c_str(), 1);
+  spice::Runner runner(spice::RunnerOptions{(folder / "cache").string(), (folder / "run").string(), 1,
+                                            nokit::source + "/tests/cases/characterise/ngspice_keeps_run/ngspice", true});
   SweepOptions options;
   options.decks_folder = nokit::source + "/decks";
   Characteriser characteriser(kit, corner, runner, options);
@@ -42,10 +47,10 @@ ArcRun measure(const Kit& kit, double derate, double slew, double load, bool ris
 
   ArcRun run;
   run.measured = characteriser.measure_arc(job, 0, 0, rise, {{slew, load}}, 1).at({slew, load});
-  std::string deck = read(folder / "run/worker0/deck.sp");
+  std::string deck = read(kept / "deck.sp");
   std::smatch found;
   if (std::regex_search(deck, found, std::regex("alter @vin\\[pwl\\] = \\[[^\\]]*\\]"))) run.ramp = found.str();
-  auto points = spice::read_points(read(folder / "run/worker0/ngspice.out"), name);
+  auto points = spice::read_points(read(kept / "ngspice.out"), name);
   run.raw_slew = points.at(0).values.at("slew0");
   return run;
 }

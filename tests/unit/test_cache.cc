@@ -11,6 +11,7 @@
 #include "spice/digest.h"
 #include "spice/measure.h"
 #include "spice/runner.h"
+#include "testfiles.h"
 
 using namespace idelcalc;
 namespace fs = std::filesystem;
@@ -19,19 +20,9 @@ namespace {
 
 const std::string source = IDELCALC_SOURCE_DIR;
 
-fs::path scratch(const std::string& name) {
-  fs::path folder = fs::temp_directory_path() / ("idelcalc_cache_" + name + "_" + std::to_string(::getpid()));
-  fs::remove_all(folder);
-  fs::create_directories(folder);
-  return folder;
-}
+fs::path scratch(const std::string& name) { return testfiles::folder("idelcalc_cache_", name); }
 
-std::string read(const fs::path& path) {
-  std::ifstream in(path, std::ios::binary);
-  std::ostringstream text;
-  text << in.rdbuf();
-  return text.str();
-}
+using testfiles::read;
 
 void write(const fs::path& path, const std::string& text) { std::ofstream(path, std::ios::binary) << text; }
 

@@ -13,6 +13,7 @@
 #include <sstream>
 #include <string>
 #include <vector>
+#include "testfiles.h"
 
 namespace fs = std::filesystem;
 
@@ -22,19 +23,9 @@ const std::string source = IDELCALC_SOURCE_DIR;
 const std::string inv_1 = "sky130_fd_sc_hd__inv_1";
 const std::string inv_2 = "sky130_fd_sc_hd__inv_2";
 
-fs::path scratch(const std::string& name) {
-  fs::path folder = fs::temp_directory_path() / ("idelcalc_command_" + name + "_" + std::to_string(::getpid()));
-  fs::remove_all(folder);
-  fs::create_directories(folder);
-  return folder;
-}
+fs::path scratch(const std::string& name) { return testfiles::folder("idelcalc_command_", name); }
 
-std::string read(const fs::path& path) {
-  std::ifstream in(path, std::ios::binary);
-  std::ostringstream text;
-  text << in.rdbuf();
-  return text.str();
-}
+using testfiles::read;
 
 std::vector<std::string> lines_of(const std::string& text) {
   std::vector<std::string> lines;

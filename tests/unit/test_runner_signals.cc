@@ -7,6 +7,7 @@
 
 #include "processes.h"
 #include "spice/runner.h"
+#include "testfiles.h"
 
 namespace fs = std::filesystem;
 
@@ -14,19 +15,9 @@ namespace {
 
 const std::string source = IDELCALC_SOURCE_DIR;
 
-fs::path scratch(const std::string& name) {
-  fs::path folder = fs::temp_directory_path() / ("idelcalc_signals_" + name + "_" + std::to_string(::getpid()));
-  fs::remove_all(folder);
-  fs::create_directories(folder);
-  return folder;
-}
+fs::path scratch(const std::string& name) { return testfiles::folder("idelcalc_signals_", name); }
 
-std::string read(const fs::path& path) {
-  std::ifstream in(path, std::ios::binary);
-  std::ostringstream text;
-  text << in.rdbuf();
-  return text.str();
-}
+using testfiles::read;
 
 int count_of(const std::map<pid_t, std::string>& found, const std::string& command) {
   int count = 0;

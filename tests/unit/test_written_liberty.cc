@@ -13,6 +13,7 @@
 #include "liberty/model.h"
 #include "timing/library.h"
 #include "timing/opensta.h"
+#include "testfiles.h"
 
 using namespace idelcalc;
 using namespace idelcalc::characterise;
@@ -23,19 +24,9 @@ namespace {
 const std::string source = IDELCALC_SOURCE_DIR;
 const std::string command = "idelcalc characterise --kit kits/sky130.toml --corner tt_025C_1v80";
 
-fs::path scratch(const std::string& name) {
-  fs::path folder = fs::temp_directory_path() / ("idelcalc_written_" + name + "_" + std::to_string(::getpid()));
-  fs::remove_all(folder);
-  fs::create_directories(folder);
-  return folder;
-}
+fs::path scratch(const std::string& name) { return testfiles::folder("idelcalc_written_", name); }
 
-std::string read(const fs::path& path) {
-  std::ifstream in(path, std::ios::binary);
-  std::ostringstream text;
-  text << in.rdbuf();
-  return text.str();
-}
+using testfiles::read;
 
 const std::vector<double> slews = {0.01e-9, 0.08e-9, 0.5e-9};
 const std::vector<double> loads = {0.5e-15, 3e-15, 12e-15, 40e-15};

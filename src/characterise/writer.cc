@@ -20,7 +20,7 @@ std::string joined(const std::vector<double>& values, double scale) {
   return out;
 }
 
-// the kit grid of a pair as template index text
+// the index of a pair's tables as template index text
 struct TemplateIndex {
   std::string slews;
   std::string loads;
@@ -29,10 +29,9 @@ struct TemplateIndex {
 };
 
 TemplateIndex template_index(const PairTables& tables, const Corner& corner, const std::string& cell) {
-  const Grid& grid = tables.kit_grid;
-  if (grid.slews.empty() || grid.loads.empty()) throw std::logic_error(cell + ": a table pair has no kit grid");
-  return {joined(grid.slews, corner.time_unit), joined(grid.loads, corner.capacitance_unit), grid.slews.size(),
-          grid.loads.size()};
+  if (tables.slews.empty() || tables.loads.empty()) throw std::logic_error(cell + ": a table pair has no index");
+  return {joined(tables.slews, corner.time_unit), joined(tables.loads, corner.capacitance_unit), tables.slews.size(),
+          tables.loads.size()};
 }
 
 // named by size and a hash of the index text, so that cell files written apart agree on the name of
@@ -139,7 +138,8 @@ liberty::Group cell_library(const Kit& kit, const Corner& corner, const CellJob&
   rewrite_numbers(library);
   set_comment(library, command);
 
-  // one template per kit grid; each table carries its own refined index
+  // one template per table index, the kit's grid with the values refinement added; ABC's Liberty
+  // reader aborts on a table whose index differs in size from its template's
   std::vector<std::string> names;
   std::set<std::string> written;
   for (const auto& tables : job.tables) {

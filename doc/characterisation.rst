@@ -101,10 +101,11 @@ For each side state, a timing group is written with ``when`` and ``sdf_cond``. F
 output and sense, one group without ``when`` carries at every point the delay and slew of the side
 state whose delay is largest there. A state with no other inputs (inv_8, buf_8) gets only this group.
 
-Each table carries its own ``index_1`` and ``index_2``, the refined grid of its arc. Its
-``lu_table_template`` holds the kit's index of that arc, the grid the refinement started from, and
-is named after the grid's size and a hash of its index text (``delay_template_7x7_1fbe530b``), so
-that cell files written apart give one grid one name. ``idelcalc merge`` fails where two files give
+Each table carries its own ``index_1`` and ``index_2``, the refined grid of its arc: the kit's index
+with the values that refinement added. Its ``lu_table_template`` holds the same index, because
+ABC's Liberty reader (Yosys ``abc -liberty``) aborts on a table whose index differs in size from
+its template's. A template is named after the grid's size and a hash of its index text
+(``delay_template_25x9_79b78669``), so that cell files written apart give one grid one name. ``idelcalc merge`` fails where two files give
 one template name different grids. Every number of a written file, from the header to the table
 values, is written with seven significant digits, the precision of ngspice's measures, and reads
 back as a number that is written the same way.

@@ -465,8 +465,12 @@ cases below lost or corrupted results or left the user guessing.
        ``TimingCellNames.FullNameSuggestsTheShortOne``
    * - P7
      - Templates carried placeholder index values and numbers were written three ways.
-     - Each template holds the kit grid of its arc, and every number is written by one function.
-     - ``WrittenLiberty.TemplatesCarryTheKitGrid``, ``WrittenLiberty.EveryNumberReadsBackAsWritten``
+     - Each template holds the index of its tables, the kit's grid with the values refinement
+       added. A template of the kit's grid alone was tried first and made ABC abort on every
+       library, because a table's index must match its template in size. Every number is written
+       by one function.
+     - ``WrittenLiberty.TemplatesCarryTheTableIndex``, ``WrittenLiberty.EveryNumberReadsBackAsWritten``,
+       ``MappingSky130``, ``MappingSg13g2``, ``MappingExtracted``
    * - P8
      - A cache entry cut inside its last number was used without a word (a transition of
        3.057e+09 ns), and one cut at half its size failed the cell with a message that blamed

@@ -21,11 +21,11 @@ namespace {
 struct LoadedLibrary {
   std::string path;
   timing::Library timing;
-  characterise::Thresholds thresholds;
+  kits::Thresholds thresholds;
 };
 
 struct KitSetup {
-  characterise::Kit kit;
+  kits::Kit kit;
   std::map<std::string, std::unique_ptr<DeckWriter>> writers;  // by library path
 };
 
@@ -112,7 +112,7 @@ int chains_command(const ChainsOptions& options) {
   spice::Runner runner(runner_options);
 
   // each case on the library and kit corner of its kit
-  std::map<std::string, KitSetup> kits;
+  std::map<std::string, KitSetup> setups;
   std::vector<ChainCase> cases;
   cases.reserve(case_files.size());
   for (const std::string& file : case_files) {
@@ -133,15 +133,15 @@ int chains_command(const ChainsOptions& options) {
     for (const auto& library : libraries)
       if (&library->timing == item.library) loaded = library.get();
 
-    auto found = kits.find(kit->name);
-    if (found == kits.end()) {
+    auto found = setups.find(kit->name);
+    if (found == setups.end()) {
       std::string description = (fs::path(options.kits_folder) / (kit->name + ".toml")).string();
-      found = kits.emplace(kit->name, KitSetup{characterise::load_kit(description), {}}).first;
+      found = setups.emplace(kit->name, KitSetup{kits::load_kit(description), {}}).first;
     }
     KitSetup& setup = found->second;
     auto& writer = setup.writers[loaded->path];
     if (!writer) {
-      const characterise::Corner* corner = nullptr;
+      const kits::Corner* corner = nullptr;
       for (const auto& candidate : setup.kit.corners)
         if (candidate.library_name == item.library->name) corner = &candidate;
       if (!corner)

@@ -31,8 +31,8 @@ std::string side_node(std::size_t stage, const std::string& pin) {
 
 }  // namespace
 
-characterise::Thresholds library_thresholds(const liberty::Group& library) {
-  return characterise::read_thresholds(library);
+kits::Thresholds library_thresholds(const liberty::Group& library) {
+  return kits::read_thresholds(library);
 }
 
 EdgePlan plan_of(const timing::PathResult& path) {
@@ -46,9 +46,8 @@ std::string net_of(const timing::Chain& chain, std::size_t stage) {
   return stage + 1 == chain.stages.size() ? "out" : "n" + std::to_string(stage + 1);
 }
 
-DeckWriter::DeckWriter(const characterise::Kit& kit, const characterise::Corner& corner,
-                       const characterise::Thresholds& thresholds, const std::string& ngspice_version,
-                       std::string decks_folder)
+DeckWriter::DeckWriter(const kits::Kit& kit, const kits::Corner& corner, const kits::Thresholds& thresholds,
+                       const std::string& ngspice_version, std::string decks_folder)
     : kit_(kit), corner_(corner), thresholds_(thresholds), decks_folder_(std::move(decks_folder)) {
   provenance_ = characterise::provenance(corner_, ngspice_version, characterise::ngspice_init_file());
   for (const auto& line : corner_.model_lines) models_ += characterise::expand_model_line(line);
@@ -72,7 +71,7 @@ const spice::Subckt& DeckWriter::subckt(const std::string& cell) {
 }
 
 double DeckWriter::ramp(double slew, Edge edge) const {
-  const characterise::Thresholds& t = thresholds_;
+  const kits::Thresholds& t = thresholds_;
   double lower = edge == Edge::rise ? t.slew_lower_rise : t.slew_lower_fall;
   double upper = edge == Edge::rise ? t.slew_upper_rise : t.slew_upper_fall;
   return slew * t.slew_derate / ((upper - lower) / 100);
@@ -83,7 +82,7 @@ double DeckWriter::stop_time(const timing::Chain& chain, double ramp, double sca
   const timing::Kit* kit = timing::find_kit(chain.kit);
   double settle = 1e-9 + 2 * ramp;
   for (const auto& stage : chain.stages) {
-    auto grid = characterise::kit_grid(corner_, kit->cell_prefix + stage.cell, stage.input, stage.output);
+    auto grid = kits::kit_grid(corner_, kit->cell_prefix + stage.cell, stage.input, stage.output);
     settle += 8e-9 * stage.load / grid.loads.back();
   }
   return ramp_start + ramp + settle * scale;
@@ -94,7 +93,7 @@ std::string DeckWriter::deck(const timing::Chain& chain, const std::vector<EdgeP
   const timing::Kit* kit = timing::find_kit(chain.kit);
   if (!kit || kit->library_prefix != kit_.library)
     throw timing::CaseError(chain.file, chain.kit_line, "kit " + chain.kit + " is not the kit of " + kit_.description_file);
-  const characterise::Thresholds& t = thresholds_;
+  const kits::Thresholds& t = thresholds_;
   const double vdd = corner_.voltage;
 
   // supplies, as in the arc decks

@@ -4,7 +4,7 @@
 #include <string>
 #include <vector>
 
-#include "characterise/kit.h"
+#include "kits/kit.h"
 #include "liberty/model.h"
 #include "spice/netlist.h"
 #include "timing/chain.h"
@@ -12,7 +12,7 @@
 namespace idelcalc::chains {
 
 // the delay and slew thresholds and the slew derate of a library header; each must be present
-characterise::Thresholds library_thresholds(const liberty::Group& library);
+kits::Thresholds library_thresholds(const liberty::Group& library);
 
 // the output edge of every stage for one edge at the chain input
 struct EdgePlan {
@@ -28,9 +28,8 @@ std::string net_of(const timing::Chain& chain, std::size_t stage);
 // transistor-level decks of chain cases, written from decks/chain.sp, chain_edge.sp and chain_stage.sp
 class DeckWriter {
  public:
-  DeckWriter(const characterise::Kit& kit, const characterise::Corner& corner,
-             const characterise::Thresholds& thresholds, const std::string& ngspice_version,
-             std::string decks_folder);
+  DeckWriter(const kits::Kit& kit, const kits::Corner& corner, const kits::Thresholds& thresholds,
+             const std::string& ngspice_version, std::string decks_folder);
 
   // one deck, one point an input edge: index 0 for the first plan, 1 for the second
   std::string deck(const timing::Chain& chain, const std::vector<EdgePlan>& plans, double stop_scale,
@@ -39,18 +38,18 @@ class DeckWriter {
   // the rail-to-rail ramp whose time between the slew thresholds of its edge is the slew times the derate
   double ramp(double slew, timing::Edge edge) const;
 
-  const characterise::Kit& kit() const { return kit_; }
-  const characterise::Corner& corner() const { return corner_; }
-  const characterise::Thresholds& thresholds() const { return thresholds_; }
+  const kits::Kit& kit() const { return kit_; }
+  const kits::Corner& corner() const { return corner_; }
+  const kits::Thresholds& thresholds() const { return thresholds_; }
 
  private:
   const spice::Subckt& subckt(const std::string& cell);
   const std::string& deck_template(const std::string& name);
   double stop_time(const timing::Chain& chain, double ramp, double scale);
 
-  const characterise::Kit& kit_;
-  const characterise::Corner& corner_;
-  characterise::Thresholds thresholds_;
+  const kits::Kit& kit_;
+  const kits::Corner& corner_;
+  kits::Thresholds thresholds_;
   std::string decks_folder_;
   std::string provenance_;
   std::string models_;

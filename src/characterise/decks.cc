@@ -75,7 +75,7 @@ std::string expand_model_line(const std::string& line) {
   return out.str();
 }
 
-std::string provenance(const Corner& corner, const std::string& ngspice_version, const std::string& init_path) {
+std::string provenance(const kits::Corner& corner, const std::string& ngspice_version, const std::string& init_path) {
   std::ostringstream out;
   out << "* simulator " << ngspice_version << "\n";
   for (const auto& line : corner.model_lines)

@@ -4,7 +4,7 @@
 #include <string>
 #include <vector>
 
-#include "characterise/kit.h"
+#include "kits/kit.h"
 
 namespace idelcalc::characterise {
 
@@ -16,7 +16,7 @@ std::string fill_template(const std::string& text, const std::map<std::string, s
 std::string expand_model_line(const std::string& line);
 
 // the comment lines that put every input of a run into its text, and so into its cache key
-std::string provenance(const Corner& corner, const std::string& ngspice_version, const std::string& init_path);
+std::string provenance(const kits::Corner& corner, const std::string& ngspice_version, const std::string& init_path);
 
 std::string spice_value(double value);
 

@@ -10,7 +10,7 @@
 
 namespace idelcalc::characterise {
 
-CellPins classify_pins(const spice::Subckt& subckt, const Kit& kit) {
+CellPins classify_pins(const spice::Subckt& subckt, const kits::Kit& kit) {
   CellPins pins;
   for (const auto& port : subckt.ports) {
     if (kit.supply(port)) continue;

@@ -4,7 +4,7 @@
 #include <string>
 #include <vector>
 
-#include "characterise/kit.h"
+#include "kits/kit.h"
 #include "spice/netlist.h"
 
 namespace idelcalc::characterise {
@@ -15,7 +15,7 @@ struct CellPins {
 };
 
 // a pin is an input when it reaches only gates, an output when it reaches a drain or source
-CellPins classify_pins(const spice::Subckt& subckt, const Kit& kit);
+CellPins classify_pins(const spice::Subckt& subckt, const kits::Kit& kit);
 
 // one output column: bit v of the input vector is inputs[v]; entry is 0 or 1
 using TruthTable = std::map<std::string, std::vector<int>>;

@@ -5,13 +5,18 @@
 #include <string>
 #include <vector>
 
-#include "characterise/kit.h"
 #include "characterise/logic.h"
 #include "characterise/tables.h"
+#include "kits/kit.h"
 #include "spice/netlist.h"
 #include "spice/runner.h"
 
 namespace idelcalc::characterise {
+
+using kits::Corner;
+using kits::Grid;
+using kits::Kit;
+using kits::Thresholds;
 
 struct PairTables {
   Grid kit_grid;

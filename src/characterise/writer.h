@@ -3,8 +3,8 @@
 #include <string>
 #include <vector>
 
-#include "characterise/kit.h"
 #include "characterise/sweep.h"
+#include "kits/kit.h"
 #include "liberty/model.h"
 
 namespace idelcalc::characterise {

@@ -10,10 +10,10 @@
 #include <optional>
 
 #include "chains/command.h"
-#include "characterise/kit.h"
 #include "characterise/pending.h"
 #include "characterise/sweep.h"
 #include "characterise/writer.h"
+#include "kits/kit.h"
 #include "liberty/model.h"
 #include "spice/runner.h"
 #include "timing/command.h"
@@ -86,8 +86,8 @@ int characterise_command(const std::string& kit_path, const std::string& corner_
                          const std::string& netlist, bool quiet, bool own_decks) {
   auto started = std::chrono::steady_clock::now();
   check_writable(out_folder);
-  characterise::Kit kit = characterise::load_kit(kit_path);
-  const characterise::Corner& corner = kit.corner(corner_name);
+  kits::Kit kit = kits::load_kit(kit_path);
+  const kits::Corner& corner = kit.corner(corner_name);
   if (cells.empty()) cells = kit.cells;
 
   spice::RunnerOptions runner_options;

@@ -6,8 +6,8 @@
 #include <fstream>
 #include <string>
 
-#include "characterise/kit.h"
 #include "characterise/sweep.h"
+#include "kits/kit.h"
 #include "spice/runner.h"
 
 // the made-up kit nokit, simulated by the stand-in ngspice of tests/cases/characterise/ngspice_model,
@@ -62,7 +62,7 @@ inline std::string description(const fs::path& model) {
 
 struct Bench {
   fs::path folder;
-  idelcalc::characterise::Kit kit;
+  idelcalc::kits::Kit kit;
   idelcalc::spice::Runner runner;
 
   // model is the JSON text of the cell model
@@ -80,10 +80,10 @@ struct Bench {
   }
 
  private:
-  static idelcalc::characterise::Kit load(const fs::path& folder, const std::string& model) {
+  static idelcalc::kits::Kit load(const fs::path& folder, const std::string& model) {
     write(folder / "model.json", model);
     write(folder / "nokit.toml", description(folder / "model.json"));
-    return idelcalc::characterise::load_kit((folder / "nokit.toml").string());
+    return idelcalc::kits::load_kit((folder / "nokit.toml").string());
   }
 };
 

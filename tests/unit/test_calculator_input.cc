@@ -5,7 +5,7 @@
 #include <fstream>
 #include <sstream>
 
-#include "characterise/kit.h"
+#include "kits/kit.h"
 #include "timing/command.h"
 
 using namespace idelcalc::timing;
@@ -322,7 +322,7 @@ TEST(TimingCellNames, FullNameSuggestsTheShortOne) {
 // a corner the kit lacks lists the kit's corners, in the reader and in the command
 TEST(KitCorners, UnknownCornerListsTheKitCorners) {
   std::string path = source("tests/cases/kits/nokit.toml");
-  idelcalc::characterise::Kit kit = idelcalc::characterise::load_kit(path);
+  idelcalc::kits::Kit kit = idelcalc::kits::load_kit(path);
   EXPECT_EQ(kit.corner("nokit_high").name, "nokit_high");
   EXPECT_EQ(kit.corner("nokit_low").name, "nokit_low");
   const std::string words = "kit nokit has no corner nokit_middle, its corners are nokit_low, nokit_high";

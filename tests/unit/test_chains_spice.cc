@@ -99,8 +99,8 @@ Measured read_case(const std::string& file, int index, double derate = 1) {
 
 // the kit, corner, library and calculator paths of one chain case
 struct CaseSetup {
-  characterise::Kit kit;
-  const characterise::Corner* corner = nullptr;
+  kits::Kit kit;
+  const kits::Corner* corner = nullptr;
   liberty::Group tree;
   timing::Library library;
   timing::Chain chain;
@@ -108,7 +108,7 @@ struct CaseSetup {
 
   CaseSetup(const std::string& chain_file, const std::string& version = "ngspice-45") {
     chain = timing::read_chain(chain_file);
-    kit = characterise::load_kit(source("kits/" + chain.kit + ".toml"));
+    kit = kits::load_kit(source("kits/" + chain.kit + ".toml"));
     tree = liberty::read_file(merged_library(chain.kit));
     library = timing::build_library(tree, merged_library(chain.kit));
     for (const auto& candidate : kit.corners)
@@ -417,7 +417,7 @@ TEST(ChainsDeck, RampAndStepForBothInputEdges) {
   for (auto it = std::sregex_iterator(deck.begin(), deck.end(), ramp); it != std::sregex_iterator(); ++it)
     found.push_back(*it);
   ASSERT_EQ(found.size(), 2u);
-  const characterise::Thresholds& t = setup.writer->thresholds();
+  const kits::Thresholds& t = setup.writer->thresholds();
   for (size_t index = 0; index < 2; ++index) {
     bool rise = index == 0;
     double lower = rise ? t.slew_lower_rise : t.slew_lower_fall;

@@ -28,7 +28,7 @@ std::string merged_library(const std::string& kit) {
 struct Bench {
   fs::path folder;
   spice::Runner runner;
-  characterise::Kit kit;
+  kits::Kit kit;
   liberty::Group tree;
   timing::Library library;
   std::unique_ptr<DeckWriter> writer;
@@ -43,10 +43,10 @@ struct Bench {
     ChainCase& item = cases.emplace_back();
     item.chain = timing::read_chain(source("tests/cases/chains_spice/" + name + ".chain"));
     const timing::Chain& chain = item.chain;
-    kit = characterise::load_kit(source("kits/" + chain.kit + ".toml"));
+    kit = kits::load_kit(source("kits/" + chain.kit + ".toml"));
     tree = liberty::read_file(merged_library(chain.kit));
     library = timing::build_library(tree, merged_library(chain.kit));
-    const characterise::Corner* corner = nullptr;
+    const kits::Corner* corner = nullptr;
     for (const auto& candidate : kit.corners)
       if (candidate.library_name == library.name) corner = &candidate;
     if (!corner) throw std::runtime_error("no corner for " + library.name);

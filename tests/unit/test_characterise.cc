@@ -222,7 +222,7 @@ TEST(Cache, NestedModelFileChangesTheKey) {
   ASSERT_EQ(files.size(), 3u);
   EXPECT_NE(files[2].find("deeper.spice"), std::string::npos);
 
-  Corner corner;
+  kits::Corner corner;
   corner.model_lines = {line};
   auto key = [&] { return spice::cache_key(provenance(corner, "ngspice-test", "")); };
   std::string before = key();

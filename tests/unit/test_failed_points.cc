@@ -7,14 +7,15 @@
 #include <filesystem>
 #include <memory>
 
-#include "characterise/kit.h"
 #include "characterise/logic.h"
 #include "characterise/sweep.h"
+#include "kits/kit.h"
 #include "spice/measure.h"
 #include "spice/runner.h"
 
 using namespace idelcalc;
 using namespace idelcalc::characterise;
+using namespace idelcalc::kits;
 namespace fs = std::filesystem;
 
 namespace {

@@ -8,13 +8,14 @@
 #include <optional>
 
 #include "characterise/decks.h"
-#include "characterise/kit.h"
 #include "characterise/pending.h"
+#include "kits/kit.h"
 #include "spice/digest.h"
 #include "spice/netlist.h"
 
 using namespace idelcalc;
 using namespace idelcalc::characterise;
+using namespace idelcalc::kits;
 namespace fs = std::filesystem;
 
 namespace {

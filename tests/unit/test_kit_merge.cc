@@ -9,13 +9,14 @@
 #include <string>
 #include <vector>
 
-#include "characterise/kit.h"
 #include "characterise/writer.h"
+#include "kits/kit.h"
 #include "liberty/model.h"
 #include "nokit_bench.h"
 
 using namespace idelcalc;
 using namespace idelcalc::characterise;
+using namespace idelcalc::kits;
 namespace fs = std::filesystem;
 
 namespace {

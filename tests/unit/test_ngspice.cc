@@ -10,12 +10,13 @@
 #include <regex>
 #include <sstream>
 
-#include "characterise/kit.h"
 #include "characterise/sweep.h"
+#include "kits/kit.h"
 #include "spice/runner.h"
 
 using namespace idelcalc;
 using namespace idelcalc::characterise;
+using namespace idelcalc::kits;
 namespace fs = std::filesystem;
 
 namespace {

@@ -15,6 +15,7 @@
 
 using namespace idelcalc;
 using namespace idelcalc::characterise;
+using namespace idelcalc::kits;
 
 namespace {
 

@@ -13,6 +13,7 @@
 
 using namespace idelcalc;
 using namespace idelcalc::characterise;
+using namespace idelcalc::kits;
 
 namespace {
 

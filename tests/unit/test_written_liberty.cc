@@ -8,8 +8,8 @@
 #include <set>
 #include <sstream>
 
-#include "characterise/kit.h"
 #include "characterise/writer.h"
+#include "kits/kit.h"
 #include "liberty/model.h"
 #include "timing/library.h"
 #include "timing/opensta.h"
@@ -17,6 +17,7 @@
 
 using namespace idelcalc;
 using namespace idelcalc::characterise;
+using namespace idelcalc::kits;
 namespace fs = std::filesystem;
 
 namespace {

@@ -7,7 +7,7 @@
 
 #include "liberty/model.h"
 
-namespace idelcalc::characterise {
+namespace idelcalc::kits {
 
 struct Supply {
   std::string pin;
@@ -84,4 +84,4 @@ double unit_scale(const std::string& text, const std::string& base_unit);
 // delay and slew thresholds and the slew derate of a library header
 Thresholds read_thresholds(const liberty::Group& library);
 
-}  // namespace idelcalc::characterise
+}  // namespace idelcalc::kits

@@ -1,4 +1,4 @@
-#include "characterise/kit.h"
+#include "kits/kit.h"
 
 #include <toml++/toml.hpp>
 
@@ -10,7 +10,7 @@
 #include <sstream>
 #include <stdexcept>
 
-namespace idelcalc::characterise {
+namespace idelcalc::kits {
 
 namespace {
 
@@ -355,4 +355,4 @@ Grid kit_grid(const Corner& corner, const std::string& cell, const std::string& 
   throw std::runtime_error(corner.liberty_path + ": cell " + cell + " has no table from " + input + " to " + output);
 }
 
-}  // namespace idelcalc::characterise
+}  // namespace idelcalc::kits

@@ -11,7 +11,7 @@
 #include <stdexcept>
 
 #include "characterise/decks.h"
-#include "characterise/logic.h"
+#include "spice/pins.h"
 
 namespace idelcalc::chains {
 
@@ -112,7 +112,7 @@ std::string DeckWriter::deck(const timing::Chain& chain, const std::vector<EdgeP
     auto error = [&](const std::string& reason) { return timing::CaseError(chain.file, stage.line, reason); };
     const spice::Subckt& circuit = subckt(cell);
     if (rendered.insert(cell).second) subckts += circuit.render();
-    auto pins = characterise::classify_pins(circuit, kit_);
+    auto pins = spice::classify_pins(circuit, kit_);
     std::string ports;
     std::set<std::string> wired;
     for (const auto& port : circuit.ports) {

@@ -4,18 +4,11 @@
 #include <string>
 #include <vector>
 
-#include "kits/kit.h"
-#include "spice/netlist.h"
+#include "spice/pins.h"
 
 namespace idelcalc::characterise {
 
-struct CellPins {
-  std::vector<std::string> inputs;   // in port order
-  std::vector<std::string> outputs;  // in port order
-};
-
-// a pin is an input when it reaches only gates, an output when it reaches a drain or source
-CellPins classify_pins(const spice::Subckt& subckt, const kits::Kit& kit);
+using spice::CellPins;
 
 // one output column: bit v of the input vector is inputs[v]; entry is 0 or 1
 using TruthTable = std::map<std::string, std::vector<int>>;

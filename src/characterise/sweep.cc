@@ -58,7 +58,7 @@ CellJob Characteriser::prepare(const std::string& cell) {
       netlist.replace(at, 6, cell);
   }
   job.subckt = spice::import_subckt(netlist, cell);
-  job.pins = classify_pins(job.subckt, kit_);
+  job.pins = spice::classify_pins(job.subckt, kit_);
   job.area = kit_.area(cell);
   for (const auto& port : job.subckt.ports)
     if (kit_.supply(port) == nullptr && std::find(job.pins.inputs.begin(), job.pins.inputs.end(), port) == job.pins.inputs.end() &&

@@ -4,26 +4,21 @@
 #include <cctype>
 #include <cmath>
 #include <cstdlib>
-#include <filesystem>
-#include <fstream>
 #include <set>
-#include <sstream>
 #include <stdexcept>
 
-#include "characterise/decks.h"
 #include "spice/pins.h"
 
 namespace idelcalc::chains {
 
-namespace fs = std::filesystem;
-using characterise::spice_value;
+using spice::spice_value;
 using timing::Edge;
 
 namespace {
 
-using characterise::longest_step;
-using characterise::ramp_start;
-using characterise::spice_node;
+using spice::longest_step;
+using spice::ramp_start;
+using spice::spice_node;
 
 std::string side_node(std::size_t stage, const std::string& pin) {
   return "s" + std::to_string(stage + 1) + "_" + spice_node(pin);
@@ -48,20 +43,8 @@ std::string net_of(const timing::Chain& chain, std::size_t stage) {
 
 DeckWriter::DeckWriter(const kits::Kit& kit, const kits::Corner& corner, const kits::Thresholds& thresholds,
                        const std::string& ngspice_version, std::string decks_folder)
-    : kit_(kit), corner_(corner), thresholds_(thresholds), decks_folder_(std::move(decks_folder)) {
-  provenance_ = characterise::provenance(corner_, ngspice_version, characterise::ngspice_init_file());
-  for (const auto& line : corner_.model_lines) models_ += characterise::expand_model_line(line);
-}
-
-const std::string& DeckWriter::deck_template(const std::string& name) {
-  auto found = templates_.find(name);
-  if (found != templates_.end()) return found->second;
-  fs::path path = fs::path(decks_folder_) / name;
-  std::ifstream in(path);
-  if (!in) throw std::runtime_error(path.string() + ": deck template not found");
-  std::ostringstream text;
-  text << in.rdbuf();
-  return templates_[name] = text.str();
+    : kit_(kit), corner_(corner), thresholds_(thresholds), templates_(std::move(decks_folder)) {
+  corner_fields_ = spice::corner_fields(kit_, corner_, ngspice_version);
 }
 
 const spice::Subckt& DeckWriter::subckt(const std::string& cell) {
@@ -80,12 +63,12 @@ double DeckWriter::ramp(double slew, Edge edge) const {
 double DeckWriter::stop_time(const timing::Chain& chain, double ramp, double scale) {
   // each stage settles as an arc deck at its own load does, against its kit's last load index
   const timing::Kit* kit = timing::find_kit(chain.kit);
-  double settle = 1e-9 + 2 * ramp;
+  std::vector<spice::StageLoad> loads;
   for (const auto& stage : chain.stages) {
     auto grid = kits::kit_grid(corner_, kit->cell_prefix + stage.cell, stage.input, stage.output);
-    settle += 8e-9 * stage.load / grid.loads.back();
+    loads.push_back({stage.load, grid.loads.back()});
   }
-  return ramp_start + ramp + settle * scale;
+  return spice::stop_time(ramp, loads, scale);
 }
 
 std::string DeckWriter::deck(const timing::Chain& chain, const std::vector<EdgePlan>& plans, double stop_scale,
@@ -95,13 +78,6 @@ std::string DeckWriter::deck(const timing::Chain& chain, const std::vector<EdgeP
     throw timing::CaseError(chain.file, chain.kit_line, "kit " + chain.kit + " is not the kit of " + kit_.description_file);
   const kits::Thresholds& t = thresholds_;
   const double vdd = corner_.voltage;
-
-  // supplies, as in the arc decks
-  std::string supplies;
-  for (const auto& supply : kit_.supplies) {
-    double level = supply.level == "vdd" ? vdd : std::stod(supply.level);
-    supplies += "vsupply_" + spice_node(supply.pin) + " " + spice_node(supply.pin) + " 0 " + spice_value(level) + "\n";
-  }
 
   // subckts, instances, side sources and loads
   std::string subckts, stages, sides, loads;
@@ -166,8 +142,8 @@ std::string DeckWriter::deck(const timing::Chain& chain, const std::vector<EdgeP
       bool rise = plan.stage_edges[k] == Edge::rise;
       double first = rise ? t.slew_lower_rise : t.slew_upper_fall;
       double second = rise ? t.slew_upper_rise : t.slew_lower_fall;
-      measures += characterise::fill_template(
-          deck_template("chain_stage.sp"),
+      measures += spice::fill_template(
+          templates_.text("chain_stage.sp"),
           {{"index", std::to_string(index)},
            {"stage", std::to_string(k + 1)},
            {"input", k == 0 ? "in" : net_of(chain, k - 1)},
@@ -200,33 +176,28 @@ std::string DeckWriter::deck(const timing::Chain& chain, const std::vector<EdgeP
         {"edge_steps", spice_value(20 / step_scale)},
         {"least_step", spice_value(step / 50)},
     };
-    edges += characterise::fill_template(deck_template("chain_edge.sp"), fields, "chain_edge.sp");
+    edges += spice::fill_template(templates_.text("chain_edge.sp"), fields, "chain_edge.sp");
   }
   if (!edges.empty() && edges.back() == '\n') edges.pop_back();
 
   std::string saved = "v(in)";
   for (std::size_t k = 0; k < chain.stages.size(); ++k) saved += " v(" + net_of(chain, k) + ")";
-  std::string osdi;
-  for (const auto& path : corner_.osdi) osdi += "pre_osdi " + path + "\n";
   auto trimmed = [](std::string text) {
     if (!text.empty() && text.back() == '\n') text.pop_back();
     return text;
   };
-  std::map<std::string, std::string> fields = {
+  std::map<std::string, std::string> fields;
+  for (const auto& [name, text] : corner_fields_) fields[name] = trimmed(text);
+  fields.insert({
       {"title", "chain " + chain.name + " from " + chain.file + " at " + corner_.name},
-      {"provenance", trimmed(provenance_)},
-      {"models", trimmed(models_)},
       {"subckts", trimmed(subckts)},
-      {"temperature", spice_value(corner_.temperature)},
-      {"supplies", trimmed(supplies)},
       {"sides", trimmed(sides)},
       {"stages", trimmed(stages)},
       {"loads", trimmed(loads)},
-      {"osdi", trimmed(osdi)},
       {"saved", saved},
       {"edges", edges},
-  };
-  return characterise::fill_template(deck_template("chain.sp"), fields, "chain.sp");
+  });
+  return spice::fill_template(templates_.text("chain.sp"), fields, "chain.sp");
 }
 
 }  // namespace idelcalc::chains

@@ -6,6 +6,7 @@
 
 #include "kits/kit.h"
 #include "liberty/model.h"
+#include "spice/deck_text.h"
 #include "spice/netlist.h"
 #include "timing/chain.h"
 
@@ -44,17 +45,14 @@ class DeckWriter {
 
  private:
   const spice::Subckt& subckt(const std::string& cell);
-  const std::string& deck_template(const std::string& name);
   double stop_time(const timing::Chain& chain, double ramp, double scale);
 
   const kits::Kit& kit_;
   const kits::Corner& corner_;
   kits::Thresholds thresholds_;
-  std::string decks_folder_;
-  std::string provenance_;
-  std::string models_;
+  spice::DeckTemplates templates_;
+  std::map<std::string, std::string> corner_fields_;
   std::map<std::string, spice::Subckt> subckts_;
-  std::map<std::string, std::string> templates_;
 };
 
 }  // namespace idelcalc::chains

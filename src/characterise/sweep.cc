@@ -2,19 +2,21 @@
 
 #include <algorithm>
 #include <cmath>
-#include <filesystem>
-#include <fstream>
 #include <iostream>
 #include <set>
 #include <sstream>
 #include <stdexcept>
 
-#include "characterise/decks.h"
+#include "spice/deck_text.h"
 #include "spice/measure.h"
 
 namespace idelcalc::characterise {
 
-namespace fs = std::filesystem;
+using spice::fill_template;
+using spice::longest_step;
+using spice::ramp_start;
+using spice::spice_node;
+using spice::spice_value;
 
 namespace {
 
@@ -32,20 +34,8 @@ std::string fault_text(const spice::PointOutput& point) {
 }  // namespace
 
 Characteriser::Characteriser(const Kit& kit, const Corner& corner, spice::Runner& runner, SweepOptions options)
-    : kit_(kit), corner_(corner), runner_(runner), options_(std::move(options)) {
-  provenance_ = provenance(corner_, runner_.version(), ngspice_init_file());
-  for (const auto& line : corner_.model_lines) models_ += expand_model_line(line);
-}
-
-const std::string& Characteriser::deck_template(const std::string& name) {
-  auto found = templates_.find(name);
-  if (found != templates_.end()) return found->second;
-  fs::path path = fs::path(options_.decks_folder) / name;
-  std::ifstream in(path);
-  if (!in) throw std::runtime_error(path.string() + ": deck template not found");
-  std::ostringstream text;
-  text << in.rdbuf();
-  return templates_[name] = text.str();
+    : kit_(kit), corner_(corner), runner_(runner), options_(std::move(options)), templates_(options_.decks_folder) {
+  corner_fields_ = spice::corner_fields(kit_, corner_, runner_.version());
 }
 
 CellJob Characteriser::prepare(const std::string& cell) {
@@ -73,30 +63,19 @@ CellJob Characteriser::prepare(const std::string& cell) {
 std::string Characteriser::common_fields_deck(const CellJob& job, const std::string& title, const std::string& sources,
                                               const std::string& output, const std::string& saved,
                                               const std::string& points) {
-  std::string supplies;
-  for (const auto& supply : kit_.supplies) {
-    double level = supply.level == "vdd" ? corner_.voltage : std::stod(supply.level);
-    supplies += "vsupply_" + spice_node(supply.pin) + " " + spice_node(supply.pin) + " 0 " + spice_value(level) + "\n";
-  }
   std::string ports;
   for (const auto& port : job.subckt.ports) ports += (ports.empty() ? "" : " ") + spice_node(port);
-  std::string osdi;
-  for (const auto& path : corner_.osdi) osdi += "pre_osdi " + path + "\n";
-  std::map<std::string, std::string> fields = {
+  std::map<std::string, std::string> fields = corner_fields_;
+  fields.insert({
       {"title", title},
-      {"provenance", provenance_},
-      {"models", models_},
       {"subckt", job.subckt.render()},
-      {"temperature", spice_value(corner_.temperature)},
-      {"supplies", supplies},
       {"sources", sources},
       {"output", spice_node(output)},
       {"ports", ports},
       {"cell", job.cell},
-      {"osdi", osdi},
       {"saved", saved},
       {"points", points},
-  };
+  });
   return fill_template(deck_template("cell.sp"), fields, "cell.sp");
 }
 
@@ -166,9 +145,7 @@ void Characteriser::derive_logic(std::vector<CellJob*> jobs) {
 
 double Characteriser::stop_time(const PairTables& tables, double ramp, double load, double scale) const {
   // the kit's last load index marks the load that the cell drives in about its slowest edge
-  double largest = tables.kit_grid.loads.back();
-  double settle = 1e-9 + 2 * ramp + 8e-9 * load / largest;
-  return ramp_start + ramp + settle * scale;
+  return spice::stop_time(ramp, {{load, tables.kit_grid.loads.back()}}, scale);
 }
 
 std::string Characteriser::arc_deck(const CellJob& job, size_t pair, size_t state, bool output_rise,

@@ -8,6 +8,7 @@
 #include "characterise/logic.h"
 #include "characterise/tables.h"
 #include "kits/kit.h"
+#include "spice/deck_text.h"
 #include "spice/netlist.h"
 #include "spice/runner.h"
 
@@ -96,10 +97,9 @@ class Characteriser {
   const Corner& corner_;
   spice::Runner& runner_;
   SweepOptions options_;
-  std::string provenance_;
-  std::string models_;
-  std::map<std::string, std::string> templates_;
-  const std::string& deck_template(const std::string& name);
+  std::map<std::string, std::string> corner_fields_;
+  spice::DeckTemplates templates_;
+  const std::string& deck_template(const std::string& name) { return templates_.text(name); }
 };
 
 }  // namespace idelcalc::characterise

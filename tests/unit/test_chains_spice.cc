@@ -13,7 +13,7 @@
 #include "chains/compare.h"
 #include "chains/deck.h"
 #include "chains/simulate.h"
-#include "characterise/decks.h"
+#include "spice/deck_text.h"
 #include "spice/netlist.h"
 
 namespace fs = std::filesystem;
@@ -366,10 +366,10 @@ TEST(ChainsDeck, KitSubcktsModelsAndWiringAsCharacterised) {
   std::string deck = setup.deck();
 
   // the characteriser's provenance and model text, so the digests key the cache
-  std::string provenance = characterise::provenance(*setup.corner, "ngspice-45", characterise::ngspice_init_file());
+  std::string provenance = spice::provenance(*setup.corner, "ngspice-45", spice::ngspice_init_file());
   EXPECT_NE(deck.find(provenance.substr(0, provenance.size() - 1)), std::string::npos);
   EXPECT_NE(provenance.find(" sha256 "), std::string::npos);
-  std::string models = characterise::expand_model_line(setup.corner->model_lines.front());
+  std::string models = spice::expand_model_line(setup.corner->model_lines.front());
   EXPECT_NE(deck.find(models.substr(0, models.size() - 1)), std::string::npos);
 
   // each cell once, as the kit netlist has it

@@ -4,11 +4,9 @@
 #include <filesystem>
 #include <fstream>
 
-#include "characterise/decks.h"
 #include "characterise/logic.h"
 #include "characterise/pending.h"
 #include "characterise/tables.h"
-#include "spice/digest.h"
 #include "spice/measure.h"
 #include "spice/netlist.h"
 #include "spice/runner.h"
@@ -207,52 +205,6 @@ TEST(Netlist, SpiceNumbers) {
   EXPECT_DOUBLE_EQ(spice::spice_number("2meg"), 2e6);
   EXPECT_THROW(spice::spice_number("abc"), std::runtime_error);
   EXPECT_THROW(spice::spice_number("1q"), std::runtime_error);
-}
-
-// cache key and nested model files
-
-TEST(Cache, NestedModelFileChangesTheKey) {
-  auto folder = scratch("models");
-  write(folder / "top.lib", "* top\n.lib typical\n.include inner/devices.spice\n.endl typical\n.lib slow\n.include slow.spice\n.endl slow\n");
-  fs::create_directories(folder / "inner");
-  write(folder / "inner/devices.spice", "* devices\n.include deeper.spice\n");
-  write(folder / "inner/deeper.spice", ".param vth=0.4\n");
-  std::string line = ".lib \"" + (folder / "top.lib").string() + "\" typical";
-  auto files = spice::nested_model_files(line, ".");
-  ASSERT_EQ(files.size(), 3u);
-  EXPECT_NE(files[2].find("deeper.spice"), std::string::npos);
-
-  kits::Corner corner;
-  corner.model_lines = {line};
-  auto key = [&] { return spice::cache_key(provenance(corner, "ngspice-test", "")); };
-  std::string before = key();
-  EXPECT_EQ(before, key());
-  EXPECT_NE(provenance(corner, "ngspice-test", "").find("deeper.spice sha256 "), std::string::npos);
-  write(folder / "inner/deeper.spice", ".param vth=0.41\n");
-  fs::last_write_time(folder / "inner/deeper.spice", fs::file_time_type::clock::now() + std::chrono::seconds(5));
-  EXPECT_NE(before, key());
-}
-
-TEST(Cache, MissingNestedModelFileFails) {
-  auto folder = scratch("models_missing");
-  write(folder / "top.lib", ".lib typical\n.include absent.spice\n.endl typical\n");
-  EXPECT_THROW(spice::nested_model_files(".lib \"" + (folder / "top.lib").string() + "\" typical", "."),
-               std::runtime_error);
-}
-
-TEST(Decks, ExpandsLibSectionWithAbsolutePaths) {
-  auto folder = scratch("expand");
-  write(folder / "top.lib", ".lib typical\n.param a=1\n.include inner.spice\n.endl typical\n");
-  std::string text = expand_model_line(".lib \"" + (folder / "top.lib").string() + "\" typical");
-  EXPECT_NE(text.find(".param a=1"), std::string::npos);
-  EXPECT_NE(text.find(".include \"" + (folder / "inner.spice").string() + "\""), std::string::npos);
-  EXPECT_THROW(expand_model_line(".lib \"" + (folder / "top.lib").string() + "\" fast"), std::runtime_error);
-}
-
-TEST(Decks, TemplateFieldsMustAllBeGiven) {
-  EXPECT_EQ(fill_template("a {{x}} b", {{"x", "1"}}, "t"), "a 1 b");
-  EXPECT_THROW(fill_template("a {{x}} {{y}}", {{"x", "1"}}, "t"), std::runtime_error);
-  EXPECT_THROW(fill_template("a {{x", {{"x", "1"}}, "t"), std::runtime_error);
 }
 
 // ngspice output

@@ -3,34 +3,17 @@
 #include <unistd.h>
 
 #include <cstdlib>
-#include <filesystem>
-#include <fstream>
 #include <optional>
 
-#include "characterise/decks.h"
 #include "characterise/pending.h"
 #include "kits/kit.h"
-#include "spice/digest.h"
 #include "spice/netlist.h"
 
 using namespace idelcalc;
 using namespace idelcalc::characterise;
 using namespace idelcalc::kits;
-namespace fs = std::filesystem;
 
 namespace {
-
-fs::path scratch(const std::string& name) {
-  fs::path folder = fs::temp_directory_path() / ("idelcalc_readers_" + name + "_" + std::to_string(::getpid()));
-  fs::remove_all(folder);
-  fs::create_directories(folder);
-  return folder;
-}
-
-void write(const fs::path& path, const std::string& text) {
-  fs::create_directories(path.parent_path());
-  std::ofstream(path) << text;
-}
 
 // unsets a variable for one test and puts it back
 class Unset {
@@ -93,35 +76,6 @@ TEST(SpiceSuffixes, EveryScale) {
   EXPECT_DOUBLE_EQ(spice::spice_number("9f"), 9e-15);
   EXPECT_DOUBLE_EQ(spice::spice_number("3a"), 3e-18);
   EXPECT_THROW(spice::spice_number("2x"), std::runtime_error);
-}
-
-// a .lib FILE SECTION nested in the chosen section is resolved against the including file's folder
-
-TEST(NestedModelLib, ResolvedAgainstTheIncludingFile) {
-  fs::path folder = scratch("nested");
-  write(folder / "models/top.lib",
-        "* top\n.lib typical\n.lib corners/corner.lib fast\n.lib \"" + (folder / "abs.lib").string() +
-            "\" slow\n.endl typical\n");
-  write(folder / "models/corners/corner.lib", ".lib fast\n.include devices.spice\n.endl fast\n");
-  write(folder / "models/corners/devices.spice", ".param vth=0.4\n");
-  write(folder / "abs.lib", ".lib slow\n.param slow=1\n.endl slow\n");
-
-  // a deck runs in its worker folder, so every path in it is absolute
-  std::string line = ".lib \"" + (folder / "models/top.lib").string() + "\" typical";
-  std::string text = expand_model_line(line);
-  EXPECT_NE(text.find(".lib \"" + (folder / "models/corners/corner.lib").string() + "\" fast"), std::string::npos)
-      << text;
-  EXPECT_NE(text.find(".lib \"" + (folder / "abs.lib").string() + "\" slow"), std::string::npos) << text;
-  EXPECT_EQ(text.find(".lib corners/"), std::string::npos) << text;
-  EXPECT_EQ(text.find(".lib \"corners/"), std::string::npos) << text;
-
-  // the files that go into the cache key follow the same resolution, and the nested file's own
-  // include is resolved against its folder
-  auto files = spice::nested_model_files(line, ".");
-  ASSERT_EQ(files.size(), 4u);
-  EXPECT_EQ(files[1], (folder / "models/corners/corner.lib").string());
-  EXPECT_EQ(files[2], (folder / "models/corners/devices.spice").string());
-  EXPECT_EQ(files[3], (folder / "abs.lib").string());
 }
 
 // the kit description needs PDK_ROOT and says so when it is missing

@@ -7,15 +7,16 @@
 #include <string>
 #include <vector>
 
-#include "characterise/decks.h"
 #include "characterise/logic.h"
 #include "characterise/sweep.h"
 #include "nokit_bench.h"
+#include "spice/deck_text.h"
 #include "spice/netlist.h"
 
 using namespace idelcalc;
 using namespace idelcalc::characterise;
 using namespace idelcalc::kits;
+using namespace idelcalc::spice;
 
 namespace {
 

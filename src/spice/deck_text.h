@@ -6,10 +6,21 @@
 
 #include "kits/kit.h"
 
-namespace idelcalc::characterise {
+namespace idelcalc::spice {
 
 std::string fill_template(const std::string& text, const std::map<std::string, std::string>& fields,
                           const std::string& name);
+
+// the templates of one folder, each read once
+class DeckTemplates {
+ public:
+  explicit DeckTemplates(std::string folder) : folder_(std::move(folder)) {}
+  const std::string& text(const std::string& name);
+
+ private:
+  std::string folder_;
+  std::map<std::string, std::string> texts_;
+};
 
 // a .lib FILE SECTION line becomes the section's own lines with absolute paths, which ngspice
 // loads many times faster than the .lib statement itself
@@ -25,10 +36,25 @@ std::string spice_value(double value);
 constexpr double ramp_start = 20e-12;
 constexpr double longest_step = 5e-12;
 
+// a stage's output load and the kit's last load index for its arc
+struct StageLoad {
+  double load = 0;
+  double largest = 0;
+};
+
+// the end of a transient: its ramp, then a nanosecond, two ramps and 8 ns for each stage at the
+// kit's last load index to settle, the settling stretched by scale on a rerun
+double stop_time(double ramp, const std::vector<StageLoad>& stages, double scale);
+
+// the fields that every deck of a kit corner fills alike: provenance, models, temperature, supplies
+// and osdi; every line of the four line lists ends in a newline
+std::map<std::string, std::string> corner_fields(const kits::Kit& kit, const kits::Corner& corner,
+                                                 const std::string& ngspice_version);
+
 // a pin's node name in a deck
 std::string spice_node(const std::string& pin);
 
 // ngspice reads its spinit from the share folder beside its binary; empty when there is none
 std::string ngspice_init_file();
 
-}  // namespace idelcalc::characterise
+}  // namespace idelcalc::spice

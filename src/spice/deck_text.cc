@@ -1,4 +1,4 @@
-#include "characterise/decks.h"
+#include "spice/deck_text.h"
 
 #include <algorithm>
 #include <cctype>
@@ -12,11 +12,9 @@
 #include "spice/digest.h"
 #include "spice/text.h"
 
-namespace idelcalc::characterise {
+namespace idelcalc::spice {
 
 namespace fs = std::filesystem;
-using spice::lower;
-using spice::words;
 
 std::string fill_template(const std::string& text, const std::map<std::string, std::string>& fields,
                           const std::string& name) {
@@ -38,6 +36,17 @@ std::string fill_template(const std::string& text, const std::map<std::string, s
     at = close + 2;
   }
   return out;
+}
+
+const std::string& DeckTemplates::text(const std::string& name) {
+  auto found = texts_.find(name);
+  if (found != texts_.end()) return found->second;
+  fs::path path = fs::path(folder_) / name;
+  std::ifstream in(path);
+  if (!in) throw std::runtime_error(path.string() + ": deck template not found");
+  std::ostringstream text;
+  text << in.rdbuf();
+  return texts_[name] = text.str();
 }
 
 std::string expand_model_line(const std::string& line) {
@@ -79,10 +88,10 @@ std::string provenance(const kits::Corner& corner, const std::string& ngspice_ve
   std::ostringstream out;
   out << "* simulator " << ngspice_version << "\n";
   for (const auto& line : corner.model_lines)
-    for (const auto& path : spice::nested_model_files(line, "."))
-      out << "* model " << path << " sha256 " << spice::file_sha256(path) << "\n";
-  for (const auto& path : corner.osdi) out << "* osdi " << path << " sha256 " << spice::file_sha256(path) << "\n";
-  if (!init_path.empty()) out << "* init " << init_path << " sha256 " << spice::file_sha256(init_path) << "\n";
+    for (const auto& path : nested_model_files(line, "."))
+      out << "* model " << path << " sha256 " << file_sha256(path) << "\n";
+  for (const auto& path : corner.osdi) out << "* osdi " << path << " sha256 " << file_sha256(path) << "\n";
+  if (!init_path.empty()) out << "* init " << init_path << " sha256 " << file_sha256(init_path) << "\n";
   return out.str();
 }
 
@@ -90,6 +99,33 @@ std::string spice_value(double value) {
   char buffer[40];
   std::snprintf(buffer, sizeof buffer, "%.9g", value);
   return buffer;
+}
+
+double stop_time(double ramp, const std::vector<StageLoad>& stages, double scale) {
+  double settle = 1e-9 + 2 * ramp;
+  for (const StageLoad& stage : stages) settle += 8e-9 * stage.load / stage.largest;
+  return ramp_start + ramp + settle * scale;
+}
+
+std::map<std::string, std::string> corner_fields(const kits::Kit& kit, const kits::Corner& corner,
+                                                 const std::string& ngspice_version) {
+  std::string comments = provenance(corner, ngspice_version, ngspice_init_file());
+  std::string models;
+  for (const auto& line : corner.model_lines) models += expand_model_line(line);
+  std::string supplies;
+  for (const auto& supply : kit.supplies) {
+    double level = supply.level == "vdd" ? corner.voltage : std::stod(supply.level);
+    supplies += "vsupply_" + spice_node(supply.pin) + " " + spice_node(supply.pin) + " 0 " + spice_value(level) + "\n";
+  }
+  std::string osdi;
+  for (const auto& path : corner.osdi) osdi += "pre_osdi " + path + "\n";
+  return {
+      {"provenance", comments},
+      {"models", models},
+      {"temperature", spice_value(corner.temperature)},
+      {"supplies", supplies},
+      {"osdi", osdi},
+  };
 }
 
 std::string spice_node(const std::string& pin) { return lower(pin); }
@@ -107,4 +143,4 @@ std::string ngspice_init_file() {
   return "";
 }
 
-}  // namespace idelcalc::characterise
+}  // namespace idelcalc::spice

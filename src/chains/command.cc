@@ -9,7 +9,9 @@
 #include <sstream>
 
 #include "chains/compare.h"
-#include "timing/opensta.h"
+#include "timing/opensta_input.h"
+#include "timing/opensta_report.h"
+#include "timing/opensta_run.h"
 
 namespace idelcalc::chains {
 

@@ -8,7 +8,7 @@
 #include <iostream>
 #include <sstream>
 
-#include "timing/opensta.h"
+#include "timing/opensta_input.h"
 
 namespace idelcalc::timing {
 

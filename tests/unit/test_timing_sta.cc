@@ -10,7 +10,8 @@
 #include <memory>
 #include <sstream>
 
-#include "timing/opensta.h"
+#include "timing/opensta_compare.h"
+#include "timing/opensta_run.h"
 
 namespace fs = std::filesystem;
 using namespace idelcalc::timing;

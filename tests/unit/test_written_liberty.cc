@@ -12,7 +12,9 @@
 #include "kits/kit.h"
 #include "liberty/model.h"
 #include "timing/library.h"
-#include "timing/opensta.h"
+#include "timing/opensta_compare.h"
+#include "timing/opensta_input.h"
+#include "timing/opensta_run.h"
 #include "testfiles.h"
 
 using namespace idelcalc;

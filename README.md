@@ -101,10 +101,11 @@ is served by Debian 13.
 | Folder | Contents |
 |---|---|
 | `src/liberty/` | flex lexer, bison grammar, Liberty object model and writer |
-| `src/spice/` | kit netlist import, ngspice runner and cache, measure reader |
-| `src/timing/` | NLDM lookup, arc choice, chain propagation, OpenSTA scripts and report reader |
+| `src/kits/` | kit descriptions with their corners, supplies and index grids |
+| `src/spice/` | kit netlist import, pin classes, deck text and templates, ngspice runner and cache, measure reader |
+| `src/timing/` | NLDM lookup, arc choice, chain propagation, OpenSTA scripts, runs, report reader and comparison |
 | `src/chains/` | transistor-level chain decks and their comparison with the calculator |
-| `src/characterise/` | kit and corner setup, truth table and arcs, sweep and refinement, pin capacitance, Liberty cells, pending list |
+| `src/characterise/` | truth table and arcs, sweep and refinement, pin capacitance, Liberty cells, pending list |
 | `src/cli/` | the `idelcalc` command |
 | `decks/` | ngspice deck templates |
 | `kits/` | kit descriptions |

@@ -1,5 +1,5 @@
 echo @point {{index}}
-alter @vin[pwl] = [ 0 {{from}} {{ramp_start}} {{from}} {{ramp_end}} {{to}} 1 {{to}} ]
+alter @vin[pwl] = [ {{ramp}} ]
 alter cload = {{load}}
 tran {{step}} {{stop}} 0 {{step}}
 echo @tran {{index}}
@@ -12,7 +12,12 @@ if finer < {{least_step}}
 let finer = {{least_step}}
 end
 print finer
-tran $&finer {{stop}} 0 $&finer
+meas tran edge_end{{index}} when v({{output}})={{slew_second}} {{output_edge}}=1
+let finer_stop = ceil((edge_end{{index}} + slew{{index}}) / finer) * finer
+if finer_stop > {{stop}}
+let finer_stop = {{stop}}
+end
+tran $&finer $&finer_stop 0 $&finer
 echo @finer {{index}}
 meas tran delay{{index}} trig v({{input}}) val={{input_threshold}} {{input_edge}}=1 targ v({{output}}) val={{output_threshold}} {{output_edge}}=1
 meas tran slew{{index}} trig v({{output}}) val={{slew_first}} {{output_edge}}=1 targ v({{output}}) val={{slew_second}} {{output_edge}}=1

@@ -62,15 +62,20 @@ The input is a straight ramp from rail to rail that starts at 20 ps; its time be
 thresholds equals the table slew times the slew derate. Side inputs are held at their rail. Delay
 is measured from the input to the output threshold crossing, and slew between the output slew
 thresholds divided by the derate. ``meas`` interpolates each crossing linearly between accepted
-time points (``.option interp`` is not set). The maximum step is 5 ps or a tenth of the full
-rail-to-rail input ramp, whichever is smaller. Where the output slew measured on that run is under
-twenty steps, the point is simulated again in the same process with a step of a twentieth of that
-slew, but never below a fiftieth of the first step, and only the finer run's measures are kept.
-Without it the fastest edges were off a ten times finer step by up to 1.5 ps (inv_8 rise slew at
-53.13 ps and 0.5 fF: 15.05 ps against 13.57 ps). The ``TimeStep`` tests hold every sample cell to
-0.5 % or 0.2 ps against a ten times finer step at the middle of its grid, at the third slew from the
-end with the third load, at the three smallest slews with the smallest load, and at the smallest
-slew with the largest load. Each analysis saves only the input and output, and ``destroy all`` follows its
+time points (``.option interp`` is not set).
+
+The ramp is written as ten equal straight segments. ngspice takes each corner of a PWL source as a
+breakpoint, so it places a time point at every tenth of the ramp and shortens its steps after each,
+whatever the maximum step. The first run of a point steps at most 50 ps. Where the output slew
+measured on that run is under twenty such steps (1 ns), the point is simulated again in the same
+process with a step of a twentieth of that slew, never below a fiftieth of 5 ps or of a tenth of
+the ramp, whichever is smaller, and only the finer run's measures are kept. The finer run stops one
+slew after the output crosses its last slew threshold, because nothing later is measured. The
+``TimeStep`` tests hold every sample cell to 0.5 % or 0.2 ps against a run with every step ten
+times finer (a hundred ramp segments, a first step of 5 ps, reruns at a two-hundredth of the slew),
+at the middle of its grid, at the third slew from the end with the third load, at the three
+smallest slews with the smallest load, and at the smallest slew with the largest load.
+Each analysis saves only the input and output, and ``destroy all`` follows its
 measures. Every deck sets ``num_threads=1``, because ngspice otherwise evaluates BSIM4 devices with
 two threads that spin against the other runs of the pool.
 

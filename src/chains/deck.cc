@@ -21,7 +21,7 @@ using timing::Edge;
 
 namespace {
 
-using characterise::longest_step;
+using characterise::edge_step;
 using characterise::ramp_start;
 using characterise::spice_node;
 
@@ -157,7 +157,7 @@ std::string DeckWriter::deck(const timing::Chain& chain, const std::vector<EdgeP
     bool output_rise = plan.stage_edges.back() == Edge::rise;
     double ramp = this->ramp(chain.slew, plan.input_edge);
     if (!(ramp > 0)) throw std::runtime_error(chain.file + ": a slew of zero has no ramp to simulate");
-    double step = std::min(longest_step, ramp / 10) * step_scale;
+    double step = std::min(edge_step, ramp / 10) * step_scale;
     // a stop time off the step grid can leave a sliver of a step that ngspice rejects as too small
     double stop = std::ceil(stop_time(chain, ramp, stop_scale) / step) * step;
 

@@ -20,10 +20,11 @@ std::string provenance(const Corner& corner, const std::string& ngspice_version,
 
 std::string spice_value(double value);
 
-// every transient starts its input ramp at ramp_start and steps at most longest_step, or a tenth
-// of the ramp where that is smaller
+// every transient starts its input ramp at ramp_start; an arc point steps at most longest_step and
+// a capacitance point and a chain edge at most edge_step, or a tenth of the ramp where that is smaller
 constexpr double ramp_start = 20e-12;
-constexpr double longest_step = 5e-12;
+constexpr double longest_step = 50e-12;
+constexpr double edge_step = 5e-12;
 
 // a pin's node name in a deck
 std::string spice_node(const std::string& pin);

@@ -194,7 +194,7 @@ std::string Characteriser::arc_deck(const CellJob& job, size_t pair, size_t stat
   for (size_t k = 0; k < points.size(); ++k) {
     auto [slew, load] = points[k];
     double ramp = slew * t.slew_derate / ((upper - lower) / 100);
-    double step = std::min(longest_step, ramp / 10) * step_scale;
+    double step = (capacitance ? std::min(edge_step, ramp / 10) : longest_step) * step_scale;
     // a stop time off the step grid can leave a sliver of a step that ngspice rejects as too small
     double stop = std::ceil(stop_time(tables, ramp, load, stop_scale) / step) * step;
     std::map<std::string, std::string> fields = {
@@ -223,12 +223,20 @@ std::string Characteriser::arc_deck(const CellJob& job, size_t pair, size_t stat
     fields["slew_first"] = spice_value(vdd * first / 100);
     fields["slew_second"] = spice_value(vdd * second / 100);
 
-    // an output edge of fewer than twenty table steps is simulated again at a twentieth of its own
-    // slew, never below a fiftieth of the step; the trigger ignores step_scale so that a finer
-    // reference run refines the same points
-    fields["sharp_edge"] = spice_value(20 * step / step_scale);
+    // the ramp's corners at every tenth are breakpoints, so ngspice steps through the input edge
+    // finely whatever the longest step
+    int segments = static_cast<int>(std::lround(10 / step_scale));
+    std::string ramp_points = "0 " + spice_value(from);
+    for (int i = 0; i <= segments; ++i)
+      ramp_points += " " + spice_value(ramp_start + ramp * i / segments) + " " + spice_value(from + (to - from) * i / segments);
+    fields["ramp"] = ramp_points + " 1 " + spice_value(to);
+
+    // an output edge of fewer than twenty longest steps is simulated again at a twentieth of its
+    // own slew, up to one slew past the edge, never below a fiftieth of the edge step or of a tenth
+    // of the ramp; the trigger ignores step_scale so that a finer reference run refines the same points
+    fields["sharp_edge"] = spice_value(20 * longest_step);
     fields["edge_steps"] = spice_value(20 / step_scale);
-    fields["least_step"] = spice_value(step / 50);
+    fields["least_step"] = spice_value(std::min(edge_step, ramp / 10) * step_scale / 50);
     blocks += fill_template(deck_template("arc_point.sp"), fields, "arc_point.sp");
   }
 

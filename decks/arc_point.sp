@@ -13,6 +13,9 @@ let finer = {{least_step}}
 end
 print finer
 meas tran edge_end{{index}} when v({{output}})={{slew_second}} {{output_edge}}=1
+if edge_end{{index}} < {{ramp_end}}
+let edge_end{{index}} = {{ramp_end}}
+end
 let finer_stop = ceil((edge_end{{index}} + slew{{index}}) / finer) * finer
 if finer_stop > {{stop}}
 let finer_stop = {{stop}}

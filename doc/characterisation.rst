@@ -68,13 +68,14 @@ The ramp is written as ten equal straight segments. ngspice takes each corner of
 breakpoint, so it places a time point at every tenth of the ramp and shortens its steps after each,
 whatever the maximum step. The first run of a point steps at most 50 ps. Where the output slew
 measured on that run is under twenty such steps (1 ns), the point is simulated again in the same
-process with a step of a twentieth of that slew, never below a fiftieth of 5 ps or of a tenth of
-the ramp, whichever is smaller, and only the finer run's measures are kept. The finer run stops one
-slew after the output crosses its last slew threshold, because nothing later is measured. The
-``TimeStep`` tests hold every sample cell to 0.5 % or 0.2 ps against a run with every step ten
-times finer (a hundred ramp segments, a first step of 5 ps, reruns at a two-hundredth of the slew),
-at the middle of its grid, at the third slew from the end with the third load, at the three
-smallest slews with the smallest load, and at the smallest slew with the largest load.
+process with a step of a twentieth of that slew, never below a fiftieth of 5 ps or of a tenth of the
+ramp, whichever is smaller, and only the finer run's measures are kept. The finer run stops one slew
+after the output crosses its last slew threshold or the input ramp ends, whichever is later, because
+nothing later is measured. The ``TimeStep`` tests hold every sample cell to 0.5 % or 0.2 ps against
+a run with every step ten times finer (a hundred ramp segments, a first step of 5 ps, reruns at a
+two-hundredth of the slew), at the middle of its grid, at the third slew from the end with the third
+load, at the largest slew with the middle load, at the three smallest slews with the smallest load,
+and at the smallest slew with the largest load.
 Each analysis saves only the input and output, and ``destroy all`` follows its
 measures. Every deck sets ``num_threads=1``, because ngspice otherwise evaluates BSIM4 devices with
 two threads that spin against the other runs of the pool.

@@ -232,7 +232,7 @@ std::string Characteriser::arc_deck(const CellJob& job, size_t pair, size_t stat
     fields["ramp"] = ramp_points + " 1 " + spice_value(to);
 
     // an output edge of fewer than twenty longest steps is simulated again at a twentieth of its
-    // own slew, up to one slew past the edge, never below a fiftieth of the edge step or of a tenth
+    // own slew, up to one slew past the edge or the input ramp, never below a fiftieth of the edge step or of a tenth
     // of the ramp; the trigger ignores step_scale so that a finer reference run refines the same points
     fields["sharp_edge"] = spice_value(20 * longest_step);
     fields["edge_steps"] = spice_value(20 / step_scale);

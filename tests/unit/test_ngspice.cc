@@ -84,7 +84,8 @@ void check_step(const CellCase& item, const std::string& name, bool fastest) {
   }
   else
     points = {{grid.slews[grid.slews.size() / 2], grid.loads[grid.loads.size() / 2]},
-              {grid.slews[grid.slews.size() - 3], grid.loads[2]}};
+              {grid.slews[grid.slews.size() - 3], grid.loads[2]},
+              {grid.slews.back(), grid.loads[grid.loads.size() / 2]}};
   for (bool rise : {false, true}) {
     auto normal = setup.characteriser.measure_arc(job, 0, 0, rise, points, 1);
     auto fine = setup.characteriser.measure_arc(job, 0, 0, rise, points, 0.1);
@@ -107,7 +108,8 @@ void check_step(const CellCase& item, const std::string& name, bool fastest) {
 
 }  // namespace
 
-// the middle of the kit grid, and a point whose output edge is just slower than the finer rerun
+// the middle of the kit grid, a point whose output edge is just slower than the finer rerun, and the
+// largest slew at the middle load, where the 50 ps step errs most
 TEST(TimeStep, MiddlePointAgreesWithTenTimesFinerStep) {
   for (const auto& item : sample) check_step(item, "step", false);
 }

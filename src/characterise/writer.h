@@ -3,7 +3,7 @@
 #include <string>
 #include <vector>
 
-#include "characterise/sweep.h"
+#include "characterise/job.h"
 #include "kits/kit.h"
 #include "liberty/model.h"
 

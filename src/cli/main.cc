@@ -10,8 +10,8 @@
 #include <optional>
 
 #include "chains/command.h"
+#include "characterise/characteriser.h"
 #include "characterise/pending.h"
-#include "characterise/sweep.h"
 #include "characterise/writer.h"
 #include "kits/kit.h"
 #include "liberty/model.h"

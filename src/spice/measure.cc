@@ -93,4 +93,14 @@ std::map<int, PointOutput> read_points(const std::string& output, const std::str
   return points;
 }
 
+std::string fault_text(const PointOutput& point) {
+  if (point.faults.empty()) return "ngspice stopped before the analysis ended and printed no fault";
+  std::string text;
+  for (const auto& line : point.faults) {
+    size_t start = line.find_first_not_of(" \t");
+    text += (text.empty() ? "" : " / ") + (start == std::string::npos ? line : line.substr(start));
+  }
+  return text;
+}
+
 }  // namespace idelcalc::spice

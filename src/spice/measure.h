@@ -15,4 +15,7 @@ struct PointOutput {
 // splits a run's output at its @point and @tran markers and reads "name = number" lines
 std::map<int, PointOutput> read_points(const std::string& output, const std::string& label);
 
+// ngspice's own lines for a point whose analysis did not finish
+std::string fault_text(const PointOutput& point);
+
 }  // namespace idelcalc::spice

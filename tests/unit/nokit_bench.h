@@ -6,7 +6,7 @@
 #include <fstream>
 #include <string>
 
-#include "characterise/sweep.h"
+#include "characterise/characteriser.h"
 #include "kits/kit.h"
 #include "spice/runner.h"
 

@@ -7,8 +7,8 @@
 #include <filesystem>
 #include <memory>
 
+#include "characterise/characteriser.h"
 #include "characterise/logic.h"
-#include "characterise/sweep.h"
 #include "kits/kit.h"
 #include "spice/measure.h"
 #include "spice/runner.h"

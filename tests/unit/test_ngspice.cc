@@ -10,7 +10,7 @@
 #include <regex>
 #include <sstream>
 
-#include "characterise/sweep.h"
+#include "characterise/characteriser.h"
 #include "kits/kit.h"
 #include "spice/runner.h"
 

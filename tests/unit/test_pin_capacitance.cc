@@ -7,8 +7,8 @@
 #include <string>
 #include <vector>
 
+#include "characterise/characteriser.h"
 #include "characterise/logic.h"
-#include "characterise/sweep.h"
 #include "nokit_bench.h"
 #include "spice/deck_text.h"
 #include "spice/netlist.h"

@@ -7,7 +7,7 @@
 #include <sstream>
 #include <string>
 
-#include "characterise/sweep.h"
+#include "characterise/characteriser.h"
 #include "nokit_bench.h"
 #include "spice/measure.h"
 

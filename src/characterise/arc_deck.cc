@@ -1,0 +1,100 @@
+#include "characterise/characteriser.h"
+
+#include <algorithm>
+#include <cmath>
+#include <map>
+
+#include "spice/deck_text.h"
+
+namespace idelcalc::characterise {
+
+using spice::edge_step;
+using spice::fill_template;
+using spice::longest_step;
+using spice::ramp_start;
+using spice::spice_node;
+using spice::spice_value;
+
+double Characteriser::stop_time(const PairTables& tables, double ramp, double load, double scale) const {
+  // the kit's last load index marks the load that the cell drives in about its slowest edge
+  return spice::stop_time(ramp, {{load, tables.kit_grid.loads.back()}}, scale);
+}
+
+std::string Characteriser::arc_deck(const CellJob& job, size_t pair, size_t state, bool output_rise,
+                                    const std::vector<Point>& points, double stop_scale, double step_scale,
+                                    bool capacitance) {
+  const ArcPair& arc = job.arcs[pair];
+  const SideState& side = arc.states[state];
+  const Thresholds& t = corner_.thresholds;
+  const double vdd = corner_.voltage;
+  bool input_rise = side.positive ? output_rise : !output_rise;
+
+  std::string sources;
+  for (const auto& [pin, level] : side.levels)
+    sources += "vside_" + spice_node(pin) + " " + spice_node(pin) + " 0 " + spice_value(level ? vdd : 0) + "\n";
+  double from = input_rise ? 0 : vdd, to = input_rise ? vdd : 0;
+  sources += "vin " + spice_node(arc.input) + " 0 pwl(0 " + spice_value(from) + " 1e-9 " + spice_value(from) + " 2e-9 " +
+             spice_value(from) + " 1 " + spice_value(from) + ")\n";
+
+  double lower = input_rise ? t.slew_lower_rise : t.slew_lower_fall;
+  double upper = input_rise ? t.slew_upper_rise : t.slew_upper_fall;
+  const PairTables& tables = job.tables[pair];
+  std::string blocks;
+  for (size_t k = 0; k < points.size(); ++k) {
+    auto [slew, load] = points[k];
+    double ramp = slew * t.slew_derate / ((upper - lower) / 100);
+    double step = (capacitance ? std::min(edge_step, ramp / 10) : longest_step) * step_scale;
+    // a stop time off the step grid can leave a sliver of a step that ngspice rejects as too small
+    double stop = std::ceil(stop_time(tables, ramp, load, stop_scale) / step) * step;
+    std::map<std::string, std::string> fields = {
+        {"index", std::to_string(k)},
+        {"from", spice_value(from)},
+        {"to", spice_value(to)},
+        {"ramp_start", spice_value(ramp_start)},
+        {"ramp_end", spice_value(ramp_start + ramp)},
+        {"load", spice_value(load)},
+        {"step", spice_value(step)},
+        {"stop", spice_value(stop)},
+        {"settled", spice_value(0.995 * stop)},
+        {"input", spice_node(arc.input)},
+        {"output", spice_node(arc.output)},
+    };
+    if (capacitance) {
+      blocks += fill_template(deck_template("pincap_point.sp"), fields, "pincap_point.sp");
+      continue;
+    }
+    fields["input_threshold"] = spice_value(vdd * (input_rise ? t.input_rise : t.input_fall) / 100);
+    fields["output_threshold"] = spice_value(vdd * (output_rise ? t.output_rise : t.output_fall) / 100);
+    fields["input_edge"] = input_rise ? "rise" : "fall";
+    fields["output_edge"] = output_rise ? "rise" : "fall";
+    double first = output_rise ? t.slew_lower_rise : t.slew_upper_fall;
+    double second = output_rise ? t.slew_upper_rise : t.slew_lower_fall;
+    fields["slew_first"] = spice_value(vdd * first / 100);
+    fields["slew_second"] = spice_value(vdd * second / 100);
+
+    // the ramp's corners at every tenth are breakpoints, so ngspice steps through the input edge
+    // finely whatever the longest step
+    int segments = static_cast<int>(std::lround(10 / step_scale));
+    std::string ramp_points = "0 " + spice_value(from);
+    for (int i = 0; i <= segments; ++i)
+      ramp_points += " " + spice_value(ramp_start + ramp * i / segments) + " " + spice_value(from + (to - from) * i / segments);
+    fields["ramp"] = ramp_points + " 1 " + spice_value(to);
+
+    // an output edge of fewer than twenty longest steps is simulated again at a twentieth of its
+    // own slew, up to one slew past the edge or the input ramp, never below a fiftieth of the edge step or of a tenth
+    // of the ramp; the trigger ignores step_scale so that a finer reference run refines the same points
+    fields["sharp_edge"] = spice_value(20 * longest_step);
+    fields["edge_steps"] = spice_value(20 / step_scale);
+    fields["least_step"] = spice_value(std::min(edge_step, ramp / 10) * step_scale / 50);
+    blocks += fill_template(deck_template("arc_point.sp"), fields, "arc_point.sp");
+  }
+
+  std::string when = side.when().empty() ? "" : " when " + side.when();
+  std::string title = job.cell + " " + arc.input + " to " + arc.output + when + (capacitance ? " capacitance input " : " output ") +
+                      (capacitance ? (input_rise ? "rise" : "fall") : (output_rise ? "rise" : "fall")) + " at " +
+                      corner_.name;
+  std::string saved = "v(" + spice_node(arc.input) + ") v(" + spice_node(arc.output) + ")" + (capacitance ? " i(vin)" : "");
+  return common_fields_deck(job, title, sources, arc.output, saved, blocks);
+}
+
+}  // namespace idelcalc::characterise

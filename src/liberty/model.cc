@@ -14,6 +14,7 @@
 #include <utility>
 
 #include "liberty_parser.hh"
+#include "units/units.h"
 
 namespace idelcalc::liberty {
 
@@ -29,17 +30,7 @@ std::string system_message(int code) {
   return std::error_code(code, std::generic_category()).message();
 }
 
-// from_chars takes no leading plus, which some writers emit
-std::optional<double> parse_number(std::string_view text) {
-  if (text.size() > 1 && text[0] == '+' && text[1] != '-' && text[1] != '+')
-    text.remove_prefix(1);
-  double result = 0;
-  const char* end = text.data() + text.size();
-  auto [stop, error] = std::from_chars(text.data(), end, result);
-  if (error != std::errc() || stop != end || !std::isfinite(result))
-    return std::nullopt;
-  return result;
-}
+std::optional<double> parse_number(std::string_view text) { return units::number(text); }
 
 std::string_view trim(std::string_view text) {
   const char* blank = " \t\r\n";

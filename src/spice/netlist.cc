@@ -1,10 +1,10 @@
 #include "spice/netlist.h"
 
 #include "spice/text.h"
+#include "units/units.h"
 
 #include <algorithm>
 #include <cctype>
-#include <cmath>
 #include <fstream>
 #include <sstream>
 #include <stdexcept>
@@ -22,35 +22,6 @@ std::vector<std::string> split(const std::string& line) {
 }
 
 }  // namespace
-
-double spice_number(const std::string& text) {
-  size_t used = 0;
-  double value = 0;
-  try {
-    value = std::stod(text, &used);
-  } catch (const std::exception&) {
-    throw std::runtime_error("not a number: '" + text + "'");
-  }
-  std::string suffix = lower(text.substr(used));
-  double scale = 1;
-  if (suffix.rfind("meg", 0) == 0) scale = 1e6;
-  else if (suffix.rfind("mil", 0) == 0) scale = 25.4e-6;
-  else if (!suffix.empty()) {
-    switch (suffix[0]) {
-      case 't': scale = 1e12; break;
-      case 'g': scale = 1e9; break;
-      case 'k': scale = 1e3; break;
-      case 'm': scale = 1e-3; break;
-      case 'u': scale = 1e-6; break;
-      case 'n': scale = 1e-9; break;
-      case 'p': scale = 1e-12; break;
-      case 'f': scale = 1e-15; break;
-      case 'a': scale = 1e-18; break;
-      default: throw std::runtime_error("not a number: '" + text + "'");
-    }
-  }
-  return value * scale;
-}
 
 std::string Device::parameter(const std::string& key) const {
   for (const auto& [name, value] : parameters)
@@ -129,7 +100,11 @@ Subckt import_subckt(const std::string& netlist_path, const std::string& cell) {
       capacitor.line = line_number;
       capacitor.nodes = {words[1], words[2]};
       capacitor.model = words[3];
-      spice_number(capacitor.model);
+      try {
+        units::parse(capacitor.model, units::Dimension::capacitance);
+      } catch (const units::Error& error) {
+        throw std::runtime_error(where + "value of " + words[0] + ": " + error.what());
+      }
       subckt.devices.push_back(std::move(capacitor));
       continue;
     }

@@ -31,7 +31,4 @@ struct Subckt {
 // transistors are X or M lines with four nodes, parasitics C lines; anything else is refused
 Subckt import_subckt(const std::string& netlist_path, const std::string& cell);
 
-// a SPICE number with an engineering suffix (650000u, 130.00n, 1e+06u)
-double spice_number(const std::string& text);
-
 }  // namespace idelcalc::spice

@@ -6,6 +6,8 @@
 #include <limits>
 #include <sstream>
 
+#include "units/units.h"
+
 namespace idelcalc::timing {
 
 namespace {
@@ -14,14 +16,6 @@ const Kit kits[] = {
     {"sky130", "sky130_fd_sc_hd__", "sky130_fd_sc_hd"},
     {"sg13g2", "sg13g2_", "sg13g2_stdcell"},
 };
-
-struct Unit {
-  const char* suffix;
-  double scale;
-};
-
-const Unit time_units[] = {{"fs", 1e-15}, {"ps", 1e-12}, {"ns", 1e-9}};
-const Unit capacitance_units[] = {{"aF", 1e-18}, {"fF", 1e-15}, {"pF", 1e-12}};
 
 class Reader {
  public:
@@ -70,7 +64,7 @@ class Reader {
   void slew(const std::vector<std::string>& tokens) {
     if (tokens.size() != 2) throw error("slew takes one time, such as 40ps");
     if (slew_line_) throw error("second slew line, the first is line " + std::to_string(slew_line_));
-    chain_.slew = quantity(tokens[1], time_units, "time in fs, ps or ns");
+    chain_.slew = quantity(tokens[1], units::Dimension::time);
     slew_line_ = line_;
   }
 
@@ -94,22 +88,19 @@ class Reader {
       if (pin == stage.input || pin == stage.output) throw error("side level given for " + pin + ", a stage pin");
       if (!stage.side_levels.emplace(pin, level == "1").second) throw error("side pin " + pin + " given twice");
     }
-    stage.load = quantity(tokens[count - 1], capacitance_units, "capacitance in aF, fF or pF");
+    stage.load = quantity(tokens[count - 1], units::Dimension::capacitance);
     chain_.stages.push_back(std::move(stage));
   }
 
-  template <std::size_t size>
-  double quantity(const std::string& token, const Unit (&units)[size], const std::string& expected) const {
-    for (const Unit& unit : units) {
-      std::string suffix = unit.suffix;
-      if (token.size() <= suffix.size() || token.compare(token.size() - suffix.size(), suffix.size(), suffix) != 0)
-        continue;
-      liberty::Value number{token.substr(0, token.size() - suffix.size()), false};
-      if (!number.is_number()) break;
-      if (number.number() < 0) throw error("'" + token + "' is negative");
-      return number.number() * unit.scale;
+  double quantity(const std::string& token, units::Dimension dimension) const {
+    double value = 0;
+    try {
+      value = units::parse(token, dimension, units::Unit::required);
+    } catch (const units::Error& reason) {
+      throw error(reason.what());
     }
-    throw error("'" + token + "' is not a " + expected);
+    if (value < 0) throw error("'" + token + "' is negative");
+    return value;
   }
 
   std::string file_;

@@ -12,6 +12,7 @@
 #include "spice/measure.h"
 #include "spice/netlist.h"
 #include "spice/runner.h"
+#include "units/units.h"
 
 using namespace idelcalc;
 using namespace idelcalc::characterise;
@@ -202,11 +203,11 @@ TEST(Netlist, GarbledDeviceNamesItsLine) {
 }
 
 TEST(Netlist, SpiceNumbers) {
-  EXPECT_DOUBLE_EQ(spice::spice_number("650000u"), 0.65);
-  EXPECT_DOUBLE_EQ(spice::spice_number("130.00n"), 130e-9);
-  EXPECT_DOUBLE_EQ(spice::spice_number("2meg"), 2e6);
-  EXPECT_THROW(spice::spice_number("abc"), std::runtime_error);
-  EXPECT_THROW(spice::spice_number("1q"), std::runtime_error);
+  EXPECT_DOUBLE_EQ(units::parse("650000u", units::Dimension::none), 0.65);
+  EXPECT_DOUBLE_EQ(units::parse("130.00n", units::Dimension::none), 130e-9);
+  EXPECT_DOUBLE_EQ(units::parse("2meg", units::Dimension::none), 2e6);
+  EXPECT_THROW(units::parse("abc", units::Dimension::none), units::Error);
+  EXPECT_THROW(units::parse("1q", units::Dimension::none), units::Error);
 }
 
 // cache key and nested model files

@@ -11,7 +11,6 @@
 #include "characterise/kit.h"
 #include "characterise/pending.h"
 #include "spice/digest.h"
-#include "spice/netlist.h"
 
 using namespace idelcalc;
 using namespace idelcalc::characterise;
@@ -74,24 +73,6 @@ TEST(PendingReasons, TimeStepRowIsAnAccuracyRow) {
   ASSERT_EQ(gates.size(), 2u);
   EXPECT_EQ(gates[0].line, 1);
   EXPECT_EQ(gates[1].line, 2);
-}
-
-// SPICE numbers: every suffix at a value of its own
-
-TEST(SpiceSuffixes, EveryScale) {
-  EXPECT_DOUBLE_EQ(spice::spice_number("2t"), 2e12);
-  EXPECT_DOUBLE_EQ(spice::spice_number("1.5T"), 1.5e12);
-  EXPECT_DOUBLE_EQ(spice::spice_number("3g"), 3e9);
-  EXPECT_DOUBLE_EQ(spice::spice_number("2meg"), 2e6);
-  EXPECT_DOUBLE_EQ(spice::spice_number("4k"), 4e3);
-  EXPECT_DOUBLE_EQ(spice::spice_number("5m"), 5e-3);
-  EXPECT_DOUBLE_EQ(spice::spice_number("2mil"), 50.8e-6);
-  EXPECT_DOUBLE_EQ(spice::spice_number("6u"), 6e-6);
-  EXPECT_DOUBLE_EQ(spice::spice_number("7n"), 7e-9);
-  EXPECT_DOUBLE_EQ(spice::spice_number("8p"), 8e-12);
-  EXPECT_DOUBLE_EQ(spice::spice_number("9f"), 9e-15);
-  EXPECT_DOUBLE_EQ(spice::spice_number("3a"), 3e-18);
-  EXPECT_THROW(spice::spice_number("2x"), std::runtime_error);
 }
 
 // a .lib FILE SECTION nested in the chosen section is resolved against the including file's folder

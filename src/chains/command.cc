@@ -90,10 +90,9 @@ int chains_command(const ChainsOptions& options) {
     std::string extension = fs::path(file).extension().string();
     if (extension == ".lib") {
       auto loaded = std::make_unique<LoadedLibrary>();
-      liberty::Group tree = liberty::read_file(file);
       loaded->path = file;
-      loaded->timing = timing::build_library(tree, file);
-      loaded->thresholds = library_thresholds(tree);
+      loaded->timing = timing::read_library(file);
+      loaded->thresholds = loaded->timing.thresholds();
       libraries.push_back(std::move(loaded));
     } else if (extension == ".chain") {
       case_files.push_back(file);

@@ -31,10 +31,6 @@ std::string side_node(std::size_t stage, const std::string& pin) {
 
 }  // namespace
 
-characterise::Thresholds library_thresholds(const liberty::Group& library) {
-  return characterise::read_thresholds(library);
-}
-
 EdgePlan plan_of(const timing::PathResult& path) {
   EdgePlan plan;
   plan.input_edge = path.input_edge;
@@ -100,7 +96,7 @@ std::string DeckWriter::deck(const timing::Chain& chain, const std::vector<EdgeP
   // supplies, as in the arc decks
   std::string supplies;
   for (const auto& supply : kit_.supplies) {
-    double level = supply.level == "vdd" ? vdd : std::stod(supply.level);
+    double level = supply.voltage(vdd);
     supplies += "vsupply_" + spice_node(supply.pin) + " " + spice_node(supply.pin) + " 0 " + spice_value(level) + "\n";
   }
 

@@ -5,14 +5,10 @@
 #include <vector>
 
 #include "characterise/kit.h"
-#include "liberty/model.h"
 #include "spice/netlist.h"
 #include "timing/chain.h"
 
 namespace idelcalc::chains {
-
-// the delay and slew thresholds and the slew derate of a library header; each must be present
-characterise::Thresholds library_thresholds(const liberty::Group& library);
 
 // the output edge of every stage for one edge at the chain input
 struct EdgePlan {

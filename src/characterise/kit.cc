@@ -2,6 +2,8 @@
 
 #include <toml++/toml.hpp>
 
+#include "units/units.h"
+
 #include <algorithm>
 #include <cstdlib>
 #include <fstream>
@@ -47,38 +49,51 @@ std::vector<std::string> text_list(const toml::table& table, const std::string& 
   return out;
 }
 
-double required_number(const liberty::Group& library, const std::string& key) {
-  auto value = library.number(key);
-  if (!value)
-    throw liberty::Error(library.where, "the kit's Liberty header has no numeric '" + key + "'");
+double required(const std::optional<double>& value, const liberty::Group& group, const std::string& key) {
+  if (!value) throw liberty::Error(group.where, "the kit's Liberty header has no numeric '" + key + "'");
   return *value;
 }
 
+bool same_conditions(const liberty::OperatingConditions& one, const liberty::OperatingConditions& other) {
+  return one.voltage == other.voltage && one.temperature == other.temperature && one.process == other.process;
+}
+
+bool same_thresholds(const Thresholds& one, const Thresholds& other) {
+  return one.input_rise == other.input_rise && one.input_fall == other.input_fall &&
+         one.output_rise == other.output_rise && one.output_fall == other.output_fall &&
+         one.slew_lower_rise == other.slew_lower_rise && one.slew_upper_rise == other.slew_upper_rise &&
+         one.slew_lower_fall == other.slew_lower_fall && one.slew_upper_fall == other.slew_upper_fall &&
+         one.slew_derate == other.slew_derate;
+}
+
+const liberty::OperatingConditions& conditions_of(const liberty::Library& library) {
+  if (!library.conditions) throw liberty::Error(library.tree.where, "the kit's Liberty has no operating_conditions");
+  return *library.conditions;
+}
+
 void read_header(Corner& corner, const std::vector<Supply>& supplies) {
-  const liberty::Group& library = kit_library(corner);
-  corner.library_name = library.name();
+  const liberty::Library& library = *corner.libraries.front();
+  const liberty::OperatingConditions& conditions = conditions_of(library);
+  corner.library_name = library.name;
+  corner.voltage = required(conditions.voltage, conditions.group, "voltage");
+  corner.temperature = required(conditions.temperature, conditions.group, "temperature");
+  corner.process = conditions.process.value_or(1.0);
+  corner.time_unit = library.time_unit;
+  corner.capacitance_unit = library.capacitance_unit;
+  corner.thresholds = library.thresholds();
 
-  const liberty::Group* conditions = nullptr;
-  std::string default_conditions = library.text("default_operating_conditions");
-  for (const auto* group : library.children("operating_conditions"))
-    if (default_conditions.empty() || group->name() == default_conditions) conditions = group;
-  if (!conditions) throw liberty::Error(library.where, "the kit's Liberty has no operating_conditions");
-  corner.voltage = required_number(*conditions, "voltage");
-  corner.temperature = required_number(*conditions, "temperature");
-  corner.process = conditions->number("process").value_or(1.0);
-
-  corner.time_unit = unit_scale(library.text("time_unit", "1ns"), "s");
-  const liberty::Attribute* load_unit = library.attribute("capacitive_load_unit");
-  if (!load_unit || load_unit->values.size() != 2)
-    throw liberty::Error(library.where, "the kit's Liberty has no capacitive_load_unit");
-  corner.capacitance_unit = load_unit->values[0].number() * unit_scale("1" + load_unit->values[1].text, "f");
-
-  corner.thresholds = read_thresholds(library);
+  // the other files of the corner are characterised under the first one's header
+  for (std::size_t i = 1; i < corner.libraries.size(); ++i) {
+    const liberty::Library& other = *corner.libraries[i];
+    if (!same_conditions(conditions, conditions_of(other)) || !same_thresholds(corner.thresholds, other.thresholds()))
+      throw liberty::Error(other.tree.where, "operating conditions or thresholds differ from those of " + library.path +
+                                                 ", the first Liberty file of corner " + corner.name);
+  }
 
   // header written back unchanged
   liberty::Group& header = corner.header;
   header.type = "library";
-  header.names = {library.name()};
+  header.names = {library.name};
   static const char* copied[] = {
       "delay_model", "time_unit", "voltage_unit", "current_unit", "pulling_resistance_unit",
       "leakage_power_unit", "capacitive_load_unit", "input_threshold_pct_fall", "input_threshold_pct_rise",
@@ -86,32 +101,25 @@ void read_header(Corner& corner, const std::vector<Supply>& supplies) {
       "slew_lower_threshold_pct_rise", "slew_upper_threshold_pct_fall", "slew_upper_threshold_pct_rise",
       "slew_derate_from_library", "nom_process", "nom_temperature", "nom_voltage", "default_operating_conditions"};
   for (const char* name : copied)
-    if (const auto* attribute = library.attribute(name)) header.attributes.push_back(*attribute);
-  liberty::Group copy = *conditions;
-  header.groups.push_back(copy);
-  for (const auto& supply : supplies) {
-    double level = supply.level == "vdd" ? corner.voltage : std::stod(supply.level);
-    header.add_complex("voltage_map", {{supply.pin, false}, {liberty::format_number(level), false}});
-  }
+    if (const auto* attribute = library.tree.attribute(name)) header.attributes.push_back(*attribute);
+  header.groups.push_back(conditions.group);
+  for (const auto& supply : supplies)
+    header.add_complex("voltage_map",
+                       {{supply.pin, false}, {liberty::format_number(supply.voltage(corner.voltage)), false}});
+}
+
+// one path or a list of paths
+std::vector<std::string> liberty_paths(const toml::table& entry, const std::string& where) {
+  const toml::node* node = entry.get("liberty");
+  if (!node) throw std::runtime_error(where + ": missing text 'liberty'");
+  if (auto text = node->value<std::string>()) return {*text};
+  if (!node->is_array()) throw std::runtime_error(where + ": 'liberty' must be text or a list of text");
+  std::vector<std::string> paths = text_list(entry, "liberty", where);
+  if (paths.empty()) throw std::runtime_error(where + ": 'liberty' names no file");
+  return paths;
 }
 
 }  // namespace
-
-Thresholds read_thresholds(const liberty::Group& library) {
-  Thresholds t;
-  t.input_rise = required_number(library, "input_threshold_pct_rise");
-  t.input_fall = required_number(library, "input_threshold_pct_fall");
-  t.output_rise = required_number(library, "output_threshold_pct_rise");
-  t.output_fall = required_number(library, "output_threshold_pct_fall");
-  t.slew_lower_rise = required_number(library, "slew_lower_threshold_pct_rise");
-  t.slew_upper_rise = required_number(library, "slew_upper_threshold_pct_rise");
-  t.slew_lower_fall = required_number(library, "slew_lower_threshold_pct_fall");
-  t.slew_upper_fall = required_number(library, "slew_upper_threshold_pct_fall");
-  t.slew_derate = required_number(library, "slew_derate_from_library");
-  if (!(t.slew_upper_rise > t.slew_lower_rise) || !(t.slew_upper_fall > t.slew_lower_fall) || !(t.slew_derate > 0))
-    throw liberty::Error(library.where, "slew thresholds or derate out of order");
-  return t;
-}
 
 std::string expand_path(const std::string& text) {
   std::string out;
@@ -131,33 +139,6 @@ std::string expand_path(const std::string& text) {
     i = end - 1;
   }
   return out;
-}
-
-double unit_scale(const std::string& text, const std::string& base_unit) {
-  size_t used = 0;
-  double number = 1;
-  try {
-    number = std::stod(text, &used);
-  } catch (const std::exception&) {
-    used = 0;
-  }
-  std::string unit = text.substr(used);
-  while (!unit.empty() && unit.front() == ' ') unit.erase(unit.begin());
-  std::string lowered;
-  for (char c : unit) lowered += static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
-  if (lowered.size() < base_unit.size() || lowered.substr(lowered.size() - base_unit.size()) != base_unit)
-    throw std::runtime_error("unit '" + text + "' is not a unit of " + base_unit);
-  std::string prefix = lowered.substr(0, lowered.size() - base_unit.size());
-  double scale = 1;
-  if (prefix.empty()) scale = 1;
-  else if (prefix == "m") scale = 1e-3;
-  else if (prefix == "u") scale = 1e-6;
-  else if (prefix == "n") scale = 1e-9;
-  else if (prefix == "p") scale = 1e-12;
-  else if (prefix == "f") scale = 1e-15;
-  else if (prefix == "k") scale = 1e3;
-  else throw std::runtime_error("unit '" + text + "' has an unknown prefix");
-  return number * scale;
 }
 
 const Corner& Kit::corner(const std::string& corner_name) const {
@@ -249,14 +230,11 @@ Kit load_kit(const std::string& description_path) {
     supply.level = required_text(*entry, "level", where);
     supply.pg_type = required_text(*entry, "pg_type", where);
     if (supply.level != "vdd") {
-      size_t used = 0;
       try {
-        std::stod(supply.level, &used);
-      } catch (const std::exception&) {
-        used = 0;
-      }
-      if (used == 0 || used != supply.level.size())
+        supply.volts = units::parse(supply.level, units::Dimension::voltage);
+      } catch (const units::Error&) {
         throw std::runtime_error(where + ": level of " + supply.pin + " must be vdd or volts, not '" + supply.level + "'");
+      }
     }
     if (!pg_types.count(supply.pg_type))
       throw std::runtime_error(where + ": unknown pg_type '" + supply.pg_type + "' of " + supply.pin);
@@ -292,7 +270,7 @@ Kit load_kit(const std::string& description_path) {
     allow_keys(*entry, {"name", "liberty", "models", "osdi"}, file);
     Corner corner;
     corner.name = required_text(*entry, "name", where);
-    corner.liberty_path = expanded(required_text(*entry, "liberty", where), where);
+    for (const auto& path : liberty_paths(*entry, where)) corner.liberty_paths.push_back(expanded(path, where));
     for (const auto& line : text_list(*entry, "models", where)) corner.model_lines.push_back(expanded(line, where));
     for (const auto& path : text_list(*entry, "osdi", where)) corner.osdi.push_back(expanded(path, where));
     if (corner.model_lines.empty()) throw std::runtime_error(where + ": corner " + corner.name + " has no models");
@@ -300,59 +278,52 @@ Kit load_kit(const std::string& description_path) {
       if (other.name == corner.name) throw std::runtime_error(where + ": corner " + corner.name + " is given twice");
     kit.corners.push_back(corner);
   }
-  for (auto& corner : kit.corners) read_header(corner, kit.supplies);
+  for (auto& corner : kit.corners) {
+    for (const auto& path : corner.liberty_paths) corner.libraries.push_back(kit_library(path));
+    read_header(corner, kit.supplies);
+  }
   return kit;
 }
 
-const liberty::Group& kit_library(const Corner& corner) {
+std::shared_ptr<const liberty::Library> kit_library(const std::string& path) {
   static std::mutex lock;
-  static std::map<std::string, std::unique_ptr<liberty::Group>> parsed;
+  static std::map<std::string, std::shared_ptr<const liberty::Library>> read;
   std::lock_guard<std::mutex> guard(lock);
-  auto& slot = parsed[corner.liberty_path];
-  if (!slot) slot = std::make_unique<liberty::Group>(liberty::read_file(corner.liberty_path));
-  return *slot;
+  auto& slot = read[path];
+  if (!slot) slot = std::make_shared<const liberty::Library>(liberty::read_library(path));
+  return slot;
 }
 
 Grid kit_grid(const Corner& corner, const std::string& cell, const std::string& input, const std::string& output) {
-  const liberty::Group& library = kit_library(corner);
-  const liberty::Group* cell_group = library.child("cell", cell);
-  if (!cell_group) throw std::runtime_error(corner.liberty_path + ": no cell " + cell + " for its index grid");
-  const liberty::Group* pin = cell_group->child("pin", output);
-  if (!pin) throw std::runtime_error(corner.liberty_path + ": cell " + cell + " has no pin " + output);
-  for (const auto* timing : pin->children("timing")) {
-    if (timing->text("related_pin") != input) continue;
-    for (const char* table_name : {"cell_rise", "cell_fall", "rise_transition", "fall_transition"}) {
-      auto tables = timing->children(table_name);
-      if (tables.empty()) continue;
-      const liberty::Group* table = tables.front();
-      const liberty::Group* lookup = library.child("lu_table_template", table->name());
-      if (!lookup) throw liberty::Error(table->where, "no lu_table_template " + table->name());
-      const auto* index_1 = table->attribute("index_1");
-      const auto* index_2 = table->attribute("index_2");
-      if (!index_1) index_1 = lookup->attribute("index_1");
-      if (!index_2) index_2 = lookup->attribute("index_2");
-      if (!index_1 || !index_2 || index_1->values.empty() || index_2->values.empty())
-        throw liberty::Error(table->where, "table of " + cell + " " + input + " to " + output + " is not two-dimensional");
-      auto first = liberty::number_list(index_1->values[0], index_1->where);
-      auto second = liberty::number_list(index_2->values[0], index_2->where);
-      std::string variable_1 = lookup->text("variable_1");
-      std::string variable_2 = lookup->text("variable_2");
+  const liberty::Library* holder = nullptr;
+  for (const auto& library : corner.libraries) {
+    if (!library->cell(cell)) continue;
+    if (holder) throw std::runtime_error(library->path + ": cell " + cell + " is also in " + holder->path);
+    holder = library.get();
+  }
+  if (!holder) {
+    std::string files;
+    for (const auto& path : corner.liberty_paths) files += (files.empty() ? "" : ", ") + path;
+    throw std::runtime_error(files + ": no cell " + cell + " for its index grid");
+  }
+  const liberty::Pin* pin = holder->cell(cell)->pin(output);
+  if (!pin) throw std::runtime_error(holder->path + ": cell " + cell + " has no pin " + output);
+  for (const auto& timing : pin->timing) {
+    if (!timing.relates(input)) continue;
+    for (liberty::Quantity quantity : {liberty::Quantity::cell_rise, liberty::Quantity::cell_fall,
+                                       liberty::Quantity::rise_transition, liberty::Quantity::fall_transition}) {
+      const liberty::Table* table = timing.table(quantity);
+      if (!table) continue;
+      if (table->axes.size() != 2)
+        throw liberty::Error(liberty::Location{holder->path, timing.line},
+                             "table of " + cell + " " + input + " to " + output + " is not two-dimensional");
       Grid grid;
-      if (variable_1 == "input_net_transition" && variable_2 == "total_output_net_capacitance") {
-        grid.slews = first;
-        grid.loads = second;
-      } else if (variable_2 == "input_net_transition" && variable_1 == "total_output_net_capacitance") {
-        grid.slews = second;
-        grid.loads = first;
-      } else {
-        throw liberty::Error(lookup->where, "template " + lookup->name() + " has axes " + variable_1 + ", " + variable_2);
-      }
-      for (auto& slew : grid.slews) slew *= corner.time_unit;
-      for (auto& load : grid.loads) load *= corner.capacitance_unit;
+      for (const auto& axis : table->axes)
+        (axis.variable == liberty::Variable::input_slew ? grid.slews : grid.loads) = axis.points;
       return grid;
     }
   }
-  throw std::runtime_error(corner.liberty_path + ": cell " + cell + " has no table from " + input + " to " + output);
+  throw std::runtime_error(holder->path + ": cell " + cell + " has no table from " + input + " to " + output);
 }
 
 }  // namespace idelcalc::characterise

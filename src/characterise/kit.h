@@ -5,14 +5,17 @@
 #include <string>
 #include <vector>
 
-#include "liberty/model.h"
+#include "liberty/library.h"
 
 namespace idelcalc::characterise {
 
 struct Supply {
   std::string pin;
-  std::string level;  // "vdd" or "0"
+  std::string level;  // "vdd" or a voltage
   std::string pg_type;
+  double volts = 0;   // the level where it is not vdd
+
+  double voltage(double vdd) const { return level == "vdd" ? vdd : volts; }
 };
 
 struct DeviceKind {
@@ -21,21 +24,16 @@ struct DeviceKind {
   char channel = 'n';
 };
 
-struct Thresholds {
-  double input_rise = 50, input_fall = 50;
-  double output_rise = 50, output_fall = 50;
-  double slew_lower_rise = 20, slew_upper_rise = 80;
-  double slew_lower_fall = 20, slew_upper_fall = 80;
-  double slew_derate = 1;
-};
+using liberty::Thresholds;
 
 struct Corner {
   std::string name;
-  std::string liberty_path;
+  std::vector<std::string> liberty_paths;
+  std::vector<std::shared_ptr<const liberty::Library>> libraries;  // one per path
   std::vector<std::string> model_lines;
   std::vector<std::string> osdi;
 
-  // from the kit's Liberty header of this corner
+  // from the header of the corner's first Liberty file, which every other file must match
   std::string library_name;
   double voltage = 0;
   double temperature = 25;
@@ -73,15 +71,10 @@ std::string expand_path(const std::string& text);
 // reads the description and the Liberty header of every corner
 Kit load_kit(const std::string& description_path);
 
-// the kit's index values for one arc of one cell
+// the kit's index values for one arc of one cell, from the one Liberty file of the corner that holds it
 Grid kit_grid(const Corner& corner, const std::string& cell, const std::string& input, const std::string& output);
 
-// the kit's whole Liberty file of a corner, parsed once per process
-const liberty::Group& kit_library(const Corner& corner);
-
-double unit_scale(const std::string& text, const std::string& base_unit);
-
-// delay and slew thresholds and the slew derate of a library header
-Thresholds read_thresholds(const liberty::Group& library);
+// a kit Liberty file, gzipped or not, read once per process
+std::shared_ptr<const liberty::Library> kit_library(const std::string& path);
 
 }  // namespace idelcalc::characterise

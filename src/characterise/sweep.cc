@@ -15,6 +15,7 @@
 namespace idelcalc::characterise {
 
 namespace fs = std::filesystem;
+using liberty::Edge;
 
 namespace {
 
@@ -75,7 +76,7 @@ std::string Characteriser::common_fields_deck(const CellJob& job, const std::str
                                               const std::string& points) {
   std::string supplies;
   for (const auto& supply : kit_.supplies) {
-    double level = supply.level == "vdd" ? corner_.voltage : std::stod(supply.level);
+    double level = supply.voltage(corner_.voltage);
     supplies += "vsupply_" + spice_node(supply.pin) + " " + spice_node(supply.pin) + " 0 " + spice_value(level) + "\n";
   }
   std::string ports;
@@ -275,7 +276,7 @@ void Characteriser::sweep(std::vector<ArcRequest>& requests, double step_scale, 
       auto points = spice::read_points(results[d].output, decks[d].label);
       ArcRequest retry = request;
       retry.points.clear();
-      auto& store = request.job->tables[request.pair].values[request.state][request.output_rise ? 1 : 0];
+      auto& store = request.job->tables[request.pair].values[request.state];
       for (size_t k = 0; k < request.points.size(); ++k) {
         auto fail = [&](const std::string& reason) {
           if (!request.job->failure.empty()) return;
@@ -300,7 +301,8 @@ void Characteriser::sweep(std::vector<ArcRequest>& requests, double step_scale, 
           continue;
         }
         double derate = corner_.thresholds.slew_derate;
-        store[request.points[k]] = {delay->second, slew->second / derate};
+        record(store, request.output_rise ? Edge::rise : Edge::fall, request.points[k], delay->second,
+               slew->second / derate);
         if (slew->second <= 0) request.job->failure = decks[d].label + ": slew of zero or less";
       }
       if (!retry.points.empty()) failed.push_back(retry);
@@ -310,15 +312,15 @@ void Characteriser::sweep(std::vector<ArcRequest>& requests, double step_scale, 
   }
 }
 
-std::map<Point, Measured> Characteriser::measure_arc(const CellJob& job, size_t pair, size_t state, bool output_rise,
-                                                     const std::vector<Point>& points, double step_scale) {
+StateTables Characteriser::measure_arc(const CellJob& job, size_t pair, size_t state, bool output_rise,
+                                       const std::vector<Point>& points, double step_scale) {
   CellJob copy = job;
   for (auto& tables : copy.tables)
     for (auto& values : tables.values) values = {};
   std::vector<ArcRequest> requests = {{&copy, pair, state, output_rise, points}};
   sweep(requests, step_scale, "measure");
   if (!copy.failure.empty()) throw std::runtime_error(copy.failure);
-  return copy.tables[pair].values[state][output_rise ? 1 : 0];
+  return copy.tables[pair].values[state];
 }
 
 void Characteriser::refine(std::vector<CellJob*> jobs) {
@@ -346,11 +348,11 @@ void Characteriser::refine(std::vector<CellJob*> jobs) {
         auto loads = merged_axis(tables.loads, next.loads);
         for (size_t state = 0; state < job->arcs[pair].states.size(); ++state)
           for (bool rise : {false, true}) {
-            const auto& known = tables.values[state][rise ? 1 : 0];
+            const auto& known = tables.values[state];
             std::vector<Point> points;
             for (double s : slews)
               for (double l : loads)
-                if (!known.count({s, l})) points.push_back({s, l});
+                if (!simulated(known, rise ? Edge::rise : Edge::fall, {s, l})) points.push_back({s, l});
             if (!points.empty()) requests.push_back({job, pair, state, rise, points});
           }
       }
@@ -364,26 +366,22 @@ void Characteriser::refine(std::vector<CellJob*> jobs) {
       for (size_t pair = 0; pair < job->arcs.size(); ++pair) {
         PairTables& tables = job->tables[pair];
         Candidates& next = candidates[{job, pair}];
-        std::vector<const PointValues*> all;
-        for (const auto& values : tables.values) {
-          all.push_back(&values[0]);
-          all.push_back(&values[1]);
-        }
+        std::vector<const Samples*> judged;
+        for (const auto& state : tables.values)
+          for (const auto& [quantity, samples] : state) judged.push_back(&samples);
 
         // a default group's delay bends where another state becomes the slowest, so it is judged
         // too; its slew jumps there to that state's slew, which no added index value can remove
-        std::vector<PointValues> defaults;
+        std::vector<Samples> defaults;
         for (bool positive : {true, false})
-          for (int edge : {0, 1}) {
-            std::vector<const PointValues*> states;
+          for (Edge edge : {Edge::fall, Edge::rise}) {
+            std::vector<const StateTables*> states;
             for (size_t state = 0; state < job->arcs[pair].states.size(); ++state)
-              if (job->arcs[pair].states[state].positive == positive) states.push_back(&tables.values[state][edge]);
-            if (states.size() > 1) defaults.push_back(slowest_table(states));
+              if (job->arcs[pair].states[state].positive == positive) states.push_back(&tables.values[state]);
+            if (states.size() > 1) defaults.push_back(slowest_table(states, edge).at(liberty::delay_quantity(edge)));
           }
-        std::vector<const PointValues*> slowest;
-        for (const auto& values : defaults) slowest.push_back(&values);
-        Refinement added =
-            decide_refinement(tables.slews, tables.loads, next.slews, next.loads, all, options_.bound, slowest);
+        for (const auto& values : defaults) judged.push_back(&values);
+        Refinement added = decide_refinement(tables.slews, tables.loads, next.slews, next.loads, judged, options_.bound);
         tables.added_points += static_cast<int>(added.slews.size() + added.loads.size());
         tables.slews = merged_axis(tables.slews, added.slews);
         tables.loads = merged_axis(tables.loads, added.loads);

@@ -17,7 +17,7 @@ struct PairTables {
   Grid kit_grid;
   std::vector<double> slews;
   std::vector<double> loads;
-  std::vector<std::array<PointValues, 2>> values;  // per side state, output fall then rise
+  std::vector<StateTables> values;  // per side state
   int added_points = 0;                            // index values added by refinement
 };
 
@@ -56,8 +56,8 @@ class Characteriser {
   // the steps of run, also used alone by the tests
   CellJob prepare(const std::string& cell);
   void derive_logic(std::vector<CellJob*> jobs);
-  std::map<Point, Measured> measure_arc(const CellJob& job, size_t pair, size_t state, bool output_rise,
-                                        const std::vector<Point>& points, double step_scale);
+  StateTables measure_arc(const CellJob& job, size_t pair, size_t state, bool output_rise,
+                          const std::vector<Point>& points, double step_scale);
   double measure_capacitance(const CellJob& job, const std::string& input, bool input_rise, double step_scale);
   Point capacitance_point(const CellJob& job, const std::string& input) const;
 

@@ -6,34 +6,29 @@
 
 namespace idelcalc::characterise {
 
-namespace {
+using liberty::Edge;
+using liberty::Quantity;
 
-size_t lower_interval(const std::vector<double>& axis, double value) {
-  if (axis.size() < 2) return 0;
-  size_t index = 0;
-  while (index + 2 < axis.size() && axis[index + 1] <= value) ++index;
-  return index;
+void record(StateTables& tables, Edge output, const Point& point, double delay, double slew) {
+  tables[liberty::delay_quantity(output)][point] = delay;
+  tables[liberty::slew_quantity(output)][point] = slew;
 }
 
-double at(const PointValues& values, double slew, double load, bool delay) {
-  auto found = values.find({slew, load});
-  if (found == values.end()) throw std::logic_error("grid point without a simulated value");
-  return delay ? found->second.delay : found->second.slew;
+bool simulated(const StateTables& tables, Edge output, const Point& point) {
+  auto found = tables.find(liberty::delay_quantity(output));
+  return found != tables.end() && found->second.count(point) > 0;
 }
 
-}  // namespace
-
-double interpolate(const std::vector<double>& slews, const std::vector<double>& loads, const PointValues& values,
-                   double slew, double load, bool delay) {
-  size_t i = lower_interval(slews, slew);
-  size_t j = lower_interval(loads, load);
+liberty::Table grid_table(const std::vector<double>& slews, const std::vector<double>& loads, const Samples& samples) {
   if (slews.size() < 2 || loads.size() < 2) throw std::logic_error("interpolation needs two points on each axis");
-  double s0 = slews[i], s1 = slews[i + 1], l0 = loads[j], l1 = loads[j + 1];
-  double x = (slew - s0) / (s1 - s0);
-  double y = (load - l0) / (l1 - l0);
-  double v00 = at(values, s0, l0, delay), v01 = at(values, s0, l1, delay);
-  double v10 = at(values, s1, l0, delay), v11 = at(values, s1, l1, delay);
-  return (1 - x) * (1 - y) * v00 + (1 - x) * y * v01 + x * (1 - y) * v10 + x * y * v11;
+  std::vector<double> values;
+  for (double slew : slews)
+    for (double load : loads) {
+      auto found = samples.find({slew, load});
+      if (found == samples.end()) throw std::logic_error("grid point without a simulated value");
+      values.push_back(found->second);
+    }
+  return liberty::Table::on_grid(slews, loads, std::move(values));
 }
 
 bool misses(double interpolated, double simulated, const MissBound& bound) {
@@ -56,8 +51,7 @@ std::vector<double> merged_axis(std::vector<double> axis, const std::vector<doub
 
 Refinement decide_refinement(const std::vector<double>& slews, const std::vector<double>& loads,
                              const std::vector<double>& slew_candidates, const std::vector<double>& load_candidates,
-                             const std::vector<const PointValues*>& tables, const MissBound& bound,
-                             const std::vector<const PointValues*>& delay_only) {
+                             const std::vector<const Samples*>& tables, const MissBound& bound) {
   auto all_slews = merged_axis(slews, slew_candidates);
   auto all_loads = merged_axis(loads, load_candidates);
   auto is_slew_candidate = [&](double s) {
@@ -66,6 +60,8 @@ Refinement decide_refinement(const std::vector<double>& slews, const std::vector
   auto is_load_candidate = [&](double l) {
     return std::find(load_candidates.begin(), load_candidates.end(), l) != load_candidates.end();
   };
+  std::vector<liberty::Table> grids;
+  for (const Samples* table : tables) grids.push_back(grid_table(slews, loads, *table));
 
   std::vector<double> slew_miss, load_miss;
   for (double s : all_slews)
@@ -73,17 +69,11 @@ Refinement decide_refinement(const std::vector<double>& slews, const std::vector
       bool on_slew = is_slew_candidate(s), on_load = is_load_candidate(l);
       if (!on_slew && !on_load) continue;
       bool missed = false;
-      auto judge = [&](const PointValues& table, bool with_slew) {
-        auto found = table.find({s, l});
-        if (found == table.end()) throw std::logic_error("candidate point without a simulated value");
-        for (bool delay : {true, false}) {
-          if (!delay && !with_slew) continue;
-          double simulated = delay ? found->second.delay : found->second.slew;
-          if (misses(interpolate(slews, loads, table, s, l, delay), simulated, bound)) missed = true;
-        }
-      };
-      for (const auto* table : tables) judge(*table, true);
-      for (const auto* table : delay_only) judge(*table, false);
+      for (size_t k = 0; k < tables.size(); ++k) {
+        auto found = tables[k]->find({s, l});
+        if (found == tables[k]->end()) throw std::logic_error("candidate point without a simulated value");
+        if (misses(grids[k].lookup(s, l), found->second, bound)) missed = true;
+      }
       if (!missed) continue;
       if (on_slew) slew_miss.push_back(s);
       if (on_load) load_miss.push_back(l);
@@ -94,25 +84,38 @@ Refinement decide_refinement(const std::vector<double>& slews, const std::vector
   return out;
 }
 
-size_t slowest_state(const std::vector<const PointValues*>& states, const Point& point) {
+size_t slowest_state(const std::vector<const StateTables*>& states, Edge output, const Point& point) {
   if (states.empty()) throw std::logic_error("no side state");
   size_t best = 0;
   double best_delay = -INFINITY;
   for (size_t i = 0; i < states.size(); ++i) {
-    auto found = states[i]->find(point);
-    if (found == states[i]->end()) throw std::logic_error("side state without a value at a point");
-    if (found->second.delay > best_delay) {
-      best_delay = found->second.delay;
+    auto table = states[i]->find(liberty::delay_quantity(output));
+    if (table == states[i]->end()) throw std::logic_error("side state without a delay table");
+    auto found = table->second.find(point);
+    if (found == table->second.end()) throw std::logic_error("side state without a value at a point");
+    if (found->second > best_delay) {
+      best_delay = found->second;
       best = i;
     }
   }
   return best;
 }
 
-PointValues slowest_table(const std::vector<const PointValues*>& states) {
+StateTables slowest_table(const std::vector<const StateTables*>& states, Edge output) {
   if (states.empty()) throw std::logic_error("no side state");
-  PointValues out;
-  for (const auto& [point, value] : *states.front()) out[point] = states[slowest_state(states, point)]->at(point);
+  StateTables out;
+  auto delays = states.front()->find(liberty::delay_quantity(output));
+  if (delays == states.front()->end()) return out;
+  for (const auto& [point, delay] : delays->second) {
+    const StateTables& slowest = *states[slowest_state(states, output, point)];
+    for (Quantity quantity : liberty::edge_quantities(output)) {
+      auto table = slowest.find(quantity);
+      if (table == slowest.end()) continue;
+      auto found = table->second.find(point);
+      if (found == table->second.end()) throw std::logic_error("side state without a value at a point");
+      out[quantity][point] = found->second;
+    }
+  }
   return out;
 }
 

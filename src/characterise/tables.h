@@ -5,20 +5,26 @@
 #include <utility>
 #include <vector>
 
+#include "liberty/library.h"
+
 namespace idelcalc::characterise {
 
 using Point = std::pair<double, double>;  // slew, load in seconds and farads
 
-struct Measured {
-  double delay = 0;
-  double slew = 0;
-};
+// the simulated values of one table, by point
+using Samples = std::map<Point, double>;
 
-using PointValues = std::map<Point, Measured>;
+// the tables of one side state of an arc, by quantity
+using StateTables = std::map<liberty::Quantity, Samples>;
 
-// bilinear on the grid, extrapolating from the end intervals
-double interpolate(const std::vector<double>& slews, const std::vector<double>& loads, const PointValues& values,
-                   double slew, double load, bool delay);
+// the delay and the derated slew of one point of one output edge
+void record(StateTables& tables, liberty::Edge output, const Point& point, double delay, double slew);
+
+// whether the output edge's delay at the point is known
+bool simulated(const StateTables& tables, liberty::Edge output, const Point& point);
+
+// the samples on the grid as a table of the calculator's lookup; every grid point must be simulated
+liberty::Table grid_table(const std::vector<double>& slews, const std::vector<double>& loads, const Samples& samples);
 
 // the project's refinement bound: half of signoff's 5 % or 2 ps
 struct MissBound {
@@ -34,18 +40,18 @@ struct Refinement {
   std::vector<double> loads;
 };
 
-// candidates miss when any table of any state misses at any simulated point on their line; the
-// tables of delay_only are judged on their delay alone
+// candidates miss when any of the tables, looked up on the grid, misses at any simulated point on
+// their line
 Refinement decide_refinement(const std::vector<double>& slews, const std::vector<double>& loads,
                              const std::vector<double>& slew_candidates, const std::vector<double>& load_candidates,
-                             const std::vector<const PointValues*>& tables, const MissBound& bound = {},
-                             const std::vector<const PointValues*>& delay_only = {});
+                             const std::vector<const Samples*>& tables, const MissBound& bound = {});
 
-// index of the state whose delay is largest at the point; the first on a tie
-size_t slowest_state(const std::vector<const PointValues*>& states, const Point& point);
+// index of the state whose delay of the output edge is largest at the point; the first on a tie
+size_t slowest_state(const std::vector<const StateTables*>& states, liberty::Edge output, const Point& point);
 
-// the table of a default group: at every point the values of the state whose delay is largest there
-PointValues slowest_table(const std::vector<const PointValues*>& states);
+// the tables of a default group for one output edge: at every point every quantity of that edge
+// from the state whose delay is largest there
+StateTables slowest_table(const std::vector<const StateTables*>& states, liberty::Edge output);
 
 std::vector<double> merged_axis(std::vector<double> axis, const std::vector<double>& added);
 

@@ -2,7 +2,6 @@
 
 #include <algorithm>
 #include <cstdio>
-#include <functional>
 #include <cmath>
 #include <cstdint>
 #include <map>
@@ -55,38 +54,40 @@ void rewrite_numbers(liberty::Group& group) {
   for (auto& child : group.groups) rewrite_numbers(child);
 }
 
-void add_table(liberty::Group& timing, const std::string& type, const PairTables& tables, const Corner& corner,
-               const std::string& template_name, const std::function<double(double, double)>& value) {
-  liberty::Group& table = timing.add_group(type, {template_name});
-  table.add_complex("index_1", {{joined(tables.slews, corner.time_unit), true}});
-  table.add_complex("index_2", {{joined(tables.loads, corner.capacitance_unit), true}});
+// a table's own index, in the corner's units by its variables; every value is a time
+void add_table(liberty::Group& timing, liberty::Quantity quantity, const liberty::Table& table, const Corner& corner,
+               const std::string& template_name) {
+  liberty::Group& group = timing.add_group(liberty::group_name(quantity), {template_name});
+  const char* names[] = {"index_1", "index_2"};
+  for (size_t k = 0; k < table.axes.size() && k < 2; ++k) {
+    const liberty::Axis& axis = table.axes[k];
+    double unit = axis.variable == liberty::Variable::input_slew ? corner.time_unit : corner.capacitance_unit;
+    group.add_complex(names[k], {{joined(axis.points, unit), true}});
+  }
+  size_t columns = table.axes.empty() ? 1 : table.axes.back().points.size();
   std::vector<liberty::Value> rows;
-  for (double slew : tables.slews) {
-    std::vector<double> row;
-    for (double load : tables.loads) row.push_back(value(slew, load));
+  for (size_t start = 0; start < table.values.size(); start += columns) {
+    std::vector<double> row(table.values.begin() + start, table.values.begin() + start + columns);
     rows.push_back({joined(row, corner.time_unit), true});
   }
-  table.add_complex("values", rows);
+  group.add_complex("values", rows);
 }
 
-const Measured& lookup(const PointValues& values, double slew, double load) {
-  auto found = values.find({slew, load});
-  if (found == values.end()) throw std::logic_error("table point was not simulated");
-  return found->second;
-}
-
+// every quantity the states hold, rise first, each point from the state whose delay is largest there
 void add_tables(liberty::Group& timing, const PairTables& tables, const Corner& corner, const std::string& name,
                 const std::vector<size_t>& states) {
-  for (int rise = 1; rise >= 0; --rise) {
-    std::vector<const PointValues*> candidates;
-    for (size_t state : states) candidates.push_back(&tables.values[state][rise]);
-    auto pick = [&](double slew, double load) -> const Measured& {
-      return lookup(*candidates[slowest_state(candidates, {slew, load})], slew, load);
-    };
-    add_table(timing, rise ? "cell_rise" : "cell_fall", tables, corner, name,
-              [&](double s, double l) { return pick(s, l).delay; });
-    add_table(timing, rise ? "rise_transition" : "fall_transition", tables, corner, name,
-              [&](double s, double l) { return pick(s, l).slew; });
+  for (liberty::Edge edge : {liberty::Edge::rise, liberty::Edge::fall}) {
+    std::vector<const StateTables*> candidates;
+    for (size_t state : states) candidates.push_back(&tables.values.at(state));
+    StateTables slowest = slowest_table(candidates, edge);
+    for (liberty::Quantity quantity : liberty::edge_quantities(edge)) {
+      auto samples = slowest.find(quantity);
+      bool nominal = quantity == liberty::delay_quantity(edge) || quantity == liberty::slew_quantity(edge);
+      if (samples == slowest.end() && nominal)
+        throw std::logic_error("a table pair has no " + liberty::group_name(quantity) + " values");
+      if (samples == slowest.end()) continue;
+      add_table(timing, quantity, grid_table(tables.slews, tables.loads, samples->second), corner, name);
+    }
   }
 }
 
@@ -223,10 +224,9 @@ liberty::Group cell_library(const Kit& kit, const Corner& corner, const CellJob&
   return library;
 }
 
-liberty::Group merge_libraries(const std::vector<liberty::Group>& libraries, const std::vector<std::string>& files,
-                               const std::string& command) {
+liberty::Group merge_libraries(const std::vector<liberty::Library>& libraries, const std::string& command) {
   if (libraries.empty()) throw std::runtime_error("no cell library to merge");
-  liberty::Group merged = without_comment(libraries.front());
+  liberty::Group merged = without_comment(libraries.front().tree);
 
   std::ostringstream header;
   liberty::write(header, merged);
@@ -234,20 +234,17 @@ liberty::Group merge_libraries(const std::vector<liberty::Group>& libraries, con
   std::vector<std::pair<std::string, size_t>> cells;
   for (size_t i = 0; i < libraries.size(); ++i) {
     std::ostringstream text;
-    liberty::write(text, without_comment(libraries[i]));
+    liberty::write(text, without_comment(libraries[i].tree));
     if (text.str() != header.str())
-      throw std::runtime_error(files[i] + ": header differs from " + files.front());
-    size_t held = cells.size();
-    for (const auto& group : libraries[i].groups) {
-      if (group.type == "cell") cells.push_back({group.name(), i});
-    }
-    if (cells.size() == held) throw std::runtime_error(files[i] + ": holds no cell");
+      throw std::runtime_error(libraries[i].path + ": header differs from " + libraries.front().path);
+    if (libraries[i].cells.empty()) throw std::runtime_error(libraries[i].path + ": holds no cell");
+    for (const auto& cell : libraries[i].cells) cells.push_back({cell.name, i});
   }
 
   // a name holds one grid in every file
   std::map<std::string, std::pair<std::string, size_t>> seen;
   for (size_t i = 0; i < libraries.size(); ++i)
-    for (const auto& group : libraries[i].groups) {
+    for (const auto& group : libraries[i].tree.groups) {
       if (group.type != "lu_table_template") continue;
       std::ostringstream text;
       liberty::write(text, group);
@@ -255,15 +252,15 @@ liberty::Group merge_libraries(const std::vector<liberty::Group>& libraries, con
       if (added)
         merged.groups.push_back(group);
       else if (known->second.first != text.str())
-        throw std::runtime_error(files[i] + ": lu_table_template " + group.name() + " differs from the one in " +
-                                 files[known->second.second]);
+        throw std::runtime_error(libraries[i].path + ": lu_table_template " + group.name() + " differs from the one in " +
+                                 libraries[known->second.second].path);
     }
   std::stable_sort(cells.begin(), cells.end(), [](const auto& a, const auto& b) { return a.first < b.first; });
   for (size_t i = 1; i < cells.size(); ++i)
     if (cells[i].first == cells[i - 1].first)
-      throw std::runtime_error(files[cells[i].second] + ": cell " + cells[i].first + " is also in " +
-                               files[cells[i - 1].second]);
-  for (const auto& [name, file] : cells) merged.groups.push_back(*libraries[file].child("cell", name));
+      throw std::runtime_error(libraries[cells[i].second].path + ": cell " + cells[i].first + " is also in " +
+                               libraries[cells[i - 1].second].path);
+  for (const auto& [name, file] : cells) merged.groups.push_back(*libraries[file].tree.child("cell", name));
   return merged;
 }
 

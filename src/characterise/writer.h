@@ -5,7 +5,7 @@
 
 #include "characterise/kit.h"
 #include "characterise/sweep.h"
-#include "liberty/model.h"
+#include "liberty/library.h"
 
 namespace idelcalc::characterise {
 
@@ -14,8 +14,7 @@ liberty::Group cell_library(const Kit& kit, const Corner& corner, const CellJob&
 
 // one library with one header from per-cell libraries of the same kit and corner; the cell files'
 // comments are left out of the header comparison and the merged file names its own command
-liberty::Group merge_libraries(const std::vector<liberty::Group>& libraries, const std::vector<std::string>& files,
-                               const std::string& command);
+liberty::Group merge_libraries(const std::vector<liberty::Library>& libraries, const std::string& command);
 
 // every number of a written library: seven significant digits, as ngspice prints its measures
 std::string written_number(double value);

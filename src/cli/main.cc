@@ -14,7 +14,7 @@
 #include "characterise/pending.h"
 #include "characterise/sweep.h"
 #include "characterise/writer.h"
-#include "liberty/model.h"
+#include "liberty/library.h"
 #include "spice/runner.h"
 #include "timing/command.h"
 
@@ -192,11 +192,11 @@ int characterise_command(const std::string& kit_path, const std::string& corner_
 }
 
 int merge_command(const std::vector<std::string>& files, const std::string& out_path) {
-  std::vector<liberty::Group> libraries;
-  for (const auto& file : files) libraries.push_back(liberty::read_file(file));
+  std::vector<liberty::Library> libraries;
+  for (const auto& file : files) libraries.push_back(liberty::read_library(file));
   std::string command = "idelcalc merge";
   for (const auto& file : files) command += " " + shown_path(file);
-  liberty::Group merged = characterise::merge_libraries(libraries, files, command);
+  liberty::Group merged = characterise::merge_libraries(libraries, command);
   fs::create_directories(fs::path(out_path).parent_path());
   liberty::write_file(out_path, merged);
   std::cout << "merged " << files.size() << " cells into " << out_path << "\n";

@@ -13,6 +13,8 @@
 #include <system_error>
 #include <utility>
 
+#include <zlib.h>
+
 #include "liberty_parser.hh"
 #include "units/units.h"
 
@@ -31,6 +33,44 @@ std::string system_message(int code) {
 }
 
 std::optional<double> parse_number(std::string_view text) { return units::number(text); }
+
+bool gzipped(const std::string& buffer) {
+  return buffer.size() >= 2 && static_cast<unsigned char>(buffer[0]) == 0x1f &&
+         static_cast<unsigned char>(buffer[1]) == 0x8b;
+}
+
+// every member of a gzip file, as gzip -d reads it
+std::string inflated(const std::string& packed, const std::string& path) {
+  z_stream stream{};
+  if (inflateInit2(&stream, 16 + MAX_WBITS) != Z_OK)
+    throw Error(Location{path, 0}, "cannot start zlib");
+  struct End {
+    z_stream& stream;
+    ~End() { inflateEnd(&stream); }
+  } end{stream};
+
+  std::string text;
+  char chunk[1 << 16];
+  stream.next_in = reinterpret_cast<Bytef*>(const_cast<char*>(packed.data()));
+  stream.avail_in = static_cast<uInt>(packed.size());
+  while (true) {
+    stream.next_out = reinterpret_cast<Bytef*>(chunk);
+    stream.avail_out = sizeof chunk;
+    int status = inflate(&stream, Z_NO_FLUSH);
+    text.append(chunk, sizeof chunk - stream.avail_out);
+    if (status == Z_STREAM_END) {
+      if (stream.avail_in == 0)
+        return text;
+      inflateReset(&stream);
+      continue;
+    }
+    if (status == Z_BUF_ERROR && stream.avail_in == 0)
+      throw Error(Location{path, 0}, "gzip data ends early");
+    if (status != Z_OK)
+      throw Error(Location{path, 0},
+                  std::string("not a readable gzip file: ") + (stream.msg ? stream.msg : "zlib error"));
+  }
+}
 
 std::string_view trim(std::string_view text) {
   const char* blank = " \t\r\n";
@@ -204,6 +244,8 @@ Group read_file(const std::string& path) {
     size += std::size_t(count);
   }
   buffer.resize(size);
+  if (gzipped(buffer))
+    buffer = inflated(buffer, path);
   buffer.append(2, '\0');
   return detail::parse_buffer(buffer, path);
 }

@@ -113,7 +113,7 @@ int delay_command(const DelayOptions& options) {
     liberty::Group tree = liberty::read_file(options.library);
     double parse = milliseconds_since(start);
     start = std::chrono::steady_clock::now();
-    Library library = build_library(tree, options.library);
+    Library library = build_library(std::move(tree), options.library);
     double model = milliseconds_since(start);
     std::cout << "idelcalc: " << options.library << ": " << library.cells.size() << " cells, parse " << fixed(parse)
               << " ms, tables " << fixed(model) << " ms, total " << fixed(parse + model) << " ms\n";

@@ -8,6 +8,7 @@
 
 using namespace idelcalc;
 using namespace idelcalc::characterise;
+using liberty::Edge;
 
 namespace {
 
@@ -75,12 +76,13 @@ TEST(Arcs, DefaultGroupTakesTheSlowestStateInBothOrders) {
   corner.header.type = "library";
   corner.header.names = {"nokit_typical"};
   const std::vector<double> slews = {1e-11, 1e-10}, loads = {1e-15, 1e-14};
-  auto filled = [&](double delay, double slew) {
-    PointValues values;
+  auto fill = [&](StateTables& values, Edge edge, double delay, double slew) {
     for (double s : slews)
-      for (double l : loads) values[{s, l}] = {delay, slew};
-    return values;
+      for (double l : loads) record(values, edge, {s, l}, delay, slew);
   };
+  StateTables filled;
+  fill(filled, Edge::fall, 10e-12, 20e-12);
+  fill(filled, Edge::rise, 10e-12, 20e-12);
 
   for (bool swapped : {false, true}) {
     SCOPED_TRACE(swapped ? "slower state second" : "slower state first");
@@ -95,17 +97,15 @@ TEST(Arcs, DefaultGroupTakesTheSlowestStateInBothOrders) {
     tables.kit_grid = {slews, loads};
     tables.slews = slews;
     tables.loads = loads;
-    tables.values = {{filled(10e-12, 20e-12), filled(10e-12, 20e-12)},
-                     {filled(10e-12, 20e-12), filled(10e-12, 20e-12)}};
-
     // rise: the first state is slower at 10 ps, the second at 100 ps
-    PointValues first = filled(60e-12, 10e-12), second = filled(60e-12, 10e-12);
-    first[{1e-11, 1e-15}] = {30e-12, 5e-12};
-    second[{1e-11, 1e-15}] = {20e-12, 7e-12};
-    first[{1e-10, 1e-15}] = {40e-12, 5e-12};
-    second[{1e-10, 1e-15}] = {50e-12, 9e-12};
-    tables.values[swapped ? 1 : 0][1] = first;
-    tables.values[swapped ? 0 : 1][1] = second;
+    StateTables first = filled, second = filled;
+    fill(first, Edge::rise, 60e-12, 10e-12);
+    fill(second, Edge::rise, 60e-12, 10e-12);
+    record(first, Edge::rise, {1e-11, 1e-15}, 30e-12, 5e-12);
+    record(second, Edge::rise, {1e-11, 1e-15}, 20e-12, 7e-12);
+    record(first, Edge::rise, {1e-10, 1e-15}, 40e-12, 5e-12);
+    record(second, Edge::rise, {1e-10, 1e-15}, 50e-12, 9e-12);
+    tables.values = {swapped ? second : first, swapped ? first : second};
     job.tables = {tables};
 
     liberty::Group library = cell_library(kit, corner, job, "idelcalc characterise --kit nokit.toml --corner typical");

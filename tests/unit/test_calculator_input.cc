@@ -71,7 +71,7 @@ TEST(TimingGrid, JustInsideHasNoMarkJustPastHasOne) {
   const double step = 1e-9;
   const double slew_inside = 0.25e-9, load_inside = 0.03e-12;
 
-  for (const Table* table : {&*tables_group().cell_rise, &*tables_group().cell_fall}) {
+  for (const Table* table : {tables_group().table(Quantity::cell_rise), tables_group().table(Quantity::cell_fall)}) {
     SCOPED_TRACE(table->axes[0].variable == Variable::input_slew ? "slew first" : "load first");
     for (const Axis& axis : table->axes) {
       bool slew_axis = axis.variable == Variable::input_slew;
@@ -103,14 +103,14 @@ TEST(TimingGrid, JustInsideHasNoMarkJustPastHasOne) {
   }
 
   // tables on one axis mark that axis alone, a scalar table nothing
-  GridPlace slew_only = tables_group().rise_transition->place(0.5e-9, 1e-9);
+  GridPlace slew_only = tables_group().table(Quantity::rise_transition)->place(0.5e-9, 1e-9);
   EXPECT_EQ(slew_only.slew, Outside::above);
   EXPECT_EQ(slew_only.load, Outside::none);
-  GridPlace load_only = tables_group().fall_transition->place(1e-15, 0.005e-12);
+  GridPlace load_only = tables_group().table(Quantity::fall_transition)->place(1e-15, 0.005e-12);
   EXPECT_EQ(load_only.slew, Outside::none);
   EXPECT_EQ(load_only.load, Outside::below);
   const TimingGroup& clocked = tables().cell("nokit_tables")->pin("Y")->timing.at(1);
-  EXPECT_TRUE(clocked.cell_rise->place(1e-6, 1e-6).inside());
+  EXPECT_TRUE(clocked.table(Quantity::cell_rise)->place(1e-6, 1e-6).inside());
 }
 
 // a stage past the last slew index and under the first load index: the marks name the table and
@@ -123,8 +123,8 @@ TEST(TimingGrid, StageMarksKeepTheValues) {
   for (SlewMode mode : {SlewMode::arc, SlewMode::opensta}) {
     SCOPED_TRACE(slew_mode_name(mode));
     StageResult rise = time_stage(cell, stage, Edge::rise, {slew, slew}, {load, load}, mode);
-    EXPECT_EQ(rise.delay, tables_group().cell_rise->lookup(slew, load));
-    EXPECT_EQ(rise.arc_slew, tables_group().rise_transition->lookup(slew, load));
+    EXPECT_EQ(rise.delay, tables_group().table(Quantity::cell_rise)->lookup(slew, load));
+    EXPECT_EQ(rise.arc_slew, tables_group().table(Quantity::rise_transition)->lookup(slew, load));
     EXPECT_FALSE(rise.carried_place.has_value());
     StageMarks marks = stage_marks(rise);
     EXPECT_EQ(marks.text, "delay:slew>,load< slew:slew>");
@@ -134,12 +134,12 @@ TEST(TimingGrid, StageMarksKeepTheValues) {
 
     // the fall tables: load first, and the slew table on load alone
     StageResult fall = time_stage(cell, stage, Edge::fall, {slew, slew}, {load, load}, mode);
-    EXPECT_EQ(fall.delay, tables_group().cell_fall->lookup(slew, load));
+    EXPECT_EQ(fall.delay, tables_group().table(Quantity::cell_fall)->lookup(slew, load));
     EXPECT_EQ(stage_marks(fall).text, "delay:slew>,load< slew:load<");
   }
 
   // just inside on both axes
-  const std::vector<Axis>& axes = tables_group().cell_rise->axes;
+  const std::vector<Axis>& axes = tables_group().table(Quantity::cell_rise)->axes;
   double last_slew = axes[0].points.back(), first_load = axes[1].points.front();
   StageResult inside = time_stage(cell, stage, Edge::rise, {last_slew, last_slew}, {first_load, first_load});
   EXPECT_EQ(stage_marks(inside).text, "");

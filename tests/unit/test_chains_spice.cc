@@ -101,7 +101,6 @@ Measured read_case(const std::string& file, int index, double derate = 1) {
 struct CaseSetup {
   characterise::Kit kit;
   const characterise::Corner* corner = nullptr;
-  liberty::Group tree;
   timing::Library library;
   timing::Chain chain;
   std::unique_ptr<DeckWriter> writer;
@@ -109,12 +108,11 @@ struct CaseSetup {
   CaseSetup(const std::string& chain_file, const std::string& version = "ngspice-45") {
     chain = timing::read_chain(chain_file);
     kit = characterise::load_kit(source("kits/" + chain.kit + ".toml"));
-    tree = liberty::read_file(merged_library(chain.kit));
-    library = timing::build_library(tree, merged_library(chain.kit));
+    library = timing::read_library(merged_library(chain.kit));
     for (const auto& candidate : kit.corners)
       if (candidate.library_name == library.name) corner = &candidate;
     if (!corner) throw std::runtime_error("no corner for " + library.name);
-    writer = std::make_unique<DeckWriter>(kit, *corner, library_thresholds(tree), version, source("decks"));
+    writer = std::make_unique<DeckWriter>(kit, *corner, library.thresholds(), version, source("decks"));
   }
 
   ChainCase item() {
@@ -345,18 +343,22 @@ TEST(ChainsMeasure, RunCutShortFails) {
 
 TEST(ChainsDeck, ThresholdsComeFromTheLibraryHeader) {
   std::string header =
-      "library (nokit) {\n input_threshold_pct_rise : 50; input_threshold_pct_fall : 50;\n"
+      "library (nokit) {\n time_unit : 1ns; capacitive_load_unit (1, pf);\n"
+      " input_threshold_pct_rise : 50; input_threshold_pct_fall : 50;\n"
       " output_threshold_pct_rise : 50; output_threshold_pct_fall : 50;\n"
       " slew_lower_threshold_pct_rise : 10; slew_upper_threshold_pct_rise : 90;\n"
       " slew_lower_threshold_pct_fall : 20; slew_upper_threshold_pct_fall : 80;\n";
-  auto t = library_thresholds(liberty::read_text(header + " slew_derate_from_library : 0.5;\n}\n", "nokit.lib"));
+  auto library = [](const std::string& text) {
+    return liberty::build_library(liberty::read_text(text, "nokit.lib"), "nokit.lib");
+  };
+  auto t = library(header + " slew_derate_from_library : 0.5;\n}\n").thresholds();
   EXPECT_EQ(t.slew_lower_rise, 10);
   EXPECT_EQ(t.slew_upper_fall, 80);
   EXPECT_EQ(t.slew_derate, 0.5);
-  EXPECT_THROW(library_thresholds(liberty::read_text(header + "}\n", "nokit.lib")), liberty::Error);
-  std::string reversed = std::regex_replace(header, std::regex("upper_threshold_pct_rise : 90"), "upper_threshold_pct_rise : 5");
-  EXPECT_THROW(library_thresholds(liberty::read_text(reversed + " slew_derate_from_library : 1;\n}\n", "nokit.lib")),
-               liberty::Error);
+  EXPECT_THROW(library(header + "}\n").thresholds(), liberty::Error);
+  std::string reversed =
+      std::regex_replace(header, std::regex("upper_threshold_pct_rise : 90"), "upper_threshold_pct_rise : 5");
+  EXPECT_THROW(library(reversed + " slew_derate_from_library : 1;\n}\n").thresholds(), liberty::Error);
 }
 
 // the deck of a chain case

@@ -29,7 +29,6 @@ struct Bench {
   fs::path folder;
   spice::Runner runner;
   characterise::Kit kit;
-  liberty::Group tree;
   timing::Library library;
   std::unique_ptr<DeckWriter> writer;
   std::vector<ChainCase> cases;
@@ -44,13 +43,12 @@ struct Bench {
     item.chain = timing::read_chain(source("tests/cases/chains_spice/" + name + ".chain"));
     const timing::Chain& chain = item.chain;
     kit = characterise::load_kit(source("kits/" + chain.kit + ".toml"));
-    tree = liberty::read_file(merged_library(chain.kit));
-    library = timing::build_library(tree, merged_library(chain.kit));
+    library = timing::read_library(merged_library(chain.kit));
     const characterise::Corner* corner = nullptr;
     for (const auto& candidate : kit.corners)
       if (candidate.library_name == library.name) corner = &candidate;
     if (!corner) throw std::runtime_error("no corner for " + library.name);
-    writer = std::make_unique<DeckWriter>(kit, *corner, library_thresholds(tree), runner.version(), source("decks"));
+    writer = std::make_unique<DeckWriter>(kit, *corner, library.thresholds(), runner.version(), source("decks"));
     item.library = &library;
     item.writer = writer.get();
     for (Edge edge : {Edge::rise, Edge::fall}) item.paths.push_back(timing::propagate(chain, library, edge));

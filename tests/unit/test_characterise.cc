@@ -36,36 +36,56 @@ void write(const fs::path& path, const std::string& text) {
 
 // slowest side state
 
+namespace {
+
+using liberty::Edge;
+
+void put(StateTables& tables, const Point& point, double delay, double slew) {
+  record(tables, Edge::rise, point, delay, slew);
+}
+
+// every table of a side state, as the refinement judges them
+std::vector<const Samples*> every(const StateTables& tables) {
+  std::vector<const Samples*> out;
+  for (const auto& [quantity, samples] : tables) out.push_back(&samples);
+  return out;
+}
+
+}  // namespace
+
 TEST(SideState, SlowestFirstThenSecond) {
-  PointValues first, second;
-  first[{1, 1}] = {20e-12, 1e-12};
-  second[{1, 1}] = {10e-12, 1e-12};
-  EXPECT_EQ(slowest_state({&first, &second}, {1, 1}), 0u);
-  EXPECT_EQ(slowest_state({&second, &first}, {1, 1}), 1u);
+  StateTables first, second;
+  put(first, {1, 1}, 20e-12, 1e-12);
+  put(second, {1, 1}, 10e-12, 1e-12);
+  EXPECT_EQ(slowest_state({&first, &second}, Edge::rise, {1, 1}), 0u);
+  EXPECT_EQ(slowest_state({&second, &first}, Edge::rise, {1, 1}), 1u);
 }
 
 TEST(SideState, SlowestDiffersByPoint) {
-  PointValues first, second;
-  first[{1, 1}] = {20e-12, 0};
-  second[{1, 1}] = {19e-12, 0};
-  first[{2, 1}] = {30e-12, 0};
-  second[{2, 1}] = {31e-12, 0};
-  EXPECT_EQ(slowest_state({&first, &second}, {1, 1}), 0u);
-  EXPECT_EQ(slowest_state({&first, &second}, {2, 1}), 1u);
+  StateTables first, second;
+  put(first, {1, 1}, 20e-12, 0);
+  put(second, {1, 1}, 19e-12, 0);
+  put(first, {2, 1}, 30e-12, 0);
+  put(second, {2, 1}, 31e-12, 0);
+  EXPECT_EQ(slowest_state({&first, &second}, Edge::rise, {1, 1}), 0u);
+  EXPECT_EQ(slowest_state({&first, &second}, Edge::rise, {2, 1}), 1u);
 }
 
 TEST(SideState, NegativeDelaysPickTheLargest) {
-  PointValues first, second;
-  first[{1, 1}] = {-70e-12, 0};
-  second[{1, 1}] = {-10e-12, 0};
-  EXPECT_EQ(slowest_state({&first, &second}, {1, 1}), 1u);
-  EXPECT_EQ(slowest_state({&second, &first}, {1, 1}), 0u);
+  StateTables first, second;
+  put(first, {1, 1}, -70e-12, 0);
+  put(second, {1, 1}, -10e-12, 0);
+  EXPECT_EQ(slowest_state({&first, &second}, Edge::rise, {1, 1}), 1u);
+  EXPECT_EQ(slowest_state({&second, &first}, Edge::rise, {1, 1}), 0u);
 }
 
 TEST(SideState, MissingPointFails) {
-  PointValues first;
-  EXPECT_THROW(slowest_state({&first}, {1, 1}), std::logic_error);
-  EXPECT_THROW(slowest_state({}, {1, 1}), std::logic_error);
+  StateTables first;
+  EXPECT_THROW(slowest_state({&first}, Edge::rise, {1, 1}), std::logic_error);
+  put(first, {2, 1}, 1e-12, 1e-12);
+  EXPECT_THROW(slowest_state({&first}, Edge::rise, {1, 1}), std::logic_error);
+  EXPECT_THROW(slowest_state({&first}, Edge::fall, {2, 1}), std::logic_error);
+  EXPECT_THROW(slowest_state({}, Edge::rise, {1, 1}), std::logic_error);
 }
 
 // refinement bound
@@ -82,14 +102,14 @@ TEST(Refinement, MissesJustPastHalfTheBound) {
 
 TEST(Refinement, InsertsMidpointJustPastItsBoundOnly) {
   std::vector<double> slews = {0, 2}, loads = {0, 2};
-  PointValues values;
+  StateTables values;
   for (double s : {0.0, 1.0, 2.0})
-    for (double l : {0.0, 1.0, 2.0}) values[{s, l}] = {100e-12 * (1 + s + l), 50e-12};
+    for (double l : {0.0, 1.0, 2.0}) put(values, {s, l}, 100e-12 * (1 + s + l), 50e-12);
   // bilinear gives 200 ps at slew 1, load 0 and 300 ps at slew 1, load 1
-  values[{1, 0}] = {200e-12 + 5.2e-12, 50e-12};  // 2.54 % off: joins
-  values[{0, 1}] = {200e-12 + 4.8e-12, 50e-12};  // 2.34 % off: stays out
-  values[{1, 1}] = {300e-12, 50e-12};
-  Refinement added = decide_refinement(slews, loads, {1}, {1}, {&values});
+  put(values, {1, 0}, 200e-12 + 5.2e-12, 50e-12);  // 2.54 % off: joins
+  put(values, {0, 1}, 200e-12 + 4.8e-12, 50e-12);  // 2.34 % off: stays out
+  put(values, {1, 1}, 300e-12, 50e-12);
+  Refinement added = decide_refinement(slews, loads, {1}, {1}, every(values));
   ASSERT_EQ(added.slews.size(), 1u);
   EXPECT_EQ(added.slews[0], 1);
   EXPECT_TRUE(added.loads.empty());
@@ -97,20 +117,20 @@ TEST(Refinement, InsertsMidpointJustPastItsBoundOnly) {
 
 TEST(Refinement, SlewTableMissAlsoCounts) {
   std::vector<double> slews = {0, 2}, loads = {0, 2};
-  PointValues values;
+  StateTables values;
   for (double s : {0.0, 1.0, 2.0})
-    for (double l : {0.0, 1.0, 2.0}) values[{s, l}] = {100e-12, 100e-12 * (1 + l)};
-  values[{0, 1}].slew += 6e-12;
-  Refinement added = decide_refinement(slews, loads, {1}, {1}, {&values});
+    for (double l : {0.0, 1.0, 2.0}) put(values, {s, l}, 100e-12, 100e-12 * (1 + l));
+  values[liberty::Quantity::rise_transition][{0, 1}] += 6e-12;
+  Refinement added = decide_refinement(slews, loads, {1}, {1}, every(values));
   EXPECT_TRUE(added.slews.empty());
   ASSERT_EQ(added.loads.size(), 1u);
 }
 
 TEST(Refinement, MissingCandidateValueFails) {
-  PointValues values;
+  StateTables values;
   for (double s : {0.0, 2.0})
-    for (double l : {0.0, 2.0}) values[{s, l}] = {1e-12, 1e-12};
-  EXPECT_THROW(decide_refinement({0, 2}, {0, 2}, {1}, {}, {&values}), std::logic_error);
+    for (double l : {0.0, 2.0}) put(values, {s, l}, 1e-12, 1e-12);
+  EXPECT_THROW(decide_refinement({0, 2}, {0, 2}, {1}, {}, every(values)), std::logic_error);
 }
 
 TEST(Refinement, MidpointsAndMerge) {
@@ -121,13 +141,15 @@ TEST(Refinement, MidpointsAndMerge) {
 // interpolation inside one cell
 
 TEST(Interpolation, HandCalculatedCell) {
-  PointValues values;
-  values[{1, 10}] = {1, 0};
-  values[{1, 20}] = {2, 0};
-  values[{2, 10}] = {4, 0};
-  values[{2, 20}] = {8, 0};
+  Samples values;
+  values[{1, 10}] = 1;
+  values[{1, 20}] = 2;
+  values[{2, 10}] = 4;
+  values[{2, 20}] = 8;
   // x 0.25, y 0.5: 0.75*0.5*1 + 0.75*0.5*2 + 0.25*0.5*4 + 0.25*0.5*8 = 2.625
-  EXPECT_NEAR(interpolate({1, 2}, {10, 20}, values, 1.25, 15, true), 2.625, 1e-12);
+  EXPECT_NEAR(grid_table({1, 2}, {10, 20}, values).lookup(1.25, 15), 2.625, 1e-12);
+  values.erase({2, 20});
+  EXPECT_THROW(grid_table({1, 2}, {10, 20}, values), std::logic_error);
 }
 
 // function and arcs

@@ -5,7 +5,7 @@
 #include <vector>
 
 #include "characterise/tables.h"
-#include "timing/table.h"
+#include "liberty/table.h"
 
 using namespace idelcalc;
 
@@ -66,18 +66,20 @@ void expect_other_cells_differ(double (*value)(size_t, size_t), const Probe& pro
     }
 }
 
-characterise::PointValues characterise_table() {
-  characterise::PointValues values;
+// the refinement's samples of one quantity
+characterise::Samples samples(double (*value)(size_t, size_t)) {
+  characterise::Samples values;
   for (size_t i = 0; i < slews.size(); ++i)
-    for (size_t j = 0; j < loads.size(); ++j) values[{slews[i], loads[j]}] = {delay_at(i, j), slew_at(i, j)};
+    for (size_t j = 0; j < loads.size(); ++j) values[{slews[i], loads[j]}] = value(i, j);
   return values;
 }
 
-timing::Table timing_table(double (*value)(size_t, size_t), bool load_first) {
-  timing::Table table;
-  timing::Axis slew_axis{timing::Variable::input_slew, slews};
-  timing::Axis load_axis{timing::Variable::load, loads};
-  table.axes = load_first ? std::vector<timing::Axis>{load_axis, slew_axis} : std::vector<timing::Axis>{slew_axis, load_axis};
+liberty::Table library_table(double (*value)(size_t, size_t), bool load_first) {
+  liberty::Table table;
+  liberty::Axis slew_axis{liberty::Variable::input_slew, slews};
+  liberty::Axis load_axis{liberty::Variable::load, loads};
+  table.axes = load_first ? std::vector<liberty::Axis>{load_axis, slew_axis}
+                          : std::vector<liberty::Axis>{slew_axis, load_axis};
   if (load_first) {
     for (size_t j = 0; j < loads.size(); ++j)
       for (size_t i = 0; i < slews.size(); ++i) table.values.push_back(value(i, j));
@@ -97,24 +99,23 @@ TEST(Interpolation, EveryProbeSeparatesItsCellFromTheNeighbours) {
   }
 }
 
-// the refinement's interpolator, delay and slew tables
+// the table the refinement builds from its samples, delay and slew
 TEST(Interpolation, RefinementTableChoosesTheCellOffTheGridAndBeyond) {
-  auto values = characterise_table();
+  liberty::Table delays = characterise::grid_table(slews, loads, samples(delay_at));
+  liberty::Table slew_table = characterise::grid_table(slews, loads, samples(slew_at));
   for (const auto& probe : probes) {
     double delay = bilinear(delay_at, probe.cell_slew, probe.cell_load, probe.slew, probe.load);
     double slew = bilinear(slew_at, probe.cell_slew, probe.cell_load, probe.slew, probe.load);
-    EXPECT_NEAR(characterise::interpolate(slews, loads, values, probe.slew, probe.load, true), delay, 1e-9)
-        << probe.name;
-    EXPECT_NEAR(characterise::interpolate(slews, loads, values, probe.slew, probe.load, false), slew, 1e-9)
-        << probe.name;
+    EXPECT_NEAR(delays.lookup(probe.slew, probe.load), delay, 1e-9) << probe.name;
+    EXPECT_NEAR(slew_table.lookup(probe.slew, probe.load), slew, 1e-9) << probe.name;
   }
 }
 
-// the calculator's lookup, with either variable first
+// the lookup on a table read from Liberty, with either variable first
 TEST(Interpolation, CalculatorTableChoosesTheCellOffTheGridAndBeyond) {
   for (bool load_first : {false, true}) {
-    timing::Table delay = timing_table(delay_at, load_first);
-    timing::Table slew = timing_table(slew_at, load_first);
+    liberty::Table delay = library_table(delay_at, load_first);
+    liberty::Table slew = library_table(slew_at, load_first);
     for (const auto& probe : probes) {
       std::string where = probe.name + (load_first ? ", load first" : ", slew first");
       EXPECT_NEAR(delay.lookup(probe.slew, probe.load),
@@ -127,12 +128,10 @@ TEST(Interpolation, CalculatorTableChoosesTheCellOffTheGridAndBeyond) {
   }
 }
 
-// a value exactly on an inner index starts the cell above it, which both interpolators agree on
-// and which gives the grid value
+// a value exactly on an inner index starts the cell above it, which gives the grid value
 TEST(Interpolation, InnerIndexValueGivesTheGridValue) {
-  auto values = characterise_table();
-  timing::Table delay = timing_table(delay_at, false);
-  EXPECT_NEAR(characterise::interpolate(slews, loads, values, 2, 1.5, true), delay_at(1, 1), 1e-12);
+  liberty::Table delay = library_table(delay_at, false);
+  EXPECT_EQ(characterise::grid_table(slews, loads, samples(delay_at)).lookup(2, 1.5), delay.lookup(2, 1.5));
   EXPECT_NEAR(delay.lookup(2, 1.5), delay_at(1, 1), 1e-12);
   EXPECT_NEAR(delay.lookup(4, 3), delay_at(2, 2), 1e-12);
 }

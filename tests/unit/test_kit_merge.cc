@@ -1,6 +1,7 @@
 #include <gtest/gtest.h>
 
 #include <sys/wait.h>
+#include <zlib.h>
 
 #include <algorithm>
 #include <cstdlib>
@@ -166,6 +167,95 @@ TEST(KitReader, CornerFaultsNameTheCorner) {
   } catch (const std::runtime_error& error) {
     EXPECT_NE(std::string(error.what()).find(nokit::cases + "/absent.lib"), std::string::npos) << error.what();
   }
+}
+
+// a corner of several Liberty files, one of them gzipped
+
+namespace {
+
+// nokit.lib with its header and only the named cell
+std::string library_with(const std::string& cell, const std::string& header_change = "") {
+  liberty::Group library = liberty::read_file(nokit::cases + "/nokit.lib");
+  std::vector<liberty::Group> kept;
+  for (const auto& group : library.groups)
+    if (group.type != "cell" || group.name() == cell) kept.push_back(group);
+  library.groups = kept;
+  if (!header_change.empty()) library.set("slew_derate_from_library", header_change, false);
+  std::ostringstream text;
+  liberty::write(text, library);
+  return text.str();
+}
+
+void write_gzipped(const fs::path& path, const std::string& text) {
+  gzFile file = gzopen(path.c_str(), "wb");
+  ASSERT_NE(file, nullptr);
+  ASSERT_EQ(gzwrite(file, text.data(), static_cast<unsigned>(text.size())), static_cast<int>(text.size()));
+  ASSERT_EQ(gzclose(file), Z_OK);
+}
+
+// the base description with its corner on the given files
+std::string on_files(const std::vector<fs::path>& files) {
+  std::string list;
+  for (const auto& file : files) list += (list.empty() ? "\"" : ", \"") + file.string() + "\"";
+  return replaced(base, "liberty = \"" + nokit::cases + "/nokit.lib\"", "liberty = [" + list + "]");
+}
+
+}  // namespace
+
+TEST(KitReader, CornerOfTwoFilesOneGzipped) {
+  auto folder = nokit::scratch("kit_two_files");
+  nokit::write(folder / "inv.lib", library_with("nokit_inv"));
+  write_gzipped(folder / "o21ai.lib.gz", library_with("nokit_o21ai"));
+  nokit::write(folder / "nokit.toml", on_files({folder / "inv.lib", folder / "o21ai.lib.gz"}));
+  Kit kit = load_kit((folder / "nokit.toml").string());
+
+  nokit::write(folder / "single.toml", base);
+  Kit single = load_kit((folder / "single.toml").string());
+  const Corner& corner = kit.corners.at(0);
+  ASSERT_EQ(corner.liberty_paths.size(), 2u);
+  EXPECT_EQ(corner.library_name, single.corners.at(0).library_name);
+  EXPECT_EQ(corner.time_unit, single.corners.at(0).time_unit);
+  EXPECT_EQ(corner.thresholds.slew_derate, single.corners.at(0).thresholds.slew_derate);
+  for (auto [cell, input] : {std::pair<std::string, std::string>{"nokit_inv", "A"}, {"nokit_o21ai", "B1"}}) {
+    Grid grid = kit_grid(corner, cell, input, "Y");
+    Grid expected = kit_grid(single.corners.at(0), cell, input, "Y");
+    EXPECT_EQ(grid.slews, expected.slews) << cell;
+    EXPECT_EQ(grid.loads, expected.loads) << cell;
+  }
+  EXPECT_THROW(kit_grid(corner, "nokit_nand", "A", "Y"), std::runtime_error);
+}
+
+TEST(KitReader, CornerFilesMustAgreeAndHoldACellOnce) {
+  auto folder = nokit::scratch("kit_files_disagree");
+  nokit::write(folder / "inv.lib", library_with("nokit_inv"));
+  write_gzipped(folder / "o21ai.lib.gz", library_with("nokit_o21ai", "0.5"));
+  nokit::write(folder / "nokit.toml", on_files({folder / "inv.lib", folder / "o21ai.lib.gz"}));
+  try {
+    load_kit((folder / "nokit.toml").string());
+    FAIL() << "files of unequal headers made one corner";
+  } catch (const liberty::Error& error) {
+    EXPECT_EQ(error.where().file, (folder / "o21ai.lib.gz").string()) << error.what();
+    EXPECT_NE(std::string(error.what()).find("differ from those of " + (folder / "inv.lib").string()),
+              std::string::npos)
+        << error.what();
+  }
+
+  write_gzipped(folder / "both.lib.gz", library_with("nokit_inv"));
+  nokit::write(folder / "twice.toml", on_files({folder / "inv.lib", folder / "both.lib.gz"}));
+  Kit kit = load_kit((folder / "twice.toml").string());
+  try {
+    kit_grid(kit.corners.at(0), "nokit_inv", "A", "Y");
+    FAIL() << "a cell of two files gave a grid";
+  } catch (const std::runtime_error& error) {
+    EXPECT_NE(std::string(error.what()).find("cell nokit_inv is also in " + (folder / "inv.lib").string()),
+              std::string::npos)
+        << error.what();
+  }
+
+  std::string empty = replaced(base, "liberty = \"" + nokit::cases + "/nokit.lib\"", "liberty = []");
+  expect_kit_error({"no_files", empty, "'liberty' names no file", line_of(empty, "[[corner]]")});
+  std::string number = replaced(base, "liberty = \"" + nokit::cases + "/nokit.lib\"", "liberty = 3");
+  expect_kit_error({"liberty_number", number, "'liberty' must be text or a list of text", line_of(number, "[[corner]]")});
 }
 
 // merge

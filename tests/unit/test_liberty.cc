@@ -10,6 +10,7 @@
 #include <thread>
 
 #include <unistd.h>
+#include <zlib.h>
 
 #include "liberty/model.h"
 
@@ -81,6 +82,38 @@ const liberty::Group& must_child(const liberty::Group& group, const std::string&
   if (!found)
     throw std::runtime_error("no " + type + " (" + name + ") in " + group.type + " " + group.name());
   return *found;
+}
+
+// text as gzip writes it, in one member or split into two
+std::string gzipped(const std::string& text, bool two_members = false) {
+  std::string packed;
+  auto member = [&](const std::string& part) {
+    uLong bound = compressBound(part.size()) + 32;
+    std::string out(bound, '\0');
+    z_stream stream{};
+    deflateInit2(&stream, 6, Z_DEFLATED, 16 + MAX_WBITS, 8, Z_DEFAULT_STRATEGY);
+    stream.next_in = reinterpret_cast<Bytef*>(const_cast<char*>(part.data()));
+    stream.avail_in = part.size();
+    stream.next_out = reinterpret_cast<Bytef*>(out.data());
+    stream.avail_out = out.size();
+    deflate(&stream, Z_FINISH);
+    out.resize(out.size() - stream.avail_out);
+    deflateEnd(&stream);
+    packed += out;
+  };
+  if (!two_members) {
+    member(text);
+    return packed;
+  }
+  member(text.substr(0, text.size() / 2));
+  member(text.substr(text.size() / 2));
+  return packed;
+}
+
+std::string scratch_file(const std::string& name, const std::string& bytes) {
+  std::string path = testing::TempDir() + "liberty_" + std::to_string(::getpid()) + "_" + name;
+  std::ofstream(path, std::ios::binary) << bytes;
+  return path;
 }
 
 }  // namespace
@@ -162,6 +195,48 @@ TEST(LibertyRead, TextAndFileGiveTheSameTree) {
   expect_same_tree(from_file, from_text);
   EXPECT_EQ(from_text.where.file, "small.lib");
   EXPECT_EQ(from_file.where.file, path);
+}
+
+// a gzipped file is recognised by its first bytes, whatever its name
+TEST(LibertyRead, GzippedFileGivesTheSameTree) {
+  std::string text = slurp(case_path("small.lib"));
+  liberty::Group plain = liberty::read_file(case_path("small.lib"));
+  for (bool two_members : {false, true}) {
+    std::string path = scratch_file(two_members ? "two.lib" : "one.lib.gz", gzipped(text, two_members));
+    expect_same_tree(plain, liberty::read_file(path));
+  }
+}
+
+TEST(LibertyGarbled, CutOrDamagedGzipFailsWithItsName) {
+  std::string packed = gzipped(slurp(case_path("small.lib")));
+  std::string cut = scratch_file("cut.lib.gz", packed.substr(0, packed.size() / 2));
+  std::string damaged = packed;
+  for (std::size_t at = 12; at < 40 && at < damaged.size(); ++at) damaged[at] = static_cast<char>(~damaged[at]);
+  std::string bad = scratch_file("damaged.lib.gz", damaged);
+  for (const std::string& path : {cut, bad}) {
+    try {
+      liberty::read_file(path);
+      ADD_FAILURE() << path << " was read without error";
+    } catch (const liberty::Error& error) {
+      EXPECT_EQ(error.where().file, path);
+      EXPECT_EQ(std::string(error.what()).rfind(path + ":", 0), 0u) << error.what();
+    }
+  }
+}
+
+// a gzipped file whose text is garbled fails at its line as the plain file does
+TEST(LibertyGarbled, GzippedTextFailsAtItsLine) {
+  std::string path = scratch_file("brace.lib.gz", gzipped(slurp(case_path("missing_brace.lib"))));
+  try {
+    liberty::read_file(path);
+    ADD_FAILURE() << "garbled gzip text was read";
+  } catch (const liberty::Error& error) {
+    try {
+      liberty::read_file(case_path("missing_brace.lib"));
+    } catch (const liberty::Error& plain) {
+      EXPECT_EQ(error.where().line, plain.where().line) << error.what();
+    }
+  }
 }
 
 TEST(LibertyRead, ThreadsEachParseTheirOwnFile) {

@@ -88,9 +88,18 @@ void check_step(const CellCase& item, const std::string& name, bool fastest) {
   for (bool rise : {false, true}) {
     auto normal = setup.characteriser.measure_arc(job, 0, 0, rise, points, 1);
     auto fine = setup.characteriser.measure_arc(job, 0, 0, rise, points, 0.1);
+    liberty::Edge edge = rise ? liberty::Edge::rise : liberty::Edge::fall;
+    struct Measured {
+      double delay;
+      double slew;
+    };
+    auto at = [&](const StateTables& tables, const Point& point) {
+      return Measured{tables.at(liberty::delay_quantity(edge)).at(point),
+                      tables.at(liberty::slew_quantity(edge)).at(point)};
+    };
     for (const auto& point : points) {
-      const Measured& a = normal.at(point);
-      const Measured& b = fine.at(point);
+      Measured a = at(normal, point);
+      Measured b = at(fine, point);
       EXPECT_GT(b.slew, 0);
       bool miss = std::fabs(a.delay - b.delay) > std::max(0.005 * std::fabs(b.delay), 0.2e-12) ||
                   std::fabs(a.slew - b.slew) > std::max(0.005 * std::fabs(b.slew), 0.2e-12);

@@ -14,12 +14,27 @@ using namespace idelcalc::characterise;
 
 namespace {
 
+using liberty::Edge;
+using liberty::Quantity;
+
 // a table that bilinear interpolation reproduces on any grid
-PointValues plane(const std::vector<double>& slews, const std::vector<double>& loads, double offset) {
-  PointValues values;
+StateTables plane(const std::vector<double>& slews, const std::vector<double>& loads, double offset) {
+  StateTables values;
   for (double s : slews)
-    for (double l : loads) values[{s, l}] = {offset + 10e-12 * s + 5e-12 * l, 20e-12 + 2e-12 * s};
+    for (double l : loads) record(values, Edge::rise, {s, l}, offset + 10e-12 * s + 5e-12 * l, 20e-12 + 2e-12 * s);
   return values;
+}
+
+void put(StateTables& tables, const Point& point, double delay, double slew) {
+  record(tables, Edge::rise, point, delay, slew);
+}
+
+// every table of the states, as the refinement judges them
+std::vector<const Samples*> every(const std::vector<const StateTables*>& states) {
+  std::vector<const Samples*> out;
+  for (const StateTables* state : states)
+    for (const auto& [quantity, samples] : *state) out.push_back(&samples);
+  return out;
 }
 
 const std::vector<double> grid = {0, 2};
@@ -43,13 +58,13 @@ void expect_axis(const std::vector<double>& axis, const std::vector<double>& exp
   for (size_t i = 0; i < axis.size(); ++i) EXPECT_NEAR(axis[i], expected[i], 1e-9 * expected.back()) << "index " << i;
 }
 
-const Measured* near(const PointValues& values, double slew, double load) {
+const double* near(const Samples& values, double slew, double load) {
   for (const auto& [point, value] : values)
     if (std::fabs(point.first - slew) < 1e-18 && std::fabs(point.second - load) < 1e-21) return &value;
   return nullptr;
 }
 
-bool simulated(const PointValues& values, double slew, double load) { return near(values, slew, load) != nullptr; }
+bool has_point(const Samples& values, double slew, double load) { return near(values, slew, load) != nullptr; }
 
 // u and w are the slew and load as parts of the kit grid
 const std::string u = "((p - 10) / 160)";
@@ -89,30 +104,30 @@ const PairTables& tables_of(const CellJob& job, const std::string& input) {
 // one state or one edge missing, in either place of the list
 
 TEST(Refinement, OnlyTheSecondStateMissesInEitherOrder) {
-  PointValues plain = plane(with_middle, with_middle, 100e-12);
-  PointValues bent = plain;
-  bent[{1, 0}].delay += 6e-12;
+  StateTables plain = plane(with_middle, with_middle, 100e-12);
+  StateTables bent = plain;
+  bent[Quantity::cell_rise][{1, 0}] += 6e-12;
   for (bool bent_first : {false, true}) {
     SCOPED_TRACE(bent_first ? "bent state first" : "bent state second");
-    std::vector<const PointValues*> states = {&plain, &bent};
+    std::vector<const StateTables*> states = {&plain, &bent};
     if (bent_first) std::swap(states[0], states[1]);
-    Refinement added = decide_refinement(grid, grid, {1}, {1}, states);
+    Refinement added = decide_refinement(grid, grid, {1}, {1}, every(states));
     EXPECT_EQ(added.slews, (std::vector<double>{1}));
     EXPECT_TRUE(added.loads.empty());
   }
-  Refinement none = decide_refinement(grid, grid, {1}, {1}, {&plain, &plain});
+  Refinement none = decide_refinement(grid, grid, {1}, {1}, every({&plain, &plain}));
   EXPECT_TRUE(none.slews.empty() && none.loads.empty());
 }
 
 TEST(Refinement, OnlyOneEdgeMissesInEitherOrder) {
-  PointValues fall = plane(with_middle, with_middle, 100e-12);
-  PointValues rise = plane(with_middle, with_middle, 140e-12);
-  rise[{0, 1}].slew -= 3e-12;
+  StateTables fall = plane(with_middle, with_middle, 100e-12);
+  StateTables rise = plane(with_middle, with_middle, 140e-12);
+  rise[Quantity::rise_transition][{0, 1}] -= 3e-12;
   for (bool rise_first : {false, true}) {
     SCOPED_TRACE(rise_first ? "rise first" : "fall first");
-    std::vector<const PointValues*> edges = {&fall, &rise};
+    std::vector<const StateTables*> edges = {&fall, &rise};
     if (rise_first) std::swap(edges[0], edges[1]);
-    Refinement added = decide_refinement(grid, grid, {1}, {1}, edges);
+    Refinement added = decide_refinement(grid, grid, {1}, {1}, every(edges));
     EXPECT_TRUE(added.slews.empty());
     EXPECT_EQ(added.loads, (std::vector<double>{1}));
   }
@@ -121,44 +136,47 @@ TEST(Refinement, OnlyOneEdgeMissesInEitherOrder) {
 // the default group's table, the slowest state at every point
 
 TEST(Refinement, SlowestTableTakesEachPointFromItsSlowestStateInBothOrders) {
-  PointValues first, second;
-  first[{1, 1}] = {30e-12, 5e-12};
-  second[{1, 1}] = {20e-12, 7e-12};
-  first[{2, 1}] = {40e-12, 6e-12};
-  second[{2, 1}] = {50e-12, 9e-12};
+  StateTables first, second;
+  put(first, {1, 1}, 30e-12, 5e-12);
+  put(second, {1, 1}, 20e-12, 7e-12);
+  put(first, {2, 1}, 40e-12, 6e-12);
+  put(second, {2, 1}, 50e-12, 9e-12);
   for (bool swapped : {false, true}) {
     SCOPED_TRACE(swapped ? "second listed first" : "first listed first");
-    std::vector<const PointValues*> states = {&first, &second};
+    std::vector<const StateTables*> states = {&first, &second};
     if (swapped) std::swap(states[0], states[1]);
-    PointValues slowest = slowest_table(states);
+    StateTables slowest = slowest_table(states, Edge::rise);
     ASSERT_EQ(slowest.size(), 2u);
-    EXPECT_EQ(slowest.at({1, 1}).delay, 30e-12);
-    EXPECT_EQ(slowest.at({1, 1}).slew, 5e-12);
-    EXPECT_EQ(slowest.at({2, 1}).delay, 50e-12);
-    EXPECT_EQ(slowest.at({2, 1}).slew, 9e-12);
+    ASSERT_EQ(slowest.at(Quantity::cell_rise).size(), 2u);
+    EXPECT_EQ(slowest.at(Quantity::cell_rise).at({1, 1}), 30e-12);
+    EXPECT_EQ(slowest.at(Quantity::rise_transition).at({1, 1}), 5e-12);
+    EXPECT_EQ(slowest.at(Quantity::cell_rise).at({2, 1}), 50e-12);
+    EXPECT_EQ(slowest.at(Quantity::rise_transition).at({2, 1}), 9e-12);
   }
-  PointValues short_state;
-  short_state[{1, 1}] = {1e-12, 1e-12};
-  EXPECT_THROW(slowest_table({&first, &short_state}), std::logic_error);
-  EXPECT_THROW(slowest_table({}), std::logic_error);
+  StateTables short_state;
+  put(short_state, {1, 1}, 1e-12, 1e-12);
+  EXPECT_THROW(slowest_table({&first, &short_state}, Edge::rise), std::logic_error);
+  EXPECT_THROW(slowest_table({}, Edge::rise), std::logic_error);
 }
 
 // two planes that cross: each state is exact on any grid, their upper envelope is not
 TEST(Refinement, CrossingStatesMissOnlyInTheirSlowestTable) {
-  PointValues rising, falling;
+  StateTables rising, falling;
   for (double s : with_middle)
     for (double l : with_middle) {
-      rising[{s, l}] = {100e-12 + 20e-12 * s, 30e-12};
-      falling[{s, l}] = {140e-12 - 20e-12 * s, 30e-12};
+      put(rising, {s, l}, 100e-12 + 20e-12 * s, 30e-12);
+      put(falling, {s, l}, 140e-12 - 20e-12 * s, 30e-12);
     }
-  Refinement alone = decide_refinement(grid, grid, {1}, {1}, {&rising, &falling});
+  Refinement alone = decide_refinement(grid, grid, {1}, {1}, every({&rising, &falling}));
   EXPECT_TRUE(alone.slews.empty() && alone.loads.empty());
   for (bool swapped : {false, true}) {
-    std::vector<const PointValues*> states = {&rising, &falling};
+    std::vector<const StateTables*> states = {&rising, &falling};
     if (swapped) std::swap(states[0], states[1]);
     // 120 ps at the middle slew against 140 ps interpolated
-    PointValues slowest = slowest_table(states);
-    Refinement added = decide_refinement(grid, grid, {1}, {1}, {states[0], states[1]}, {}, {&slowest});
+    StateTables slowest = slowest_table(states, Edge::rise);
+    std::vector<const Samples*> judged = every(states);
+    judged.push_back(&slowest.at(Quantity::cell_rise));
+    Refinement added = decide_refinement(grid, grid, {1}, {1}, judged);
     EXPECT_EQ(added.slews, (std::vector<double>{1})) << (swapped ? "falling first" : "rising first");
   }
 }
@@ -166,18 +184,20 @@ TEST(Refinement, CrossingStatesMissOnlyInTheirSlowestTable) {
 // where the slowest state changes, the default group's slew jumps to the other state's slew; only
 // its delay is judged, because no added index value removes a jump
 TEST(Refinement, SlowestTableIsJudgedOnItsDelayAlone) {
-  PointValues first, second;
+  StateTables first, second;
   for (double s : with_middle)
     for (double l : with_middle) {
-      first[{s, l}] = {100e-12 + 0.1e-12 * s, 30e-12};
-      second[{s, l}] = {100.1e-12 - 0.1e-12 * s, 60e-12};
+      put(first, {s, l}, 100e-12 + 0.1e-12 * s, 30e-12);
+      put(second, {s, l}, 100.1e-12 - 0.1e-12 * s, 60e-12);
     }
-  PointValues slowest = slowest_table({&first, &second});
-  ASSERT_EQ(slowest.at({0, 0}).slew, 60e-12);
-  ASSERT_EQ(slowest.at({2, 0}).slew, 30e-12);
-  Refinement added = decide_refinement(grid, grid, {1}, {1}, {&first, &second}, {}, {&slowest});
+  StateTables slowest = slowest_table({&first, &second}, Edge::rise);
+  ASSERT_EQ(slowest.at(Quantity::rise_transition).at({0, 0}), 60e-12);
+  ASSERT_EQ(slowest.at(Quantity::rise_transition).at({2, 0}), 30e-12);
+  std::vector<const Samples*> judged = every({&first, &second});
+  judged.push_back(&slowest.at(Quantity::cell_rise));
+  Refinement added = decide_refinement(grid, grid, {1}, {1}, judged);
   EXPECT_TRUE(added.slews.empty() && added.loads.empty());
-  Refinement with_slew = decide_refinement(grid, grid, {1}, {1}, {&first, &second, &slowest});
+  Refinement with_slew = decide_refinement(grid, grid, {1}, {1}, every({&first, &second, &slowest}));
   EXPECT_FALSE(with_slew.slews.empty());
 }
 
@@ -207,8 +227,10 @@ TEST(Refinement, RoundLimitStopsARefinementThatNeverSettles) {
     EXPECT_EQ(tables.added_points, 2 * (parts - 1));
 
     // the candidates of the next round are never simulated
-    for (const auto& edge : tables.values[0]) EXPECT_EQ(edge.size(), static_cast<size_t>((parts + 1) * (parts + 1)));
-    EXPECT_FALSE(simulated(tables.values[0][1], slews_at({0.5 / parts})[0], loads_at({0})[0]));
+    ASSERT_EQ(tables.values[0].size(), 4u);
+    for (const auto& [quantity, samples] : tables.values[0])
+      EXPECT_EQ(samples.size(), static_cast<size_t>((parts + 1) * (parts + 1))) << liberty::group_name(quantity);
+    EXPECT_FALSE(has_point(tables.values[0].at(Quantity::cell_rise), slews_at({0.5 / parts})[0], loads_at({0})[0]));
   }
   EXPECT_EQ(SweepOptions{}.refinement_steps, 3);
 }
@@ -228,13 +250,13 @@ TEST(Refinement, AroundStepSimulatesTheHalvesBesideEachAddedValue) {
   // a miss where a slew and a load candidate cross adds both, so the load axis follows the slew misses
   expect_axis(tables.loads, loads_at({0, 0.25, 0.5, 0.75, 1}));
 
-  const PointValues& fall = tables.values[0][0];
+  const Samples& fall = tables.values[0].at(Quantity::cell_fall);
   double load = loads_at({0})[0];
-  EXPECT_TRUE(simulated(fall, slews_at({0.75})[0], load));
-  EXPECT_TRUE(simulated(fall, slews_at({0.125})[0], load));
-  EXPECT_TRUE(simulated(fall, slews_at({0.375})[0], load));
-  EXPECT_FALSE(simulated(fall, slews_at({0.625})[0], load));
-  EXPECT_FALSE(simulated(fall, slews_at({0.875})[0], load));
+  EXPECT_TRUE(has_point(fall, slews_at({0.75})[0], load));
+  EXPECT_TRUE(has_point(fall, slews_at({0.125})[0], load));
+  EXPECT_TRUE(has_point(fall, slews_at({0.375})[0], load));
+  EXPECT_FALSE(has_point(fall, slews_at({0.625})[0], load));
+  EXPECT_FALSE(has_point(fall, slews_at({0.875})[0], load));
 }
 
 // B1 of nokit_o21ai has three negative states; one of them misses at the slew midpoint on one edge
@@ -284,9 +306,9 @@ TEST(Refinement, DefaultGroupThatBendsAddsTheMidpointInBothOrders) {
     double middle = slews_at({0.5})[0], load = loads_at({0})[0];
     double slowest = 0;
     for (const auto& state : values) {
-      const Measured* found = near(state[0], middle, load);
+      const double* found = near(state.at(Quantity::cell_fall), middle, load);
       ASSERT_NE(found, nullptr);
-      slowest = std::max(slowest, found->delay);
+      slowest = std::max(slowest, *found);
     }
     EXPECT_NEAR(slowest, 120e-12, 1e-15);
   }

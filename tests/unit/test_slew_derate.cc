@@ -24,7 +24,9 @@ std::string read(const nokit::fs::path& path) {
 }
 
 struct ArcRun {
-  Measured measured;
+  StateTables measured;
+  double delay = 0;
+  double slew = 0;
   std::string ramp;  // the deck's alter line of the input source
   double raw_slew = 0;
 };
@@ -46,7 +48,10 @@ ArcRun measure(const Kit& kit, double derate, double slew, double load, bool ris
   characteriser.derive_logic({&job});
 
   ArcRun run;
-  run.measured = characteriser.measure_arc(job, 0, 0, rise, {{slew, load}}, 1).at({slew, load});
+  run.measured = characteriser.measure_arc(job, 0, 0, rise, {{slew, load}}, 1);
+  liberty::Edge edge = rise ? liberty::Edge::rise : liberty::Edge::fall;
+  run.delay = run.measured.at(liberty::delay_quantity(edge)).at({slew, load});
+  run.slew = run.measured.at(liberty::slew_quantity(edge)).at({slew, load});
   std::string deck = read(kept / "deck.sp");
   std::smatch found;
   if (std::regex_search(deck, found, std::regex("alter @vin\\[pwl\\] = \\[[^\\]]*\\]"))) run.ramp = found.str();
@@ -81,13 +86,13 @@ TEST(SlewDerate, HalfDerateReachesTheArcDeck) {
     EXPECT_EQ(std::stod(found[1]), rise ? 1.2 : 0.0);
     EXPECT_EQ(std::stod(found[4]), rise ? 0.0 : 1.2);
     EXPECT_NEAR(end - start, slew * 0.5 / 0.6, 1e-8 * slew);
-    EXPECT_DOUBLE_EQ(half.measured.slew, half.raw_slew / 0.5);
+    EXPECT_DOUBLE_EQ(half.slew, half.raw_slew / 0.5);
 
     // the same ramp at a derate of 1 is the table slew of half the value, and gives the same edge
     ArcRun whole = measure(kit, 1, slew / 2, load, rise, std::string("derate_whole_") + (rise ? "rise" : "fall"));
     EXPECT_EQ(whole.ramp, half.ramp);
-    EXPECT_DOUBLE_EQ(whole.measured.slew, whole.raw_slew);
-    EXPECT_NEAR(half.measured.slew, 2 * whole.measured.slew, 1e-6 * whole.measured.slew);
-    EXPECT_NEAR(half.measured.delay, whole.measured.delay, 1e-15);
+    EXPECT_DOUBLE_EQ(whole.slew, whole.raw_slew);
+    EXPECT_NEAR(half.slew, 2 * whole.slew, 1e-6 * whole.slew);
+    EXPECT_NEAR(half.delay, whole.delay, 1e-15);
   }
 }

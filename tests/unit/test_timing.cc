@@ -70,7 +70,7 @@ bool evaluate(const std::string& text, const std::map<std::string, bool>& levels
 
 // cell_rise: slews 0.1 0.2 0.4 ns by loads 0.01 0.02 0.05 pF, rows 0.10 0.16 0.31 / 0.13 0.21 0.38 / 0.19 0.30 0.52
 TEST(TimingTable, OffTheGridInBothAxes) {
-  const Table& table = *group(tables(), "nokit_tables", "Y", 0).cell_rise;
+  const Table& table = *group(tables(), "nokit_tables", "Y", 0).table(Quantity::cell_rise);
 
   // slew 0.125 in the first interval (0.25), load 0.018 in the first (0.8):
   // 0.75*0.2*0.10 + 0.75*0.8*0.16 + 0.25*0.2*0.13 + 0.25*0.8*0.21
@@ -78,7 +78,7 @@ TEST(TimingTable, OffTheGridInBothAxes) {
 }
 
 TEST(TimingTable, LastInterval) {
-  const Table& table = *group(tables(), "nokit_tables", "Y", 0).cell_rise;
+  const Table& table = *group(tables(), "nokit_tables", "Y", 0).table(Quantity::cell_rise);
 
   // slew 0.35 at 0.75 of 0.2..0.4, load 0.026 at 0.2 of 0.02..0.05:
   // 0.25*0.8*0.21 + 0.25*0.2*0.38 + 0.75*0.8*0.30 + 0.75*0.2*0.52
@@ -86,7 +86,7 @@ TEST(TimingTable, LastInterval) {
 }
 
 TEST(TimingTable, BeyondBothEnds) {
-  const Table& table = *group(tables(), "nokit_tables", "Y", 0).cell_rise;
+  const Table& table = *group(tables(), "nokit_tables", "Y", 0).table(Quantity::cell_rise);
 
   // slew 0.5 at 1.5 of the last interval, load 0.005 at -0.5 of the first:
   // -0.5*1.5*0.13 + -0.5*-0.5*0.21 + 1.5*1.5*0.19 + 1.5*-0.5*0.30
@@ -98,7 +98,7 @@ TEST(TimingTable, BeyondBothEnds) {
 }
 
 TEST(TimingTable, OnTheGrid) {
-  const Table& table = *group(tables(), "nokit_tables", "Y", 0).cell_rise;
+  const Table& table = *group(tables(), "nokit_tables", "Y", 0).table(Quantity::cell_rise);
   EXPECT_NEAR(ns(table.lookup(0.1e-9, 0.01e-12)), 0.10, 1e-12);
   EXPECT_NEAR(ns(table.lookup(0.2e-9, 0.02e-12)), 0.21, 1e-12);
   EXPECT_NEAR(ns(table.lookup(0.4e-9, 0.05e-12)), 0.52, 1e-12);
@@ -108,19 +108,21 @@ TEST(TimingTable, OnTheGrid) {
 // cell_fall holds the same table with load as variable_1 and the template's index
 TEST(TimingTable, LoadAsFirstVariable) {
   const TimingGroup& timing = group(tables(), "nokit_tables", "Y", 0);
-  ASSERT_EQ(timing.cell_fall->axes.size(), 2u);
-  EXPECT_EQ(timing.cell_fall->axes[0].variable, Variable::load);
-  EXPECT_EQ(timing.cell_fall->axes[1].variable, Variable::input_slew);
+  const Table& fall = *timing.table(Quantity::cell_fall);
+  const Table& rise = *timing.table(Quantity::cell_rise);
+  ASSERT_EQ(fall.axes.size(), 2u);
+  EXPECT_EQ(fall.axes[0].variable, Variable::load);
+  EXPECT_EQ(fall.axes[1].variable, Variable::input_slew);
   for (auto [slew, load] : std::vector<std::pair<double, double>>{
            {0.125e-9, 0.018e-12}, {0.35e-9, 0.026e-12}, {0.5e-9, 0.005e-12}, {0.05e-9, 0.08e-12}, {0.2e-9, 0.02e-12}})
-    EXPECT_NEAR(ns(timing.cell_fall->lookup(slew, load)), ns(timing.cell_rise->lookup(slew, load)), 1e-12)
+    EXPECT_NEAR(ns(fall.lookup(slew, load)), ns(rise.lookup(slew, load)), 1e-12)
         << slew << " " << load;
-  EXPECT_NEAR(ns(timing.cell_fall->lookup(0.125e-9, 0.018e-12)), 0.1595, 1e-12);
+  EXPECT_NEAR(ns(fall.lookup(0.125e-9, 0.018e-12)), 0.1595, 1e-12);
 }
 
 // rise_transition on slew only: 0.05 0.09 0.20 at 0.1 0.2 0.4 ns
 TEST(TimingTable, OneDimensionalOnSlew) {
-  const Table& table = *group(tables(), "nokit_tables", "Y", 0).rise_transition;
+  const Table& table = *group(tables(), "nokit_tables", "Y", 0).table(Quantity::rise_transition);
   EXPECT_NEAR(ns(table.lookup(0.15e-9, 0.0)), 0.07, 1e-12);
   EXPECT_NEAR(ns(table.lookup(0.3e-9, 1e-12)), 0.145, 1e-12);
   EXPECT_NEAR(ns(table.lookup(0.6e-9, 0.0)), -1 * 0.09 + 2 * 0.20, 1e-12);
@@ -129,14 +131,14 @@ TEST(TimingTable, OneDimensionalOnSlew) {
 
 // fall_transition on load only: 0.04 0.07 0.16 at 0.01 0.02 0.05 pF
 TEST(TimingTable, OneDimensionalOnLoad) {
-  const Table& table = *group(tables(), "nokit_tables", "Y", 0).fall_transition;
+  const Table& table = *group(tables(), "nokit_tables", "Y", 0).table(Quantity::fall_transition);
   EXPECT_NEAR(ns(table.lookup(5e-9, 0.035e-12)), 0.115, 1e-12);
   EXPECT_NEAR(ns(table.lookup(0.0, 0.001e-12)), 1.9 * 0.04 - 0.9 * 0.07, 1e-12);
   EXPECT_NEAR(ns(table.lookup(0.0, 0.08e-12)), -1 * 0.07 + 2 * 0.16, 1e-12);
 }
 
 TEST(TimingTable, Scalar) {
-  const Table& table = *group(tables(), "nokit_tables", "Y", 1).cell_rise;
+  const Table& table = *group(tables(), "nokit_tables", "Y", 1).table(Quantity::cell_rise);
   EXPECT_TRUE(table.axes.empty());
   EXPECT_NEAR(ns(table.lookup(0.0, 0.0)), 0.042, 1e-12);
   EXPECT_NEAR(ns(table.lookup(3e-9, 1e-12)), 0.042, 1e-12);
@@ -144,7 +146,7 @@ TEST(TimingTable, Scalar) {
 
 // the table's own two-point index replaces the template's three points
 TEST(TimingTable, OwnIndexOverridesTemplate) {
-  const Table& table = *group(tables(), "nokit_tables", "Y", 1).cell_fall;
+  const Table& table = *group(tables(), "nokit_tables", "Y", 1).table(Quantity::cell_fall);
   ASSERT_EQ(table.axes[0].points.size(), 2u);
 
   // 0.75*0.2*0.1 + 0.75*0.8*0.2 + 0.25*0.2*0.3 + 0.25*0.8*0.4
@@ -160,7 +162,7 @@ TEST(TimingTable, LibraryUnits) {
   EXPECT_DOUBLE_EQ(library.time_unit, 1e-12);
   EXPECT_DOUBLE_EQ(library.capacitance_unit, 1e-15);
   const TimingGroup& timing = library.cells.at(0).pin("Y")->timing.at(0);
-  EXPECT_NEAR(ns(timing.cell_rise->lookup(0.125e-9, 0.018e-12)), 0.1595, 1e-12);
+  EXPECT_NEAR(ns(timing.table(Quantity::cell_rise)->lookup(0.125e-9, 0.018e-12)), 0.1595, 1e-12);
   const Pin& input = *library.cells.at(0).pin("A");
   EXPECT_DOUBLE_EQ(*input.load(Edge::rise), 2.5e-15);
   EXPECT_DOUBLE_EQ(*input.load(Edge::fall), 2e-15);
@@ -245,16 +247,16 @@ TEST(TimingArc, WhenGroupOfEachSense) {
   EXPECT_EQ(choice.sense, Sense::positive_unate);
   EXPECT_EQ(choice.output_edge, Edge::rise);
   EXPECT_EQ(choice.group->when->text(), "!B");
-  EXPECT_NEAR(ns(choice.group->cell_rise->lookup(0, 0)), 0.011, 1e-12);
+  EXPECT_NEAR(ns(choice.group->table(Quantity::cell_rise)->lookup(0, 0)), 0.011, 1e-12);
 
   choice = choose_arc(xor2, "A", "Y", Edge::rise, {{"B", true}});
   EXPECT_EQ(choice.sense, Sense::negative_unate);
   EXPECT_EQ(choice.output_edge, Edge::fall);
-  EXPECT_NEAR(ns(choice.group->cell_fall->lookup(0, 0)), 0.014, 1e-12);
+  EXPECT_NEAR(ns(choice.group->table(Quantity::cell_fall)->lookup(0, 0)), 0.014, 1e-12);
 
   choice = choose_arc(xor2, "A", "Y", Edge::fall, {{"B", true}});
   EXPECT_EQ(choice.output_edge, Edge::rise);
-  EXPECT_NEAR(ns(choice.group->cell_rise->lookup(0, 0)), 0.013, 1e-12);
+  EXPECT_NEAR(ns(choice.group->table(Quantity::cell_rise)->lookup(0, 0)), 0.013, 1e-12);
 }
 
 // two groups without when of opposite sense, in both orders: the function decides
@@ -264,12 +266,12 @@ TEST(TimingArc, DefaultPairFollowsTheFunction) {
     ArcChoice choice = choose_arc(xnor2, "A", "Y", Edge::rise, {{"B", false}});
     EXPECT_EQ(choice.sense, Sense::negative_unate) << name;
     EXPECT_EQ(choice.output_edge, Edge::fall) << name;
-    EXPECT_NEAR(ns(choice.group->cell_fall->lookup(0, 0)), 0.024, 1e-12) << name;
+    EXPECT_NEAR(ns(choice.group->table(Quantity::cell_fall)->lookup(0, 0)), 0.024, 1e-12) << name;
 
     choice = choose_arc(xnor2, "A", "Y", Edge::rise, {{"B", true}});
     EXPECT_EQ(choice.sense, Sense::positive_unate) << name;
     EXPECT_EQ(choice.output_edge, Edge::rise) << name;
-    EXPECT_NEAR(ns(choice.group->cell_rise->lookup(0, 0)), 0.021, 1e-12) << name;
+    EXPECT_NEAR(ns(choice.group->table(Quantity::cell_rise)->lookup(0, 0)), 0.021, 1e-12) << name;
   }
 }
 
@@ -278,12 +280,12 @@ TEST(TimingArc, WhenReplacesDefault) {
   const Cell& mux2 = cell(arcs(), "nokit_mux2");
   ArcChoice choice = choose_arc(mux2, "A0", "X", Edge::rise, {{"S", false}, {"A1", false}});
   ASSERT_TRUE(choice.group->when);
-  EXPECT_NEAR(ns(choice.group->cell_rise->lookup(0, 0)), 0.031, 1e-12);
+  EXPECT_NEAR(ns(choice.group->table(Quantity::cell_rise)->lookup(0, 0)), 0.031, 1e-12);
 
   // no when holds
   choice = choose_arc(mux2, "A0", "X", Edge::rise, {{"S", false}, {"A1", true}});
   EXPECT_FALSE(choice.group->when);
-  EXPECT_NEAR(ns(choice.group->cell_rise->lookup(0, 0)), 0.032, 1e-12);
+  EXPECT_NEAR(ns(choice.group->table(Quantity::cell_rise)->lookup(0, 0)), 0.032, 1e-12);
 }
 
 TEST(TimingArc, NoArcFails) {

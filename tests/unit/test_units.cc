@@ -3,6 +3,8 @@
 #include <algorithm>
 #include <string>
 
+#include "characterise/kit.h"
+#include "liberty/library.h"
 #include "nokit_bench.h"
 #include "spice/netlist.h"
 #include "testfiles.h"
@@ -15,6 +17,12 @@ using units::Unit;
 namespace fs = std::filesystem;
 
 namespace {
+
+std::string replaced(std::string text, const std::string& from, const std::string& to) {
+  auto at = text.find(from);
+  if (at == std::string::npos) throw std::logic_error("'" + from + "' is not in the text");
+  return text.replace(at, from.size(), to);
+}
 
 // the error must start with the file and line and quote the text
 template <typename Read>
@@ -95,7 +103,7 @@ TEST(Units, PlainNumbers) {
   EXPECT_FALSE(units::number("nan"));
 }
 
-// 1.2qq as a capacitance in each reader
+// 1.2qq as a capacitance in each reader: the chain case, the netlist, the library and the kit
 
 TEST(GarbledUnit, ChainCase) {
   auto folder = testfiles::folder("idelcalc_units_", "chain");
@@ -109,4 +117,29 @@ TEST(GarbledUnit, Netlist) {
   std::string path = (folder / "cells.spice").string();
   nokit::write(path, ".subckt nokit_inv A Y\nC1 A Y 0.1f\nC2 A Y 1.2qq\n.ends\n");
   expect_located([&] { spice::import_subckt(path, "nokit_inv"); }, path, 3, "1.2qq");
+}
+
+TEST(GarbledUnit, Library) {
+  auto folder = testfiles::folder("idelcalc_units_", "library");
+  std::string path = (folder / "nokit.lib").string();
+  std::string text = testfiles::read(nokit::cases + "/nokit.lib");
+  nokit::write(path, replaced(text, "capacitive_load_unit (1, pf);", "capacitive_load_unit (1.2, qq);"));
+  expect_located([&] { liberty::read_library(path); }, path, 7, "1.2qq");
+}
+
+TEST(GarbledUnit, Kit) {
+  auto folder = testfiles::folder("idelcalc_units_", "kit");
+  std::string liberty = (folder / "nokit.lib").string();
+  std::string text = testfiles::read(nokit::cases + "/nokit.lib");
+  nokit::write(liberty, replaced(text, "capacitive_load_unit (1, pf);", "capacitive_load_unit (1.2, qq);"));
+  std::string description = nokit::description(folder / "model.json");
+  std::string kit = (folder / "nokit.toml").string();
+  nokit::write(kit, replaced(description, nokit::cases + "/nokit.lib", liberty));
+  expect_located([&] { characterise::load_kit(kit); }, liberty, 7, "1.2qq");
+
+  // a supply level is a voltage of the description
+  nokit::write(kit, replaced(description, "level = \"0\"", "level = \"1.2qq\""));
+  auto vss = description.begin() + description.find("VSS = ");
+  int line = 1 + static_cast<int>(std::count(description.begin(), vss, '\n'));
+  expect_located([&] { characterise::load_kit(kit); }, kit, line, "1.2qq");
 }

@@ -64,7 +64,9 @@ CellJob nor2_job(const std::string& cell, bool one_index = false) {
     tables.values.resize(1);
     for (int rise = 0; rise < 2; ++rise)
       for (double s : tables.slews)
-        for (double l : loads) tables.values[0][rise][{s, l}] = {delay_of(s, l, rise, input), slew_of(s, l, rise, input)};
+        for (double l : loads)
+          record(tables.values[0], rise ? liberty::Edge::rise : liberty::Edge::fall, {s, l},
+                 delay_of(s, l, rise, input), slew_of(s, l, rise, input));
     job.tables.push_back(tables);
   }
   return job;
@@ -75,9 +77,9 @@ const Kit& sky130() {
   return kit;
 }
 
-void expect_table(const std::optional<timing::Table>& table, bool delay, bool rise, int input) {
+void expect_table(const timing::Table* table, bool delay, bool rise, int input) {
   const std::vector<double>& slews = input == 1 ? slews_b : ::slews;
-  ASSERT_TRUE(table.has_value());
+  ASSERT_NE(table, nullptr);
   ASSERT_EQ(table->axes.size(), 2u);
   ASSERT_EQ(table->axes[0].points.size(), slews.size());
   ASSERT_EQ(table->axes[1].points.size(), loads.size());
@@ -190,10 +192,10 @@ TEST(WrittenLiberty, CellReadsBackThroughTheCalculator) {
     int input = group.related_pins[0] == "A" ? 0 : 1;
     SCOPED_TRACE(group.related_pins[0] + (group.when ? " conditional" : " default"));
     EXPECT_EQ(group.sense, timing::Sense::negative_unate);
-    expect_table(group.cell_rise, true, true, input);
-    expect_table(group.cell_fall, true, false, input);
-    expect_table(group.rise_transition, false, true, input);
-    expect_table(group.fall_transition, false, false, input);
+    expect_table(group.table(timing::Quantity::cell_rise), true, true, input);
+    expect_table(group.table(timing::Quantity::cell_fall), true, false, input);
+    expect_table(group.table(timing::Quantity::rise_transition), false, true, input);
+    expect_table(group.table(timing::Quantity::fall_transition), false, false, input);
   }
 
   expect_templates_hold_table_indexes(liberty::read_file(path.string()), corner);
@@ -228,10 +230,10 @@ TEST(WrittenLiberty, MergeReplacesTheCellCommentsWithItsOwn) {
   liberty::write_file(files[0], cell_library(sky130(), corner, nor2_job("nokit_nor2a"), command));
   liberty::write_file(files[1], cell_library(sky130(), corner, nor2_job("nokit_nor2b"),
                                              command + " --netlist build/extract/{cell}.spice"));
-  std::vector<liberty::Group> libraries = {liberty::read_file(files[0]), liberty::read_file(files[1])};
+  std::vector<liberty::Library> libraries = {liberty::read_library(files[0]), liberty::read_library(files[1])};
   const std::string merge = "idelcalc merge nokit_nor2a.lib nokit_nor2b.lib";
-  liberty::write_file((folder / "merged.lib").string(), merge_libraries(libraries, files, merge));
-  liberty::write_file((folder / "again.lib").string(), merge_libraries(libraries, files, merge));
+  liberty::write_file((folder / "merged.lib").string(), merge_libraries(libraries, merge));
+  liberty::write_file((folder / "again.lib").string(), merge_libraries(libraries, merge));
   EXPECT_EQ(read(folder / "merged.lib"), read(folder / "again.lib"));
 
   liberty::Group merged = liberty::read_file((folder / "merged.lib").string());
@@ -246,12 +248,13 @@ TEST(WrittenLiberty, MergeReplacesTheCellCommentsWithItsOwn) {
   const timing::Pin* y = library.cell("nokit_nor2b")->pin("Y");
   ASSERT_NE(y, nullptr);
   ASSERT_FALSE(y->timing.empty());
-  expect_table(y->timing.front().cell_rise, true, true, y->timing.front().related_pins.at(0) == "A" ? 0 : 1);
+  expect_table(y->timing.front().table(timing::Quantity::cell_rise), true, true,
+               y->timing.front().related_pins.at(0) == "A" ? 0 : 1);
   expect_read_by_opensta(folder / "merged.lib", folder);
 
   // a header that differs in more than its comment still fails
-  libraries[1].set("nom_voltage", "1.9", false);
-  EXPECT_THROW(merge_libraries(libraries, files, merge), std::runtime_error);
+  libraries[1].tree.set("nom_voltage", "1.9", false);
+  EXPECT_THROW(merge_libraries(libraries, merge), std::runtime_error);
 }
 
 // a template per kit grid with the grid it was given, one template for a grid two inputs share,
@@ -333,19 +336,21 @@ TEST(WrittenLiberty, EveryNumberReadsBackAsWritten) {
 // two files that give one template name two grids do not merge
 TEST(WrittenLiberty, MergeRefusesTwoGridsUnderOneName) {
   const Corner& corner = sky130().corner("tt_025C_1v80");
-  std::vector<std::string> files = {"nokit_nor2a.lib", "nokit_nor2b.lib"};
-  std::vector<liberty::Group> libraries = {cell_library(sky130(), corner, nor2_job("nokit_nor2a"), command),
-                                           cell_library(sky130(), corner, nor2_job("nokit_nor2b"), command)};
-  EXPECT_EQ(merge_libraries(libraries, files, "idelcalc merge").children("lu_table_template").size(), 2u);
+  std::vector<liberty::Library> libraries;
+  libraries.push_back(liberty::build_library(cell_library(sky130(), corner, nor2_job("nokit_nor2a"), command),
+                                             "nokit_nor2a.lib"));
+  libraries.push_back(liberty::build_library(cell_library(sky130(), corner, nor2_job("nokit_nor2b"), command),
+                                             "nokit_nor2b.lib"));
+  EXPECT_EQ(merge_libraries(libraries, "idelcalc merge").children("lu_table_template").size(), 2u);
 
   liberty::Group* shape = nullptr;
-  for (auto& group : libraries[1].groups)
+  for (auto& group : libraries[1].tree.groups)
     if (group.type == "lu_table_template" && !shape) shape = &group;
   ASSERT_NE(shape, nullptr);
   for (auto& attribute : shape->attributes)
     if (attribute.name == "index_2") attribute.values = {{"0.0005, 0.041", true}};
   try {
-    merge_libraries(libraries, files, "idelcalc merge");
+    merge_libraries(libraries, "idelcalc merge");
     ADD_FAILURE() << "two grids under one name merged";
   } catch (const std::runtime_error& error) {
     EXPECT_NE(std::string(error.what()).find("nokit_nor2b.lib: lu_table_template " + shape->name()), std::string::npos)

@@ -1,9 +1,9 @@
-#include "timing/expression.h"
+#include "liberty/expression.h"
 
 #include <cctype>
 #include <set>
 
-namespace idelcalc::timing {
+namespace idelcalc::liberty {
 
 class ExpressionParser {
  public:
@@ -135,4 +135,4 @@ bool Expression::evaluate(int index, const std::map<std::string, bool>& levels) 
   return left != right;
 }
 
-}  // namespace idelcalc::timing
+}  // namespace idelcalc::liberty

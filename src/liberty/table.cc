@@ -1,8 +1,10 @@
-#include "timing/table.h"
+#include "liberty/table.h"
 
 #include <algorithm>
+#include <stdexcept>
+#include <utility>
 
-namespace idelcalc::timing {
+namespace idelcalc::liberty {
 
 namespace {
 
@@ -33,6 +35,14 @@ Outside outside(const std::vector<double>& points, double value) {
 
 }  // namespace
 
+Table Table::on_grid(std::vector<double> slews, std::vector<double> loads, std::vector<double> values) {
+  if (values.size() != slews.size() * loads.size()) throw std::logic_error("grid table values do not fill its index");
+  Table table;
+  table.axes = {{Variable::input_slew, std::move(slews)}, {Variable::load, std::move(loads)}};
+  table.values = std::move(values);
+  return table;
+}
+
 double Table::lookup(double slew, double load) const {
   if (axes.empty()) return values.at(0);
 
@@ -58,4 +68,9 @@ GridPlace Table::place(double slew, double load) const {
   return result;
 }
 
-}  // namespace idelcalc::timing
+double Table::at(std::size_t first, std::size_t second) const {
+  if (axes.size() != 2) throw std::logic_error("index point of a table without two axes");
+  return values.at(first * axes[1].points.size() + second);
+}
+
+}  // namespace idelcalc::liberty

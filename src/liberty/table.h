@@ -2,7 +2,7 @@
 
 #include <vector>
 
-namespace idelcalc::timing {
+namespace idelcalc::liberty {
 
 enum class Variable { input_slew, load };
 
@@ -26,12 +26,18 @@ struct Axis {
 // unclamped, so that values off the grid are extrapolated from the end intervals
 struct Table {
   std::vector<Axis> axes;      // none for a scalar table, else one or two
-  std::vector<double> values;  // seconds, row major with the last axis fastest
+  std::vector<double> values;  // row major with the last axis fastest; seconds for the time tables
+
+  // a table on input slew then load, values row by row
+  static Table on_grid(std::vector<double> slews, std::vector<double> loads, std::vector<double> values);
 
   double lookup(double slew, double load) const;
 
   // an axis point is inside, so the last index value is the last value without a mark
   GridPlace place(double slew, double load) const;
+
+  // the value stored at index point (first, second) of a two-axis table
+  double at(std::size_t first, std::size_t second) const;
 };
 
-}  // namespace idelcalc::timing
+}  // namespace idelcalc::liberty

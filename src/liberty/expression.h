@@ -5,7 +5,7 @@
 #include <string>
 #include <vector>
 
-namespace idelcalc::timing {
+namespace idelcalc::liberty {
 
 class ExpressionError : public std::runtime_error {
  public:
@@ -38,4 +38,4 @@ class Expression {
   int root_ = -1;
 };
 
-}  // namespace idelcalc::timing
+}  // namespace idelcalc::liberty

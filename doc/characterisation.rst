@@ -5,13 +5,14 @@ Kits and corners
 ----------------
 
 A kit description in ``kits/`` names the kit netlist, the LEF, the supply pins with their level and
-``pg_type``, the device kinds and, per corner, the kit's Liberty file and the model lines. The
-corner's voltage, temperature, thresholds, slew derate and units are read from the header of that
-Liberty file and written back with their numbers in the written form (see Tables and refinement). A
+``pg_type``, the device kinds and, per corner, the kit's Liberty files and the model lines. The
+corner's voltage, temperature, thresholds, slew derate and units are read from the header of its
+first Liberty file and written back with their numbers in the written form (see Tables and
+refinement). The Library model page describes how the files are read and combined. A
 ``--corner`` that the description lacks fails with the list of its corners.
 
 The description is read strictly. An unknown key, a supply level that is neither ``vdd`` nor a
-number, a ``pg_type`` that Liberty does not define, a second corner of one name, an empty cell list
+voltage, a ``pg_type`` that Liberty does not define, a second corner of one name, an empty cell list
 or a supply list without exactly one ``primary_power`` and one ``primary_ground`` stops the run with
 the file and, where toml++ reports one, the line.
 
@@ -89,7 +90,8 @@ Tables and refinement
 
 The first grid of each arc is the kit's index of the same cell, input and output. After the grid,
 the midpoints of every interval on both axes are simulated. A midpoint joins the index when
-bilinear interpolation of the current grid misses it, in any delay or slew table of any side state
+the lookup of the current grid (the one lookup of the Library model page) misses it, in any delay
+or slew table of any side state
 and edge of the arc, by more than 2.5 % or 1 ps, whichever is larger. The delay tables of the
 default groups are judged as well, because where another side state becomes the slowest the delay
 bends although every state's own table is smooth. Their slew tables are not judged: there the slew

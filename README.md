@@ -92,17 +92,18 @@ which gave the same kit medians as the runs of 2026-12-19.
 Only a last line of `SIGNOFF PASS` from `signoff` is signed off. `SIGNOFF OPEN` means that what
 failed stands on `signoff/pending`, which lists every part not built yet.
 
-The build uses CMake, a C++17 compiler, flex, bison, GoogleTest, Eigen, OpenSSL (SHA-256) and, from
-Debian, toml++, nlohmann-json and CLI11. `.ci/run` installs them with apt-get. Every named package
-is served by Debian 13.
+The build uses CMake, a C++17 compiler, flex, bison, GoogleTest, Eigen, OpenSSL (SHA-256), zlib
+(gzipped Liberty files) and, from Debian, toml++, nlohmann-json and CLI11. `.ci/run` installs them
+with apt-get. Every named package is served by Debian 13.
 
 ## Layout
 
 | Folder | Contents |
 |---|---|
-| `src/liberty/` | flex lexer, bison grammar, Liberty object model and writer |
+| `src/liberty/` | flex lexer, bison grammar, the library model with its tables and lookup, writer |
+| `src/units/` | the one parser of times, capacitances and voltages |
 | `src/spice/` | kit netlist import, ngspice runner and cache, measure reader |
-| `src/timing/` | NLDM lookup, arc choice, chain propagation, OpenSTA scripts and report reader |
+| `src/timing/` | arc choice, chain propagation, OpenSTA scripts and report reader |
 | `src/chains/` | transistor-level chain decks and their comparison with the calculator |
 | `src/characterise/` | kit and corner setup, truth table and arcs, sweep and refinement, pin capacitance, Liberty cells, pending list |
 | `src/cli/` | the `idelcalc` command |
@@ -114,7 +115,7 @@ is served by Debian 13.
 | `lib/` | committed Liberty, one file per cell, kit and corner |
 | `signoff/` | signoff configurations, their locked limits and the pending list |
 | `tests/` | unit tests, `cases/`, `faults/` |
-| `doc/` | reference manual |
+| `doc/` | reference manual: characterisation, library model, calculator, chains, release 2 checks, design review |
 
 The simulation cache (`build/cache/`) is keyed by the SHA-256 of the whole deck text, which holds
 digests of every model file, osdi binary and ngspice's `spinit`. Entries are written to a temporary

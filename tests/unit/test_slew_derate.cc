@@ -6,6 +6,7 @@
 #include <regex>
 #include <sstream>
 #include <string>
+#include <vector>
 
 #include "characterise/sweep.h"
 #include "nokit_bench.h"
@@ -74,13 +75,19 @@ TEST(SlewDerate, HalfDerateReachesTheArcDeck) {
     ArcRun half = measure(kit, 0.5, slew, load, rise, std::string("derate_half_") + (rise ? "rise" : "fall"));
 
     // 20 to 80 % in half the table slew, so 0 to 100 % in that over 0.6
+    // the ramp's corners: 0 and its first level, eleven corners at its tenths, 1 and its last level
     std::smatch found;
-    ASSERT_TRUE(std::regex_search(half.ramp, found, std::regex("\\[ 0 (\\S+) (\\S+) \\S+ (\\S+) (\\S+) 1 \\S+ \\]")))
-        << half.ramp;
-    double start = std::stod(found[2]), end = std::stod(found[3]);
-    EXPECT_EQ(std::stod(found[1]), rise ? 1.2 : 0.0);
-    EXPECT_EQ(std::stod(found[4]), rise ? 0.0 : 1.2);
+    ASSERT_TRUE(std::regex_search(half.ramp, found, std::regex("\\[ ([^\\]]*) \\]"))) << half.ramp;
+    std::istringstream words(found[1].str());
+    std::vector<double> corners;
+    for (double value; words >> value;) corners.push_back(value);
+    ASSERT_EQ(corners.size(), 2u * 13) << half.ramp;
+    double start = corners[2], end = corners[corners.size() - 4];
+    EXPECT_EQ(corners[1], rise ? 1.2 : 0.0);
+    EXPECT_EQ(corners.back(), rise ? 0.0 : 1.2);
     EXPECT_NEAR(end - start, slew * 0.5 / 0.6, 1e-8 * slew);
+    for (size_t k = 1; k <= 10; ++k)
+      EXPECT_NEAR(corners[2 * k + 2] - corners[2 * k], (end - start) / 10, 1e-8 * slew) << "segment " << k;
     EXPECT_DOUBLE_EQ(half.measured.slew, half.raw_slew / 0.5);
 
     // the same ramp at a derate of 1 is the table slew of half the value, and gives the same edge

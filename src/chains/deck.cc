@@ -26,10 +26,6 @@ std::string side_node(std::size_t stage, const std::string& pin) {
 
 }  // namespace
 
-kits::Thresholds library_thresholds(const liberty::Group& library) {
-  return kits::read_thresholds(library);
-}
-
 EdgePlan plan_of(const timing::PathResult& path) {
   EdgePlan plan;
   plan.input_edge = path.input_edge;

@@ -5,15 +5,11 @@
 #include <vector>
 
 #include "kits/kit.h"
-#include "liberty/model.h"
 #include "spice/deck_text.h"
 #include "spice/netlist.h"
 #include "timing/chain.h"
 
 namespace idelcalc::chains {
-
-// the delay and slew thresholds and the slew derate of a library header; each must be present
-kits::Thresholds library_thresholds(const liberty::Group& library);
 
 // the output edge of every stage for one edge at the chain input
 struct EdgePlan {

@@ -21,7 +21,7 @@ struct PairTables {
   Grid kit_grid;
   std::vector<double> slews;
   std::vector<double> loads;
-  std::vector<std::array<PointValues, 2>> values;  // per side state, output fall then rise
+  std::vector<StateTables> values;  // per side state
   int added_points = 0;                            // index values added by refinement
 };
 

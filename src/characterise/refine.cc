@@ -5,6 +5,8 @@
 
 namespace idelcalc::characterise {
 
+using liberty::Edge;
+
 void Characteriser::refine(std::vector<CellJob*> jobs) {
   struct Candidates {
     std::vector<double> slews, loads;
@@ -30,11 +32,11 @@ void Characteriser::refine(std::vector<CellJob*> jobs) {
         auto loads = merged_axis(tables.loads, next.loads);
         for (size_t state = 0; state < job->arcs[pair].states.size(); ++state)
           for (bool rise : {false, true}) {
-            const auto& known = tables.values[state][rise ? 1 : 0];
+            const auto& known = tables.values[state];
             std::vector<Point> points;
             for (double s : slews)
               for (double l : loads)
-                if (!known.count({s, l})) points.push_back({s, l});
+                if (!simulated(known, rise ? Edge::rise : Edge::fall, {s, l})) points.push_back({s, l});
             if (!points.empty()) requests.push_back({job, pair, state, rise, points});
           }
       }
@@ -48,26 +50,22 @@ void Characteriser::refine(std::vector<CellJob*> jobs) {
       for (size_t pair = 0; pair < job->arcs.size(); ++pair) {
         PairTables& tables = job->tables[pair];
         Candidates& next = candidates[{job, pair}];
-        std::vector<const PointValues*> all;
-        for (const auto& values : tables.values) {
-          all.push_back(&values[0]);
-          all.push_back(&values[1]);
-        }
+        std::vector<const Samples*> judged;
+        for (const auto& state : tables.values)
+          for (const auto& [quantity, samples] : state) judged.push_back(&samples);
 
         // a default group's delay bends where another state becomes the slowest, so it is judged
         // too; its slew jumps there to that state's slew, which no added index value can remove
-        std::vector<PointValues> defaults;
+        std::vector<Samples> defaults;
         for (bool positive : {true, false})
-          for (int edge : {0, 1}) {
-            std::vector<const PointValues*> states;
+          for (Edge edge : {Edge::fall, Edge::rise}) {
+            std::vector<const StateTables*> states;
             for (size_t state = 0; state < job->arcs[pair].states.size(); ++state)
-              if (job->arcs[pair].states[state].positive == positive) states.push_back(&tables.values[state][edge]);
-            if (states.size() > 1) defaults.push_back(slowest_table(states));
+              if (job->arcs[pair].states[state].positive == positive) states.push_back(&tables.values[state]);
+            if (states.size() > 1) defaults.push_back(slowest_table(states, edge).at(liberty::delay_quantity(edge)));
           }
-        std::vector<const PointValues*> slowest;
-        for (const auto& values : defaults) slowest.push_back(&values);
-        Refinement added =
-            decide_refinement(tables.slews, tables.loads, next.slews, next.loads, all, options_.bound, slowest);
+        for (const auto& values : defaults) judged.push_back(&values);
+        Refinement added = decide_refinement(tables.slews, tables.loads, next.slews, next.loads, judged, options_.bound);
         tables.added_points += static_cast<int>(added.slews.size() + added.loads.size());
         tables.slews = merged_axis(tables.slews, added.slews);
         tables.loads = merged_axis(tables.loads, added.loads);

@@ -9,6 +9,7 @@
 
 namespace idelcalc::characterise {
 
+using liberty::Edge;
 using spice::spice_value;
 
 void Characteriser::sweep(std::vector<ArcRequest>& requests, double step_scale, const std::string& stage_name) {
@@ -46,7 +47,7 @@ void Characteriser::sweep(std::vector<ArcRequest>& requests, double step_scale, 
       auto points = spice::read_points(results[d].output, decks[d].label);
       ArcRequest retry = request;
       retry.points.clear();
-      auto& store = request.job->tables[request.pair].values[request.state][request.output_rise ? 1 : 0];
+      auto& store = request.job->tables[request.pair].values[request.state];
       for (size_t k = 0; k < request.points.size(); ++k) {
         auto fail = [&](const std::string& reason) {
           if (!request.job->failure.empty()) return;
@@ -71,7 +72,8 @@ void Characteriser::sweep(std::vector<ArcRequest>& requests, double step_scale, 
           continue;
         }
         double derate = corner_.thresholds.slew_derate;
-        store[request.points[k]] = {delay->second, slew->second / derate};
+        record(store, request.output_rise ? Edge::rise : Edge::fall, request.points[k], delay->second,
+               slew->second / derate);
         if (slew->second <= 0) request.job->failure = decks[d].label + ": slew of zero or less";
       }
       if (!retry.points.empty()) failed.push_back(retry);
@@ -81,15 +83,15 @@ void Characteriser::sweep(std::vector<ArcRequest>& requests, double step_scale, 
   }
 }
 
-std::map<Point, Measured> Characteriser::measure_arc(const CellJob& job, size_t pair, size_t state, bool output_rise,
-                                                     const std::vector<Point>& points, double step_scale) {
+StateTables Characteriser::measure_arc(const CellJob& job, size_t pair, size_t state, bool output_rise,
+                                       const std::vector<Point>& points, double step_scale) {
   CellJob copy = job;
   for (auto& tables : copy.tables)
     for (auto& values : tables.values) values = {};
   std::vector<ArcRequest> requests = {{&copy, pair, state, output_rise, points}};
   sweep(requests, step_scale, "measure");
   if (!copy.failure.empty()) throw std::runtime_error(copy.failure);
-  return copy.tables[pair].values[state][output_rise ? 1 : 0];
+  return copy.tables[pair].values[state];
 }
 
 }  // namespace idelcalc::characterise

@@ -114,7 +114,7 @@ std::map<std::string, std::string> corner_fields(const kits::Kit& kit, const kit
   for (const auto& line : corner.model_lines) models += expand_model_line(line);
   std::string supplies;
   for (const auto& supply : kit.supplies) {
-    double level = supply.level == "vdd" ? corner.voltage : std::stod(supply.level);
+    double level = supply.voltage(corner.voltage);
     supplies += "vsupply_" + spice_node(supply.pin) + " " + spice_node(supply.pin) + " 0 " + spice_value(level) + "\n";
   }
   std::string osdi;

@@ -6,6 +6,7 @@
 #include <regex>
 #include <sstream>
 #include <string>
+#include <vector>
 
 #include "characterise/characteriser.h"
 #include "nokit_bench.h"
@@ -25,7 +26,9 @@ std::string read(const nokit::fs::path& path) {
 }
 
 struct ArcRun {
-  Measured measured;
+  StateTables measured;
+  double delay = 0;
+  double slew = 0;
   std::string ramp;  // the deck's alter line of the input source
   double raw_slew = 0;
 };
@@ -47,7 +50,10 @@ ArcRun measure(const Kit& kit, double derate, double slew, double load, bool ris
   characteriser.derive_logic({&job});
 
   ArcRun run;
-  run.measured = characteriser.measure_arc(job, 0, 0, rise, {{slew, load}}, 1).at({slew, load});
+  run.measured = characteriser.measure_arc(job, 0, 0, rise, {{slew, load}}, 1);
+  liberty::Edge edge = rise ? liberty::Edge::rise : liberty::Edge::fall;
+  run.delay = run.measured.at(liberty::delay_quantity(edge)).at({slew, load});
+  run.slew = run.measured.at(liberty::slew_quantity(edge)).at({slew, load});
   std::string deck = read(kept / "deck.sp");
   std::smatch found;
   if (std::regex_search(deck, found, std::regex("alter @vin\\[pwl\\] = \\[[^\\]]*\\]"))) run.ramp = found.str();
@@ -75,20 +81,26 @@ TEST(SlewDerate, HalfDerateReachesTheArcDeck) {
     ArcRun half = measure(kit, 0.5, slew, load, rise, std::string("derate_half_") + (rise ? "rise" : "fall"));
 
     // 20 to 80 % in half the table slew, so 0 to 100 % in that over 0.6
+    // the ramp's corners: 0 and its first level, eleven corners at its tenths, 1 and its last level
     std::smatch found;
-    ASSERT_TRUE(std::regex_search(half.ramp, found, std::regex("\\[ 0 (\\S+) (\\S+) \\S+ (\\S+) (\\S+) 1 \\S+ \\]")))
-        << half.ramp;
-    double start = std::stod(found[2]), end = std::stod(found[3]);
-    EXPECT_EQ(std::stod(found[1]), rise ? 1.2 : 0.0);
-    EXPECT_EQ(std::stod(found[4]), rise ? 0.0 : 1.2);
+    ASSERT_TRUE(std::regex_search(half.ramp, found, std::regex("\\[ ([^\\]]*) \\]"))) << half.ramp;
+    std::istringstream words(found[1].str());
+    std::vector<double> corners;
+    for (double value; words >> value;) corners.push_back(value);
+    ASSERT_EQ(corners.size(), 2u * 13) << half.ramp;
+    double start = corners[2], end = corners[corners.size() - 4];
+    EXPECT_EQ(corners[1], rise ? 1.2 : 0.0);
+    EXPECT_EQ(corners.back(), rise ? 0.0 : 1.2);
     EXPECT_NEAR(end - start, slew * 0.5 / 0.6, 1e-8 * slew);
-    EXPECT_DOUBLE_EQ(half.measured.slew, half.raw_slew / 0.5);
+    for (size_t k = 1; k <= 10; ++k)
+      EXPECT_NEAR(corners[2 * k + 2] - corners[2 * k], (end - start) / 10, 1e-8 * slew) << "segment " << k;
+    EXPECT_DOUBLE_EQ(half.slew, half.raw_slew / 0.5);
 
     // the same ramp at a derate of 1 is the table slew of half the value, and gives the same edge
     ArcRun whole = measure(kit, 1, slew / 2, load, rise, std::string("derate_whole_") + (rise ? "rise" : "fall"));
     EXPECT_EQ(whole.ramp, half.ramp);
-    EXPECT_DOUBLE_EQ(whole.measured.slew, whole.raw_slew);
-    EXPECT_NEAR(half.measured.slew, 2 * whole.measured.slew, 1e-6 * whole.measured.slew);
-    EXPECT_NEAR(half.measured.delay, whole.measured.delay, 1e-15);
+    EXPECT_DOUBLE_EQ(whole.slew, whole.raw_slew);
+    EXPECT_NEAR(half.slew, 2 * whole.slew, 1e-6 * whole.slew);
+    EXPECT_NEAR(half.delay, whole.delay, 1e-15);
   }
 }

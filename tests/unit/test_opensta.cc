@@ -7,6 +7,7 @@
 #include <limits>
 #include <sstream>
 
+#include "testfiles.h"
 #include "timing/opensta_compare.h"
 #include "timing/opensta_report.h"
 #include "timing/opensta_run.h"
@@ -17,13 +18,6 @@ namespace {
 
 std::string case_path(const std::string& name) {
   return std::string(IDELCALC_SOURCE_DIR) + "/tests/cases/timing/" + name;
-}
-
-std::string slurp(const std::string& path) {
-  std::ifstream in(path, std::ios::binary);
-  std::ostringstream text;
-  text << in.rdbuf();
-  return text.str();
 }
 
 }  // namespace
@@ -76,7 +70,7 @@ struct ReportFixture {
   }
 };
 
-std::string report_text() { return slurp(case_path("nokit_report.txt")); }
+std::string report_text() { return testfiles::read(case_path("nokit_report.txt")); }
 
 std::string replaced(std::string text, const std::string& from, const std::string& to) {
   std::size_t at = text.find(from);

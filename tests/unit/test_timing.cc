@@ -6,6 +6,7 @@
 #include <fstream>
 #include <sstream>
 
+#include "testfiles.h"
 #include "timing/chain.h"
 
 namespace liberty = idelcalc::liberty;
@@ -15,13 +16,6 @@ namespace {
 
 std::string case_path(const std::string& name) {
   return std::string(IDELCALC_SOURCE_DIR) + "/tests/cases/timing/" + name;
-}
-
-std::string slurp(const std::string& path) {
-  std::ifstream in(path, std::ios::binary);
-  std::ostringstream text;
-  text << in.rdbuf();
-  return text.str();
 }
 
 double ns(double seconds) { return seconds * 1e9; }
@@ -505,7 +499,7 @@ TEST(TimingCommand, FaultsExitNonZero) {
         (std::string(IDELCALC_BINARY) + " delay '" + library + "' '" + path + "' > '" + output + "' 2>&1").c_str());
     ASSERT_TRUE(WIFEXITED(status));
     EXPECT_EQ(WEXITSTATUS(status), 1) << file;
-    EXPECT_NE(slurp(output).find(path + ":" + std::to_string(line) + ": "), std::string::npos) << slurp(output);
+    EXPECT_NE(testfiles::read(output).find(path + ":" + std::to_string(line) + ": "), std::string::npos) << testfiles::read(output);
   }
 }
 
@@ -518,6 +512,6 @@ TEST(TimingCommand, UnknownSlewModeFails) {
                                  .c_str());
     ASSERT_TRUE(WIFEXITED(status));
     EXPECT_NE(WEXITSTATUS(status), 0) << command;
-    EXPECT_NE(slurp(output).find("unknown slew mode 'nokit'"), std::string::npos) << slurp(output);
+    EXPECT_NE(testfiles::read(output).find("unknown slew mode 'nokit'"), std::string::npos) << testfiles::read(output);
   }
 }

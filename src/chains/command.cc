@@ -113,32 +113,31 @@ int chains_command(const ChainsOptions& options) {
   spice::Runner runner(runner_options);
 
   // each case on the library and kit corner of its kit
+  kits::KitFolder kit_folder = kits::read_kit_folder(options.kits_folder);
   std::map<std::string, KitSetup> setups;
   std::vector<ChainCase> cases;
   cases.reserve(case_files.size());
   for (const std::string& file : case_files) {
     // the calculator's stages point into the chain, so it is read in its final place
     ChainCase& item = cases.emplace_back();
-    item.chain = timing::read_chain(file);
-    const timing::Kit* kit = timing::find_kit(item.chain.kit);
+    item.chain = timing::read_chain(file, kit_folder);
+    const kits::KitNames& kit = item.chain.kit;
     for (const auto& library : libraries) {
-      if (library->timing.name.rfind(kit->library_prefix, 0) != 0) continue;
+      if (library->timing.name.rfind(kit.library, 0) != 0) continue;
       if (item.library)
-        throw timing::CaseError(file, item.chain.kit_line, "kit " + kit->name + " matches both " + item.library->path +
+        throw timing::CaseError(file, item.chain.kit_line, "kit " + kit.name + " matches both " + item.library->path +
                                                                " and " + library->path);
       item.library = &library->timing;
     }
     if (!item.library)
-      throw timing::CaseError(file, item.chain.kit_line, "no " + kit->library_prefix + " library among the arguments");
+      throw timing::CaseError(file, item.chain.kit_line, "no " + kit.library + " library among the arguments");
     const LoadedLibrary* loaded = nullptr;
     for (const auto& library : libraries)
       if (&library->timing == item.library) loaded = library.get();
 
-    auto found = setups.find(kit->name);
-    if (found == setups.end()) {
-      std::string description = (fs::path(options.kits_folder) / (kit->name + ".toml")).string();
-      found = setups.emplace(kit->name, KitSetup{kits::load_kit(description), {}}).first;
-    }
+    auto found = setups.find(kit.name);
+    if (found == setups.end())
+      found = setups.emplace(kit.name, KitSetup{kits::load_kit(kit.description_file), {}}).first;
     KitSetup& setup = found->second;
     auto& writer = setup.writers[loaded->path];
     if (!writer) {
@@ -169,7 +168,7 @@ int chains_command(const ChainsOptions& options) {
         measured.failure = item.failure;
       }
       const timing::PathResult& path = item.paths[index];
-      EdgeRow& row = rows.emplace_back(judge(item.chain.name, item.chain.kit, path, measured));
+      EdgeRow& row = rows.emplace_back(judge(item.chain.name, item.chain.kit.name, path, measured));
       add_beside(row, timing::propagate(item.chain, *item.library, path.input_edge, other));
     }
   for (std::size_t c = 0; c < cases.size(); ++c)

@@ -58,10 +58,9 @@ double DeckWriter::ramp(double slew, Edge edge) const {
 
 double DeckWriter::stop_time(const timing::Chain& chain, double ramp, double scale) {
   // each stage settles as an arc deck at its own load does, against its kit's last load index
-  const timing::Kit* kit = timing::find_kit(chain.kit);
   std::vector<spice::StageLoad> loads;
   for (const auto& stage : chain.stages) {
-    auto grid = kits::kit_grid(corner_, kit->cell_prefix + stage.cell, stage.input, stage.output);
+    auto grid = kits::kit_grid(corner_, kit_.cell_prefix + stage.cell, stage.input, stage.output);
     loads.push_back({stage.load, grid.loads.back()});
   }
   return spice::stop_time(ramp, loads, scale);
@@ -69,9 +68,9 @@ double DeckWriter::stop_time(const timing::Chain& chain, double ramp, double sca
 
 std::string DeckWriter::deck(const timing::Chain& chain, const std::vector<EdgePlan>& plans, double stop_scale,
                              double step_scale) {
-  const timing::Kit* kit = timing::find_kit(chain.kit);
-  if (!kit || kit->library_prefix != kit_.library)
-    throw timing::CaseError(chain.file, chain.kit_line, "kit " + chain.kit + " is not the kit of " + kit_.description_file);
+  if (chain.kit.name != kit_.name || chain.kit.library != kit_.library || chain.kit.cell_prefix != kit_.cell_prefix)
+    throw timing::CaseError(chain.file, chain.kit_line,
+                            "kit " + chain.kit.name + " is not the kit of " + kit_.description_file);
   const kits::Thresholds& t = thresholds_;
   const double vdd = corner_.voltage;
 
@@ -80,7 +79,7 @@ std::string DeckWriter::deck(const timing::Chain& chain, const std::vector<EdgeP
   std::set<std::string> rendered;
   for (std::size_t k = 0; k < chain.stages.size(); ++k) {
     const timing::Stage& stage = chain.stages[k];
-    std::string cell = kit->cell_prefix + stage.cell;
+    std::string cell = kit_.cell_prefix + stage.cell;
     auto error = [&](const std::string& reason) { return timing::CaseError(chain.file, stage.line, reason); };
     const spice::Subckt& circuit = subckt(cell);
     if (rendered.insert(cell).second) subckts += circuit.render();

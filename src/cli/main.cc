@@ -255,6 +255,8 @@ int main(int argc, char** argv) {
   delay->add_option("chain", delay_options.chain, "chain case");
   delay->add_option("--verilog", delay_options.verilog, "write the chain's netlist for OpenSTA");
   delay->add_option("--tcl", delay_options.tcl, "write the OpenSTA script for the chain");
+  delay_options.kits_folder = std::string(IDELCALC_SOURCE_DIR) + "/kits";
+  delay->add_option("--kits", delay_options.kits_folder, "kit descriptions")->capture_default_str();
   delay->add_flag("--parse-only", delay_options.parse_only, "time the library read and stop");
   std::string delay_slews = "arc";
   delay->add_option("--slews", delay_slews, "slew carried from a stage: arc (the chosen group's own) or opensta (the "

@@ -6,7 +6,9 @@
 
 #include <algorithm>
 #include <cstdlib>
+#include <filesystem>
 #include <fstream>
+#include <limits>
 #include <mutex>
 #include <set>
 #include <sstream>
@@ -119,7 +121,138 @@ std::vector<std::string> liberty_paths(const toml::table& entry, const std::stri
   return paths;
 }
 
+toml::table parse_description(const std::string& path) {
+  try {
+    return toml::parse_file(path);
+  } catch (const toml::parse_error& error) {
+    throw std::runtime_error(place(path, error.source()) + ": " + std::string(error.description()));
+  }
+}
+
+KitNames read_names(const toml::table& table, const std::string& file) {
+  KitNames names;
+  names.name = required_text(table, "name", file);
+  names.library = required_text(table, "library", file);
+  names.cell_prefix = required_text(table, "cell_prefix", file);
+  names.description_file = file;
+  return names;
+}
+
+// times take their unit, counts are whole numbers and the other figures plain numbers
+Method read_method(const toml::table& table, const std::string& file) {
+  const toml::node* node = table.get("method");
+  if (!node) throw std::runtime_error(file + ": no [method]");
+  const toml::table* section = node->as_table();
+  if (!section) throw std::runtime_error(place(file, node->source()) + ": [method] must be a table");
+  allow_keys(*section,
+             {"ramp_start", "ramp_segments", "longest_step", "edge_step", "ramp_steps", "sharp_edge_steps",
+              "least_step_divisor", "settle", "settle_ramps", "settle_at_last_load", "reruns", "rerun_stop_factor",
+              "refinement_rounds", "miss_percent", "miss_floor", "logic_margin", "capacitance_margin",
+              "final_level_at"},
+             file);
+
+  auto entry = [&](const std::string& key) -> const toml::node& {
+    const toml::node* value = section->get(key);
+    if (!value) throw std::runtime_error(file + ": [method] has no '" + key + "'");
+    return *value;
+  };
+  auto where = [&](const toml::node& value, const std::string& key) {
+    return place(file, value.source()) + ": method " + key;
+  };
+  auto time = [&](const std::string& key) {
+    const toml::node& value = entry(key);
+    auto text = value.value<std::string>();
+    if (!text) throw std::runtime_error(where(value, key) + " must be a time with its unit, such as \"50ps\"");
+    double seconds = 0;
+    try {
+      seconds = units::parse(*text, units::Dimension::time, units::Unit::required);
+    } catch (const units::Error& error) {
+      throw std::runtime_error(where(value, key) + ": " + error.what());
+    }
+    if (!(seconds > 0)) throw std::runtime_error(where(value, key) + " must be above zero, not " + *text);
+    return seconds;
+  };
+  auto count = [&](const std::string& key, int least) {
+    const toml::node& value = entry(key);
+    auto whole = value.value_exact<int64_t>();
+    if (!whole) throw std::runtime_error(where(value, key) + " must be a whole number");
+    if (*whole < least || *whole > std::numeric_limits<int>::max())
+      throw std::runtime_error(where(value, key) + " must be a whole number of at least " + std::to_string(least) +
+                               ", not " + std::to_string(*whole));
+    return static_cast<int>(*whole);
+  };
+  // a plain number above low and below high, or up to high where high is allowed
+  auto number = [&](const std::string& key, double low, double high, bool high_allowed) {
+    const toml::node& value = entry(key);
+    auto figure = value.value<double>();
+    if (!figure) throw std::runtime_error(where(value, key) + " must be a plain number");
+    if (!(*figure > low && (high_allowed ? *figure <= high : *figure < high))) {
+      std::ostringstream range;
+      range << " must be above " << low;
+      if (high < std::numeric_limits<double>::infinity())
+        range << " and " << (high_allowed ? "at most " : "below ") << high;
+      range << ", not " << *figure;
+      throw std::runtime_error(where(value, key) + range.str());
+    }
+    return *figure;
+  };
+  const double unbounded = std::numeric_limits<double>::infinity();
+
+  Method method;
+  method.ramp_start = time("ramp_start");
+  method.ramp_segments = count("ramp_segments", 1);
+  method.longest_step = time("longest_step");
+  method.edge_step = time("edge_step");
+  method.ramp_steps = count("ramp_steps", 1);
+  method.sharp_edge_steps = count("sharp_edge_steps", 1);
+  method.least_step_divisor = count("least_step_divisor", 1);
+  method.settle = time("settle");
+  method.settle_ramps = number("settle_ramps", 0, unbounded, false);
+  method.settle_at_last_load = time("settle_at_last_load");
+  method.reruns = count("reruns", 0);
+  method.rerun_stop_factor = number("rerun_stop_factor", 1, unbounded, false);
+  method.refinement_rounds = count("refinement_rounds", 0);
+  method.miss_percent = number("miss_percent", 0, unbounded, false);
+  method.miss_floor = time("miss_floor");
+  method.logic_margin = number("logic_margin", 0, 0.5, false);
+  method.capacitance_margin = number("capacitance_margin", 0, 0.5, false);
+  method.final_level_at = number("final_level_at", 0, 1, true);
+  return method;
+}
+
 }  // namespace
+
+const KitNames* KitFolder::find(const std::string& name) const {
+  for (const KitNames& kit : kits)
+    if (kit.name == name) return &kit;
+  return nullptr;
+}
+
+std::string KitFolder::names() const {
+  std::string text;
+  for (const KitNames& kit : kits) text += (text.empty() ? "" : ", ") + kit.name;
+  return text;
+}
+
+KitFolder read_kit_folder(const std::string& folder) {
+  namespace fs = std::filesystem;
+  KitFolder found;
+  found.folder = folder;
+  std::error_code error;
+  std::vector<std::string> paths;
+  for (fs::directory_iterator entry(folder, error), end; !error && entry != end; entry.increment(error))
+    if (entry->path().extension() == ".toml") paths.push_back(entry->path().string());
+  if (error) throw std::runtime_error(folder + ": cannot read the kit folder: " + error.message());
+  if (paths.empty()) throw std::runtime_error(folder + ": no kit description (*.toml)");
+  std::sort(paths.begin(), paths.end());
+  for (const std::string& path : paths) {
+    KitNames names = read_names(parse_description(path), path);
+    if (const KitNames* other = found.find(names.name))
+      throw std::runtime_error(path + ": kit " + names.name + " is also described by " + other->description_file);
+    found.kits.push_back(names);
+  }
+  return found;
+}
 
 std::string expand_path(const std::string& text) {
   std::string out;
@@ -183,12 +316,7 @@ double Kit::area(const std::string& cell) const {
 }
 
 Kit load_kit(const std::string& description_path) {
-  toml::table table;
-  try {
-    table = toml::parse_file(description_path);
-  } catch (const toml::parse_error& error) {
-    throw std::runtime_error(place(description_path, error.source()) + ": " + std::string(error.description()));
-  }
+  toml::table table = parse_description(description_path);
 
   Kit kit;
   kit.description_file = description_path;
@@ -200,13 +328,21 @@ Kit load_kit(const std::string& description_path) {
       throw std::runtime_error(where + ": " + error.what());
     }
   };
-  allow_keys(table, {"name", "library", "netlist", "lef", "cells", "environment", "supplies", "devices", "corner"}, file);
-  kit.name = required_text(table, "name", file);
-  kit.library = required_text(table, "library", file);
+  allow_keys(table,
+             {"name", "library", "cell_prefix", "netlist", "lef", "cells", "environment", "supplies", "devices",
+              "method", "corner"},
+             file);
+  KitNames names = read_names(table, file);
+  kit.name = names.name;
+  kit.library = names.library;
+  kit.cell_prefix = names.cell_prefix;
   kit.netlist = expanded(required_text(table, "netlist", file), file);
   kit.lef = expanded(required_text(table, "lef", file), file);
   kit.cells = text_list(table, "cells", file);
   if (kit.cells.empty()) throw std::runtime_error(file + ": no 'cells'");
+  for (const auto& cell : kit.cells)
+    if (cell.rfind(kit.cell_prefix, 0) != 0)
+      throw std::runtime_error(file + ": cell " + cell + " does not begin with the cell_prefix " + kit.cell_prefix);
 
   if (auto* environment = table["environment"].as_table())
     for (const auto& [key, value] : *environment) {
@@ -260,6 +396,8 @@ Kit load_kit(const std::string& description_path) {
       kind.channel = channel[0];
       kit.devices.push_back(kind);
     }
+
+  kit.method = read_method(table, file);
 
   auto* corners = table["corner"].as_array();
   if (!corners || corners->empty()) throw std::runtime_error(file + ": no [[corner]]");

@@ -44,6 +44,48 @@ struct Corner {
   liberty::Group header;  // library group holding only the attributes written back
 };
 
+// the figures of the simulation method that are tuned per process, times in seconds and margins as
+// fractions of the supply
+struct Method {
+  double ramp_start = 0;          // where every input ramp begins
+  int ramp_segments = 0;          // straight segments of an arc point's input ramp
+  double longest_step = 0;        // first run of an arc point
+  double edge_step = 0;           // a capacitance point and a chain edge
+  int ramp_steps = 0;             // the least number of those steps over the input ramp
+  int sharp_edge_steps = 0;       // an output edge under this many steps runs again at its slew over this
+  int least_step_divisor = 0;     // the finer step is never below the edge step over this
+  double settle = 0;              // after the ramp, before the stop
+  double settle_ramps = 0;        // ramps added to the settling
+  double settle_at_last_load = 0;  // added per stage at the kit's last load index, in proportion to its load
+  int reruns = 0;                 // of a deck with a missing measure
+  double rerun_stop_factor = 0;   // the settling of each rerun over that of the run before
+  int refinement_rounds = 0;      // of midpoints after the kit's grid
+  double miss_percent = 0;        // a lookup farther off a simulated value than this percentage
+  double miss_floor = 0;          // or than this, whichever is larger, misses
+  double logic_margin = 0;        // a truth-table level this near a rail is that rail's
+  double capacitance_margin = 0;  // the output of a capacitance run must end this near its rail
+  double final_level_at = 0;      // the share of the stop time where that output is read
+};
+
+// what a chain case and the calculator need of a kit, read without its Liberty files
+struct KitNames {
+  std::string name;
+  std::string library;  // every library of the kit is named with this at its start
+  std::string cell_prefix;
+  std::string description_file;
+};
+
+// the kit descriptions (*.toml) of one folder, in the order of their file names
+struct KitFolder {
+  std::string folder;
+  std::vector<KitNames> kits;
+
+  const KitNames* find(const std::string& name) const;
+  std::string names() const;  // "sg13g2, sky130"
+};
+
+KitFolder read_kit_folder(const std::string& folder);
+
 struct Grid {
   std::vector<double> slews;  // seconds
   std::vector<double> loads;  // farads
@@ -52,12 +94,14 @@ struct Grid {
 struct Kit {
   std::string name;
   std::string library;
+  std::string cell_prefix;
   std::string netlist;
   std::string lef;
   std::vector<std::string> cells;
   std::vector<Supply> supplies;
   std::vector<DeviceKind> devices;
   std::map<std::string, std::string> environment;
+  Method method;
   std::vector<Corner> corners;
   std::string description_file;
 

@@ -12,14 +12,9 @@ namespace idelcalc::timing {
 
 namespace {
 
-const Kit kits[] = {
-    {"sky130", "sky130_fd_sc_hd__", "sky130_fd_sc_hd"},
-    {"sg13g2", "sg13g2_", "sg13g2_stdcell"},
-};
-
 class Reader {
  public:
-  explicit Reader(std::string file) : file_(std::move(file)) {}
+  Reader(std::string file, const kits::KitFolder& kits) : file_(std::move(file)), kits_(kits) {}
 
   Chain run(const std::string& text) {
     chain_.file = file_;
@@ -44,7 +39,7 @@ class Reader {
     }
 
     // the whole case
-    if (chain_.kit.empty()) throw error("no kit line");
+    if (!chain_.kit_line) throw error("no kit line");
     if (slew_line_ == 0) throw error("no slew line");
     if (chain_.stages.empty()) throw error("no stage line");
     return chain_;
@@ -54,10 +49,11 @@ class Reader {
   CaseError error(const std::string& reason) const { return CaseError(file_, line_, reason); }
 
   void kit(const std::vector<std::string>& tokens) {
-    if (tokens.size() != 2) throw error("kit takes one name, sky130 or sg13g2");
+    if (tokens.size() != 2) throw error("kit takes one name, one of " + kits_.names());
     if (chain_.kit_line) throw error("second kit line, the first is line " + std::to_string(chain_.kit_line));
-    if (!find_kit(tokens[1])) throw error("unknown kit " + tokens[1] + ", expected sky130 or sg13g2");
-    chain_.kit = tokens[1];
+    const kits::KitNames* kit = kits_.find(tokens[1]);
+    if (!kit) throw error("unknown kit " + tokens[1] + ", the kits in " + kits_.folder + " are " + kits_.names());
+    chain_.kit = *kit;
     chain_.kit_line = line_;
   }
 
@@ -104,6 +100,7 @@ class Reader {
   }
 
   std::string file_;
+  const kits::KitFolder& kits_;
   int line_ = 0;
   int slew_line_ = 0;
   Chain chain_;
@@ -129,35 +126,31 @@ std::string levels_missing(const Cell& cell, const Stage& stage) {
 CaseError::CaseError(std::string file, int line, const std::string& reason)
     : std::runtime_error(file + ":" + std::to_string(line) + ": " + reason), file_(std::move(file)), line_(line) {}
 
-const Kit* find_kit(const std::string& name) {
-  for (const Kit& kit : kits)
-    if (kit.name == name) return &kit;
-  return nullptr;
+Chain parse_chain(const std::string& text, const std::string& file, const kits::KitFolder& kits) {
+  return Reader(file, kits).run(text);
 }
 
-Chain parse_chain(const std::string& text, const std::string& file) { return Reader(file).run(text); }
-
-Chain read_chain(const std::string& path) {
+Chain read_chain(const std::string& path, const kits::KitFolder& kits) {
   std::ifstream in(path, std::ios::binary);
   if (!in) throw CaseError(path, 0, "cannot open the chain case");
   std::ostringstream text;
   text << in.rdbuf();
-  return parse_chain(text.str(), path);
+  return parse_chain(text.str(), path, kits);
 }
 
 const Cell& stage_cell(const Chain& chain, const Stage& stage, const Library& library) {
   auto error = [&](const std::string& reason) { return CaseError(chain.file, stage.line, reason); };
-  const Kit* kit = find_kit(chain.kit);
-  if (!kit) throw CaseError(chain.file, chain.kit_line, "unknown kit " + chain.kit);
-  if (library.name.rfind(kit->library_prefix, 0) != 0)
+  const kits::KitNames& kit = chain.kit;
+  if (kit.name.empty()) throw CaseError(chain.file, chain.kit_line, "the case names no kit");
+  if (library.name.rfind(kit.library, 0) != 0)
     throw CaseError(chain.file, chain.kit_line,
-                    "kit " + kit->name + " needs a " + kit->library_prefix + " library, " + library.path + " holds " +
+                    "kit " + kit.name + " needs a " + kit.library + " library, " + library.path + " holds " +
                         library.name);
 
   // cell and pins
-  std::string name = kit->cell_prefix + stage.cell;
+  const std::string& prefix = kit.cell_prefix;
+  std::string name = prefix + stage.cell;
   const Cell* cell = library.cell(name);
-  const std::string& prefix = kit->cell_prefix;
   if (!cell && stage.cell.size() > prefix.size() && stage.cell.compare(0, prefix.size(), prefix) == 0)
     throw error("unknown cell " + stage.cell + ", a stage names the cell without the kit's prefix " + prefix +
                 ", as " + stage.cell.substr(prefix.size()));

@@ -7,6 +7,7 @@
 #include <string>
 #include <vector>
 
+#include "kits/kit.h"
 #include "timing/arc.h"
 #include "timing/library.h"
 
@@ -23,14 +24,6 @@ class CaseError : public std::runtime_error {
   int line_;
 };
 
-struct Kit {
-  std::string name;
-  std::string cell_prefix;
-  std::string library_prefix;
-};
-
-const Kit* find_kit(const std::string& name);
-
 struct Stage {
   std::string cell;  // without the kit's prefix
   std::string input;
@@ -43,14 +36,15 @@ struct Stage {
 struct Chain {
   std::string file;
   std::string name;
-  std::string kit;
+  kits::KitNames kit;  // the description that the kit line names
   int kit_line = 0;
   double slew = 0;  // seconds, at the chain input
   std::vector<Stage> stages;
 };
 
-Chain parse_chain(const std::string& text, const std::string& file);
-Chain read_chain(const std::string& path);
+// the kit line names one of the kits of the folder
+Chain parse_chain(const std::string& text, const std::string& file, const kits::KitFolder& kits);
+Chain read_chain(const std::string& path, const kits::KitFolder& kits);
 
 // the stage's cell in the library, after the kit, cell and pins are checked
 const Cell& stage_cell(const Chain& chain, const Stage& stage, const Library& library);

@@ -124,11 +124,11 @@ int delay_command(const DelayOptions& options) {
     throw std::runtime_error("--tcl needs --verilog for the netlist");
 
   Library library = read_library(options.library);
-  Chain chain = read_chain(options.chain);
+  Chain chain = read_chain(options.chain, kits::read_kit_folder(options.kits_folder));
   std::vector<PathResult> paths{propagate(chain, library, Edge::rise, options.slews),
                                 propagate(chain, library, Edge::fall, options.slews)};
 
-  std::cout << "chain " << chain.file << ", kit " << chain.kit << ", library " << library.name << " from "
+  std::cout << "chain " << chain.file << ", kit " << chain.kit.name << ", library " << library.name << " from "
             << library.path << ", input slew " << fixed(chain.slew * 1e12) << " ps, slews "
             << slew_mode_name(options.slews) << "\n";
   for (const PathResult& path : paths) {

@@ -10,6 +10,7 @@ namespace idelcalc::timing {
 struct DelayOptions {
   std::string library;
   std::string chain;
+  std::string kits_folder;  // the kit descriptions that a chain case names its kit from
   std::string verilog;  // netlist for OpenSTA, written when named
   std::string tcl;      // OpenSTA script, written when named
   SlewMode slews = SlewMode::arc;

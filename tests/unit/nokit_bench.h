@@ -31,10 +31,33 @@ inline void write(const fs::path& path, const std::string& text) {
   out << text;
 }
 
+// the method of the made-up kit, with the figures of the shipped kits
+inline const std::string method =
+    "[method]\n"
+    "ramp_start = \"20ps\"\n"
+    "ramp_segments = 10\n"
+    "longest_step = \"50ps\"\n"
+    "edge_step = \"5ps\"\n"
+    "ramp_steps = 10\n"
+    "sharp_edge_steps = 20\n"
+    "least_step_divisor = 50\n"
+    "settle = \"1ns\"\n"
+    "settle_ramps = 2\n"
+    "settle_at_last_load = \"8ns\"\n"
+    "reruns = 3\n"
+    "rerun_stop_factor = 4\n"
+    "refinement_rounds = 3\n"
+    "miss_percent = 2.5\n"
+    "miss_floor = \"1ps\"\n"
+    "logic_margin = 0.1\n"
+    "capacitance_margin = 0.1\n"
+    "final_level_at = 0.995\n";
+
 // the kit description, with the model file of the stand-in in its environment
 inline std::string description(const fs::path& model) {
   return "name = \"nokit\"\n"
          "library = \"nokit_cells\"\n"
+         "cell_prefix = \"nokit_\"\n"
          "netlist = \"" + cases + "/nokit.spice\"\n"
          "lef = \"" + cases + "/nokit.lef\"\n"
          "cells = [\"nokit_inv\", \"nokit_o21ai\"]\n"
@@ -53,6 +76,8 @@ inline std::string description(const fs::path& model) {
          "[devices.pmos]\n"
          "model = \"nokit_pmos\"\n"
          "channel = \"p\"\n"
+         "\n" +
+         method +
          "\n"
          "[[corner]]\n"
          "name = \"typical\"\n"

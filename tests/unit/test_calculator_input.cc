@@ -7,6 +7,7 @@
 
 #include "kits/kit.h"
 #include "timing/command.h"
+#include "kit_folder.h"
 
 using namespace idelcalc::timing;
 
@@ -163,7 +164,7 @@ TEST(TimingGrid, NegativeDelayMark) {
 // sky130_aoi_slow at 20 ns: the first stage's delay and slew lookups lie past the last slew index
 // and its delay is negative; the values stay the tables' lookups, and the table says so
 TEST(TimingGrid, SlowInputChainIsMarked) {
-  Chain chain = read_chain(source("tests/cases/timing/grid/sky130_slow_input.chain"));
+  Chain chain = read_chain(source("tests/cases/timing/grid/sky130_slow_input.chain"), testfiles::kit_folder());
   const Library& library = sky130_merged();
   for (Edge edge : {Edge::rise, Edge::fall}) {
     SCOPED_TRACE(edge_name(edge));
@@ -197,7 +198,8 @@ TEST(TimingGrid, SlowInputChainIsMarked) {
   }
 
   // a chain inside the grid says so
-  Chain inside = parse_chain("kit sky130\nslew 40ps\nstage inv_1 A Y load 5fF\n", "inside.chain");
+  Chain inside =
+      parse_chain("kit sky130\nslew 40ps\nstage inv_1 A Y load 5fF\n", "inside.chain", testfiles::kit_folder());
   std::ostringstream printed;
   print_path(printed, propagate(inside, library, Edge::rise));
   EXPECT_NE(printed.str().find("0 of 2 lookups off the grid, 0 negative stage delays\n"), std::string::npos)
@@ -206,7 +208,7 @@ TEST(TimingGrid, SlowInputChainIsMarked) {
 
 // in the opensta mode the slew that B's arc sets at zero slew is marked as the carried lookup
 TEST(TimingGrid, CarriedSlewIsMarked) {
-  Chain chain = read_chain(source("tests/cases/timing/grid/sky130_side_slew.chain"));
+  Chain chain = read_chain(source("tests/cases/timing/grid/sky130_side_slew.chain"), testfiles::kit_folder());
   PathResult merged = propagate(chain, sky130_merged(), Edge::rise, SlewMode::opensta);
   const StageResult& nand = merged.stages.at(1);
   ASSERT_EQ(nand.slew_source.pin, "B");
@@ -259,7 +261,7 @@ TEST(TimingSequential, StateGroupsNameTheirCell) {
 TEST(TimingSequential, KitFlipFlopStage) {
   Library library = read_library(kit_liberty());
   std::string path = source("tests/cases/timing/chains/sequential_stage.chain");
-  Chain chain = read_chain(path);
+  Chain chain = read_chain(path, testfiles::kit_folder());
   try {
     propagate(chain, library, Edge::rise);
     ADD_FAILURE() << "dfxtp_1 was timed";
@@ -273,7 +275,7 @@ TEST(TimingSequential, KitFlipFlopStage) {
   }
 
   Chain inverters = parse_chain("kit sky130\nslew 40ps\nstage inv_1 A Y load 1fF\nstage inv_2 A Y load 1fF\n",
-                                "inverters.chain");
+                                "inverters.chain", testfiles::kit_folder());
   PathResult timed = propagate(inverters, library, Edge::rise);
   EXPECT_EQ(timed.stages.size(), 2u);
   EXPECT_GT(timed.delay, 0);
@@ -299,7 +301,7 @@ TEST(TimingCellNames, FullNameSuggestsTheShortOne) {
             "as inv_1"},
            {"sg13g2_full_cell_name.chain", &sg13g2, 4,
             "unknown cell sg13g2_inv_1, a stage names the cell without the kit's prefix sg13g2_, as inv_1"}}) {
-    Chain chain = read_chain(source("tests/cases/timing/chains/" + item.file));
+    Chain chain = read_chain(source("tests/cases/timing/chains/" + item.file), testfiles::kit_folder());
     try {
       propagate(chain, *item.library, Edge::fall);
       ADD_FAILURE() << item.file << " was timed";
@@ -310,7 +312,8 @@ TEST(TimingCellNames, FullNameSuggestsTheShortOne) {
   }
 
   // the prefix alone is no cell name
-  Chain bare = parse_chain("kit sg13g2\nslew 40ps\nstage sg13g2_ A Y load 1fF\n", "bare.chain");
+  Chain bare =
+      parse_chain("kit sg13g2\nslew 40ps\nstage sg13g2_ A Y load 1fF\n", "bare.chain", testfiles::kit_folder());
   try {
     propagate(bare, sg13g2, Edge::rise);
     ADD_FAILURE() << "sg13g2_ was timed";

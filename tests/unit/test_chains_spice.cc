@@ -15,6 +15,7 @@
 #include "chains/simulate.h"
 #include "spice/deck_text.h"
 #include "spice/netlist.h"
+#include "kit_folder.h"
 
 namespace fs = std::filesystem;
 using namespace idelcalc;
@@ -106,9 +107,9 @@ struct CaseSetup {
   std::unique_ptr<DeckWriter> writer;
 
   CaseSetup(const std::string& chain_file, const std::string& version = "ngspice-45") {
-    chain = timing::read_chain(chain_file);
-    kit = kits::load_kit(source("kits/" + chain.kit + ".toml"));
-    library = timing::read_library(merged_library(chain.kit));
+    chain = timing::read_chain(chain_file, testfiles::kit_folder());
+    kit = kits::load_kit(chain.kit.description_file);
+    library = timing::read_library(merged_library(chain.kit.name));
     for (const auto& candidate : kit.corners)
       if (candidate.library_name == library.name) corner = &candidate;
     if (!corner) throw std::runtime_error("no corner for " + library.name);

@@ -9,6 +9,7 @@
 #include "chains/compare.h"
 #include "chains/deck.h"
 #include "chains/simulate.h"
+#include "kit_folder.h"
 
 namespace fs = std::filesystem;
 using namespace idelcalc;
@@ -40,10 +41,10 @@ struct Bench {
     fs::remove_all(folder);
     // the calculator's stages point into the chain, so it is read in its final place
     ChainCase& item = cases.emplace_back();
-    item.chain = timing::read_chain(source("tests/cases/chains_spice/" + name + ".chain"));
+    item.chain = timing::read_chain(source("tests/cases/chains_spice/" + name + ".chain"), testfiles::kit_folder());
     const timing::Chain& chain = item.chain;
-    kit = kits::load_kit(source("kits/" + chain.kit + ".toml"));
-    library = timing::read_library(merged_library(chain.kit));
+    kit = kits::load_kit(chain.kit.description_file);
+    library = timing::read_library(merged_library(chain.kit.name));
     const kits::Corner* corner = nullptr;
     for (const auto& candidate : kit.corners)
       if (candidate.library_name == library.name) corner = &candidate;
@@ -67,7 +68,7 @@ TEST(ChainsSpice, ShortChainsWithinTheBound) {
     const ChainCase& item = bench.cases[0];
     ASSERT_TRUE(item.failure.empty()) << name << ": " << item.failure;
     for (size_t index = 0; index < 2; ++index) {
-      EdgeRow row = judge(name, item.chain.kit, item.paths[index], item.measured[index]);
+      EdgeRow row = judge(name, item.chain.kit.name, item.paths[index], item.measured[index]);
       ASSERT_TRUE(row.spice.ok) << name << ": " << row.reason;
       char figures[200];
       std::snprintf(figures, sizeof figures,

@@ -145,6 +145,177 @@ TEST(KitReader, GarbledValuesFailAtTheirLine) {
   expect_kit_error({"unset_variable", text, "$IDELCALC_NOKIT_UNSET is not set", 0});
 }
 
+TEST(KitReader, CellPrefixIsRequiredAndBeginsEveryCell) {
+  expect_kit_error({"no_prefix", replaced(base, "cell_prefix = \"nokit_\"\n", ""), "missing text 'cell_prefix'", 0});
+  expect_kit_error({"other_prefix", replaced(base, "cell_prefix = \"nokit_\"", "cell_prefix = \"nokit_o\""),
+                    "cell nokit_inv does not begin with the cell_prefix nokit_o", 0});
+}
+
+// the method section
+
+namespace {
+
+const std::vector<std::string> method_keys = {
+    "ramp_start",   "ramp_segments",       "longest_step", "edge_step",         "ramp_steps",
+    "sharp_edge_steps", "least_step_divisor", "settle",     "settle_ramps",      "settle_at_last_load",
+    "reruns",       "rerun_stop_factor",   "refinement_rounds", "miss_percent", "miss_floor",
+    "logic_margin", "capacitance_margin",  "final_level_at"};
+
+// the base description with one line of the method replaced
+std::string method_line(const std::string& key, const std::string& line) {
+  std::string text = base;
+  auto at = text.find("\n" + key + " = ");
+  if (at == std::string::npos) throw std::logic_error("no method key " + key);
+  return text.replace(at + 1, text.find('\n', at + 1) - at - 1, line);
+}
+
+}  // namespace
+
+TEST(KitReader, MethodIsReadWithItsUnits) {
+  auto folder = nokit::scratch("kit_method");
+  nokit::write(folder / "nokit.toml", base);
+  const Method method = load_kit((folder / "nokit.toml").string()).method;
+  EXPECT_EQ(method.ramp_start, 20e-12);
+  EXPECT_EQ(method.ramp_segments, 10);
+  EXPECT_EQ(method.longest_step, 50e-12);
+  EXPECT_EQ(method.edge_step, 5e-12);
+  EXPECT_EQ(method.ramp_steps, 10);
+  EXPECT_EQ(method.sharp_edge_steps, 20);
+  EXPECT_EQ(method.least_step_divisor, 50);
+  EXPECT_EQ(method.settle, 1e-9);
+  EXPECT_EQ(method.settle_ramps, 2);
+  EXPECT_EQ(method.settle_at_last_load, 8e-9);
+  EXPECT_EQ(method.reruns, 3);
+  EXPECT_EQ(method.rerun_stop_factor, 4);
+  EXPECT_EQ(method.refinement_rounds, 3);
+  EXPECT_EQ(method.miss_percent, 2.5);
+  EXPECT_EQ(method.miss_floor, 1e-12);
+  EXPECT_EQ(method.logic_margin, 0.1);
+  EXPECT_EQ(method.capacitance_margin, 0.1);
+  EXPECT_EQ(method.final_level_at, 0.995);
+}
+
+TEST(KitReader, MissingMethodKeyFailsWithItsName) {
+  for (const std::string& key : method_keys) {
+    std::string text = base;
+    auto at = text.find("\n" + key + " = ");
+    ASSERT_NE(at, std::string::npos) << key;
+    text.erase(at + 1, text.find('\n', at + 1) - at);
+    expect_kit_error({"no_" + key, text, "[method] has no '" + key + "'", 0});
+  }
+  std::string text = base;
+  text.erase(text.find("[method]"), text.find("[[corner]]") - text.find("[method]"));
+  expect_kit_error({"no_method", text, "no [method]", 0});
+}
+
+TEST(KitReader, GarbledMethodValueFailsAtItsLine) {
+  struct Garbled {
+    std::string key;
+    std::string line;
+    std::string words;
+  };
+  for (const Garbled& item : std::vector<Garbled>{
+           {"longest_step", "longest_step = \"50qs\"", "method longest_step: '50qs' is not a time, such as 40ps"},
+           {"settle", "settle = \"1\"", "method settle: '1' is not a time"},
+           {"edge_step", "edge_step = 5e-12", "method edge_step must be a time with its unit"},
+           {"miss_floor", "miss_floor = \"1pF\"", "'1pF' is not a time"},
+           {"reruns", "reruns = 2.5", "method reruns must be a whole number"},
+           {"ramp_segments", "ramp_segments = \"10\"", "method ramp_segments must be a whole number"},
+           {"miss_percent", "miss_percent = \"2.5\"", "method miss_percent must be a plain number"},
+           {"final_level_at", "final_level_at = true", "method final_level_at must be a plain number"},
+           {"settle_ramps", "settle_ramp = 2", "unknown key 'settle_ramp'"},
+       }) {
+    std::string text = method_line(item.key, item.line);
+    expect_kit_error({"garbled_" + item.key, text, item.words, line_of(text, item.line)});
+  }
+}
+
+// each limit just past, and just inside where the limit is allowed
+TEST(KitReader, MethodValuesPastTheirLimitsFail) {
+  struct Limit {
+    std::string key;
+    std::string line;
+    std::string words;
+  };
+  for (const Limit& item : std::vector<Limit>{
+           {"ramp_start", "ramp_start = \"0ps\"", "must be above zero, not 0ps"},
+           {"longest_step", "longest_step = \"-1ps\"", "must be above zero"},
+           {"ramp_segments", "ramp_segments = 0", "must be a whole number of at least 1, not 0"},
+           {"least_step_divisor", "least_step_divisor = 0", "must be a whole number of at least 1, not 0"},
+           {"reruns", "reruns = -1", "must be a whole number of at least 0, not -1"},
+           {"refinement_rounds", "refinement_rounds = -1", "must be a whole number of at least 0, not -1"},
+           {"rerun_stop_factor", "rerun_stop_factor = 1", "must be above 1, not 1"},
+           {"settle_ramps", "settle_ramps = 0", "must be above 0, not 0"},
+           {"miss_percent", "miss_percent = 0", "must be above 0, not 0"},
+           {"logic_margin", "logic_margin = 0.5", "must be above 0 and below 0.5, not 0.5"},
+           {"capacitance_margin", "capacitance_margin = 0", "must be above 0 and below 0.5, not 0"},
+           {"final_level_at", "final_level_at = 1.001", "must be above 0 and at most 1, not 1.001"},
+           {"final_level_at", "final_level_at = 0", "must be above 0 and at most 1, not 0"},
+       }) {
+    std::string text = method_line(item.key, item.line);
+    expect_kit_error({"limit_" + item.key, text, "method " + item.key + " " + item.words, line_of(text, item.line)});
+  }
+
+  auto folder = nokit::scratch("kit_method_inside");
+  std::string text = method_line("reruns", "reruns = 0");
+  text = replaced(text, "refinement_rounds = 3", "refinement_rounds = 0");
+  text = replaced(text, "final_level_at = 0.995", "final_level_at = 1");
+  text = replaced(text, "rerun_stop_factor = 4", "rerun_stop_factor = 1.001");
+  text = replaced(text, "logic_margin = 0.1", "logic_margin = 0.499");
+  nokit::write(folder / "nokit.toml", text);
+  const Method method = load_kit((folder / "nokit.toml").string()).method;
+  EXPECT_EQ(method.reruns, 0);
+  EXPECT_EQ(method.refinement_rounds, 0);
+  EXPECT_EQ(method.final_level_at, 1);
+  EXPECT_EQ(method.rerun_stop_factor, 1.001);
+  EXPECT_EQ(method.logic_margin, 0.499);
+}
+
+// the kit folder that chain cases name their kit from
+
+TEST(KitFolder, ListsTheDescriptionsByFileName) {
+  KitFolder folder = read_kit_folder(nokit::source + "/kits");
+  EXPECT_EQ(folder.folder, nokit::source + "/kits");
+  EXPECT_EQ(folder.names(), "sg13g2, sky130");
+  const KitNames* sky130 = folder.find("sky130");
+  ASSERT_NE(sky130, nullptr);
+  EXPECT_EQ(sky130->library, "sky130_fd_sc_hd");
+  EXPECT_EQ(sky130->cell_prefix, "sky130_fd_sc_hd__");
+  EXPECT_EQ(sky130->description_file, nokit::source + "/kits/sky130.toml");
+  const KitNames* sg13g2 = folder.find("sg13g2");
+  ASSERT_NE(sg13g2, nullptr);
+  EXPECT_EQ(sg13g2->library, "sg13g2_stdcell");
+  EXPECT_EQ(sg13g2->cell_prefix, "sg13g2_");
+  EXPECT_EQ(folder.find("nokit"), nullptr);
+}
+
+TEST(KitFolder, EmptyMissingDoubledOrGarbledFails) {
+  auto expect_fails = [](const fs::path& folder, const std::string& prefix, const std::string& words) {
+    try {
+      read_kit_folder(folder.string());
+      ADD_FAILURE() << folder << " was read";
+    } catch (const std::runtime_error& error) {
+      std::string what = error.what();
+      EXPECT_EQ(what.rfind(prefix, 0), 0u) << what;
+      EXPECT_NE(what.find(words), std::string::npos) << what;
+    }
+  };
+  auto folder = nokit::scratch("kit_folder");
+  expect_fails(folder, folder.string() + ": ", "no kit description (*.toml)");
+  expect_fails(folder / "absent", (folder / "absent").string() + ": ", "cannot read the kit folder");
+
+  nokit::write(folder / "a.toml", base);
+  nokit::write(folder / "b.toml", base);
+  expect_fails(folder, (folder / "b.toml").string() + ": ",
+               "kit nokit is also described by " + (folder / "a.toml").string());
+
+  std::string text = replaced(base, "cell_prefix = \"nokit_\"", "cell_prefix = nokit_");
+  nokit::write(folder / "b.toml", text);
+  expect_fails(folder, (folder / "b.toml").string() + ":" + std::to_string(line_of(text, "cell_prefix")) + ": ", "");
+  nokit::write(folder / "b.toml", replaced(base, "cell_prefix = \"nokit_\"\n", ""));
+  expect_fails(folder, (folder / "b.toml").string() + ": ", "missing text 'cell_prefix'");
+}
+
 TEST(KitReader, CornerFaultsNameTheCorner) {
   std::string corner = base.substr(base.find("[[corner]]"));
   std::string text = base + "\n" + corner;

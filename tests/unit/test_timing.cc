@@ -6,6 +6,7 @@
 #include <fstream>
 #include <sstream>
 
+#include "kit_folder.h"
 #include "testfiles.h"
 #include "timing/chain.h"
 
@@ -407,8 +408,8 @@ TEST(TimingChain, ParsesTheFormat) {
       "stage inv_1 A Y load 0fF\n"
       "stage nand2_1 B Y A=1 load 12.5fF\n"
       "stage nor2_1 A Y B=0 load 0.2pF\n",
-      "nokit.chain");
-  EXPECT_EQ(chain.kit, "sky130");
+      "nokit.chain", testfiles::kit_folder());
+  EXPECT_EQ(chain.kit.name, "sky130");
   EXPECT_EQ(chain.kit_line, 2);
   EXPECT_EQ(chain.name, "nokit");
   EXPECT_DOUBLE_EQ(chain.slew, 1.5e-9);
@@ -445,7 +446,7 @@ TEST(TimingChain, GarbledCasesNameTheLine) {
        }) {
     std::string path = case_path("chains/" + fault.file);
     try {
-      read_chain(path);
+      read_chain(path, testfiles::kit_folder());
       ADD_FAILURE() << fault.file << " was read without error";
     } catch (const CaseError& error) {
       EXPECT_EQ(error.file(), path);
@@ -473,7 +474,7 @@ TEST(TimingChain, CasesTheLibraryLacks) {
            {"wrong_kit.chain", 2, "kit sg13g2 needs a sg13g2_stdcell library"},
        }) {
     std::string path = case_path("chains/" + fault.file);
-    Chain chain = read_chain(path);
+    Chain chain = read_chain(path, testfiles::kit_folder());
     for (Edge edge : {Edge::rise, Edge::fall}) {
       try {
         propagate(chain, sky130_cells(), edge);
@@ -486,7 +487,43 @@ TEST(TimingChain, CasesTheLibraryLacks) {
   }
 }
 
-TEST(TimingChain, MissingCaseFails) { EXPECT_THROW(read_chain(case_path("chains/nokit_missing.chain")), CaseError); }
+TEST(TimingChain, MissingCaseFails) {
+  EXPECT_THROW(read_chain(case_path("chains/nokit_missing.chain"), testfiles::kit_folder()), CaseError);
+}
+
+// a folder of the sg13g2 description alone
+std::string sg13g2_only() {
+  auto folder = testfiles::folder("idelcalc_kits_", "sg13g2_only");
+  std::ofstream(folder / "sg13g2.toml") << testfiles::read(std::string(IDELCALC_SOURCE_DIR) + "/kits/sg13g2.toml");
+  return folder.string();
+}
+
+// the kits named in an error are those of the folder read, not a fixed list
+TEST(TimingChain, UnknownKitListsTheKitsFound) {
+  const std::string source_kits = std::string(IDELCALC_SOURCE_DIR) + "/kits";
+  const std::string stage = "slew 40ps\nstage inv_1 A Y load 1fF\n";
+  auto expect_error = [&](const std::string& text, const idelcalc::kits::KitFolder& kits, const std::string& message) {
+    try {
+      parse_chain(text, "nokit.chain", kits);
+      ADD_FAILURE() << text << " was read without error";
+    } catch (const CaseError& error) {
+      EXPECT_EQ(std::string(error.what()), message);
+    }
+  };
+  expect_error("kit nokit\n" + stage, testfiles::kit_folder(),
+               "nokit.chain:1: unknown kit nokit, the kits in " + source_kits + " are sg13g2, sky130");
+  expect_error("kit\n" + stage, testfiles::kit_folder(), "nokit.chain:1: kit takes one name, one of sg13g2, sky130");
+
+  std::string folder = sg13g2_only();
+  idelcalc::kits::KitFolder one = idelcalc::kits::read_kit_folder(folder);
+  expect_error("kit sky130\n" + stage, one, "nokit.chain:1: unknown kit sky130, the kits in " + folder + " are sg13g2");
+  expect_error("kit nokit\n" + stage, one, "nokit.chain:1: unknown kit nokit, the kits in " + folder + " are sg13g2");
+  Chain chain = parse_chain("kit sg13g2\n" + stage, "nokit.chain", one);
+  EXPECT_EQ(chain.kit.name, "sg13g2");
+  EXPECT_EQ(chain.kit.cell_prefix, "sg13g2_");
+  EXPECT_EQ(chain.kit.library, "sg13g2_stdcell");
+  EXPECT_EQ(chain.kit.description_file, folder + "/sg13g2.toml");
+}
 
 // the command exits non-zero and names the file and line
 TEST(TimingCommand, FaultsExitNonZero) {
@@ -501,6 +538,32 @@ TEST(TimingCommand, FaultsExitNonZero) {
     EXPECT_EQ(WEXITSTATUS(status), 1) << file;
     EXPECT_NE(testfiles::read(output).find(path + ":" + std::to_string(line) + ": "), std::string::npos) << testfiles::read(output);
   }
+}
+
+// the delay command names its kits from --kits, and from the source tree's kits without it
+TEST(TimingCommand, KitsFolderOption) {
+  std::string library = std::string(IDELCALC_SOURCE_DIR) + "/lib/sky130/tt_025C_1v80/sky130_fd_sc_hd__inv_1.lib";
+  std::string folder = sg13g2_only();
+  std::string chain = folder + "/nokit.chain";
+  std::ofstream(chain) << "kit sky130\nslew 40ps\nstage inv_1 A Y load 1fF\n";
+  std::string output = testing::TempDir() + "timing_kits.txt";
+  auto run = [&](const std::string& arguments) {
+    int status = std::system((std::string(IDELCALC_BINARY) + " delay '" + library + "' '" + chain + "'" + arguments +
+                              " > '" + output + "' 2>&1")
+                                 .c_str());
+    EXPECT_TRUE(WIFEXITED(status));
+    return WEXITSTATUS(status);
+  };
+  EXPECT_EQ(run(" --kits '" + folder + "'"), 1);
+  EXPECT_NE(testfiles::read(output).find(chain + ":"), std::string::npos) << testfiles::read(output);
+  EXPECT_NE(testfiles::read(output).find("unknown kit sky130, the kits in " + folder + " are sg13g2"),
+            std::string::npos)
+      << testfiles::read(output);
+  EXPECT_EQ(run(" --kits '" + folder + "/absent'"), 1);
+  EXPECT_NE(testfiles::read(output).find(folder + "/absent: cannot read the kit folder"), std::string::npos)
+      << testfiles::read(output);
+  EXPECT_EQ(run(""), 0) << testfiles::read(output);
+  EXPECT_NE(testfiles::read(output).find(", kit sky130, library "), std::string::npos) << testfiles::read(output);
 }
 
 TEST(TimingCommand, UnknownSlewModeFails) {

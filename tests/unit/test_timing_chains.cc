@@ -6,6 +6,7 @@
 #include <set>
 
 #include "timing/chain.h"
+#include "kit_folder.h"
 
 namespace fs = std::filesystem;
 using namespace idelcalc::timing;
@@ -70,9 +71,9 @@ std::map<std::string, Reach> reach_of_cases() {
   std::map<std::string, Reach> reach;
   for (const auto& entry : fs::directory_iterator(source("tests/cases/chains"))) {
     if (entry.path().extension() != ".chain") continue;
-    Chain chain = read_chain(entry.path().string());
-    const Library& library = library_of(chain.kit);
-    Reach& kit = reach[chain.kit];
+    Chain chain = read_chain(entry.path().string(), testfiles::kit_folder());
+    const Library& library = library_of(chain.kit.name);
+    Reach& kit = reach[chain.kit.name];
     ++kit.cases;
     EXPECT_GE(chain.stages.size(), 3u) << chain.file;
     EXPECT_LE(chain.stages.size(), 6u) << chain.file;
@@ -170,8 +171,8 @@ TEST(TimingChainCases, ModesCarryTheirOwnSlew) {
   bool apart = false;
   for (const auto& entry : fs::directory_iterator(source("tests/cases/chains"))) {
     if (entry.path().extension() != ".chain") continue;
-    Chain chain = read_chain(entry.path().string());
-    const Library& library = library_of(chain.kit);
+    Chain chain = read_chain(entry.path().string(), testfiles::kit_folder());
+    const Library& library = library_of(chain.kit.name);
     for (Edge edge : {Edge::rise, Edge::fall}) {
       PathResult arc = propagate(chain, library, edge);
       PathResult opensta = propagate(chain, library, edge, SlewMode::opensta);

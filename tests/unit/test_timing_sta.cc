@@ -12,6 +12,7 @@
 
 #include "timing/opensta_compare.h"
 #include "timing/opensta_run.h"
+#include "kit_folder.h"
 
 namespace fs = std::filesystem;
 using namespace idelcalc::timing;
@@ -61,8 +62,8 @@ class AgainstOpenSta : public testing::TestWithParam<std::string> {};
 // every stage delay, stage slew and load and the path delay of both input edges within 0.5 %, with
 // the calculator in the opensta slew mode
 TEST_P(AgainstOpenSta, WithinHalfPercent) {
-  Chain chain = read_chain(GetParam());
-  const Library& library = library_of(chain.kit);
+  Chain chain = read_chain(GetParam(), testfiles::kit_folder());
+  const Library& library = library_of(chain.kit.name);
 
   // netlist and script from the command, OpenSTA beside the build's idelcalc
   fs::path folder = fs::path(IDELCALC_BINARY).parent_path() / "timing_sta" / chain.name;

@@ -7,6 +7,7 @@
 #include "liberty/library.h"
 #include "nokit_bench.h"
 #include "spice/netlist.h"
+#include "kit_folder.h"
 #include "testfiles.h"
 #include "timing/chain.h"
 #include "units/units.h"
@@ -109,7 +110,7 @@ TEST(GarbledUnit, ChainCase) {
   auto folder = testfiles::folder("idelcalc_units_", "chain");
   std::string path = (folder / "nokit.chain").string();
   nokit::write(path, "kit sky130\nslew 40ps\nstage inv_1 A Y load 1.2qq\n");
-  expect_located([&] { timing::read_chain(path); }, path, 3, "1.2qq");
+  expect_located([&] { timing::read_chain(path, testfiles::kit_folder()); }, path, 3, "1.2qq");
 }
 
 TEST(GarbledUnit, Netlist) {

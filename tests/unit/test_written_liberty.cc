@@ -15,6 +15,7 @@
 #include "timing/opensta_compare.h"
 #include "timing/opensta_input.h"
 #include "timing/opensta_run.h"
+#include "kit_folder.h"
 #include "testfiles.h"
 
 using namespace idelcalc;
@@ -371,7 +372,8 @@ TEST(WrittenLiberty, OpenStaTimesAWrittenCellAsTheCalculator) {
   timing::Library library = timing::read_library(path.string());
 
   timing::Chain chain =
-      timing::parse_chain("kit sky130\nslew 30ps\nstage nokit_nor2 A Y B=0 load 5fF\n", (folder / "nor2.chain").string());
+      timing::parse_chain("kit sky130\nslew 30ps\nstage nokit_nor2 A Y B=0 load 5fF\n", (folder / "nor2.chain").string(),
+                          testfiles::kit_folder());
   std::ofstream(folder / "nor2.v") << [&] {
     std::ostringstream text;
     timing::write_verilog(text, chain, library);

@@ -16,8 +16,6 @@ using timing::Edge;
 
 namespace {
 
-using spice::edge_step;
-using spice::ramp_start;
 using spice::spice_node;
 
 std::string side_node(std::size_t stage, const std::string& pin) {
@@ -63,7 +61,7 @@ double DeckWriter::stop_time(const timing::Chain& chain, double ramp, double sca
     auto grid = kits::kit_grid(corner_, kit_.cell_prefix + stage.cell, stage.input, stage.output);
     loads.push_back({stage.load, grid.loads.back()});
   }
-  return spice::stop_time(ramp, loads, scale);
+  return spice::stop_time(kit_.method, ramp, loads, scale);
 }
 
 std::string DeckWriter::deck(const timing::Chain& chain, const std::vector<EdgePlan>& plans, double stop_scale,
@@ -127,7 +125,7 @@ std::string DeckWriter::deck(const timing::Chain& chain, const std::vector<EdgeP
     bool output_rise = plan.stage_edges.back() == Edge::rise;
     double ramp = this->ramp(chain.slew, plan.input_edge);
     if (!(ramp > 0)) throw std::runtime_error(chain.file + ": a slew of zero has no ramp to simulate");
-    double step = std::min(edge_step, ramp / 10) * step_scale;
+    double step = spice::edge_step(kit_.method, ramp) * step_scale;
     // a stop time off the step grid can leave a sliver of a step that ngspice rejects as too small
     double stop = std::ceil(stop_time(chain, ramp, stop_scale) / step) * step;
 
@@ -158,8 +156,8 @@ std::string DeckWriter::deck(const timing::Chain& chain, const std::vector<EdgeP
         {"index", std::to_string(index)},
         {"from", spice_value(input_rise ? 0 : vdd)},
         {"to", spice_value(input_rise ? vdd : 0)},
-        {"ramp_start", spice_value(ramp_start)},
-        {"ramp_end", spice_value(ramp_start + ramp)},
+        {"ramp_start", spice_value(kit_.method.ramp_start)},
+        {"ramp_end", spice_value(kit_.method.ramp_start + ramp)},
         {"step", spice_value(step)},
         {"stop", spice_value(stop)},
         {"input_threshold", spice_value(vdd * (input_rise ? t.input_rise : t.input_fall) / 100)},
@@ -167,9 +165,9 @@ std::string DeckWriter::deck(const timing::Chain& chain, const std::vector<EdgeP
         {"input_edge", input_rise ? "rise" : "fall"},
         {"output_edge", output_rise ? "rise" : "fall"},
         {"stages", measures},
-        {"sharp_edge", spice_value(20 * step / step_scale)},
-        {"edge_steps", spice_value(20 / step_scale)},
-        {"least_step", spice_value(step / 50)},
+        {"sharp_edge", spice_value(kit_.method.sharp_edge_steps * step / step_scale)},
+        {"edge_steps", spice_value(kit_.method.sharp_edge_steps / step_scale)},
+        {"least_step", spice_value(step / kit_.method.least_step_divisor)},
     };
     edges += spice::fill_template(templates_.text("chain_edge.sp"), fields, "chain_edge.sp");
   }

@@ -63,7 +63,6 @@ void simulate(std::vector<ChainCase>& cases, spice::Runner& runner, const Simula
   std::vector<ChainCase*> pending;
   for (auto& item : cases)
     if (item.failure.empty()) pending.push_back(&item);
-  double stop_scale = 1;
   for (int attempt = 0; !pending.empty(); ++attempt) {
     // decks
     std::vector<spice::Deck> decks;
@@ -71,6 +70,8 @@ void simulate(std::vector<ChainCase>& cases, spice::Runner& runner, const Simula
     for (ChainCase* item : pending) {
       std::vector<EdgePlan> plans;
       for (const auto& path : item->paths) plans.push_back(plan_of(path));
+      double stop_scale = 1;
+      for (int rerun = 0; rerun < attempt; ++rerun) stop_scale *= item->writer->kit().method.rerun_stop_factor;
       try {
         std::string text = item->writer->deck(item->chain, plans, stop_scale, options.step_scale);
         decks.push_back({"chain " + item->chain.name, text, item->writer->kit().environment});
@@ -115,18 +116,18 @@ void simulate(std::vector<ChainCase>& cases, spice::Runner& runner, const Simula
         if (!measured.ok) measured.failure += " (deck kept as " + runner.keep(decks[d]) + ")";
       }
       if (!retry) continue;
-      if (attempt < options.reruns) {
+      int reruns = item.writer->kit().method.reruns;
+      if (attempt < reruns) {
         again.push_back(&item);
         continue;
       }
       for (Measured& measured : item.measured)
         if (measured.retry) {
           measured.retry = false;
-          measured.failure += " after " + std::to_string(options.reruns) + " reruns with a longer stop time";
+          measured.failure += " after " + std::to_string(reruns) + " reruns with a longer stop time";
         }
     }
     pending = again;
-    stop_scale *= 4;
   }
 }
 

@@ -36,13 +36,13 @@ struct ChainCase {
   double ngspice_seconds = 0;             // of every deck of the case, from the run or its cache entry
 };
 
+// a step_scale below 1 makes every step finer, for a reference run
 struct SimulateOptions {
-  int reruns = 3;
   double step_scale = 1;
 };
 
-// runs one deck a case, and again at four times the stop time, at most reruns times, while a measure
-// is missing; a run that fails fails its own case
+// runs one deck a case, and again with the settling stretched by its kit's rerun factor, at most its
+// kit's number of reruns, while a measure is missing; a run that fails fails its own case
 void simulate(std::vector<ChainCase>& cases, spice::Runner& runner, const SimulateOptions& options);
 
 }  // namespace idelcalc::chains

@@ -1,6 +1,5 @@
 #include "characterise/characteriser.h"
 
-#include <algorithm>
 #include <cmath>
 #include <map>
 
@@ -8,16 +7,13 @@
 
 namespace idelcalc::characterise {
 
-using spice::edge_step;
 using spice::fill_template;
-using spice::longest_step;
-using spice::ramp_start;
 using spice::spice_node;
 using spice::spice_value;
 
 double Characteriser::stop_time(const PairTables& tables, double ramp, double load, double scale) const {
   // the kit's last load index marks the load that the cell drives in about its slowest edge
-  return spice::stop_time(ramp, {{load, tables.kit_grid.loads.back()}}, scale);
+  return spice::stop_time(kit_.method, ramp, {{load, tables.kit_grid.loads.back()}}, scale);
 }
 
 std::string Characteriser::arc_deck(const CellJob& job, size_t pair, size_t state, bool output_rise,
@@ -26,6 +22,7 @@ std::string Characteriser::arc_deck(const CellJob& job, size_t pair, size_t stat
   const ArcPair& arc = job.arcs[pair];
   const SideState& side = arc.states[state];
   const Thresholds& t = corner_.thresholds;
+  const kits::Method& method = kit_.method;
   const double vdd = corner_.voltage;
   bool input_rise = side.positive ? output_rise : !output_rise;
 
@@ -43,19 +40,19 @@ std::string Characteriser::arc_deck(const CellJob& job, size_t pair, size_t stat
   for (size_t k = 0; k < points.size(); ++k) {
     auto [slew, load] = points[k];
     double ramp = slew * t.slew_derate / ((upper - lower) / 100);
-    double step = (capacitance ? std::min(edge_step, ramp / 10) : longest_step) * step_scale;
+    double step = (capacitance ? spice::edge_step(method, ramp) : method.longest_step) * step_scale;
     // a stop time off the step grid can leave a sliver of a step that ngspice rejects as too small
     double stop = std::ceil(stop_time(tables, ramp, load, stop_scale) / step) * step;
     std::map<std::string, std::string> fields = {
         {"index", std::to_string(k)},
         {"from", spice_value(from)},
         {"to", spice_value(to)},
-        {"ramp_start", spice_value(ramp_start)},
-        {"ramp_end", spice_value(ramp_start + ramp)},
+        {"ramp_start", spice_value(method.ramp_start)},
+        {"ramp_end", spice_value(method.ramp_start + ramp)},
         {"load", spice_value(load)},
         {"step", spice_value(step)},
         {"stop", spice_value(stop)},
-        {"settled", spice_value(0.995 * stop)},
+        {"settled", spice_value(method.final_level_at * stop)},
         {"input", spice_node(arc.input)},
         {"output", spice_node(arc.output)},
     };
@@ -72,20 +69,21 @@ std::string Characteriser::arc_deck(const CellJob& job, size_t pair, size_t stat
     fields["slew_first"] = spice_value(vdd * first / 100);
     fields["slew_second"] = spice_value(vdd * second / 100);
 
-    // the ramp's corners at every tenth are breakpoints, so ngspice steps through the input edge
-    // finely whatever the longest step
-    int segments = static_cast<int>(std::lround(10 / step_scale));
+    // the ramp's corners are breakpoints, so ngspice steps through the input edge finely whatever
+    // the longest step
+    int segments = static_cast<int>(std::lround(method.ramp_segments / step_scale));
     std::string ramp_points = "0 " + spice_value(from);
     for (int i = 0; i <= segments; ++i)
-      ramp_points += " " + spice_value(ramp_start + ramp * i / segments) + " " + spice_value(from + (to - from) * i / segments);
+      ramp_points += " " + spice_value(method.ramp_start + ramp * i / segments) + " " + spice_value(from + (to - from) * i / segments);
     fields["ramp"] = ramp_points + " 1 " + spice_value(to);
 
-    // an output edge of fewer than twenty longest steps is simulated again at a twentieth of its
-    // own slew, up to one slew past the edge or the input ramp, never below a fiftieth of the edge step or of a tenth
-    // of the ramp; the trigger ignores step_scale so that a finer reference run refines the same points
-    fields["sharp_edge"] = spice_value(20 * longest_step);
-    fields["edge_steps"] = spice_value(20 / step_scale);
-    fields["least_step"] = spice_value(std::min(edge_step, ramp / 10) * step_scale / 50);
+    // an output edge of fewer than sharp_edge_steps longest steps is simulated again at that
+    // fraction of its own slew, up to one slew past the edge or the input ramp, never below the edge
+    // step over least_step_divisor. The trigger ignores step_scale so that a finer reference run
+    // refines the same points.
+    fields["sharp_edge"] = spice_value(method.sharp_edge_steps * method.longest_step);
+    fields["edge_steps"] = spice_value(method.sharp_edge_steps / step_scale);
+    fields["least_step"] = spice_value(spice::edge_step(method, ramp) * step_scale / method.least_step_divisor);
     blocks += fill_template(deck_template("arc_point.sp"), fields, "arc_point.sp");
   }
 

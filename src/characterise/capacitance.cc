@@ -27,12 +27,12 @@ void Characteriser::capacitances(std::vector<CapacitanceRequest>& requests, doub
   for (size_t i = 0; i < requests.size(); ++i) pending[i] = i;
   double stop_scale = 1;
   for (int attempt = 0; !pending.empty(); ++attempt) {
-    if (attempt > options_.reruns) {
+    if (attempt > kit_.method.reruns) {
       for (size_t i : pending) {
         auto& request = requests[i];
         if (request.job->failure.empty())
           request.job->failure = "capacitance of " + request.input + " did not settle after " +
-                                 std::to_string(options_.reruns) + " reruns with a longer stop time";
+                                 std::to_string(kit_.method.reruns) + " reruns with a longer stop time";
       }
       return;
     }
@@ -68,7 +68,7 @@ void Characteriser::capacitances(std::vector<CapacitanceRequest>& requests, doub
       auto final_level = found->second.values.find("final0");
       double target = output_rise ? corner_.voltage : 0;
       if (charge == found->second.values.end() || final_level == found->second.values.end() ||
-          std::fabs(final_level->second - target) > 0.1 * corner_.voltage) {
+          std::fabs(final_level->second - target) > kit_.method.capacitance_margin * corner_.voltage) {
         failed.push_back(pending[d]);
         continue;
       }
@@ -76,7 +76,7 @@ void Characteriser::capacitances(std::vector<CapacitanceRequest>& requests, doub
       farads[pending[d]] = -charge->second / swing;
     }
     pending = failed;
-    stop_scale *= 4;
+    stop_scale *= kit_.method.rerun_stop_factor;
   }
 }
 

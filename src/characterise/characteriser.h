@@ -11,13 +11,12 @@
 
 namespace idelcalc::characterise {
 
+// the figures of the method come from the kit, and a step_scale below 1 makes every step finer for a
+// reference run
 struct SweepOptions {
   std::string decks_folder;
   std::string netlist;  // {cell} is replaced by the cell name; empty for the kit netlist
-  int refinement_steps = 3;
   double step_scale = 1;
-  MissBound bound;
-  int reruns = 3;
 };
 
 // the written capacitance of one input edge: the largest over the side states, each of which must be positive

@@ -10,14 +10,14 @@
 
 namespace idelcalc::characterise {
 
-int logic_level(double volts, double supply, const std::string& what) {
+int logic_level(double volts, double supply, double margin, const std::string& what) {
   if (!std::isfinite(volts)) throw std::runtime_error(what + ": no DC level");
-  double margin = 0.1 * supply;
-  if (std::fabs(volts - supply) <= margin) return 1;
-  if (std::fabs(volts) <= margin) return 0;
+  double volts_margin = margin * supply;
+  if (std::fabs(volts - supply) <= volts_margin) return 1;
+  if (std::fabs(volts) <= volts_margin) return 0;
   char text[160];
-  std::snprintf(text, sizeof text, ": the output settled at %.4g V, not within 10 %% of a rail (0 or %.4g V)", volts,
-                supply);
+  std::snprintf(text, sizeof text, ": the output settled at %.4g V, not within %.4g %% of a rail (0 or %.4g V)", volts,
+                100 * margin, supply);
   throw std::runtime_error(what + text);
 }
 

@@ -30,7 +30,7 @@ struct ArcPair {
 std::string minimal_sum_of_products(const std::vector<std::string>& inputs, const std::vector<int>& column);
 std::vector<ArcPair> enumerate_arcs(const CellPins& pins, const TruthTable& table);
 
-// the logic level of an output read at DC, which must lie within 10 % of the supply from a rail
-int logic_level(double volts, double supply, const std::string& what);
+// the logic level of an output read at DC, which must lie within margin times the supply from a rail
+int logic_level(double volts, double supply, double margin, const std::string& what);
 
 }  // namespace idelcalc::characterise

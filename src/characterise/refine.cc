@@ -14,7 +14,9 @@ void Characteriser::refine(std::vector<CellJob*> jobs) {
   std::map<std::pair<CellJob*, size_t>, Candidates> candidates;
 
   // first the kit grid, then rounds of midpoints
-  for (int step = 0; step <= options_.refinement_steps; ++step) {
+  const kits::Method& method = kit_.method;
+  const MissBound bound{method.miss_percent, method.miss_floor};
+  for (int step = 0; step <= method.refinement_rounds; ++step) {
     std::vector<ArcRequest> requests;
     for (CellJob* job : jobs) {
       if (!job->failure.empty()) continue;
@@ -65,7 +67,7 @@ void Characteriser::refine(std::vector<CellJob*> jobs) {
             if (states.size() > 1) defaults.push_back(slowest_table(states, edge).at(liberty::delay_quantity(edge)));
           }
         for (const auto& values : defaults) judged.push_back(&values);
-        Refinement added = decide_refinement(tables.slews, tables.loads, next.slews, next.loads, judged, options_.bound);
+        Refinement added = decide_refinement(tables.slews, tables.loads, next.slews, next.loads, judged, bound);
         tables.added_points += static_cast<int>(added.slews.size() + added.loads.size());
         tables.slews = merged_axis(tables.slews, added.slews);
         tables.loads = merged_axis(tables.loads, added.loads);

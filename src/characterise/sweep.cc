@@ -16,14 +16,14 @@ void Characteriser::sweep(std::vector<ArcRequest>& requests, double step_scale, 
   std::vector<ArcRequest> pending = requests;
   double stop_scale = 1;
   for (int attempt = 0; !pending.empty(); ++attempt) {
-    if (attempt > options_.reruns) {
+    if (attempt > kit_.method.reruns) {
       for (const auto& request : pending) {
         const ArcPair& arc = request.job->arcs[request.pair];
         std::ostringstream message;
         message << "measure of " << arc.input << " to " << arc.output << " (" << arc.states[request.state].when()
                 << ") output " << (request.output_rise ? "rise" : "fall") << " failed at slew "
                 << request.points.front().first * 1e12 << " ps, load " << request.points.front().second * 1e15
-                << " fF after " << options_.reruns << " reruns with a longer stop time";
+                << " fF after " << kit_.method.reruns << " reruns with a longer stop time";
         if (request.job->failure.empty()) request.job->failure = message.str();
       }
       return;
@@ -79,7 +79,7 @@ void Characteriser::sweep(std::vector<ArcRequest>& requests, double step_scale, 
       if (!retry.points.empty()) failed.push_back(retry);
     }
     pending = failed;
-    stop_scale *= 4;
+    stop_scale *= kit_.method.rerun_stop_factor;
   }
 }
 

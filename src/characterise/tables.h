@@ -26,12 +26,12 @@ bool simulated(const StateTables& tables, liberty::Edge output, const Point& poi
 // the samples on the grid as a table of the calculator's lookup; every grid point must be simulated
 liberty::Table grid_table(const std::vector<double>& slews, const std::vector<double>& loads, const Samples& samples);
 
-// the project's refinement bound: half of signoff's 5 % or 2 ps
+// a lookup misses a simulated value when it is off by more than percent of it and by more than floor
 struct MissBound {
-  double percent = 2.5;
-  double floor = 1e-12;
+  double percent;
+  double floor;  // seconds
 };
-bool misses(double interpolated, double simulated, const MissBound& bound = {});
+bool misses(double interpolated, double simulated, const MissBound& bound);
 
 std::vector<double> midpoints(const std::vector<double>& axis);
 
@@ -44,7 +44,7 @@ struct Refinement {
 // their line
 Refinement decide_refinement(const std::vector<double>& slews, const std::vector<double>& loads,
                              const std::vector<double>& slew_candidates, const std::vector<double>& load_candidates,
-                             const std::vector<const Samples*>& tables, const MissBound& bound = {});
+                             const std::vector<const Samples*>& tables, const MissBound& bound);
 
 // index of the state whose delay of the output edge is largest at the point; the first on a tie
 size_t slowest_state(const std::vector<const StateTables*>& states, liberty::Edge output, const Point& point);

@@ -56,7 +56,7 @@ void Characteriser::derive_logic(std::vector<CellJob*> jobs) {
         if (!found->second.completed) throw std::runtime_error(what + ": the DC solution failed: " + spice::fault_text(found->second));
         auto value = found->second.values.find("v(" + spice_node(output) + ")");
         if (value == found->second.values.end()) throw std::runtime_error(what + ": no output level printed");
-        column.push_back(logic_level(value->second, corner_.voltage, what));
+        column.push_back(logic_level(value->second, corner_.voltage, kit_.method.logic_margin, what));
       }
       job.truth[output] = column;
       job.functions[output] = minimal_sum_of_products(job.pins.inputs, column);

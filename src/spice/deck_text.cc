@@ -101,10 +101,12 @@ std::string spice_value(double value) {
   return buffer;
 }
 
-double stop_time(double ramp, const std::vector<StageLoad>& stages, double scale) {
-  double settle = 1e-9 + 2 * ramp;
-  for (const StageLoad& stage : stages) settle += 8e-9 * stage.load / stage.largest;
-  return ramp_start + ramp + settle * scale;
+double edge_step(const kits::Method& method, double ramp) { return std::min(method.edge_step, ramp / method.ramp_steps); }
+
+double stop_time(const kits::Method& method, double ramp, const std::vector<StageLoad>& stages, double scale) {
+  double settle = method.settle + method.settle_ramps * ramp;
+  for (const StageLoad& stage : stages) settle += method.settle_at_last_load * stage.load / stage.largest;
+  return method.ramp_start + ramp + settle * scale;
 }
 
 std::map<std::string, std::string> corner_fields(const kits::Kit& kit, const kits::Corner& corner,

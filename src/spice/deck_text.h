@@ -31,11 +31,9 @@ std::string provenance(const kits::Corner& corner, const std::string& ngspice_ve
 
 std::string spice_value(double value);
 
-// every transient starts its input ramp at ramp_start; an arc point steps at most longest_step and
-// a capacitance point and a chain edge at most edge_step, or a tenth of the ramp where that is smaller
-constexpr double ramp_start = 20e-12;
-constexpr double longest_step = 50e-12;
-constexpr double edge_step = 5e-12;
+// the longest step of a capacitance point and of a chain edge: the kit's edge step, or the ramp
+// over the kit's ramp steps where that is shorter
+double edge_step(const kits::Method& method, double ramp);
 
 // a stage's output load and the kit's last load index for its arc
 struct StageLoad {
@@ -43,9 +41,10 @@ struct StageLoad {
   double largest = 0;
 };
 
-// the end of a transient: its ramp, then a nanosecond, two ramps and 8 ns for each stage at the
-// kit's last load index to settle, the settling stretched by scale on a rerun
-double stop_time(double ramp, const std::vector<StageLoad>& stages, double scale);
+// the end of a transient: the ramp start and the ramp, then the kit's settling time, its number of
+// ramps and its time for each stage at the kit's last load index, the settling stretched by scale
+// on a rerun
+double stop_time(const kits::Method& method, double ramp, const std::vector<StageLoad>& stages, double scale);
 
 // the fields that every deck of a kit corner fills alike: provenance, models, temperature, supplies
 // and osdi; every line of the four line lists ends in a newline

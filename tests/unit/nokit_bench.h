@@ -4,6 +4,7 @@
 
 #include <filesystem>
 #include <fstream>
+#include <optional>
 #include <string>
 
 #include "characterise/characteriser.h"
@@ -97,10 +98,11 @@ struct Bench {
         runner(idelcalc::spice::RunnerOptions{(folder / "cache").string(), (folder / "run").string(), 2,
                                               cases + "/ngspice_model/ngspice", true}) {}
 
-  idelcalc::characterise::Characteriser characteriser(int refinement_steps = 3) {
+  // rounds, where given, replace the kit's refinement rounds from here on
+  idelcalc::characterise::Characteriser characteriser(std::optional<int> rounds = std::nullopt) {
+    if (rounds) kit.method.refinement_rounds = *rounds;
     idelcalc::characterise::SweepOptions options;
     options.decks_folder = source + "/decks";
-    options.refinement_steps = refinement_steps;
     return idelcalc::characterise::Characteriser(kit, kit.corners.front(), runner, options);
   }
 

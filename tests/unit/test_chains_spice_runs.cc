@@ -53,7 +53,7 @@ struct Bench {
     item.library = &library;
     item.writer = writer.get();
     for (Edge edge : {Edge::rise, Edge::fall}) item.paths.push_back(timing::propagate(chain, library, edge));
-    simulate(cases, runner, SimulateOptions{3, step_scale});
+    simulate(cases, runner, SimulateOptions{step_scale});
   }
 };
 

@@ -18,6 +18,9 @@ namespace fs = std::filesystem;
 
 namespace {
 
+// the bound that both shipped kits give
+const MissBound bound{2.5, 1e-12};
+
 fs::path scratch(const std::string& name) {
   fs::path folder = fs::temp_directory_path() / ("idelcalc_test_" + name + "_" + std::to_string(::getpid()));
   fs::remove_all(folder);
@@ -89,13 +92,13 @@ TEST(SideState, MissingPointFails) {
 // refinement bound
 
 TEST(Refinement, MissesJustPastHalfTheBound) {
-  EXPECT_TRUE(misses(102.6e-12, 100e-12));
-  EXPECT_FALSE(misses(102.4e-12, 100e-12));
-  EXPECT_TRUE(misses(97.4e-12, 100e-12));
-  EXPECT_FALSE(misses(97.6e-12, 100e-12));
+  EXPECT_TRUE(misses(102.6e-12, 100e-12, bound));
+  EXPECT_FALSE(misses(102.4e-12, 100e-12, bound));
+  EXPECT_TRUE(misses(97.4e-12, 100e-12, bound));
+  EXPECT_FALSE(misses(97.6e-12, 100e-12, bound));
   // below 40 ps the 1 ps floor governs
-  EXPECT_TRUE(misses(11.1e-12, 10e-12));
-  EXPECT_FALSE(misses(10.9e-12, 10e-12));
+  EXPECT_TRUE(misses(11.1e-12, 10e-12, bound));
+  EXPECT_FALSE(misses(10.9e-12, 10e-12, bound));
 }
 
 TEST(Refinement, InsertsMidpointJustPastItsBoundOnly) {
@@ -107,7 +110,7 @@ TEST(Refinement, InsertsMidpointJustPastItsBoundOnly) {
   put(values, {1, 0}, 200e-12 + 5.2e-12, 50e-12);  // 2.54 % off: joins
   put(values, {0, 1}, 200e-12 + 4.8e-12, 50e-12);  // 2.34 % off: stays out
   put(values, {1, 1}, 300e-12, 50e-12);
-  Refinement added = decide_refinement(slews, loads, {1}, {1}, every(values));
+  Refinement added = decide_refinement(slews, loads, {1}, {1}, every(values), bound);
   ASSERT_EQ(added.slews.size(), 1u);
   EXPECT_EQ(added.slews[0], 1);
   EXPECT_TRUE(added.loads.empty());
@@ -119,7 +122,7 @@ TEST(Refinement, SlewTableMissAlsoCounts) {
   for (double s : {0.0, 1.0, 2.0})
     for (double l : {0.0, 1.0, 2.0}) put(values, {s, l}, 100e-12, 100e-12 * (1 + l));
   values[liberty::Quantity::rise_transition][{0, 1}] += 6e-12;
-  Refinement added = decide_refinement(slews, loads, {1}, {1}, every(values));
+  Refinement added = decide_refinement(slews, loads, {1}, {1}, every(values), bound);
   EXPECT_TRUE(added.slews.empty());
   ASSERT_EQ(added.loads.size(), 1u);
 }
@@ -128,7 +131,7 @@ TEST(Refinement, MissingCandidateValueFails) {
   StateTables values;
   for (double s : {0.0, 2.0})
     for (double l : {0.0, 2.0}) put(values, {s, l}, 1e-12, 1e-12);
-  EXPECT_THROW(decide_refinement({0, 2}, {0, 2}, {1}, {}, every(values)), std::logic_error);
+  EXPECT_THROW(decide_refinement({0, 2}, {0, 2}, {1}, {}, every(values), bound), std::logic_error);
 }
 
 TEST(Refinement, MidpointsAndMerge) {

@@ -126,27 +126,28 @@ TEST(FailedPoints, OutputCutInsideAPointKeepsItsFault) {
 // truth-table levels: within 10 % of the supply from either rail, on both sides of each rail
 
 TEST(TruthLevels, JustInsideTenPercentOfEachRail) {
-  EXPECT_EQ(logic_level(1.63, 1.8, "x"), 1);
-  EXPECT_EQ(logic_level(1.97, 1.8, "x"), 1);
-  EXPECT_EQ(logic_level(0.17, 1.8, "x"), 0);
-  EXPECT_EQ(logic_level(-0.17, 1.8, "x"), 0);
-  EXPECT_EQ(logic_level(1.8, 1.8, "x"), 1);
-  EXPECT_EQ(logic_level(0, 1.8, "x"), 0);
+  EXPECT_EQ(logic_level(1.63, 1.8, 0.1, "x"), 1);
+  EXPECT_EQ(logic_level(1.97, 1.8, 0.1, "x"), 1);
+  EXPECT_EQ(logic_level(0.17, 1.8, 0.1, "x"), 0);
+  EXPECT_EQ(logic_level(-0.17, 1.8, 0.1, "x"), 0);
+  EXPECT_EQ(logic_level(1.8, 1.8, 0.1, "x"), 1);
+  EXPECT_EQ(logic_level(0, 1.8, 0.1, "x"), 0);
 }
 
 TEST(TruthLevels, JustPastTenPercentOfEachRailFails) {
   for (double volts : {1.61, 1.99, 0.19, -0.19, 0.9}) {
     try {
-      logic_level(volts, 1.8, "nokit_inv output Y at input vector 1 (A=1)");
+      logic_level(volts, 1.8, 0.1, "nokit_inv output Y at input vector 1 (A=1)");
       ADD_FAILURE() << volts << " V was taken as a level";
     } catch (const std::runtime_error& error) {
       EXPECT_TRUE(has(error.what(), "nokit_inv output Y at input vector 1 (A=1)")) << error.what();
       char value[32];
       std::snprintf(value, sizeof value, "%.4g V", volts);
       EXPECT_TRUE(has(error.what(), value)) << error.what();
+      EXPECT_TRUE(has(error.what(), "not within 10 % of a rail")) << error.what();
     }
   }
-  EXPECT_THROW(logic_level(NAN, 1.8, "x"), std::runtime_error);
+  EXPECT_THROW(logic_level(NAN, 1.8, 0.1, "x"), std::runtime_error);
 }
 
 // through the truth-table deck: levels just inside pass, one just past either rail fails the cell

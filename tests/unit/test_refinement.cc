@@ -14,6 +14,9 @@ using namespace idelcalc::characterise;
 
 namespace {
 
+// the bound that both shipped kits give
+const MissBound bound{2.5, 1e-12};
+
 using liberty::Edge;
 using liberty::Quantity;
 
@@ -111,11 +114,11 @@ TEST(Refinement, OnlyTheSecondStateMissesInEitherOrder) {
     SCOPED_TRACE(bent_first ? "bent state first" : "bent state second");
     std::vector<const StateTables*> states = {&plain, &bent};
     if (bent_first) std::swap(states[0], states[1]);
-    Refinement added = decide_refinement(grid, grid, {1}, {1}, every(states));
+    Refinement added = decide_refinement(grid, grid, {1}, {1}, every(states), bound);
     EXPECT_EQ(added.slews, (std::vector<double>{1}));
     EXPECT_TRUE(added.loads.empty());
   }
-  Refinement none = decide_refinement(grid, grid, {1}, {1}, every({&plain, &plain}));
+  Refinement none = decide_refinement(grid, grid, {1}, {1}, every({&plain, &plain}), bound);
   EXPECT_TRUE(none.slews.empty() && none.loads.empty());
 }
 
@@ -127,7 +130,7 @@ TEST(Refinement, OnlyOneEdgeMissesInEitherOrder) {
     SCOPED_TRACE(rise_first ? "rise first" : "fall first");
     std::vector<const StateTables*> edges = {&fall, &rise};
     if (rise_first) std::swap(edges[0], edges[1]);
-    Refinement added = decide_refinement(grid, grid, {1}, {1}, every(edges));
+    Refinement added = decide_refinement(grid, grid, {1}, {1}, every(edges), bound);
     EXPECT_TRUE(added.slews.empty());
     EXPECT_EQ(added.loads, (std::vector<double>{1}));
   }
@@ -167,7 +170,7 @@ TEST(Refinement, CrossingStatesMissOnlyInTheirSlowestTable) {
       put(rising, {s, l}, 100e-12 + 20e-12 * s, 30e-12);
       put(falling, {s, l}, 140e-12 - 20e-12 * s, 30e-12);
     }
-  Refinement alone = decide_refinement(grid, grid, {1}, {1}, every({&rising, &falling}));
+  Refinement alone = decide_refinement(grid, grid, {1}, {1}, every({&rising, &falling}), bound);
   EXPECT_TRUE(alone.slews.empty() && alone.loads.empty());
   for (bool swapped : {false, true}) {
     std::vector<const StateTables*> states = {&rising, &falling};
@@ -176,7 +179,7 @@ TEST(Refinement, CrossingStatesMissOnlyInTheirSlowestTable) {
     StateTables slowest = slowest_table(states, Edge::rise);
     std::vector<const Samples*> judged = every(states);
     judged.push_back(&slowest.at(Quantity::cell_rise));
-    Refinement added = decide_refinement(grid, grid, {1}, {1}, judged);
+    Refinement added = decide_refinement(grid, grid, {1}, {1}, judged, bound);
     EXPECT_EQ(added.slews, (std::vector<double>{1})) << (swapped ? "falling first" : "rising first");
   }
 }
@@ -195,9 +198,9 @@ TEST(Refinement, SlowestTableIsJudgedOnItsDelayAlone) {
   ASSERT_EQ(slowest.at(Quantity::rise_transition).at({2, 0}), 30e-12);
   std::vector<const Samples*> judged = every({&first, &second});
   judged.push_back(&slowest.at(Quantity::cell_rise));
-  Refinement added = decide_refinement(grid, grid, {1}, {1}, judged);
+  Refinement added = decide_refinement(grid, grid, {1}, {1}, judged, bound);
   EXPECT_TRUE(added.slews.empty() && added.loads.empty());
-  Refinement with_slew = decide_refinement(grid, grid, {1}, {1}, every({&first, &second, &slowest}));
+  Refinement with_slew = decide_refinement(grid, grid, {1}, {1}, every({&first, &second, &slowest}), bound);
   EXPECT_FALSE(with_slew.slews.empty());
 }
 
@@ -213,7 +216,9 @@ TEST(Refinement, RoundLimitStopsARefinementThatNeverSettles) {
   for (int steps : {1, 3}) {
     SCOPED_TRACE(std::to_string(steps) + " rounds");
     nokit::Bench bench("rounds" + std::to_string(steps), model(delay));
-    auto characteriser = bench.characteriser(steps);
+    // three rounds are the kit's own figure
+    auto characteriser = steps == 3 ? bench.characteriser() : bench.characteriser(steps);
+    EXPECT_EQ(bench.kit.method.refinement_rounds, steps);
     auto jobs = characteriser.run({"nokit_inv"});
     ASSERT_EQ(jobs.size(), 1u);
     ASSERT_EQ(jobs[0].failure, "");
@@ -232,7 +237,6 @@ TEST(Refinement, RoundLimitStopsARefinementThatNeverSettles) {
       EXPECT_EQ(samples.size(), static_cast<size_t>((parts + 1) * (parts + 1))) << liberty::group_name(quantity);
     EXPECT_FALSE(has_point(tables.values[0].at(Quantity::cell_rise), slews_at({0.5 / parts})[0], loads_at({0})[0]));
   }
-  EXPECT_EQ(SweepOptions{}.refinement_steps, 3);
 }
 
 // the slew midpoint joins; of its halves only the lower one misses, and the next round simulates the

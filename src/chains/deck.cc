@@ -47,13 +47,6 @@ const spice::Subckt& DeckWriter::subckt(const std::string& cell) {
   return subckts_[cell] = spice::import_subckt(kit_.netlist, cell);
 }
 
-double DeckWriter::ramp(double slew, Edge edge) const {
-  const kits::Thresholds& t = thresholds_;
-  double lower = edge == Edge::rise ? t.slew_lower_rise : t.slew_lower_fall;
-  double upper = edge == Edge::rise ? t.slew_upper_rise : t.slew_upper_fall;
-  return slew * t.slew_derate / ((upper - lower) / 100);
-}
-
 double DeckWriter::stop_time(const timing::Chain& chain, double ramp, double scale) {
   // each stage settles as an arc deck at its own load does, against its kit's last load index
   std::vector<spice::StageLoad> loads;
@@ -123,7 +116,7 @@ std::string DeckWriter::deck(const timing::Chain& chain, const std::vector<EdgeP
       throw std::logic_error(chain.file + ": edge plan of " + std::to_string(plan.stage_edges.size()) + " stages");
     bool input_rise = plan.input_edge == Edge::rise;
     bool output_rise = plan.stage_edges.back() == Edge::rise;
-    double ramp = this->ramp(chain.slew, plan.input_edge);
+    double ramp = spice::ramp_time(t, chain.slew, input_rise);
     if (!(ramp > 0)) throw std::runtime_error(chain.file + ": a slew of zero has no ramp to simulate");
     double step = spice::edge_step(kit_.method, ramp) * step_scale;
     // a stop time off the step grid can leave a sliver of a step that ngspice rejects as too small

@@ -32,9 +32,6 @@ class DeckWriter {
   std::string deck(const timing::Chain& chain, const std::vector<EdgePlan>& plans, double stop_scale,
                    double step_scale);
 
-  // the rail-to-rail ramp whose time between the slew thresholds of its edge is the slew times the derate
-  double ramp(double slew, timing::Edge edge) const;
-
   const kits::Kit& kit() const { return kit_; }
   const kits::Corner& corner() const { return corner_; }
   const kits::Thresholds& thresholds() const { return thresholds_; }

@@ -33,13 +33,11 @@ std::string Characteriser::arc_deck(const CellJob& job, size_t pair, size_t stat
   sources += "vin " + spice_node(arc.input) + " 0 pwl(0 " + spice_value(from) + " 1e-9 " + spice_value(from) + " 2e-9 " +
              spice_value(from) + " 1 " + spice_value(from) + ")\n";
 
-  double lower = input_rise ? t.slew_lower_rise : t.slew_lower_fall;
-  double upper = input_rise ? t.slew_upper_rise : t.slew_upper_fall;
   const PairTables& tables = job.tables[pair];
   std::string blocks;
   for (size_t k = 0; k < points.size(); ++k) {
     auto [slew, load] = points[k];
-    double ramp = slew * t.slew_derate / ((upper - lower) / 100);
+    double ramp = spice::ramp_time(t, slew, input_rise);
     double step = (capacitance ? spice::edge_step(method, ramp) : method.longest_step) * step_scale;
     // a stop time off the step grid can leave a sliver of a step that ngspice rejects as too small
     double stop = std::ceil(stop_time(tables, ramp, load, stop_scale) / step) * step;

@@ -23,61 +23,52 @@ Point Characteriser::capacitance_point(const CellJob& job, const std::string& in
 void Characteriser::capacitances(std::vector<CapacitanceRequest>& requests, double step_scale,
                                  std::vector<double>& farads) {
   farads.assign(requests.size(), NAN);
-  std::vector<size_t> pending(requests.size());
-  for (size_t i = 0; i < requests.size(); ++i) pending[i] = i;
-  double stop_scale = 1;
-  for (int attempt = 0; !pending.empty(); ++attempt) {
-    if (attempt > kit_.method.reruns) {
-      for (size_t i : pending) {
-        auto& request = requests[i];
-        if (request.job->failure.empty())
-          request.job->failure = "capacitance of " + request.input + " did not settle after " +
-                                 std::to_string(kit_.method.reruns) + " reruns with a longer stop time";
-      }
-      return;
+  auto output_rise = [&](const CapacitanceRequest& request) {
+    const ArcPair& arc = request.job->arcs[request.pair];
+    return arc.states[request.state].positive ? request.input_rise : !request.input_rise;
+  };
+
+  auto write = [&](size_t i, double stop_scale) {
+    const CapacitanceRequest& request = requests[i];
+    Point point = capacitance_point(*request.job, request.input);
+    spice::Deck deck{request.job->cell + " capacitance " + request.input + " state " + std::to_string(request.state),
+                     arc_deck(*request.job, request.pair, request.state, output_rise(request), {point}, stop_scale,
+                              step_scale, true),
+                     kit_.environment};
+    return StageDeck{deck, request.job->cell, 1};
+  };
+
+  // a run whose output has not settled near its rail asks for a longer stop time
+  auto read = [&](size_t i, const spice::Deck& deck, const spice::DeckResult& result) {
+    const CapacitanceRequest& request = requests[i];
+    auto points = spice::read_points(result.output, deck.label);
+    auto found = points.find(0);
+    if (found == points.end() || !found->second.completed) {
+      std::string reason = found == points.end() ? "ngspice printed nothing for the point"
+                                                 : "the transient failed: " + spice::fault_text(found->second);
+      if (request.job->failure.empty())
+        request.job->failure = deck.label + " (deck kept as " + runner_.keep(deck) + "): " + reason;
+      return false;
     }
-    std::vector<spice::Deck> decks;
-    spice::Stage stage{"capacitance" + (attempt > 0 ? " rerun " + std::to_string(attempt) : std::string()), {}, {}};
-    for (size_t i : pending) {
-      auto& request = requests[i];
-      const ArcPair& arc = request.job->arcs[request.pair];
-      bool output_rise = arc.states[request.state].positive ? request.input_rise : !request.input_rise;
-      Point point = capacitance_point(*request.job, request.input);
-      decks.push_back({request.job->cell + " capacitance " + request.input + " state " + std::to_string(request.state),
-                       arc_deck(*request.job, request.pair, request.state, output_rise, {point}, stop_scale, step_scale, true),
-                       kit_.environment});
-      stage.cells.push_back(request.job->cell);
-      stage.transients.push_back(1);
-    }
-    auto results = runner_.run(decks, stage);
-    std::vector<size_t> failed;
-    for (size_t d = 0; d < pending.size(); ++d) {
-      auto& request = requests[pending[d]];
-      const ArcPair& arc = request.job->arcs[request.pair];
-      bool output_rise = arc.states[request.state].positive ? request.input_rise : !request.input_rise;
-      auto points = spice::read_points(results[d].output, decks[d].label);
-      auto found = points.find(0);
-      if (found == points.end() || !found->second.completed) {
-        std::string reason = found == points.end() ? "ngspice printed nothing for the point"
-                                                   : "the transient failed: " + spice::fault_text(found->second);
-        if (request.job->failure.empty())
-          request.job->failure = decks[d].label + " (deck kept as " + runner_.keep(decks[d]) + "): " + reason;
-        continue;
-      }
-      auto charge = found->second.values.find("charge0");
-      auto final_level = found->second.values.find("final0");
-      double target = output_rise ? corner_.voltage : 0;
-      if (charge == found->second.values.end() || final_level == found->second.values.end() ||
-          std::fabs(final_level->second - target) > kit_.method.capacitance_margin * corner_.voltage) {
-        failed.push_back(pending[d]);
-        continue;
-      }
-      double swing = request.input_rise ? corner_.voltage : -corner_.voltage;
-      farads[pending[d]] = -charge->second / swing;
-    }
-    pending = failed;
-    stop_scale *= kit_.method.rerun_stop_factor;
-  }
+    auto charge = found->second.values.find("charge0");
+    auto final_level = found->second.values.find("final0");
+    double target = output_rise(request) ? corner_.voltage : 0;
+    if (charge == found->second.values.end() || final_level == found->second.values.end() ||
+        std::fabs(final_level->second - target) > kit_.method.capacitance_margin * corner_.voltage)
+      return true;
+    double swing = request.input_rise ? corner_.voltage : -corner_.voltage;
+    farads[i] = -charge->second / swing;
+    return false;
+  };
+
+  auto give_up = [&](size_t i) {
+    const CapacitanceRequest& request = requests[i];
+    if (request.job->failure.empty())
+      request.job->failure = "capacitance of " + request.input + " did not settle after " +
+                             std::to_string(kit_.method.reruns) + " reruns with a longer stop time";
+  };
+
+  run_with_reruns(requests.size(), "capacitance", write, read, give_up);
 }
 
 double Characteriser::measure_capacitance(const CellJob& job, const std::string& input, bool input_rise,

@@ -1,5 +1,6 @@
 #pragma once
 
+#include <functional>
 #include <map>
 #include <string>
 #include <vector>
@@ -53,6 +54,20 @@ class Characteriser {
     bool input_rise;
   };
 
+  // a deck of a stage and what the progress lines count of it
+  struct StageDeck {
+    spice::Deck deck;
+    std::string cell;
+    int transients = 0;
+  };
+
+  // runs one deck for each of count requests as a stage, and again with the settling stretched by
+  // the kit's factor for every request whose read asks for it, at most the kit's number of reruns;
+  // the requests that still ask after that are given up
+  void run_with_reruns(size_t count, const std::string& stage,
+                       const std::function<StageDeck(size_t request, double stop_scale)>& write,
+                       const std::function<bool(size_t request, const spice::Deck&, const spice::DeckResult&)>& read,
+                       const std::function<void(size_t request)>& give_up);
   void sweep(std::vector<ArcRequest>& requests, double step_scale, const std::string& stage);
   void capacitances(std::vector<CapacitanceRequest>& requests, double step_scale, std::vector<double>& farads);
   void refine(std::vector<CellJob*> jobs);

@@ -101,6 +101,12 @@ std::string spice_value(double value) {
   return buffer;
 }
 
+double ramp_time(const kits::Thresholds& thresholds, double slew, bool rise) {
+  double lower = rise ? thresholds.slew_lower_rise : thresholds.slew_lower_fall;
+  double upper = rise ? thresholds.slew_upper_rise : thresholds.slew_upper_fall;
+  return slew * thresholds.slew_derate / ((upper - lower) / 100);
+}
+
 double edge_step(const kits::Method& method, double ramp) { return std::min(method.edge_step, ramp / method.ramp_steps); }
 
 double stop_time(const kits::Method& method, double ramp, const std::vector<StageLoad>& stages, double scale) {

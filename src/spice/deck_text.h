@@ -31,6 +31,9 @@ std::string provenance(const kits::Corner& corner, const std::string& ngspice_ve
 
 std::string spice_value(double value);
 
+// the rail-to-rail ramp whose time between the slew thresholds of its edge is the slew times the derate
+double ramp_time(const kits::Thresholds& thresholds, double slew, bool rise);
+
 // the longest step of a capacitance point and of a chain edge: the kit's edge step, or the ramp
 // over the kit's ramp steps where that is shorter
 double edge_step(const kits::Method& method, double ramp);

@@ -117,12 +117,13 @@ under ``tests/cases/chains/`` are the cases the OpenSTA test runs.
    * - Line
      - Meaning
    * - ``kit NAME``
-     - The kit, ``sky130`` or ``sg13g2``. The library must be the kit's, ``sky130_fd_sc_hd`` or
+     - The kit, by the ``name`` of a description in the kits folder, ``sky130`` or ``sg13g2`` in
+       ``kits/``. The library's name must begin with the kit's ``library``, ``sky130_fd_sc_hd`` or
        ``sg13g2_stdcell``.
    * - ``slew TIME``
      - The transition at the chain input, for both edges.
    * - ``stage CELL INPUT OUTPUT PIN=LEVEL ... load CAP``
-     - One stage in chain order. ``CELL`` is the cell name without the kit's prefix
+     - One stage in chain order. ``CELL`` is the cell name without the kit's ``cell_prefix``,
        ``sky130_fd_sc_hd__`` or ``sg13g2_``. Every input of the cell other than ``INPUT`` takes a
        level, 0 or 1. ``CAP`` is the lumped load on the stage output.
 
@@ -150,6 +151,9 @@ Command
      - Writes the chain's structural netlist.
    * - ``--tcl FILE``
      - Writes the OpenSTA script for the chain, which reads the netlist named by ``--verilog``.
+   * - ``--kits FOLDER``
+     - The kit descriptions that a chain case names its kit from, ``kits/`` of the source tree by
+       default. A kit line that names none of them fails with the names the folder holds.
    * - ``--slews MODE``
      - ``arc`` (default) or ``opensta``, the slew mode above. Any other name fails.
    * - ``--parse-only``

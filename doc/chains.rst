@@ -8,7 +8,19 @@ ngspice's for both input edges. The deck holds the kit subckts as characterised,
 with their digests, one instance a stage, each stage's lumped load as a capacitor, the side pins
 at their rails and an ideal ramp at the chain input whose time between the library's slew
 thresholds is the case's slew times the slew derate. The next stage's transistors are the only pin
-load. The step rule is that of the arc decks.
+load.
+
+A case's kit is the description in the ``--kits`` folder (``kits/`` of the source tree by default)
+whose ``name`` the kit line gives, and a kit line that names none fails with the kits that the
+folder holds. The case runs on the library among the arguments whose name begins with the kit's
+``library``, at the kit corner of that library, and its cells are its stage cells after the kit's
+``cell_prefix``. The deck takes the figures of that kit's ``[method]`` (Characterisation, section
+Method). The input ramp starts at ``ramp_start``, and the first run steps at most ``edge_step`` or
+the ramp over ``ramp_steps``, whichever is smaller. Where the sharpest stage output is under
+``sharp_edge_steps`` such steps, the edge is simulated again at a step of that slew over
+``sharp_edge_steps``, never below the first step over ``least_step_divisor``. The stop time is that
+of an arc deck with a settling term for each stage at its own load against its arc's last load
+index, and a case whose measure is missing is rerun as an arc deck is.
 
 Bound
 -----

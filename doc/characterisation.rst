@@ -4,33 +4,40 @@ Characterisation
 Kits and corners
 ----------------
 
-A kit description in ``kits/`` names the kit netlist, the LEF, the supply pins with their level and
-``pg_type``, the device kinds and, per corner, the kit's Liberty files and the model lines. The
+A kit description in ``kits/`` names the kit, the prefix of its library names and of its cell
+names, the kit netlist, the LEF, the supply pins with their level and ``pg_type``, the device kinds
+with their channel, the figures of the simulation method (see Method) and, per corner, the kit's
+Liberty files and the model lines. These descriptions are the only place where a kit is named, and
+the calculator and ``idelcalc chains`` find a chain case's kit among them. The
 corner's voltage, temperature, thresholds, slew derate and units are read from the header of its
 first Liberty file and written back with their numbers in the written form (see Tables and
 refinement). The Library model page describes how the files are read and combined. A
 ``--corner`` that the description lacks fails with the list of its corners.
 
 The description is read strictly. An unknown key, a supply level that is neither ``vdd`` nor a
-voltage, a ``pg_type`` that Liberty does not define, a second corner of one name, an empty cell list
-or a supply list without exactly one ``primary_power`` and one ``primary_ground`` stops the run with
-the file and, where toml++ reports one, the line.
+voltage, a ``pg_type`` that Liberty does not define, a second corner of one name, an empty cell list,
+a cell of the list that does not begin with ``cell_prefix``, or a supply list without exactly one
+``primary_power`` and one ``primary_ground`` stops the run with the file and, where toml++ reports
+one, the line.
 
 .. list-table::
    :header-rows: 1
 
    * - Kit
      - Library
+     - Cell prefix
      - Corner
      - Models
      - Supplies
    * - sky130
      - sky130_fd_sc_hd
+     - ``sky130_fd_sc_hd__``
      - tt_025C_1v80
      - ``libs.tech/combined/sky130.lib.spice``, section ``tt``
      - VPWR, VGND, VPB, VNB
    * - sg13g2
      - sg13g2_stdcell
+     - ``sg13g2_``
      - typ_1p20V_25C
      - ``cornerMOSlv.lib``, section ``mos_tt``, with the kit's four osdi binaries
      - VDD, VSS
@@ -41,12 +48,107 @@ falls from 4.4 s to 0.27 s a process this way. The sg13g2 processes run with ``P
 and their decks load the osdi binaries with ``pre_osdi``; no ``.spiceinit`` is placed in a run
 folder, and ``HOME`` is the run folder, so no user ``.spiceinit`` is read either.
 
+Method
+------
+
+The figures of the method that are tuned per process are given in the ``[method]`` section of the
+kit description, and the code holds no default for any of them. A time is written with its unit and
+read by the one unit parser (Library model, section Units), so ``"50ps"`` and ``"0.05ns"`` give the
+same step. A count is a whole number and every other figure a plain number. A missing key fails
+with the file and the key's name, and a garbled value, a time without its unit or a value out of
+its range fails with the file and the line. Both kits give the values below. The sections that
+follow name the figures by their keys.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 9 17 52
+
+   * - Key
+     - Value
+     - Range
+     - Use
+   * - ``ramp_start``
+     - 20ps
+     - above 0
+     - Start of every input ramp, in arc, capacitance and chain decks.
+   * - ``ramp_segments``
+     - 10
+     - 1 or more
+     - Straight segments of the input ramp of an arc point.
+   * - ``longest_step``
+     - 50ps
+     - above 0
+     - Longest step of the first run of an arc point.
+   * - ``edge_step``
+     - 5ps
+     - above 0
+     - Longest step of a capacitance point and of a chain edge.
+   * - ``ramp_steps``
+     - 10
+     - 1 or more
+     - The ramp over this number replaces ``edge_step`` where it is shorter.
+   * - ``sharp_edge_steps``
+     - 20
+     - 1 or more
+     - An output edge of fewer first-run steps than this is simulated again at a step of its slew
+       over this number.
+   * - ``least_step_divisor``
+     - 50
+     - 1 or more
+     - That finer step is never below the step of ``edge_step`` and ``ramp_steps`` over this number.
+   * - ``settle``
+     - 1ns
+     - above 0
+     - Settling time after the ramp.
+   * - ``settle_ramps``
+     - 2
+     - above 0
+     - Ramps added to the settling time.
+   * - ``settle_at_last_load``
+     - 8ns
+     - above 0
+     - Added to the settling time for each stage, in proportion to its load over the kit's last load
+       index of its arc.
+   * - ``reruns``
+     - 3
+     - 0 or more
+     - Reruns of a deck whose measure is missing.
+   * - ``rerun_stop_factor``
+     - 4
+     - above 1
+     - Settling time of a rerun over that of the run before.
+   * - ``refinement_rounds``
+     - 3
+     - 0 or more
+     - Rounds of candidates after the kit's grid.
+   * - ``miss_percent``
+     - 2.5
+     - above 0
+     - A lookup misses a simulated value by more than this percentage of it ...
+   * - ``miss_floor``
+     - 1ps
+     - above 0
+     - ... or by more than this time, whichever is larger.
+   * - ``logic_margin``
+     - 0.1
+     - above 0, below 0.5
+     - A DC output level within this fraction of the supply from a rail is that rail's logic level.
+   * - ``capacitance_margin``
+     - 0.1
+     - above 0, below 0.5
+     - The output of a capacitance run must end within this fraction of the supply from its rail.
+   * - ``final_level_at``
+     - 0.995
+     - above 0, at most 1
+     - Share of the stop time at which that output level is read.
+
 Function and arcs
 -----------------
 
 A pin is an input when it reaches only gates and an output when it reaches a drain or source. The
 truth-table deck solves the DC operating point for every input vector. Each output must settle
-within 10 % of the supply from a rail, or the cell fails with its vector and the measured level.
+within ``logic_margin`` of the supply from a rail, or the cell fails with its vector and the
+measured level.
 The function written to Liberty is the minimal sum of products of that column.
 For each input and output, every assignment of the other inputs under which the output follows
 the input is a positive side state, and one under which it opposes the input a negative one.
@@ -59,32 +161,35 @@ The templates in ``decks/`` are plain ngspice text with named fields in double b
 ``pincap_point.sp`` and ``truth_point.sp`` one point each. One arc deck covers one cell, arc, side
 state and output edge and sweeps its points in one process.
 
-The input is a straight ramp from rail to rail that starts at 20 ps; its time between the slew
-thresholds equals the table slew times the slew derate. Side inputs are held at their rail. Delay
+The input is a straight ramp from rail to rail that starts at ``ramp_start``. Its time between the
+slew thresholds equals the table slew times the slew derate. Side inputs are held at their rail. Delay
 is measured from the input to the output threshold crossing, and slew between the output slew
 thresholds divided by the derate. ``meas`` interpolates each crossing linearly between accepted
 time points (``.option interp`` is not set).
 
-The ramp is written as ten equal straight segments. ngspice takes each corner of a PWL source as a
-breakpoint, so it places a time point at every tenth of the ramp and shortens its steps after each,
-whatever the maximum step. The first run of a point steps at most 50 ps. Where the output slew
-measured on that run is under twenty such steps (1 ns), the point is simulated again in the same
-process with a step of a twentieth of that slew, never below a fiftieth of 5 ps or of a tenth of the
-ramp, whichever is smaller, and only the finer run's measures are kept. The finer run stops one slew
-after the output crosses its last slew threshold or the input ramp ends, whichever is later, because
-nothing later is measured. The ``TimeStep`` tests hold every sample cell to 0.5 % or 0.2 ps against
-a run with every step ten times finer (a hundred ramp segments, a first step of 5 ps, reruns at a
-two-hundredth of the slew), at the middle of its grid, at the third slew from the end with the third
-load, at the largest slew with the middle load, at the three smallest slews with the smallest load,
-and at the smallest slew with the largest load.
+The ramp is written as ``ramp_segments`` equal straight segments. ngspice takes each corner of a PWL
+source as a breakpoint, so it places a time point at each corner of the ramp and shortens its steps
+after each, whatever the maximum step. The first run of a point steps at most ``longest_step``.
+Where the output slew measured on that run is under ``sharp_edge_steps`` such steps (1 ns with the
+kits' figures), the point is simulated again in the same process with a step of the slew over
+``sharp_edge_steps``. That step is never below ``edge_step`` or the ramp over ``ramp_steps``,
+whichever is smaller, divided by ``least_step_divisor``, and only the finer run's measures are
+kept. The finer run stops one slew after the output crosses its last slew threshold or the input
+ramp ends, whichever is later, because nothing later is measured. The ``TimeStep`` tests hold every
+sample cell to 0.5 % or 0.2 ps against a run with every step ten times finer (with the kits'
+figures, a hundred ramp segments, a first step of 5 ps and reruns at a two-hundredth of the slew),
+at the middle of its grid, at the third slew from the end with the third load, at the largest slew
+with the middle load, at the three smallest slews with the smallest load, and at the smallest slew
+with the largest load.
 Each analysis saves only the input and output, and ``destroy all`` follows its
 measures. Every deck sets ``num_threads=1``, because ngspice otherwise evaluates BSIM4 devices with
 two threads that spin against the other runs of the pool.
 
-The stop time is 20 ps plus the ramp plus a settling time of 1 ns, twice the ramp and 8 ns times the
-load divided by the kit's last load index. A measure that fails on a completed analysis is rerun in
-a new deck with four times the settling time, at most three times; after that the cell fails and
-its file ``CELL.failed`` names the measure. A failed transient fails the cell at once, and
+The stop time is ``ramp_start`` plus the ramp plus a settling time. The settling time is
+``settle``, ``settle_ramps`` times the ramp and ``settle_at_last_load`` times the load divided by
+the kit's last load index. A measure that fails on a completed analysis is rerun in a new deck with
+``rerun_stop_factor`` times the settling time of the run before, at most ``reruns`` times. After
+that the cell fails and its file ``CELL.failed`` names the measure. A failed transient fails the cell at once, and
 ``CELL.failed`` names the point and carries ngspice's own fault lines, or says that ngspice printed
 nothing for the point. A failed cell keeps the ``CELL.lib`` and ``CELL.json`` of an earlier run in
 the output folder. The command then exits 1, and its last lines give each failed cell with its
@@ -98,12 +203,13 @@ The first grid of each arc is the kit's index of the same cell, input and output
 the midpoints of every interval on both axes are simulated. A midpoint joins the index when
 the lookup of the current grid (the one lookup of the Library model page) misses it, in any delay
 or slew table of any side state
-and edge of the arc, by more than 2.5 % or 1 ps, whichever is larger. The delay tables of the
+and edge of the arc, by more than ``miss_percent`` of the simulated value or ``miss_floor``,
+whichever is larger. The delay tables of the
 default groups are judged as well, because where another side state becomes the slowest the delay
 bends although every state's own table is smooth. Their slew tables are not judged: there the slew
 jumps to the other state's slew, and no added index value removes a jump. A miss at the crossing
-of a slew and a load midpoint adds both. The next round simulates the midpoints on both sides of each added value, and the step
-repeats at most twice. Every side state and both edges of an input and output share one grid.
+of a slew and a load midpoint adds both. The next round simulates the midpoints on both sides of each added value, and there are at most
+``refinement_rounds`` rounds of candidates. Every side state and both edges of an input and output share one grid.
 
 For each side state, a timing group is written with ``when`` and ``sdf_cond``. For each input,
 output and sense, one group without ``when`` carries at every point the delay and slew of the side
@@ -129,8 +235,9 @@ Pin capacitance
 ---------------
 
 Each input's capacitance is the charge drawn from its source over a full-swing ramp at the middle
-slew of the kit's index, with the output loaded at the middle load, divided by the swing. The run
-must end with the output within 10 % of the supply of its final rail. The largest value over the
+slew of the kit's index, with the output loaded at the middle load, divided by the swing. The output
+must end within ``capacitance_margin`` of the supply from its final rail, read at
+``final_level_at`` of the stop time, or the run is repeated as a failed measure is. The largest value over the
 pin's side states is written as ``rise_capacitance`` and ``fall_capacitance`` and their mean as
 ``capacitance``. A side state whose value is zero or negative leaves the cell out, and its
 ``CELL.failed`` names the pin, the edge and the value.

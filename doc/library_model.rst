@@ -125,7 +125,8 @@ Units
 -----
 
 One parser reads every time, capacitance and voltage: the Liberty units of a header, a kit's supply
-levels, the slew and loads of a chain case and the capacitor values of a netlist. A value is a
+levels and the times of its method, the slew and loads of a chain case and the capacitor values of
+a netlist. A value is a
 decimal number, then an optional scale, then the quantity's own letter (``s``, ``F`` or ``V``), in
 any case: ``1ns``, ``1.0pf``, ``40ps``, ``5fF``, ``0.1f``, ``1.8``, ``900mV``.
 
@@ -141,8 +142,9 @@ any case: ``1ns``, ``1.0pf``, ``40ps``, ``5fF``, ``0.1f``, ``1.8``, ``900mV``.
    * - ``mil``
      - 25.4e-6, in a bare SPICE number only
 
-A letter that can be a scale is read as one, so ``1f`` is a femtofarad. Liberty units and chain
-cases require the quantity's letter, so there ``1f`` fails rather than reading as one farad, and a
-bare ``2`` fails too. A netlist and a kit supply level take the letter as optional, as SPICE does.
+A letter that can be a scale is read as one, so ``1f`` is a femtofarad. Liberty units, the times of
+a kit's method and chain cases require the quantity's letter, so there ``1f`` fails rather than
+reading as one farad, and a bare ``2`` fails too. A netlist and a kit supply level take the letter
+as optional, as SPICE does.
 A value that does not parse fails with its file and line, for example
 ``case.chain:3: '1.2qq' is not a capacitance, such as 5fF``.

@@ -490,3 +490,57 @@ cases below lost or corrupted results or left the user guessing.
      - Each process runs in ``RUN/PID/workerN``. Two runs sharing one run folder and one cache
        write identical files.
      - ``SharedRuns.TwoRunsAtOnceThenDamagedEntries``, ``RunFolders.*``
+
+Review of the 50 ps step
+------------------------
+
+CI ran past its 60 minutes on two cores, and most of that time went to arc points whose step was
+held at 5 ps or a tenth of a fast ramp through a long settling time. The rule was changed to a first
+step of 50 ps with the ramp's tenths as breakpoints, and a finer rerun that stops one slew after the
+edge. The change was reviewed against the requirements alone. The reviewer rebuilt both rules and
+their ten times finer runs for the four sample cells and some inverters in ngspice 45, and shifted
+one device's ``delvto`` by one sigma to stand in for release 2. Over the full 7 by 7 grids of those
+arcs, no value of the new rule missed 0.5 % or 0.2 ps against the finer run (0 of 1,764), and
+ngspice took 52 s on 18 arcs against 223 s under the old rule.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 46
+
+   * - ID
+     - Finding
+     - Severity
+     - Resolution
+   * - S1
+     - The second-order shift of a one-sigma pair is lost in step error at the 50 ps step (sg13g2
+       buf_8 A to X fall slew at the sixth slew and load, ±10 mV on XN1: 0.047 ps against 0.242 ps
+       with a ten times finer step; sky130 inv_8 rise, ±14.2 mV on X1: slew Δ 19 % high). Tested
+       in ngspice.
+     - high
+     - The sensitivity and Monte Carlo decks of release 2 step ten times finer than the tables,
+       which matched the finer run in the review, and their own step test holds Δ and the
+       second-order shift to a run ten times finer again (the threshold shift rules of the
+       release 2 page).
+   * - S2
+     - Capacitance decks would take the ten-segment ramp, the 1 ns trigger and the short rerun.
+       Reasoned without simulation.
+     - medium
+     - Not a fault. A capacitance point fills ``pincap_point.sp``, which keeps its two-corner
+       ramp, a step of 5 ps or a tenth of the ramp and the full stop time. Every pin capacitance
+       of the rewritten libraries equals the earlier one.
+   * - S3
+     - Where the output edge ends before the input crosses its threshold (delay under about
+       −1.5 slews), the short rerun stops before the trigger, and the retries with a longer stop
+       time cannot help. The nearest case found had 60 ps to spare (sky130 inv_16 fall, 1.5 ns
+       slew, 0.5 fF).
+     - low
+     - The rerun stops one slew after the output edge or the end of the input ramp, whichever is
+       later. A point whose finer run lacks a measure has no value and is retried; the first run's
+       measures are cleared when the finer one starts.
+   * - S4
+     - The step test's points miss where the 50 ps step errs most: the largest slew at a middle
+       load (sg13g2 nor3_1 B rise slew 1,090.71 ps against 1,088.84 ps; buf_8 fall delay 681.48 ps
+       against 680.11 ps, both inside 0.5 %). Tested in ngspice.
+     - low
+     - ``TimeStep.MiddlePointAgreesWithTenTimesFinerStep`` also checks the largest slew at the
+       middle load of every sample cell.

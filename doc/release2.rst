@@ -18,6 +18,12 @@ type in the kit description, because a positive ``delvto`` slows a sg13g2 p-chan
 speeds a sky130 pfet_hvt. The gate source of the architecture remains as a DC cross-check only,
 because it moves delay 5 to 18 % less than ``delvto``.
 
+The sensitivity and Monte Carlo decks step ten times finer than the arc decks of the tables (a
+hundred ramp segments, a first step of 5 ps, reruns at a two-hundredth of the slew), because at the
+50 ps step of the tables the second-order shift of a one-sigma pair is lost in step error (finding
+S1 of the review of the 50 ps step in the design review findings). Their step test holds Δ and the
+second-order shift to a run ten times finer again.
+
 Tests: a zero shift reproduces the nominal delay exactly; for one device of each kit and channel
 type, a positive δ moves the delay the same way under ``delvto`` and under the gate source, and the
 threshold shift of both agrees at DC.

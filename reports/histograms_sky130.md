@@ -1,6 +1,6 @@
 # Table error against the kit, sky130
 
-Made by `reports/histograms.py` from signoff/sky130_hd.toml and signoff/sky130_hd_extracted.toml, signoff 1.6c on 2026-12-20 with the libraries of commit 55dd011. Each entry is (own − kit) / |kit| of one table
+Made by `reports/histograms.py` from signoff/sky130_hd.toml and signoff/sky130_hd_extracted.toml, signoff 1.6c run of 2026-12-20 on commit c3e2094. Each entry is (own − kit) / |kit| of one table
 value at one of the kit's index points, as signoff's reference check lists them in
 `models/reference.*.csv`; entries whose kit value is zero are left out. Bins are 5 % wide.
 The plot `histograms_sky130.svg` is drawn by the same script from the same counts.
@@ -9,26 +9,26 @@ The plot `histograms_sky130.svg` is drawn by the same script from the same count
 
 | Error | plain | extracted |
 |---|---|---|
-| below -50 % | 684 | 42 |
-| -50 to -45 % | 508 | 4 |
-| -45 to -40 % | 809 | 45 |
-| -40 to -35 % | 1297 | 78 |
-| -35 to -30 % | 2476 | 124 |
-| -30 to -25 % | 3708 | 253 |
-| -25 to -20 % | 4603 | 353 |
-| -20 to -15 % | 5271 | 1569 |
-| -15 to -10 % | 4931 | 1595 |
-| -10 to -5 % | 5095 | 2353 |
-| -5 to 0 % | 4598 | 4241 |
-| 0 to 5 % | 2592 | 8880 |
-| 5 to 10 % | 1841 | 7019 |
-| 10 to 15 % | 867 | 4676 |
-| 15 to 20 % | 600 | 1572 |
-| 20 to 25 % | 315 | 894 |
-| 25 to 30 % | 107 | 428 |
-| 30 to 35 % | 30 | 130 |
+| below -50 % | 721 | 42 |
+| -50 to -45 % | 537 | 4 |
+| -45 to -40 % | 837 | 43 |
+| -40 to -35 % | 1335 | 80 |
+| -35 to -30 % | 2506 | 122 |
+| -30 to -25 % | 3756 | 254 |
+| -25 to -20 % | 4643 | 354 |
+| -20 to -15 % | 5280 | 1571 |
+| -15 to -10 % | 4914 | 1568 |
+| -10 to -5 % | 5113 | 2362 |
+| -5 to 0 % | 4606 | 4176 |
+| 0 to 5 % | 2614 | 8920 |
+| 5 to 10 % | 1847 | 7039 |
+| 10 to 15 % | 886 | 4689 |
+| 15 to 20 % | 589 | 1564 |
+| 20 to 25 % | 323 | 893 |
+| 25 to 30 % | 107 | 442 |
+| 30 to 35 % | 30 | 133 |
 | 35 to 40 % | 4 | 33 |
 | 40 to 45 % | 0 | 17 |
 | 45 to 50 % | 0 | 15 |
 | 50 % and above | 0 | 63 |
-| entries | 40336 | 34384 |
+| entries | 40648 | 34384 |

@@ -1,7 +1,7 @@
 # Release 1 figures, sg13g2
 
-Made by `reports/release1.py` from signoff/sg13g2.toml, signoff 1.6c on 2026-12-20 with the libraries of commit 55dd011. The overall kit median error of that run is
-4.09 %. A cell's kit median is the median over its table entries of
+Made by `reports/release1.py` from signoff/sg13g2.toml, signoff 1.6c run of 2026-12-20 on commit c3e2094. The overall kit median error of that run is
+4.08 %. A cell's kit median is the median over its table entries of
 |own − kit| / |kit| in `models/reference.*.csv`. Refined index values are the values added
 to the kit's grids.
 
@@ -16,11 +16,11 @@ least as large.
 
 | Cell | Kit median | Worst delay error | Worst slew error, one state | Slews over several states | Refined index values |
 |---|---|---|---|---|---|
-| sg13g2_a21oi_1 | 5.14 % | -0.97 % (-4.53 ps) | -1.09 % (-2.62 ps) | 4, -0.39 % (-1.23 ps) outside | 91 |
-| sg13g2_buf_8 | 5.98 % | -0.19 % (-0.22 ps) | -0.48 % (-2.13 ps) | none | 22 |
-| sg13g2_inv_1 | 6.48 % | -0.20 % (-0.70 ps) | -0.80 % (-2.17 ps) | none | 49 |
-| sg13g2_mux2_1 | 1.90 % | -0.76 % (-3.00 ps) | -2.56 % (-1.87 ps) | 8, -0.40 % (-0.17 ps) outside | 98 |
-| sg13g2_nand2_1 | 5.65 % | -0.63 % (-2.53 ps) | -1.14 % (-4.35 ps) | none | 77 |
-| sg13g2_nor2_1 | 5.43 % | -1.02 % (-2.10 ps) | -0.83 % (-1.89 ps) | none | 78 |
-| sg13g2_nor3_1 | 3.99 % | -0.85 % (-3.45 ps) | -1.47 % (-5.16 ps) | none | 86 |
-| sg13g2_xnor2_1 | 4.04 % | -0.68 % (-3.13 ps) | -0.87 % (-1.77 ps) | none | 42 |
+| sg13g2_a21oi_1 | 5.13 % | -1.00 % (-4.68 ps) | -0.93 % (-2.24 ps) | 4, -0.27 % (-0.85 ps) outside | 91 |
+| sg13g2_buf_8 | 5.99 % | +0.18 % (+1.03 ps) | +0.46 % (+0.37 ps) | none | 21 |
+| sg13g2_inv_1 | 6.45 % | -0.21 % (-0.73 ps) | -0.66 % (-1.78 ps) | none | 49 |
+| sg13g2_mux2_1 | 1.86 % | -0.76 % (-3.01 ps) | -2.50 % (-1.83 ps) | 8, -0.37 % (-0.16 ps) outside | 98 |
+| sg13g2_nand2_1 | 5.62 % | -0.65 % (-2.64 ps) | -1.02 % (-3.89 ps) | none | 77 |
+| sg13g2_nor2_1 | 5.42 % | -1.04 % (-2.13 ps) | -0.79 % (-0.55 ps) | none | 78 |
+| sg13g2_nor3_1 | 3.94 % | -0.90 % (-3.64 ps) | -1.34 % (-4.69 ps) | none | 86 |
+| sg13g2_xnor2_1 | 4.03 % | -0.71 % (-3.26 ps) | -0.71 % (-1.46 ps) | none | 42 |

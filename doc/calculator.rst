@@ -88,9 +88,9 @@ For the same input slew the two modes give the same delay, and the merge is neve
 group's slew. They part most on a conditional or non-unate arc driven by a slow edge, where the
 merge takes the slew of a group whose ``when`` does not hold. On ``sg13g2_xnor_slow`` (xnor2_1 B
 to Y with A high, 2.4 ns at the input, no lumped load) the chosen group gives 89.92 ps and the
-merge 332.87 ps from the group of A low, so the next inverter's delay rises from 54.44 ps to
-102.12 ps and the path delay from 441.19 ps to 503.67 ps for a rising input (``idelcalc delay``
-in both modes at commit b1e64ab of branch i9-chains). The arc mode's delays are held against
+merge 333.36 ps from the group of A low, so the next inverter's delay rises from 54.44 ps to
+102.19 ps and the path delay from 441.18 ps to 503.75 ps for a rising input (``idelcalc delay``
+in both modes on the merged libraries of commit f54376c). The arc mode's delays are held against
 ngspice as described in Chains against transistors.
 
 The calculator reads combinational timing groups only, for the slew as for the arc, and every
@@ -234,10 +234,10 @@ The comparison needs the opensta mode. In a run of that test on 2026-12-19 with 
 changed to carry the chosen group's own slew, 9 of the 13 chain cases of the time missed the bound,
 by up to 60 % on a stage slew (sg13g2_xnor, stage 3) and 6.6 % on a path delay (sg13g2_aoi).
 
-In a run of ``unit_tests --gtest_filter='Timing/*'`` at commit b1e64ab of branch i9-chains, on
-the libraries that ``make merge`` built there, all 22 cases passed in the opensta mode. The largest
-stage difference was 0.0017 % (sky130_inverters, stage 3 delay, rising input), and no path delay
-differed by more than 0.000015 % (sg13g2_buffers, rising input).
+In a run of ``unit_tests --gtest_filter='Timing/*'`` on the merged libraries of commit f54376c,
+all 22 cases passed in the opensta mode. The largest stage difference was 0.0044 % (sky130_aoi,
+stage 6 delay, falling input), and no path delay differed by more than 0.000013 % (sky130_carry,
+falling input).
 
 Benchmark
 ---------

@@ -107,17 +107,17 @@ such case, when a kit has fewer than four, or when a case does not end in the re
 Results
 -------
 
-In ``make chains JOBS=2`` at commit b1e64ab of branch i9-chains, 49 of the 50 case edges pass in
-the arc mode. The largest arc mode error among the passing edges is +6.04 % (``sg13g2_aoi_slow``,
+In the chain run written to ``reports/chains.md`` (the merged libraries of commit f54376c, at the
+50 ps step), 49 of the 50 case edges pass in the arc mode. The largest arc mode error among the passing edges is +6.04 % (``sg13g2_aoi_slow``,
 rising input). The opensta mode misses 10 % on six case edges, all with a slow edge into a
-conditional arc: ``sg13g2_xnor_slow`` by +16.83 % and +15.31 %, ``sg13g2_xnor_a_slow`` by
-+15.44 % and +12.53 %, ``sky130_mux_slow`` by +11.54 % with a rising input and
-``sky130_mux_data_slow`` by +23.00 % with a rising input. In ``sg13g2_xnor_slow`` with a rising
+conditional arc: ``sg13g2_xnor_slow`` by +16.85 % and +15.32 %, ``sg13g2_xnor_a_slow`` by
++15.47 % and +12.55 %, ``sky130_mux_slow`` by +11.55 % with a rising input and
+``sky130_mux_data_slow`` by +22.99 % with a rising input. In ``sg13g2_xnor_slow`` with a rising
 input, ngspice gives the xnor2_1 output a slew of 95.17 ps, the arc mode 89.92 ps and the opensta
-mode 332.87 ps, and the inverter after it takes 50.19 ps, 54.44 ps and 102.12 ps.
+mode 333.36 ps, and the inverter after it takes 50.19 ps, 54.44 ps and 102.19 ps.
 
 ``sky130_mux_data_slow`` with a rising input is a listed miss. Its arc mode path delay is
-204.56 ps against 179.03 ps in ngspice (+14.26 %). Both stages that differ show a limit of a
+204.51 ps against 179.03 ps in ngspice (+14.23 %). Both stages that differ show a limit of a
 single pin capacitance and a single slew, not of the slew mode.
 
 .. list-table::
@@ -130,11 +130,11 @@ single pin capacitance and a single slew, not of the slew mode.
      - Second simulation
    * - 1, mux2i_2 A0 rise to Y fall
      - 66.63
-     - 73.14
+     - 73.05
      - 73.34 ps with the inv_1 replaced by its ``fall_capacitance`` of 2.056 fF
    * - 2, inv_1 A fall to Y rise
      - 80.49
-     - 97.29
+     - 97.33
      - 95.82 ps from an ideal ramp of the same 151.64 ps slew
 
 The pin capacitance is the charge over the full swing, which overstates the load the inv_1 gate

@@ -34,14 +34,14 @@ both input edges (`doc/calculator.rst`). The slew leaving a stage is the chosen 
 `--slews opensta` carries OpenSTA 3.1's largest slew over every arc into the pin instead. `make
 chains` runs every chain case at transistor level in ngspice and writes `reports/chains.md`
 (`doc/chains.rst`): 49 of 50 case edges lie within 10 % of the ngspice path delay, and
-`sky130_mux_data_slow` with a rising input misses by 14.26 %, a limit of a single slew and a single
+`sky130_mux_data_slow` with a rising input misses by 14.23 %, a limit of a single slew and a single
 pin capacitance that the report explains.
 
 ## Examples
 
 Each command below was run after `make build` in the checkout, and its expected line follows it.
-The characterisation took all 11 decks from the simulation cache (1.5 s); from an empty cache the
-same command took 50 s of wall time at `-j 2`. Progress lines go to standard error, one per
+The characterisation took all 11 decks from the simulation cache (1.9 s); from an empty cache the
+same command took 21 s of wall time at `-j 2` (3,910 transients, 34 s of ngspice time). Progress lines go to standard error, one per
 finished deck with the cell, the round, the decks and transients done and left, and the time left
 in the round.
 
@@ -53,10 +53,10 @@ $ build/cmake/idelcalc merge --out build/lib/sky130/tt_025C_1v80/sky130_fd_sc_hd
 merged 8 cells into build/lib/sky130/tt_025C_1v80/sky130_fd_sc_hd.lib
 
 $ build/cmake/idelcalc delay build/lib/sky130/tt_025C_1v80/sky130_fd_sc_hd.lib tests/cases/chains/sky130_gates.chain
-path delay 1338.5082 ps
+path delay 1338.5498 ps
 ```
 
-The delay command prints the path delay for the rising input first and 1678.0514 ps for the falling
+The delay command prints the path delay for the rising input first and 1678.1163 ps for the falling
 input after it. Its stage table marks every lookup off a table's grid and every negative stage
 delay, and a line after the table counts them. `idelcalc characterise` exits 1 when a cell fails and names every failed cell in
 its last lines. A failed cell leaves its Liberty file and summary of an earlier run in place and
@@ -73,12 +73,12 @@ the run that made it.
 
 | Configuration | Cells | Kit median error | Bound |
 |---|---|---|---|
-| `sky130_hd` | 8 | 15.21 % | 25 % |
-| `sg13g2` | 8 | 4.09 % | 25 % |
+| `sky130_hd` | 8 | 15.27 % | 25 % |
+| `sg13g2` | 8 | 4.08 % | 25 % |
 | `sky130_hd_extracted` | 8 | 6.95 % | 10 % |
 
-The figures are from signoff 1.6c runs of 2026-12-20 on the committed libraries of commit 55dd011,
-which gave the same kit medians as the runs of 2026-12-19.
+The figures are from signoff 1.6c runs of 2026-12-20 on the committed libraries of commit f54376c,
+written at the 50 ps step (`doc/characterisation.rst`), each ending `SIGNOFF PASS`.
 
 ## Tools
 

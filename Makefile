@@ -2,6 +2,8 @@ JOBS ?= $(shell env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)
 BUILD := build
 CMAKE_BUILD := $(BUILD)/cmake
 IDELCALC := $(CMAKE_BUILD)/idelcalc
+# the simulation cache of the chain runs
+CACHE ?= $(BUILD)/cache
 
 SKY130_CORNER := tt_025C_1v80
 SG13G2_CORNER := typ_1p20V_25C
@@ -139,9 +141,9 @@ CHAIN_CI_CASES := tests/cases/chains/sky130_gates.chain tests/cases/chains/sg13g
 .PHONY: chains chains-ci
 chains: build
 	$(MAKE) merge
-	$(IDELCALC) chains $(SKY130_LIB) $(SG13G2_LIB) $(CHAIN_CASES) -j $(JOBS) --run $(BUILD)/run/chains --quiet \
+	$(IDELCALC) chains $(SKY130_LIB) $(SG13G2_LIB) $(CHAIN_CASES) -j $(JOBS) --cache $(CACHE) --run $(BUILD)/run/chains --quiet \
 	  --report reports/chains.md --commit "$$(git rev-parse --short HEAD)$$(test -z "$$(git status --porcelain -- lib)" || echo ', with uncommitted changes under lib/')"
 
 chains-ci: build
 	$(MAKE) merge
-	$(IDELCALC) chains $(SKY130_LIB) $(SG13G2_LIB) $(CHAIN_CI_CASES) -j $(JOBS) --run $(BUILD)/run/chains --quiet
+	$(IDELCALC) chains $(SKY130_LIB) $(SG13G2_LIB) $(CHAIN_CI_CASES) -j $(JOBS) --cache $(CACHE) --run $(BUILD)/run/chains --quiet

@@ -104,6 +104,36 @@ TEST(FailedPoints, MissingArcPointIsNamed) {
   EXPECT_TRUE(has(message, "ngspice printed nothing for this point")) << message;
 }
 
+// a point whose measure is missing on a completed analysis runs again alone, with a longer stop time;
+// the replay gives the rerun's only point the values of its own point 0
+TEST(FailedPoints, MissingMeasureRerunsThatPointAlone) {
+  Replay replay("rerun", "inv_truth.out", "inv_arc_slew1_missing.out");
+  CellJob job = replay.characteriser->prepare(cell);
+  replay.characteriser->derive_logic({&job});
+  std::vector<Point> points = replay.two_points(job);
+  StateTables tables = replay.characteriser->measure_arc(job, 0, 0, true, points, 1);
+  const Samples& slews = tables.at(liberty::Quantity::rise_transition);
+  ASSERT_EQ(slews.size(), 2u);
+  EXPECT_DOUBLE_EQ(slews.at(points[0]), 4.2103e-11 / replay.kit.corner("tt_025C_1v80").thresholds.slew_derate);
+  EXPECT_DOUBLE_EQ(slews.at(points[1]), slews.at(points[0]));
+  EXPECT_DOUBLE_EQ(tables.at(liberty::Quantity::cell_rise).at(points[1]), 3.1254e-11);
+  // the truth table, the first run and one rerun
+  EXPECT_EQ(replay.runner.counts().decks, 3);
+}
+
+// a measure still missing after the kit's reruns fails the arc with the point; fewer reruns in the
+// kit give fewer decks
+TEST(FailedPoints, MissingMeasureFailsAfterTheKitsReruns) {
+  for (int reruns : {3, 1}) {
+    Replay replay("reruns" + std::to_string(reruns), "inv_truth.out", "inv_arc_slew0_missing.out");
+    replay.kit.method.reruns = reruns;
+    std::string message = replay.arc_failure();
+    EXPECT_TRUE(has(message, "measure of A to Y () output rise failed at slew ")) << message;
+    EXPECT_TRUE(has(message, " after " + std::to_string(reruns) + " reruns with a longer stop time")) << message;
+    EXPECT_EQ(replay.runner.counts().decks, 2 + reruns) << message;
+  }
+}
+
 // output that stops inside a point keeps the fault printed before it stopped
 TEST(FailedPoints, OutputCutInsideAPointKeepsItsFault) {
   Replay replay("cut", "inv_truth.out", "inv_arc_cut.out");

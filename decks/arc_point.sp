@@ -1,5 +1,5 @@
 echo @point {{index}}
-alter @vin[pwl] = [ {{ramp}} ]
+{{setup}}alter @vin[pwl] = [ {{ramp}} ]
 alter cload = {{load}}
 tran {{step}} {{stop}} 0 {{step}}
 echo @tran {{index}}

@@ -22,7 +22,7 @@ double Characteriser::stop_time(const PairTables& tables, double ramp, double lo
 
 std::string Characteriser::arc_deck(const CellJob& job, size_t pair, size_t state, bool output_rise,
                                     const std::vector<Point>& points, double stop_scale, double step_scale,
-                                    bool capacitance) {
+                                    bool capacitance, const std::string& preamble, const std::vector<std::string>& setups) {
   const ArcPair& arc = job.arcs[pair];
   const SideState& side = arc.states[state];
   const Thresholds& t = corner_.thresholds;
@@ -39,15 +39,18 @@ std::string Characteriser::arc_deck(const CellJob& job, size_t pair, size_t stat
   double lower = input_rise ? t.slew_lower_rise : t.slew_lower_fall;
   double upper = input_rise ? t.slew_upper_rise : t.slew_upper_fall;
   const PairTables& tables = job.tables[pair];
-  std::string blocks;
-  for (size_t k = 0; k < points.size(); ++k) {
+  std::string blocks = preamble;
+  size_t runs = std::max<size_t>(1, setups.size());
+  for (size_t index = 0; index < runs * points.size(); ++index) {
+    size_t k = index % points.size();
     auto [slew, load] = points[k];
     double ramp = slew * t.slew_derate / ((upper - lower) / 100);
     double step = (capacitance ? std::min(edge_step, ramp / 10) : longest_step) * step_scale;
     // a stop time off the step grid can leave a sliver of a step that ngspice rejects as too small
     double stop = std::ceil(stop_time(tables, ramp, load, stop_scale) / step) * step;
     std::map<std::string, std::string> fields = {
-        {"index", std::to_string(k)},
+        {"index", std::to_string(index)},
+        {"setup", k == 0 && !setups.empty() ? setups[index / points.size()] : ""},
         {"from", spice_value(from)},
         {"to", spice_value(to)},
         {"ramp_start", spice_value(ramp_start)},
@@ -95,6 +98,13 @@ std::string Characteriser::arc_deck(const CellJob& job, size_t pair, size_t stat
                       corner_.name;
   std::string saved = "v(" + spice_node(arc.input) + ") v(" + spice_node(arc.output) + ")" + (capacitance ? " i(vin)" : "");
   return common_fields_deck(job, title, sources, arc.output, saved, blocks);
+}
+
+std::string Characteriser::arc_runs_deck(const CellJob& job, size_t pair, size_t state, bool output_rise,
+                                         const std::vector<Point>& points, const std::string& preamble,
+                                         const std::vector<std::string>& setups) {
+  if (setups.empty() || points.empty()) throw std::logic_error(job.cell + ": an arc deck of runs needs runs and points");
+  return arc_deck(job, pair, state, output_rise, points, 1, 1, false, preamble, setups);
 }
 
 }  // namespace idelcalc::characterise

@@ -38,6 +38,12 @@ class Characteriser {
   double measure_capacitance(const CellJob& job, const std::string& input, bool input_rise, double step_scale);
   Point capacitance_point(const CellJob& job, const std::string& input) const;
 
+  // one arc deck that runs the points once after each setup of control lines, all in one process:
+  // point k of run r takes the index r * points.size() + k, and the preamble goes before the first
+  std::string arc_runs_deck(const CellJob& job, size_t pair, size_t state, bool output_rise,
+                            const std::vector<Point>& points, const std::string& preamble,
+                            const std::vector<std::string>& setups);
+
  private:
   struct ArcRequest {
     CellJob* job;
@@ -59,7 +65,8 @@ class Characteriser {
   void refine(std::vector<CellJob*> jobs);
 
   std::string arc_deck(const CellJob& job, size_t pair, size_t state, bool output_rise,
-                       const std::vector<Point>& points, double stop_scale, double step_scale, bool capacitance);
+                       const std::vector<Point>& points, double stop_scale, double step_scale, bool capacitance,
+                       const std::string& preamble = "", const std::vector<std::string>& setups = {});
   std::string common_fields_deck(const CellJob& job, const std::string& title, const std::string& sources,
                                  const std::string& output, const std::string& saved, const std::string& points);
   double stop_time(const PairTables& tables, double ramp, double load, double scale) const;

@@ -17,6 +17,8 @@
 #include "liberty/library.h"
 #include "spice/runner.h"
 #include "timing/command.h"
+#include "units/units.h"
+#include "variation/shift_check.h"
 
 #ifndef IDELCALC_SOURCE_DIR
 #define IDELCALC_SOURCE_DIR "."
@@ -283,6 +285,23 @@ int main(int argc, char** argv) {
                      "slew mode held to the bound, arc or opensta; the other is reported beside it")
       ->capture_default_str();
 
+  variation::ShiftCheckOptions shift_options;
+  shift_options.decks_folder = std::string(IDELCALC_SOURCE_DIR) + "/decks";
+  shift_options.jobs = usable_cores();
+  std::vector<std::string> shift_texts;
+  auto* shift_check = app.add_subcommand(
+      "shift-check", "threshold shifts under delvto against the gate source, at DC and on one arc's delay");
+  shift_check->add_option("--kit", shift_options.kit, "kit description")->required();
+  shift_check->add_option("--corner", shift_options.corner, "corner name")->required();
+  shift_check->add_option("--cell", shift_options.cell, "cell of the kit's list (default: the one with the fewest transistors)");
+  shift_check->add_option("--shift", shift_texts, "threshold shifts, for example 10mV (default: 10mV and -10mV)");
+  shift_check->add_option("--decks", shift_options.decks_folder, "deck templates")->capture_default_str();
+  shift_check->add_option("--cache", shift_options.cache_folder, "simulation cache")->capture_default_str();
+  shift_check->add_option("--run", shift_options.run_folder, "run folders")->capture_default_str();
+  shift_check->add_option("-j,--jobs", shift_options.jobs, "ngspice runs at once (default: the cores this process may run on)")
+      ->capture_default_str()
+      ->check(at_least_one);
+
   CLI11_PARSE(app, argc, argv);
   try {
     if (*characterise)
@@ -298,6 +317,11 @@ int main(int argc, char** argv) {
     if (*delay) {
       delay_options.slews = slew_mode(delay_slews);
       return timing::delay_command(delay_options);
+    }
+    if (*shift_check) {
+      if (!shift_texts.empty()) shift_options.shifts.clear();
+      for (const auto& text : shift_texts) shift_options.shifts.push_back(units::parse(text, units::Dimension::voltage));
+      return variation::shift_check_command(shift_options);
     }
     if (*chains) {
       chains_options.slews = slew_mode(chains_slews);

@@ -108,6 +108,17 @@ void read_header(Corner& corner, const std::vector<Supply>& supplies) {
                        {{supply.pin, false}, {liberty::format_number(supply.voltage(corner.voltage)), false}});
 }
 
+// +1 or -1, and nothing else
+int delvto_sign(const toml::table& entry, const std::string& file, const std::string& where, const std::string& device) {
+  const toml::node* node = entry.get("delvto_sign");
+  if (!node) throw std::runtime_error(where + ": device " + device + " has no 'delvto_sign'");
+  auto value = node->value_exact<int64_t>();
+  if (!value || (*value != 1 && *value != -1))
+    throw std::runtime_error(place(file, node->source()) + ": 'delvto_sign' of device " + device +
+                             " must be +1 or -1");
+  return static_cast<int>(*value);
+}
+
 // one path or a list of paths
 std::vector<std::string> liberty_paths(const toml::table& entry, const std::string& where) {
   const toml::node* node = entry.get("liberty");
@@ -251,13 +262,15 @@ Kit load_kit(const std::string& description_path) {
       std::string where = place(file, name.source());
       auto* entry = value.as_table();
       if (!entry) throw std::runtime_error(where + ": device " + std::string(name.str()) + " must be a table");
-      allow_keys(*entry, {"model", "channel"}, file);
+      allow_keys(*entry, {"model", "channel", "delvto_sign", "delvto_instance"}, file);
       DeviceKind kind;
       kind.name = std::string(name.str());
       kind.model = required_text(*entry, "model", where);
       std::string channel = required_text(*entry, "channel", where);
       if (channel != "n" && channel != "p") throw std::runtime_error(where + ": channel must be n or p");
       kind.channel = channel[0];
+      kind.delvto_sign = delvto_sign(*entry, file, where, kind.name);
+      if (entry->get("delvto_instance")) kind.delvto_instance = required_text(*entry, "delvto_instance", where);
       kit.devices.push_back(kind);
     }
 

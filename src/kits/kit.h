@@ -22,6 +22,11 @@ struct DeviceKind {
   std::string name;
   std::string model;
   char channel = 'n';
+
+  // the model's own delvto moves the algebraic threshold by delvto_sign times its change; it sits on
+  // delvto_instance inside the model subckt, or on the netlist's own M line where that is empty
+  int delvto_sign = 1;
+  std::string delvto_instance;
 };
 
 using liberty::Thresholds;

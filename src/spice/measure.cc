@@ -16,7 +16,9 @@ std::map<int, PointOutput> read_points(const std::string& output, const std::str
   std::map<int, PointOutput> points;
   std::istringstream in(output);
   std::string line;
-  int current = -1;
+  // a point's index may be negative, so whether one has begun is kept apart
+  int current = 0;
+  bool inside = false;
   bool after_analysis = false;
   std::vector<std::string> segment;  // lines since the last marker
   int number = 0;
@@ -24,7 +26,7 @@ std::map<int, PointOutput> read_points(const std::string& output, const std::str
 
   // a point whose output stops before its analysis ends keeps the faults printed so far
   auto close_point = [&] {
-    if (current < 0 || after_analysis) return;
+    if (!inside || after_analysis) return;
     for (const auto& text : segment)
       if (std::regex_search(text, analysis_fault)) points[current].faults.push_back(text);
   };
@@ -50,9 +52,10 @@ std::map<int, PointOutput> read_points(const std::string& output, const std::str
         if (points.count(index)) throw std::runtime_error(label + ": output line " + std::to_string(number) + ": point " + std::to_string(index) + " twice");
         points[index];
         current = index;
+        inside = true;
         after_analysis = false;
       } else {
-        if (index != current) throw std::runtime_error(label + ": output line " + std::to_string(number) + ": @" + kind + " " + std::to_string(index) + " outside its point");
+        if (!inside || index != current) throw std::runtime_error(label + ": output line " + std::to_string(number) + ": @" + kind + " " + std::to_string(index) + " outside its point");
         PointOutput& point = points[current];
         for (const auto& text : segment)
           if (std::regex_search(text, analysis_fault)) point.faults.push_back(text);
@@ -67,7 +70,7 @@ std::map<int, PointOutput> read_points(const std::string& output, const std::str
       segment.clear();
       continue;
     }
-    if (current < 0) continue;
+    if (!inside) continue;
     PointOutput& point = points[current];
     if (std::regex_search(line, measure_fault)) continue;
     segment.push_back(line);

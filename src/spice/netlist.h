@@ -7,10 +7,10 @@
 namespace idelcalc::spice {
 
 struct Device {
-  char kind = 'm';  // m transistor, c capacitor
+  char kind = 'm';  // m transistor, c capacitor, v source
   std::string name;
-  std::vector<std::string> nodes;  // drain, gate, source, bulk; or the two plates
-  std::string model;  // a capacitor's value
+  std::vector<std::string> nodes;  // drain, gate, source, bulk; or the two terminals
+  std::string model;  // a capacitor's value, a source's value
   std::vector<std::pair<std::string, std::string>> parameters;
   int line = 0;
 

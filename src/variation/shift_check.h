@@ -1,0 +1,118 @@
+#pragma once
+
+#include <string>
+#include <utility>
+#include <vector>
+
+#include "characterise/characteriser.h"
+#include "kits/kit.h"
+#include "spice/netlist.h"
+#include "spice/runner.h"
+#include "variation/shift.h"
+
+namespace idelcalc::variation {
+
+// the threshold at DC is the gate voltage at which the drain current reaches 100 nA times W/L (times
+// the multiplier) with 0.1 V across the channel, source and bulk at 0 V, interpolated on the
+// logarithm of the current over a sweep in 1 mV steps
+constexpr double current_per_square = 100e-9;
+constexpr double drain_volts = 0.1;
+constexpr double gate_step = 1e-3;
+
+// a measured shift must lie within 2 % of the applied one
+constexpr double shift_limit = 0.02;
+
+struct ShiftAgreement {
+  double applied = 0;
+  double measured = 0;
+  double error = 0;  // measured / applied - 1, negative where the measured shift is smaller
+  bool within = false;
+};
+ShiftAgreement judge_shift(double applied, double measured, double limit = shift_limit);
+
+// the delay change under the gate source over that under delvto; both must move the delay one way
+struct DelayAgreement {
+  double delvto_change = 0;
+  double gate_change = 0;
+  double ratio = 0;
+  bool same_direction = false;
+};
+DelayAgreement judge_delay(double delvto_change, double gate_change);
+
+double threshold_current(const spice::Subckt& cell, const spice::Device& device);
+
+// the first device of each channel type in netlist order, n-channel first
+std::vector<const spice::Device*> probe_devices(const kits::Kit& kit, const spice::Subckt& cell);
+
+// the name with the fewest transistors, the first on a tie
+std::string fewest_devices(const std::vector<std::pair<std::string, int>>& cells);
+
+// one device alone at DC: the nominal sweep, then one sweep per shift under delvto and one under the gate source
+class DcProbe {
+ public:
+  struct Result {
+    double nominal_delvto = 0;
+    double threshold = 0;  // nominal, volts
+    std::vector<double> delvto_shifts, gate_shifts;  // measured, one per applied shift
+  };
+
+  DcProbe(const kits::Kit& kit, const kits::Corner& corner, const spice::Subckt& cell, const spice::Device& device,
+          std::vector<double> shifts, const std::string& decks_folder, const std::string& ngspice_version);
+  const spice::Deck& deck() const { return deck_; }
+  Result read(const std::string& output) const;
+
+ private:
+  std::vector<double> shifts_;
+  spice::Subckt probe_;
+  ThresholdShift delvto_, gate_;
+  spice::Deck deck_;
+};
+
+// the delay of one arc at named points, nominal and then once per shift under each route
+class DelayProbe {
+ public:
+  struct NamedPoint {
+    std::string name;
+    characterise::Point point;
+  };
+  struct Result {
+    std::vector<double> nominal;  // per point
+    std::vector<std::vector<double>> delvto, gate;  // per shift, per point
+  };
+
+  DelayProbe(characterise::Characteriser& characteriser, const kits::Kit& kit, const characterise::CellJob& job,
+             const spice::Device& device, char channel, std::vector<double> shifts);
+  const spice::Deck& deck() const { return deck_; }
+  const std::vector<NamedPoint>& points() const { return points_; }
+  std::string arc_name() const;
+  Result read(const std::string& output) const;
+
+ private:
+  std::vector<double> shifts_;
+  ThresholdShift delvto_;
+  bool output_rise_;
+  std::string input_, output_;
+  std::vector<NamedPoint> points_;
+  spice::Deck deck_;
+};
+
+// the setup lines of a run: one route shifted, the other at nominal
+std::string run_setup(const ThresholdShift& delvto, const ThresholdShift& gate, const Shifts& on_delvto,
+                      const Shifts& on_gate);
+
+struct ShiftCheckOptions {
+  std::string kit;
+  std::string corner;
+  std::string cell;  // empty for the kit's cell with the fewest transistors
+  std::vector<double> shifts = {10e-3, -10e-3};
+  std::string decks_folder;
+  std::string cache_folder = "build/cache";
+  std::string run_folder = "build/run";
+  int jobs = 1;
+};
+
+// prints every figure; 0 when every DC shift is within its limit and every delay change agrees in
+// direction, 1 otherwise
+int shift_check_command(const ShiftCheckOptions& options);
+
+}  // namespace idelcalc::variation

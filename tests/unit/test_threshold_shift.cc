@@ -1,0 +1,427 @@
+#include <gtest/gtest.h>
+#include <sys/wait.h>
+
+#include <algorithm>
+#include <cmath>
+#include <cstdlib>
+#include <iostream>
+#include <string>
+#include <vector>
+
+#include "characterise/characteriser.h"
+#include "nokit_bench.h"
+#include "spice/measure.h"
+#include "spice/netlist.h"
+#include "testfiles.h"
+#include "variation/gate_source.h"
+#include "variation/shift.h"
+#include "variation/shift_check.h"
+
+using namespace idelcalc;
+using namespace idelcalc::variation;
+
+namespace {
+
+const std::string variation_cases = nokit::source + "/tests/cases/variation";
+
+std::string replaced(std::string text, const std::string& from, const std::string& to) {
+  auto at = text.find(from);
+  if (at == std::string::npos) throw std::logic_error("'" + from + "' is not in the text");
+  return text.replace(at, from.size(), to);
+}
+
+int line_of(const std::string& text, const std::string& fragment) {
+  auto at = text.find(fragment);
+  if (at == std::string::npos) throw std::logic_error("'" + fragment + "' is not in the text");
+  return 1 + static_cast<int>(std::count(text.begin(), text.begin() + at, '\n'));
+}
+
+// the stand-in kit, with its X lines reaching an inner instance of each model
+std::string nokit_description(const nokit::fs::path& folder) {
+  std::string text = nokit::description(folder / "model.json");
+  text = replaced(text, "delvto_sign = 1\n", "delvto_sign = 1\ndelvto_instance = \"Mnokit_nmos\"\n");
+  return replaced(text, "delvto_sign = -1\n", "delvto_sign = -1\ndelvto_instance = \"Mnokit_pmos\"\n");
+}
+
+kits::Kit nokit_kit(const std::string& name) {
+  auto folder = nokit::scratch("shift_" + name);
+  nokit::write(folder / "nokit.toml", nokit_description(folder));
+  return kits::load_kit((folder / "nokit.toml").string());
+}
+
+const spice::Device& named(const spice::Subckt& cell, const std::string& name) {
+  for (const auto& device : cell.devices)
+    if (device.name == name) return device;
+  throw std::logic_error(cell.name + " has no " + name);
+}
+
+}  // namespace
+
+// the 2 % limit of a DC shift, on both sides of a positive and a negative shift
+
+TEST(ShiftJudgement, TwoPercentJustInsideAndJustPast) {
+  for (double applied : {10e-3, -10e-3}) {
+    SCOPED_TRACE(applied);
+    EXPECT_TRUE(judge_shift(applied, applied * 1.0199).within);
+    EXPECT_FALSE(judge_shift(applied, applied * 1.0201).within);
+    EXPECT_TRUE(judge_shift(applied, applied * 0.9801).within);
+    EXPECT_FALSE(judge_shift(applied, applied * 0.9799).within);
+    EXPECT_FALSE(judge_shift(applied, -applied).within);
+    EXPECT_NEAR(judge_shift(applied, applied * 1.015).error, 0.015, 1e-12);
+  }
+  EXPECT_NEAR(judge_shift(-10e-3, -10.15e-3).error, 0.015, 1e-12);
+  EXPECT_NEAR(judge_shift(-10e-3, -9.25e-3).error, -0.075, 1e-12);
+  EXPECT_FALSE(judge_shift(10e-3, NAN).within);
+  EXPECT_THROW(judge_shift(0, 0), std::invalid_argument);
+  EXPECT_THROW(judge_shift(NAN, 10e-3), std::invalid_argument);
+}
+
+TEST(ShiftJudgement, DelayChangesMustMoveOneWay) {
+  EXPECT_TRUE(judge_delay(1e-12, 0.9e-12).same_direction);
+  EXPECT_NEAR(judge_delay(1e-12, 0.9e-12).ratio, 0.9, 1e-12);
+  EXPECT_TRUE(judge_delay(-1e-12, -0.9e-12).same_direction);
+  EXPECT_FALSE(judge_delay(1e-12, -0.1e-12).same_direction);
+  EXPECT_FALSE(judge_delay(-1e-12, 0.1e-12).same_direction);
+  EXPECT_FALSE(judge_delay(0, 1e-12).same_direction);
+  EXPECT_FALSE(judge_delay(1e-12, 0).same_direction);
+}
+
+TEST(ShiftJudgement, FewestTransistorsInBothOrders) {
+  EXPECT_EQ(fewest_devices({{"nokit_nand", 4}, {"nokit_inv", 2}}), "nokit_inv");
+  EXPECT_EQ(fewest_devices({{"nokit_inv", 2}, {"nokit_nand", 4}}), "nokit_inv");
+  EXPECT_EQ(fewest_devices({{"nokit_inv", 2}, {"nokit_buf", 2}}), "nokit_inv");
+  EXPECT_THROW(fewest_devices({}), std::runtime_error);
+}
+
+// the gate-source transform
+
+TEST(GateSource, EveryGateMovesBehindASourceOfItsOwn) {
+  spice::Subckt cell = spice::import_subckt(variation_cases + "/gates.spice", "nokit_gates");
+  spice::Subckt moved = with_gate_sources(cell);
+  EXPECT_EQ(moved.name, cell.name);
+  EXPECT_EQ(moved.ports, cell.ports);
+
+  int sources = 0;
+  for (const auto& device : moved.devices) {
+    if (device.kind == 'v') {
+      ++sources;
+      continue;
+    }
+    const spice::Device& original = named(cell, device.name);
+    if (device.kind == 'c') {
+      EXPECT_EQ(device.nodes, original.nodes);
+      EXPECT_EQ(device.model, original.model);
+      continue;
+    }
+    EXPECT_EQ(device.nodes[1], "g_" + device.name);
+    for (int terminal : {0, 2, 3}) EXPECT_EQ(device.nodes[terminal], original.nodes[terminal]) << device.name;
+    EXPECT_EQ(device.model, original.model);
+    EXPECT_EQ(device.parameters, original.parameters);
+    const spice::Device& source = named(moved, "V" + device.name);
+    EXPECT_EQ(source.nodes, (std::vector<std::string>{original.nodes[1], "g_" + device.name}));
+    EXPECT_EQ(source.model, "dc 0");
+  }
+  EXPECT_EQ(sources, 3);
+  EXPECT_EQ(moved.devices.size(), cell.devices.size() + 3);
+
+  std::string text = moved.render();
+  EXPECT_NE(text.find("VX0 A g_X0 dc 0\nX0 Y g_X0 VSS VSS nokit_nmos w=0.65u l=0.15u\n"), std::string::npos) << text;
+  EXPECT_NE(text.find("VM2 B g_M2 dc 0\n"), std::string::npos) << text;
+  EXPECT_NE(text.find("C3 Y VSS 0.5f\n"), std::string::npos) << text;
+}
+
+TEST(GateSource, ANodeOfTheSameNameFails) {
+  spice::Subckt cell = spice::import_subckt(variation_cases + "/gates.spice", "nokit_taken");
+  try {
+    with_gate_sources(cell);
+    FAIL() << "a gate source was added onto a node of the cell";
+  } catch (const std::runtime_error& error) {
+    EXPECT_NE(std::string(error.what()).find("gates.spice:11: the gate source of X0 in nokit_taken needs the name g_X0"),
+              std::string::npos)
+        << error.what();
+  }
+}
+
+// the control lines of both routes
+
+TEST(ThresholdShift, DelvtoLinesCarryTheKitSign) {
+  kits::Kit kit = nokit_kit("lines");
+  spice::Subckt cell = spice::import_subckt(variation_cases + "/gates.spice", "nokit_gates");
+  ThresholdShift shift(kit, cell, Route::delvto);
+  EXPECT_EQ(shift.subckt().render(), cell.render());
+  EXPECT_EQ(shift.preamble(),
+            "echo @point -1\n"
+            "let delvto_nominal_0 = @m.xdut.x0.mnokit_nmos[delvto]\n"
+            "let delvto_nominal_1 = @m.xdut.x1.mnokit_pmos[delvto]\n"
+            "let delvto_nominal_2 = @m.xdut.m2[delvto]\n"
+            "echo @tran -1\n"
+            "print delvto_nominal_0\nprint delvto_nominal_1\nprint delvto_nominal_2\n");
+  EXPECT_EQ(shift.apply({{"X0", 0.01}, {"X1", 0.01}}),
+            "alter @m.xdut.x0.mnokit_nmos[delvto] = delvto_nominal_0 + 0.01\n"
+            "alter @m.xdut.x1.mnokit_pmos[delvto] = delvto_nominal_1 - 0.01\n"
+            "alter @m.xdut.m2[delvto] = delvto_nominal_2\n");
+  EXPECT_EQ(shift.apply({{"X1", -0.02}}),
+            "alter @m.xdut.x0.mnokit_nmos[delvto] = delvto_nominal_0\n"
+            "alter @m.xdut.x1.mnokit_pmos[delvto] = delvto_nominal_1 + 0.02\n"
+            "alter @m.xdut.m2[delvto] = delvto_nominal_2\n");
+  EXPECT_THROW(shift.apply({{"C3", 0.01}}), std::runtime_error);
+  EXPECT_THROW(shift.apply({{"X0", NAN}}), std::runtime_error);
+}
+
+TEST(ThresholdShift, GateSourceLinesSetEverySource) {
+  kits::Kit kit = nokit_kit("gate_lines");
+  spice::Subckt cell = spice::import_subckt(variation_cases + "/gates.spice", "nokit_gates");
+  ThresholdShift shift(kit, cell, Route::gate_source, "x1");
+  EXPECT_EQ(shift.subckt().render(), with_gate_sources(cell).render());
+  EXPECT_EQ(shift.preamble(), "");
+  EXPECT_EQ(shift.apply({{"X1", -0.01}}),
+            "alter @v.x1.vx0[dc] = 0\nalter @v.x1.vx1[dc] = -0.01\nalter @v.x1.vm2[dc] = 0\n");
+}
+
+TEST(ThresholdShift, NominalDelvtoMustBePrinted) {
+  kits::Kit kit = nokit_kit("nominal");
+  spice::Subckt cell = spice::import_subckt(variation_cases + "/gates.spice", "nokit_gates");
+  ThresholdShift shift(kit, cell, Route::delvto);
+  std::string good = "@begin\n@point -1\n@tran -1\ndelvto_nominal_0 = 0\ndelvto_nominal_1 = -1.4e-02\n"
+                     "delvto_nominal_2 = 1e-3\n@end\n";
+  auto values = shift.nominal(spice::read_points(good, "good"), "good");
+  EXPECT_EQ(values.at("X1"), -0.014);
+  EXPECT_EQ(values.at("M2"), 0.001);
+
+  std::string short_output = replaced(good, "delvto_nominal_2 = 1e-3\n", "");
+  EXPECT_THROW(shift.nominal(spice::read_points(short_output, "short"), "short"), std::runtime_error);
+  std::string failed = replaced(good, "@tran -1\n", "Error: no such device or model name m.xdut.x0.mnokit_nmos\n@tran -1\n");
+  try {
+    shift.nominal(spice::read_points(failed, "failed"), "failed");
+    FAIL() << "a failed read of the nominal delvto was accepted";
+  } catch (const std::runtime_error& error) {
+    EXPECT_NE(std::string(error.what()).find("no such device or model name"), std::string::npos) << error.what();
+  }
+  EXPECT_THROW(shift.nominal(spice::read_points("@begin\n@end\n", "empty"), "empty"), std::runtime_error);
+}
+
+TEST(ThresholdShift, ASubcktCallNeedsTheInnerInstance) {
+  auto folder = nokit::scratch("shift_no_instance");
+  nokit::write(folder / "nokit.toml", nokit::description(folder / "model.json"));
+  kits::Kit kit = kits::load_kit((folder / "nokit.toml").string());
+  spice::Subckt cell = spice::import_subckt(variation_cases + "/gates.spice", "nokit_gates");
+  EXPECT_THROW(ThresholdShift(kit, cell, Route::delvto), std::runtime_error);
+  EXPECT_NO_THROW(ThresholdShift(kit, cell, Route::gate_source));
+}
+
+// the sign in the kit description
+
+TEST(ThresholdShift, SignsOfBothKitsArePinned) {
+  struct Pin {
+    std::string kit, device;
+    int sign;
+    std::string instance;
+  };
+  for (const Pin& pin : {Pin{"sky130", "nfet_01v8", 1, "Msky130_fd_pr__nfet_01v8"},
+                         Pin{"sky130", "pfet_01v8_hvt", 1, "Msky130_fd_pr__pfet_01v8_hvt"},
+                         Pin{"sg13g2", "lv_nmos", 1, "Nsg13_lv_nmos"}, Pin{"sg13g2", "lv_pmos", -1, "Nsg13_lv_pmos"}}) {
+    SCOPED_TRACE(pin.kit + " " + pin.device);
+    kits::Kit kit = kits::load_kit(nokit::source + "/kits/" + pin.kit + ".toml");
+    const kits::DeviceKind* found = nullptr;
+    for (const auto& kind : kit.devices)
+      if (kind.name == pin.device) found = &kind;
+    ASSERT_NE(found, nullptr);
+    EXPECT_EQ(found->delvto_sign, pin.sign);
+    EXPECT_EQ(found->delvto_instance, pin.instance);
+  }
+}
+
+TEST(ThresholdShift, MissingOrGarbledSignFailsWithFileAndKey) {
+  auto folder = nokit::scratch("shift_sign");
+  std::string base = nokit_description(folder);
+  struct Case {
+    std::string name, text, message;
+    int line;
+  };
+  std::string missing = replaced(base, "delvto_sign = -1\n", "");
+  std::vector<Case> cases = {
+      {"missing", missing, "device pmos has no 'delvto_sign'", line_of(missing, "[devices.pmos]")},
+      {"word", replaced(base, "delvto_sign = -1", "delvto_sign = \"minus\""), "'delvto_sign' of device pmos must be +1 or -1",
+       line_of(base, "delvto_sign = -1")},
+      {"two", replaced(base, "delvto_sign = -1", "delvto_sign = 2"), "'delvto_sign' of device pmos must be +1 or -1",
+       line_of(base, "delvto_sign = -1")},
+      {"zero", replaced(base, "delvto_sign = 1", "delvto_sign = 0"), "'delvto_sign' of device nmos must be +1 or -1",
+       line_of(base, "delvto_sign = 1")},
+      {"fraction", replaced(base, "delvto_sign = 1", "delvto_sign = 1.0"), "'delvto_sign' of device nmos must be +1 or -1",
+       line_of(base, "delvto_sign = 1")},
+  };
+  for (const auto& item : cases) {
+    SCOPED_TRACE(item.name);
+    auto path = folder / (item.name + ".toml");
+    nokit::write(path, item.text);
+    try {
+      kits::load_kit(path.string());
+      ADD_FAILURE() << "the description was read";
+    } catch (const std::runtime_error& error) {
+      EXPECT_EQ(std::string(error.what()), path.string() + ":" + std::to_string(item.line) + ": " + item.message);
+    }
+  }
+}
+
+// ngspice on both kits: the sign of each kit's delvto, and a zero shift
+
+namespace {
+
+struct KitCell {
+  std::string kit, corner, cell;
+};
+
+const std::vector<KitCell> inverters = {{"sky130", "tt_025C_1v80", "sky130_fd_sc_hd__inv_1"},
+                                        {"sg13g2", "typ_1p20V_25C", "sg13g2_inv_1"}};
+
+spice::Runner scratch_runner(const nokit::fs::path& folder) {
+  return spice::Runner(spice::RunnerOptions{(folder / "cache").string(), (folder / "run").string(), 2, "ngspice", true});
+}
+
+}  // namespace
+
+// a positive shift under delvto with the kit's sign raises the algebraic threshold at DC, on both
+// channel types of both kits, and with the sign flipped it lowers it; the gate source moves it by the
+// shift itself. How closely delvto follows the shift is the shift check's own limit, not this test's.
+TEST(ThresholdShiftSpice, KitSignRaisesTheAlgebraicThreshold) {
+  for (const auto& item : inverters) {
+    kits::Kit kit = kits::load_kit(nokit::source + "/kits/" + item.kit + ".toml");
+    kits::Kit flipped = kit;
+    for (auto& kind : flipped.devices) kind.delvto_sign = -kind.delvto_sign;
+    const kits::Corner& corner = kit.corner(item.corner);
+    auto folder = nokit::scratch("shift_sign_" + item.kit);
+    spice::Runner runner = scratch_runner(folder);
+    spice::Subckt cell = spice::import_subckt(kit.netlist, item.cell);
+
+    std::vector<DcProbe> probes;
+    for (const spice::Device* device : probe_devices(kit, cell)) {
+      probes.emplace_back(kit, corner, cell, *device, std::vector<double>{10e-3}, nokit::source + "/decks", runner.version());
+      probes.emplace_back(flipped, flipped.corner(item.corner), cell, *device, std::vector<double>{10e-3},
+                          nokit::source + "/decks", runner.version());
+    }
+    std::vector<spice::Deck> decks;
+    for (const auto& probe : probes) decks.push_back(probe.deck());
+    auto results = runner.run(decks);
+    for (size_t p = 0; p < probes.size(); ++p) {
+      bool sign_flipped = p % 2;
+      SCOPED_TRACE(decks[p].label + (sign_flipped ? " with the sign flipped" : ""));
+      auto result = probes[p].read(results[p].output);
+      std::cout << decks[p].label << (sign_flipped ? ", sign flipped" : "") << ": delvto " << result.delvto_shifts[0] * 1e3
+                << " mV, gate source " << result.gate_shifts[0] * 1e3 << " mV\n";
+      EXPECT_TRUE(judge_shift(10e-3, result.gate_shifts[0]).within) << result.gate_shifts[0];
+      if (sign_flipped) {
+        EXPECT_LT(result.delvto_shifts[0], 0);
+      } else {
+        EXPECT_GT(result.delvto_shifts[0], 0);
+      }
+    }
+  }
+}
+
+// nominal, a shift, then a zero shift in one process: the zero shift gives the nominal delay to the
+// last digit on either route, and a positive shift slows the n-channel device's output fall and speeds
+// the p-channel device's output rise
+TEST(ThresholdShiftSpice, ZeroShiftReproducesTheNominalDelay) {
+  for (const auto& item : inverters) {
+    SCOPED_TRACE(item.cell);
+    kits::Kit kit = kits::load_kit(nokit::source + "/kits/" + item.kit + ".toml");
+    const kits::Corner& corner = kit.corner(item.corner);
+    auto folder = nokit::scratch("shift_zero_" + item.kit);
+    spice::Runner runner = scratch_runner(folder);
+    characterise::SweepOptions options;
+    options.decks_folder = nokit::source + "/decks";
+    characterise::Characteriser characteriser(kit, corner, runner, options);
+    characterise::CellJob job = characteriser.prepare(item.cell);
+    characteriser.derive_logic({&job});
+    const kits::Grid& grid = job.tables[0].kit_grid;
+    std::vector<characterise::Point> point = {{grid.slews[grid.slews.size() / 2], grid.loads[grid.loads.size() / 2]}};
+
+    std::vector<spice::Deck> decks;
+    std::vector<ThresholdShift> shifts;
+    std::vector<char> channels;
+    for (Route route : {Route::delvto, Route::gate_source})
+      for (const spice::Device* device : probe_devices(kit, job.subckt)) {
+        char channel = device_kind(kit, job.subckt, *device).channel;
+        ThresholdShift shift(kit, job.subckt, route);
+        characterise::CellJob copy = job;
+        copy.subckt = shift.subckt();
+        std::vector<std::string> setups = {shift.apply({}), shift.apply({{device->name, 10e-3}}),
+                                           shift.apply({{device->name, 0.0}})};
+        decks.push_back({item.cell + " " + device->name + " " + route_name(route),
+                         characteriser.arc_runs_deck(copy, 0, 0, channel == 'p', point, shift.preamble(), setups),
+                         kit.environment});
+        shifts.push_back(shift);
+        channels.push_back(channel);
+      }
+    auto results = runner.run(decks);
+    for (size_t d = 0; d < decks.size(); ++d) {
+      SCOPED_TRACE(decks[d].label);
+      auto points = spice::read_points(results[d].output, decks[d].label);
+      shifts[d].nominal(points, decks[d].label);
+      std::vector<double> delays;
+      for (int index = 0; index < 3; ++index) {
+        ASSERT_TRUE(points.count(index) && points.at(index).completed);
+        ASSERT_TRUE(points.at(index).values.count("delay" + std::to_string(index)));
+        delays.push_back(points.at(index).values.at("delay" + std::to_string(index)));
+      }
+      EXPECT_EQ(delays[2], delays[0]);
+      if (channels[d] == 'n') {
+        EXPECT_GT(delays[1], delays[0]);
+      } else {
+        EXPECT_LT(delays[1], delays[0]);
+      }
+    }
+  }
+}
+
+// the command on sg13g2: a pass, a miss from a flipped sign, and a check that cannot run
+
+namespace {
+
+int shift_check(const nokit::fs::path& folder, const std::string& kit, const std::string& extra, std::string& output) {
+  std::string log = (folder / "log").string();
+  std::string command = std::string(IDELCALC_BINARY) + " shift-check --kit '" + kit + "' --corner typ_1p20V_25C -j 2 --cache '" +
+                        (folder / "cache").string() + "' --run '" + (folder / "run").string() + "' " + extra + " > '" +
+                        log + "' 2>&1";
+  int status = std::system(command.c_str());
+  output = testfiles::read(log);
+  return WIFEXITED(status) ? WEXITSTATUS(status) : -1;
+}
+
+}  // namespace
+
+TEST(ShiftCheckCommand, Sg13g2PassesAndPrintsEveryFigure) {
+  auto folder = nokit::scratch("shift_command_pass");
+  std::string output;
+  EXPECT_EQ(shift_check(folder, nokit::source + "/kits/sg13g2.toml", "", output), 0) << output;
+  EXPECT_NE(output.find("on sg13g2_inv_1"), std::string::npos) << output;
+  EXPECT_NE(output.find("8 of 8 DC shifts within 2 %, 8 of 8 delay changes in one direction"), std::string::npos) << output;
+  for (const char* fragment : {"XN0 lv_nmos", "XP0 lv_pmos", "at the middle of the kit grid", "at the last slew with the first load"})
+    EXPECT_NE(output.find(fragment), std::string::npos) << fragment;
+}
+
+TEST(ShiftCheckCommand, AFlippedSignFailsTheDcShift) {
+  auto folder = nokit::scratch("shift_command_flipped");
+  std::string text = testfiles::read(nokit::source + "/kits/sg13g2.toml");
+  nokit::write(folder / "sg13g2.toml", replaced(text, "delvto_sign = -1", "delvto_sign = +1"));
+  std::string output;
+  EXPECT_EQ(shift_check(folder, (folder / "sg13g2.toml").string(), "--shift 10mV", output), 1) << output;
+  EXPECT_NE(output.find("XP0 lv_pmos (p-channel, delvto sign +1"), std::string::npos) << output;
+  EXPECT_NE(output.find("past 2 %"), std::string::npos) << output;
+  EXPECT_NE(output.find("3 of 4 DC shifts within 2 %, 2 of 4 delay changes in one direction"), std::string::npos) << output;
+}
+
+TEST(ShiftCheckCommand, AnUnreadableDelvtoOrAWrongCellFails) {
+  auto folder = nokit::scratch("shift_command_broken");
+  std::string text = testfiles::read(nokit::source + "/kits/sg13g2.toml");
+  nokit::write(folder / "sg13g2.toml", replaced(text, "delvto_instance = \"Nsg13_lv_nmos\"", "delvto_instance = \"Nnokit_nmos\""));
+  std::string output;
+  EXPECT_EQ(shift_check(folder, (folder / "sg13g2.toml").string(), "", output), 1) << output;
+  EXPECT_NE(output.find("the nominal delvto could not be read"), std::string::npos) << output;
+  EXPECT_NE(output.find("n.xdut.xn0.nnokit_nmos"), std::string::npos) << output;
+
+  EXPECT_EQ(shift_check(folder, nokit::source + "/kits/sg13g2.toml", "--cell nokit_inv", output), 1) << output;
+  EXPECT_NE(output.find("cell nokit_inv is not in the kit's list"), std::string::npos) << output;
+  EXPECT_EQ(shift_check(folder, nokit::source + "/kits/sg13g2.toml", "--shift 0", output), 1) << output;
+  EXPECT_NE(output.find("--shift must be a voltage other than zero"), std::string::npos) << output;
+}

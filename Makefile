@@ -147,8 +147,11 @@ chains-ci: build
 	$(IDELCALC) chains $(SKY130_LIB) $(SG13G2_LIB) $(CHAIN_CI_CASES) -j $(JOBS) --run $(BUILD)/run/chains --quiet
 
 # a threshold shift under each kit's delvto against the gate source, at DC and on one arc's delay,
-# on the cell of each kit's list with the fewest transistors; fails when a DC shift misses 2 %
+# on the cell of each kit's list with the fewest transistors; both kits run, and the target fails when
+# either misses
 .PHONY: shift-check
 shift-check: build
-	$(IDELCALC) shift-check --kit kits/sky130.toml --corner $(SKY130_CORNER) -j $(JOBS) --run $(BUILD)/run/shift
-	$(IDELCALC) shift-check --kit kits/sg13g2.toml --corner $(SG13G2_CORNER) -j $(JOBS) --run $(BUILD)/run/shift
+	status=0; \
+	$(IDELCALC) shift-check --kit kits/sky130.toml --corner $(SKY130_CORNER) -j $(JOBS) --run $(BUILD)/run/shift || status=1; \
+	$(IDELCALC) shift-check --kit kits/sg13g2.toml --corner $(SG13G2_CORNER) -j $(JOBS) --run $(BUILD)/run/shift || status=1; \
+	exit $$status

@@ -5,16 +5,19 @@ Kits and corners
 ----------------
 
 A kit description in ``kits/`` names the kit netlist, the LEF, the supply pins with their level and
-``pg_type``, the device kinds and, per corner, the kit's Liberty files and the model lines. The
+``pg_type``, the device kinds and, per corner, the kit's Liberty files and the model lines. Each device
+kind gives its model, its channel, the instance inside the model that carries ``delvto`` and the sign
+that ``delvto`` needs for a threshold shift (see Threshold sensitivity checks, Threshold shift). The
 corner's voltage, temperature, thresholds, slew derate and units are read from the header of its
 first Liberty file and written back with their numbers in the written form (see Tables and
 refinement). The Library model page describes how the files are read and combined. A
 ``--corner`` that the description lacks fails with the list of its corners.
 
 The description is read strictly. An unknown key, a supply level that is neither ``vdd`` nor a
-voltage, a ``pg_type`` that Liberty does not define, a second corner of one name, an empty cell list
-or a supply list without exactly one ``primary_power`` and one ``primary_ground`` stops the run with
-the file and, where toml++ reports one, the line.
+voltage, a ``pg_type`` that Liberty does not define, a missing ``delvto_sign`` or one other than +1
+or −1, a second corner of one name, an empty cell list or a supply list without exactly one
+``primary_power`` and one ``primary_ground`` stops the run with the file and, where toml++ reports
+one, the line.
 
 .. list-table::
    :header-rows: 1

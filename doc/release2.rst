@@ -10,17 +10,145 @@ their measured error.
 Threshold shift
 ---------------
 
-A threshold shift δ is a change of the algebraic threshold, as in the architecture. Both the
-sensitivity decks and the Monte Carlo decks apply it by adding to the instance's own ``delvto``,
-which keeps the kit's nominal value (the sky130 pfet_hvt already carries −14.0 mV at W 1 um and
-−10.3 mV at W 0.42 um). The sign that ``delvto`` needs for a given δ is fixed per kit and channel
-type in the kit description, because a positive ``delvto`` slows a sg13g2 p-channel device but
-speeds a sky130 pfet_hvt. The gate source of the architecture remains as a DC cross-check only,
-because it moves delay 5 to 18 % less than ``delvto``.
+A threshold shift δ is a change of the algebraic threshold, as in the architecture, so a positive δ
+slows an n-channel device and speeds a p-channel one. The product applies it by adding a signed δ to
+the ``delvto`` of the model instance inside the kit's device subckt. Each deck reads every instance's
+nominal ``delvto`` into a vector before its first analysis, and every run of the deck then sets each
+device with ``alter``, either to its nominal plus the shift or back to the nominal itself. The kit's
+own value is therefore kept (the sky130 pfet_hvt carries −14.0 mV at W 1 um and −10.3 mV at
+W 0.42 um), and nominal, +σ_i and −σ_i runs share one ngspice process. A nominal that ngspice cannot
+read fails the deck. The code is in ``src/variation/shift.*``.
 
-Tests: a zero shift reproduces the nominal delay exactly; for one device of each kit and channel
-type, a positive δ moves the delay the same way under ``delvto`` and under the gate source, and the
-threshold shift of both agrees at DC.
+Each ``[devices.X]`` of a kit description names the instance and the sign. A missing
+``delvto_sign``, or any value but +1 and −1, stops the read with the file, the line and the key.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Kit
+     - Device
+     - ``delvto_instance``
+     - ``delvto_sign``
+     - Why
+   * - sky130
+     - nfet_01v8
+     - Msky130_fd_pr__nfet_01v8 (BSIM4)
+     - +1
+     - BSIM4 adds ``delvto`` to the signed ``vth0``
+   * - sky130
+     - pfet_01v8_hvt
+     - Msky130_fd_pr__pfet_01v8_hvt (BSIM4)
+     - +1
+     - the same, so a positive ``delvto`` lowers the threshold magnitude
+   * - sg13g2
+     - lv_nmos
+     - Nsg13_lv_nmos (PSP, osdi)
+     - +1
+     - PSP shifts the threshold magnitude by ``delvto``
+   * - sg13g2
+     - lv_pmos
+     - Nsg13_lv_pmos (PSP, osdi)
+     - −1
+     - the same, so a positive ``delvto`` raises the threshold magnitude
+
+The gate source of the architecture is built as a netlist transform (``src/variation/gate_source.*``).
+The gate of every MOS device D moves to a private node ``g_D``, and ``VD G g_D dc 0`` joins it to its
+old gate node G. A source value of δ lowers the gate that D sees by δ, which raises its algebraic
+threshold by δ whatever its channel, so the value is δ itself on both kits. A name that the cell
+already uses stops the transform. Because the source lies outside the model, this route serves any
+model, including one without a threshold parameter, and it is the reference against which the
+``delvto`` signs are checked.
+
+Shift check
+-----------
+
+``idelcalc shift-check --kit kits/sky130.toml --corner tt_025C_1v80`` compares the two routes on the
+cell of the kit's list with the fewest transistors (inv_1 on both kits), on the first device of each
+channel type. ``make shift-check`` runs it on both kits. It exits 1 when any DC shift misses its
+limit or any pair of delay changes moves in opposite directions, and a run that fails or lacks a
+measure fails the check. From an empty cache both kits take 8 s of wall time on two cores.
+``--shift``, ``--current``, ``--drain`` and ``--step`` change δ and the DC definition below.
+
+At DC the device is simulated alone with source and bulk at 0 V and 0.1 V across the channel
+(−0.1 V for a p-channel device). Its threshold is the gate voltage at which the drain current
+reaches 100 nA times W/L, interpolated on the logarithm of the current over a sweep in 1 mV steps.
+The nominal sweep is followed, in the same process, by one sweep per route at δ = +10 mV and at
+δ = −10 mV. Each measured shift must lie within 2 % of δ.
+
+The delay is that of the cell's first arc and side state, with the output falling for the
+n-channel device and rising for the p-channel one. It is simulated at two named points, the middle
+of the kit grid (the middle index of both axes) and the last slew with the first load, first at
+nominal and then once per route and shift. The check reports the ratio of the gate-source delay
+change to the ``delvto`` delay change, and the two changes must have the same sign.
+
+.. list-table:: DC shift under ``delvto`` (the gate source gives exactly δ on every device)
+   :header-rows: 1
+
+   * - Device
+     - Threshold
+     - δ = +10 mV
+     - δ = −10 mV
+   * - sky130 nfet_01v8, inv_1 X0
+     - 680.760 mV
+     - +10.110 mV (+1.10 %)
+     - −10.105 mV (+1.05 %)
+   * - sky130 pfet_01v8_hvt, inv_1 X1
+     - −871.730 mV
+     - +9.261 mV (−7.39 %, past 2 %)
+     - −9.277 mV (−7.23 %, past 2 %)
+   * - sg13g2 lv_nmos, inv_1 XN0
+     - 444.026 mV
+     - +10.000 mV (0.00 %)
+     - −10.000 mV (0.00 %)
+   * - sg13g2 lv_pmos, inv_1 XP0
+     - −434.888 mV
+     - +10.044 mV (+0.44 %)
+     - −10.044 mV (+0.44 %)
+
+.. list-table:: Ratio of the gate-source to the ``delvto`` delay change, at +10 mV and at −10 mV
+   :header-rows: 1
+
+   * - Device and edge
+     - Middle of the kit grid
+     - Last slew, first load
+   * - sky130 nfet_01v8, A to Y fall
+     - 0.907, 0.909
+     - 0.980, 0.980
+   * - sky130 pfet_01v8_hvt, A to Y rise
+     - 0.956, 0.948
+     - 1.141, 1.137
+   * - sg13g2 lv_nmos, A to Y fall
+     - 1.000, 1.000
+     - 0.999, 0.999
+   * - sg13g2 lv_pmos, A to Y rise
+     - 0.991, 0.991
+     - 0.993, 0.993
+
+The figures are from a run of ``make shift-check`` with ngspice-45, which prints them.
+
+The routes differ because the mobility term of the model sees the threshold and not a gate offset.
+BSIM4 with mobility model 0, which every sky130 bin uses, takes the vertical field from the gate
+overdrive plus twice the threshold, so a change of ``delvto`` moves the mobility as well, while a gate
+source moves the overdrive alone. In the sky130 nfet this adds about 1 % to the shift at DC and up to
+10 % to the delay change. In the sky130 pfet_hvt it works against the shift, and the slow-input
+delay, which follows the threshold, changes 12 % less than under the gate source.
+
+No choice of the constant current brings the pfet_hvt within 2 %. With ``--current`` at 10 nA,
+100 nA and 1 µA and ``--drain`` at 0.1 V and 1.8 V (a run of ``idelcalc shift-check`` on sky130 for
+each pair, at δ = +10 mV), its ``delvto`` shift lies between 8.39 and 9.29 mV, while the nfet's lies
+between 10.09 and 10.19 mV. A sweep in 0.25 mV steps (``--step 0.25mV``) gives the same shifts to
+1 µV. The sky130 check therefore fails on the pfet_hvt, and the ``delvto`` route of sky130
+p-channel devices does not meet the DC rule. The sg13g2 PSP devices follow the gate source within
+0.5 % at DC and 1 % in delay.
+
+Tests: a zero shift after a shift reproduces the nominal delay to the last digit on both kits and
+both routes; a positive δ with the kit's sign raises the DC threshold of each kit's n- and
+p-channel device and, with the sign flipped, lowers it; a positive δ slows the n-channel output
+fall and speeds the p-channel output rise; the 2 % limit has cases just inside and just past it on
+both sides of a positive and a negative δ; the transform moves every MOS gate behind one source of
+its own and leaves the other devices alone; a missing or garbled sign fails with the file, the line
+and the key; and the command fails on a flipped sign, an unreadable ``delvto`` and a cell outside the
+kit's list.
 
 Device sigma
 ------------

@@ -295,6 +295,11 @@ int main(int argc, char** argv) {
   shift_check->add_option("--corner", shift_options.corner, "corner name")->required();
   shift_check->add_option("--cell", shift_options.cell, "cell of the kit's list (default: the one with the fewest transistors)");
   shift_check->add_option("--shift", shift_texts, "threshold shifts, for example 10mV (default: 10mV and -10mV)");
+  std::string current_text = "100nA", drain_text = "0.1V", step_text = "1mV";
+  shift_check->add_option("--current", current_text, "drain current of the DC threshold per square of W/L")
+      ->capture_default_str();
+  shift_check->add_option("--drain", drain_text, "voltage across the channel at DC")->capture_default_str();
+  shift_check->add_option("--step", step_text, "step of the DC gate sweep")->capture_default_str();
   shift_check->add_option("--decks", shift_options.decks_folder, "deck templates")->capture_default_str();
   shift_check->add_option("--cache", shift_options.cache_folder, "simulation cache")->capture_default_str();
   shift_check->add_option("--run", shift_options.run_folder, "run folders")->capture_default_str();
@@ -321,6 +326,9 @@ int main(int argc, char** argv) {
     if (*shift_check) {
       if (!shift_texts.empty()) shift_options.shifts.clear();
       for (const auto& text : shift_texts) shift_options.shifts.push_back(units::parse(text, units::Dimension::voltage));
+      shift_options.threshold.current_per_square = units::parse(current_text, units::Dimension::none);
+      shift_options.threshold.drain = units::parse(drain_text, units::Dimension::voltage);
+      shift_options.threshold.step = units::parse(step_text, units::Dimension::voltage);
       return variation::shift_check_command(shift_options);
     }
     if (*chains) {

@@ -90,14 +90,14 @@ DelayAgreement judge_delay(double delvto_change, double gate_change) {
   return agreement;
 }
 
-double threshold_current(const spice::Subckt& cell, const spice::Device& device) {
+double squares(const spice::Subckt& cell, const spice::Device& device) {
   double width = device_number(cell, device, "w", NAN);
   double length = device_number(cell, device, "l", NAN);
   double multiplier = device_number(cell, device, "m", device_number(cell, device, "mult", 1));
   if (!(width > 0) || !(length > 0) || !(multiplier > 0))
     throw std::runtime_error(cell.file + ":" + std::to_string(device.line) + ": " + device.name +
                              " needs a positive w, l and multiplier");
-  return current_per_square * width / length * multiplier;
+  return width / length * multiplier;
 }
 
 std::vector<const spice::Device*> probe_devices(const kits::Kit& kit, const spice::Subckt& cell) {
@@ -126,8 +126,8 @@ std::string run_setup(const ThresholdShift& delvto, const ThresholdShift& gate, 
 }
 
 DcProbe::DcProbe(const kits::Kit& kit, const kits::Corner& corner, const spice::Subckt& cell,
-                 const spice::Device& device, std::vector<double> shifts, const std::string& decks_folder,
-                 const std::string& ngspice_version)
+                 const spice::Device& device, std::vector<double> shifts, const ThresholdDefinition& definition,
+                 const std::string& decks_folder, const std::string& ngspice_version)
     : shifts_(std::move(shifts)),
       probe_(probe_of(cell, device)),
       delvto_(kit, probe_, Route::delvto),
@@ -147,8 +147,8 @@ DcProbe::DcProbe(const kits::Kit& kit, const kits::Corner& corner, const spice::
                           {{"index", std::to_string(index)},
                            {"setup", setups[index]},
                            {"gate_end", spice_value(direction * corner.voltage)},
-                           {"gate_step", spice_value(direction * gate_step)},
-                           {"log_current", spice_value(std::log10(threshold_current(cell, device)))}},
+                           {"gate_step", spice_value(direction * definition.step)},
+                           {"log_current", spice_value(std::log10(definition.current_per_square * squares(cell, device)))}},
                           "shift_dc_run.sp");
 
   std::string title = cell.name + " " + device.name + " threshold shift at DC at " + corner.name;
@@ -156,7 +156,7 @@ DcProbe::DcProbe(const kits::Kit& kit, const kits::Corner& corner, const spice::
   fields.insert({{"title", title},
                  {"subckt", gate_.subckt().render()},
                  {"probe", probe_.name},
-                 {"drain", spice_value(direction * drain_volts)},
+                 {"drain", spice_value(direction * definition.drain)},
                  {"runs", runs}});
   deck_ = {cell.name + " " + device.name + " at DC", fill_template(templates.text("shift_dc.sp"), fields, "shift_dc.sp"),
            kit.environment};
@@ -237,6 +237,10 @@ int shift_check_command(const ShiftCheckOptions& options) {
   const kits::Corner& corner = kit.corner(options.corner);
   for (double shift : options.shifts)
     if (!std::isfinite(shift) || shift == 0) throw std::runtime_error("--shift must be a voltage other than zero");
+  const ThresholdDefinition& definition = options.threshold;
+  if (!(definition.current_per_square > 0) || !(definition.drain > 0) || !(definition.step > 0) ||
+      !(definition.step < corner.voltage))
+    throw std::runtime_error("--current, --drain and --step must be positive, and the step below the supply");
 
   std::string cell = options.cell;
   if (cell.empty()) {
@@ -269,7 +273,8 @@ int shift_check_command(const ShiftCheckOptions& options) {
   std::vector<DelayProbe> delay;
   std::vector<spice::Deck> decks;
   for (const spice::Device* device : devices) {
-    dc.emplace_back(kit, corner, job.subckt, *device, options.shifts, options.decks_folder, runner.version());
+    dc.emplace_back(kit, corner, job.subckt, *device, options.shifts, options.threshold, options.decks_folder,
+                    runner.version());
     delay.emplace_back(characteriser, kit, job, *device, device_kind(kit, job.subckt, *device).channel, options.shifts);
   }
   for (const auto& probe : dc) decks.push_back(probe.deck());
@@ -277,7 +282,9 @@ int shift_check_command(const ShiftCheckOptions& options) {
   auto results = runner.run(decks, {"shift check", {}, {}});
 
   std::cout << "shift check of " << kit.name << " at " << corner.name << " on " << cell << "\n"
-            << "threshold at DC: gate voltage at |Id| = 100 nA x W/L with |Vds| = 0.1 V, source and bulk at 0 V\n";
+            << "threshold at DC: gate voltage at |Id| = " << format("%g", options.threshold.current_per_square * 1e9)
+            << " nA x W/L with |Vds| = " << format("%g", options.threshold.drain) << " V, source and bulk at 0 V, in "
+            << format("%g", options.threshold.step * 1e3) << " mV steps\n";
   int shifts_judged = 0, shifts_missed = 0, delays_judged = 0, delays_missed = 0;
   for (size_t d = 0; d < devices.size(); ++d) {
     const spice::Device& device = *devices[d];
@@ -286,9 +293,10 @@ int shift_check_command(const ShiftCheckOptions& options) {
     DelayProbe::Result delays = delay[d].read(results[devices.size() + d].output);
 
     std::cout << device.name << " " << kind.name << " (" << kind.channel << "-channel, delvto sign "
-              << (kind.delvto_sign > 0 ? "+1" : "-1") << ", W/L " << format("%.4g", threshold_current(job.subckt, device) / current_per_square)
+              << (kind.delvto_sign > 0 ? "+1" : "-1") << ", W/L " << format("%.4g", squares(job.subckt, device))
               << ", nominal delvto " << millivolts(at_dc.nominal_delvto) << "): threshold " << millivolts(at_dc.threshold)
-              << " at " << format("%.4g", threshold_current(job.subckt, device) * 1e9) << " nA\n";
+              << " at " << format("%.4g", options.threshold.current_per_square * squares(job.subckt, device) * 1e9)
+              << " nA\n";
     for (size_t i = 0; i < options.shifts.size(); ++i) {
       std::cout << "  DC shift at " << millivolts(options.shifts[i]) << ":";
       for (int route = 0; route < 2; ++route) {

@@ -12,12 +12,14 @@
 
 namespace idelcalc::variation {
 
-// the threshold at DC is the gate voltage at which the drain current reaches 100 nA times W/L (times
-// the multiplier) with 0.1 V across the channel, source and bulk at 0 V, interpolated on the
-// logarithm of the current over a sweep in 1 mV steps
-constexpr double current_per_square = 100e-9;
-constexpr double drain_volts = 0.1;
-constexpr double gate_step = 1e-3;
+// the threshold at DC is the gate voltage at which the drain current reaches a current per square
+// times W/L (times the multiplier) with a fixed voltage across the channel, source and bulk at 0 V,
+// interpolated on the logarithm of the current over a sweep in fixed steps
+struct ThresholdDefinition {
+  double current_per_square = 100e-9;
+  double drain = 0.1;
+  double step = 1e-3;
+};
 
 // a measured shift must lie within 2 % of the applied one
 constexpr double shift_limit = 0.02;
@@ -39,7 +41,7 @@ struct DelayAgreement {
 };
 DelayAgreement judge_delay(double delvto_change, double gate_change);
 
-double threshold_current(const spice::Subckt& cell, const spice::Device& device);
+double squares(const spice::Subckt& cell, const spice::Device& device);  // W/L times the multiplier
 
 // the first device of each channel type in netlist order, n-channel first
 std::vector<const spice::Device*> probe_devices(const kits::Kit& kit, const spice::Subckt& cell);
@@ -57,7 +59,8 @@ class DcProbe {
   };
 
   DcProbe(const kits::Kit& kit, const kits::Corner& corner, const spice::Subckt& cell, const spice::Device& device,
-          std::vector<double> shifts, const std::string& decks_folder, const std::string& ngspice_version);
+          std::vector<double> shifts, const ThresholdDefinition& definition, const std::string& decks_folder,
+          const std::string& ngspice_version);
   const spice::Deck& deck() const { return deck_; }
   Result read(const std::string& output) const;
 
@@ -105,6 +108,7 @@ struct ShiftCheckOptions {
   std::string corner;
   std::string cell;  // empty for the kit's cell with the fewest transistors
   std::vector<double> shifts = {10e-3, -10e-3};
+  ThresholdDefinition threshold;
   std::string decks_folder;
   std::string cache_folder = "build/cache";
   std::string run_folder = "build/run";

@@ -295,9 +295,10 @@ TEST(ThresholdShiftSpice, KitSignRaisesTheAlgebraicThreshold) {
 
     std::vector<DcProbe> probes;
     for (const spice::Device* device : probe_devices(kit, cell)) {
-      probes.emplace_back(kit, corner, cell, *device, std::vector<double>{10e-3}, nokit::source + "/decks", runner.version());
-      probes.emplace_back(flipped, flipped.corner(item.corner), cell, *device, std::vector<double>{10e-3},
+      probes.emplace_back(kit, corner, cell, *device, std::vector<double>{10e-3}, ThresholdDefinition{},
                           nokit::source + "/decks", runner.version());
+      probes.emplace_back(flipped, flipped.corner(item.corner), cell, *device, std::vector<double>{10e-3},
+                          ThresholdDefinition{}, nokit::source + "/decks", runner.version());
     }
     std::vector<spice::Deck> decks;
     for (const auto& probe : probes) decks.push_back(probe.deck());

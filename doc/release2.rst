@@ -59,6 +59,12 @@ already uses stops the transform. Because the source lies outside the model, thi
 model, including one without a threshold parameter, and it is the reference against which the
 ``delvto`` signs are checked.
 
+The sensitivity and Monte Carlo decks step ten times finer than the arc decks of the tables (a
+hundred ramp segments, a first step of 5 ps, reruns at a two-hundredth of the slew), because at the
+50 ps step of the tables the second-order shift of a one-sigma pair is lost in step error (finding
+S1 of the review of the 50 ps step in the design review findings). Their step test holds Δ and the
+second-order shift to a run ten times finer again.
+
 Shift check
 -----------
 

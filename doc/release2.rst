@@ -72,8 +72,9 @@ Shift check
 cell of the kit's list with the fewest transistors (inv_1 on both kits), on the first device of each
 channel type. ``make shift-check`` runs it on both kits. It exits 1 when any DC shift misses its
 limit or any pair of delay changes moves in opposite directions, and a run that fails or lacks a
-measure fails the check. From an empty cache both kits take 8 s of wall time on two cores.
-``--shift``, ``--current``, ``--drain`` and ``--step`` change δ and the DC definition below.
+measure fails the check. From an empty cache both kits take 24 s of wall time on two cores.
+``--shift``, ``--current``, ``--drain`` and ``--step`` change δ and the DC definition below, and
+``--step-scale`` the time step of the delay runs.
 
 At DC the device is simulated alone with source and bulk at 0 V and 0.1 V across the channel
 (−0.1 V for a p-channel device). Its threshold is the gate voltage at which the drain current
@@ -84,8 +85,10 @@ The nominal sweep is followed, in the same process, by one sweep per route at δ
 The delay is that of the cell's first arc and side state, with the output falling for the
 n-channel device and rising for the p-channel one. It is simulated at two named points, the middle
 of the kit grid (the middle index of both axes) and the last slew with the first load, first at
-nominal and then once per route and shift. The check reports the ratio of the gate-source delay
-change to the ``delvto`` delay change, and the two changes must have the same sign.
+nominal and then once per route and shift. These runs step ten times finer than the tables, as the
+sensitivity decks do. The check reports the ratio of the gate-source delay change to the ``delvto``
+delay change, and the two changes must have the same sign. At the tables' own step
+(``--step-scale 1``) every ratio stays within 0.001 of the figures below.
 
 .. list-table:: DC shift under ``delvto`` (the gate source gives exactly δ on every device)
    :header-rows: 1
@@ -122,7 +125,7 @@ change to the ``delvto`` delay change, and the two changes must have the same si
      - 0.980, 0.980
    * - sky130 pfet_01v8_hvt, A to Y rise
      - 0.956, 0.948
-     - 1.141, 1.137
+     - 1.142, 1.137
    * - sg13g2 lv_nmos, A to Y fall
      - 1.000, 1.000
      - 0.999, 0.999

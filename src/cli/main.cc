@@ -300,6 +300,8 @@ int main(int argc, char** argv) {
       ->capture_default_str();
   shift_check->add_option("--drain", drain_text, "voltage across the channel at DC")->capture_default_str();
   shift_check->add_option("--step", step_text, "step of the DC gate sweep")->capture_default_str();
+  shift_check->add_option("--step-scale", shift_options.step_scale, "time steps of the delay runs against the tables'")
+      ->capture_default_str();
   shift_check->add_option("--decks", shift_options.decks_folder, "deck templates")->capture_default_str();
   shift_check->add_option("--cache", shift_options.cache_folder, "simulation cache")->capture_default_str();
   shift_check->add_option("--run", shift_options.run_folder, "run folders")->capture_default_str();

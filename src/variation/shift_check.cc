@@ -180,7 +180,7 @@ DcProbe::Result DcProbe::read(const std::string& output) const {
 }
 
 DelayProbe::DelayProbe(characterise::Characteriser& characteriser, const kits::Kit& kit, const CellJob& job,
-                       const spice::Device& device, char channel, std::vector<double> shifts)
+                       const spice::Device& device, char channel, std::vector<double> shifts, double step_scale)
     : shifts_(std::move(shifts)),
       delvto_(kit, job.subckt, Route::delvto),
       output_rise_(channel == 'p') {
@@ -204,7 +204,7 @@ DelayProbe::DelayProbe(characterise::Characteriser& characteriser, const kits::K
     setups.push_back(run_setup(delvto_, gate, {}, {{device.name, shift}}));
   }
   deck_ = {job.cell + " " + device.name + " " + arc_name(),
-           characteriser.arc_runs_deck(shifted, 0, 0, output_rise_, points, delvto_.preamble(), setups),
+           characteriser.arc_runs_deck(shifted, 0, 0, output_rise_, points, delvto_.preamble(), setups, step_scale),
            kit.environment};
 }
 
@@ -238,6 +238,7 @@ int shift_check_command(const ShiftCheckOptions& options) {
   for (double shift : options.shifts)
     if (!std::isfinite(shift) || shift == 0) throw std::runtime_error("--shift must be a voltage other than zero");
   const ThresholdDefinition& definition = options.threshold;
+  if (!(options.step_scale > 0) || options.step_scale > 1) throw std::runtime_error("--step-scale must lie in (0, 1]");
   if (!(definition.current_per_square > 0) || !(definition.drain > 0) || !(definition.step > 0) ||
       !(definition.step < corner.voltage))
     throw std::runtime_error("--current, --drain and --step must be positive, and the step below the supply");
@@ -275,7 +276,8 @@ int shift_check_command(const ShiftCheckOptions& options) {
   for (const spice::Device* device : devices) {
     dc.emplace_back(kit, corner, job.subckt, *device, options.shifts, options.threshold, options.decks_folder,
                     runner.version());
-    delay.emplace_back(characteriser, kit, job, *device, device_kind(kit, job.subckt, *device).channel, options.shifts);
+    delay.emplace_back(characteriser, kit, job, *device, device_kind(kit, job.subckt, *device).channel, options.shifts,
+                       options.step_scale);
   }
   for (const auto& probe : dc) decks.push_back(probe.deck());
   for (const auto& probe : delay) decks.push_back(probe.deck());
@@ -284,7 +286,8 @@ int shift_check_command(const ShiftCheckOptions& options) {
   std::cout << "shift check of " << kit.name << " at " << corner.name << " on " << cell << "\n"
             << "threshold at DC: gate voltage at |Id| = " << format("%g", options.threshold.current_per_square * 1e9)
             << " nA x W/L with |Vds| = " << format("%g", options.threshold.drain) << " V, source and bulk at 0 V, in "
-            << format("%g", options.threshold.step * 1e3) << " mV steps\n";
+            << format("%g", options.threshold.step * 1e3) << " mV steps\n"
+            << "delay: time steps " << format("%g", options.step_scale) << " times those of the tables\n";
   int shifts_judged = 0, shifts_missed = 0, delays_judged = 0, delays_missed = 0;
   for (size_t d = 0; d < devices.size(); ++d) {
     const spice::Device& device = *devices[d];

@@ -21,6 +21,9 @@ struct ThresholdDefinition {
   double step = 1e-3;
 };
 
+// the delay runs step as the sensitivity decks of release 2, ten times finer than the tables
+constexpr double release2_step_scale = 0.1;
+
 // a measured shift must lie within 2 % of the applied one
 constexpr double shift_limit = 0.02;
 
@@ -84,7 +87,7 @@ class DelayProbe {
   };
 
   DelayProbe(characterise::Characteriser& characteriser, const kits::Kit& kit, const characterise::CellJob& job,
-             const spice::Device& device, char channel, std::vector<double> shifts);
+             const spice::Device& device, char channel, std::vector<double> shifts, double step_scale);
   const spice::Deck& deck() const { return deck_; }
   const std::vector<NamedPoint>& points() const { return points_; }
   std::string arc_name() const;
@@ -109,6 +112,7 @@ struct ShiftCheckOptions {
   std::string cell;  // empty for the kit's cell with the fewest transistors
   std::vector<double> shifts = {10e-3, -10e-3};
   ThresholdDefinition threshold;
+  double step_scale = release2_step_scale;
   std::string decks_folder;
   std::string cache_folder = "build/cache";
   std::string run_folder = "build/run";

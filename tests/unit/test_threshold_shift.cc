@@ -349,7 +349,7 @@ TEST(ThresholdShiftSpice, ZeroShiftReproducesTheNominalDelay) {
         std::vector<std::string> setups = {shift.apply({}), shift.apply({{device->name, 10e-3}}),
                                            shift.apply({{device->name, 0.0}})};
         decks.push_back({item.cell + " " + device->name + " " + route_name(route),
-                         characteriser.arc_runs_deck(copy, 0, 0, channel == 'p', point, shift.preamble(), setups),
+                         characteriser.arc_runs_deck(copy, 0, 0, channel == 'p', point, shift.preamble(), setups, 1),
                          kit.environment});
         shifts.push_back(shift);
         channels.push_back(channel);

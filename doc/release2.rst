@@ -70,9 +70,10 @@ Shift check
 
 ``idelcalc shift-check --kit kits/sky130.toml --corner tt_025C_1v80`` compares the two routes on the
 cell of the kit's list with the fewest transistors (inv_1 on both kits), on the first device of each
-channel type. ``make shift-check`` runs it on both kits. It exits 1 when any DC shift misses its
-limit or any pair of delay changes moves in opposite directions, and a run that fails or lacks a
-measure fails the check. From an empty cache both kits take 24 s of wall time on two cores.
+channel type. The command exits 1 when any DC shift misses its limit or any pair of delay changes
+moves in opposite directions, and a run that fails or lacks a measure fails the check. ``make
+shift-check`` runs it on both kits and fails when either kit fails. From an empty cache the two kits
+took 24 s of wall time with ``-j 2`` on two cores, while other runs held the rest of the machine.
 ``--shift``, ``--current``, ``--drain`` and ``--step`` change δ and the DC definition below, and
 ``--step-scale`` the time step of the delay runs.
 

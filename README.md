@@ -20,8 +20,9 @@ run on, which is also the default of `-j` in `idelcalc characterise` and `idelca
 `make sample` characterises the CI sample into `build/cells/` without touching `lib/`,
 `make merge` merges the committed cell files, `make pending` prints the open items,
 `make bench-lib` times every cell of both kits from an empty cache, `make reports` writes the
-per-cell figures from the last signoff runs, and `make bench-liberty` times the Liberty read of
-the calculator against OpenSTA's.
+per-cell figures from the last signoff runs, `make bench-liberty` times the Liberty read of
+the calculator against OpenSTA's, and `make shift-check` compares a threshold shift through each
+kit's `delvto` with a gate source (`doc/release2.rst`; it fails on the sky130 pfet_hvt).
 
 `make mapping` maps a 4-bit adder and a 4-to-1 mux (`synth/`) onto each merged library with Yosys
 `abc -liberty`, checks with `stat -liberty` that only library cells remain, and links the result in

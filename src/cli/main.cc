@@ -17,6 +17,8 @@
 #include "liberty/library.h"
 #include "spice/runner.h"
 #include "timing/command.h"
+#include "units/units.h"
+#include "variation/shift_check.h"
 
 #ifndef IDELCALC_SOURCE_DIR
 #define IDELCALC_SOURCE_DIR "."
@@ -285,6 +287,31 @@ int main(int argc, char** argv) {
                      "slew mode held to the bound, arc or opensta; the other is reported beside it")
       ->capture_default_str();
 
+  variation::ShiftCheckOptions shift_options;
+  shift_options.decks_folder = std::string(IDELCALC_SOURCE_DIR) + "/decks";
+  shift_options.jobs = usable_cores();
+  std::vector<std::string> shift_texts;
+  auto* shift_check = app.add_subcommand(
+      "shift-check", "threshold shifts under delvto against the gate source, at DC and on one arc's delay");
+  shift_check->add_option("--kit", shift_options.kit, "kit description")->required();
+  shift_check->add_option("--corner", shift_options.corner, "corner name")->required();
+  shift_check->add_option("--cell", shift_options.cell, "cell of the kit's list (default: the one with the fewest transistors)");
+  shift_check->add_option("--shift", shift_texts, "threshold shifts, for example 10mV (default: 10mV and -10mV)");
+  std::string current_text = "100nA", drain_text = "0.1V", step_text = "1mV";
+  shift_check->add_option("--current", current_text, "drain current of the DC threshold per square of W/L")
+      ->capture_default_str();
+  shift_check->add_option("--drain", drain_text, "voltage across the channel at DC")->capture_default_str();
+  shift_check->add_option("--step", step_text, "step of the DC gate sweep")->capture_default_str();
+  shift_check->add_option("--step-scale", shift_options.step_scale, "time steps of the delay runs against the tables'")
+      ->capture_default_str();
+  shift_check->add_option("--decks", shift_options.decks_folder, "deck templates")->capture_default_str();
+  shift_check->add_option("--cache", shift_options.cache_folder, "simulation cache")->capture_default_str();
+  shift_check->add_option("--run", shift_options.run_folder, "run folders")->capture_default_str();
+  shift_check->add_option("--pending", shift_options.pending, "pending list whose gate-source rows name listed misses");
+  shift_check->add_option("-j,--jobs", shift_options.jobs, "ngspice runs at once (default: the cores this process may run on)")
+      ->capture_default_str()
+      ->check(at_least_one);
+
   CLI11_PARSE(app, argc, argv);
   try {
     if (*characterise)
@@ -300,6 +327,14 @@ int main(int argc, char** argv) {
     if (*delay) {
       delay_options.slews = slew_mode(delay_slews);
       return timing::delay_command(delay_options);
+    }
+    if (*shift_check) {
+      if (!shift_texts.empty()) shift_options.shifts.clear();
+      for (const auto& text : shift_texts) shift_options.shifts.push_back(units::parse(text, units::Dimension::voltage));
+      shift_options.threshold.current_per_square = units::parse(current_text, units::Dimension::none);
+      shift_options.threshold.drain = units::parse(drain_text, units::Dimension::voltage);
+      shift_options.threshold.step = units::parse(step_text, units::Dimension::voltage);
+      return variation::shift_check_command(shift_options);
     }
     if (*chains) {
       chains_options.slews = slew_mode(chains_slews);

@@ -73,10 +73,12 @@ inline std::string description(const fs::path& model) {
          "[devices.nmos]\n"
          "model = \"nokit_nmos\"\n"
          "channel = \"n\"\n"
+         "delvto_sign = 1\n"
          "\n"
          "[devices.pmos]\n"
          "model = \"nokit_pmos\"\n"
          "channel = \"p\"\n"
+         "delvto_sign = -1\n"
          "\n" +
          method +
          "\n"

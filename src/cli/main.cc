@@ -17,6 +17,7 @@
 #include "liberty/library.h"
 #include "spice/runner.h"
 #include "timing/command.h"
+#include "variation/device_sigma_command.h"
 
 #ifndef IDELCALC_SOURCE_DIR
 #define IDELCALC_SOURCE_DIR "."
@@ -283,6 +284,26 @@ int main(int argc, char** argv) {
                      "slew mode held to the bound, arc or opensta; the other is reported beside it")
       ->capture_default_str();
 
+  variation::DeviceSigmaOptions sigma_options;
+  sigma_options.decks_folder = std::string(IDELCALC_SOURCE_DIR) + "/decks";
+  sigma_options.jobs = usable_cores();
+  sigma_options.command = "idelcalc";
+  for (int i = 1; i < argc; ++i) sigma_options.command += " " + std::string(argv[i]);
+  auto* sigma = app.add_subcommand("device-sigma", "sigma per device size from the kit's mismatch expression, the "
+                                                   "area-law fit, and the check against the kit's own mismatch sample");
+  sigma->add_option("--kit", sigma_options.kits, "kit description; repeat with --corner for more kits")->required();
+  sigma->add_option("--corner", sigma_options.corners, "corner of the --kit in the same place")->required();
+  sigma->add_option("--cell", sigma_options.cells, "sampled cells (default: every cell of each kit)");
+  sigma->add_option("--decks", sigma_options.decks_folder, "deck templates")->capture_default_str();
+  sigma->add_option("--cache", sigma_options.cache_folder, "simulation cache")->capture_default_str();
+  sigma->add_option("--run", sigma_options.run_folder, "run folders")->capture_default_str();
+  sigma->add_option("-j,--jobs", sigma_options.jobs, "ngspice runs at once (default: the cores this process may run on)")
+      ->capture_default_str()
+      ->check(at_least_one);
+  sigma->add_option("--report", sigma_options.report, "write the markdown report");
+  sigma->add_option("--commit", sigma_options.commit, "commit of the run, for the report");
+  sigma->add_flag("--quiet", sigma_options.quiet, "no progress lines");
+
   CLI11_PARSE(app, argc, argv);
   try {
     if (*characterise)
@@ -290,6 +311,7 @@ int main(int argc, char** argv) {
                                   netlist, quiet, decks_option->count() > 0);
     if (*merge) return merge_command(files, merged_path);
     if (*pending) return pending_command(pending_path);
+    if (*sigma) return variation::device_sigma_command(sigma_options);
     auto slew_mode = [](const std::string& name) {
       std::optional<timing::SlewMode> mode = timing::find_slew_mode(name);
       if (!mode) throw std::runtime_error("unknown slew mode '" + name + "', expected arc or opensta");

@@ -251,13 +251,22 @@ Kit load_kit(const std::string& description_path) {
       std::string where = place(file, name.source());
       auto* entry = value.as_table();
       if (!entry) throw std::runtime_error(where + ": device " + std::string(name.str()) + " must be a table");
-      allow_keys(*entry, {"model", "channel"}, file);
+      allow_keys(*entry, {"model", "channel", "mismatch"}, file);
       DeviceKind kind;
       kind.name = std::string(name.str());
       kind.model = required_text(*entry, "model", where);
       std::string channel = required_text(*entry, "channel", where);
       if (channel != "n" && channel != "p") throw std::runtime_error(where + ": channel must be n or p");
       kind.channel = channel[0];
+      if (const toml::node* node = entry->get("mismatch")) {
+        auto* mismatch = node->as_table();
+        if (!mismatch) throw std::runtime_error(where + ": mismatch of " + kind.name + " must be a table");
+        std::string at = place(file, node->source());
+        allow_keys(*mismatch, {"file", "parameter", "coefficient"}, file);
+        kind.mismatch = DeviceMismatch{expanded(required_text(*mismatch, "file", at), at),
+                                       required_text(*mismatch, "parameter", at),
+                                       required_text(*mismatch, "coefficient", at)};
+      }
       kit.devices.push_back(kind);
     }
 
@@ -267,11 +276,13 @@ Kit load_kit(const std::string& description_path) {
     std::string where = place(file, node.source());
     auto* entry = node.as_table();
     if (!entry) throw std::runtime_error(where + ": [[corner]] must be a table");
-    allow_keys(*entry, {"name", "liberty", "models", "osdi"}, file);
+    allow_keys(*entry, {"name", "liberty", "models", "mismatch_models", "osdi"}, file);
     Corner corner;
     corner.name = required_text(*entry, "name", where);
     for (const auto& path : liberty_paths(*entry, where)) corner.liberty_paths.push_back(expanded(path, where));
     for (const auto& line : text_list(*entry, "models", where)) corner.model_lines.push_back(expanded(line, where));
+    for (const auto& line : text_list(*entry, "mismatch_models", where))
+      corner.mismatch_model_lines.push_back(expanded(line, where));
     for (const auto& path : text_list(*entry, "osdi", where)) corner.osdi.push_back(expanded(path, where));
     if (corner.model_lines.empty()) throw std::runtime_error(where + ": corner " + corner.name + " has no models");
     for (const auto& other : kit.corners)

@@ -2,6 +2,7 @@
 
 #include <map>
 #include <memory>
+#include <optional>
 #include <string>
 #include <vector>
 
@@ -18,10 +19,19 @@ struct Supply {
   double voltage(double vdd) const { return level == "vdd" ? vdd : volts; }
 };
 
+// where the kit states a device's mismatch: the model file that holds its subckt, the instance
+// parameter that carries the draw and the global coefficient that scales it
+struct DeviceMismatch {
+  std::string file;
+  std::string parameter;
+  std::string coefficient;
+};
+
 struct DeviceKind {
   std::string name;
   std::string model;
   char channel = 'n';
+  std::optional<DeviceMismatch> mismatch;
 };
 
 using liberty::Thresholds;
@@ -31,6 +41,7 @@ struct Corner {
   std::vector<std::string> liberty_paths;
   std::vector<std::shared_ptr<const liberty::Library>> libraries;  // one per path
   std::vector<std::string> model_lines;
+  std::vector<std::string> mismatch_model_lines;  // the same models with the kit's mismatch switch on
   std::vector<std::string> osdi;
 
   // from the header of the corner's first Liberty file, which every other file must match

@@ -1,0 +1,345 @@
+#include "variation/device_sigma_command.h"
+
+#include <algorithm>
+#include <chrono>
+#include <cmath>
+#include <cstdio>
+#include <cstdlib>
+#include <ctime>
+#include <filesystem>
+#include <fstream>
+#include <iostream>
+#include <sstream>
+#include <stdexcept>
+
+#include "kits/kit.h"
+#include "spice/deck_text.h"
+#include "spice/runner.h"
+#include "variation/device_sigma.h"
+#include "variation/mismatch_sample.h"
+
+namespace idelcalc::variation {
+
+namespace fs = std::filesystem;
+
+namespace {
+
+struct KitRun {
+  kits::Kit kit;
+  std::string description;
+  std::string corner;
+  KitSigmas sigmas;
+  std::vector<std::string> cells;  // sampled
+};
+
+struct Sampled {
+  size_t run = 0;
+  size_t kind = 0;
+  size_t size = 0;
+  std::uint32_t seed = 0;
+  double spread = 0;
+  double error = 0;
+  bool holds = false;
+  double ngspice_seconds = 0;
+};
+
+bool locate(const KitSigmas& sigmas, const DeviceSize& size, size_t& kind, size_t& index) {
+  const SizeSigma* found = sigmas.find(size.kind, size.width, size.length, size.multiplier);
+  for (kind = 0; kind < sigmas.kinds.size(); ++kind)
+    for (index = 0; index < sigmas.kinds[kind].sizes.size(); ++index)
+      if (&sigmas.kinds[kind].sizes[index] == found) return true;
+  return false;
+}
+
+std::string fixed(double value, int digits) {
+  char buffer[40];
+  std::snprintf(buffer, sizeof buffer, "%.*f", digits, value);
+  return buffer;
+}
+
+std::string signed_percent(double share) {
+  if (std::fabs(100 * share) < 0.05) return "0.0 %";
+  char buffer[40];
+  std::snprintf(buffer, sizeof buffer, "%+.1f %%", 100 * share);
+  return buffer;
+}
+
+std::string number(double value) {
+  char buffer[40];
+  std::snprintf(buffer, sizeof buffer, "%.6g", value);
+  return buffer;
+}
+
+std::string millivolts(double volts) { return fixed(1e3 * volts, 2); }
+
+// kit paths as the report shows them, under $PDK_ROOT where they lie there
+std::string shown(std::string text) {
+  const char* root = std::getenv("PDK_ROOT");
+  std::string prefix = root ? fs::path(root).lexically_normal().string() : "";
+  while (prefix.size() > 1 && prefix.back() == '/') prefix.pop_back();
+  if (prefix.empty() || prefix == "/") return text;
+  prefix += "/";
+  for (size_t at = text.find(prefix); at != std::string::npos; at = text.find(prefix, at))
+    text.replace(at, prefix.size() - 1, "$PDK_ROOT");
+  return text;
+}
+
+// text inside a markdown table cell
+std::string cell_text(std::string text) {
+  for (size_t at = text.find('|'); at != std::string::npos; at = text.find('|', at + 2)) text.insert(at, "\\");
+  return text;
+}
+
+std::string size_name(const DeviceSize& size) {
+  return "W " + number(size.width) + " L " + number(size.length) + " m " + number(size.multiplier);
+}
+
+// where no single coefficient can lie within the limit at every size, the report says so
+bool single_coefficient_possible(const KindSigma& kind) {
+  double least = INFINITY, most = 0;
+  for (const auto& size : kind.sizes) {
+    double implied = size.kit * std::sqrt(size.size.area());
+    least = std::min(least, implied);
+    most = std::max(most, implied);
+  }
+  return most * (1 - fit_limit) <= least * (1 + fit_limit);
+}
+
+std::string departure(const KitRun& run, const KindSigma& kind) {
+  int misses = 0;
+  std::string implied;
+  for (const auto& size : kind.sizes) {
+    misses += !size.uses_fit;
+    implied += (implied.empty() ? "" : ", ") + fixed(1e3 * size.kit * std::sqrt(size.size.area()), 2) + " mV um at " +
+               size_name(size.size);
+  }
+  if (misses == 0) return "";
+  std::string text = "The area law does not hold for " + run.kit.name + " " + kind.kind.name +
+                     ": the kit's own sigma implies A_vt of " + implied + ". The fitted " +
+                     fixed(1e3 * kind.area_coefficient, 2) + " mV um misses the kit's value by more than 10 % at " +
+                     std::to_string(misses) + " of " + std::to_string(kind.sizes.size()) +
+                     " sizes, which take the kit's value.";
+  if (!single_coefficient_possible(kind)) text += " No single coefficient lies within 10 % of the kit at every size.";
+  return text;
+}
+
+std::string today() {
+  std::time_t now = std::time(nullptr);
+  std::tm parts{};
+  gmtime_r(&now, &parts);
+  char buffer[16];
+  std::strftime(buffer, sizeof buffer, "%Y-%m-%d", &parts);
+  return buffer;
+}
+
+std::string report_text(const std::vector<KitRun>& runs, const std::vector<Sampled>& sampled,
+                        const DeviceSigmaOptions& options, double ngspice_seconds) {
+  std::ostringstream out;
+  out << "# Device threshold sigma\n\n"
+      << "Every transistor of the characterised cells takes a threshold sigma from its kit's own mismatch "
+         "expression, evaluated at its W, L and m from the parameter values in the kit's model files. One "
+         "area-law coefficient A_vt per kit and device kind, in sigma = A_vt / sqrt(W L m) with W and L in "
+         "micrometres, is fitted over the sizes of the kit's cells by least squares on the ratio of fitted to kit "
+         "sigma, each size counted once. A size uses the fitted sigma where it lies within 10 % of the kit's, and "
+         "the kit's otherwise.\n\n"
+      << "The sigma used at each size is then compared with the spread of " << sample_devices
+      << " devices drawn by ngspice from the kit's own mismatch models at one fixed seed per size. The spread is "
+         "the standard deviation, about the sample mean, of the delvto that ngspice prints for each drawn "
+         "device, which is the very parameter that carries the kit's threshold draw. The check fails where the "
+         "used sigma lies more than 15 % from the spread.\n\n"
+      << "This report was written by `" << options.command << "` on " << today() << " at commit "
+      << (options.commit.empty() ? "unknown" : options.commit) << ". The samples took " << fixed(ngspice_seconds, 1)
+      << " ngspice seconds.\n";
+
+  for (size_t index = 0; index < runs.size(); ++index) {
+    const KitRun& run = runs[index];
+    out << "\n## " << run.kit.name << ", corner " << run.corner << "\n\n"
+        << "The mismatch models are";
+    const auto& lines = run.kit.corner(run.corner).mismatch_model_lines;
+    for (size_t line = 0; line < lines.size(); ++line) out << (line ? ", " : " ") << "`" << shown(lines[line]) << "`";
+    out << ". W and L on the cells' device lines are in units of " << number(run.sigmas.scale) << " m.\n\n"
+        << "| Device | Model | Coefficient | Value | Mismatch expression | Fitted A_vt (mV um) |\n"
+        << "|---|---|---|---|---|---|\n";
+    for (const auto& kind : run.sigmas.kinds)
+      out << "| " << kind.kind.name << " | " << kind.kind.model << " | `" << kind.kind.mismatch->coefficient << "` ("
+          << shown(kind.coefficient_place) << ") | " << number(kind.coefficient) << " | `" << kind.kind.mismatch->parameter
+          << " = " << cell_text(kind.expression) << "` (" << shown(kind.expression_place) << ") | "
+          << (kind.sizes.empty() ? "no device" : fixed(1e3 * kind.area_coefficient, 2)) << " |\n";
+
+    for (size_t kind_index = 0; kind_index < run.sigmas.kinds.size(); ++kind_index) {
+      const KindSigma& kind = run.sigmas.kinds[kind_index];
+      if (kind.sizes.empty()) continue;
+      out << "\n### " << run.kit.name << " " << kind.kind.name << "\n\n"
+          << "| W (um) | L (um) | m | Devices | Kit sigma (mV) | Fitted sigma (mV) | Fit residual | Used | Used sigma "
+             "(mV) | Sample spread (mV) | Error | Seed |\n"
+          << "|---|---|---|---|---|---|---|---|---|---|---|---|\n";
+      for (size_t size_index = 0; size_index < kind.sizes.size(); ++size_index) {
+        const SizeSigma& size = kind.sizes[size_index];
+        out << "| " << number(size.size.width) << " | " << number(size.size.length) << " | " << number(size.size.multiplier)
+            << " | " << size.size.devices << " | " << millivolts(size.kit) << " | " << millivolts(size.fitted) << " | "
+            << signed_percent(size.fitted / size.kit - 1) << " | " << (size.uses_fit ? "fitted" : "kit") << " | "
+            << millivolts(size.used) << " | ";
+        auto found = std::find_if(sampled.begin(), sampled.end(), [&](const Sampled& entry) {
+          return entry.run == index && entry.kind == kind_index && entry.size == size_index;
+        });
+        if (found == sampled.end())
+          out << "not sampled | | |\n";
+        else
+          out << millivolts(found->spread) << " | " << signed_percent(found->error) << (found->holds ? "" : ", missed")
+              << " | " << found->seed << " |\n";
+      }
+      std::string text = departure(run, kind);
+      if (!text.empty()) out << "\n" << text << "\n";
+    }
+  }
+  return out.str();
+}
+
+void write_report(const std::string& path, const std::string& text) {
+  fs::path target(path);
+  if (target.has_parent_path()) fs::create_directories(target.parent_path());
+  fs::path temporary = target;
+  temporary += ".tmp";
+  {
+    std::ofstream out(temporary, std::ios::binary | std::ios::trunc);
+    out << text;
+    if (!out) throw std::runtime_error(temporary.string() + ": cannot write");
+  }
+  fs::rename(temporary, target);
+}
+
+}  // namespace
+
+int device_sigma_command(const DeviceSigmaOptions& options) {
+  auto started = std::chrono::steady_clock::now();
+  if (options.kits.empty()) throw std::runtime_error("device-sigma needs a --kit");
+  if (options.kits.size() != options.corners.size())
+    throw std::runtime_error("device-sigma takes one --corner for each --kit, in the same order");
+
+  std::vector<KitRun> runs;
+  for (size_t index = 0; index < options.kits.size(); ++index) {
+    KitRun run;
+    run.kit = kits::load_kit(options.kits[index]);
+    run.description = options.kits[index];
+    run.corner = run.kit.corner(options.corners[index]).name;
+    run.sigmas = device_sigmas(run.kit, run.kit.corner(run.corner));
+    if (options.cells.empty()) run.cells = run.kit.cells;
+    runs.push_back(std::move(run));
+  }
+  for (const auto& cell : options.cells) {
+    bool listed = false;
+    for (auto& run : runs)
+      if (std::find(run.kit.cells.begin(), run.kit.cells.end(), cell) != run.kit.cells.end()) {
+        run.cells.push_back(cell);
+        listed = true;
+      }
+    if (!listed) throw std::runtime_error("--cell " + cell + " is not a characterised cell of the kits given");
+  }
+
+  // one deck for each size of the sampled cells
+  spice::RunnerOptions runner_options;
+  runner_options.cache_folder = options.cache_folder;
+  runner_options.run_folder = options.run_folder;
+  runner_options.jobs = options.jobs;
+  runner_options.quiet = options.quiet;
+  spice::Runner runner(runner_options);
+  spice::DeckTemplates templates(options.decks_folder);
+  std::vector<Sampled> sampled;
+  std::vector<spice::Deck> decks;
+  for (size_t index = 0; index < runs.size(); ++index) {
+    KitRun& run = runs[index];
+    if (run.cells.empty()) continue;
+    const kits::Corner& corner = run.kit.corner(run.corner);
+    for (const auto& size : device_sizes(run.kit, run.cells, run.sigmas.scale)) {
+      Sampled entry;
+      entry.run = index;
+      if (!locate(run.sigmas, size, entry.kind, entry.size))
+        throw std::runtime_error(size.example + ": size missing from the sizes of kit " + run.kit.name);
+      const KindSigma& kind = run.sigmas.kinds[entry.kind];
+      entry.seed = sample_seed(run.kit.name, kind.sizes[entry.size].size);
+      decks.push_back(sample_deck(run.kit, corner, run.sigmas.models[entry.kind], kind.sizes[entry.size].size, templates,
+                                  runner.version(), entry.seed));
+      sampled.push_back(entry);
+    }
+  }
+  std::vector<spice::DeckResult> results = runner.run(decks, {"device sigma", {}, {}});
+
+  double ngspice_seconds = 0;
+  for (size_t index = 0; index < sampled.size(); ++index) {
+    Sampled& entry = sampled[index];
+    const KitRun& run = runs[entry.run];
+    const SizeSigma& size = run.sigmas.kinds[entry.kind].sizes[entry.size];
+    auto values = read_sample(results[index].output, run.sigmas.models[entry.kind].subckt, entry.seed, sample_devices,
+                              decks[index].label + " output");
+    entry.spread = spread(values);
+    entry.error = size.used / entry.spread - 1;
+    entry.holds = sample_holds(size.used, entry.spread);
+    entry.ngspice_seconds = results[index].cpu_seconds;
+    ngspice_seconds += entry.ngspice_seconds;
+  }
+
+  // per kit and kind: the source, the fit and each size
+  std::vector<std::string> misses;
+  std::vector<double> errors;
+  std::vector<std::string> names;
+  for (size_t index = 0; index < runs.size(); ++index) {
+    const KitRun& run = runs[index];
+    for (size_t kind_index = 0; kind_index < run.sigmas.kinds.size(); ++kind_index) {
+      const KindSigma& kind = run.sigmas.kinds[kind_index];
+      std::cout << run.kit.name << " " << run.corner << " " << kind.kind.name << ": " << kind.kind.mismatch->coefficient
+                << " = " << number(kind.coefficient) << " (" << shown(kind.coefficient_place) << "), fitted A_vt "
+                << fixed(1e3 * kind.area_coefficient, 2) << " mV um over " << kind.sizes.size() << " sizes\n";
+      for (size_t size_index = 0; size_index < kind.sizes.size(); ++size_index) {
+        const SizeSigma& size = kind.sizes[size_index];
+        std::cout << "  " << size_name(size.size) << " (" << size.size.devices << (size.size.devices == 1 ? " device" : " devices") << "): kit " << millivolts(size.kit)
+                  << " mV, fitted " << millivolts(size.fitted) << " mV (" << signed_percent(size.fitted / size.kit - 1)
+                  << "), uses " << (size.uses_fit ? "fitted " : "kit ") << millivolts(size.used) << " mV";
+        auto found = std::find_if(sampled.begin(), sampled.end(), [&](const Sampled& entry) {
+          return entry.run == index && entry.kind == kind_index && entry.size == size_index;
+        });
+        if (found == sampled.end()) {
+          std::cout << ", not sampled\n";
+          continue;
+        }
+        std::string name = run.kit.name + " " + kind.kind.name + " " + size_name(size.size);
+        std::cout << ", sample " << millivolts(found->spread) << " mV at seed " << found->seed << ", error "
+                  << signed_percent(found->error);
+        if (!found->holds) {
+          std::cout << ", off the kit's " << sample_devices << "-device spread by more than 15 %";
+          misses.push_back(name + " (" + signed_percent(found->error) + ")");
+        }
+        std::cout << "\n";
+        errors.push_back(found->error);
+        names.push_back(name);
+      }
+      std::string text = departure(run, kind);
+      if (!text.empty()) std::cout << "  " << text << "\n";
+    }
+  }
+
+  const auto& counts = runner.counts();
+  double wall = std::chrono::duration<double>(std::chrono::steady_clock::now() - started).count();
+  std::cout << "decks " << counts.decks << ", cache hits " << counts.cache_hits << ", ngspice seconds of the samples "
+            << fixed(ngspice_seconds, 1) << ", wall seconds " << fixed(wall, 1) << "\n";
+
+  if (!options.report.empty()) {
+    write_report(options.report, report_text(runs, sampled, options, ngspice_seconds));
+    std::cout << "report written to " << options.report << "\n";
+  }
+
+  if (errors.empty()) throw std::runtime_error("device-sigma sampled no size, so nothing was checked");
+  size_t worst = worst_error(errors);
+  std::cout.flush();
+  if (!misses.empty()) {
+    std::cerr << "idelcalc: device-sigma: " << misses.size() << " of " << errors.size() << " sampled sizes off the kit's "
+              << sample_devices << "-device spread by more than 15 %:";
+    for (const auto& miss : misses) std::cerr << " " << miss << ";";
+    std::cerr << "\n";
+    return 1;
+  }
+  std::cout << "device-sigma: " << errors.size() << " sampled sizes within 15 % of the kit's " << sample_devices
+            << "-device spread, worst " << signed_percent(errors[worst]) << " at " << names[worst] << "\n";
+  return 0;
+}
+
+}  // namespace idelcalc::variation

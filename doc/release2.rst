@@ -1,7 +1,7 @@
 Threshold sensitivity checks
 ============================
 
-Release 2 is not built yet. This page holds the rules that its method and checks must follow, in
+Release 2 is built part by part. This page holds the rules that its method and checks must follow, in
 addition to the architecture, so that each check can tell a wrong sigma from a right one. Each rule
 stands on ``signoff/pending`` only while its part is not built. Once built, a missed sigma gate
 fails CI, and the cells it judged are left out of the written library and listed by name with
@@ -34,6 +34,26 @@ the kit's own mismatch model at that size, and the check fails beyond 15 %. This
 coefficient of 11 mV um in place of 5.5 (a 100 % miss), which a comparison of the kit sample with
 the kit expression alone cannot see. One 300-device sigma scatters by 4.1 %, so 15 % is more than
 three and a half standard deviations.
+
+The check is built as ``idelcalc device-sigma``. The kit description names, per device kind, the
+model file that holds its subckt, the instance parameter that carries the draw (``delvto``) and the
+global coefficient that scales it, and per corner the kit's own mismatch section: sky130 ``tt_mm``,
+which sets ``MC_MM_SWITCH=1``, and sg13g2 ``mos_tt_mismatch``, whose subckts default to
+``mm_ok=1``. The parameter values are read from those model files at run time. The sigma of
+``delvto`` at a size is its change per unit of each ``agauss`` draw of the subckt, added in
+quadrature. A draw in a global parameter is one value for the whole circuit, so it is no mismatch
+and stays at its nominal value.
+
+The fit is least squares on the ratio of fitted to kit sigma, each size counted once:
+A_vt = Σ (1 / a_i) / Σ (1 / a_i²), where a_i is the coefficient that the kit's sigma implies at
+size i. The sample deck holds 300 copies of the device line as the cell netlist writes it and prints
+the ``delvto`` that ngspice drew for each, and the spread is their standard deviation about the
+sample mean. The drawn ``delvto`` is read rather than a constant-current threshold from a DC sweep,
+because it is the parameter that the product's sigma shifts, whereas a DC threshold also takes in
+the width, length and mobility mismatch that sg13g2 draws besides. The seed of each size follows
+from the kit, the device kind and the size. It is set by ``.options seed``, which ngspice turns into
+``rndseed`` before the deck's parameters are drawn; a ``set rndseed`` in the control section would
+come after the draws.
 
 Monte Carlo draws
 -----------------

@@ -28,6 +28,12 @@ the calculator against OpenSTA's.
 OpenSTA. ABC's default `&nf` mapper crashes on the sky130 library, which has no buffer, so the
 script takes ABC's classic `map`. All three libraries map both designs.
 
+`make device-sigma` evaluates each kit's own threshold-mismatch expression at every device size of
+the characterised cells, fits one area-law coefficient per kit and device kind, compares the sigma
+used at each size with a 300-device ngspice sample of the kit's mismatch models and writes
+`reports/device_sigma.md` (Threshold sensitivity checks, section Device sigma). `make device-sigma-ci` runs the same check on the
+devices of the CI sample cells and exits 1 when a size lies more than 15 % from its sampled spread.
+
 `idelcalc delay LIB CHAIN` times a chain case (`tests/cases/chains/`) through a merged library and
 prints every stage's arc, sense, input slew, load, delay and output slew with the path delay, for
 both input edges (`doc/calculator.rst`). The slew leaving a stage is the chosen group's own;

@@ -283,3 +283,9 @@ TEST(DeviceSigma, CellOfNoKitFails) {
   EXPECT_EQ(outcome.status, 1);
   EXPECT_TRUE(has(outcome.err, "not a characterised cell")) << outcome.err;
 }
+
+TEST(DeviceSigma, KitWithoutMismatchModelsFails) {
+  kits::Kit kit = kits::load_kit(source + "/tests/cases/kits/nokit.toml");
+  std::string error = error_of([&] { device_sigmas(kit, kit.corner("nokit_low")); });
+  EXPECT_TRUE(has(error, "corner nokit_low has no mismatch_models")) << error;
+}

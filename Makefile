@@ -2,6 +2,8 @@ JOBS ?= $(shell env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)
 BUILD := build
 CMAKE_BUILD := $(BUILD)/cmake
 IDELCALC := $(CMAKE_BUILD)/idelcalc
+# the simulation cache of the chain and device-sigma runs
+CACHE ?= $(BUILD)/cache
 
 SKY130_CORNER := tt_025C_1v80
 SG13G2_CORNER := typ_1p20V_25C
@@ -139,12 +141,12 @@ CHAIN_CI_CASES := tests/cases/chains/sky130_gates.chain tests/cases/chains/sg13g
 .PHONY: chains chains-ci
 chains: build
 	$(MAKE) merge
-	$(IDELCALC) chains $(SKY130_LIB) $(SG13G2_LIB) $(CHAIN_CASES) -j $(JOBS) --run $(BUILD)/run/chains --quiet \
+	$(IDELCALC) chains $(SKY130_LIB) $(SG13G2_LIB) $(CHAIN_CASES) -j $(JOBS) --cache $(CACHE) --run $(BUILD)/run/chains --quiet \
 	  --report reports/chains.md --commit "$$(git rev-parse --short HEAD)$$(test -z "$$(git status --porcelain -- lib)" || echo ', with uncommitted changes under lib/')"
 
 chains-ci: build
 	$(MAKE) merge
-	$(IDELCALC) chains $(SKY130_LIB) $(SG13G2_LIB) $(CHAIN_CI_CASES) -j $(JOBS) --run $(BUILD)/run/chains --quiet
+	$(IDELCALC) chains $(SKY130_LIB) $(SG13G2_LIB) $(CHAIN_CI_CASES) -j $(JOBS) --cache $(CACHE) --run $(BUILD)/run/chains --quiet
 
 # the device-sigma check on the devices of the CI sample cells, sky130 inv_8 and nor4_2 and sg13g2 nor3_1
 # and buf_8; the fit takes every cell of each kit. It builds only the command, and configures afresh a
@@ -160,9 +162,9 @@ device-sigma-ci:
 	fi
 	cmake -S . -B $(CMAKE_BUILD) -DCMAKE_BUILD_TYPE=Release
 	cmake --build $(CMAKE_BUILD) -j $(JOBS) --target idelcalc
-	$(IDELCALC) device-sigma $(SIGMA_KITS) $(SIGMA_CI_CELLS:%=--cell %) -j $(JOBS) --quiet
+	$(IDELCALC) device-sigma $(SIGMA_KITS) $(SIGMA_CI_CELLS:%=--cell %) -j $(JOBS) --cache $(CACHE) --quiet
 
 # every cell of both kits, written to reports/device_sigma.md with the commit it was run at
 device-sigma: build
-	$(IDELCALC) device-sigma $(SIGMA_KITS) -j $(JOBS) --quiet --report reports/device_sigma.md \
+	$(IDELCALC) device-sigma $(SIGMA_KITS) -j $(JOBS) --cache $(CACHE) --quiet --report reports/device_sigma.md \
 	  --commit "$$(git rev-parse --short HEAD)$$(test -z "$$(git status --porcelain -- src kits decks)" || echo ', with uncommitted changes')"

@@ -16,8 +16,6 @@ using timing::Edge;
 
 namespace {
 
-using spice::edge_step;
-using spice::ramp_start;
 using spice::spice_node;
 
 std::string side_node(std::size_t stage, const std::string& pin) {
@@ -49,29 +47,21 @@ const spice::Subckt& DeckWriter::subckt(const std::string& cell) {
   return subckts_[cell] = spice::import_subckt(kit_.netlist, cell);
 }
 
-double DeckWriter::ramp(double slew, Edge edge) const {
-  const kits::Thresholds& t = thresholds_;
-  double lower = edge == Edge::rise ? t.slew_lower_rise : t.slew_lower_fall;
-  double upper = edge == Edge::rise ? t.slew_upper_rise : t.slew_upper_fall;
-  return slew * t.slew_derate / ((upper - lower) / 100);
-}
-
 double DeckWriter::stop_time(const timing::Chain& chain, double ramp, double scale) {
   // each stage settles as an arc deck at its own load does, against its kit's last load index
-  const timing::Kit* kit = timing::find_kit(chain.kit);
   std::vector<spice::StageLoad> loads;
   for (const auto& stage : chain.stages) {
-    auto grid = kits::kit_grid(corner_, kit->cell_prefix + stage.cell, stage.input, stage.output);
+    auto grid = kits::kit_grid(corner_, kit_.cell_prefix + stage.cell, stage.input, stage.output);
     loads.push_back({stage.load, grid.loads.back()});
   }
-  return spice::stop_time(ramp, loads, scale);
+  return spice::stop_time(kit_.method, ramp, loads, scale);
 }
 
 std::string DeckWriter::deck(const timing::Chain& chain, const std::vector<EdgePlan>& plans, double stop_scale,
                              double step_scale) {
-  const timing::Kit* kit = timing::find_kit(chain.kit);
-  if (!kit || kit->library_prefix != kit_.library)
-    throw timing::CaseError(chain.file, chain.kit_line, "kit " + chain.kit + " is not the kit of " + kit_.description_file);
+  if (chain.kit.name != kit_.name || chain.kit.library != kit_.library || chain.kit.cell_prefix != kit_.cell_prefix)
+    throw timing::CaseError(chain.file, chain.kit_line,
+                            "kit " + chain.kit.name + " is not the kit of " + kit_.description_file);
   const kits::Thresholds& t = thresholds_;
   const double vdd = corner_.voltage;
 
@@ -80,7 +70,7 @@ std::string DeckWriter::deck(const timing::Chain& chain, const std::vector<EdgeP
   std::set<std::string> rendered;
   for (std::size_t k = 0; k < chain.stages.size(); ++k) {
     const timing::Stage& stage = chain.stages[k];
-    std::string cell = kit->cell_prefix + stage.cell;
+    std::string cell = kit_.cell_prefix + stage.cell;
     auto error = [&](const std::string& reason) { return timing::CaseError(chain.file, stage.line, reason); };
     const spice::Subckt& circuit = subckt(cell);
     if (rendered.insert(cell).second) subckts += circuit.render();
@@ -126,9 +116,9 @@ std::string DeckWriter::deck(const timing::Chain& chain, const std::vector<EdgeP
       throw std::logic_error(chain.file + ": edge plan of " + std::to_string(plan.stage_edges.size()) + " stages");
     bool input_rise = plan.input_edge == Edge::rise;
     bool output_rise = plan.stage_edges.back() == Edge::rise;
-    double ramp = this->ramp(chain.slew, plan.input_edge);
+    double ramp = spice::ramp_time(t, chain.slew, input_rise);
     if (!(ramp > 0)) throw std::runtime_error(chain.file + ": a slew of zero has no ramp to simulate");
-    double step = std::min(edge_step, ramp / 10) * step_scale;
+    double step = spice::edge_step(kit_.method, ramp) * step_scale;
     // a stop time off the step grid can leave a sliver of a step that ngspice rejects as too small
     double stop = std::ceil(stop_time(chain, ramp, stop_scale) / step) * step;
 
@@ -159,8 +149,8 @@ std::string DeckWriter::deck(const timing::Chain& chain, const std::vector<EdgeP
         {"index", std::to_string(index)},
         {"from", spice_value(input_rise ? 0 : vdd)},
         {"to", spice_value(input_rise ? vdd : 0)},
-        {"ramp_start", spice_value(ramp_start)},
-        {"ramp_end", spice_value(ramp_start + ramp)},
+        {"ramp_start", spice_value(kit_.method.ramp_start)},
+        {"ramp_end", spice_value(kit_.method.ramp_start + ramp)},
         {"step", spice_value(step)},
         {"stop", spice_value(stop)},
         {"input_threshold", spice_value(vdd * (input_rise ? t.input_rise : t.input_fall) / 100)},
@@ -168,9 +158,9 @@ std::string DeckWriter::deck(const timing::Chain& chain, const std::vector<EdgeP
         {"input_edge", input_rise ? "rise" : "fall"},
         {"output_edge", output_rise ? "rise" : "fall"},
         {"stages", measures},
-        {"sharp_edge", spice_value(20 * step / step_scale)},
-        {"edge_steps", spice_value(20 / step_scale)},
-        {"least_step", spice_value(step / 50)},
+        {"sharp_edge", spice_value(kit_.method.sharp_edge_steps * step / step_scale)},
+        {"edge_steps", spice_value(kit_.method.sharp_edge_steps / step_scale)},
+        {"least_step", spice_value(step / kit_.method.least_step_divisor)},
     };
     edges += spice::fill_template(templates_.text("chain_edge.sp"), fields, "chain_edge.sp");
   }

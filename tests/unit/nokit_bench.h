@@ -4,6 +4,7 @@
 
 #include <filesystem>
 #include <fstream>
+#include <optional>
 #include <string>
 
 #include "characterise/characteriser.h"
@@ -31,10 +32,33 @@ inline void write(const fs::path& path, const std::string& text) {
   out << text;
 }
 
+// the method of the made-up kit, with the figures of the shipped kits
+inline const std::string method =
+    "[method]\n"
+    "ramp_start = \"20ps\"\n"
+    "ramp_segments = 10\n"
+    "longest_step = \"50ps\"\n"
+    "edge_step = \"5ps\"\n"
+    "ramp_steps = 10\n"
+    "sharp_edge_steps = 20\n"
+    "least_step_divisor = 50\n"
+    "settle = \"1ns\"\n"
+    "settle_ramps = 2\n"
+    "settle_at_last_load = \"8ns\"\n"
+    "reruns = 3\n"
+    "rerun_stop_factor = 4\n"
+    "refinement_rounds = 3\n"
+    "miss_percent = 2.5\n"
+    "miss_floor = \"1ps\"\n"
+    "logic_margin = 0.1\n"
+    "capacitance_margin = 0.1\n"
+    "final_level_at = 0.995\n";
+
 // the kit description, with the model file of the stand-in in its environment
 inline std::string description(const fs::path& model) {
   return "name = \"nokit\"\n"
          "library = \"nokit_cells\"\n"
+         "cell_prefix = \"nokit_\"\n"
          "netlist = \"" + cases + "/nokit.spice\"\n"
          "lef = \"" + cases + "/nokit.lef\"\n"
          "cells = [\"nokit_inv\", \"nokit_o21ai\"]\n"
@@ -53,6 +77,8 @@ inline std::string description(const fs::path& model) {
          "[devices.pmos]\n"
          "model = \"nokit_pmos\"\n"
          "channel = \"p\"\n"
+         "\n" +
+         method +
          "\n"
          "[[corner]]\n"
          "name = \"typical\"\n"
@@ -72,10 +98,11 @@ struct Bench {
         runner(idelcalc::spice::RunnerOptions{(folder / "cache").string(), (folder / "run").string(), 2,
                                               cases + "/ngspice_model/ngspice", true}) {}
 
-  idelcalc::characterise::Characteriser characteriser(int refinement_steps = 3) {
+  // rounds, where given, replace the kit's refinement rounds from here on
+  idelcalc::characterise::Characteriser characteriser(std::optional<int> rounds = std::nullopt) {
+    if (rounds) kit.method.refinement_rounds = *rounds;
     idelcalc::characterise::SweepOptions options;
     options.decks_folder = source + "/decks";
-    options.refinement_steps = refinement_steps;
     return idelcalc::characterise::Characteriser(kit, kit.corners.front(), runner, options);
   }
 

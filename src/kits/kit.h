@@ -2,6 +2,7 @@
 
 #include <map>
 #include <memory>
+#include <optional>
 #include <string>
 #include <vector>
 
@@ -18,6 +19,14 @@ struct Supply {
   double voltage(double vdd) const { return level == "vdd" ? vdd : volts; }
 };
 
+// where the kit states a device's mismatch: the model file that holds its subckt, the instance
+// parameter that carries the draw and the global coefficient that scales it
+struct DeviceMismatch {
+  std::string file;
+  std::string parameter;
+  std::string coefficient;
+};
+
 struct DeviceKind {
   std::string name;
   std::string model;
@@ -27,6 +36,7 @@ struct DeviceKind {
   // delvto_instance inside the model subckt, or on the netlist's own M line where that is empty
   int delvto_sign = 1;
   std::string delvto_instance;
+  std::optional<DeviceMismatch> mismatch;
 };
 
 using liberty::Thresholds;
@@ -36,6 +46,7 @@ struct Corner {
   std::vector<std::string> liberty_paths;
   std::vector<std::shared_ptr<const liberty::Library>> libraries;  // one per path
   std::vector<std::string> model_lines;
+  std::vector<std::string> mismatch_model_lines;  // the same models with the kit's mismatch switch on
   std::vector<std::string> osdi;
 
   // from the header of the corner's first Liberty file, which every other file must match

@@ -59,6 +59,17 @@ TEST(PendingReasons, TimeStepRowIsAnAccuracyRow) {
   EXPECT_EQ(gates[1].line, 2);
 }
 
+// the 15 % check of device sigma against the kit's sample is an accuracy gate; the DC shift check is not
+TEST(PendingReasons, DeviceSigmaRowIsAnAccuracyRow) {
+  auto rows = parse_pending(
+      "idelcalc:gate-source:sky130/pfet_01v8_hvt  misses 2 % at DC\n"
+      "idelcalc:device-sigma:sky130/pfet_01v8_hvt/W1/L0.15  off the sample by 20 %\n",
+      "pending");
+  auto gates = accuracy_rows(rows);
+  ASSERT_EQ(gates.size(), 1u);
+  EXPECT_EQ(gates[0].line, 2);
+}
+
 // the kit description needs PDK_ROOT and says so when it is missing
 
 TEST(KitPaths, MissingPdkRootFailsWithItsName) {

@@ -105,12 +105,7 @@ int chains_command(const ChainsOptions& options) {
   if (libraries.empty()) throw std::runtime_error("chains needs a merged library");
   if (case_files.empty()) throw std::runtime_error("chains needs a chain case");
 
-  spice::RunnerOptions runner_options;
-  runner_options.cache_folder = options.cache_folder;
-  runner_options.run_folder = options.run_folder;
-  runner_options.jobs = options.jobs;
-  runner_options.quiet = options.quiet;
-  spice::Runner runner(runner_options);
+  spice::Runner runner(spice::RunnerOptions{options.cache_folder, options.run_folder, options.jobs, "ngspice", options.quiet});
 
   // each case on the library and kit corner of its kit
   kits::KitFolder kit_folder = kits::read_kit_folder(options.kits_folder);

@@ -6,6 +6,8 @@
 #include <ostream>
 #include <stdexcept>
 
+#include "spice/text.h"
+
 namespace idelcalc::chains {
 
 using timing::Edge;
@@ -15,12 +17,6 @@ namespace {
 std::string picoseconds(double seconds) {
   char text[32];
   std::snprintf(text, sizeof text, "%.2f", seconds * 1e12);
-  return text;
-}
-
-std::string fixed(double value, int digits) {
-  char text[32];
-  std::snprintf(text, sizeof text, "%.*f", digits, value);
   return text;
 }
 
@@ -231,7 +227,7 @@ void write_report(std::ostream& out, const std::vector<EdgeRow>& rows, const Run
   out << "The output slew is the last stage's, and its error is relative to ngspice's slew. Slews are reported "
          "and not bounded. OpenSTA's figures are from `report_checks` on the same library and chain. Errors are "
          "signed and relative to ngspice. The "
-      << note.decks << " decks took " << fixed(note.ngspice_seconds, 1) << " s of ngspice time; " << note.cache_hits
+      << note.decks << " decks took " << spice::fixed(note.ngspice_seconds, 1) << " s of ngspice time; " << note.cache_hits
       << " of them were read from the cache, which holds the output of an earlier run of the same deck text.\n\n";
   out << passed << " of " << rows.size() << " case edges pass.\n\n";
 

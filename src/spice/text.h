@@ -10,4 +10,10 @@ std::string lower(std::string text);
 // whitespace-separated words of a SPICE line, with quotes removed
 std::vector<std::string> words(const std::string& line);
 
+// a number in a printf form of one double, such as "%.9g"
+std::string formatted(const char* pattern, double value);
+
+// a number with a fixed count of decimals
+std::string fixed(double value, int digits);
+
 }  // namespace idelcalc::spice

@@ -8,17 +8,12 @@
 #include <iostream>
 #include <sstream>
 
+#include "spice/text.h"
 #include "timing/opensta_input.h"
 
 namespace idelcalc::timing {
 
 namespace {
-
-std::string fixed(double value) {
-  char text[32];
-  std::snprintf(text, sizeof text, "%.4f", value);
-  return text;
-}
 
 void write_file(const std::string& path, const std::string& text) {
   std::filesystem::path parent = std::filesystem::path(path).parent_path();
@@ -75,8 +70,8 @@ void print_path(std::ostream& out, const PathResult& path) {
                     stage.stage->input + " " + edge_name(stage.input_edge) + " to " + stage.stage->output + " " +
                         edge_name(stage.arc.output_edge),
                     group.when ? group.when->text() : "none", sense_name(stage.arc.sense),
-                    fixed(stage.input_slew * 1e12), fixed(stage.load * 1e15), fixed(stage.delay * 1e12),
-                    fixed(stage.arc_slew * 1e12), fixed(stage.output_slew * 1e12),
+                    spice::fixed(stage.input_slew * 1e12, 4), spice::fixed(stage.load * 1e15, 4), spice::fixed(stage.delay * 1e12, 4),
+                    spice::fixed(stage.arc_slew * 1e12, 4), spice::fixed(stage.output_slew * 1e12, 4),
                     source.pin + " " + edge_name(source.edge) + ", line " + std::to_string(source.group->line),
                     marks.text});
   }
@@ -95,7 +90,7 @@ void print_path(std::ostream& out, const PathResult& path) {
     }
     out << line.substr(0, line.find_last_not_of(' ') + 1) << "\n";
   }
-  out << "path delay " << fixed(path.delay * 1e12) << " ps\n";
+  out << "path delay " << spice::fixed(path.delay * 1e12, 4) << " ps\n";
 
   // the values off the grid are extrapolated from the end interval, as OpenSTA does
   out << off_grid << " of " << lookups << " lookups off the grid, " << negative << " negative stage "
@@ -115,8 +110,8 @@ int delay_command(const DelayOptions& options) {
     start = std::chrono::steady_clock::now();
     Library library = build_library(std::move(tree), options.library);
     double model = milliseconds_since(start);
-    std::cout << "idelcalc: " << options.library << ": " << library.cells.size() << " cells, parse " << fixed(parse)
-              << " ms, tables " << fixed(model) << " ms, total " << fixed(parse + model) << " ms\n";
+    std::cout << "idelcalc: " << options.library << ": " << library.cells.size() << " cells, parse " << spice::fixed(parse, 4)
+              << " ms, tables " << spice::fixed(model, 4) << " ms, total " << spice::fixed(parse + model, 4) << " ms\n";
     return 0;
   }
   if (options.chain.empty()) throw std::runtime_error("delay needs a chain case, or --parse-only");
@@ -129,7 +124,7 @@ int delay_command(const DelayOptions& options) {
                                 propagate(chain, library, Edge::fall, options.slews)};
 
   std::cout << "chain " << chain.file << ", kit " << chain.kit.name << ", library " << library.name << " from "
-            << library.path << ", input slew " << fixed(chain.slew * 1e12) << " ps, slews "
+            << library.path << ", input slew " << spice::fixed(chain.slew * 1e12, 4) << " ps, slews "
             << slew_mode_name(options.slews) << "\n";
   for (const PathResult& path : paths) {
     std::cout << "\n";

@@ -5,15 +5,11 @@
 #include <filesystem>
 #include <ostream>
 
+#include "spice/text.h"
+
 namespace idelcalc::timing {
 
 namespace {
-
-std::string number(double value) {
-  char text[32];
-  std::snprintf(text, sizeof text, "%.9g", value);
-  return text;
-}
 
 std::string net_of(const Chain& chain, std::size_t stage) {
   return stage + 1 == chain.stages.size() ? "out" : "n" + std::to_string(stage + 1);
@@ -63,9 +59,9 @@ void write_tcl(std::ostream& out, const Chain& chain, const Library& library, co
   out << "read_liberty {" << std::filesystem::absolute(library.path).string() << "}\n";
   out << "read_verilog {" << std::filesystem::absolute(verilog_path).string() << "}\n";
   out << "link_design " << module_name(chain) << "\n";
-  out << "set_input_transition " << number(chain.slew / library.time_unit) << " [get_ports in]\n";
+  out << "set_input_transition " << spice::formatted("%.9g", chain.slew / library.time_unit) << " [get_ports in]\n";
   for (std::size_t i = 0; i < chain.stages.size(); ++i)
-    out << "set_load " << number(chain.stages[i].load / library.capacitance_unit) << " [get_nets " << net_of(chain, i)
+    out << "set_load " << spice::formatted("%.9g", chain.stages[i].load / library.capacitance_unit) << " [get_nets " << net_of(chain, i)
         << "]\n";
   for (std::size_t i = 0; i < chain.stages.size(); ++i)
     for (const auto& [pin, level] : chain.stages[i].side_levels)

@@ -15,6 +15,7 @@
 #include "kits/kit.h"
 #include "spice/deck_text.h"
 #include "spice/runner.h"
+#include "spice/text.h"
 #include "variation/device_sigma.h"
 #include "variation/mismatch_sample.h"
 
@@ -51,12 +52,6 @@ bool locate(const KitSigmas& sigmas, const DeviceSize& size, size_t& kind, size_
   return false;
 }
 
-std::string fixed(double value, int digits) {
-  char buffer[40];
-  std::snprintf(buffer, sizeof buffer, "%.*f", digits, value);
-  return buffer;
-}
-
 std::string signed_percent(double share) {
   if (std::fabs(100 * share) < 0.05) return "0.0 %";
   char buffer[40];
@@ -70,7 +65,7 @@ std::string number(double value) {
   return buffer;
 }
 
-std::string millivolts(double volts) { return fixed(1e3 * volts, 2); }
+std::string millivolts(double volts) { return spice::fixed(1e3 * volts, 2); }
 
 // kit paths as the report shows them, under $PDK_ROOT where they lie there
 std::string shown(std::string text) {
@@ -110,13 +105,13 @@ std::string departure(const KitRun& run, const KindSigma& kind) {
   std::string implied;
   for (const auto& size : kind.sizes) {
     misses += !size.uses_fit;
-    implied += (implied.empty() ? "" : ", ") + fixed(1e3 * size.kit * std::sqrt(size.size.area()), 2) + " mV um at " +
+    implied += (implied.empty() ? "" : ", ") + spice::fixed(1e3 * size.kit * std::sqrt(size.size.area()), 2) + " mV um at " +
                size_name(size.size);
   }
   if (misses == 0) return "";
   std::string text = "The area law does not hold for " + run.kit.name + " " + kind.kind.name +
                      ": the kit's own sigma implies A_vt of " + implied + ". The fitted " +
-                     fixed(1e3 * kind.area_coefficient, 2) + " mV um misses the kit's value by more than 10 % at " +
+                     spice::fixed(1e3 * kind.area_coefficient, 2) + " mV um misses the kit's value by more than 10 % at " +
                      std::to_string(misses) + " of " + std::to_string(kind.sizes.size()) +
                      " sizes, which take the kit's value.";
   if (!single_coefficient_possible(kind)) text += " No single coefficient lies within 10 % of the kit at every size.";
@@ -148,7 +143,7 @@ std::string report_text(const std::vector<KitRun>& runs, const std::vector<Sampl
          "device, which is the very parameter that carries the kit's threshold draw. The check fails where the "
          "used sigma lies more than 15 % from the spread.\n\n"
       << "This report was written by `" << options.command << "` on " << today() << " at commit "
-      << (options.commit.empty() ? "unknown" : options.commit) << ". The samples took " << fixed(ngspice_seconds, 1)
+      << (options.commit.empty() ? "unknown" : options.commit) << ". The samples took " << spice::fixed(ngspice_seconds, 1)
       << " ngspice seconds.\n";
 
   for (size_t index = 0; index < runs.size(); ++index) {
@@ -164,7 +159,7 @@ std::string report_text(const std::vector<KitRun>& runs, const std::vector<Sampl
       out << "| " << kind.kind.name << " | " << kind.kind.model << " | `" << kind.kind.mismatch->coefficient << "` ("
           << shown(kind.coefficient_place) << ") | " << number(kind.coefficient) << " | `" << kind.kind.mismatch->parameter
           << " = " << cell_text(kind.expression) << "` (" << shown(kind.expression_place) << ") | "
-          << (kind.sizes.empty() ? "no device" : fixed(1e3 * kind.area_coefficient, 2)) << " |\n";
+          << (kind.sizes.empty() ? "no device" : spice::fixed(1e3 * kind.area_coefficient, 2)) << " |\n";
 
     for (size_t kind_index = 0; kind_index < run.sigmas.kinds.size(); ++kind_index) {
       const KindSigma& kind = run.sigmas.kinds[kind_index];
@@ -237,12 +232,7 @@ int device_sigma_command(const DeviceSigmaOptions& options) {
   }
 
   // one deck for each size of the sampled cells
-  spice::RunnerOptions runner_options;
-  runner_options.cache_folder = options.cache_folder;
-  runner_options.run_folder = options.run_folder;
-  runner_options.jobs = options.jobs;
-  runner_options.quiet = options.quiet;
-  spice::Runner runner(runner_options);
+  spice::Runner runner(spice::RunnerOptions{options.cache_folder, options.run_folder, options.jobs, "ngspice", options.quiet});
   spice::DeckTemplates templates(options.decks_folder);
   std::vector<Sampled> sampled;
   std::vector<spice::Deck> decks;
@@ -288,7 +278,7 @@ int device_sigma_command(const DeviceSigmaOptions& options) {
       const KindSigma& kind = run.sigmas.kinds[kind_index];
       std::cout << run.kit.name << " " << run.corner << " " << kind.kind.name << ": " << kind.kind.mismatch->coefficient
                 << " = " << number(kind.coefficient) << " (" << shown(kind.coefficient_place) << "), fitted A_vt "
-                << fixed(1e3 * kind.area_coefficient, 2) << " mV um over " << kind.sizes.size() << " sizes\n";
+                << spice::fixed(1e3 * kind.area_coefficient, 2) << " mV um over " << kind.sizes.size() << " sizes\n";
       for (size_t size_index = 0; size_index < kind.sizes.size(); ++size_index) {
         const SizeSigma& size = kind.sizes[size_index];
         std::cout << "  " << size_name(size.size) << " (" << size.size.devices << (size.size.devices == 1 ? " device" : " devices") << "): kit " << millivolts(size.kit)
@@ -320,7 +310,7 @@ int device_sigma_command(const DeviceSigmaOptions& options) {
   const auto& counts = runner.counts();
   double wall = std::chrono::duration<double>(std::chrono::steady_clock::now() - started).count();
   std::cout << "decks " << counts.decks << ", cache hits " << counts.cache_hits << ", ngspice seconds of the samples "
-            << fixed(ngspice_seconds, 1) << ", wall seconds " << fixed(wall, 1) << "\n";
+            << spice::fixed(ngspice_seconds, 1) << ", wall seconds " << spice::fixed(wall, 1) << "\n";
 
   if (!options.report.empty()) {
     write_report(options.report, report_text(runs, sampled, options, ngspice_seconds));

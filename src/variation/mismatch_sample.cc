@@ -15,17 +15,11 @@ namespace idelcalc::variation {
 
 namespace {
 
-std::string format(double value) {
-  char buffer[32];
-  std::snprintf(buffer, sizeof buffer, "%.6g", value);
-  return buffer;
-}
-
 }  // namespace
 
 std::uint32_t sample_seed(const std::string& kit, const DeviceSize& size) {
-  std::string name = kit + " " + size.kind + " w=" + format(size.width) + " l=" + format(size.length) +
-                     " m=" + format(size.multiplier);
+  std::string name = kit + " " + size.kind + " w=" + spice::formatted("%.6g", size.width) + " l=" + spice::formatted("%.6g", size.length) +
+                     " m=" + spice::formatted("%.6g", size.multiplier);
   auto seed = static_cast<std::uint32_t>(std::stoul(spice::sha256_hex(name).substr(0, 8), nullptr, 16) & 0x7fffffffu);
   return seed == 0 ? 1 : seed;
 }
@@ -49,15 +43,15 @@ spice::Deck sample_deck(const kits::Kit& kit, const kits::Corner& corner, const 
     devices << "x" << index << " bias bias 0 0 " << model.subckt.model << parameters << "\n";
     prints << "print " << sample_vector(model.subckt, index) << "\n";
   }
-  fields["title"] = kit.name + " " + size.kind + " mismatch sample, W " + format(size.width) + " um, L " +
-                    format(size.length) + " um, m " + format(size.multiplier) + ", like " + size.example;
+  fields["title"] = kit.name + " " + size.kind + " mismatch sample, W " + spice::formatted("%.6g", size.width) + " um, L " +
+                    spice::formatted("%.6g", size.length) + " um, m " + spice::formatted("%.6g", size.multiplier) + ", like " + size.example;
   fields["seed"] = std::to_string(seed);
   fields["devices"] = devices.str();
   fields["prints"] = prints.str();
 
   spice::Deck deck;
-  deck.label = kit.name + " " + size.kind + " W " + format(size.width) + " L " + format(size.length) + " m " +
-               format(size.multiplier) + " sample";
+  deck.label = kit.name + " " + size.kind + " W " + spice::formatted("%.6g", size.width) + " L " + spice::formatted("%.6g", size.length) + " m " +
+               spice::formatted("%.6g", size.multiplier) + " sample";
   deck.text = spice::fill_template(templates.text("mismatch_sample.sp"), fields, "mismatch_sample.sp");
   deck.environment = kit.environment;
   return deck;

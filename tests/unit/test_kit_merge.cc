@@ -14,6 +14,7 @@
 #include "kits/kit.h"
 #include "liberty/model.h"
 #include "nokit_bench.h"
+#include "testfiles.h"
 
 using namespace idelcalc;
 using namespace idelcalc::characterise;
@@ -29,17 +30,8 @@ std::string read(const fs::path& path) {
   return text.str();
 }
 
-std::string replaced(std::string text, const std::string& from, const std::string& to) {
-  auto at = text.find(from);
-  if (at == std::string::npos) throw std::logic_error("'" + from + "' is not in the text");
-  return text.replace(at, from.size(), to);
-}
-
-int line_of(const std::string& text, const std::string& fragment) {
-  auto at = text.find(fragment);
-  if (at == std::string::npos) throw std::logic_error("'" + fragment + "' is not in the text");
-  return 1 + static_cast<int>(std::count(text.begin(), text.begin() + at, '\n'));
-}
+using testfiles::line_of;
+using testfiles::replaced;
 
 struct KitCase {
   std::string name;

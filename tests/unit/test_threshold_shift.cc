@@ -24,17 +24,8 @@ namespace {
 
 const std::string variation_cases = nokit::source + "/tests/cases/variation";
 
-std::string replaced(std::string text, const std::string& from, const std::string& to) {
-  auto at = text.find(from);
-  if (at == std::string::npos) throw std::logic_error("'" + from + "' is not in the text");
-  return text.replace(at, from.size(), to);
-}
-
-int line_of(const std::string& text, const std::string& fragment) {
-  auto at = text.find(fragment);
-  if (at == std::string::npos) throw std::logic_error("'" + fragment + "' is not in the text");
-  return 1 + static_cast<int>(std::count(text.begin(), text.begin() + at, '\n'));
-}
+using testfiles::line_of;
+using testfiles::replaced;
 
 // the stand-in kit, with its X lines reaching an inner instance of each model
 std::string nokit_description(const nokit::fs::path& folder) {

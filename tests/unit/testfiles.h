@@ -2,9 +2,11 @@
 
 #include <unistd.h>
 
+#include <algorithm>
 #include <filesystem>
 #include <fstream>
 #include <sstream>
+#include <stdexcept>
 #include <string>
 
 namespace testfiles {
@@ -22,6 +24,20 @@ inline std::string read(const std::filesystem::path& path) {
   std::ostringstream text;
   text << in.rdbuf();
   return text.str();
+}
+
+// the text with the first place of from replaced; a text without it is a fault of the test
+inline std::string replaced(std::string text, const std::string& from, const std::string& to) {
+  auto at = text.find(from);
+  if (at == std::string::npos) throw std::logic_error("'" + from + "' is not in the text");
+  return text.replace(at, from.size(), to);
+}
+
+// the line number of the first place of fragment
+inline int line_of(const std::string& text, const std::string& fragment) {
+  auto at = text.find(fragment);
+  if (at == std::string::npos) throw std::logic_error("'" + fragment + "' is not in the text");
+  return 1 + static_cast<int>(std::count(text.begin(), text.begin() + at, '\n'));
 }
 
 }  // namespace testfiles

@@ -87,7 +87,7 @@ TEST(DeviceSigma, ExpressionErrorsNameTheirPlace) {
   EXPECT_TRUE(has(error_of([] { ModelExpression::parse("2 3", "here.spice:5"); }), "unexpected"));
 }
 
-// the made-up subckt by hand: 4 mV / sqrt(0.5 * 0.2 * 1) * (1 + 0.1 / 0.2)
+// the made-up subckt in closed form: 4 mV / sqrt(0.5 * 0.2 * 1) * (1 + 0.1 / 0.2)
 TEST(DeviceSigma, ExpressionAtOneSizeByHand) {
   MismatchModel model = nokit_model("nokit_nfet");
   EXPECT_DOUBLE_EQ(model.text.scale, 1e-6);
@@ -99,7 +99,7 @@ TEST(DeviceSigma, ExpressionAtOneSizeByHand) {
 }
 
 // the sky130 nfet_01v8 at W 0.65 um, L 0.15 um from the kit's files, against the subckt's delvto
-// written out by hand: 3.356 mV times its geometry factor over sqrt(W L)
+// in closed form: 3.356 mV times its geometry factor over sqrt(W L)
 TEST(DeviceSigma, Sky130NfetByHand) {
   kits::Kit kit = kits::load_kit(source + "/kits/sky130.toml");
   KitSigmas sigmas = device_sigmas(kit, kit.corner("tt_025C_1v80"));

@@ -168,7 +168,7 @@ Device sigma
 Each device size of the characterised cells takes its sigma from the kit's closed-form mismatch
 expression for that size. The single fitted A_vt per kit and device kind is reported with its
 residual per size, and a size uses it only where it lies within 10 % of the closed form, decided
-without sampling. The sizes that do not are listed in the committed sensitivity report. The sigma
+without sampling. The sizes that do not are listed in ``reports/device_sigma.md``. The sigma
 the product uses at each size is then compared with the ``delvto`` spread of a 300-device sample of
 the kit's own mismatch model at that size, and the check fails beyond 15 %. This catches a pfet
 coefficient of 11 mV um in place of 5.5 (a 100 % miss), which a comparison of the kit sample with

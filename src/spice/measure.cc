@@ -11,7 +11,9 @@ std::map<int, PointOutput> read_points(const std::string& output, const std::str
   static const std::regex marker("^@(point|tran|finer) (-?[0-9]+)\\s*$");
   static const std::regex value("^\\s*([A-Za-z_][A-Za-z0-9_()#.]*)\\s*=\\s*(\\S+)");
   static const std::regex measure_fault("^Error: measure|^ meas .* failed!|^Warning from checkvalid");
-  static const std::regex analysis_fault("rror|too small|aborted|singular|not converge", std::regex::icase);
+  // an alter that ngspice refuses (a PWL of more than about 900 values) leaves the last point's
+  // source in place, so the analysis after it simulates the wrong input
+  static const std::regex analysis_fault("rror|too small|aborted|singular|not converge|^alter:", std::regex::icase);
 
   std::map<int, PointOutput> points;
   std::istringstream in(output);

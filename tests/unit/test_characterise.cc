@@ -269,6 +269,22 @@ TEST(Measure, FinerAnalysisReplacesTheFirst) {
   EXPECT_THROW(spice::read_points("@begin\n@point 0\n@tran 0\n@finer 1\n", "deck"), std::runtime_error);
 }
 
+// ngspice refuses an alter of too long a PWL and runs the analysis on the source it had, so the
+// point fails, in its first run and in its finer one, while its neighbours stand
+TEST(Measure, RefusedAlterFailsThePoint) {
+  std::string output =
+      "@begin\n@point 0\nalter: too many args.\n@tran 0\ndelay0 = 3e-11\nslew0 = 1.5e-11\n"
+      "@point 1\n@tran 1\ndelay1 = 3e-11\nslew1 = 1.5e-11\n"
+      "@point 2\n@tran 2\ndelay2 = 3e-11\nslew2 = 1.5e-11\nalter: too many args.\n@finer 2\n"
+      "delay2 = 2.9e-11\nslew2 = 1.4e-11\n@end\n";
+  auto points = spice::read_points(output, "deck");
+  EXPECT_FALSE(points[0].completed);
+  ASSERT_EQ(points[0].faults.size(), 1u);
+  EXPECT_EQ(points[0].faults[0], "alter: too many args.");
+  EXPECT_TRUE(points[1].completed);
+  EXPECT_FALSE(points[2].completed);
+}
+
 TEST(Measure, GarbledValueFails) {
   EXPECT_THROW(spice::read_points("@begin\n@point 0\n@tran 0\ndelay0 = 4.6e-1x1\n", "deck"), std::runtime_error);
   EXPECT_THROW(spice::read_points("Error: no begin\n", "deck"), std::runtime_error);

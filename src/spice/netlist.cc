@@ -1,11 +1,11 @@
 #include "spice/netlist.h"
 
+#include "spice/statements.h"
 #include "spice/text.h"
 #include "units/units.h"
 
 #include <algorithm>
 #include <cctype>
-#include <fstream>
 #include <sstream>
 #include <stdexcept>
 
@@ -55,29 +55,12 @@ std::string Subckt::render() const {
 }
 
 Subckt import_subckt(const std::string& netlist_path, const std::string& cell) {
-  std::ifstream in(netlist_path);
-  if (!in) throw std::runtime_error(netlist_path + ": cannot read the kit netlist");
-
-  // logical lines, with + continuations joined
-  std::vector<std::pair<int, std::string>> lines;
-  std::string text;
-  int number = 0;
-  while (std::getline(in, text)) {
-    ++number;
-    if (!text.empty() && text.back() == '\r') text.pop_back();
-    size_t start = text.find_first_not_of(" \t");
-    if (start != std::string::npos && text[start] == '+' && !lines.empty()) {
-      lines.back().second += ' ' + text.substr(start + 1);
-      continue;
-    }
-    lines.emplace_back(number, text);
-  }
-
   Subckt subckt;
   bool inside = false;
-  for (const auto& [line_number, line] : lines) {
-    auto words = split(line);
-    if (words.empty() || words[0][0] == '*') continue;
+  for (const Statement& statement : statements(netlist_path, "kit netlist")) {
+    int line_number = statement.lines.front().second;
+    auto words = split(statement.text);
+    if (words.empty()) continue;
     std::string keyword = lower(words[0]);
     if (!inside) {
       if (keyword == ".subckt" && words.size() >= 2 && words[1] == cell) {

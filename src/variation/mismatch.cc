@@ -94,7 +94,7 @@ struct Walker {
     bool inside = section.empty();
     bool found = section.empty();
     int depth = 0;
-    for (const Statement& line : statements(path)) {
+    for (const Statement& line : statements(path, "model file")) {
       const std::string& statement = line.text;
       std::string place = line.place();
       std::string keyword = first_word(statement);
@@ -244,46 +244,6 @@ Sigma sigma_of(const MismatchModel& model, const std::map<std::string, ModelExpr
 
 }  // namespace
 
-std::string Statement::place(size_t offset) const {
-  int number = lines.empty() ? 0 : lines.front().second;
-  for (const auto& [start, line] : lines)
-    if (start <= offset) number = line;
-  return file + ":" + std::to_string(number);
-}
-
-std::vector<Statement> statements(const std::string& path) {
-  std::ifstream in(path);
-  if (!in) throw std::runtime_error(path + ": cannot read the model file");
-  std::vector<Statement> out;
-  std::string text;
-  int number = 0;
-  while (std::getline(in, text)) {
-    ++number;
-    if (!text.empty() && text.back() == '\r') text.pop_back();
-    std::string line = trim(text);
-    if (line.empty() || line[0] == '*') continue;
-
-    // in-line comments: ';' anywhere, '$' after a blank
-    size_t cut = line.find(';');
-    for (size_t i = 1; i < line.size() && i < cut; ++i)
-      if (line[i] == '$' && (line[i - 1] == ' ' || line[i - 1] == '\t')) {
-        cut = i;
-        break;
-      }
-    line = trim(line.substr(0, cut));
-    if (line.empty()) continue;
-    if (line[0] == '+') {
-      if (out.empty()) throw std::runtime_error(path + ":" + std::to_string(number) + ": continuation with no line before it");
-      out.back().text += " ";
-      out.back().lines.emplace_back(out.back().text.size(), number);
-      out.back().text += line.substr(1);
-      continue;
-    }
-    out.push_back({line, path, {{0, number}}});
-  }
-  return out;
-}
-
 std::vector<Definition> assignments(const Statement& statement, size_t offset) {
   const std::string& text = statement.text;
   const std::string place = statement.place(offset);
@@ -353,7 +313,7 @@ MismatchSubckt read_mismatch_subckt(const std::string& file, const std::string& 
   std::vector<Setting> settings;
   bool inside = false;
   int depth = 0;
-  for (const Statement& line : statements(file)) {
+  for (const Statement& line : statements(file, "model file")) {
     const std::string& statement = line.text;
     std::string place = line.place();
     std::string keyword = first_word(statement);
@@ -380,7 +340,7 @@ MismatchSubckt read_mismatch_subckt(const std::string& file, const std::string& 
       for (auto& definition : assignments(line, after_first_word(statement))) subckt.locals.push_back(definition);
     } else if ((keyword == ".include" || keyword == ".inc") && parts.size() >= 2) {
       std::string included = resolve(parts[1], base);
-      for (const Statement& other : statements(included))
+      for (const Statement& other : statements(included, "model file"))
         if (first_word(other.text) == ".param")
           for (auto& definition : assignments(other, after_first_word(other.text))) subckt.locals.push_back(definition);
     } else if (!keyword.empty() && keyword[0] != '.') {

@@ -6,6 +6,7 @@
 #include <utility>
 #include <vector>
 
+#include "spice/statements.h"
 #include "variation/model_expression.h"
 
 namespace idelcalc::variation {
@@ -26,16 +27,8 @@ struct ModelText {
 
 ModelText read_model_text(const std::vector<std::string>& model_lines);
 
-// one statement of a model file as ngspice joins it: + continuations, no comments
-struct Statement {
-  std::string text;
-  std::string file;
-  std::vector<std::pair<size_t, int>> lines;  // where each joined line starts in text, and its number
-
-  std::string place(size_t offset = 0) const;  // file:line of the character at offset
-};
-
-std::vector<Statement> statements(const std::string& path);
+using spice::Statement;
+using spice::statements;
 
 // the name = value pairs of a statement from offset on, with braces and quotes kept
 std::vector<Definition> assignments(const Statement& statement, size_t offset);

@@ -51,6 +51,7 @@ sample: build extract
 	$(IDELCALC) characterise --kit kits/sky130.toml --corner $(SKY130_CORNER) --out $(BUILD)/cells/sky130_extracted/$(SKY130_CORNER) -j $(JOBS) \
 	  --netlist $(BUILD)/extract/{cell}.spice $(EXTRACTED_SAMPLE:%=--cell %)
 
+# each corner folder holds the NLDM file of every cell and, from release 2, its *.variation.lib
 merge:
 	$(IDELCALC) merge --out $(SKY130_LIB) lib/sky130/$(SKY130_CORNER)/*.lib
 	$(IDELCALC) merge --out $(SG13G2_LIB) lib/sg13g2/$(SG13G2_CORNER)/*.lib
@@ -102,7 +103,8 @@ fault-nor4_2:
 	$(BUILD)/fault/cmake/idelcalc characterise --kit kits/sky130.toml --corner $(SKY130_CORNER) -j $(JOBS) \
 	  --cell sky130_fd_sc_hd__nor4_2 --out $(FAULT_CELLS) --cache $(BUILD)/fault/cache --run $(BUILD)/fault/run
 	$(BUILD)/fault/cmake/idelcalc merge --out $(SKY130_LIB) $(FAULT_CELLS)/sky130_fd_sc_hd__nor4_2.lib \
-	  $(filter-out %/sky130_fd_sc_hd__nor4_2.lib,$(wildcard lib/sky130/$(SKY130_CORNER)/*.lib))
+	  $$(test -f $(FAULT_CELLS)/sky130_fd_sc_hd__nor4_2.variation.lib && echo $(FAULT_CELLS)/sky130_fd_sc_hd__nor4_2.variation.lib) \
+	  $(filter-out %/sky130_fd_sc_hd__nor4_2.lib %/sky130_fd_sc_hd__nor4_2.variation.lib,$(wildcard lib/sky130/$(SKY130_CORNER)/*.lib))
 
 clean:
 	rm -rf $(BUILD)
@@ -177,3 +179,14 @@ device-sigma-ci:
 device-sigma: build
 	$(IDELCALC) device-sigma $(SIGMA_KITS) -j $(JOBS) --cache $(CACHE) --quiet --report reports/device_sigma.md \
 	  --commit "$$(git rev-parse --short HEAD)$$(test -z "$$(git status --porcelain -- src kits decks)" || echo ', with uncommitted changes')"
+
+# OpenSTA's POCV sigma on one chain per kit against the calculator's stage sigmas, within 1 %; it
+# needs variation tables in the merged libraries and fails on a stage without them. Both kits run, and
+# the target fails when either misses
+.PHONY: pocv-check
+pocv-check: build
+	$(MAKE) merge
+	status=0; \
+	$(IDELCALC) pocv-check $(SKY130_LIB) tests/cases/chains/sky130_gates.chain --run $(BUILD)/run/pocv || status=1; \
+	$(IDELCALC) pocv-check $(SG13G2_LIB) tests/cases/chains/sg13g2_gates.chain --run $(BUILD)/run/pocv || status=1; \
+	exit $$status

@@ -49,8 +49,11 @@ group that holds one quantity twice fails at the second table.
 Quantities
 ----------
 
-A quantity names one table of a timing group by its output edge. The sigma quantities are read and
-written like the others and are used from release 2 on.
+A quantity names one table of a timing group by its output edge. The sigma and mean shift
+quantities are read and written like the others and are used from release 2 on. An ``ocv_sigma``
+table may carry ``sigma_type : early_and_late``, which is also Liberty's default, and any other
+``sigma_type`` (``early`` or ``late`` alone) fails at its line, because the project writes one table
+for both.
 
 .. list-table::
    :header-rows: 1
@@ -91,6 +94,14 @@ written like the others and are used from release 2 on.
      - ``ocv_sigma_fall_transition``
      - fall
      - sigma of the slew
+   * - ``ocv_mean_shift_cell_rise``
+     - ``ocv_mean_shift_cell_rise``
+     - rise
+     - mean shift of the delay
+   * - ``ocv_mean_shift_cell_fall``
+     - ``ocv_mean_shift_cell_fall``
+     - fall
+     - mean shift of the delay
 
 Tables and lookup
 -----------------
@@ -109,7 +120,8 @@ Characterisation stores its samples by cell, arc (related pin and output pin), s
 ``when``) and quantity, each a value at every simulated point of slew and load. The refinement looks
 a quantity up on the grid as a table and compares it with the samples at the candidate points. The
 writer writes each quantity that a side state holds by its Liberty group name, with that table's
-own index, rise before fall, and for each edge the delay, the slew and then their sigmas. A default group
+own index, rise before fall, and for each edge the delay, the slew, their sigmas and then the mean
+shift of the delay. Every ``ocv_sigma`` table is written with ``sigma_type : early_and_late``. A default group
 takes every quantity of a point from the side state whose delay is largest there.
 
 Kit corners

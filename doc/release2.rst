@@ -226,6 +226,95 @@ judged. CI fails when a written cell has no result, when a key or table digest d
 current build, or when a committed result misses its bound. CI's rerun of its fixed list must
 reproduce the committed per-point sigmas to the printed digits.
 
+Variation files
+---------------
+
+The sensitivity engine writes the variation of a cell to a file of its own, ``<cell>.variation.lib``,
+beside the cell's NLDM file in ``lib/<kit>/<corner>/``. The file holds the NLDM file's header (built
+from the kit and corner in the same way), one ``lu_table_template`` per grid, named like the NLDM
+templates, and the cell with its output pins only. Each timing group carries the ``related_pin``,
+``timing_sense``, ``timing_type``, ``when`` and ``sdf_cond`` of the NLDM group it belongs to, the
+default group without ``when``, and per output edge the tables below. They lie on the kit's own index
+grid with ``index_1`` the input slew and ``index_2`` the load, in the library's units (1 ns and 1 pF).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Liberty group
+     - Contents
+   * - ``ocv_sigma_cell_rise``, ``ocv_sigma_cell_fall``
+     - independent sigma of the delay, with ``sigma_type : early_and_late``
+   * - ``ocv_sigma_rise_transition``, ``ocv_sigma_fall_transition``
+     - independent sigma of the output slew, with ``sigma_type : early_and_late``
+   * - ``ocv_mean_shift_cell_rise``, ``ocv_mean_shift_cell_fall``
+     - mean shift of the delay
+
+The engine fills a ``variation::CellVariation`` and writes it with ``write_variation``, and
+``read_variation`` reads a file back through the library reader (``src/variation/variation_tables.*``).
+The writer refuses a negative or non-finite sigma, a table whose values do not fill its grid, a grid
+that is not increasing, an NLDM quantity, and a delay sigma without the mean shift of its edge or
+the reverse.
+
+``idelcalc merge`` takes a file named ``*.variation.lib`` as a variation file. Each of its timing
+groups joins the one NLDM timing group of the same cell, output pin, ``related_pin``, ``when``,
+``timing_sense`` and ``timing_type``, its tables are appended to that group, and its templates join
+the merged header. The ``when`` is compared without spaces and a missing ``timing_type`` counts as
+combinational. The sense is part of the match because a binate arc has one default group per sense.
+The merge fails with the variation file's name and line on a cell whose NLDM file is not in the
+list, a group with no match or with two, a table that the NLDM group already holds, a second variation
+file of one cell, a template name that stands for another grid, a table whose own index differs from
+its template's, and a header unlike the NLDM files'. ``make merge`` globs each corner folder and so
+takes the variation files with the NLDM files. The fault build of nor4_2 leaves out the committed
+nor4_2 variation file together with its NLDM file and takes the fault build's own where one is
+written. The other readers of ``lib/`` name their files or glob the JSON summaries. Yosys with
+``abc -liberty`` maps both designs onto a copy of the sky130 library with ocv tables in every timing
+group, and OpenSTA reads that copy without a warning (a run of ``synth/mapping.py`` and
+``sta/read_liberty.tcl`` on a copy with the sigma and mean shift tables derived from the NLDM ones).
+
+Path mean and sigma
+-------------------
+
+Where the chosen timing group of every stage holds the ``ocv_sigma`` and ``ocv_mean_shift`` tables
+of its output edge, ``idelcalc delay`` adds three columns to each stage: the mean shift, the mean
+(the NLDM delay plus the shift) and the independent sigma, each looked up at the stage's own input
+slew and load with the calculator's table lookup. The path mean is the sum of the stage means and
+the path sigma the root-sum-square of the stage sigmas, because the stages are independent. The
+marks ``shift:`` and ``sigma:`` flag those lookups off their grid. A group that holds one of the pair
+for an edge without the other fails with the library's file and the group's line. A library without
+the tables prints as before, and where only some stages hold them a line names the others.
+
+OpenSTA POCV check
+------------------
+
+OpenSTA 3.1.0 turns on POCV with ``set sta_pocv_mode normal`` (the modes are ``scalar``, ``normal``
+and ``skew_normal``) and reports an arrival as its mean plus ``sta_pocv_quantile`` (3 by default)
+times its sigma. In the normal mode it reads the ``ocv_sigma`` tables, looks them up at the mean
+slew, adds the means and the variances of the stages of a path, and ignores ``ocv_mean_shift``. Its
+``skew_normal`` mode reads the mean shift but takes the sigma from ``ocv_std_dev`` tables, which the
+project does not write, so the ``ocv_sigma`` tables give it no sigma. The mode must be set before
+anything is timed, because OpenSTA 3.1.0 ends with a segmentation fault when it changes after a
+``report_checks``. These findings come from runs of OpenSTA 3.1.0 on a two-inverter library with
+made-up tables and from the source of its normal mode (``DelayOpsNormal``).
+
+``idelcalc pocv-check LIB CHAIN...`` writes each chain's netlist and a script that sets the normal
+mode and quantile 0 before it reads the library, reports the paths of both input edges, sets quantile
+1 and reports them again. At quantile 0 OpenSTA merges slews by their means, as the calculator's
+``opensta`` slew mode does. OpenSTA's sigma at each stage output and at the path end is the arrival at
+quantile 1 less the one at quantile 0. The calculator's is the root-sum-square of its stage sigmas
+up to that stage, in the ``opensta`` slew mode. Each must lie within 1 % of OpenSTA's. Both read
+the same tables with the same interpolation at slews that agree within the calculator's 0.5 % bound,
+and on the test case they agree within 0.0001 %. A table read at twice its value misses by 100 % at
+the output of the first stage. At a later stage of sigma s after a root-sum-square S it misses by
+√((S² + 4s²) / (S² + s²)) − 1, which passes 1 % while s is at least 8 % of S. A stage without the
+tables, a failed OpenSTA run or a report that cannot be read fails the check.
+
+``make pocv-check`` runs it on ``sky130_gates`` with the sky130 library and on ``sg13g2_gates`` with
+the sg13g2 library. It is meant for CI once the merged libraries carry variation tables, and until
+then it fails at the first stage. The unit tests run it on ``tests/cases/variation/pocv.lib``, whose
+ocv values are made up, and hold the calculator's means and sigmas against a hand calculation there.
+A copy of that case with the nand2 sigmas doubled, read by OpenSTA alone, misses at the nand2 stage
+and the path on both edges while the inverter stage agrees.
+
 SDF values
 ----------
 

@@ -17,9 +17,11 @@
 #include "liberty/library.h"
 #include "spice/runner.h"
 #include "timing/command.h"
+#include "timing/pocv_check.h"
 #include "units/units.h"
 #include "variation/shift_check.h"
 #include "variation/device_sigma_command.h"
+#include "variation/variation_tables.h"
 
 #ifndef IDELCALC_SOURCE_DIR
 #define IDELCALC_SOURCE_DIR "."
@@ -194,15 +196,22 @@ int characterise_command(const std::string& kit_path, const std::string& corner_
   return failed.empty() ? 0 : 1;
 }
 
+// a *.variation.lib file adds its ocv tables to the cell of an NLDM file of the list
 int merge_command(const std::vector<std::string>& files, const std::string& out_path) {
-  std::vector<liberty::Library> libraries;
-  for (const auto& file : files) libraries.push_back(liberty::read_library(file));
+  std::vector<liberty::Library> libraries, variations;
+  for (const auto& file : files)
+    (variation::is_variation_file(file) ? variations : libraries).push_back(liberty::read_library(file));
+  if (libraries.empty() && !variations.empty())
+    throw std::runtime_error(variations.front().path + ": a variation file needs its cell's NLDM file in the merge");
   std::string command = "idelcalc merge";
   for (const auto& file : files) command += " " + shown_path(file);
   liberty::Group merged = characterise::merge_libraries(libraries, command);
+  variation::join_variation(merged, variations);
   fs::create_directories(fs::path(out_path).parent_path());
   liberty::write_file(out_path, merged);
-  std::cout << "merged " << files.size() << " cells into " << out_path << "\n";
+  std::cout << "merged " << libraries.size() << " cells into " << out_path;
+  if (!variations.empty()) std::cout << ", with the variation tables of " << variations.size();
+  std::cout << "\n";
   return 0;
 }
 
@@ -245,7 +254,7 @@ int main(int argc, char** argv) {
   std::vector<std::string> files;
   std::string merged_path;
   auto* merge = app.add_subcommand("merge", "merge cell files of one kit and corner into one library");
-  merge->add_option("files", files, "cell Liberty files")->required();
+  merge->add_option("files", files, "cell Liberty files and their *.variation.lib files")->required();
   merge->add_option("--out", merged_path, "merged library")->required();
 
   std::string pending_path;
@@ -265,6 +274,14 @@ int main(int argc, char** argv) {
   delay->add_option("--slews", delay_slews, "slew carried from a stage: arc (the chosen group's own) or opensta (the "
                                             "largest over every arc into the pin)")
       ->capture_default_str();
+
+  timing::PocvOptions pocv_options;
+  pocv_options.kits_folder = std::string(IDELCALC_SOURCE_DIR) + "/kits";
+  auto* pocv = app.add_subcommand("pocv-check", "OpenSTA's POCV path sigma against the calculator's stage sigmas");
+  pocv->add_option("library", pocv_options.library, "merged Liberty library with variation tables")->required();
+  pocv->add_option("chains", pocv_options.chains, "chain cases")->required();
+  pocv->add_option("--kits", pocv_options.kits_folder, "kit descriptions")->capture_default_str();
+  pocv->add_option("--run", pocv_options.run_folder, "folder for the netlists, scripts and reports")->capture_default_str();
 
   chains::ChainsOptions chains_options;
   chains_options.kits_folder = std::string(IDELCALC_SOURCE_DIR) + "/kits";
@@ -340,6 +357,7 @@ int main(int argc, char** argv) {
     if (*merge) return merge_command(files, merged_path);
     if (*pending) return pending_command(pending_path);
     if (*sigma) return variation::device_sigma_command(sigma_options);
+    if (*pocv) return timing::pocv_check_command(pocv_options);
     auto slew_mode = [](const std::string& name) {
       std::optional<timing::SlewMode> mode = timing::find_slew_mode(name);
       if (!mode) throw std::runtime_error("unknown slew mode '" + name + "', expected arc or opensta");

@@ -195,9 +195,19 @@ class Builder {
       if (result.tables.count(*quantity))
         throw Error(table.where,
                     "second " + table.type + " in the timing group at line " + std::to_string(result.line));
+      if (sigma_quantity(*quantity)) check_sigma_type(table);
       result.tables.emplace(*quantity, this->table(table));
     }
     return result;
+  }
+
+  // one table serves early and late, as the project writes it; Liberty's default is the same
+  void check_sigma_type(const Group& table) {
+    const Attribute* type = table.attribute("sigma_type");
+    if (!type) return;
+    std::string text = type->values.empty() ? std::string() : type->values.front().text;
+    if (type->values.size() != 1 || text != "early_and_late")
+      throw Error(type->where, table.type + " has sigma_type '" + text + "', only early_and_late is read");
   }
 
   const Template& find_template(const Group& table) {
@@ -297,15 +307,17 @@ std::string sense_name(Sense sense) {
   return "non_unate";
 }
 
-const std::array<Quantity, 8> quantities = {
+const std::array<Quantity, 10> quantities = {
     Quantity::cell_rise,           Quantity::cell_fall,           Quantity::rise_transition,
     Quantity::fall_transition,     Quantity::ocv_sigma_cell_rise, Quantity::ocv_sigma_cell_fall,
-    Quantity::ocv_sigma_rise_transition, Quantity::ocv_sigma_fall_transition};
+    Quantity::ocv_sigma_rise_transition, Quantity::ocv_sigma_fall_transition,
+    Quantity::ocv_mean_shift_cell_rise,  Quantity::ocv_mean_shift_cell_fall};
 
 // in the order of quantities
-const std::array<const char*, 8> group_names = {
+const std::array<const char*, 10> group_names = {
     "cell_rise",           "cell_fall",           "rise_transition",           "fall_transition",
-    "ocv_sigma_cell_rise", "ocv_sigma_cell_fall", "ocv_sigma_rise_transition", "ocv_sigma_fall_transition"};
+    "ocv_sigma_cell_rise", "ocv_sigma_cell_fall", "ocv_sigma_rise_transition", "ocv_sigma_fall_transition",
+    "ocv_mean_shift_cell_rise", "ocv_mean_shift_cell_fall"};
 
 std::string group_name(Quantity quantity) { return group_names.at(static_cast<std::size_t>(quantity)); }
 
@@ -328,12 +340,27 @@ Quantity slew_quantity(Edge output) {
   return output == Edge::rise ? Quantity::rise_transition : Quantity::fall_transition;
 }
 
-std::array<Quantity, 4> edge_quantities(Edge output) {
-  if (output == Edge::rise)
-    return {Quantity::cell_rise, Quantity::rise_transition, Quantity::ocv_sigma_cell_rise,
-            Quantity::ocv_sigma_rise_transition};
-  return {Quantity::cell_fall, Quantity::fall_transition, Quantity::ocv_sigma_cell_fall,
-          Quantity::ocv_sigma_fall_transition};
+Quantity delay_sigma_quantity(Edge output) {
+  return output == Edge::rise ? Quantity::ocv_sigma_cell_rise : Quantity::ocv_sigma_cell_fall;
+}
+
+Quantity slew_sigma_quantity(Edge output) {
+  return output == Edge::rise ? Quantity::ocv_sigma_rise_transition : Quantity::ocv_sigma_fall_transition;
+}
+
+Quantity mean_shift_quantity(Edge output) {
+  return output == Edge::rise ? Quantity::ocv_mean_shift_cell_rise : Quantity::ocv_mean_shift_cell_fall;
+}
+
+bool sigma_quantity(Quantity quantity) {
+  for (Edge edge : {Edge::rise, Edge::fall})
+    if (quantity == delay_sigma_quantity(edge) || quantity == slew_sigma_quantity(edge)) return true;
+  return false;
+}
+
+std::array<Quantity, 5> edge_quantities(Edge output) {
+  return {delay_quantity(output), slew_quantity(output), delay_sigma_quantity(output), slew_sigma_quantity(output),
+          mean_shift_quantity(output)};
 }
 
 bool TimingGroup::relates(const std::string& pin) const {

@@ -21,7 +21,8 @@ Edge opposite(Edge edge);
 std::string edge_name(Edge edge);
 std::string sense_name(Sense sense);
 
-// the tables of a timing group, each named by its output edge; the sigma groups are release 2's
+// the tables of a timing group, each named by its output edge; the sigma and mean shift groups are
+// release 2's
 enum class Quantity {
   cell_rise,
   cell_fall,
@@ -31,18 +32,26 @@ enum class Quantity {
   ocv_sigma_cell_fall,
   ocv_sigma_rise_transition,
   ocv_sigma_fall_transition,
+  ocv_mean_shift_cell_rise,
+  ocv_mean_shift_cell_fall,
 };
 
-extern const std::array<Quantity, 8> quantities;
+extern const std::array<Quantity, 10> quantities;
 
 std::string group_name(Quantity quantity);
 std::optional<Quantity> find_quantity(std::string_view group);
 Edge output_edge(Quantity quantity);
 Quantity delay_quantity(Edge output);
 Quantity slew_quantity(Edge output);
+Quantity delay_sigma_quantity(Edge output);
+Quantity slew_sigma_quantity(Edge output);
+Quantity mean_shift_quantity(Edge output);
+
+// the ocv_sigma groups, which carry a sigma_type
+bool sigma_quantity(Quantity quantity);
 
 // the quantities of one output edge in the order a timing group is written
-std::array<Quantity, 4> edge_quantities(Edge output);
+std::array<Quantity, 5> edge_quantities(Edge output);
 
 // percent of the supply, and the factor from a measured slew to the written one
 struct Thresholds {

@@ -1,6 +1,7 @@
 #include "timing/chain.h"
 
 #include <array>
+#include <cmath>
 #include <filesystem>
 #include <fstream>
 #include <limits>
@@ -253,6 +254,28 @@ StageResult time_stage(const Cell& cell, const Stage& stage, Edge input_edge, co
   return result;
 }
 
+std::optional<StageVariation> stage_variation(const StageResult& stage, const std::string& library_path) {
+  const TimingGroup& group = *stage.arc.group;
+  Edge out = stage.arc.output_edge;
+  const Table* sigma = group.table(liberty::delay_sigma_quantity(out));
+  const Table* shift = group.table(liberty::mean_shift_quantity(out));
+  if (!sigma && !shift) return std::nullopt;
+  if (!sigma || !shift) {
+    Quantity held = sigma ? liberty::delay_sigma_quantity(out) : liberty::mean_shift_quantity(out);
+    Quantity missing = sigma ? liberty::mean_shift_quantity(out) : liberty::delay_sigma_quantity(out);
+    throw liberty::Error(liberty::Location{library_path, group.line},
+                         stage.cell->name + " timing group holds " + liberty::group_name(held) + " but no " +
+                             liberty::group_name(missing));
+  }
+  StageVariation result;
+  result.shift = shift->lookup(stage.input_slew, stage.load);
+  result.mean = stage.delay + result.shift;
+  result.sigma = sigma->lookup(stage.input_slew, stage.load);
+  result.shift_place = shift->place(stage.input_slew, stage.load);
+  result.sigma_place = sigma->place(stage.input_slew, stage.load);
+  return result;
+}
+
 PathResult propagate(const Chain& chain, const Library& library, Edge input_edge, SlewMode mode) {
   check_chain(chain, library);
   PathResult path;
@@ -283,11 +306,24 @@ PathResult propagate(const Chain& chain, const Library& library, Edge input_edge
     } catch (const ArcError& error) {
       throw CaseError(chain.file, stage.line, error.what());
     }
+    result.variation = stage_variation(result, library.path);
     path.delay += result.delay;
     path.stages.push_back(result);
     slews = result.pin_slews;
     edge = result.arc.output_edge;
   }
+
+  // the path's spread where every stage has one
+  StageVariation total;
+  double variance = 0;
+  for (const StageResult& stage : path.stages) {
+    if (!stage.variation) return path;
+    total.shift += stage.variation->shift;
+    total.mean += stage.variation->mean;
+    variance += stage.variation->sigma * stage.variation->sigma;
+  }
+  total.sigma = std::sqrt(variance);
+  if (!path.stages.empty()) path.variation = total;
   return path;
 }
 

@@ -68,6 +68,16 @@ struct SlewSource {
   Edge edge = Edge::rise;
 };
 
+// the spread of a stage's delay from its chosen group's ocv tables of the output edge, read at the
+// stage's own input slew and load
+struct StageVariation {
+  double shift = 0;  // mean shift of the delay, seconds
+  double mean = 0;   // the NLDM delay plus the shift
+  double sigma = 0;  // independent sigma of the delay
+  GridPlace shift_place;
+  GridPlace sigma_place;
+};
+
 struct StageResult {
   const Stage* stage = nullptr;
   const Cell* cell = nullptr;
@@ -85,7 +95,13 @@ struct StageResult {
   GridPlace delay_place;
   GridPlace slew_place;
   std::optional<GridPlace> carried_place;  // opensta mode, where another lookup set the carried slew
+
+  std::optional<StageVariation> variation;  // where the chosen group holds both ocv tables of its edge
 };
+
+// the stage's variation, or none where its chosen group holds neither the delay sigma nor the mean
+// shift of the output edge; a group that holds one of the two fails at its line of library_path
+std::optional<StageVariation> stage_variation(const StageResult& stage, const std::string& library_path);
 
 // the delay is the chosen arc's. In the opensta mode the output slew for an edge is, as in OpenSTA
 // 3.1's delay calculation, the largest of every arc into the pin, whether its when holds or not,
@@ -99,6 +115,10 @@ struct PathResult {
   SlewMode mode = SlewMode::arc;
   std::vector<StageResult> stages;
   double delay = 0;
+
+  // where every stage has its variation: the sum of the shifts and of the means, and the root-sum-square
+  // of the stage sigmas, which are independent
+  std::optional<StageVariation> variation;
 };
 
 // each stage's input slews are the previous stage's carried slews

@@ -43,6 +43,10 @@ StageMarks stage_marks(const StageResult& stage) {
   StageMarks marks;
   std::vector<std::pair<const char*, GridPlace>> lookups{{"delay", stage.delay_place}, {"slew", stage.slew_place}};
   if (stage.carried_place) lookups.push_back({"carried", *stage.carried_place});
+  if (stage.variation) {
+    lookups.push_back({"shift", stage.variation->shift_place});
+    lookups.push_back({"sigma", stage.variation->sigma_place});
+  }
   for (const auto& [table, place] : lookups) {
     ++marks.lookups;
     if (place.inside()) continue;
@@ -57,7 +61,12 @@ StageMarks stage_marks(const StageResult& stage) {
 void print_path(std::ostream& out, const PathResult& path) {
   std::vector<std::vector<std::string>> rows{{"stage", "cell", "arc", "when", "sense", "input slew (ps)", "load (fF)",
                                               "delay (ps)", "arc slew (ps)", "output slew (ps)", "slew from", "marks"}};
+  bool varied = path.variation.has_value();
+  bool any_varied = std::any_of(path.stages.begin(), path.stages.end(),
+                                [](const StageResult& stage) { return stage.variation.has_value(); });
+  if (varied) rows[0].insert(rows[0].end() - 2, {"mean shift (ps)", "mean (ps)", "sigma (ps)"});
   int lookups = 0, off_grid = 0, negative = 0;
+  std::string plain;
   for (std::size_t i = 0; i < path.stages.size(); ++i) {
     const StageResult& stage = path.stages[i];
     const TimingGroup& group = *stage.arc.group;
@@ -74,6 +83,13 @@ void print_path(std::ostream& out, const PathResult& path) {
                     spice::fixed(stage.arc_slew * 1e12, 4), spice::fixed(stage.output_slew * 1e12, 4),
                     source.pin + " " + edge_name(source.edge) + ", line " + std::to_string(source.group->line),
                     marks.text});
+    if (varied) {
+      const StageVariation& variation = *stage.variation;
+      rows.back().insert(rows.back().end() - 2,
+                         {spice::fixed(variation.shift * 1e12, 4), spice::fixed(variation.mean * 1e12, 4),
+                          spice::fixed(variation.sigma * 1e12, 4)});
+    }
+    if (!stage.variation) plain += (plain.empty() ? "" : ", ") + std::to_string(i + 1);
   }
 
   // text columns to the left, numbers to the right
@@ -91,13 +107,23 @@ void print_path(std::ostream& out, const PathResult& path) {
     out << line.substr(0, line.find_last_not_of(' ') + 1) << "\n";
   }
   out << "path delay " << spice::fixed(path.delay * 1e12, 4) << " ps\n";
+  if (varied)
+    out << "path mean " << spice::fixed(path.variation->mean * 1e12, 4) << " ps (delay plus mean shift), sigma "
+        << spice::fixed(path.variation->sigma * 1e12, 4)
+        << " ps (root-sum-square of the independent stage sigmas)\n";
+  else if (any_varied)
+    out << "no path mean or sigma: the chosen timing group of "
+        << (plain.find(',') == std::string::npos ? "stage " + plain + " holds" : "stages " + plain + " hold")
+        << " no ocv sigma or mean shift of its output edge\n";
 
   // the values off the grid are extrapolated from the end interval, as OpenSTA does
   out << off_grid << " of " << lookups << " lookups off the grid, " << negative << " negative stage "
       << (negative == 1 ? "delay" : "delays");
   if (off_grid + negative > 0)
     out << ". Marks: the table (delay or slew of the chosen group, carried for the one that set the carried "
-           "slew), the axis (slew or load) and < below its first index point or > past its last, the value "
+           "slew"
+        << (any_varied ? ", shift and sigma for its ocv tables" : "")
+        << "), the axis (slew or load) and < below its first index point or > past its last, the value "
            "extrapolated as in OpenSTA; negative for a stage delay below zero.";
   out << "\n";
 }

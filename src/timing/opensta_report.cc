@@ -24,7 +24,8 @@ struct Column {
 
 class ReportReader {
  public:
-  ReportReader(const std::string& source, const Library& library) : source_(source), library_(library) {}
+  ReportReader(const std::string& source, const Library& library, int first_line)
+      : source_(source), library_(library), first_line_(first_line) {}
 
   std::map<Edge, ReportPath> run(const std::string& text) {
     std::istringstream in(text);
@@ -54,13 +55,14 @@ class ReportReader {
 
  private:
   ReportError error(std::size_t index, const std::string& reason) const {
-    return ReportError(source_ + ":" + std::to_string(index + 1) + ": " + reason);
+    return ReportError(source_ + ":" + std::to_string(static_cast<int>(index) + first_line_) + ": " + reason);
   }
 
   std::size_t find(std::size_t from, std::size_t end, const std::string& wanted, const std::string& what) const {
     for (std::size_t i = from; i < end; ++i)
       if (trim(lines_[i]).rfind(wanted, 0) == 0) return i;
-    throw ReportError(source_ + ": " + what + " missing in the section starting at line " + std::to_string(from));
+    throw ReportError(source_ + ": " + what + " missing in the section starting at line " +
+                      std::to_string(static_cast<int>(from) + first_line_ - 1));
   }
 
   ReportPath path(Edge edge, std::size_t start, std::size_t end) {
@@ -134,7 +136,7 @@ class ReportReader {
       pin.slew = *values[1] * library_.time_unit;
       pin.delay = *values[2] * library_.time_unit;
       pin.time = *values[3] * library_.time_unit;
-      pin.line = static_cast<int>(i + 1);
+      pin.line = static_cast<int>(i) + first_line_;
       result.pins.push_back(pin);
     }
     if (!arrived) throw ReportError(source_ + ": no data arrival time for input " + edge_name(edge));
@@ -143,13 +145,15 @@ class ReportReader {
 
   std::string source_;
   const Library& library_;
+  int first_line_ = 1;
   std::vector<std::string> lines_;
 };
 
 }  // namespace
 
-std::map<Edge, ReportPath> parse_report(const std::string& text, const std::string& source, const Library& library) {
-  return ReportReader(source, library).run(text);
+std::map<Edge, ReportPath> parse_report(const std::string& text, const std::string& source, const Library& library,
+                                        int first_line) {
+  return ReportReader(source, library, first_line).run(text);
 }
 
 }  // namespace idelcalc::timing

@@ -34,7 +34,8 @@ struct ReportPath {
 };
 
 // both paths of the script's output; a missing section, a line it cannot read or any OpenSTA
-// error or warning fails
-std::map<Edge, ReportPath> parse_report(const std::string& text, const std::string& source, const Library& library);
+// error or warning fails; first_line is the line number of the text's first line in the source
+std::map<Edge, ReportPath> parse_report(const std::string& text, const std::string& source, const Library& library,
+                                        int first_line = 1);
 
 }  // namespace idelcalc::timing

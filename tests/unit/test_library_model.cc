@@ -1,5 +1,6 @@
 #include <gtest/gtest.h>
 
+#include <iterator>
 #include <string>
 
 #include "liberty/library.h"
@@ -56,7 +57,9 @@ liberty::Library build(const std::string& text) {
 TEST(LibraryModel, QuantityNamesAndEdges) {
   const char* names[] = {"cell_rise",           "cell_fall",           "rise_transition",
                          "fall_transition",     "ocv_sigma_cell_rise", "ocv_sigma_cell_fall",
-                         "ocv_sigma_rise_transition", "ocv_sigma_fall_transition"};
+                         "ocv_sigma_rise_transition", "ocv_sigma_fall_transition",
+                         "ocv_mean_shift_cell_rise",  "ocv_mean_shift_cell_fall"};
+  ASSERT_EQ(liberty::quantities.size(), std::size(names));
   for (std::size_t k = 0; k < liberty::quantities.size(); ++k) {
     Quantity quantity = liberty::quantities[k];
     EXPECT_EQ(liberty::group_name(quantity), names[k]);
@@ -68,6 +71,42 @@ TEST(LibraryModel, QuantityNamesAndEdges) {
   EXPECT_EQ(liberty::delay_quantity(Edge::fall), Quantity::cell_fall);
   EXPECT_EQ(liberty::slew_quantity(Edge::rise), Quantity::rise_transition);
   EXPECT_EQ(liberty::edge_quantities(Edge::fall)[3], Quantity::ocv_sigma_fall_transition);
+  EXPECT_EQ(liberty::edge_quantities(Edge::rise)[4], Quantity::ocv_mean_shift_cell_rise);
+  EXPECT_EQ(liberty::mean_shift_quantity(Edge::fall), Quantity::ocv_mean_shift_cell_fall);
+  EXPECT_EQ(liberty::delay_sigma_quantity(Edge::fall), Quantity::ocv_sigma_cell_fall);
+  EXPECT_EQ(liberty::slew_sigma_quantity(Edge::rise), Quantity::ocv_sigma_rise_transition);
+  for (Quantity quantity : liberty::quantities)
+    EXPECT_EQ(liberty::sigma_quantity(quantity), liberty::group_name(quantity).rfind("ocv_sigma", 0) == 0)
+        << liberty::group_name(quantity);
+}
+
+// sigma_type early_and_late or none is read; early or late alone fails at its line
+TEST(LibraryModel, SigmaTypeEarlyAndLateOnly) {
+  std::string shift = "        ocv_mean_shift_cell_rise (grid) { values (\"0.001, 0.002\", \"0.003, -0.004\"); }\n";
+  liberty::Library library = build(library_text(shift));
+  const liberty::TimingGroup& timing = library.cell("nokit_inv")->pin("Y")->timing.at(0);
+  ASSERT_NE(timing.table(Quantity::ocv_mean_shift_cell_rise), nullptr);
+  EXPECT_NEAR(timing.table(Quantity::ocv_mean_shift_cell_rise)->lookup(0.2e-9, 0.02e-12), -0.004e-9, 1e-21);
+
+  std::string text = library_text();
+  std::string tagged = text;
+  tagged.replace(tagged.find("ocv_sigma_cell_rise (grid) { "), 29, "ocv_sigma_cell_rise (grid) { sigma_type : early_and_late; ");
+  EXPECT_NO_THROW(build(tagged));
+  for (const std::string type : {"early", "late"}) {
+    std::string spoiled = text;
+    spoiled.replace(spoiled.find("ocv_sigma_cell_rise (grid) { "), 29,
+                    "ocv_sigma_cell_rise (grid) { sigma_type : " + type + "; ");
+    try {
+      build(spoiled);
+      ADD_FAILURE() << "sigma_type " << type << " was read";
+    } catch (const liberty::Error& error) {
+      EXPECT_EQ(error.where().file, "nokit.lib");
+      EXPECT_EQ(error.where().line, 16) << error.what();
+      EXPECT_NE(std::string(error.what()).find("sigma_type '" + type + "', only early_and_late is read"),
+                std::string::npos)
+          << error.what();
+    }
+  }
 }
 
 // the sigma tables read back by quantity, each on its own index

@@ -1,0 +1,467 @@
+#include <gtest/gtest.h>
+#include <sys/wait.h>
+
+#include <algorithm>
+#include <cmath>
+#include <cstdlib>
+#include <filesystem>
+#include <fstream>
+#include <functional>
+#include <string>
+
+#include "characterise/writer.h"
+#include "liberty/library.h"
+#include "variation/variation_tables.h"
+#include "testfiles.h"
+
+using namespace idelcalc;
+using namespace idelcalc::variation;
+using liberty::Edge;
+using liberty::Quantity;
+namespace fs = std::filesystem;
+
+namespace {
+
+const std::string source = IDELCALC_SOURCE_DIR;
+const std::string command = "idelcalc characterise --kit nokit.toml --corner typical";
+
+fs::path scratch(const std::string& name) { return testfiles::folder("idelcalc_variation_", name); }
+
+void write(const fs::path& path, const std::string& text) { std::ofstream(path, std::ios::binary) << text; }
+
+int run(const std::string& line) {
+  int status = std::system(line.c_str());
+  return status != -1 && WIFEXITED(status) ? WEXITSTATUS(status) : -1;
+}
+
+// a made-up corner whose header holds the units only
+const kits::Corner& nokit_corner() {
+  static const kits::Corner corner = [] {
+    kits::Corner made;
+    made.name = "typical";
+    made.header = liberty::read_text("library (nokit_typical) {\n  time_unit : \"1ns\";\n"
+                                     "  capacitive_load_unit (1, pf);\n}\n",
+                                     "nokit_header.lib");
+    return made;
+  }();
+  return corner;
+}
+
+const std::vector<double> grid_slews = {10e-12, 80e-12, 500e-12};
+const std::vector<double> grid_loads = {0.5e-15, 12e-15, 40e-15};
+
+// every entry differs from every other of its table and of the other groups' tables
+VariationTable made_up(double base, double sign = 1) {
+  VariationTable table{grid_slews, grid_loads, {}};
+  for (std::size_t i = 0; i < grid_slews.size(); ++i) {
+    table.values.emplace_back();
+    for (std::size_t j = 0; j < grid_loads.size(); ++j)
+      table.values.back().push_back(sign * (base + i * 0.7e-12 + j * 0.11e-12 + i * j * 0.013e-12));
+  }
+  return table;
+}
+
+// the sigma and mean shift tables of both edges, told apart by base
+std::map<Quantity, VariationTable> edge_tables(double base) {
+  return {{Quantity::ocv_sigma_cell_rise, made_up(base)},
+          {Quantity::ocv_sigma_cell_fall, made_up(base + 1e-12)},
+          {Quantity::ocv_sigma_rise_transition, made_up(base + 2e-12)},
+          {Quantity::ocv_sigma_fall_transition, made_up(base + 3e-12)},
+          {Quantity::ocv_mean_shift_cell_rise, made_up(base + 4e-12, -1)},
+          {Quantity::ocv_mean_shift_cell_fall, made_up(base + 5e-12)}};
+}
+
+// a two-input gate whose A arc has two side states of one sense: two conditional groups and the default
+characterise::CellJob gate_job() {
+  characterise::CellJob job;
+  job.cell = "nokit_gate";
+  job.area = 2;
+  job.pins = {{"A", "B"}, {"Y"}};
+  job.functions["Y"] = "(!A)";
+  job.capacitance["A"] = {1e-15, 1.1e-15};
+  job.capacitance["B"] = {1.2e-15, 1.3e-15};
+  job.arcs = {characterise::ArcPair{"A", "Y", {characterise::SideState{{{"B", 0}}, false},
+                                               characterise::SideState{{{"B", 1}}, false}}}};
+  characterise::PairTables tables;
+  tables.kit_grid = {grid_slews, grid_loads};
+  tables.slews = {10e-12, 40e-12, 80e-12, 500e-12};
+  tables.loads = grid_loads;
+  tables.values.resize(2);
+  for (std::size_t state = 0; state < 2; ++state)
+    for (Edge edge : {Edge::rise, Edge::fall})
+      for (double slew : tables.slews)
+        for (double load : tables.loads)
+          characterise::record(tables.values[state], edge, {slew, load}, 20e-12 + state * 3e-12 + 0.2 * slew + 1e3 * load,
+                               15e-12 + 0.1 * slew + 2e3 * load);
+  job.tables = {tables};
+  return job;
+}
+
+kits::Kit nokit() {
+  kits::Kit kit;
+  kit.supplies = {{"VDD", "vdd", "primary_power"}, {"VSS", "0", "primary_ground"}};
+  return kit;
+}
+
+// the cell's variation with one group per NLDM timing group of the written file, each group's tables
+// told apart by the order of the group
+CellVariation variation_of(const liberty::Group& nldm_library, const std::string& cell) {
+  CellVariation variation{cell, {}};
+  const liberty::Group* cell_group = nldm_library.child("cell", cell);
+  int order = 0;
+  for (const liberty::Group* pin : cell_group->children("pin"))
+    for (const liberty::Group* timing : pin->children("timing")) {
+      VariationGroup group;
+      group.output = pin->name();
+      group.related_pin = timing->text("related_pin");
+      group.when = timing->text("when");
+      group.sdf_cond = timing->text("sdf_cond");
+      group.timing_sense = timing->text("timing_sense");
+      group.timing_type = timing->text("timing_type");
+      group.tables = edge_tables(++order * 10e-12);
+      variation.groups.push_back(group);
+    }
+  return variation;
+}
+
+// the NLDM file and the variation file of the gate, side by side in the folder
+struct GateFiles {
+  fs::path nldm;
+  fs::path variation;
+  CellVariation cell;
+};
+
+GateFiles gate_files(const fs::path& folder) {
+  liberty::Group library = characterise::cell_library(nokit(), nokit_corner(), gate_job(), command);
+  GateFiles files;
+  files.nldm = folder / "nokit_gate.lib";
+  liberty::write_file(files.nldm.string(), library);
+  files.cell = variation_of(library, "nokit_gate");
+  files.variation = write_variation(folder.string(), nokit_corner(), files.cell, command);
+  return files;
+}
+
+void expect_same(const VariationTable& read, const VariationTable& given, const std::string& what) {
+  SCOPED_TRACE(what);
+  ASSERT_EQ(read.slews.size(), given.slews.size());
+  ASSERT_EQ(read.loads.size(), given.loads.size());
+  for (std::size_t i = 0; i < given.slews.size(); ++i) EXPECT_NEAR(read.slews[i], given.slews[i], 1e-7 * given.slews[i]);
+  for (std::size_t j = 0; j < given.loads.size(); ++j) EXPECT_NEAR(read.loads[j], given.loads[j], 1e-7 * given.loads[j]);
+  ASSERT_EQ(read.values.size(), given.values.size());
+  for (std::size_t i = 0; i < given.values.size(); ++i)
+    for (std::size_t j = 0; j < given.values[i].size(); ++j)
+      EXPECT_NEAR(read.values[i][j], given.values[i][j], 1e-7 * std::fabs(given.values[i][j])) << i << ", " << j;
+}
+
+// the message of the exception f throws, which must be a liberty::Error at file:line
+void expect_error_at(const std::function<void()>& f, const std::string& file, int line, const std::string& words) {
+  try {
+    f();
+    ADD_FAILURE() << "no error, expected " << words;
+  } catch (const liberty::Error& error) {
+    std::string text = error.what();
+    EXPECT_EQ(error.where().file, file) << text;
+    EXPECT_EQ(error.where().line, line) << text;
+    EXPECT_NE(text.find(file + ":" + std::to_string(line) + ": "), std::string::npos) << text;
+    EXPECT_NE(text.find(words), std::string::npos) << text;
+  }
+}
+
+// the line of the nth place of fragment, from 1
+int nth_line_of(const std::string& text, const std::string& fragment, int n) {
+  std::size_t at = std::string::npos;
+  for (int k = 0; k < n; ++k) at = text.find(fragment, at == std::string::npos ? 0 : at + 1);
+  if (at == std::string::npos) throw std::logic_error("'" + fragment + "' is not in the text that often");
+  return 1 + static_cast<int>(std::count(text.begin(), text.begin() + at, '\n'));
+}
+
+std::vector<liberty::Library> read_all(const std::vector<fs::path>& paths) {
+  std::vector<liberty::Library> libraries;
+  for (const fs::path& path : paths) libraries.push_back(liberty::read_library(path.string()));
+  return libraries;
+}
+
+// the NLDM files merged with the variation files, as the merge command does
+liberty::Group merged(const std::vector<fs::path>& nldm, const std::vector<fs::path>& variation) {
+  liberty::Group library = characterise::merge_libraries(read_all(nldm), "idelcalc merge");
+  join_variation(library, read_all(variation));
+  return library;
+}
+
+}  // namespace
+
+TEST(VariationFile, NameBesideTheCellFile) {
+  EXPECT_EQ(variation_file_name("sky130_fd_sc_hd__inv_1"), "sky130_fd_sc_hd__inv_1.variation.lib");
+  EXPECT_TRUE(is_variation_file("lib/sky130/tt_025C_1v80/sky130_fd_sc_hd__inv_1.variation.lib"));
+  EXPECT_FALSE(is_variation_file("lib/sky130/tt_025C_1v80/sky130_fd_sc_hd__inv_1.lib"));
+  EXPECT_FALSE(is_variation_file("lib/variation.lib/inv_1.lib"));
+  EXPECT_FALSE(is_variation_file(".variation.lib"));
+}
+
+// every table, index value and group attribute of a written file reads back
+TEST(VariationFile, WriterThenReaderRoundTrip) {
+  fs::path folder = scratch("round_trip");
+  GateFiles files = gate_files(folder);
+  EXPECT_EQ(files.variation, folder / "nokit_gate.variation.lib");
+  ASSERT_EQ(files.cell.groups.size(), 3u);
+
+  CellVariation read = read_variation(files.variation.string());
+  EXPECT_EQ(read.cell, "nokit_gate");
+  ASSERT_EQ(read.groups.size(), files.cell.groups.size());
+  for (std::size_t g = 0; g < read.groups.size(); ++g) {
+    const VariationGroup& given = files.cell.groups[g];
+    const VariationGroup& back = read.groups[g];
+    EXPECT_EQ(back.output, given.output);
+    EXPECT_EQ(back.related_pin, given.related_pin);
+    EXPECT_EQ(back.when, given.when);
+    EXPECT_EQ(back.sdf_cond, given.sdf_cond);
+    EXPECT_EQ(back.timing_sense, given.timing_sense);
+    EXPECT_EQ(back.timing_type, given.timing_type);
+    ASSERT_EQ(back.tables.size(), given.tables.size());
+    for (const auto& [quantity, table] : given.tables)
+      expect_same(back.tables.at(quantity), table, given.when + " " + liberty::group_name(quantity));
+  }
+  EXPECT_EQ(read.groups[0].when, "!B");
+  EXPECT_EQ(read.groups[1].when, "B");
+  EXPECT_EQ(read.groups[2].when, "");
+  EXPECT_EQ(read.groups[0].sdf_cond, files.cell.groups[0].sdf_cond);
+  EXPECT_FALSE(read.groups[0].sdf_cond.empty());
+
+  // the NLDM file's header, index_1 the slew and index_2 the load in ns and pF, sigma_type on the sigmas
+  liberty::Group tree = liberty::read_file(files.variation.string());
+  EXPECT_EQ(characterise::header_text(tree), characterise::header_text(liberty::read_file(files.nldm.string())));
+  const liberty::Group* timing = tree.child("cell", "nokit_gate")->child("pin", "Y")->children("timing").front();
+  const liberty::Group* sigma = timing->children("ocv_sigma_cell_rise").front();
+  EXPECT_EQ(sigma->text("sigma_type"), "early_and_late");
+  EXPECT_EQ(sigma->attribute("index_1")->values.at(0).text, "0.01, 0.08, 0.5");
+  EXPECT_EQ(sigma->attribute("index_2")->values.at(0).text, "0.0005, 0.012, 0.04");
+  EXPECT_EQ(sigma->attribute("values")->values.at(0).text, "0.01, 0.01011, 0.01022");
+  EXPECT_EQ(timing->children("ocv_sigma_fall_transition").front()->text("sigma_type"), "early_and_late");
+  EXPECT_EQ(timing->children("ocv_mean_shift_cell_rise").front()->attribute("sigma_type"), nullptr);
+  EXPECT_EQ(tree.child("lu_table_template", sigma->name())->attribute("index_1")->values.at(0).text, "0.01, 0.08, 0.5");
+  EXPECT_EQ(timing->children("cell_rise").size(), 0u);
+}
+
+// the writer refuses what the calculator or the merge could not read
+TEST(VariationFile, WriterRefusesBadTables) {
+  CellVariation good{"nokit_gate", {VariationGroup{"Y", "A", "", "", "negative_unate", "combinational", edge_tables(1e-12)}}};
+  EXPECT_NO_THROW(variation_library(nokit_corner(), good, command));
+
+  auto refused = [&](const std::function<void(CellVariation&)>& spoil, const std::string& words) {
+    CellVariation bad = good;
+    spoil(bad);
+    try {
+      variation_library(nokit_corner(), bad, command);
+      ADD_FAILURE() << "written: " << words;
+    } catch (const std::invalid_argument& error) {
+      EXPECT_NE(std::string(error.what()).find(words), std::string::npos) << error.what();
+    }
+  };
+  refused([](CellVariation& v) { v.groups[0].tables.erase(Quantity::ocv_mean_shift_cell_fall); },
+          "ocv_sigma_cell_fall without ocv_mean_shift_cell_fall");
+  refused([](CellVariation& v) { v.groups[0].tables.erase(Quantity::ocv_sigma_cell_rise); },
+          "ocv_mean_shift_cell_rise without ocv_sigma_cell_rise");
+  refused([](CellVariation& v) { v.groups[0].tables.at(Quantity::ocv_sigma_cell_rise).values[2][1] = -1e-15; },
+          "a sigma is negative");
+  refused([](CellVariation& v) { v.groups[0].tables.at(Quantity::ocv_sigma_cell_rise).values[1].pop_back(); },
+          "a row of 2 values for 3 loads");
+  refused([](CellVariation& v) { v.groups[0].tables.at(Quantity::ocv_sigma_cell_rise).values.pop_back(); },
+          "2 rows for 3 slews");
+  refused([](CellVariation& v) { std::swap(v.groups[0].tables.at(Quantity::ocv_sigma_cell_rise).slews[0],
+                                           v.groups[0].tables.at(Quantity::ocv_sigma_cell_rise).slews[1]); },
+          "slews are empty, not finite or not increasing");
+  refused([](CellVariation& v) { v.groups[0].tables.at(Quantity::ocv_mean_shift_cell_rise).values[0][0] = NAN; },
+          "not finite");
+  refused([](CellVariation& v) { v.groups[0].tables[Quantity::cell_rise] = made_up(1e-12); },
+          "cell_rise belongs in the NLDM file");
+  refused([](CellVariation& v) { v.groups[0].tables.clear(); }, "holds no table");
+  refused([](CellVariation& v) { v.groups[0].related_pin.clear(); }, "needs its output and related pin");
+
+  // a mean shift may be negative
+  CellVariation negative = good;
+  negative.groups[0].tables.at(Quantity::ocv_mean_shift_cell_rise).values[0][0] = -2e-12;
+  EXPECT_NO_THROW(variation_library(nokit_corner(), negative, command));
+}
+
+TEST(VariationFile, ReaderRefusesTablesOutsideTheVariationQuantities) {
+  fs::path folder = scratch("reader_refuses");
+  GateFiles files = gate_files(folder);
+  std::string text = testfiles::read(files.variation);
+
+  // an NLDM table in a variation file
+  fs::path nldm_table = folder / "nldm_table.variation.lib";
+  std::string spoiled = testfiles::replaced(text, "ocv_mean_shift_cell_fall (", "cell_fall (");
+  write(nldm_table, spoiled);
+  expect_error_at([&] { read_variation(nldm_table.string()); }, nldm_table.string(),
+                  testfiles::line_of(spoiled, "        cell_fall ("), "only ocv_sigma and ocv_mean_shift tables, not cell_fall");
+
+  // a table whose own index differs from its template's
+  fs::path off_grid = folder / "off_grid.variation.lib";
+  std::string moved = testfiles::replaced(text, "early_and_late;\n          index_1 (\"0.01, 0.08, 0.5\")",
+                                          "early_and_late;\n          index_1 (\"0.01, 0.09, 0.5\")");
+  write(off_grid, moved);
+  expect_error_at([&] { read_variation(off_grid.string()); }, off_grid.string(),
+                  testfiles::line_of(moved, "ocv_sigma_cell_rise ("), "index_1 differs from the one of its lu_table_template");
+}
+
+// the sigma groups carry early_and_late or nothing; early or late alone fails at its line
+TEST(VariationFile, SigmaTypeOtherThanEarlyAndLateFails) {
+  fs::path folder = scratch("sigma_type");
+  GateFiles files = gate_files(folder);
+  std::string text = testfiles::read(files.variation);
+  EXPECT_NO_THROW(liberty::read_library(files.variation.string()));
+
+  for (const std::string type : {"early", "late", "\"early\"", "early_or_late"}) {
+    SCOPED_TRACE(type);
+    fs::path path = folder / "wrong_sigma_type.variation.lib";
+    std::string spoiled = testfiles::replaced(text, "sigma_type : early_and_late;", "sigma_type : " + type + ";");
+    write(path, spoiled);
+    expect_error_at([&] { liberty::read_library(path.string()); }, path.string(),
+                    testfiles::line_of(spoiled, "sigma_type : " + type), "only early_and_late is read");
+  }
+}
+
+// each table joins the NLDM group of its own arc: the two conditional groups and the default
+TEST(VariationMerge, TablesJoinTheirOwnGroups) {
+  fs::path folder = scratch("merge_joins");
+  GateFiles files = gate_files(folder);
+  fs::path out = folder / "merged.lib";
+  ASSERT_EQ(run(std::string(IDELCALC_BINARY) + " merge --out '" + out.string() + "' '" + files.variation.string() +
+                "' '" + files.nldm.string() + "' > '" + (folder / "merge.txt").string() + "' 2>&1"),
+            0)
+      << testfiles::read(folder / "merge.txt");
+  EXPECT_NE(testfiles::read(folder / "merge.txt").find("with the variation tables of 1"), std::string::npos);
+
+  liberty::Library library = liberty::read_library(out.string());
+  const liberty::Pin* pin = library.cell("nokit_gate")->pin("Y");
+  ASSERT_EQ(pin->timing.size(), 3u);
+  for (std::size_t g = 0; g < 3; ++g) {
+    const liberty::TimingGroup& timing = pin->timing[g];
+    const VariationGroup& given = files.cell.groups[g];
+    EXPECT_EQ(timing.when ? timing.when->text() : "", given.when);
+    EXPECT_EQ(timing.tables.size(), 4u + given.tables.size());
+    for (const auto& [quantity, table] : given.tables) {
+      const liberty::Table* joined = timing.table(quantity);
+      ASSERT_NE(joined, nullptr) << g << " " << liberty::group_name(quantity);
+      for (std::size_t i = 0; i < grid_slews.size(); ++i)
+        for (std::size_t j = 0; j < grid_loads.size(); ++j)
+          EXPECT_NEAR(joined->at(i, j), table.values[i][j], 1e-7 * std::fabs(table.values[i][j]));
+    }
+    EXPECT_NE(timing.delay(Edge::rise), nullptr);
+  }
+
+  // the variation grid's template stands ahead of the cell beside the NLDM one
+  liberty::Group tree = liberty::read_file(out.string());
+  std::vector<const liberty::Group*> templates = tree.children("lu_table_template");
+  EXPECT_EQ(templates.size(), 2u);
+  std::size_t first_cell = 0;
+  while (tree.groups[first_cell].type != "cell") ++first_cell;
+  for (std::size_t k = first_cell; k < tree.groups.size(); ++k) EXPECT_EQ(tree.groups[k].type, "cell");
+}
+
+TEST(VariationMerge, GroupWithoutMatchFails) {
+  fs::path folder = scratch("merge_unmatched");
+  GateFiles files = gate_files(folder);
+  std::string text = testfiles::read(files.variation);
+
+  for (const auto& [from, to] : std::vector<std::pair<std::string, std::string>>{
+           {"when : \"!B\";", "when : \"!B&B\";"},
+           {"related_pin : \"A\";", "related_pin : \"B\";"},
+           {"timing_sense : negative_unate;", "timing_sense : positive_unate;"},
+           {"timing_type : combinational;", "timing_type : rising_edge;"},
+           {"pin (\"Y\")", "pin (\"Z\")"}}) {
+    SCOPED_TRACE(to);
+    fs::path path = folder / "unmatched.variation.lib";
+    std::string spoiled = testfiles::replaced(text, from, to);
+    write(path, spoiled);
+    int line = testfiles::line_of(spoiled, "timing ()");
+    expect_error_at([&] { merged({files.nldm}, {path}); }, path.string(), line, "no NLDM timing group of nokit_gate");
+  }
+}
+
+// a group that matches two NLDM groups names both
+TEST(VariationMerge, GroupWithTwoMatchesFails) {
+  fs::path folder = scratch("merge_two");
+  GateFiles files = gate_files(folder);
+  std::string nldm = testfiles::read(files.nldm);
+  std::string doubled = testfiles::replaced(nldm, "when : \"B\";", "when : \"!B\";");
+  write(files.nldm, doubled);
+  std::string text = testfiles::read(files.variation);
+  expect_error_at([&] { merged({files.nldm}, {files.variation}); }, files.variation.string(),
+                  testfiles::line_of(text, "timing ()"),
+                  "two NLDM timing groups of nokit_gate Y related_pin \"A\", when \"!B\"");
+}
+
+TEST(VariationMerge, VariationWithoutItsNldmFileFails) {
+  fs::path folder = scratch("merge_alone");
+  GateFiles files = gate_files(folder);
+  fs::path other = folder / "other";
+  fs::create_directories(other);
+  characterise::CellJob job = gate_job();
+  job.cell = "nokit_other";
+  fs::path other_nldm = other / "nokit_other.lib";
+  liberty::write_file(other_nldm.string(), characterise::cell_library(nokit(), nokit_corner(), job, command));
+
+  std::string text = testfiles::read(files.variation);
+  expect_error_at([&] { merged({other_nldm}, {files.variation}); }, files.variation.string(),
+                  testfiles::line_of(text, "cell (\"nokit_gate\")"), "cell nokit_gate has no NLDM file among the merged");
+
+  // the command, with no NLDM file at all
+  fs::path out = folder / "merged.lib";
+  EXPECT_EQ(run(std::string(IDELCALC_BINARY) + " merge --out '" + out.string() + "' '" + files.variation.string() +
+                "' > '" + (folder / "merge.txt").string() + "' 2>&1"),
+            1);
+  EXPECT_NE(testfiles::read(folder / "merge.txt").find(files.variation.string() + ": a variation file needs its cell's NLDM file"),
+            std::string::npos)
+      << testfiles::read(folder / "merge.txt");
+  EXPECT_FALSE(fs::exists(out));
+}
+
+TEST(VariationMerge, SecondVariationFileOfACellFails) {
+  fs::path folder = scratch("merge_second");
+  GateFiles files = gate_files(folder);
+  fs::path copy = folder / "copy";
+  fs::create_directories(copy);
+  fs::path second = copy / "nokit_gate.variation.lib";
+  fs::copy_file(files.variation, second);
+  std::string text = testfiles::read(second);
+  expect_error_at([&] { merged({files.nldm}, {files.variation, second}); }, second.string(),
+                  testfiles::line_of(text, "cell (\"nokit_gate\")"),
+                  "second variation file of cell nokit_gate, the first is " + files.variation.string());
+}
+
+// a variation table that the NLDM group already holds, a template of another grid under the same name
+// and a header of another corner fail at the variation file's line
+TEST(VariationMerge, ClashesWithTheNldmFilesFail) {
+  fs::path folder = scratch("merge_clash");
+  GateFiles files = gate_files(folder);
+  std::string text = testfiles::read(files.variation);
+
+  // the first group twice over: the second copy's first table is already there
+  fs::path twice = folder / "twice.variation.lib";
+  std::size_t first = text.find("      timing ()");
+  std::size_t second = text.find("      timing ()", first + 1);
+  std::string repeated = text.substr(0, second) + text.substr(first, second - first) + text.substr(second);
+  write(twice, repeated);
+  expect_error_at([&] { merged({files.nldm}, {twice}); }, twice.string(),
+                  nth_line_of(repeated, "ocv_sigma_cell_rise (", 2), "already holds ocv_sigma_cell_rise");
+
+  // a template whose name is taken by another grid in the NLDM files
+  std::string name = text.substr(text.find("lu_table_template (\"") + 20);
+  name = name.substr(0, name.find('"'));
+  std::string nldm = testfiles::read(files.nldm);
+  std::string nldm_template = nldm.substr(nldm.find("lu_table_template (\"") + 20);
+  nldm_template = nldm_template.substr(0, nldm_template.find('"'));
+  fs::path renamed = folder / "renamed.variation.lib";
+  std::string taken = text;
+  while (taken.find(name) != std::string::npos) taken.replace(taken.find(name), name.size(), nldm_template);
+  write(renamed, taken);
+  expect_error_at([&] { merged({files.nldm}, {renamed}); }, renamed.string(),
+                  testfiles::line_of(taken, "lu_table_template"), "lu_table_template " + nldm_template + " differs");
+
+  // another header
+  fs::path header = folder / "header.variation.lib";
+  std::string other = testfiles::replaced(text, "time_unit : \"1ns\";", "time_unit : \"1ps\";");
+  write(header, other);
+  expect_error_at([&] { merged({files.nldm}, {header}); }, header.string(), 1, "header differs");
+}

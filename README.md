@@ -23,6 +23,9 @@ run on, which is also the default of `-j` in `idelcalc characterise` and `idelca
 per-cell figures from the last signoff runs, `make bench-liberty` times the Liberty read of
 the calculator against OpenSTA's, and `make shift-check` compares a threshold shift through each
 kit's `delvto` with a gate source (`doc/release2.rst`; it fails on the sky130 pfet_hvt).
+`make pocv-check` compares OpenSTA's POCV sigma with the calculator's on one chain per kit once the
+merged libraries carry the variation files of release 2 (Threshold sensitivity checks, section
+OpenSTA POCV check).
 
 `make mapping` maps a 4-bit adder and a 4-to-1 mux (`synth/`) onto each merged library with Yosys
 `abc -liberty`, checks with `stat -liberty` that only library cells remain, and links the result in

@@ -98,9 +98,9 @@ std::string Characteriser::arc_deck(const CellJob& job, size_t pair, size_t stat
 
 std::string Characteriser::arc_runs_deck(const CellJob& job, size_t pair, size_t state, bool output_rise,
                                          const std::vector<Point>& points, const std::string& preamble,
-                                         const std::vector<std::string>& setups, double step_scale) {
+                                         const std::vector<std::string>& setups, double step_scale, double stop_scale) {
   if (setups.empty() || points.empty()) throw std::logic_error(job.cell + ": an arc deck of runs needs runs and points");
-  return arc_deck(job, pair, state, output_rise, points, 1, step_scale, false, preamble, setups);
+  return arc_deck(job, pair, state, output_rise, points, stop_scale, step_scale, false, preamble, setups);
 }
 
 }  // namespace idelcalc::characterise

@@ -42,7 +42,7 @@ class Characteriser {
   // point k of run r takes the index r * points.size() + k, and the preamble goes before the first
   std::string arc_runs_deck(const CellJob& job, size_t pair, size_t state, bool output_rise,
                             const std::vector<Point>& points, const std::string& preamble,
-                            const std::vector<std::string>& setups, double step_scale);
+                            const std::vector<std::string>& setups, double step_scale, double stop_scale = 1);
 
  private:
   struct ArcRequest {

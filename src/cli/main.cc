@@ -20,6 +20,7 @@
 #include "units/units.h"
 #include "variation/shift_check.h"
 #include "variation/device_sigma_command.h"
+#include "variation/sensitivity_command.h"
 
 #ifndef IDELCALC_SOURCE_DIR
 #define IDELCALC_SOURCE_DIR "."
@@ -332,6 +333,40 @@ int main(int argc, char** argv) {
   sigma->add_option("--commit", sigma_options.commit, "commit of the run, for the report");
   sigma->add_flag("--quiet", sigma_options.quiet, "no progress lines");
 
+  variation::SensitivityCommandOptions sensitivity_options;
+  sensitivity_options.method.decks_folder = std::string(IDELCALC_SOURCE_DIR) + "/decks";
+  sensitivity_options.jobs = usable_cores();
+  sensitivity_options.command = "idelcalc";
+  for (int i = 1; i < argc; ++i) sensitivity_options.command += " " + std::string(argv[i]);
+  std::string sensitivity_points = "grid";
+  auto* sensitivity = app.add_subcommand(
+      "sensitivity", "delay and slew change per device at +/-sigma of its threshold, combined into sigma and mean");
+  sensitivity->add_option("--kit", sensitivity_options.kit, "kit description")->required();
+  sensitivity->add_option("--corner", sensitivity_options.corner, "corner name")->required();
+  sensitivity->add_option("--cell", sensitivity_options.cells, "cells (default: the kit's list)");
+  sensitivity->add_option("--arc", sensitivity_options.method.arcs, "CELL:INPUT, the arcs to run (default: every arc)");
+  sensitivity->add_option("--points", sensitivity_points, "grid (every kit grid point) or named (the five named points)")
+      ->capture_default_str();
+  sensitivity->add_flag("--gate-source", sensitivity_options.method.gate_source,
+                        "also run the gate-source route at the five named points");
+  sensitivity->add_option("--step-scale", sensitivity_options.method.step_scale, "time steps against the tables'")
+      ->capture_default_str();
+  sensitivity->add_option("--deck-transients", sensitivity_options.method.deck_transients,
+                          "the most transients one deck holds")
+      ->capture_default_str();
+  sensitivity->add_option("--out", sensitivity_options.out, "folder for the variation files (grid runs)");
+  sensitivity->add_option("--results", sensitivity_options.results, "folder for the per-cell results");
+  sensitivity->add_option("--library", sensitivity_options.library, "merged library whose variation tables are read back");
+  sensitivity->add_option("--report", sensitivity_options.report, "write the markdown report (grid runs)");
+  sensitivity->add_option("--commit", sensitivity_options.commit, "commit of the run, for the report");
+  sensitivity->add_option("--decks", sensitivity_options.method.decks_folder, "deck templates")->capture_default_str();
+  sensitivity->add_option("--cache", sensitivity_options.cache_folder, "simulation cache")->capture_default_str();
+  sensitivity->add_option("--run", sensitivity_options.run_folder, "run folders")->capture_default_str();
+  sensitivity->add_option("-j,--jobs", sensitivity_options.jobs, "ngspice runs at once (default: the cores this process may run on)")
+      ->capture_default_str()
+      ->check(at_least_one);
+  sensitivity->add_flag("--quiet", sensitivity_options.quiet, "no progress lines");
+
   CLI11_PARSE(app, argc, argv);
   try {
     if (*characterise)
@@ -340,6 +375,13 @@ int main(int argc, char** argv) {
     if (*merge) return merge_command(files, merged_path);
     if (*pending) return pending_command(pending_path);
     if (*sigma) return variation::device_sigma_command(sigma_options);
+    if (*sensitivity) {
+      if (sensitivity_points != "grid" && sensitivity_points != "named")
+        throw std::runtime_error("--points must be grid or named, not " + sensitivity_points);
+      sensitivity_options.method.points =
+          sensitivity_points == "grid" ? variation::PointSet::grid : variation::PointSet::named;
+      return variation::sensitivity_command(sensitivity_options);
+    }
     auto slew_mode = [](const std::string& name) {
       std::optional<timing::SlewMode> mode = timing::find_slew_mode(name);
       if (!mode) throw std::runtime_error("unknown slew mode '" + name + "', expected arc or opensta");

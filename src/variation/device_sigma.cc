@@ -6,6 +6,7 @@
 #include <stdexcept>
 
 #include "spice/netlist.h"
+#include "spice/deck_text.h"
 #include "spice/text.h"
 
 namespace idelcalc::variation {
@@ -26,6 +27,24 @@ double device_number(const spice::Device& device, const std::string& key, const 
 
 std::string normal(const std::string& path) { return fs::absolute(path).lexically_normal().string(); }
 
+DeviceSize size_of(const kits::Kit& kit, const spice::Subckt& subckt, const spice::Device& device, double scale) {
+  std::string where = subckt.file + ":" + std::to_string(device.line);
+  const kits::DeviceKind* kind = nullptr;
+  for (const auto& candidate : kit.devices)
+    if (spice::lower(candidate.model) == spice::lower(device.model)) kind = &candidate;
+  if (!kind)
+    throw std::runtime_error(where + ": " + device.name + " of " + subckt.name + " uses model " + device.model +
+                             ", which no [devices] entry of " + kit.description_file + " names");
+  DeviceSize size;
+  size.kind = kind->name;
+  size.width = device_number(device, "w", where) * scale / 1e-6;
+  size.length = device_number(device, "l", where) * scale / 1e-6;
+  bool has_m = !device.parameter("m").empty(), has_mult = !device.parameter("mult").empty();
+  if (has_m && has_mult) throw std::runtime_error(where + ": " + device.name + " gives both m and mult");
+  if (has_m || has_mult) size.multiplier = device_number(device, has_m ? "m" : "mult", where);
+  return size;
+}
+
 }  // namespace
 
 std::vector<DeviceSize> device_sizes(const kits::Kit& kit, const std::vector<std::string>& cells, double scale) {
@@ -34,20 +53,7 @@ std::vector<DeviceSize> device_sizes(const kits::Kit& kit, const std::vector<std
     spice::Subckt subckt = spice::import_subckt(kit.netlist, cell);
     for (const auto& device : subckt.devices) {
       if (device.kind != 'm') continue;
-      std::string where = subckt.file + ":" + std::to_string(device.line);
-      const kits::DeviceKind* kind = nullptr;
-      for (const auto& candidate : kit.devices)
-        if (spice::lower(candidate.model) == spice::lower(device.model)) kind = &candidate;
-      if (!kind)
-        throw std::runtime_error(where + ": " + device.name + " of " + cell + " uses model " + device.model +
-                                 ", which no [devices] entry of " + kit.description_file + " names");
-      DeviceSize size;
-      size.kind = kind->name;
-      size.width = device_number(device, "w", where) * scale / 1e-6;
-      size.length = device_number(device, "l", where) * scale / 1e-6;
-      bool has_m = !device.parameter("m").empty(), has_mult = !device.parameter("mult").empty();
-      if (has_m && has_mult) throw std::runtime_error(where + ": " + device.name + " gives both m and mult");
-      if (has_m || has_mult) size.multiplier = device_number(device, has_m ? "m" : "mult", where);
+      DeviceSize size = size_of(kit, subckt, device, scale);
 
       auto found = std::find_if(sizes.begin(), sizes.end(), [&](const DeviceSize& other) {
         return other.kind == size.kind && same(other.width, size.width) && same(other.length, size.length) &&
@@ -97,6 +103,17 @@ const SizeSigma* KitSigmas::find(const std::string& kind, double width, double l
         return &size;
   }
   return nullptr;
+}
+
+double used_sigma(const KitSigmas& sigmas, const kits::Kit& kit, const spice::Subckt& cell, const spice::Device& device) {
+  DeviceSize size = size_of(kit, cell, device, sigmas.scale);
+  const SizeSigma* found = sigmas.find(size.kind, size.width, size.length, size.multiplier);
+  if (!found)
+    throw std::runtime_error(cell.file + ":" + std::to_string(device.line) + ": " + device.name + " of " + cell.name +
+                             " (" + size.kind + ", W " + spice::spice_value(size.width) + " um, L " + spice::spice_value(size.length) +
+                             " um, m " + spice::spice_value(size.multiplier) + ") has a size that no cell of " +
+                             kit.description_file + " holds, so it has no sigma");
+  return found->used;
 }
 
 KitSigmas device_sigmas(const kits::Kit& kit, const kits::Corner& corner) {

@@ -5,6 +5,7 @@
 #include <vector>
 
 #include "kits/kit.h"
+#include "spice/netlist.h"
 #include "variation/mismatch.h"
 
 namespace idelcalc::variation {
@@ -78,5 +79,9 @@ struct KitSigmas {
 
 // the kit's sigma at every device size of its characterised cells, the fit and the choice per size
 KitSigmas device_sigmas(const kits::Kit& kit, const kits::Corner& corner);
+
+// the sigma used for one transistor of a cell, found by its kind and size; a size that the kit's
+// cells do not hold fails
+double used_sigma(const KitSigmas& sigmas, const kits::Kit& kit, const spice::Subckt& cell, const spice::Device& device);
 
 }  // namespace idelcalc::variation

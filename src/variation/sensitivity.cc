@@ -1,0 +1,426 @@
+#include "variation/sensitivity.h"
+
+#include <algorithm>
+#include <cmath>
+#include <stdexcept>
+
+#include "spice/deck_text.h"
+#include "spice/measure.h"
+
+namespace idelcalc::variation {
+
+using characterise::CellJob;
+using characterise::Point;
+using spice::spice_value;
+
+std::vector<NamedPoint> named_points(const kits::Grid& grid) {
+  if (grid.slews.size() < 2 || grid.loads.size() < 2) throw std::runtime_error("a kit grid needs two slews and two loads");
+  size_t middle_slew = grid.slews.size() / 2, middle_load = grid.loads.size() / 2;
+  return {{"first slew, first load", grid.slews.front(), grid.loads.front()},
+          {"first slew, last load", grid.slews.front(), grid.loads.back()},
+          {"middle", grid.slews[middle_slew], grid.loads[middle_load]},
+          {"last slew, first load", grid.slews.back(), grid.loads.front()},
+          {"last slew, last load", grid.slews.back(), grid.loads.back()}};
+}
+
+NamedPoint unseen_point(const kits::Grid& grid) {
+  if (grid.slews.size() < 2 || grid.loads.size() < 2) throw std::runtime_error("a kit grid needs two slews and two loads");
+  size_t slew = std::min(grid.slews.size() / 2, grid.slews.size() - 2);
+  size_t load = std::min(grid.loads.size() / 2, grid.loads.size() - 2);
+  return {"unseen", (grid.slews[slew] + grid.slews[slew + 1]) / 2, (grid.loads[load] + grid.loads[load + 1]) / 2};
+}
+
+std::vector<NamedPoint> grid_points(const kits::Grid& grid) {
+  std::vector<NamedPoint> named = named_points(grid);
+  std::vector<NamedPoint> points;
+  for (double slew : grid.slews)
+    for (double load : grid.loads) {
+      NamedPoint point{"", slew, load};
+      for (const auto& candidate : named)
+        if (candidate.slew == slew && candidate.load == load) point.name = candidate.name;
+      points.push_back(point);
+    }
+  return points;
+}
+
+std::string ArcEdge::label() const {
+  return cell + " " + input + " to " + output + (when.empty() ? "" : " when " + when) + (output_rise ? " rise" : " fall");
+}
+
+const PointFigures* ArcEdge::find(const std::string& point_name, bool gate_source) const {
+  for (const auto& figures : gate_source ? gate_points : points)
+    if (figures.point.name == point_name) return &figures;
+  return nullptr;
+}
+
+const PointFigures* ArcEdge::at(double slew, double load) const {
+  for (const auto& figures : points)
+    if (figures.point.slew == slew && figures.point.load == load) return &figures;
+  return nullptr;
+}
+
+liberty::Table ArcEdge::sigma_table(bool slew) const {
+  std::vector<double> values;
+  for (double s : grid.slews)
+    for (double l : grid.loads) {
+      const PointFigures* found = at(s, l);
+      if (!found) throw std::runtime_error(label() + ": a point of the sigma grid has no figures");
+      values.push_back(slew ? found->slew.independent : found->delay.independent);
+    }
+  return liberty::Table::on_grid(grid.slews, grid.loads, values);
+}
+
+UnseenCheck check_unseen(const liberty::Table& table, const NamedPoint& point, double simulated) {
+  UnseenCheck check;
+  check.interpolated = table.lookup(point.slew, point.load);
+  check.simulated = simulated;
+  if (!std::isfinite(check.interpolated) || !std::isfinite(simulated))
+    throw std::runtime_error("an unseen point without a number");
+  double allowed = std::max(std::fabs(simulated) * unseen_percent / 100, unseen_floor);
+  check.holds = std::fabs(check.interpolated - simulated) <= allowed;
+  return check;
+}
+
+liberty::Quantity sigma_quantity(bool output_rise, bool slew) {
+  using liberty::Quantity;
+  if (slew) return output_rise ? Quantity::ocv_sigma_rise_transition : Quantity::ocv_sigma_fall_transition;
+  return output_rise ? Quantity::ocv_sigma_cell_rise : Quantity::ocv_sigma_cell_fall;
+}
+
+const liberty::TimingGroup& written_group(const liberty::Library& library, const ArcEdge& edge) {
+  const liberty::Cell* cell = library.cell(edge.cell);
+  if (!cell) throw std::runtime_error(library.path + ": no cell " + edge.cell);
+  const liberty::Pin* pin = cell->pin(edge.output);
+  if (!pin)
+    throw std::runtime_error(library.path + ":" + std::to_string(cell->line) + ": " + edge.cell + " has no pin " + edge.output);
+  const liberty::TimingGroup* found = nullptr;
+  int matches = 0;
+  liberty::Sense sense = edge.positive ? liberty::Sense::positive_unate : liberty::Sense::negative_unate;
+  for (const auto& group : pin->timing) {
+    std::string when = group.when ? group.when->text() : "";
+    if (!group.relates(edge.input) || group.sense != sense || when != edge.when) continue;
+    found = &group;
+    ++matches;
+  }
+  if (matches != 1)
+    throw std::runtime_error(library.path + ":" + std::to_string(pin->line) + ": " + std::to_string(matches) +
+                             " timing groups of " + edge.cell + " pin " + edge.output + " match " + edge.label());
+  return *found;
+}
+
+bool arc_selected(const std::vector<std::string>& arcs, const std::string& cell, const std::string& input) {
+  if (arcs.empty()) return true;
+  return std::find(arcs.begin(), arcs.end(), cell + ":" + input) != arcs.end();
+}
+
+Sensitivity::Sensitivity(const kits::Kit& kit, const kits::Corner& corner, spice::Runner& runner,
+                         SensitivityOptions options)
+    : kit_(kit), corner_(corner), runner_(runner), options_(std::move(options)), sigmas_(device_sigmas(kit, corner)) {
+  if (!(options_.step_scale > 0) || options_.step_scale > 1) throw std::runtime_error("the step scale must lie in (0, 1]");
+  if (options_.deck_transients < 1) throw std::runtime_error("a deck must hold at least one transient");
+}
+
+std::vector<SensitivityDevice> Sensitivity::devices(const spice::Subckt& cell) const {
+  std::vector<SensitivityDevice> out;
+  for (const auto& device : cell.devices) {
+    if (device.kind != 'm') continue;
+    const kits::DeviceKind& kind = device_kind(kit_, cell, device);
+    out.push_back({device.name, kind.name, kind.channel, used_sigma(sigmas_, kit_, cell, device)});
+  }
+  if (out.empty()) throw std::runtime_error(cell.file + ": " + cell.name + " has no MOS device");
+  return out;
+}
+
+// the prepared cells, each on both routes, and the lines that set its thresholds run after run
+class Sensitivity::Decks {
+ public:
+  Decks(const kits::Kit& kit, const kits::Corner& corner, spice::Runner& runner, const std::string& decks_folder)
+      : characteriser(kit, corner, runner, {decks_folder, "", 1}) {}
+
+  characterise::Characteriser characteriser;
+  std::vector<CellJob> jobs;
+  std::vector<ThresholdShift> delvto;
+  std::vector<ThresholdShift> gate;
+  std::vector<CellJob> gate_jobs;
+  std::vector<size_t> edge_job;  // the job of each edge
+
+  std::vector<std::string> setups(const ThresholdShift& shift, const std::vector<SensitivityDevice>& list) const {
+    std::vector<std::string> out = {shift.apply({})};
+    for (const auto& device : list) {
+      out.push_back(shift.apply({{device.name, device.sigma}}));
+      out.push_back(shift.apply({{device.name, -device.sigma}}));
+    }
+    return out;
+  }
+};
+
+void Sensitivity::simulate(Decks& cells, std::vector<ArcEdge>& edges, const std::vector<Request>& requests) {
+  // one deck: the nominal run and each device at +sigma and -sigma over some points of one request
+  struct DeckJob {
+    size_t request = 0;
+    size_t first = 0;
+    size_t count = 0;
+    double stop_scale = 1;
+  };
+  struct Measured {
+    std::vector<std::vector<double>> delay;  // [point][run]
+    std::vector<std::vector<double>> slew;
+  };
+
+  std::vector<DeckJob> pending;
+  std::vector<Measured> measured(requests.size());
+  for (size_t r = 0; r < requests.size(); ++r) {
+    const ArcEdge& edge = edges[requests[r].edge];
+    size_t runs = 1 + 2 * edge.devices.size();
+    size_t per_deck = std::max<size_t>(1, static_cast<size_t>(options_.deck_transients) / runs);
+    size_t total = requests[r].points.size();
+    measured[r].delay.assign(total, std::vector<double>(runs, NAN));
+    measured[r].slew.assign(total, std::vector<double>(runs, NAN));
+    for (size_t first = 0; first < total; first += per_deck) pending.push_back({r, first, std::min(per_deck, total - first), 1});
+    counts_.points += static_cast<int>(total);
+  }
+
+  auto shift_of = [&](const Request& request) -> const ThresholdShift& {
+    size_t job = cells.edge_job[request.edge];
+    return request.gate_source ? cells.gate[job] : cells.delvto[job];
+  };
+  auto write = [&](const DeckJob& deck_job) {
+    const Request& request = requests[deck_job.request];
+    const ArcEdge& edge = edges[request.edge];
+    size_t job = cells.edge_job[request.edge];
+    const ThresholdShift& shift = shift_of(request);
+    std::vector<Point> points;
+    for (size_t k = 0; k < deck_job.count; ++k)
+      points.push_back({request.points[deck_job.first + k].slew, request.points[deck_job.first + k].load});
+    std::string label = edge.label() + " points " + std::to_string(deck_job.first) + " to " +
+                        std::to_string(deck_job.first + deck_job.count - 1) + " by " + route_name(shift.route());
+    return spice::Deck{label,
+                       cells.characteriser.arc_runs_deck(request.gate_source ? cells.gate_jobs[job] : cells.jobs[job],
+                                                         edge.pair, edge.state, edge.output_rise, points, shift.preamble(),
+                                                         cells.setups(shift, edge.devices), options_.step_scale,
+                                                         deck_job.stop_scale),
+                       kit_.environment};
+  };
+
+  // a deck with a missing measure runs again with a longer settling time, up to the kit's number of reruns
+  double derate = corner_.thresholds.slew_derate;
+  for (int attempt = 0; !pending.empty(); ++attempt) {
+    std::vector<spice::Deck> decks;
+    spice::Stage stage{"sensitivity" + (attempt > 0 ? " rerun " + std::to_string(attempt) : std::string()), {}, {}};
+    for (const auto& deck_job : pending) {
+      const ArcEdge& edge = edges[requests[deck_job.request].edge];
+      decks.push_back(write(deck_job));
+      stage.cells.push_back(edge.cell);
+      stage.transients.push_back(static_cast<int>(deck_job.count * (1 + 2 * edge.devices.size())));
+      counts_.transients += stage.transients.back();
+    }
+    counts_.decks += static_cast<int>(decks.size());
+    auto results = runner_.run(decks, stage);
+
+    std::vector<DeckJob> again;
+    for (size_t d = 0; d < pending.size(); ++d) {
+      const DeckJob& deck_job = pending[d];
+      const Request& request = requests[deck_job.request];
+      ArcEdge& edge = edges[request.edge];
+      if (!edge.failure.empty()) continue;
+      Measured& values = measured[deck_job.request];
+      size_t runs = 1 + 2 * edge.devices.size();
+      bool missing = false;
+      try {
+        auto points = spice::read_points(results[d].output, decks[d].label);
+        shift_of(request).nominal(points, decks[d].label);
+        for (size_t r = 0; r < runs; ++r)
+          for (size_t k = 0; k < deck_job.count; ++k) {
+            int index = static_cast<int>(r * deck_job.count + k);
+            std::string where = decks[d].label + ": run " + std::to_string(r) + " point " + std::to_string(k);
+            auto found = points.find(index);
+            if (found == points.end()) throw std::runtime_error(where + ": ngspice printed nothing");
+            if (!found->second.completed)
+              throw std::runtime_error(where + " failed: " + spice::fault_text(found->second));
+            auto delay = found->second.values.find("delay" + std::to_string(index));
+            auto slew = found->second.values.find("slew" + std::to_string(index));
+            if (delay == found->second.values.end() || slew == found->second.values.end()) {
+              missing = true;
+              continue;
+            }
+            if (!(slew->second > 0)) throw std::runtime_error(where + " measured a slew of zero or less");
+            values.delay[deck_job.first + k][r] = delay->second;
+            values.slew[deck_job.first + k][r] = slew->second / derate;
+          }
+      } catch (const std::exception& error) {
+        edge.failure = std::string(error.what()) + " (deck kept as " + runner_.keep(decks[d]) + ")";
+        continue;
+      }
+      if (!missing) continue;
+      if (attempt >= kit_.method.reruns) {
+        edge.failure = decks[d].label + ": a delay or slew is still missing after " + std::to_string(kit_.method.reruns) +
+                       " reruns with a longer stop time";
+        continue;
+      }
+      DeckJob next = deck_job;
+      next.stop_scale *= kit_.method.rerun_stop_factor;
+      again.push_back(next);
+    }
+    pending = again;
+  }
+
+  // the combinations of every point
+  for (size_t r = 0; r < requests.size(); ++r) {
+    ArcEdge& edge = edges[requests[r].edge];
+    if (!edge.failure.empty()) continue;
+    auto& list = requests[r].gate_source ? edge.gate_points : edge.points;
+    for (size_t k = 0; k < requests[r].points.size(); ++k) {
+      std::vector<DeviceRuns> delays, slews;
+      for (size_t i = 0; i < edge.devices.size(); ++i) {
+        char channel = edge.devices[i].channel;
+        delays.push_back({channel, measured[r].delay[k][1 + 2 * i], measured[r].delay[k][2 + 2 * i]});
+        slews.push_back({channel, measured[r].slew[k][1 + 2 * i], measured[r].slew[k][2 + 2 * i]});
+      }
+      list.push_back({requests[r].points[k], combine(measured[r].delay[k][0], delays), combine(measured[r].slew[k][0], slews)});
+    }
+  }
+}
+
+namespace {
+
+// the grid of a written sigma table, which must hold the kit grid's points
+kits::Grid written_grid(const liberty::Library& library, const ArcEdge& edge) {
+  const liberty::TimingGroup& group = written_group(library, edge);
+  kits::Grid grid;
+  for (bool slew : {false, true}) {
+    liberty::Quantity quantity = sigma_quantity(edge.output_rise, slew);
+    const liberty::Table* table = group.table(quantity);
+    if (!table || table->axes.size() != 2 || table->axes[0].variable != liberty::Variable::input_slew)
+      throw std::runtime_error(library.path + ":" + std::to_string(group.line) + ": " + edge.label() +
+                               " has no two-axis " + liberty::group_name(quantity) + " on input slew and load");
+    kits::Grid own{table->axes[0].points, table->axes[1].points};
+    if (!slew) grid = own;
+    else if (own.slews != grid.slews || own.loads != grid.loads)
+      throw std::runtime_error(library.path + ":" + std::to_string(group.line) + ": the delay and slew sigma of " +
+                               edge.label() + " lie on different grids");
+  }
+  return grid;
+}
+
+// the unseen checks of an edge against a table pair
+std::vector<UnseenCheck> judge_unseen(const ArcEdge& edge, const liberty::Table& delay, const liberty::Table& slew) {
+  const PointFigures* unseen = edge.find("unseen");
+  if (!unseen) throw std::runtime_error(edge.label() + ": no figures at the unseen point");
+  return {check_unseen(delay, unseen->point, unseen->delay.independent),
+          check_unseen(slew, unseen->point, unseen->slew.independent)};
+}
+
+bool holds(const std::vector<UnseenCheck>& checks) {
+  for (const auto& check : checks)
+    if (!check.holds) return false;
+  return !checks.empty();
+}
+
+}  // namespace
+
+std::vector<ArcEdge> Sensitivity::run(const std::vector<std::string>& cells) {
+  Decks prepared(kit_, corner_, runner_, options_.decks_folder);
+  for (const auto& cell : cells) prepared.jobs.push_back(prepared.characteriser.prepare(cell));
+  std::vector<CellJob*> pointers;
+  for (auto& job : prepared.jobs) pointers.push_back(&job);
+  prepared.characteriser.derive_logic(pointers);
+  for (const auto& job : prepared.jobs) {
+    if (!job.failure.empty()) throw std::runtime_error(job.cell + ": " + job.failure);
+    prepared.delvto.emplace_back(kit_, job.subckt, Route::delvto);
+    prepared.gate.emplace_back(kit_, job.subckt, Route::gate_source);
+    prepared.gate_jobs.push_back(job);
+    prepared.gate_jobs.back().subckt = prepared.gate.back().subckt();
+  }
+
+  // every selected arc edge
+  std::vector<ArcEdge> edges;
+  for (size_t j = 0; j < prepared.jobs.size(); ++j) {
+    const CellJob& job = prepared.jobs[j];
+    std::vector<SensitivityDevice> cell_devices = devices(job.subckt);
+    for (size_t pair = 0; pair < job.arcs.size(); ++pair) {
+      const auto& arc = job.arcs[pair];
+      if (!arc_selected(options_.arcs, job.cell, arc.input)) continue;
+      for (size_t state = 0; state < arc.states.size(); ++state)
+        for (bool rise : {true, false}) {
+          ArcEdge edge;
+          edge.cell = job.cell;
+          edge.pair = pair;
+          edge.state = state;
+          edge.output_rise = rise;
+          edge.input = arc.input;
+          edge.output = arc.output;
+          edge.when = arc.states[state].when();
+          edge.sdf_cond = arc.states[state].sdf_cond();
+          edge.positive = arc.states[state].positive;
+          edge.kit_grid = job.tables[pair].kit_grid;
+          edge.grid = options_.written ? written_grid(*options_.written, edge) : edge.kit_grid;
+          edge.devices = cell_devices;
+          edges.push_back(edge);
+          prepared.edge_job.push_back(j);
+        }
+    }
+  }
+  for (const auto& arc : options_.arcs) {
+    bool found = false;
+    for (const auto& edge : edges) found = found || edge.cell + ":" + edge.input == arc;
+    if (!found) throw std::runtime_error("--arc " + arc + " names no arc of the cells run");
+  }
+  counts_.arc_edges = static_cast<int>(edges.size());
+
+  // the first points: the grid or the named points, the unseen point, and the gate-source route
+  std::vector<Request> requests;
+  for (size_t e = 0; e < edges.size(); ++e) {
+    const ArcEdge& edge = edges[e];
+    std::vector<NamedPoint> list = options_.points == PointSet::grid ? grid_points(edge.kit_grid) : named_points(edge.kit_grid);
+    list.push_back(unseen_point(edge.grid));
+    requests.push_back({e, false, list});
+    if (options_.gate_source) requests.push_back({e, true, named_points(edge.kit_grid)});
+  }
+  simulate(prepared, edges, requests);
+
+  // a named run judges the unseen point against the written tables
+  if (options_.points == PointSet::named) {
+    for (auto& edge : edges) {
+      if (!edge.failure.empty() || !options_.written) continue;
+      const liberty::TimingGroup& group = written_group(*options_.written, edge);
+      edge.unseen = judge_unseen(edge, *group.table(sigma_quantity(edge.output_rise, false)),
+                                 *group.table(sigma_quantity(edge.output_rise, true)));
+    }
+    return edges;
+  }
+
+  // a grid run gains the unseen point's slew and load on every edge of an arc pair where any of them
+  // misses, and judges a new unseen point, round by round
+  for (int round = 0;; ++round) {
+    std::map<std::pair<std::string, size_t>, bool> missed;
+    for (auto& edge : edges) {
+      if (!edge.failure.empty()) continue;
+      edge.unseen = judge_unseen(edge, edge.sigma_table(false), edge.sigma_table(true));
+      bool& entry = missed[{edge.cell, edge.pair}];
+      entry = entry || !holds(edge.unseen);
+    }
+    if (round >= kit_.method.refinement_rounds) break;
+    requests.clear();
+    for (size_t e = 0; e < edges.size(); ++e) {
+      ArcEdge& edge = edges[e];
+      if (!edge.failure.empty() || !missed[{edge.cell, edge.pair}]) continue;
+      for (auto& figures : edge.points)
+        if (figures.point.name == "unseen") figures.point.name.clear();
+      NamedPoint gained = unseen_point(edge.grid);
+      edge.grid.slews.insert(std::upper_bound(edge.grid.slews.begin(), edge.grid.slews.end(), gained.slew), gained.slew);
+      edge.grid.loads.insert(std::upper_bound(edge.grid.loads.begin(), edge.grid.loads.end(), gained.load), gained.load);
+      ++edge.rounds;
+      std::vector<NamedPoint> list;
+      for (double slew : edge.grid.slews)
+        for (double load : edge.grid.loads)
+          if (!edge.at(slew, load)) list.push_back({"", slew, load});
+      list.push_back(unseen_point(edge.grid));
+      requests.push_back({e, false, list});
+    }
+    if (requests.empty()) break;
+    simulate(prepared, edges, requests);
+  }
+  return edges;
+}
+
+}  // namespace idelcalc::variation

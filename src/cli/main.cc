@@ -398,6 +398,8 @@ int main(int argc, char** argv) {
         throw std::runtime_error("--points must be grid or named, not " + sensitivity_points);
       sensitivity_options.method.points =
           sensitivity_points == "grid" ? variation::PointSet::grid : variation::PointSet::named;
+      sensitivity_options.written_by = "idelcalc sensitivity --kit " + shown_path(sensitivity_options.kit) +
+                                       " --corner " + sensitivity_options.corner;
       return variation::sensitivity_command(sensitivity_options);
     }
     auto slew_mode = [](const std::string& name) {

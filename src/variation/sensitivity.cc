@@ -2,6 +2,7 @@
 
 #include <algorithm>
 #include <cmath>
+#include <functional>
 #include <stdexcept>
 
 #include "spice/deck_text.h"
@@ -81,7 +82,7 @@ UnseenCheck check_unseen(const liberty::Table& table, const NamedPoint& point, d
   return check;
 }
 
-liberty::Quantity sigma_quantity(bool output_rise, bool slew) {
+liberty::Quantity sigma_table_quantity(bool output_rise, bool slew) {
   using liberty::Quantity;
   if (slew) return output_rise ? Quantity::ocv_sigma_rise_transition : Quantity::ocv_sigma_fall_transition;
   return output_rise ? Quantity::ocv_sigma_cell_rise : Quantity::ocv_sigma_cell_fall;
@@ -288,7 +289,7 @@ kits::Grid written_grid(const liberty::Library& library, const ArcEdge& edge) {
   const liberty::TimingGroup& group = written_group(library, edge);
   kits::Grid grid;
   for (bool slew : {false, true}) {
-    liberty::Quantity quantity = sigma_quantity(edge.output_rise, slew);
+    liberty::Quantity quantity = sigma_table_quantity(edge.output_rise, slew);
     const liberty::Table* table = group.table(quantity);
     if (!table || table->axes.size() != 2 || table->axes[0].variable != liberty::Variable::input_slew)
       throw std::runtime_error(library.path + ":" + std::to_string(group.line) + ": " + edge.label() +
@@ -383,8 +384,8 @@ std::vector<ArcEdge> Sensitivity::run(const std::vector<std::string>& cells) {
     for (auto& edge : edges) {
       if (!edge.failure.empty() || !options_.written) continue;
       const liberty::TimingGroup& group = written_group(*options_.written, edge);
-      edge.unseen = judge_unseen(edge, *group.table(sigma_quantity(edge.output_rise, false)),
-                                 *group.table(sigma_quantity(edge.output_rise, true)));
+      edge.unseen = judge_unseen(edge, *group.table(sigma_table_quantity(edge.output_rise, false)),
+                                 *group.table(sigma_table_quantity(edge.output_rise, true)));
     }
     return edges;
   }
@@ -421,6 +422,99 @@ std::vector<ArcEdge> Sensitivity::run(const std::vector<std::string>& cells) {
     simulate(prepared, edges, requests);
   }
   return edges;
+}
+
+CellVariation cell_variation_of(const std::vector<ArcEdge>& edges, const std::string& cell) {
+  // the edges of each arc, in the order met
+  std::vector<std::pair<size_t, std::vector<const ArcEdge*>>> arcs;
+  for (const auto& edge : edges) {
+    if (edge.cell != cell) continue;
+    if (!edge.failure.empty()) throw std::runtime_error(edge.label() + " has no figures: " + edge.failure);
+    auto found = std::find_if(arcs.begin(), arcs.end(), [&](const auto& arc) { return arc.first == edge.pair; });
+    if (found == arcs.end()) {
+      arcs.push_back({edge.pair, {}});
+      found = arcs.end() - 1;
+    }
+    if (!found->second.empty() &&
+        (found->second.front()->grid.slews != edge.grid.slews || found->second.front()->grid.loads != edge.grid.loads))
+      throw std::logic_error(edge.label() + ": the edges of one arc lie on different sigma grids");
+    found->second.push_back(&edge);
+  }
+  if (arcs.empty()) throw std::runtime_error("no arc edge of " + cell + " to write");
+
+  auto table = [](const kits::Grid& grid, const std::function<double(double, double)>& value) {
+    VariationTable out{grid.slews, grid.loads, {}};
+    for (double slew : grid.slews) {
+      out.values.emplace_back();
+      for (double load : grid.loads) out.values.back().push_back(value(slew, load));
+    }
+    return out;
+  };
+  auto add_edge_tables = [&](VariationGroup& group, const kits::Grid& grid, bool rise,
+                             const std::vector<const ArcEdge*>& states) {
+    // the state of the largest nominal delay at each point, the first on a tie
+    auto figures = [&](double slew, double load) {
+      const PointFigures* chosen = nullptr;
+      for (const ArcEdge* edge : states) {
+        if (edge->output_rise != rise) continue;
+        const PointFigures* here = edge->at(slew, load);
+        if (!here) throw std::logic_error(edge->label() + ": a point of the sigma grid has no figures");
+        if (!chosen || here->delay.nominal > chosen->delay.nominal) chosen = here;
+      }
+      if (!chosen) throw std::runtime_error(cell + " " + group.related_pin + " to " + group.output + ": no " +
+                                            (rise ? "rise" : "fall") + " edge to write");
+      return chosen;
+    };
+    liberty::Edge edge = rise ? liberty::Edge::rise : liberty::Edge::fall;
+    group.tables[liberty::delay_sigma_quantity(edge)] =
+        table(grid, [&](double s, double l) { return figures(s, l)->delay.independent; });
+    group.tables[liberty::slew_sigma_quantity(edge)] =
+        table(grid, [&](double s, double l) { return figures(s, l)->slew.independent; });
+    group.tables[liberty::mean_shift_quantity(edge)] = table(grid, [&](double s, double l) {
+      const PointFigures* chosen = figures(s, l);
+      return chosen->delay.mean - chosen->delay.nominal;
+    });
+  };
+
+  CellVariation variation;
+  variation.cell = cell;
+  for (const auto& [pair, list] : arcs) {
+    const ArcEdge& first = *list.front();
+    auto base = [&](bool positive) {
+      VariationGroup group;
+      group.output = first.output;
+      group.related_pin = first.input;
+      group.timing_sense = positive ? "positive_unate" : "negative_unate";
+      group.timing_type = "combinational";
+      return group;
+    };
+
+    // a conditional group per side state, then the default group of each sense
+    std::vector<size_t> states;
+    for (const ArcEdge* edge : list)
+      if (std::find(states.begin(), states.end(), edge->state) == states.end()) states.push_back(edge->state);
+    for (size_t state : states) {
+      std::vector<const ArcEdge*> own;
+      for (const ArcEdge* edge : list)
+        if (edge->state == state) own.push_back(edge);
+      if (own.front()->when.empty()) continue;
+      VariationGroup group = base(own.front()->positive);
+      group.when = own.front()->when;
+      group.sdf_cond = own.front()->sdf_cond;
+      for (bool rise : {true, false}) add_edge_tables(group, first.grid, rise, own);
+      variation.groups.push_back(group);
+    }
+    for (bool positive : {true, false}) {
+      std::vector<const ArcEdge*> sense;
+      for (const ArcEdge* edge : list)
+        if (edge->positive == positive) sense.push_back(edge);
+      if (sense.empty()) continue;
+      VariationGroup group = base(positive);
+      for (bool rise : {true, false}) add_edge_tables(group, first.grid, rise, sense);
+      variation.groups.push_back(group);
+    }
+  }
+  return variation;
 }
 
 }  // namespace idelcalc::variation

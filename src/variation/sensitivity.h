@@ -11,6 +11,7 @@
 #include "variation/combine.h"
 #include "variation/device_sigma.h"
 #include "variation/shift.h"
+#include "variation/variation_tables.h"
 
 namespace idelcalc::variation {
 
@@ -94,8 +95,8 @@ struct SensitivityOptions {
   PointSet points = PointSet::grid;
   bool gate_source = false;         // also run the gate-source route at the five named points
   std::vector<std::string> arcs;    // CELL:INPUT to run; empty runs every arc of the cells
-  double step_scale = 0.1;          // against the tables' time steps
-  int deck_transients = 400;        // the most transients one deck holds, whole points at a time
+  double step_scale = 0.3;          // against the tables' time steps
+  int deck_transients = 1000;       // the most transients one deck holds, whole points at a time
   std::string decks_folder;
 
   // the written library of a named run, whose sigma grids place the unseen point and judge it
@@ -144,7 +145,13 @@ class Sensitivity {
 const liberty::TimingGroup& written_group(const liberty::Library& library, const ArcEdge& edge);
 
 // the quantity of an edge's independent sigma of delay or of slew
-liberty::Quantity sigma_quantity(bool output_rise, bool slew);
+liberty::Quantity sigma_table_quantity(bool output_rise, bool slew);
+
+// the variation tables of one cell from the figures of all its arc edges: a conditional group per side
+// state and a default group per sense, whose every point takes the figures of the state of that sense
+// with the largest nominal delay there, the first on a tie. Every edge of the cell must have run
+// without failure on the same sigma grid as the other edges of its arc.
+CellVariation cell_variation_of(const std::vector<ArcEdge>& edges, const std::string& cell);
 
 // whether CELL:INPUT names the arc; an empty list takes every arc
 bool arc_selected(const std::vector<std::string>& arcs, const std::string& cell, const std::string& input);

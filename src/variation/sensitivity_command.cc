@@ -168,7 +168,7 @@ int sensitivity_command(const SensitivityCommandOptions& options) {
       for (const auto& figures : edge.points) {
         if (figures.point.name.empty() || figures.point.name == "unseen") continue;
         for (bool slew : {false, true}) {
-          liberty::Quantity quantity = sigma_quantity(edge.output_rise, slew);
+          liberty::Quantity quantity = sigma_table_quantity(edge.output_rise, slew);
           const liberty::Table* written = group.table(quantity);
           std::optional<double> value;
           if (written) value = value_at_index(*written, figures.point.slew, figures.point.load);
@@ -185,13 +185,51 @@ int sensitivity_command(const SensitivityCommandOptions& options) {
     }
   }
 
+  // a grid run writes every cell whose edges all ran and held at the unseen point; the file of a cell
+  // that missed is removed, so that the merge leaves its tables out
+  std::vector<std::string> left_out;
+  if (options.method.points == PointSet::grid && !options.out.empty()) {
+    for (const auto& cell : cells) {
+      std::string reason;
+      for (const auto& edge : edges) {
+        if (edge.cell != cell || !reason.empty()) continue;
+        if (!edge.failure.empty()) reason = edge.label() + " failed";
+        for (size_t k = 0; k < edge.unseen.size() && reason.empty(); ++k)
+          if (!edge.unseen[k].holds)
+            reason = edge.label() + (k ? " slew" : " delay") + " sigma at the unseen point " +
+                     format("%.4f ps", edge.unseen[k].simulated * 1e12) + ", interpolated " +
+                     format("%.4f ps", edge.unseen[k].interpolated * 1e12) + " after " + std::to_string(edge.rounds) +
+                     " rounds of points gained";
+      }
+      fs::path path = fs::path(options.out) / variation_file_name(cell);
+      if (!reason.empty()) {
+        std::error_code ignored;
+        fs::remove(path, ignored);
+        left_out.push_back("idelcalc:sensitivity:" + kit.name + "/" + cell + "  " + reason);
+        continue;
+      }
+      std::string written = write_variation(options.out, corner, cell_variation_of(edges, cell), options.written_by);
+      std::cout << cell << ": variation tables written to " << written << "\n";
+    }
+  }
+  if (!options.report.empty()) {
+    if (options.method.points != PointSet::grid) throw std::runtime_error("--report needs a grid run");
+    write_text(options.report, sensitivity_report(kit, corner, edges, sensitivity.counts(), runner.counts(), options,
+                                                  std::chrono::duration<double>(std::chrono::steady_clock::now() - started).count()));
+    std::cout << "report written to " << options.report << "\n";
+  }
+
   // per-cell results, in full
   if (!options.results.empty()) {
     std::map<std::string, nlohmann::json> per_cell;
     for (const auto& edge : edges) {
       nlohmann::json entry = {{"input", edge.input},   {"output", edge.output},   {"when", edge.when},
                               {"sdf_cond", edge.sdf_cond}, {"positive", edge.positive}, {"edge", edge.output_rise ? "rise" : "fall"},
-                              {"grid", {{"slews", edge.grid.slews}, {"loads", edge.grid.loads}}}};
+                              {"grid", {{"slews", edge.grid.slews}, {"loads", edge.grid.loads}}},
+                              {"kit_grid", {{"slews", edge.kit_grid.slews}, {"loads", edge.kit_grid.loads}}},
+                              {"rounds", edge.rounds}};
+      for (const auto& check : edge.unseen)
+        entry["unseen"].push_back({{"simulated", check.simulated}, {"interpolated", check.interpolated}, {"holds", check.holds}});
       for (const auto& device : edge.devices)
         entry["devices"].push_back({{"name", device.name}, {"kind", device.kind}, {"channel", std::string(1, device.channel)},
                                     {"sigma", device.sigma}});
@@ -222,6 +260,7 @@ int sensitivity_command(const SensitivityCommandOptions& options) {
   if (library)
     std::cout << "read-back: " << read_back_judged - read_back_missed << " of " << read_back_judged
               << " named-point sigmas within 0.1 % of " << options.library << "\n";
+  for (const auto& row : left_out) std::cout << "left out of the library: " << row << "\n";
   bool pass = failed == 0 && unseen_missed == 0 && read_back_missed == 0;
   std::cout << "sensitivity " << kit.name << ": " << failed << " arc edges failed: " << (pass ? "pass" : "FAIL") << "\n";
   return pass ? 0 : 1;

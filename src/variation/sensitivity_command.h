@@ -24,6 +24,7 @@ struct SensitivityCommandOptions {
   std::string report;   // markdown report, grid runs only
   std::string commit;   // for the report
   std::string command;  // as typed, for the report
+  std::string written_by;  // the arguments that shape the variation files, for their comment
   std::string cache_folder = "build/cache";
   std::string run_folder = "build/run";
   int jobs = 1;
@@ -48,6 +49,11 @@ EdgeSummary summarise(const ArcEdge& edge);
 std::optional<double> value_at_index(const liberty::Table& table, double slew, double load);
 
 bool read_back_holds(double written, double deck);
+
+// the markdown report of a grid run
+std::string sensitivity_report(const kits::Kit& kit, const kits::Corner& corner, const std::vector<ArcEdge>& edges,
+                               const SensitivityCounts& counts, const spice::RunnerCounts& runs,
+                               const SensitivityCommandOptions& options, double wall_seconds);
 
 int sensitivity_command(const SensitivityCommandOptions& options);
 

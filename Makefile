@@ -109,6 +109,37 @@ fault-nor4_2:
 clean:
 	rm -rf $(BUILD)
 
+# every arc of both kits at every kit grid point, through delvto, with the gate-source route at the five
+# named points: the committed variation files beside the cell files, and the kit reports
+SENSITIVITY_COMMIT = $$(git rev-parse --short HEAD)$$(test -z "$$(git status --porcelain -- src kits decks)" || echo ', with uncommitted changes')
+.PHONY: sensitivity sensitivity-ci
+sensitivity: build
+	status=0; start=$$(date +%s); \
+	$(IDELCALC) sensitivity --kit kits/sky130.toml --corner $(SKY130_CORNER) --points grid --gate-source -j $(JOBS) \
+	  --out lib/sky130/$(SKY130_CORNER) --results $(BUILD)/sensitivity/sky130 --report reports/release2_sky130.md \
+	  --commit "$(SENSITIVITY_COMMIT)" --cache $(CACHE) --run $(BUILD)/run/sensitivity --quiet || status=1; \
+	$(IDELCALC) sensitivity --kit kits/sg13g2.toml --corner $(SG13G2_CORNER) --points grid --gate-source -j $(JOBS) \
+	  --out lib/sg13g2/$(SG13G2_CORNER) --results $(BUILD)/sensitivity/sg13g2 --report reports/release2_sg13g2.md \
+	  --commit "$(SENSITIVITY_COMMIT)" --cache $(CACHE) --run $(BUILD)/run/sensitivity --quiet || status=1; \
+	echo "sensitivity: both kits at -j $(JOBS) in $$(( $$(date +%s) - start )) s wall"; \
+	$(MAKE) merge && exit $$status
+
+# the five named points and the unseen point of a fixed list of arcs that covers every cell of the CI
+# sample, read back from the merged libraries' variation tables; nor4_2's A and D arcs both run, so
+# that exchanged arcs show
+SENSITIVITY_CI_SKY130 := sky130_fd_sc_hd__inv_8:A sky130_fd_sc_hd__nor4_2:A sky130_fd_sc_hd__nor4_2:D
+SENSITIVITY_CI_SG13G2 := sg13g2_nor3_1:A sg13g2_buf_8:A
+sensitivity-ci: build
+	$(MAKE) merge
+	status=0; \
+	$(IDELCALC) sensitivity --kit kits/sky130.toml --corner $(SKY130_CORNER) --points named --library $(SKY130_LIB) \
+	  $(foreach arc,$(SENSITIVITY_CI_SKY130),--cell $(firstword $(subst :, ,$(arc))) --arc $(arc)) \
+	  -j $(JOBS) --cache $(CACHE) --run $(BUILD)/run/sensitivity --quiet || status=1; \
+	$(IDELCALC) sensitivity --kit kits/sg13g2.toml --corner $(SG13G2_CORNER) --points named --library $(SG13G2_LIB) \
+	  $(foreach arc,$(SENSITIVITY_CI_SG13G2),--cell $(firstword $(subst :, ,$(arc))) --arc $(arc)) \
+	  -j $(JOBS) --cache $(CACHE) --run $(BUILD)/run/sensitivity --quiet || status=1; \
+	exit $$status
+
 # the calculator's Liberty read and OpenSTA's read_liberty on the kit's sky130_fd_sc_hd library,
 # five runs each, taken in turn
 BENCH_LIBERTY ?= $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib

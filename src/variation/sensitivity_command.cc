@@ -3,6 +3,7 @@
 #include <nlohmann/json.hpp>
 #include <unistd.h>
 
+#include <algorithm>
 #include <chrono>
 #include <cmath>
 #include <cstdio>
@@ -111,7 +112,16 @@ int sensitivity_command(const SensitivityCommandOptions& options) {
   auto started = std::chrono::steady_clock::now();
   kits::Kit kit = kits::load_kit(options.kit);
   const kits::Corner& corner = kit.corner(options.corner);
-  std::vector<std::string> cells = options.cells.empty() ? kit.cells : options.cells;
+  std::vector<std::string> cells;
+  for (const auto& cell : options.cells.empty() ? kit.cells : options.cells)
+    if (std::find(cells.begin(), cells.end(), cell) == cells.end()) cells.push_back(cell);
+
+  // an output folder that cannot be made is found before the first deck
+  if (!options.out.empty()) {
+    std::error_code error;
+    fs::create_directories(options.out, error);
+    if (error) throw std::runtime_error("--out " + options.out + ": cannot create the folder: " + error.message());
+  }
 
   spice::RunnerOptions runner_options;
   runner_options.cache_folder = options.cache_folder;

@@ -150,7 +150,14 @@ No choice of the constant current brings the pfet_hvt within 2 %. With ``--curre
 each pair, at δ = +10 mV), its ``delvto`` shift lies between 8.39 and 9.29 mV, while the nfet's lies
 between 10.09 and 10.19 mV. A sweep in 0.25 mV steps (``--step 0.25mV``) gives the same shifts to
 1 µV. The ``delvto`` route of sky130 p-channel devices therefore does not meet the DC rule, and the
-pfet_hvt stands on the pending list with its measured shifts. The sg13g2 PSP devices follow the gate source within
+pfet_hvt stands on the pending list with its measured shifts. The decks keep ``delvto`` for this device all the
+same. The kit's own mismatch draw acts through ``delvto``, and the sigma the product uses is the spread
+of that draw (the device-sigma section), so a shift through ``delvto`` moves the device exactly as a
+one-sigma draw of the kit's mismatch model does, mobility term included. Scaling the pfet_hvt's shift
+by 1 / 0.926 to meet the DC rule would put about 8 % more variation on every pfet_hvt than the
+kit's own draw, and no choice of the constant current gives one scale (the shifts above span 8.39 to
+9.29 mV). The DC rule is therefore a property of the kit's BSIM4 pfet_hvt that the method does not
+change, and its row stays on the pending list. The sg13g2 PSP devices follow the gate source within
 0.5 % at DC and 1 % in delay.
 
 Tests: a zero shift after a shift reproduces the nominal delay to the last digit on both kits and
@@ -195,6 +202,66 @@ from the kit, the device kind and the size. It is set by ``.options seed``, whic
 ``rndseed`` before the deck's parameters are drawn; a ``set rndseed`` in the control section would
 come after the draws.
 
+Sensitivity
+-----------
+
+``idelcalc sensitivity`` runs the method of the architecture on every arc, side state and output edge
+of the cells (``src/variation/sensitivity.*``, ``combine.*``). The devices are every MOS transistor of
+the cell, each with the sigma that the device-sigma section gives its size. One deck holds the
+nominal run and, for each device i, a run at +σ_i and one at −σ_i, each over the same points of one
+arc edge. The deck is the arc deck of the tables with every device set by ``alter`` before each run,
+so nominal and shifted runs share one ngspice process. A deck holds whole points up to 1,000
+transients, so a cell with many devices spreads an edge over several decks. A deck with a missing
+measure runs again with the tables' longer settling time, up to the kit's number of reruns, and a
+deck that fails, or whose delvto nominals cannot be read, fails its edge with the deck kept.
+
+Per point and for the delay and the written output slew alike, Δ_i = (d(+σ_i) − d(−σ_i)) / 2 and the
+second-order shift is (d(+σ_i) + d(−σ_i)) / 2 − d_0. The independent sigma is the root-sum-square of
+the Δ_i, and the correlated sigma is the magnitude of their sum. Because every run moves the
+algebraic threshold, a common upward shift raises each n-channel threshold magnitude and lowers each
+p-channel one, which is the sign rule of the paper's section 2. μ is d_0 plus the sum of the
+second-order shifts, a true mean (the paper's equation 1 omits the division by n). 3σ/μ is taken only
+where μ is at least 10 ps. The report gives per arc the worse of rise and fall at the middle of the
+kit grid, and the largest over every point and both edges.
+
+The variation file of a cell holds the independent sigma of delay and slew and the mean shift μ − d_0
+of the delay for every timing group of its NLDM file. A conditional group takes its side state's
+figures. A default group takes, at every point and for each edge, the figures of the state of its
+sense with the largest nominal delay there, the first on a tie, as its NLDM tables do.
+
+Points between grid points
+^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+Each arc edge is also run at its unseen point, the midpoints of the intervals just above the middle
+index of both axes, and the interpolated independent sigma of delay and of slew must lie within 5 %
+or 0.2 ps of the deck's. Where any edge of an arc misses, the unseen point's slew and load join that
+arc's sigma grid, the new grid lines are simulated for every edge of the arc, and the unseen point of
+the new grid is judged, for at most the kit's ``refinement_rounds`` (3). The slew sigma is where this
+happens: it passes through zero where the output slew stops following the input slew, and the root
+of a sum of squares bends sharply there. An arc that still misses after the last round leaves its
+cell's variation file out of the written library, and the cell stands on ``signoff/pending`` as
+``idelcalc:sensitivity:KIT/CELL`` with its measured figures. The unseen check itself is an accuracy
+gate, so a row of its own (``idelcalc:unseen:...``) fails ``make pending``, as do ``read-back`` and
+``pocv`` rows.
+
+Runs
+^^^^
+
+``make sensitivity`` runs every arc of both kits at every kit grid point and writes the variation
+files into ``lib/``, the per-cell results in JSON into ``build/sensitivity/`` and the reports
+``reports/release2_sky130.md`` and ``reports/release2_sg13g2.md``, then merges the libraries. It also
+runs the gate-source route at the five named points of every arc edge, and the reports give its
+independent sigma beside the ``delvto`` one. The command prints the counts of arc edges, points,
+decks, transients and model loads.
+
+``make sensitivity-ci`` runs the five named points (the four corners of the kit grid and its middle)
+and the unseen point of a fixed list of arcs: sky130 inv_8 A, nor4_2 A and nor4_2 D, and sg13g2
+nor3_1 A and buf_8 A, which cover every cell of the CI sample. Both nor4_2 arcs run so that exchanged
+arcs show. Each named sigma of delay and slew is read back from the merged library by cell, output
+pin, related pin, sense and ``when`` and by its index values, and must lie within 0.1 % of the deck's.
+The unseen point of the written sigma grid is judged against the written table. A missing table, a
+named point that is not on the written index, or a miss fails the target.
+
 Monte Carlo draws
 -----------------
 
@@ -234,8 +301,9 @@ beside the cell's NLDM file in ``lib/<kit>/<corner>/``. The file holds the NLDM 
 from the kit and corner in the same way), one ``lu_table_template`` per grid, named like the NLDM
 templates, and the cell with its output pins only. Each timing group carries the ``related_pin``,
 ``timing_sense``, ``timing_type``, ``when`` and ``sdf_cond`` of the NLDM group it belongs to, the
-default group without ``when``, and per output edge the tables below. They lie on the kit's own index
-grid with ``index_1`` the input slew and ``index_2`` the load, in the library's units (1 ns and 1 pF).
+default group without ``when``, and per output edge the tables below. They lie on the arc's sigma
+grid (the kit's own index grid with the points gained between grid points) with ``index_1`` the input
+slew and ``index_2`` the load, in the library's units (1 ns and 1 pF).
 
 .. list-table::
    :header-rows: 1

@@ -43,7 +43,8 @@ std::vector<PendingRow> read_pending(const std::string& path) {
 
 std::vector<PendingRow> accuracy_rows(const std::vector<PendingRow>& rows) {
   static const std::set<std::string> gates = {"arcs", "reference", "calculator", "chains",
-                                              "sigma", "montecarlo", "timestep", "device-sigma"};
+                                              "sigma", "montecarlo", "timestep", "device-sigma",
+                                              "unseen", "read-back", "pocv"};
   std::vector<PendingRow> out;
   for (const auto& row : rows) {
     size_t first = row.key.find(':');

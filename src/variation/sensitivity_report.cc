@@ -68,7 +68,8 @@ std::string sensitivity_report(const kits::Kit& kit, const kits::Corner& corner,
       << ", with time steps " << format("%g", options.method.step_scale) << " times those of the tables. The run held "
       << counts.arc_edges << " arc edges, " << counts.points << " points, " << counts.decks << " decks, "
       << counts.transients << " transients and " << runs.processes << " model loads (" << runs.cache_hits
-      << " decks from the cache). ngspice took " << format("%.0f", runs.cpu_seconds) << " s, and the run "
+      << " decks from the cache). ngspice's own time for these decks is " << format("%.0f", runs.cpu_seconds)
+      << " s, counted from the cache entry where a deck came from the cache, and this run took "
       << format("%.0f", wall_seconds) << " s of wall time at -j " << options.jobs << ".\n\n";
 
   int failed = 0;
@@ -85,10 +86,11 @@ std::string sensitivity_report(const kits::Kit& kit, const kits::Corner& corner,
       << "The ratios are of delay. The first two columns are at the middle of the kit grid (the middle index of both "
          "axes), for the worse of rise and fall by the independent ratio; the next two are the largest over every grid "
          "point and both edges. The largest contributor is the device of the largest |Δ_i| at the middle point of the "
-         "worse edge, with its share of the independent variance. The gate-source column gives, at the middle point, "
-         "the independent sigma through gate sources over that through `delvto`, rise then fall.\n\n"
+         "worse edge, with its share of the independent variance. The last column gives the independent sigma of delay "
+         "at the middle point through `delvto` and through gate sources in series with the gates (the specification's "
+         "own model of a shift), rise and then fall.\n\n"
       << "| Cell | Arc | When | Worse edge | 3σ/μ independent | 3σ/μ correlated | Largest independent | Largest "
-         "correlated | Largest contributor | Mean shift (ps) | Gate source / delvto |\n"
+         "correlated | Largest contributor | Mean shift (ps) | σ by delvto and by gate source (ps) |\n"
       << "|---|---|---|---|---|---|---|---|---|---|---|\n";
   struct Ranked {
     std::string name;
@@ -102,11 +104,11 @@ std::string sensitivity_report(const kits::Kit& kit, const kits::Corner& corner,
     const ArcEdge& worse_edge = middle.which == 1 ? *row.fall : *row.rise;
     const EdgeSummary& worse = middle.which == 1 ? fall : rise;
     std::optional<double> correlated = middle.which == 1 ? fall.middle_correlated : rise.middle_correlated;
-    auto gate_ratio = [](const ArcEdge& edge) {
+    auto gate_figures = [](const ArcEdge& edge) {
       const PointFigures* gate = edge.find("middle", true);
       const PointFigures* delvto = edge.find("middle");
-      if (!gate || !delvto || delvto->delay.independent == 0) return std::string("not run");
-      return format("%.3f", gate->delay.independent / delvto->delay.independent);
+      if (!gate || !delvto) return std::string("not run");
+      return format("%.3f", delvto->delay.independent * 1e12) + " and " + format("%.3f", gate->delay.independent * 1e12);
     };
     std::string arc = row.rise->input + " to " + row.rise->output;
     out << "| " << cell_name(kit, row.rise->cell) << " | " << arc << " | "
@@ -117,7 +119,7 @@ std::string sensitivity_report(const kits::Kit& kit, const kits::Corner& corner,
         << percent(worse_of(rise.largest_correlated, fall.largest_correlated).ratio) << " | "
         << worse_edge.devices[worse.contributor].name << " (" << worse_edge.devices[worse.contributor].kind << ", "
         << format("%.0f %%", worse.contributor_share * 100) << ") | " << format("%+.3f", worse.mean_shift * 1e12)
-        << " | " << gate_ratio(*row.rise) << ", " << gate_ratio(*row.fall) << " |\n";
+        << " | " << gate_figures(*row.rise) << "; " << gate_figures(*row.fall) << " |\n";
     if (middle.ratio)
       ranked.push_back({cell_name(kit, row.rise->cell) + " " + arc + (row.rise->when.empty() ? "" : " when " + row.rise->when) +
                             (worse_edge.output_rise ? " rise" : " fall"),

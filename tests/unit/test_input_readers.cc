@@ -70,6 +70,22 @@ TEST(PendingReasons, DeviceSigmaRowIsAnAccuracyRow) {
   EXPECT_EQ(gates[0].line, 2);
 }
 
+// the unseen point, the read-back and the POCV comparison are accuracy gates; a cell left out of the
+// written library for a miss stands by name
+TEST(PendingReasons, SensitivityGatesAreAccuracyRowsAndALeftOutCellIsNot) {
+  auto rows = parse_pending(
+      "idelcalc:sensitivity:sky130/sky130_fd_sc_hd__fa_1  A to SUM rise slew sigma misses at the unseen point\n"
+      "idelcalc:unseen:sky130/sky130_fd_sc_hd__fa_1  misses 5 %\n"
+      "idelcalc:read-back:sg13g2/sg13g2_buf_8  written 1.2 ps, deck 1.3 ps\n"
+      "idelcalc:pocv:sky130  path sigma off by 3 %\n",
+      "pending");
+  auto gates = accuracy_rows(rows);
+  ASSERT_EQ(gates.size(), 3u);
+  EXPECT_EQ(gates[0].line, 2);
+  EXPECT_EQ(gates[1].line, 3);
+  EXPECT_EQ(gates[2].line, 4);
+}
+
 // the kit description needs PDK_ROOT and says so when it is missing
 
 TEST(KitPaths, MissingPdkRootFailsWithItsName) {

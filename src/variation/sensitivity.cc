@@ -36,8 +36,9 @@ std::vector<NamedPoint> grid_points(const kits::Grid& grid) {
   for (double slew : grid.slews)
     for (double load : grid.loads) {
       NamedPoint point{"", slew, load};
+      // on two points an axis has its middle at its last index, and the middle keeps its own name
       for (const auto& candidate : named)
-        if (candidate.slew == slew && candidate.load == load) point.name = candidate.name;
+        if (point.name.empty() && candidate.slew == slew && candidate.load == load) point.name = candidate.name;
       points.push_back(point);
     }
   return points;

@@ -1,0 +1,740 @@
+#include <gtest/gtest.h>
+
+#include <algorithm>
+#include <cmath>
+#include <cstdio>
+#include <optional>
+#include <stdexcept>
+#include <string>
+#include <vector>
+
+#include "characterise/characteriser.h"
+#include "nokit_bench.h"
+#include "spice/measure.h"
+#include "testfiles.h"
+#include "variation/combine.h"
+#include "variation/sensitivity.h"
+#include "variation/sensitivity_command.h"
+#include "variation/shift.h"
+#include "variation/shift_check.h"
+
+using namespace idelcalc;
+using namespace idelcalc::variation;
+
+namespace {
+
+constexpr double ps = 1e-12;
+constexpr double ff = 1e-15;
+
+template <typename Call>
+std::string error_of(Call call) {
+  try {
+    call();
+  } catch (const std::exception& error) {
+    return error.what();
+  }
+  return "";
+}
+
+bool has(const std::string& text, const std::string& part) { return text.find(part) != std::string::npos; }
+
+}  // namespace
+
+// combination of the one-sigma runs
+
+// three devices with Delta +2, -1 and +0.5 ps and second-order shifts +0.3, -0.1 and +0.05 ps about
+// a nominal of 30 ps, so that each run is nominal + second +/- Delta
+TEST(SensitivityCombine, ThreeDevicesAgainstTheHandFigures) {
+  std::vector<DeviceRuns> runs = {{'n', 32.3 * ps, 28.3 * ps}, {'p', 28.9 * ps, 30.9 * ps}, {'n', 30.55 * ps, 29.55 * ps}};
+  Combination combination = combine(30 * ps, runs);
+  ASSERT_EQ(combination.deltas.size(), 3u);
+  ASSERT_EQ(combination.seconds.size(), 3u);
+  EXPECT_NEAR(combination.deltas[0], 2 * ps, 1e-18);
+  EXPECT_NEAR(combination.deltas[1], -1 * ps, 1e-18);
+  EXPECT_NEAR(combination.deltas[2], 0.5 * ps, 1e-18);
+  EXPECT_NEAR(combination.seconds[0], 0.3 * ps, 1e-18);
+  EXPECT_NEAR(combination.seconds[1], -0.1 * ps, 1e-18);
+  EXPECT_NEAR(combination.seconds[2], 0.05 * ps, 1e-18);
+  EXPECT_EQ(combination.nominal, 30 * ps);
+
+  // sqrt(4 + 1 + 0.25), |2 - 1 + 0.5| and 2 + 1 + 0.5 all differ
+  double independent = std::sqrt(5.25) * ps, correlated = 1.5 * ps, magnitudes = 3.5 * ps;
+  EXPECT_NEAR(combination.independent, independent, 1e-18);
+  EXPECT_NEAR(combination.correlated, correlated, 1e-18);
+  EXPECT_GT(std::fabs(combination.independent - magnitudes), 1 * ps);
+  EXPECT_GT(std::fabs(combination.correlated - magnitudes), 1 * ps);
+  EXPECT_GT(std::fabs(combination.independent - combination.correlated), 0.7 * ps);
+
+  // 30 + 0.3 - 0.1 + 0.05
+  EXPECT_NEAR(combination.mean, 30.25 * ps, 1e-18);
+}
+
+TEST(SensitivityCombine, NoNumberOrNoDeviceThrows) {
+  std::vector<DeviceRuns> good = {{'n', 32 * ps, 28 * ps}, {'p', 29 * ps, 31 * ps}};
+  EXPECT_NO_THROW(combine(30 * ps, good));
+  EXPECT_THROW(combine(30 * ps, {}), std::invalid_argument);
+  EXPECT_THROW(combine(NAN, good), std::invalid_argument);
+  for (int device = 0; device < 2; ++device)
+    for (bool plus : {true, false}) {
+      std::vector<DeviceRuns> broken = good;
+      (plus ? broken[device].plus : broken[device].minus) = NAN;
+      EXPECT_THROW(combine(30 * ps, broken), std::invalid_argument) << device << (plus ? " plus" : " minus");
+    }
+  std::vector<DeviceRuns> infinite = good;
+  infinite[1].minus = INFINITY;
+  EXPECT_THROW(combine(30 * ps, infinite), std::invalid_argument);
+  std::vector<DeviceRuns> channel = good;
+  channel[0].channel = 'x';
+  EXPECT_THROW(combine(30 * ps, channel), std::invalid_argument);
+}
+
+// ratios and picks
+
+TEST(SensitivityCombine, SpreadRatioNeedsAMeanOfTenPicoseconds) {
+  EXPECT_FALSE(spread_ratio(1 * ps, 9.999 * ps));
+  ASSERT_TRUE(spread_ratio(1 * ps, 10 * ps));
+  EXPECT_NEAR(*spread_ratio(1 * ps, 10 * ps), 0.3, 1e-12);
+  EXPECT_NEAR(*spread_ratio(2 * ps, 40 * ps), 0.15, 1e-12);
+  EXPECT_FALSE(spread_ratio(1 * ps, -20 * ps));
+  EXPECT_THROW(spread_ratio(NAN, 20 * ps), std::invalid_argument);
+  EXPECT_THROW(spread_ratio(1 * ps, NAN), std::invalid_argument);
+}
+
+TEST(SensitivityCombine, WorseOfInBothOrdersAndWithASideMissing) {
+  Worse second = worse_of(0.1, 0.2);
+  EXPECT_EQ(second.which, 1);
+  EXPECT_EQ(*second.ratio, 0.2);
+  Worse first = worse_of(0.2, 0.1);
+  EXPECT_EQ(first.which, 0);
+  EXPECT_EQ(*first.ratio, 0.2);
+
+  Worse only_second = worse_of(std::nullopt, 0.1);
+  EXPECT_EQ(only_second.which, 1);
+  EXPECT_EQ(*only_second.ratio, 0.1);
+  Worse only_first = worse_of(0.1, std::nullopt);
+  EXPECT_EQ(only_first.which, 0);
+  EXPECT_EQ(*only_first.ratio, 0.1);
+  Worse neither = worse_of(std::nullopt, std::nullopt);
+  EXPECT_EQ(neither.which, -1);
+  EXPECT_FALSE(neither.ratio);
+
+  EXPECT_EQ(worse_of(0.1, 0.1).which, 0);
+}
+
+TEST(SensitivityCombine, LargestContributorByMagnitudeInBothOrders) {
+  EXPECT_EQ(largest_contributor({1 * ps, -3 * ps, 2 * ps}), 1u);
+  EXPECT_EQ(largest_contributor({-3 * ps, 1 * ps, 2 * ps}), 0u);
+  EXPECT_EQ(largest_contributor({2 * ps, -3 * ps}), 1u);
+  EXPECT_EQ(largest_contributor({-3 * ps, 2 * ps}), 0u);
+  EXPECT_EQ(largest_contributor({-2 * ps, 3 * ps}), 1u);
+  EXPECT_EQ(largest_contributor({3 * ps, -2 * ps}), 0u);
+
+  // a tie goes to the first, whatever the signs
+  EXPECT_EQ(largest_contributor({1 * ps, 2 * ps, -2 * ps}), 1u);
+  EXPECT_EQ(largest_contributor({1 * ps, -2 * ps, 2 * ps}), 1u);
+  EXPECT_THROW(largest_contributor({}), std::invalid_argument);
+}
+
+// the unseen point and the read-back
+
+namespace {
+
+liberty::Table flat(double value) {
+  return liberty::Table::on_grid({10 * ps, 170 * ps}, {1 * ff, 17 * ff}, {value, value, value, value});
+}
+
+const NamedPoint between{"unseen", 90 * ps, 9 * ff};
+
+}  // namespace
+
+// at 10 ps the 5 % bound (0.5 ps) is above the floor
+TEST(SensitivityUnseen, FivePercentJustInsideAndJustPast) {
+  for (double interpolated : {10.49, 9.51}) EXPECT_TRUE(check_unseen(flat(interpolated * ps), between, 10 * ps).holds) << interpolated;
+  for (double interpolated : {10.51, 9.49}) EXPECT_FALSE(check_unseen(flat(interpolated * ps), between, 10 * ps).holds) << interpolated;
+  UnseenCheck check = check_unseen(flat(10.49 * ps), between, 10 * ps);
+  EXPECT_NEAR(check.interpolated, 10.49 * ps, 1e-24);
+  EXPECT_EQ(check.simulated, 10 * ps);
+}
+
+// at 2 ps the floor of 0.2 ps is above 5 % (0.1 ps)
+TEST(SensitivityUnseen, FloorJustInsideAndJustPast) {
+  for (double interpolated : {2.19, 1.81}) EXPECT_TRUE(check_unseen(flat(interpolated * ps), between, 2 * ps).holds) << interpolated;
+  for (double interpolated : {2.21, 1.79}) EXPECT_FALSE(check_unseen(flat(interpolated * ps), between, 2 * ps).holds) << interpolated;
+}
+
+TEST(SensitivityUnseen, NoNumberThrows) {
+  EXPECT_THROW(check_unseen(flat(2 * ps), between, NAN), std::runtime_error);
+  EXPECT_THROW(check_unseen(flat(NAN), between, 2 * ps), std::runtime_error);
+}
+
+TEST(SensitivityReadBack, TenthOfAPercentJustInsideAndJustPast) {
+  EXPECT_TRUE(read_back_holds(5.0049 * ps, 5 * ps));
+  EXPECT_TRUE(read_back_holds(4.9951 * ps, 5 * ps));
+  EXPECT_FALSE(read_back_holds(5.0051 * ps, 5 * ps));
+  EXPECT_FALSE(read_back_holds(4.9949 * ps, 5 * ps));
+  EXPECT_FALSE(read_back_holds(NAN, 5 * ps));
+  EXPECT_FALSE(read_back_holds(5 * ps, NAN));
+}
+
+namespace {
+
+// 3 x 3 on slew then load, value 100 i + j at index (i, j)
+liberty::Table indexed() {
+  std::vector<double> values;
+  for (int i = 0; i < 3; ++i)
+    for (int j = 0; j < 3; ++j) values.push_back(100 * i + j);
+  return liberty::Table::on_grid({10 * ps, 30 * ps, 70 * ps}, {1 * ff, 3 * ff, 8 * ff}, values);
+}
+
+}  // namespace
+
+TEST(SensitivityReadBack, ValueAtIndexFindsThePointByItsValues) {
+  liberty::Table table = indexed();
+  EXPECT_EQ(value_at_index(table, 30 * ps, 8 * ff), 102);
+  EXPECT_EQ(value_at_index(table, 70 * ps, 1 * ff), 200);
+  EXPECT_EQ(value_at_index(table, 30 * ps * (1 + 5e-7), 8 * ff), 102);
+  EXPECT_FALSE(value_at_index(table, 30 * ps * (1 + 2e-6), 8 * ff));
+  EXPECT_FALSE(value_at_index(table, 50 * ps, 8 * ff));
+  EXPECT_FALSE(value_at_index(table, 30 * ps, 5 * ff));
+
+  // load first: the axes are read by their variable, not their place
+  liberty::Table transposed;
+  transposed.axes = {{liberty::Variable::load, {1 * ff, 3 * ff, 8 * ff}}, {liberty::Variable::input_slew, {10 * ps, 30 * ps, 70 * ps}}};
+  for (int j = 0; j < 3; ++j)
+    for (int i = 0; i < 3; ++i) transposed.values.push_back(100 * i + j);
+  EXPECT_EQ(value_at_index(transposed, 30 * ps, 8 * ff), 102);
+  EXPECT_EQ(value_at_index(transposed, 70 * ps, 1 * ff), 200);
+
+  liberty::Table one_axis;
+  one_axis.axes = {{liberty::Variable::input_slew, {10 * ps, 30 * ps}}};
+  one_axis.values = {1, 2};
+  EXPECT_FALSE(value_at_index(one_axis, 10 * ps, 1 * ff));
+}
+
+// named points
+
+namespace {
+
+const kits::Grid seven{{5 * ps, 10 * ps, 20 * ps, 40 * ps, 80 * ps, 160 * ps, 320 * ps},
+                       {1 * ff, 2 * ff, 4 * ff, 8 * ff, 16 * ff, 32 * ff, 64 * ff}};
+const kits::Grid two{{10 * ps, 170 * ps}, {1 * ff, 17 * ff}};
+
+void expect_point(const NamedPoint& point, const std::string& name, double slew, double load) {
+  EXPECT_EQ(point.name, name);
+  EXPECT_DOUBLE_EQ(point.slew, slew) << name;
+  EXPECT_DOUBLE_EQ(point.load, load) << name;
+}
+
+}  // namespace
+
+TEST(SensitivityPoints, NamedAndUnseenOnASevenBySevenGrid) {
+  auto named = named_points(seven);
+  ASSERT_EQ(named.size(), 5u);
+  expect_point(named[0], "first slew, first load", 5 * ps, 1 * ff);
+  expect_point(named[1], "first slew, last load", 5 * ps, 64 * ff);
+  expect_point(named[2], "middle", 40 * ps, 8 * ff);
+  expect_point(named[3], "last slew, first load", 320 * ps, 1 * ff);
+  expect_point(named[4], "last slew, last load", 320 * ps, 64 * ff);
+  expect_point(unseen_point(seven), "unseen", 60 * ps, 12 * ff);
+
+  auto grid = grid_points(seven);
+  ASSERT_EQ(grid.size(), 49u);
+  expect_point(grid[0], "first slew, first load", 5 * ps, 1 * ff);
+  expect_point(grid[1], "", 5 * ps, 2 * ff);
+  expect_point(grid[6], "first slew, last load", 5 * ps, 64 * ff);
+  expect_point(grid[7], "", 10 * ps, 1 * ff);
+  expect_point(grid[24], "middle", 40 * ps, 8 * ff);
+  expect_point(grid[42], "last slew, first load", 320 * ps, 1 * ff);
+  expect_point(grid[48], "last slew, last load", 320 * ps, 64 * ff);
+  EXPECT_EQ(std::count_if(grid.begin(), grid.end(), [](const NamedPoint& point) { return !point.name.empty(); }), 5);
+}
+
+// on two points an axis has no interval above its middle index, so the unseen point lies in the only one
+TEST(SensitivityPoints, NamedAndUnseenOnTheSmallestGrid) {
+  auto named = named_points(two);
+  ASSERT_EQ(named.size(), 5u);
+  expect_point(named[0], "first slew, first load", 10 * ps, 1 * ff);
+  expect_point(named[1], "first slew, last load", 10 * ps, 17 * ff);
+  expect_point(named[2], "middle", 170 * ps, 17 * ff);
+  expect_point(named[3], "last slew, first load", 170 * ps, 1 * ff);
+  expect_point(named[4], "last slew, last load", 170 * ps, 17 * ff);
+  expect_point(unseen_point(two), "unseen", 90 * ps, 9 * ff);
+}
+
+// the middle shares its point with the last corner there; the summary of a grid run needs it by name
+TEST(SensitivityPoints, GridPointsOfTheSmallestGridKeepTheMiddle) {
+  auto grid = grid_points(two);
+  ASSERT_EQ(grid.size(), 4u);
+  expect_point(grid[0], "first slew, first load", 10 * ps, 1 * ff);
+  expect_point(grid[1], "first slew, last load", 10 * ps, 17 * ff);
+  expect_point(grid[2], "last slew, first load", 170 * ps, 1 * ff);
+  expect_point(grid[3], "middle", 170 * ps, 17 * ff);
+}
+
+TEST(SensitivityPoints, GridOfOneSlewOrOneLoadFails) {
+  kits::Grid one_slew{{10 * ps}, {1 * ff, 17 * ff}};
+  kits::Grid one_load{{10 * ps, 170 * ps}, {1 * ff}};
+  for (const kits::Grid& grid : {one_slew, one_load}) {
+    EXPECT_THROW(named_points(grid), std::runtime_error);
+    EXPECT_THROW(unseen_point(grid), std::runtime_error);
+    EXPECT_THROW(grid_points(grid), std::runtime_error);
+  }
+}
+
+// the sigma grid of an edge
+
+namespace {
+
+PointFigures figures(const std::string& name, double slew, double load, double delay_sigma, double slew_sigma) {
+  PointFigures out;
+  out.point = {name, slew, load};
+  out.delay.independent = delay_sigma;
+  out.slew.independent = slew_sigma;
+  return out;
+}
+
+}  // namespace
+
+// slews 10, 30, 70 ps and loads 1, 3, 8 fF, every value different; the points are stored out of grid order
+TEST(SensitivityTable, SigmaTableInterpolatesOffTheGridInTheLastInterval) {
+  const double delay[3][3] = {{1.0, 1.4, 2.1}, {1.7, 2.6, 3.9}, {2.3, 3.8, 6.5}};
+  const double slew[3][3] = {{0.5, 0.9, 1.6}, {1.1, 2.0, 3.3}, {1.6, 3.1, 5.2}};
+  ArcEdge edge;
+  edge.cell = "nokit_inv";
+  edge.grid = {{10 * ps, 30 * ps, 70 * ps}, {1 * ff, 3 * ff, 8 * ff}};
+  for (int i = 2; i >= 0; --i)
+    for (int j = 0; j < 3; ++j)
+      edge.points.push_back(figures("", edge.grid.slews[i], edge.grid.loads[j], delay[i][j] * ps, slew[i][j] * ps));
+
+  liberty::Table delay_table = edge.sigma_table(false);
+  liberty::Table slew_table = edge.sigma_table(true);
+
+  // 60 ps and 4 fF: 0.75 of the last slew interval and 0.2 of the last load interval
+  // 0.25 0.8 2.6 + 0.25 0.2 3.9 + 0.75 0.8 3.8 + 0.75 0.2 6.5 = 3.97
+  EXPECT_NEAR(delay_table.lookup(60 * ps, 4 * ff), 3.97 * ps, 1e-24);
+  // 0.25 0.8 2.0 + 0.25 0.2 3.3 + 0.75 0.8 3.1 + 0.75 0.2 5.2 = 3.205
+  EXPECT_NEAR(slew_table.lookup(60 * ps, 4 * ff), 3.205 * ps, 1e-24);
+
+  // past the last index on both axes, 1.5 and 1.4 of the last intervals, as OpenSTA extrapolates:
+  // 0.2 2.6 - 0.7 3.9 - 0.6 3.8 + 2.1 6.5 = 9.16
+  EXPECT_NEAR(delay_table.lookup(90 * ps, 10 * ff), 9.16 * ps, 1e-24);
+
+  EXPECT_EQ(delay_table.at(0, 2), 2.1 * ps);
+  EXPECT_EQ(delay_table.at(2, 0), 2.3 * ps);
+
+  edge.points.pop_back();
+  EXPECT_THROW(edge.sigma_table(false), std::runtime_error);
+}
+
+// the summary of an edge
+
+namespace {
+
+PointFigures summary_point(const std::string& name, double slew, double load, double mean, double independent,
+                           double correlated) {
+  PointFigures out;
+  out.point = {name, slew, load};
+  out.delay.nominal = mean;
+  out.delay.mean = mean;
+  out.delay.deltas = {independent};
+  out.delay.independent = independent;
+  out.delay.correlated = correlated;
+  return out;
+}
+
+}  // namespace
+
+// the largest ratio skips the point whose mean is under 10 ps and the unseen point, both of which
+// hold a larger ratio; the largest independent and correlated ratios lie at different points
+TEST(SensitivitySummary, RatiosContributorAndMeanShiftInBothOrders) {
+  PointFigures middle = summary_point("middle", 40 * ps, 8 * ff, 50 * ps, 3.5 * ps, 0.5 * ps);
+  middle.delay.nominal = 49.6 * ps;
+  middle.delay.deltas = {1 * ps, -3 * ps, 1.5 * ps};
+  std::vector<PointFigures> points = {
+      summary_point("first slew, first load", 5 * ps, 1 * ff, 8 * ps, 2 * ps, 2 * ps),
+      middle,
+      summary_point("last slew, last load", 320 * ps, 64 * ff, 200 * ps, 16 * ps, 2 * ps),
+      summary_point("", 80 * ps, 16 * ff, 100 * ps, 5 * ps, 4 * ps),
+      summary_point("unseen", 60 * ps, 12 * ff, 100 * ps, 30 * ps, 30 * ps),
+  };
+  for (bool reversed : {false, true}) {
+    SCOPED_TRACE(reversed ? "reversed" : "in grid order");
+    ArcEdge edge;
+    edge.cell = "nokit_o21ai";
+    edge.points = points;
+    if (reversed) std::reverse(edge.points.begin(), edge.points.end());
+    EdgeSummary summary = summarise(edge);
+    ASSERT_TRUE(summary.middle_independent && summary.middle_correlated);
+    EXPECT_NEAR(*summary.middle_independent, 3 * 3.5 / 50, 1e-12);
+    EXPECT_NEAR(*summary.middle_correlated, 3 * 0.5 / 50, 1e-12);
+    ASSERT_TRUE(summary.largest_independent && summary.largest_correlated);
+    EXPECT_NEAR(*summary.largest_independent, 3 * 16.0 / 200, 1e-12);
+    EXPECT_EQ(summary.largest_at, "slew 320 ps, load 64 fF");
+    EXPECT_NEAR(*summary.largest_correlated, 3 * 4.0 / 100, 1e-12);
+    EXPECT_EQ(summary.contributor, 1u);
+    EXPECT_NEAR(summary.contributor_share, 9 / 12.25, 1e-12);
+    EXPECT_NEAR(summary.mean_shift, 0.4 * ps, 1e-20);
+  }
+}
+
+TEST(SensitivitySummary, NoMeanOfTenPicosecondsGivesNoRatio) {
+  ArcEdge edge;
+  edge.points = {summary_point("middle", 10 * ps, 1 * ff, 9.999 * ps, 1 * ps, 1 * ps),
+                 summary_point("", 20 * ps, 1 * ff, 5 * ps, 1 * ps, 1 * ps)};
+  EdgeSummary summary = summarise(edge);
+  EXPECT_FALSE(summary.middle_independent);
+  EXPECT_FALSE(summary.largest_independent);
+  EXPECT_FALSE(summary.largest_correlated);
+  EXPECT_EQ(summary.largest_at, "");
+}
+
+TEST(SensitivitySummary, NoMiddlePointThrows) {
+  ArcEdge edge;
+  edge.cell = "nokit_inv";
+  edge.points = {summary_point("unseen", 10 * ps, 1 * ff, 20 * ps, 1 * ps, 1 * ps)};
+  EXPECT_TRUE(has(error_of([&] { summarise(edge); }), "no figures at the middle point"));
+}
+
+// the engine on the stand-in ngspice of nokit, which moves delay and slew with each device's delvto
+
+namespace {
+
+namespace fs = std::filesystem;
+
+const std::string variation_cases = nokit::source + "/tests/cases/variation";
+
+// per mV of delvto: XN +0.2 ps and 0.01 ps per mV squared, XP -0.3 ps and 0.02 ps per mV squared
+const std::string standin_model =
+    "{\"function\": {\"y\": \"1 - a\"}, \"delay\": \"30 + 0.1 * p + 2 * c\", \"slew\": \"20 + 0.2 * p + c\", "
+    "\"capacitance\": \"2\", \"settle\": \"0\", \"shift\": {\"XN\": [0.2, 0.01], \"XP\": [-0.3, 0.02]}}";
+
+// the sigma of the made-up mismatch models at W 1 um (XN) and 2 um (XP), L 0.15 um
+const double sigma_n = 4e-3 / std::sqrt(1 * 0.15);
+const double sigma_p = 0.5 * 4e-3 / std::sqrt(2 * 0.15);
+
+struct StandIn {
+  fs::path folder;
+  kits::Kit kit;
+  spice::Runner runner;
+
+  // fault and deck set STANDIN_FAULT and STANDIN_DECK of the stand-in
+  StandIn(const std::string& name, const std::string& fault = "", const std::string& deck = "")
+      : folder(nokit::scratch("sensitivity_" + name)),
+        kit(load(folder, fault, deck)),
+        runner(spice::RunnerOptions{(folder / "cache").string(), (folder / "run").string(), 3,
+                                    variation_cases + "/ngspice_sensitivity/ngspice", true}) {}
+
+  std::vector<ArcEdge> run(PointSet points) {
+    SensitivityOptions options;
+    options.points = points;
+    options.decks_folder = nokit::source + "/decks";
+    Sensitivity sensitivity(kit, kit.corners.front(), runner, options);
+    return sensitivity.run({"nokit_inv"});
+  }
+
+ private:
+  static kits::Kit load(const fs::path& folder, const std::string& fault, const std::string& deck) {
+    using testfiles::replaced;
+    std::string models = variation_cases + "/nokit_sensitivity_models.spice";
+    std::string mismatch = "mismatch = { file = \"" + models + "\", parameter = \"delvto\", coefficient = \"nokit_mm\" }\n";
+    std::string text = nokit::description(folder / "model.json");
+    text = replaced(text, "delvto_sign = 1\n", "delvto_sign = 1\ndelvto_instance = \"Nnokit_nmos\"\n" + mismatch);
+    text = replaced(text, "delvto_sign = -1\n", "delvto_sign = -1\ndelvto_instance = \"Nnokit_pmos\"\n" + mismatch);
+    text = replaced(text, "models = [\"* the stand-in reads no models\"]\n",
+                    "models = [\"* the stand-in reads no models\"]\nmismatch_models = [\".include " + models + "\"]\n");
+    text = replaced(text, "[environment]\n",
+                    "[environment]\nSTANDIN_FAULT = \"" + fault + "\"\nSTANDIN_DECK = \"" + deck + "\"\n");
+    nokit::write(folder / "model.json", standin_model);
+    nokit::write(folder / "nokit.toml", text);
+    return kits::load_kit((folder / "nokit.toml").string());
+  }
+};
+
+const ArcEdge& edge_of(const std::vector<ArcEdge>& edges, bool output_rise) {
+  for (const auto& edge : edges)
+    if (edge.output_rise == output_rise) return edge;
+  throw std::logic_error("no such edge");
+}
+
+// the figures that the stand-in's model gives at a point, in ps
+void expect_standin_figures(const PointFigures& figures) {
+  SCOPED_TRACE(figures.point.name);
+  double mv_n = sigma_n * 1e3, mv_p = sigma_p * 1e3;
+  double slew = figures.point.slew / ps, load = figures.point.load / ff;
+
+  // the p-channel sign of -1 turns +sigma into a delvto of -sigma_p
+  std::vector<double> deltas = {0.2 * mv_n, 0.3 * mv_p};
+  std::vector<double> seconds = {0.01 * mv_n * mv_n, 0.02 * mv_p * mv_p};
+  for (const Combination* combination : {&figures.delay, &figures.slew}) {
+    bool is_slew = combination == &figures.slew;
+    SCOPED_TRACE(is_slew ? "slew" : "delay");
+    double nominal = is_slew ? 20 + 0.2 * slew + load : 30 + 0.1 * slew + 2 * load;
+    EXPECT_NEAR(combination->nominal / ps, nominal, 1e-6);
+    ASSERT_EQ(combination->deltas.size(), 2u);
+    for (size_t i = 0; i < 2; ++i) {
+      EXPECT_NEAR(combination->deltas[i] / ps, deltas[i], 1e-6) << i;
+      EXPECT_NEAR(combination->seconds[i] / ps, seconds[i], 1e-6) << i;
+    }
+    EXPECT_NEAR(combination->independent / ps, std::hypot(deltas[0], deltas[1]), 1e-6);
+    EXPECT_NEAR(combination->correlated / ps, deltas[0] + deltas[1], 1e-6);
+    EXPECT_NEAR(combination->mean / ps, nominal + seconds[0] + seconds[1], 1e-6);
+  }
+}
+
+const std::vector<std::string> named_in_order = {"first slew, first load", "first slew, last load", "middle",
+                                                 "last slew, first load",  "last slew, last load",  "unseen"};
+
+}  // namespace
+
+// each device's runs come back as its own Delta and second-order shift, with the kit's sign, at every
+// named point of both edges
+TEST(SensitivityStandIn, ShiftsComeBackAsDeltaAndSecondPerDevice) {
+  StandIn bench("figures");
+  std::vector<ArcEdge> edges = bench.run(PointSet::named);
+  ASSERT_EQ(edges.size(), 2u);
+  for (const auto& edge : edges) {
+    SCOPED_TRACE(edge.label());
+    ASSERT_EQ(edge.failure, "");
+    ASSERT_EQ(edge.devices.size(), 2u);
+    EXPECT_EQ(edge.devices[0].name, "XN");
+    EXPECT_EQ(edge.devices[0].channel, 'n');
+    EXPECT_NEAR(edge.devices[0].sigma, sigma_n, 1e-9 * sigma_n);
+    EXPECT_EQ(edge.devices[1].name, "XP");
+    EXPECT_EQ(edge.devices[1].channel, 'p');
+    EXPECT_NEAR(edge.devices[1].sigma, sigma_p, 1e-9 * sigma_p);
+    ASSERT_EQ(edge.points.size(), named_in_order.size());
+    for (size_t k = 0; k < edge.points.size(); ++k) {
+      EXPECT_EQ(edge.points[k].point.name, named_in_order[k]);
+      expect_standin_figures(edge.points[k]);
+    }
+    EXPECT_TRUE(edge.unseen.empty());
+  }
+}
+
+// a grid run on the 2 x 2 grid of nokit: a sigma that does not move with slew or load interpolates
+// exactly, so the unseen point holds without a gained point, and the edge can be summarised
+TEST(SensitivityStandIn, GridRunOnTheSmallestGridIsJudgedAndSummarised) {
+  StandIn bench("grid");
+  std::vector<ArcEdge> edges = bench.run(PointSet::grid);
+  ASSERT_EQ(edges.size(), 2u);
+  for (const auto& edge : edges) {
+    SCOPED_TRACE(edge.label());
+    ASSERT_EQ(edge.failure, "");
+    EXPECT_EQ(edge.points.size(), 5u);
+    EXPECT_EQ(edge.rounds, 0);
+    ASSERT_EQ(edge.unseen.size(), 2u);
+    EXPECT_TRUE(edge.unseen[0].holds && edge.unseen[1].holds);
+    for (const auto& figures : edge.points) expect_standin_figures(figures);
+    EdgeSummary summary;
+    ASSERT_NO_THROW(summary = summarise(edge));
+    EXPECT_EQ(summary.contributor, 0u);
+  }
+}
+
+// a damaged output of the fall deck fails the fall edge with the deck's name and leaves it without
+// figures, while the rise edge keeps its own
+TEST(SensitivityStandIn, DamagedOutputFailsTheEdgeAndNamesTheDeck) {
+  struct Case {
+    std::string fault, message;
+  };
+  for (const Case& item : {Case{"missing", "a delay or slew is still missing after 3 reruns"},
+                           Case{"garbled", "unreadable value 'delay6 = 1.2.3e-11'"},
+                           Case{"cut", "run 1 point 0: ngspice printed nothing"},
+                           Case{"nominal", "no nominal delvto of XN"}}) {
+    SCOPED_TRACE(item.fault);
+    StandIn bench(item.fault, item.fault, "output fall");
+    std::vector<ArcEdge> edges;
+    ASSERT_NO_THROW(edges = bench.run(PointSet::named));
+    ASSERT_EQ(edges.size(), 2u);
+    const ArcEdge& fall = edge_of(edges, false);
+    EXPECT_TRUE(has(fall.failure, "nokit_inv A to Y fall points 0 to 5 by delvto")) << fall.failure;
+    EXPECT_TRUE(has(fall.failure, item.message)) << fall.failure;
+    EXPECT_TRUE(fall.points.empty());
+    EXPECT_THROW(summarise(fall), std::runtime_error);
+    const ArcEdge& rise = edge_of(edges, true);
+    EXPECT_EQ(rise.failure, "");
+    EXPECT_EQ(rise.points.size(), named_in_order.size());
+  }
+}
+
+// sg13g2 in ngspice
+
+namespace {
+
+struct Sg13g2 {
+  fs::path folder;
+  kits::Kit kit = kits::load_kit(nokit::source + "/kits/sg13g2.toml");
+  const kits::Corner& corner = kit.corner("typ_1p20V_25C");
+  spice::Runner runner;
+  characterise::Characteriser characteriser;
+  characterise::CellJob job;
+
+  explicit Sg13g2(const std::string& name)
+      : folder(nokit::scratch("sensitivity_" + name)),
+        runner(spice::RunnerOptions{(folder / "cache").string(), (folder / "run").string(), 3, "ngspice", true}),
+        characteriser(kit, corner, runner, {nokit::source + "/decks", "", 1}),
+        job(characteriser.prepare("sg13g2_inv_1")) {
+    characteriser.derive_logic({&job});
+  }
+
+  NamedPoint middle() const {
+    for (const auto& point : named_points(job.tables[0].kit_grid))
+      if (point.name == "middle") return point;
+    throw std::logic_error("no middle point");
+  }
+};
+
+size_t device_index(const ArcEdge& edge, const std::string& name) {
+  for (size_t i = 0; i < edge.devices.size(); ++i)
+    if (edge.devices[i].name == name) return i;
+  throw std::logic_error(edge.label() + " has no device " + name);
+}
+
+}  // namespace
+
+// the engine's delay at +sigma of a device, nominal + Delta + second-order shift, against the delvto
+// run of the shift check's probe at the same shift, point and step scale. A named run of the command
+// takes a written library to judge its unseen point; the engine runs without one and leaves the
+// unseen point unjudged, which is how it runs here.
+TEST(SensitivitySpice, PlusSigmaDelayMatchesTheShiftCheckProbe) {
+  Sg13g2 bench("probe");
+  SensitivityOptions options;
+  options.points = PointSet::named;
+  options.decks_folder = nokit::source + "/decks";
+  // the comparison needs the same step on both sides, and the tables' own step keeps the run short
+  options.step_scale = 1;
+  // one point a deck, so that the twelve decks share the cores
+  options.deck_transients = 5;
+  Sensitivity sensitivity(bench.kit, bench.corner, bench.runner, options);
+  std::vector<ArcEdge> edges = sensitivity.run({"sg13g2_inv_1"});
+  ASSERT_EQ(edges.size(), 2u);
+  for (const auto& edge : edges) {
+    ASSERT_EQ(edge.failure, "") << edge.label();
+    EXPECT_TRUE(edge.unseen.empty());
+  }
+
+  // the n-channel device on the output fall and the p-channel one on the output rise, as the probe runs them
+  std::vector<DelayProbe> probes;
+  std::vector<double> engine, nominal;
+  for (const spice::Device* device : probe_devices(bench.kit, bench.job.subckt)) {
+    char channel = device_kind(bench.kit, bench.job.subckt, *device).channel;
+    const ArcEdge& edge = edge_of(edges, channel == 'p');
+    size_t i = device_index(edge, device->name);
+    const PointFigures* middle = edge.find("middle");
+    ASSERT_NE(middle, nullptr);
+    engine.push_back(middle->delay.nominal + middle->delay.deltas[i] + middle->delay.seconds[i]);
+    nominal.push_back(middle->delay.nominal);
+    probes.emplace_back(bench.characteriser, bench.kit, bench.job, *device, channel, std::vector<double>{edge.devices[i].sigma},
+                        options.step_scale);
+    ASSERT_EQ(probes.back().points()[0].name, "the middle of the kit grid");
+    ASSERT_EQ(probes.back().points()[0].point.first, middle->point.slew);
+    ASSERT_EQ(probes.back().points()[0].point.second, middle->point.load);
+  }
+  std::vector<spice::Deck> decks;
+  for (const auto& probe : probes) decks.push_back(probe.deck());
+  auto results = bench.runner.run(decks);
+  for (size_t p = 0; p < probes.size(); ++p) {
+    SCOPED_TRACE(decks[p].label);
+    DelayProbe::Result result = probes[p].read(results[p].output);
+    double probe_plus = result.delvto[0][0];
+    std::printf("%s at the middle: engine d0 %.4f ps, d(+sigma) %.4f ps; probe d0 %.4f ps, d(+sigma) %.4f ps (%+.4f %%)\n",
+                decks[p].label.c_str(), nominal[p] / ps, engine[p] / ps, result.nominal[0] / ps, probe_plus / ps,
+                (engine[p] / probe_plus - 1) * 100);
+    EXPECT_NEAR(engine[p], probe_plus, 0.001 * probe_plus);
+    EXPECT_NEAR(nominal[p], result.nominal[0], 0.001 * result.nominal[0]);
+  }
+}
+
+// the step test: Delta and the second-order shift of both devices on both edges at the middle point,
+// from decks built as the engine builds them (nominal, then each device at +sigma and -sigma through
+// delvto), one point a deck
+
+namespace {
+
+// between step scale 0.1 and 0.025 each figure moved by at most 0.0002 ps, which is two steps of
+// the printed delays, while at the tables' 50 ps step the figures of the device that moves the edge
+// moved by 0.0067 to 0.0195 ps
+constexpr double step_bound = 0.001 * ps;
+
+struct StepFigures {
+  std::vector<Combination> edges;  // output fall, then rise
+};
+
+StepFigures middle_runs(Sg13g2& bench, double step_scale, const std::vector<SensitivityDevice>& devices) {
+  ThresholdShift shift(bench.kit, bench.job.subckt, Route::delvto);
+  std::vector<std::string> setups = {shift.apply({})};
+  for (const auto& device : devices) {
+    setups.push_back(shift.apply({{device.name, device.sigma}}));
+    setups.push_back(shift.apply({{device.name, -device.sigma}}));
+  }
+  NamedPoint middle = bench.middle();
+  std::vector<spice::Deck> decks;
+  for (bool rise : {false, true})
+    decks.push_back({"sg13g2_inv_1 A to Y " + std::string(rise ? "rise" : "fall") + " at the middle, step scale " +
+                         spice::spice_value(step_scale),
+                     bench.characteriser.arc_runs_deck(bench.job, 0, 0, rise, {{middle.slew, middle.load}}, shift.preamble(),
+                                                       setups, step_scale),
+                     bench.kit.environment});
+  auto results = bench.runner.run(decks);
+  StepFigures out;
+  for (size_t d = 0; d < decks.size(); ++d) {
+    auto points = spice::read_points(results[d].output, decks[d].label);
+    shift.nominal(points, decks[d].label);
+    std::vector<double> delays;
+    for (int run = 0; run < static_cast<int>(setups.size()); ++run) {
+      auto found = points.find(run);
+      if (found == points.end() || !found->second.completed)
+        throw std::runtime_error(decks[d].label + ": run " + std::to_string(run) + " failed: " +
+                                 (found == points.end() ? "no output" : spice::fault_text(found->second)));
+      auto delay = found->second.values.find("delay" + std::to_string(run));
+      if (delay == found->second.values.end())
+        throw std::runtime_error(decks[d].label + ": run " + std::to_string(run) + " has no delay");
+      delays.push_back(delay->second);
+    }
+    std::vector<DeviceRuns> runs;
+    for (size_t i = 0; i < devices.size(); ++i) runs.push_back({devices[i].channel, delays[1 + 2 * i], delays[2 + 2 * i]});
+    out.edges.push_back(combine(delays[0], runs));
+  }
+  return out;
+}
+
+// the figures beyond the bound of one run against the reference, printed
+int misses(const StepFigures& run, const StepFigures& reference, const std::vector<SensitivityDevice>& devices,
+           const std::string& name) {
+  int count = 0;
+  for (size_t e = 0; e < run.edges.size(); ++e)
+    for (size_t i = 0; i < devices.size(); ++i) {
+      double delta = run.edges[e].deltas[i] - reference.edges[e].deltas[i];
+      double second = run.edges[e].seconds[i] - reference.edges[e].seconds[i];
+      std::printf("%s, %s %s: Delta %.5f ps (%+.5f), second %.5f ps (%+.5f)\n", name.c_str(), e ? "rise" : "fall",
+                  devices[i].name.c_str(), run.edges[e].deltas[i] / ps, delta / ps, run.edges[e].seconds[i] / ps, second / ps);
+      count += std::fabs(delta) > step_bound;
+      count += std::fabs(second) > step_bound;
+    }
+  return count;
+}
+
+void step_test(const std::string& name, double reference_scale) {
+  Sg13g2 bench(name);
+  SensitivityOptions options;
+  Sensitivity sensitivity(bench.kit, bench.corner, bench.runner, options);
+  std::vector<SensitivityDevice> devices = sensitivity.devices(bench.job.subckt);
+
+  StepFigures reference;
+  std::string error = error_of([&] { reference = middle_runs(bench, reference_scale, devices); });
+  ASSERT_EQ(error, "") << "the reference run at step scale " << reference_scale << " failed";
+  StepFigures tenth = middle_runs(bench, release2_step_scale, devices);
+  StepFigures tables = middle_runs(bench, 1, devices);
+  misses(reference, reference, devices, "step scale " + spice::spice_value(reference_scale));
+  EXPECT_EQ(misses(tenth, reference, devices, "step scale 0.1"), 0);
+  EXPECT_GT(misses(tables, reference, devices, "step scale 1"), 0);
+}
+
+}  // namespace
+
+// the step test of the release 2 method: ten times finer again than the sensitivity decks
+TEST(SensitivitySpice, StepTenthHoldsDeltaAndSecondToAHundredthStep) { step_test("step_hundredth", 0.01); }
+
+// the finest step whose ramp of ramp_segments / step_scale segments one alter still takes (400
+// segments; 500, at 0.02, is refused)
+TEST(SensitivitySpice, StepTenthHoldsDeltaAndSecondToTheFinestRampOfTheDeck) { step_test("step_finest", 0.025); }

@@ -51,6 +51,7 @@ sample: build extract
 	$(IDELCALC) characterise --kit kits/sky130.toml --corner $(SKY130_CORNER) --out $(BUILD)/cells/sky130_extracted/$(SKY130_CORNER) -j $(JOBS) \
 	  --netlist $(BUILD)/extract/{cell}.spice $(EXTRACTED_SAMPLE:%=--cell %)
 
+# each corner folder holds the NLDM file of every cell and, from release 2, its *.variation.lib
 merge:
 	$(IDELCALC) merge --out $(SKY130_LIB) lib/sky130/$(SKY130_CORNER)/*.lib
 	$(IDELCALC) merge --out $(SG13G2_LIB) lib/sg13g2/$(SG13G2_CORNER)/*.lib
@@ -102,10 +103,42 @@ fault-nor4_2:
 	$(BUILD)/fault/cmake/idelcalc characterise --kit kits/sky130.toml --corner $(SKY130_CORNER) -j $(JOBS) \
 	  --cell sky130_fd_sc_hd__nor4_2 --out $(FAULT_CELLS) --cache $(BUILD)/fault/cache --run $(BUILD)/fault/run
 	$(BUILD)/fault/cmake/idelcalc merge --out $(SKY130_LIB) $(FAULT_CELLS)/sky130_fd_sc_hd__nor4_2.lib \
-	  $(filter-out %/sky130_fd_sc_hd__nor4_2.lib,$(wildcard lib/sky130/$(SKY130_CORNER)/*.lib))
+	  $$(test -f $(FAULT_CELLS)/sky130_fd_sc_hd__nor4_2.variation.lib && echo $(FAULT_CELLS)/sky130_fd_sc_hd__nor4_2.variation.lib) \
+	  $(filter-out %/sky130_fd_sc_hd__nor4_2.lib %/sky130_fd_sc_hd__nor4_2.variation.lib,$(wildcard lib/sky130/$(SKY130_CORNER)/*.lib))
 
 clean:
 	rm -rf $(BUILD)
+
+# every arc of both kits at every kit grid point, through delvto, with the gate-source route at the five
+# named points: the committed variation files beside the cell files, and the kit reports
+SENSITIVITY_COMMIT = $$(git rev-parse --short HEAD)$$(test -z "$$(git status --porcelain -- src kits decks)" || echo ', with uncommitted changes')
+.PHONY: sensitivity sensitivity-ci
+sensitivity: build
+	status=0; start=$$(date +%s); \
+	$(IDELCALC) sensitivity --kit kits/sky130.toml --corner $(SKY130_CORNER) --points grid --gate-source -j $(JOBS) \
+	  --out lib/sky130/$(SKY130_CORNER) --results $(BUILD)/sensitivity/sky130 --report reports/release2_sky130.md \
+	  --commit "$(SENSITIVITY_COMMIT)" --cache $(CACHE) --run $(BUILD)/run/sensitivity --quiet || status=1; \
+	$(IDELCALC) sensitivity --kit kits/sg13g2.toml --corner $(SG13G2_CORNER) --points grid --gate-source -j $(JOBS) \
+	  --out lib/sg13g2/$(SG13G2_CORNER) --results $(BUILD)/sensitivity/sg13g2 --report reports/release2_sg13g2.md \
+	  --commit "$(SENSITIVITY_COMMIT)" --cache $(CACHE) --run $(BUILD)/run/sensitivity --quiet || status=1; \
+	echo "sensitivity: both kits at -j $(JOBS) in $$(( $$(date +%s) - start )) s wall"; \
+	$(MAKE) merge && exit $$status
+
+# the five named points and the unseen point of a fixed list of arcs that covers every cell of the CI
+# sample, read back from the merged libraries' variation tables; nor4_2's A and D arcs both run, so
+# that exchanged arcs show
+SENSITIVITY_CI_SKY130 := sky130_fd_sc_hd__inv_8:A sky130_fd_sc_hd__nor4_2:A sky130_fd_sc_hd__nor4_2:D
+SENSITIVITY_CI_SG13G2 := sg13g2_nor3_1:A sg13g2_buf_8:A
+sensitivity-ci: build
+	$(MAKE) merge
+	status=0; \
+	$(IDELCALC) sensitivity --kit kits/sky130.toml --corner $(SKY130_CORNER) --points named --library $(SKY130_LIB) \
+	  $(foreach arc,$(SENSITIVITY_CI_SKY130),--cell $(firstword $(subst :, ,$(arc))) --arc $(arc)) \
+	  -j $(JOBS) --cache $(CACHE) --run $(BUILD)/run/sensitivity --quiet || status=1; \
+	$(IDELCALC) sensitivity --kit kits/sg13g2.toml --corner $(SG13G2_CORNER) --points named --library $(SG13G2_LIB) \
+	  $(foreach arc,$(SENSITIVITY_CI_SG13G2),--cell $(firstword $(subst :, ,$(arc))) --arc $(arc)) \
+	  -j $(JOBS) --cache $(CACHE) --run $(BUILD)/run/sensitivity --quiet || status=1; \
+	exit $$status
 
 # the calculator's Liberty read and OpenSTA's read_liberty on the kit's sky130_fd_sc_hd library,
 # five runs each, taken in turn
@@ -177,3 +210,14 @@ device-sigma-ci:
 device-sigma: build
 	$(IDELCALC) device-sigma $(SIGMA_KITS) -j $(JOBS) --cache $(CACHE) --quiet --report reports/device_sigma.md \
 	  --commit "$$(git rev-parse --short HEAD)$$(test -z "$$(git status --porcelain -- src kits decks)" || echo ', with uncommitted changes')"
+
+# OpenSTA's POCV sigma on one chain per kit against the calculator's stage sigmas, within 1 %; it
+# needs variation tables in the merged libraries and fails on a stage without them. Both kits run, and
+# the target fails when either misses
+.PHONY: pocv-check
+pocv-check: build
+	$(MAKE) merge
+	status=0; \
+	$(IDELCALC) pocv-check $(SKY130_LIB) tests/cases/chains/sky130_gates.chain --run $(BUILD)/run/pocv || status=1; \
+	$(IDELCALC) pocv-check $(SG13G2_LIB) tests/cases/chains/sg13g2_gates.chain --run $(BUILD)/run/pocv || status=1; \
+	exit $$status

@@ -714,7 +714,8 @@ int misses(const StepFigures& run, const StepFigures& reference, const std::vect
   return count;
 }
 
-void step_test(const std::string& name, double reference_scale) {
+// the run at step_scale against the reference; where tables_too, the tables' own step must miss
+void step_test(const std::string& name, double reference_scale, double step_scale, bool tables_too) {
   Sg13g2 bench(name);
   SensitivityOptions options;
   Sensitivity sensitivity(bench.kit, bench.corner, bench.runner, options);
@@ -723,18 +724,28 @@ void step_test(const std::string& name, double reference_scale) {
   StepFigures reference;
   std::string error = error_of([&] { reference = middle_runs(bench, reference_scale, devices); });
   ASSERT_EQ(error, "") << "the reference run at step scale " << reference_scale << " failed";
-  StepFigures tenth = middle_runs(bench, release2_step_scale, devices);
-  StepFigures tables = middle_runs(bench, 1, devices);
   misses(reference, reference, devices, "step scale " + spice::spice_value(reference_scale));
-  EXPECT_EQ(misses(tenth, reference, devices, "step scale 0.1"), 0);
+  StepFigures run = middle_runs(bench, step_scale, devices);
+  EXPECT_EQ(misses(run, reference, devices, "step scale " + spice::spice_value(step_scale)), 0);
+  if (!tables_too) return;
+  StepFigures tables = middle_runs(bench, 1, devices);
   EXPECT_GT(misses(tables, reference, devices, "step scale 1"), 0);
 }
 
 }  // namespace
 
 // the step test of the release 2 method: ten times finer again than the sensitivity decks
-TEST(SensitivitySpice, StepTenthHoldsDeltaAndSecondToAHundredthStep) { step_test("step_hundredth", 0.01); }
+TEST(SensitivitySpice, StepTenthHoldsDeltaAndSecondToAHundredthStep) {
+  step_test("step_hundredth", 0.01, release2_step_scale, true);
+}
 
 // the finest step whose ramp of ramp_segments / step_scale segments one alter still takes (400
 // segments; 500, at 0.02, is refused)
-TEST(SensitivitySpice, StepTenthHoldsDeltaAndSecondToTheFinestRampOfTheDeck) { step_test("step_finest", 0.025); }
+TEST(SensitivitySpice, StepTenthHoldsDeltaAndSecondToTheFinestRampOfTheDeck) {
+  step_test("step_finest", 0.025, release2_step_scale, true);
+}
+
+// the step that the engine takes unless told otherwise, held to the same bound
+TEST(SensitivitySpice, DefaultStepHoldsDeltaAndSecondToTheFinestRampOfTheDeck) {
+  step_test("step_default", 0.025, SensitivityOptions{}.step_scale, false);
+}

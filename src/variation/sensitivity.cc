@@ -119,6 +119,11 @@ Sensitivity::Sensitivity(const kits::Kit& kit, const kits::Corner& corner, spice
                          SensitivityOptions options)
     : kit_(kit), corner_(corner), runner_(runner), options_(std::move(options)), sigmas_(device_sigmas(kit, corner)) {
   if (!(options_.step_scale > 0) || options_.step_scale > 1) throw std::runtime_error("the step scale must lie in (0, 1]");
+  long segments = std::lround(kit_.method.ramp_segments / options_.step_scale);
+  if (segments > most_ramp_segments)
+    throw std::runtime_error("a step scale of " + spice_value(options_.step_scale) + " gives the input ramp " +
+                             std::to_string(segments) + " segments, past the " + std::to_string(most_ramp_segments) +
+                             " that ngspice's alter of a PWL source takes");
   if (options_.deck_transients < 1) throw std::runtime_error("a deck must hold at least one transient");
 }
 

@@ -91,6 +91,10 @@ enum class PointSet {
   named,  // the five named points and the unseen point
 };
 
+// the most input ramp segments of a deck: ngspice 45 refuses an alter of the ramp's PWL source with
+// 500 segments ("too many args") and takes 400
+constexpr int most_ramp_segments = 400;
+
 struct SensitivityOptions {
   PointSet points = PointSet::grid;
   bool gate_source = false;         // also run the gate-source route at the five named points

@@ -23,9 +23,13 @@ run on, which is also the default of `-j` in `idelcalc characterise` and `idelca
 per-cell figures from the last signoff runs, `make bench-liberty` times the Liberty read of
 the calculator against OpenSTA's, and `make shift-check` compares a threshold shift through each
 kit's `delvto` with a gate source (`doc/release2.rst`; it fails on the sky130 pfet_hvt).
-`make pocv-check` compares OpenSTA's POCV sigma with the calculator's on one chain per kit once the
-merged libraries carry the variation files of release 2 (Threshold sensitivity checks, section
-OpenSTA POCV check).
+`make sensitivity` runs every arc of both kits with each transistor's threshold at plus and minus its
+sigma, writes each cell's variation tables (`lib/<kit>/<corner>/<cell>.variation.lib`, independent
+sigma of delay and slew and the mean shift) and the reports `reports/release2_sky130.md` and
+`reports/release2_sg13g2.md`, and merges the libraries (Threshold sensitivity checks, section
+Sensitivity). `make sensitivity-ci` runs the same decks at the five named points of a fixed arc list
+and reads every sigma back from the merged libraries. `make pocv-check` compares OpenSTA's POCV
+sigma with the calculator's on one chain per kit (section OpenSTA POCV check).
 
 `make mapping` maps a 4-bit adder and a 4-to-1 mux (`synth/`) onto each merged library with Yosys
 `abc -liberty`, checks with `stat -liberty` that only library cells remain, and links the result in
@@ -117,13 +121,14 @@ with apt-get. Every named package is served by Debian 13.
 | `src/timing/` | arc choice, chain propagation, OpenSTA scripts, runs, report reader and comparison |
 | `src/chains/` | transistor-level chain decks and their comparison with the calculator |
 | `src/characterise/` | truth table and arcs, sweep and refinement, pin capacitance, Liberty cells, pending list |
+| `src/variation/` | threshold shift, gate sources, device sigma, sensitivity decks and their combination, variation files |
 | `src/cli/` | the `idelcalc` command |
 | `decks/` | ngspice deck templates |
 | `kits/` | kit descriptions |
 | `extract/` | Magic extraction of sky130 cells |
 | `sta/` | OpenSTA Tcl |
 | `synth/` | mapping designs, Yosys script and mapping check |
-| `lib/` | committed Liberty, one file per cell, kit and corner |
+| `lib/` | committed Liberty, one NLDM file and one variation file per cell, kit and corner |
 | `signoff/` | signoff configurations, their locked limits and the pending list |
 | `tests/` | unit tests, `cases/`, `faults/` |
 | `doc/` | reference manual: characterisation, library model, calculator, chains, release 2 checks, design review |

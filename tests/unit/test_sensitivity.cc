@@ -10,6 +10,7 @@
 
 #include "characterise/characteriser.h"
 #include "nokit_bench.h"
+#include "sensitivity_standin.h"
 #include "spice/measure.h"
 #include "testfiles.h"
 #include "variation/combine.h"
@@ -399,62 +400,10 @@ TEST(SensitivitySummary, NoMiddlePointThrows) {
 
 namespace {
 
-namespace fs = std::filesystem;
-
-const std::string variation_cases = nokit::source + "/tests/cases/variation";
-
-// per mV of delvto: XN +0.2 ps and 0.01 ps per mV squared, XP -0.3 ps and 0.02 ps per mV squared
-const std::string standin_model =
-    "{\"function\": {\"y\": \"1 - a\"}, \"delay\": \"30 + 0.1 * p + 2 * c\", \"slew\": \"20 + 0.2 * p + c\", "
-    "\"capacitance\": \"2\", \"settle\": \"0\", \"shift\": {\"XN\": [0.2, 0.01], \"XP\": [-0.3, 0.02]}}";
-
-// the sigma of the made-up mismatch models at W 1 um (XN) and 2 um (XP), L 0.15 um
-const double sigma_n = 4e-3 / std::sqrt(1 * 0.15);
-const double sigma_p = 0.5 * 4e-3 / std::sqrt(2 * 0.15);
-
-struct StandIn {
-  fs::path folder;
-  kits::Kit kit;
-  spice::Runner runner;
-
-  // fault and deck set STANDIN_FAULT and STANDIN_DECK of the stand-in
-  StandIn(const std::string& name, const std::string& fault = "", const std::string& deck = "")
-      : folder(nokit::scratch("sensitivity_" + name)),
-        kit(load(folder, fault, deck)),
-        runner(spice::RunnerOptions{(folder / "cache").string(), (folder / "run").string(), 3,
-                                    variation_cases + "/ngspice_sensitivity/ngspice", true}) {}
-
-  std::vector<ArcEdge> run(PointSet points) {
-    SensitivityOptions options;
-    options.points = points;
-    options.decks_folder = nokit::source + "/decks";
-    Sensitivity sensitivity(kit, kit.corners.front(), runner, options);
-    return sensitivity.run({"nokit_inv"});
-  }
-
- private:
-  static kits::Kit load(const fs::path& folder, const std::string& fault, const std::string& deck) {
-    using testfiles::replaced;
-    std::string models = variation_cases + "/nokit_sensitivity_models.spice";
-    std::string mismatch = "mismatch = { file = \"" + models + "\", parameter = \"delvto\", coefficient = \"nokit_mm\" }\n";
-    std::string text = nokit::description(folder / "model.json");
-    text = replaced(text, "delvto_sign = 1\n", "delvto_sign = 1\ndelvto_instance = \"Nnokit_nmos\"\n" + mismatch);
-    text = replaced(text, "delvto_sign = -1\n", "delvto_sign = -1\ndelvto_instance = \"Nnokit_pmos\"\n" + mismatch);
-    text = replaced(text, "models = [\"* the stand-in reads no models\"]\n",
-                    "models = [\"* the stand-in reads no models\"]\nmismatch_models = [\".include " + models + "\"]\n");
-    text = replaced(text, "[environment]\n",
-                    "[environment]\nSTANDIN_FAULT = \"" + fault + "\"\nSTANDIN_DECK = \"" + deck + "\"\n");
-    nokit::write(folder / "model.json", standin_model);
-    nokit::write(folder / "nokit.toml", text);
-    return kits::load_kit((folder / "nokit.toml").string());
-  }
-};
-
-const ArcEdge& edge_of(const std::vector<ArcEdge>& edges, bool output_rise) {
-  for (const auto& edge : edges)
-    if (edge.output_rise == output_rise) return edge;
-  throw std::logic_error("no such edge");
-}
+using standin::edge_of;
+using standin::sigma_n;
+using standin::sigma_p;
+using standin::StandIn;
 
 // the figures that the stand-in's model gives at a point, in ps
 void expect_standin_figures(const PointFigures& figures) {
@@ -562,7 +511,7 @@ TEST(SensitivityStandIn, DamagedOutputFailsTheEdgeAndNamesTheDeck) {
 namespace {
 
 struct Sg13g2 {
-  fs::path folder;
+  std::filesystem::path folder;
   kits::Kit kit = kits::load_kit(nokit::source + "/kits/sg13g2.toml");
   const kits::Corner& corner = kit.corner("typ_1p20V_25C");
   spice::Runner runner;

@@ -544,3 +544,95 @@ ngspice took 52 s on 18 arcs against 223 s under the old rule.
      - low
      - ``TimeStep.MiddlePointAgreesWithTenTimesFinerStep`` also checks the largest slew at the
        middle load of every sample cell.
+
+Review of the sensitivity step
+------------------------------
+
+The full run of the sensitivity decks at a tenth of the tables' steps would take about 31
+core-hours, so the decks were proposed at 0.3 times those steps (a first step of 15 ps, the ramp in 33
+segments, reruns of sharp edges at a sixty-seventh of their slew). The change was reviewed against
+the requirements alone. The reviewer ran full grids of sg13g2 buf_8, sg13g2 inv_1 and sky130 inv_8 at
+0.3, 0.1 and 0.03 with ``idelcalc sensitivity --points grid --step-scale S``, taking 0.03 as the
+reference.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 46
+
+   * - ID
+     - Finding
+     - Severity
+     - Resolution
+   * - T1
+     - At 0.3 the summed second-order shift, and so the mean, is lost in step error again: against
+       0.03 the mean shift is off by up to 0.168 ps in slew and 0.064 ps in delay (sky130 inv_8),
+       with the wrong sign at some points (inv_8 rise slew at the last slew and load: −0.020 ps
+       against 0.148 ps). At 0.1 the largest error is 0.036 ps. Measured.
+     - high
+     - The variation files hold no mean shift tables, and the calculator takes the NLDM delay as
+       the mean where a group has none. The mean stays in the per-cell results and the reports,
+       which name the step. The tables wait for decks at 0.1 on the pending row
+       ``idelcalc:plan:mean-shift``, which ``SensitivitySpice.DeckStepMeanShiftIsAListedMiss``
+       holds to the inv_8 point above.
+   * - T2
+     - The error grows with identical fingers, which all err the same way (inv_8's eight pfets
+       each read 0.034 ps at 0.3 against 0.0155 ps at 0.03). Measured.
+     - high
+     - Part of T1. The step test sums the second-order shifts over the devices.
+   * - T3
+     - The step test as stated names no tolerance and judges each device alone; at the only
+       tolerance of the requirements (5 % or 0.2 ps) it passes even the 50 ps step. A summed mean
+       shift at 20 % or 0.04 ps tells 0.3 from 0.1. Measured.
+     - high
+     - The step test holds the independent sigma of delay and slew at the decks' step to a ten
+       times finer step within 1 % or 0.04 ps (a fifth of the unseen-point gate), and must miss at
+       the tables' step (sky130 inv_8 fall at the last slew and load: slew sigma 1.396 ps at step 1
+       against 1.762 ps). The summed mean shift is held at 20 % or 0.04 ps as a listed miss.
+   * - T4
+     - A 100-sample Monte Carlo mean has a standard error of σ / 10, above the bias of T1, so
+       nothing later would see it. Reasoned.
+     - medium
+     - Covered by the resolution of T1: no mean is written from these decks.
+   * - T5
+     - At 0.3 the sigma tables, the 5 % gate and the Monte Carlo sigma are served: delay sigma
+       within 0.30 %, slew sigma within 4.3 % where sigma is at least 0.2 ps, the same unseen-point
+       verdicts at every step. Measured.
+     - low
+     - The decks step at 0.3 for every sigma.
+   * - T6
+     - The cost figures are estimates, and the figure printed as ngspice seconds is ngspice's own
+       elapsed time, which moves with the machine's load. Measured.
+     - medium
+     - The reports call it ngspice's elapsed time. The full run's wall time is given with the
+       load it shared the machine with.
+   * - T7
+     - Figures of the change were measured against the 0.3 run as reference. Measured.
+     - medium
+     - The figures above and the step test take 0.03 as the reference.
+   * - T8
+     - The variation file builder, the removal of a left-out cell's file and the report had no
+       tests. Read.
+     - medium
+     - ``test_sensitivity.cc`` and ``test_sensitivity_grid.cc`` test the combination, the picks
+       in both orders, the limits, the refinement, the gate-source route, the default group's
+       choice of state in both orders and damaged ngspice output.
+   * - T9
+     - The slew mean shift is never written or reported. Read.
+     - medium
+     - As T1: no mean shift is written. The results keep both.
+   * - T10
+     - The default deck size rose from 400 to 1,000 transients without mention. The grouping
+       changes no figure (buf_8 at 90 and at 1,000 agree exactly). Measured.
+     - low
+     - Kept. The release 2 page names the size.
+   * - T11
+     - ``shift_check.h`` still said the decks step ten times finer, and the report cited the
+       device sigma report by file name. Read.
+     - low
+     - Fixed: one constant, ``release2_step_scale``, sets both, and the report cites the device
+       threshold sigma report by title.
+   * - T12
+     - ngspice prints measures to seven digits, so a 16-device mean carries about 0.01 ps of
+       rounding. Measured.
+     - low
+     - Noted. It lies under the 0.04 ps floor of the step test.

@@ -59,11 +59,13 @@ already uses stops the transform. Because the source lies outside the model, thi
 model, including one without a threshold parameter, and it is the reference against which the
 ``delvto`` signs are checked.
 
-The sensitivity and Monte Carlo decks step ten times finer than the arc decks of the tables (a
-hundred ramp segments, a first step of 5 ps, reruns at a two-hundredth of the slew), because at the
-50 ps step of the tables the second-order shift of a one-sigma pair is lost in step error (finding
-S1 of the review of the 50 ps step in the design review findings). Their step test holds Δ and the
-second-order shift to a run ten times finer again.
+The sensitivity and Monte Carlo decks step at 0.3 times the tables' steps (``release2_step_scale``: a
+first step of 15 ps, the ramp in 33 segments, reruns of sharp edges at a sixty-seventh of their slew).
+At the 50 ps step of the tables the slew sigma errs by up to a fifth (finding S1 of the review of the
+50 ps step). At 0.3 the independent sigma holds to a ten times finer step, while the summed
+second-order shift does not, so no mean shift is written (the review of the sensitivity step, T1 to
+T5). A step scale whose ramp would have more than 400 segments is refused, because ngspice 45's
+``alter`` of the ramp's PWL source takes no more.
 
 Shift check
 -----------
@@ -88,8 +90,7 @@ The nominal sweep is followed, in the same process, by one sweep per route at δ
 The delay is that of the cell's first arc and side state, with the output falling for the
 n-channel device and rising for the p-channel one. It is simulated at two named points, the middle
 of the kit grid (the middle index of both axes) and the last slew with the first load, first at
-nominal and then once per route and shift. These runs step ten times finer than the tables, as the
-sensitivity decks do. The check reports the ratio of the gate-source delay change to the ``delvto``
+nominal and then once per route and shift. These runs step as the sensitivity decks do. The check reports the ratio of the gate-source delay change to the ``delvto``
 delay change, and the two changes must have the same sign. At the tables' own step
 (``--step-scale 1``) every ratio stays within 0.001 of the figures below.
 
@@ -224,8 +225,9 @@ second-order shifts, a true mean (the paper's equation 1 omits the division by n
 where μ is at least 10 ps. The report gives per arc the worse of rise and fall at the middle of the
 kit grid, and the largest over every point and both edges.
 
-The variation file of a cell holds the independent sigma of delay and slew and the mean shift μ − d_0
-of the delay for every timing group of its NLDM file. A conditional group takes its side state's
+The variation file of a cell holds the independent sigma of delay and slew for every timing group of
+its NLDM file. μ − d_0 stays in the per-cell results and the reports and is not written, because at
+the decks' step it carries step error (the first paragraphs of this page). A conditional group takes its side state's
 figures. A default group takes, at every point and for each edge, the figures of the state of its
 sense with the largest nominal delay there, the first on a tie, as its NLDM tables do.
 
@@ -315,13 +317,13 @@ slew and ``index_2`` the load, in the library's units (1 ns and 1 pF).
    * - ``ocv_sigma_rise_transition``, ``ocv_sigma_fall_transition``
      - independent sigma of the output slew, with ``sigma_type : early_and_late``
    * - ``ocv_mean_shift_cell_rise``, ``ocv_mean_shift_cell_fall``
-     - mean shift of the delay
+     - mean shift of the delay, read where present; the engine does not write it yet (the pending
+       row ``idelcalc:plan:mean-shift``)
 
 The engine fills a ``variation::CellVariation`` and writes it with ``write_variation``, and
 ``read_variation`` reads a file back through the library reader (``src/variation/variation_tables.*``).
 The writer refuses a negative or non-finite sigma, a table whose values do not fill its grid, a grid
-that is not increasing, an NLDM quantity, and a delay sigma without the mean shift of its edge or
-the reverse.
+that is not increasing, an NLDM quantity, and a mean shift without the delay sigma of its edge.
 
 ``idelcalc merge`` takes a file named ``*.variation.lib`` as a variation file. Each of its timing
 groups joins the one NLDM timing group of the same cell, output pin, ``related_pin``, ``when``,
@@ -342,14 +344,16 @@ group, and OpenSTA reads that copy without a warning (a run of ``synth/mapping.p
 Path mean and sigma
 -------------------
 
-Where the chosen timing group of every stage holds the ``ocv_sigma`` and ``ocv_mean_shift`` tables
-of its output edge, ``idelcalc delay`` adds three columns to each stage: the mean shift, the mean
-(the NLDM delay plus the shift) and the independent sigma, each looked up at the stage's own input
-slew and load with the calculator's table lookup. The path mean is the sum of the stage means and
-the path sigma the root-sum-square of the stage sigmas, because the stages are independent. The
-marks ``shift:`` and ``sigma:`` flag those lookups off their grid. A group that holds one of the pair
-for an edge without the other fails with the library's file and the group's line. A library without
-the tables prints as before, and where only some stages hold them a line names the others.
+Where the chosen timing group of every stage holds the ``ocv_sigma`` table of the delay of its output
+edge, ``idelcalc delay`` adds three columns to each stage: the mean shift, the mean and the
+independent sigma, each looked up at the stage's own input slew and load with the calculator's
+table lookup. The mean is the NLDM delay plus the ``ocv_mean_shift`` value where the group holds one,
+and the NLDM delay itself where it does not (the shift column then reads ``none``), which is the case
+for every library the engine writes now. The path mean is the sum of the stage means and the path
+sigma the root-sum-square of the stage sigmas, because the stages are independent. The marks
+``shift:`` and ``sigma:`` flag those lookups off their grid. A group with a mean shift but no sigma of
+that edge fails with the library's file and the group's line. A library without the tables prints as
+before, and where only some stages hold them a line names the others.
 
 OpenSTA POCV check
 ------------------
@@ -377,8 +381,7 @@ the output of the first stage. At a later stage of sigma s after a root-sum-squa
 tables, a failed OpenSTA run or a report that cannot be read fails the check.
 
 ``make pocv-check`` runs it on ``sky130_gates`` with the sky130 library and on ``sg13g2_gates`` with
-the sg13g2 library. It is meant for CI once the merged libraries carry variation tables, and until
-then it fails at the first stage. The unit tests run it on ``tests/cases/variation/pocv.lib``, whose
+the sg13g2 library. CI runs it on the merged libraries, whose cells on both chains carry variation tables. The unit tests run it on ``tests/cases/variation/pocv.lib``, whose
 ocv values are made up, and hold the calculator's means and sigmas against a hand calculation there.
 A copy of that case with the nand2 sigmas doubled, read by OpenSTA alone, misses at the nand2 stage
 and the path on both edges while the inverter stage agrees.

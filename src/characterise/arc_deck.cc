@@ -73,6 +73,10 @@ std::string Characteriser::arc_deck(const CellJob& job, size_t pair, size_t stat
     // the ramp's corners are breakpoints, so ngspice steps through the input edge finely whatever
     // the longest step
     int segments = static_cast<int>(std::lround(method.ramp_segments / step_scale));
+    if (segments > spice::most_ramp_segments)
+      throw std::runtime_error(job.cell + ": a step scale of " + spice_value(step_scale) + " gives the input ramp " +
+                               std::to_string(segments) + " segments, past the " +
+                               std::to_string(spice::most_ramp_segments) + " that ngspice's alter of a PWL source takes");
     std::string ramp_points = "0 " + spice_value(from);
     for (int i = 0; i <= segments; ++i)
       ramp_points += " " + spice_value(method.ramp_start + ramp * i / segments) + " " + spice_value(from + (to - from) * i / segments);

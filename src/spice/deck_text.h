@@ -32,6 +32,10 @@ std::string provenance(const kits::Corner& corner, const std::string& ngspice_ve
 std::string spice_value(double value);
 
 // the rail-to-rail ramp whose time between the slew thresholds of its edge is the slew times the derate
+// the most input ramp segments of a deck: ngspice 45 refuses an alter of the ramp's PWL source with
+// 500 segments ("too many args") and takes 400
+constexpr int most_ramp_segments = 400;
+
 double ramp_time(const kits::Thresholds& thresholds, double slew, bool rise);
 
 // the longest step of a capacitance point and of a chain edge: the kit's edge step, or the ramp

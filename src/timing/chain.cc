@@ -260,18 +260,18 @@ std::optional<StageVariation> stage_variation(const StageResult& stage, const st
   const Table* sigma = group.table(liberty::delay_sigma_quantity(out));
   const Table* shift = group.table(liberty::mean_shift_quantity(out));
   if (!sigma && !shift) return std::nullopt;
-  if (!sigma || !shift) {
-    Quantity held = sigma ? liberty::delay_sigma_quantity(out) : liberty::mean_shift_quantity(out);
-    Quantity missing = sigma ? liberty::mean_shift_quantity(out) : liberty::delay_sigma_quantity(out);
+  if (!sigma)
     throw liberty::Error(liberty::Location{library_path, group.line},
-                         stage.cell->name + " timing group holds " + liberty::group_name(held) + " but no " +
-                             liberty::group_name(missing));
-  }
+                         stage.cell->name + " timing group holds " + liberty::group_name(liberty::mean_shift_quantity(out)) +
+                             " but no " + liberty::group_name(liberty::delay_sigma_quantity(out)));
   StageVariation result;
-  result.shift = shift->lookup(stage.input_slew, stage.load);
+  if (shift) {
+    result.shifted = true;
+    result.shift = shift->lookup(stage.input_slew, stage.load);
+    result.shift_place = shift->place(stage.input_slew, stage.load);
+  }
   result.mean = stage.delay + result.shift;
   result.sigma = sigma->lookup(stage.input_slew, stage.load);
-  result.shift_place = shift->place(stage.input_slew, stage.load);
   result.sigma_place = sigma->place(stage.input_slew, stage.load);
   return result;
 }
@@ -318,6 +318,7 @@ PathResult propagate(const Chain& chain, const Library& library, Edge input_edge
   double variance = 0;
   for (const StageResult& stage : path.stages) {
     if (!stage.variation) return path;
+    total.shifted = total.shifted || stage.variation->shifted;
     total.shift += stage.variation->shift;
     total.mean += stage.variation->mean;
     variance += stage.variation->sigma * stage.variation->sigma;

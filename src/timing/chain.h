@@ -71,6 +71,7 @@ struct SlewSource {
 // the spread of a stage's delay from its chosen group's ocv tables of the output edge, read at the
 // stage's own input slew and load
 struct StageVariation {
+  bool shifted = false;  // the group holds a mean shift table; without one the mean is the NLDM delay
   double shift = 0;  // mean shift of the delay, seconds
   double mean = 0;   // the NLDM delay plus the shift
   double sigma = 0;  // independent sigma of the delay
@@ -96,11 +97,11 @@ struct StageResult {
   GridPlace slew_place;
   std::optional<GridPlace> carried_place;  // opensta mode, where another lookup set the carried slew
 
-  std::optional<StageVariation> variation;  // where the chosen group holds both ocv tables of its edge
+  std::optional<StageVariation> variation;  // where the chosen group holds the delay sigma of its edge
 };
 
-// the stage's variation, or none where its chosen group holds neither the delay sigma nor the mean
-// shift of the output edge; a group that holds one of the two fails at its line of library_path
+// the stage's variation, or none where its chosen group holds no delay sigma of the output edge; a
+// mean shift without the sigma fails at the group's line of library_path
 std::optional<StageVariation> stage_variation(const StageResult& stage, const std::string& library_path);
 
 // the delay is the chosen arc's. In the opensta mode the output slew for an edge is, as in OpenSTA

@@ -44,7 +44,7 @@ StageMarks stage_marks(const StageResult& stage) {
   std::vector<std::pair<const char*, GridPlace>> lookups{{"delay", stage.delay_place}, {"slew", stage.slew_place}};
   if (stage.carried_place) lookups.push_back({"carried", *stage.carried_place});
   if (stage.variation) {
-    lookups.push_back({"shift", stage.variation->shift_place});
+    if (stage.variation->shifted) lookups.push_back({"shift", stage.variation->shift_place});
     lookups.push_back({"sigma", stage.variation->sigma_place});
   }
   for (const auto& [table, place] : lookups) {
@@ -86,7 +86,8 @@ void print_path(std::ostream& out, const PathResult& path) {
     if (varied) {
       const StageVariation& variation = *stage.variation;
       rows.back().insert(rows.back().end() - 2,
-                         {spice::fixed(variation.shift * 1e12, 4), spice::fixed(variation.mean * 1e12, 4),
+                         {variation.shifted ? spice::fixed(variation.shift * 1e12, 4) : "none",
+                          spice::fixed(variation.mean * 1e12, 4),
                           spice::fixed(variation.sigma * 1e12, 4)});
     }
     if (!stage.variation) plain += (plain.empty() ? "" : ", ") + std::to_string(i + 1);
@@ -108,13 +109,14 @@ void print_path(std::ostream& out, const PathResult& path) {
   }
   out << "path delay " << spice::fixed(path.delay * 1e12, 4) << " ps\n";
   if (varied)
-    out << "path mean " << spice::fixed(path.variation->mean * 1e12, 4) << " ps (delay plus mean shift), sigma "
+    out << "path mean " << spice::fixed(path.variation->mean * 1e12, 4)
+        << (path.variation->shifted ? " ps (delay plus mean shift), sigma " : " ps (the delay; no mean shift tables), sigma ")
         << spice::fixed(path.variation->sigma * 1e12, 4)
         << " ps (root-sum-square of the independent stage sigmas)\n";
   else if (any_varied)
     out << "no path mean or sigma: the chosen timing group of "
         << (plain.find(',') == std::string::npos ? "stage " + plain + " holds" : "stages " + plain + " hold")
-        << " no ocv sigma or mean shift of its output edge\n";
+        << " no ocv sigma of its output edge\n";
 
   // the values off the grid are extrapolated from the end interval, as OpenSTA does
   out << off_grid << " of " << lookups << " lookups off the grid, " << negative << " negative stage "

@@ -120,9 +120,9 @@ Sensitivity::Sensitivity(const kits::Kit& kit, const kits::Corner& corner, spice
     : kit_(kit), corner_(corner), runner_(runner), options_(std::move(options)), sigmas_(device_sigmas(kit, corner)) {
   if (!(options_.step_scale > 0) || options_.step_scale > 1) throw std::runtime_error("the step scale must lie in (0, 1]");
   long segments = std::lround(kit_.method.ramp_segments / options_.step_scale);
-  if (segments > most_ramp_segments)
+  if (segments > spice::most_ramp_segments)
     throw std::runtime_error("a step scale of " + spice_value(options_.step_scale) + " gives the input ramp " +
-                             std::to_string(segments) + " segments, past the " + std::to_string(most_ramp_segments) +
+                             std::to_string(segments) + " segments, past the " + std::to_string(spice::most_ramp_segments) +
                              " that ngspice's alter of a PWL source takes");
   if (options_.deck_transients < 1) throw std::runtime_error("a deck must hold at least one transient");
 }
@@ -301,6 +301,15 @@ kits::Grid written_grid(const liberty::Library& library, const ArcEdge& edge) {
       throw std::runtime_error(library.path + ":" + std::to_string(group.line) + ": " + edge.label() +
                                " has no two-axis " + liberty::group_name(quantity) + " on input slew and load");
     kits::Grid own{table->axes[0].points, table->axes[1].points};
+    auto holds_all = [](const std::vector<double>& axis, const std::vector<double>& kit) {
+      for (double value : kit)
+        if (std::none_of(axis.begin(), axis.end(), [&](double point) { return std::fabs(point - value) <= 1e-6 * value; }))
+          return false;
+      return true;
+    };
+    if (!holds_all(own.slews, edge.kit_grid.slews) || !holds_all(own.loads, edge.kit_grid.loads))
+      throw std::runtime_error(library.path + ":" + std::to_string(group.line) + ": the " + liberty::group_name(quantity) +
+                               " of " + edge.label() + " lacks points of the kit grid");
     if (!slew) grid = own;
     else if (own.slews != grid.slews || own.loads != grid.loads)
       throw std::runtime_error(library.path + ":" + std::to_string(group.line) + ": the delay and slew sigma of " +
@@ -476,10 +485,6 @@ CellVariation cell_variation_of(const std::vector<ArcEdge>& edges, const std::st
         table(grid, [&](double s, double l) { return figures(s, l)->delay.independent; });
     group.tables[liberty::slew_sigma_quantity(edge)] =
         table(grid, [&](double s, double l) { return figures(s, l)->slew.independent; });
-    group.tables[liberty::mean_shift_quantity(edge)] = table(grid, [&](double s, double l) {
-      const PointFigures* chosen = figures(s, l);
-      return chosen->delay.mean - chosen->delay.nominal;
-    });
   };
 
   CellVariation variation;

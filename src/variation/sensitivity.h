@@ -11,6 +11,7 @@
 #include "variation/combine.h"
 #include "variation/device_sigma.h"
 #include "variation/shift.h"
+#include "variation/shift_check.h"
 #include "variation/variation_tables.h"
 
 namespace idelcalc::variation {
@@ -91,15 +92,11 @@ enum class PointSet {
   named,  // the five named points and the unseen point
 };
 
-// the most input ramp segments of a deck: ngspice 45 refuses an alter of the ramp's PWL source with
-// 500 segments ("too many args") and takes 400
-constexpr int most_ramp_segments = 400;
-
 struct SensitivityOptions {
   PointSet points = PointSet::grid;
   bool gate_source = false;         // also run the gate-source route at the five named points
   std::vector<std::string> arcs;    // CELL:INPUT to run; empty runs every arc of the cells
-  double step_scale = 0.3;          // against the tables' time steps
+  double step_scale = release2_step_scale;  // against the tables' time steps
   int deck_transients = 1000;       // the most transients one deck holds, whole points at a time
   std::string decks_folder;
 
@@ -154,7 +151,9 @@ liberty::Quantity sigma_table_quantity(bool output_rise, bool slew);
 // the variation tables of one cell from the figures of all its arc edges: a conditional group per side
 // state and a default group per sense, whose every point takes the figures of the state of that sense
 // with the largest nominal delay there, the first on a tie. Every edge of the cell must have run
-// without failure on the same sigma grid as the other edges of its arc.
+// without failure on the same sigma grid as the other edges of its arc. The groups hold the independent
+// sigma of delay and slew and no mean shift, because at the decks' step the second-order shifts carry
+// step error of up to a few tenths of a picosecond summed over a cell's devices.
 CellVariation cell_variation_of(const std::vector<ArcEdge>& edges, const std::string& cell);
 
 // whether CELL:INPUT names the arc; an empty list takes every arc

@@ -58,24 +58,39 @@ std::string sensitivity_report(const kits::Kit& kit, const kits::Corner& corner,
       << "Every arc, side state and output edge of the kit's cells was simulated at every point of the kit's own index "
          "grid, once at nominal and once with each transistor's threshold moved by plus and by minus its sigma through "
          "the model's `delvto`, all in one ngspice process per deck. Each device's sigma is the one that "
-         "`reports/device_sigma.md` gives for its size. The change of device i is "
+         "the device threshold sigma report gives for its size. The change of device i is "
          "Δ_i = (d(+σ_i) − d(−σ_i)) / 2. The independent sigma is the root-sum-square of the Δ_i, the correlated sigma "
          "is the magnitude of their sum (every algebraic threshold moving together), and μ is the nominal delay plus "
          "the sum of the second-order shifts (d(+σ_i) + d(−σ_i)) / 2 − d_0. A ratio 3σ/μ is taken only where μ is at "
-         "least 10 ps.\n\n"
+         "least 10 ps. At the decks' step the summed second-order shift can be off by a few tenths of a picosecond "
+         "(the review of the sensitivity step, finding T1), so the mean shift column carries that error and no "
+         "mean shift is written to the variation files.\n\n"
       << "This report was written by `" << options.command << "` on " << today() << " at commit "
       << (options.commit.empty() ? std::string("(not given)") : options.commit) << ", corner " << corner.name
       << ", with time steps " << format("%g", options.method.step_scale) << " times those of the tables. The run held "
       << counts.arc_edges << " arc edges, " << counts.points << " points, " << counts.decks << " decks, "
       << counts.transients << " transients and " << runs.processes << " model loads (" << runs.cache_hits
-      << " decks from the cache). ngspice's own time for these decks is " << format("%.0f", runs.cpu_seconds)
+      << " decks from the cache). ngspice's own elapsed time for these decks is " << format("%.0f", runs.cpu_seconds)
       << " s, counted from the cache entry where a deck came from the cache, and this run took "
       << format("%.0f", wall_seconds) << " s of wall time at -j " << options.jobs << ".\n\n";
+
+  // the kit's cells that this run left out
+  std::vector<std::string> not_run;
+  for (const auto& cell : kit.cells)
+    if (std::none_of(edges.begin(), edges.end(), [&](const ArcEdge& edge) { return edge.cell == cell; }))
+      not_run.push_back(cell_name(kit, cell));
+  if (!not_run.empty()) {
+    out << "This run did not cover";
+    for (size_t i = 0; i < not_run.size(); ++i)
+      out << (i == 0 ? " " : i + 1 == not_run.size() ? " and " : ", ") << not_run[i];
+    out << " of the kit's list, which therefore have no variation tables from it.\n\n";
+  }
 
   int failed = 0;
   for (const auto& edge : edges) failed += !edge.failure.empty();
   if (failed) {
-    out << "## Failed edges\n\n";
+    out << "## Failed edges\n\n"
+        << "A cell with a failed edge has no variation file and stands on the pending list by name.\n\n";
     for (const auto& edge : edges)
       if (!edge.failure.empty()) out << "- " << edge.label() << ": " << edge.failure << "\n";
     out << "\n";

@@ -21,8 +21,8 @@ struct ThresholdDefinition {
   double step = 1e-3;
 };
 
-// the delay runs step as the sensitivity decks of release 2, ten times finer than the tables
-constexpr double release2_step_scale = 0.1;
+// the delay runs step as the sensitivity decks of release 2, at 0.3 times the tables' steps
+constexpr double release2_step_scale = 0.3;
 
 // a measured shift must lie within 2 % of the applied one
 constexpr double shift_limit = 0.02;

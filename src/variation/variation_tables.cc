@@ -68,16 +68,13 @@ void check_group(const std::string& cell, const VariationGroup& group) {
     check_table(what, quantity, table);
   }
 
-  // the calculator reads a delay sigma and its mean shift together
+  // a mean shift is read only beside the delay sigma of its edge
   for (Edge edge : {Edge::rise, Edge::fall}) {
     bool sigma = group.tables.count(liberty::delay_sigma_quantity(edge)) > 0;
     bool shift = group.tables.count(liberty::mean_shift_quantity(edge)) > 0;
-    if (sigma != shift)
-      throw std::invalid_argument(what + " has " + liberty::group_name(sigma ? liberty::delay_sigma_quantity(edge)
-                                                                               : liberty::mean_shift_quantity(edge)) +
-                                  " without " +
-                                  liberty::group_name(sigma ? liberty::mean_shift_quantity(edge)
-                                                            : liberty::delay_sigma_quantity(edge)));
+    if (shift && !sigma)
+      throw std::invalid_argument(what + " has " + liberty::group_name(liberty::mean_shift_quantity(edge)) +
+                                  " without " + liberty::group_name(liberty::delay_sigma_quantity(edge)));
   }
 }
 

@@ -9,6 +9,7 @@
 #include <vector>
 
 #include "characterise/characteriser.h"
+#include "characterise/pending.h"
 #include "nokit_bench.h"
 #include "sensitivity_standin.h"
 #include "spice/measure.h"
@@ -510,27 +511,34 @@ TEST(SensitivityStandIn, DamagedOutputFailsTheEdgeAndNamesTheDeck) {
 
 namespace {
 
-struct Sg13g2 {
+struct Bench {
   std::filesystem::path folder;
-  kits::Kit kit = kits::load_kit(nokit::source + "/kits/sg13g2.toml");
-  const kits::Corner& corner = kit.corner("typ_1p20V_25C");
+  kits::Kit kit;
+  const kits::Corner& corner;
   spice::Runner runner;
   characterise::Characteriser characteriser;
   characterise::CellJob job;
 
-  explicit Sg13g2(const std::string& name)
+  Bench(const std::string& name, const std::string& kit_name, const std::string& corner_name, const std::string& cell)
       : folder(nokit::scratch("sensitivity_" + name)),
+        kit(kits::load_kit(nokit::source + "/kits/" + kit_name + ".toml")),
+        corner(kit.corner(corner_name)),
         runner(spice::RunnerOptions{(folder / "cache").string(), (folder / "run").string(), 3, "ngspice", true}),
         characteriser(kit, corner, runner, {nokit::source + "/decks", "", 1}),
-        job(characteriser.prepare("sg13g2_inv_1")) {
+        job(characteriser.prepare(cell)) {
     characteriser.derive_logic({&job});
   }
 
-  NamedPoint middle() const {
+  NamedPoint named(const std::string& name) const {
     for (const auto& point : named_points(job.tables[0].kit_grid))
-      if (point.name == "middle") return point;
-    throw std::logic_error("no middle point");
+      if (point.name == name) return point;
+    throw std::logic_error("no point " + name);
   }
+  NamedPoint middle() const { return named("middle"); }
+};
+
+struct Sg13g2 : Bench {
+  explicit Sg13g2(const std::string& name) : Bench(name, "sg13g2", "typ_1p20V_25C", "sg13g2_inv_1") {}
 };
 
 size_t device_index(const ArcEdge& edge, const std::string& name) {
@@ -594,107 +602,130 @@ TEST(SensitivitySpice, PlusSigmaDelayMatchesTheShiftCheckProbe) {
   }
 }
 
-// the step test: Delta and the second-order shift of both devices on both edges at the middle point,
-// from decks built as the engine builds them (nominal, then each device at +sigma and -sigma through
-// delvto), one point a deck
+// the step test of the sensitivity decks: at their step (release2_step_scale) against a step ten times
+// finer, the independent sigma of delay and slew must hold within a fifth of the unseen-point gate, and
+// the sum of the second-order shifts (the mean shift) within 20 % or 0.04 ps
 
 namespace {
 
-// between step scale 0.1 and 0.025 each figure moved by at most 0.0002 ps, which is two steps of
-// the printed delays, while at the tables' 50 ps step the figures of the device that moves the edge
-// moved by 0.0067 to 0.0195 ps
-constexpr double step_bound = 0.001 * ps;
+constexpr double sigma_percent = 1;
+constexpr double sigma_floor = 0.04 * ps;
+constexpr double shift_percent = 20;
+constexpr double shift_floor = 0.04 * ps;
 
+// delay and slew of one edge at one point, combined over every device
 struct StepFigures {
-  std::vector<Combination> edges;  // output fall, then rise
+  Combination delay;
+  Combination slew;
 };
 
-StepFigures middle_runs(Sg13g2& bench, double step_scale, const std::vector<SensitivityDevice>& devices) {
+StepFigures point_runs(Bench& bench, double step_scale, const NamedPoint& point, bool rise,
+                       const std::vector<SensitivityDevice>& devices) {
   ThresholdShift shift(bench.kit, bench.job.subckt, Route::delvto);
   std::vector<std::string> setups = {shift.apply({})};
   for (const auto& device : devices) {
     setups.push_back(shift.apply({{device.name, device.sigma}}));
     setups.push_back(shift.apply({{device.name, -device.sigma}}));
   }
-  NamedPoint middle = bench.middle();
-  std::vector<spice::Deck> decks;
-  for (bool rise : {false, true})
-    decks.push_back({"sg13g2_inv_1 A to Y " + std::string(rise ? "rise" : "fall") + " at the middle, step scale " +
-                         spice::spice_value(step_scale),
-                     bench.characteriser.arc_runs_deck(bench.job, 0, 0, rise, {{middle.slew, middle.load}}, shift.preamble(),
-                                                       setups, step_scale),
-                     bench.kit.environment});
-  auto results = bench.runner.run(decks);
-  StepFigures out;
-  for (size_t d = 0; d < decks.size(); ++d) {
-    auto points = spice::read_points(results[d].output, decks[d].label);
-    shift.nominal(points, decks[d].label);
-    std::vector<double> delays;
-    for (int run = 0; run < static_cast<int>(setups.size()); ++run) {
-      auto found = points.find(run);
-      if (found == points.end() || !found->second.completed)
-        throw std::runtime_error(decks[d].label + ": run " + std::to_string(run) + " failed: " +
-                                 (found == points.end() ? "no output" : spice::fault_text(found->second)));
-      auto delay = found->second.values.find("delay" + std::to_string(run));
-      if (delay == found->second.values.end())
-        throw std::runtime_error(decks[d].label + ": run " + std::to_string(run) + " has no delay");
-      delays.push_back(delay->second);
-    }
-    std::vector<DeviceRuns> runs;
-    for (size_t i = 0; i < devices.size(); ++i) runs.push_back({devices[i].channel, delays[1 + 2 * i], delays[2 + 2 * i]});
-    out.edges.push_back(combine(delays[0], runs));
+  spice::Deck deck{bench.job.cell + " " + std::string(rise ? "rise" : "fall") + " at " + point.name + ", step scale " +
+                       spice::spice_value(step_scale),
+                   bench.characteriser.arc_runs_deck(bench.job, 0, 0, rise, {{point.slew, point.load}}, shift.preamble(),
+                                                     setups, step_scale),
+                   bench.kit.environment};
+  auto results = bench.runner.run({deck});
+  auto points = spice::read_points(results[0].output, deck.label);
+  shift.nominal(points, deck.label);
+  std::vector<double> delays, slews;
+  for (int run = 0; run < static_cast<int>(setups.size()); ++run) {
+    auto found = points.find(run);
+    if (found == points.end() || !found->second.completed)
+      throw std::runtime_error(deck.label + ": run " + std::to_string(run) + " failed");
+    auto delay = found->second.values.find("delay" + std::to_string(run));
+    auto slew = found->second.values.find("slew" + std::to_string(run));
+    if (delay == found->second.values.end() || slew == found->second.values.end())
+      throw std::runtime_error(deck.label + ": run " + std::to_string(run) + " has no delay or slew");
+    delays.push_back(delay->second);
+    slews.push_back(slew->second / bench.corner.thresholds.slew_derate);
   }
-  return out;
+  std::vector<DeviceRuns> delay_runs, slew_runs;
+  for (size_t i = 0; i < devices.size(); ++i) {
+    delay_runs.push_back({devices[i].channel, delays[1 + 2 * i], delays[2 + 2 * i]});
+    slew_runs.push_back({devices[i].channel, slews[1 + 2 * i], slews[2 + 2 * i]});
+  }
+  return {combine(delays[0], delay_runs), combine(slews[0], slew_runs)};
 }
 
-// the figures beyond the bound of one run against the reference, printed
-int misses(const StepFigures& run, const StepFigures& reference, const std::vector<SensitivityDevice>& devices,
-           const std::string& name) {
-  int count = 0;
-  for (size_t e = 0; e < run.edges.size(); ++e)
-    for (size_t i = 0; i < devices.size(); ++i) {
-      double delta = run.edges[e].deltas[i] - reference.edges[e].deltas[i];
-      double second = run.edges[e].seconds[i] - reference.edges[e].seconds[i];
-      std::printf("%s, %s %s: Delta %.5f ps (%+.5f), second %.5f ps (%+.5f)\n", name.c_str(), e ? "rise" : "fall",
-                  devices[i].name.c_str(), run.edges[e].deltas[i] / ps, delta / ps, run.edges[e].seconds[i] / ps, second / ps);
-      count += std::fabs(delta) > step_bound;
-      count += std::fabs(second) > step_bound;
-    }
-  return count;
+bool within(double value, double reference, double percent, double floor) {
+  return std::fabs(value - reference) <= std::max(std::fabs(reference) * percent / 100, floor);
 }
 
-// the run at step_scale against the reference; where tables_too, the tables' own step must miss
-void step_test(const std::string& name, double reference_scale, double step_scale, bool tables_too) {
-  Sg13g2 bench(name);
+// sigma misses and mean-shift misses of one run against the reference, printed
+std::pair<int, int> step_misses(const StepFigures& run, const StepFigures& reference, const std::string& name) {
+  int sigma = 0, shift = 0;
+  for (bool slew : {false, true}) {
+    const Combination& own = slew ? run.slew : run.delay;
+    const Combination& fine = slew ? reference.slew : reference.delay;
+    double own_shift = own.mean - own.nominal, fine_shift = fine.mean - fine.nominal;
+    std::printf("%s %s: sigma %.4f ps against %.4f ps, mean shift %.4f ps against %.4f ps\n", name.c_str(),
+                slew ? "slew" : "delay", own.independent / ps, fine.independent / ps, own_shift / ps, fine_shift / ps);
+    sigma += !within(own.independent, fine.independent, sigma_percent, sigma_floor);
+    shift += !within(own_shift, fine_shift, shift_percent, shift_floor);
+  }
+  return {sigma, shift};
+}
+
+// the case's sigma and mean-shift misses at the decks' step and, where asked, at the tables' step
+struct StepCase {
+  std::pair<int, int> deck;
+  std::pair<int, int> tables;
+};
+
+StepCase step_case(Bench& bench, const NamedPoint& point, bool rise, bool with_tables) {
   SensitivityOptions options;
   Sensitivity sensitivity(bench.kit, bench.corner, bench.runner, options);
   std::vector<SensitivityDevice> devices = sensitivity.devices(bench.job.subckt);
+  std::string name = bench.job.cell + (rise ? " rise" : " fall") + " at " + point.name;
+  StepFigures reference = point_runs(bench, release2_step_scale / 10, point, rise, devices);
+  StepCase out;
+  out.deck = step_misses(point_runs(bench, release2_step_scale, point, rise, devices), reference,
+                         name + ", step scale " + spice::spice_value(release2_step_scale));
+  if (with_tables) out.tables = step_misses(point_runs(bench, 1, point, rise, devices), reference, name + ", step scale 1");
+  return out;
+}
 
-  StepFigures reference;
-  std::string error = error_of([&] { reference = middle_runs(bench, reference_scale, devices); });
-  ASSERT_EQ(error, "") << "the reference run at step scale " << reference_scale << " failed";
-  misses(reference, reference, devices, "step scale " + spice::spice_value(reference_scale));
-  StepFigures run = middle_runs(bench, step_scale, devices);
-  EXPECT_EQ(misses(run, reference, devices, "step scale " + spice::spice_value(step_scale)), 0);
-  if (!tables_too) return;
-  StepFigures tables = middle_runs(bench, 1, devices);
-  EXPECT_GT(misses(tables, reference, devices, "step scale 1"), 0);
+// a listed miss passes while its row stands on the pending list; a row whose case holds is stale
+void expect_listed(const std::string& key, bool missed) {
+  bool listed = false;
+  for (const auto& row : characterise::read_pending(nokit::source + "/signoff/pending")) listed = listed || row.key == key;
+  if (missed && listed) std::printf("listed miss %s, on signoff/pending\n", key.c_str());
+  EXPECT_FALSE(missed && !listed) << "miss not on the pending list: " << key;
+  EXPECT_FALSE(!missed && listed) << "row " << key << " stands but its case holds";
 }
 
 }  // namespace
 
-// the step test of the release 2 method: ten times finer again than the sensitivity decks
-TEST(SensitivitySpice, StepTenthHoldsDeltaAndSecondToAHundredthStep) {
-  step_test("step_hundredth", 0.01, release2_step_scale, true);
+// inv_8 at the last slew and load, where the tables' step misses the fall slew sigma by a fifth: the
+// sigmas hold at the decks' step and miss at the tables' step
+TEST(SensitivitySpice, DeckStepHoldsSigmaWhereTheTablesStepMisses) {
+  Bench bench("step_inv8_fall", "sky130", "tt_025C_1v80", "sky130_fd_sc_hd__inv_8");
+  StepCase result = step_case(bench, bench.named("last slew, last load"), false, true);
+  EXPECT_EQ(result.deck.first, 0);
+  EXPECT_GT(result.tables.first, 0);
 }
 
-// the finest step whose ramp of ramp_segments / step_scale segments one alter still takes (400
-// segments; 500, at 0.02, is refused)
-TEST(SensitivitySpice, StepTenthHoldsDeltaAndSecondToTheFinestRampOfTheDeck) {
-  step_test("step_finest", 0.025, release2_step_scale, true);
+// the rise of the same point, where the review of the decks' step saw the slew mean shift change sign:
+// the sigmas hold, and the mean shift is a listed miss while the mean shift tables wait for a finer step
+TEST(SensitivitySpice, DeckStepMeanShiftIsAListedMiss) {
+  Bench bench("step_inv8_rise", "sky130", "tt_025C_1v80", "sky130_fd_sc_hd__inv_8");
+  StepCase result = step_case(bench, bench.named("last slew, last load"), true, false);
+  EXPECT_EQ(result.deck.first, 0);
+  expect_listed("idelcalc:plan:mean-shift", result.deck.second > 0);
 }
 
-// the step that the engine takes unless told otherwise, held to the same bound
-TEST(SensitivitySpice, DefaultStepHoldsDeltaAndSecondToTheFinestRampOfTheDeck) {
-  step_test("step_default", 0.025, SensitivityOptions{}.step_scale, false);
+TEST(SensitivitySpice, DeckStepHoldsSigmaAtTheMiddleOfBothEdges) {
+  Sg13g2 bench("step_middle");
+  for (bool rise : {false, true}) {
+    SCOPED_TRACE(rise ? "rise" : "fall");
+    EXPECT_EQ(step_case(bench, bench.middle(), rise, false).deck.first, 0);
+  }
 }

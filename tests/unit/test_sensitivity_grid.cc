@@ -364,10 +364,12 @@ ArcEdge hand_edge(size_t state, const std::string& when, bool positive, bool ris
   return edge;
 }
 
-// the three tables of an edge in a group, against the figures of the edge of that state at each point
+// the two sigma tables of an edge in a group, against the figures of the edge of that state at each
+// point; no mean shift is written
 void expect_tables(const VariationGroup& group, bool rise, const std::vector<const ArcEdge*>& source) {
   liberty::Edge side = rise ? liberty::Edge::rise : liberty::Edge::fall;
-  for (auto quantity : {liberty::delay_sigma_quantity(side), liberty::slew_sigma_quantity(side), liberty::mean_shift_quantity(side)}) {
+  EXPECT_EQ(group.tables.count(liberty::mean_shift_quantity(side)), 0u);
+  for (auto quantity : {liberty::delay_sigma_quantity(side), liberty::slew_sigma_quantity(side)}) {
     SCOPED_TRACE(liberty::group_name(quantity));
     auto found = group.tables.find(quantity);
     ASSERT_NE(found, group.tables.end());
@@ -380,9 +382,8 @@ void expect_tables(const VariationGroup& group, bool rise, const std::vector<con
       for (size_t j = 0; j < 2; ++j) {
         const PointFigures* figures = source[2 * i + j]->at(hand_grid.slews[i], hand_grid.loads[j]);
         ASSERT_NE(figures, nullptr);
-        double expected = quantity == liberty::delay_sigma_quantity(side)   ? figures->delay.independent
-                          : quantity == liberty::slew_sigma_quantity(side) ? figures->slew.independent
-                                                                             : figures->delay.mean - figures->delay.nominal;
+        double expected = quantity == liberty::delay_sigma_quantity(side) ? figures->delay.independent
+                                                                           : figures->slew.independent;
         EXPECT_EQ(table.values[i][j], expected) << "at index " << i << ", " << j;
       }
     }
@@ -423,7 +424,7 @@ TEST(SensitivityCellVariation, DefaultGroupTakesEachPointFromItsSlowerStateInBot
       EXPECT_EQ(group.related_pin, "A1");
       EXPECT_EQ(group.timing_sense, "negative_unate");
       EXPECT_EQ(group.timing_type, "combinational");
-      EXPECT_EQ(group.tables.size(), 6u);
+      EXPECT_EQ(group.tables.size(), 4u);
     }
     EXPECT_EQ(variation.groups[0].sdf_cond, reversed ? "cond_1" : "cond_0");
 
@@ -667,7 +668,7 @@ TEST(SensitivityStep, RampOfMoreThanTheMostSegmentsIsRefused) {
     options.step_scale = step_scale;
     Sensitivity sensitivity(bench.kit, bench.kit.corners.front(), bench.runner, options);
   };
-  EXPECT_EQ(error_of([&] { construct(10.0 / most_ramp_segments); }), "");
+  EXPECT_EQ(error_of([&] { construct(10.0 / spice::most_ramp_segments); }), "");
   EXPECT_EQ(error_of([&] { construct(10.0 / 400.4); }), "");
   std::string error = error_of([&] { construct(10.0 / 400.6); });
   EXPECT_TRUE(has(error, "gives the input ramp 401 segments, past the 400")) << error;
@@ -675,9 +676,9 @@ TEST(SensitivityStep, RampOfMoreThanTheMostSegmentsIsRefused) {
   EXPECT_TRUE(has(error, "401 segments")) << error;
 
   // the kit's own segments at the tables' step
-  bench.kit.method.ramp_segments = most_ramp_segments;
+  bench.kit.method.ramp_segments = spice::most_ramp_segments;
   EXPECT_EQ(error_of([&] { construct(1); }), "");
-  bench.kit.method.ramp_segments = most_ramp_segments + 1;
+  bench.kit.method.ramp_segments = spice::most_ramp_segments + 1;
   EXPECT_TRUE(has(error_of([&] { construct(1); }), "401 segments"));
 }
 

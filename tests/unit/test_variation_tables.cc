@@ -257,8 +257,9 @@ TEST(VariationFile, WriterRefusesBadTables) {
       EXPECT_NE(std::string(error.what()).find(words), std::string::npos) << error.what();
     }
   };
-  refused([](CellVariation& v) { v.groups[0].tables.erase(Quantity::ocv_mean_shift_cell_fall); },
-          "ocv_sigma_cell_fall without ocv_mean_shift_cell_fall");
+  CellVariation unshifted = good;
+  unshifted.groups[0].tables.erase(Quantity::ocv_mean_shift_cell_fall);
+  EXPECT_NO_THROW(variation_library(nokit_corner(), unshifted, command)) << "a sigma without its mean shift is written";
   refused([](CellVariation& v) { v.groups[0].tables.erase(Quantity::ocv_sigma_cell_rise); },
           "ocv_mean_shift_cell_rise without ocv_sigma_cell_rise");
   refused([](CellVariation& v) { v.groups[0].tables.at(Quantity::ocv_sigma_cell_rise).values[2][1] = -1e-15; },

@@ -144,34 +144,43 @@ TEST(VariationTiming, OtherEdgeReadsTheOtherTables) {
   EXPECT_NEAR(ns(path.variation->sigma), std::sqrt(inv * inv + nand * nand), 1e-12);
 }
 
-// one of the pair without the other fails at the timing group's line, in both orders
-TEST(VariationTiming, SigmaWithoutMeanShiftFails) {
+// a mean shift without its sigma fails at the timing group's line; a sigma without its mean shift
+// gives the NLDM delay as the mean
+TEST(VariationTiming, MeanShiftWithoutSigmaFailsAndSigmaAloneGivesTheDelay) {
   fs::path folder = scratch("pair");
   std::string text = testfiles::read(case_folder + "pocv.lib");
   int group_line = testfiles::line_of(text, "      timing ()");
-  for (const auto& [removed, kept] : std::vector<std::pair<std::string, std::string>>{
-           {"ocv_mean_shift_cell_fall", "ocv_sigma_cell_fall"}, {"ocv_sigma_cell_fall", "ocv_mean_shift_cell_fall"}}) {
-    SCOPED_TRACE(removed);
-    fs::path path = folder / ("without_" + removed + ".lib");
-    std::string spoiled = without_inv_group(text, removed);
-    ASSERT_EQ(testfiles::line_of(spoiled, "      timing ()"), group_line);
-    write(path, spoiled);
-    Library library = read_library(path.string());
-    try {
-      propagate(pocv_chain(), library, Edge::rise);
-      ADD_FAILURE() << "timed a group with " << kept << " alone";
-    } catch (const liberty::Error& error) {
-      EXPECT_EQ(error.where().file, path.string());
-      EXPECT_EQ(error.where().line, group_line);
-      EXPECT_NE(std::string(error.what()).find(path.string() + ":" + std::to_string(group_line) + ": sg13g2_nokit_inv "
-                                               "timing group holds " + kept + " but no " + removed),
-                std::string::npos)
-          << error.what();
-    }
 
-    // the rise tables of the group are whole, so the other input edge times
-    EXPECT_TRUE(propagate(pocv_chain(), library, Edge::fall).variation);
+  fs::path unsigned_path = folder / "without_ocv_sigma_cell_fall.lib";
+  std::string spoiled = without_inv_group(text, "ocv_sigma_cell_fall");
+  ASSERT_EQ(testfiles::line_of(spoiled, "      timing ()"), group_line);
+  write(unsigned_path, spoiled);
+  Library library = read_library(unsigned_path.string());
+  try {
+    propagate(pocv_chain(), library, Edge::rise);
+    ADD_FAILURE() << "timed a group with ocv_mean_shift_cell_fall alone";
+  } catch (const liberty::Error& error) {
+    EXPECT_EQ(error.where().file, unsigned_path.string());
+    EXPECT_EQ(error.where().line, group_line);
+    EXPECT_NE(std::string(error.what()).find(unsigned_path.string() + ":" + std::to_string(group_line) +
+                                             ": sg13g2_nokit_inv timing group holds ocv_mean_shift_cell_fall but no "
+                                             "ocv_sigma_cell_fall"),
+              std::string::npos)
+        << error.what();
   }
+  // the rise tables of the group are whole, so the other input edge times
+  EXPECT_TRUE(propagate(pocv_chain(), library, Edge::fall).variation);
+
+  fs::path unshifted_path = folder / "without_ocv_mean_shift_cell_fall.lib";
+  write(unshifted_path, without_inv_group(text, "ocv_mean_shift_cell_fall"));
+  Library unshifted = read_library(unshifted_path.string());
+  PathResult path = propagate(pocv_chain(), unshifted, Edge::rise);
+  ASSERT_TRUE(path.stages[0].variation);
+  EXPECT_FALSE(path.stages[0].variation->shifted);
+  EXPECT_EQ(path.stages[0].variation->mean, path.stages[0].delay);
+  EXPECT_TRUE(path.stages[1].variation->shifted);
+  std::string shown = printed(path);
+  EXPECT_NE(shown.find("none"), std::string::npos) << shown;
 }
 
 // the delay command prints the means and sigmas where every stage has them, and the table as before
@@ -201,7 +210,7 @@ TEST(VariationTiming, PrintedOnlyWithTables) {
   EXPECT_TRUE(path.stages[0].variation);
   EXPECT_FALSE(path.variation);
   std::string some = printed(path);
-  EXPECT_NE(some.find("no path mean or sigma: the chosen timing group of stage 2 holds no ocv sigma or mean shift"),
+  EXPECT_NE(some.find("no path mean or sigma: the chosen timing group of stage 2 holds no ocv sigma of its output edge"),
             std::string::npos)
       << some;
   EXPECT_EQ(some.find("mean shift (ps)"), std::string::npos) << some;

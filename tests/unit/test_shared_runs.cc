@@ -100,11 +100,17 @@ TEST(SharedRuns, TwoRunsAtOnceThenDamagedEntries) {
   size_t last = cut_number.output.rfind("\nslew");
   ASSERT_NE(last, std::string::npos);
   size_t number = cut_number.output.find_first_of("0123456789", cut_number.output.find('=', last));
-  ASSERT_LT(number, cut_number.output.find('\n', last + 1));
+  size_t line_end = cut_number.output.find('\n', last + 1);
+  ASSERT_LT(number, line_end);
   {
-    std::ofstream(cut_number.path, std::ios::binary) << cut_number.output.substr(0, number + 4);
+    // the cut stays inside the number's line, however short the number is
+    size_t cut = std::min(number + 4, line_end - 1);
+    std::ofstream(cut_number.path, std::ios::binary) << cut_number.output.substr(0, cut);
     std::string whole = read(cut_half.path);
-    std::ofstream(cut_half.path, std::ios::binary) << whole.substr(0, whole.size() / 2);
+    // half way, moved back off a line end so that the last line is cut whatever the run printed
+    size_t half = whole.size() / 2;
+    while (half > 1 && (whole[half - 1] == '\n' || whole[half] == '\n')) --half;
+    std::ofstream(cut_half.path, std::ios::binary) << whole.substr(0, half);
   }
 
   pid_t third = characterise(folder, "third");

@@ -126,7 +126,7 @@ delay change, and the two changes must have the same sign. At the tables' own st
      - Last slew, first load
    * - sky130 nfet_01v8, A to Y fall
      - 0.907, 0.909
-     - 0.980, 0.980
+     - 0.980, 0.981
    * - sky130 pfet_01v8_hvt, A to Y rise
      - 0.956, 0.948
      - 1.142, 1.137
@@ -137,7 +137,8 @@ delay change, and the two changes must have the same sign. At the tables' own st
      - 0.991, 0.991
      - 0.993, 0.993
 
-The figures are from a run of ``make shift-check`` with ngspice-45, which prints them.
+The figures are from a run of ``make shift-check`` with ngspice-45 at the decks' step (0.3), which
+prints them.
 
 The routes differ because the mobility term of the model sees the threshold and not a gate offset.
 BSIM4 with mobility model 0, which every sky130 bin uses, takes the vertical field from the gate
@@ -255,6 +256,54 @@ files into ``lib/``, the per-cell results in JSON into ``build/sensitivity/`` an
 runs the gate-source route at the five named points of every arc edge, and the reports give its
 independent sigma beside the ``delvto`` one. The command prints the counts of arc edges, points,
 decks, transients and model loads.
+
+The committed variation files come from four runs of ``idelcalc sensitivity --points grid
+--gate-source`` on 2026-12-20 at commit 04f88f7, each into the simulation cache, which ran as below
+on this 8-core machine while other runs shared it (two of them side by side, and a review's runs on
+three cores). Their files and the reports were then written again from that cache at a later
+commit, whose writer leaves out the mean shift; the reports name that run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Cells
+     - Arc edges
+     - Decks
+     - Transients
+     - ngspice elapsed (s)
+     - Wall (s)
+   * - sg13g2, ``-j 8``
+     - every cell of the kit
+     - 48
+     - 134
+     - 45,710
+     - 30,953
+     - 3,928
+   * - sky130, ``-j 4``
+     - inv_8, nor4_2, inv_1, nand2_1, nor2_1
+     - 20
+     - 62
+     - 24,060
+     - 6,129
+     - 1,573
+   * - sky130, ``-j 8``
+     - a2bb2oi_1, mux2i_2
+     - 36
+     - 114
+     - 54,030
+     - 13,960
+     - 1,869
+
+Every unseen point held, 92 of 92 on sg13g2 and 112 of 112 on sky130, some after points were gained.
+Two rise edges of sg13g2 mux2_1 failed in one +σ run (a singular matrix at its internal node
+``net6``), so mux2_1 has no variation file and stands on the pending list. sky130 fa_1, 36 arc edges
+and about 113,000 transients, was not run to its end in the session and stands on the pending list
+as well. The full run was not timed in one piece at ``-j 8`` or at ``-j 2``. The three runs above
+sum to 51,042 s of ngspice elapsed time for 123,800 transients, and fa_1 would add about 30,000 s at
+the same rate, so the whole run takes about 81,000 s of ngspice time: about 2.8 hours at ``-j 8``
+and 11 hours at ``-j 2``. That is an estimate from elapsed times measured under load, which
+overstate the time on an idle machine, not a run.
 
 ``make sensitivity-ci`` runs the five named points (the four corners of the kit grid and its middle)
 and the unseen point of a fixed list of arcs: sky130 inv_8 A, nor4_2 A and nor4_2 D, and sg13g2

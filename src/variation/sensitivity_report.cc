@@ -69,9 +69,9 @@ std::string sensitivity_report(const kits::Kit& kit, const kits::Corner& corner,
       << (options.commit.empty() ? std::string("(not given)") : options.commit) << ", corner " << corner.name
       << ", with time steps " << format("%g", options.method.step_scale) << " times those of the tables. The run held "
       << counts.arc_edges << " arc edges, " << counts.points << " points, " << counts.decks << " decks, "
-      << counts.transients << " transients and " << runs.processes << " model loads (" << runs.cache_hits
-      << " decks from the cache). ngspice's own elapsed time for these decks is " << format("%.0f", runs.cpu_seconds)
-      << " s, counted from the cache entry where a deck came from the cache, and this run took "
+      << counts.transients << " transients. Of all its decks, the truth-table decks included, ngspice ran "
+      << runs.processes << ", taking " << format("%.0f", runs.cpu_seconds) << " s of its own elapsed time, and "
+      << runs.cache_hits << " came from the simulation cache of earlier runs. This run took "
       << format("%.0f", wall_seconds) << " s of wall time at -j " << options.jobs << ".\n\n";
 
   // the kit's cells that this run left out
@@ -83,7 +83,8 @@ std::string sensitivity_report(const kits::Kit& kit, const kits::Corner& corner,
     out << "This run did not cover";
     for (size_t i = 0; i < not_run.size(); ++i)
       out << (i == 0 ? " " : i + 1 == not_run.size() ? " and " : ", ") << not_run[i];
-    out << " of the kit's list, which therefore have no variation tables from it.\n\n";
+    out << " of the kit's list. " << (not_run.size() == 1 ? "That cell has" : "Those cells have")
+        << " no variation tables from this run.\n\n";
   }
 
   int failed = 0;

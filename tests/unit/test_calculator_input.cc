@@ -161,8 +161,9 @@ TEST(TimingGrid, NegativeDelayMark) {
   EXPECT_EQ(stage_marks(stage).text, "delay:slew< negative");
 }
 
-// sky130_aoi_slow at 20 ns: the first stage's delay and slew lookups lie past the last slew index
-// and its delay is negative; the values stay the tables' lookups, and the table says so
+// sky130_aoi_slow at 20 ns: the first stage's delay, slew and sigma lookups lie past the last slew
+// index and its delay is negative; the values stay the tables' lookups, and the table says so. Every
+// stage's cell carries variation tables, so each stage makes three lookups
 TEST(TimingGrid, SlowInputChainIsMarked) {
   Chain chain = read_chain(source("tests/cases/timing/grid/sky130_slow_input.chain"), testfiles::kit_folder());
   const Library& library = sky130_merged();
@@ -185,13 +186,13 @@ TEST(TimingGrid, SlowInputChainIsMarked) {
     print_path(printed, path);
     if (edge == Edge::rise) {
       EXPECT_LT(first.delay, 0);
-      EXPECT_EQ(stage_marks(first).text, "delay:slew> slew:slew> negative");
-      EXPECT_NE(printed.str().find("2 of 6 lookups off the grid, 1 negative stage delay. Marks:"), std::string::npos)
+      EXPECT_EQ(stage_marks(first).text, "delay:slew> slew:slew> sigma:slew> negative");
+      EXPECT_NE(printed.str().find("3 of 9 lookups off the grid, 1 negative stage delay. Marks:"), std::string::npos)
           << printed.str();
     } else {
       EXPECT_GT(first.delay, 0);
-      EXPECT_EQ(stage_marks(first).text, "delay:slew> slew:slew>");
-      EXPECT_NE(printed.str().find("2 of 6 lookups off the grid, 0 negative stage delays. Marks:"), std::string::npos)
+      EXPECT_EQ(stage_marks(first).text, "delay:slew> slew:slew> sigma:slew>");
+      EXPECT_NE(printed.str().find("3 of 9 lookups off the grid, 0 negative stage delays. Marks:"), std::string::npos)
           << printed.str();
     }
     EXPECT_NE(printed.str().find(stage_marks(first).text + "\n"), std::string::npos) << printed.str();
@@ -202,7 +203,7 @@ TEST(TimingGrid, SlowInputChainIsMarked) {
       parse_chain("kit sky130\nslew 40ps\nstage inv_1 A Y load 5fF\n", "inside.chain", testfiles::kit_folder());
   std::ostringstream printed;
   print_path(printed, propagate(inside, library, Edge::rise));
-  EXPECT_NE(printed.str().find("0 of 2 lookups off the grid, 0 negative stage delays\n"), std::string::npos)
+  EXPECT_NE(printed.str().find("0 of 3 lookups off the grid, 0 negative stage delays\n"), std::string::npos)
       << printed.str();
 }
 
@@ -215,12 +216,12 @@ TEST(TimingGrid, CarriedSlewIsMarked) {
   ASSERT_TRUE(nand.carried_place.has_value());
   EXPECT_EQ(nand.carried_place->slew, Outside::below);
   StageMarks marks = stage_marks(nand);
-  EXPECT_EQ(marks.lookups, 3);
+  EXPECT_EQ(marks.lookups, 4);
   EXPECT_NE(marks.text.find("carried:slew<"), std::string::npos) << marks.text;
 
   PathResult own = propagate(chain, sky130_merged(), Edge::rise);
   EXPECT_FALSE(own.stages.at(1).carried_place.has_value());
-  EXPECT_EQ(stage_marks(own.stages.at(1)).lookups, 2);
+  EXPECT_EQ(stage_marks(own.stages.at(1)).lookups, 3);
 }
 
 // each state group names its cell and itself; the library's combinational cell is timed

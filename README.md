@@ -64,7 +64,7 @@ $ build/cmake/idelcalc characterise --kit kits/sky130.toml --corner tt_025C_1v80
 sky130_fd_sc_hd__inv_1: 1 arcs, 21 index values added, written to build/example/sky130_fd_sc_hd__inv_1.lib
 
 $ build/cmake/idelcalc merge --out build/lib/sky130/tt_025C_1v80/sky130_fd_sc_hd.lib lib/sky130/tt_025C_1v80/*.lib
-merged 8 cells into build/lib/sky130/tt_025C_1v80/sky130_fd_sc_hd.lib
+merged 8 cells into build/lib/sky130/tt_025C_1v80/sky130_fd_sc_hd.lib, with the variation tables of 7
 
 $ build/cmake/idelcalc delay build/lib/sky130/tt_025C_1v80/sky130_fd_sc_hd.lib tests/cases/chains/sky130_gates.chain
 path delay 1338.5498 ps

@@ -71,7 +71,9 @@ path delay 1338.5498 ps
 ```
 
 The delay command prints the path delay for the rising input first and 1678.1163 ps for the falling
-input after it. Its stage table marks every lookup off a table's grid and every negative stage
+input after it. Because every cell of the chain carries variation tables, each stage also shows its
+mean and independent sigma, and the path gets a line of its own (`path mean 1338.5498 ps (the delay;
+no mean shift tables), sigma 22.4507 ps` for the rising input). Its stage table marks every lookup off a table's grid and every negative stage
 delay, and a line after the table counts them. `idelcalc characterise` exits 1 when a cell fails and names every failed cell in
 its last lines. A failed cell leaves its Liberty file and summary of an earlier run in place and
 writes the reason to `CELL.failed` beside them.

@@ -2,7 +2,7 @@
 
 Every arc, side state and output edge of the kit's cells was simulated at every point of the kit's own index grid, once at nominal and once with each transistor's threshold moved by plus and by minus its sigma through the model's `delvto`, all in one ngspice process per deck. Each device's sigma is the one that the device threshold sigma report gives for its size. The change of device i is Δ_i = (d(+σ_i) − d(−σ_i)) / 2. The independent sigma is the root-sum-square of the Δ_i, the correlated sigma is the magnitude of their sum (every algebraic threshold moving together), and μ is the nominal delay plus the sum of the second-order shifts (d(+σ_i) + d(−σ_i)) / 2 − d_0. A ratio 3σ/μ is taken only where μ is at least 10 ps. At the decks' step the summed second-order shift can be off by a few tenths of a picosecond (the review of the sensitivity step, finding T1), so the mean shift column carries that error and no mean shift is written to the variation files.
 
-This report was written by `idelcalc sensitivity --kit kits/sg13g2.toml --corner typ_1p20V_25C --points grid --gate-source -j 2 --out lib/sg13g2/typ_1p20V_25C --results build/sensitivity/sg13g2 --report reports/release2_sg13g2.md --commit 663023e, from the cache of the full run --cache build/cache-sens --run build/run/sensitivity --quiet` on 2026-12-20 at commit 663023e, from the cache of the full run, corner typ_1p20V_25C, with time steps 0.3 times those of the tables. The run held 48 arc edges, 2910 points, 134 decks, 45710 transients. Of all its decks, the truth-table decks included, ngspice ran 0, taking 0 s of its own elapsed time, and 142 came from the simulation cache of earlier runs. This run took 53 s of wall time at -j 2.
+This report was written by `idelcalc sensitivity --kit kits/sg13g2.toml --corner typ_1p20V_25C --points grid --gate-source -j 2 --out lib/sg13g2/typ_1p20V_25C --results build/sensitivity/sg13g2 --report reports/release2_sg13g2.md --commit add77bd --cache build/cache-sens --run build/run/sensitivity --quiet` on 2026-12-20 at commit add77bd, corner typ_1p20V_25C, with time steps 0.3 times those of the tables. The run held 48 arc edges, 2910 points, 134 decks, 45710 transients. Of all its decks, the truth-table decks included, ngspice ran 0, taking 0 s of its own elapsed time, and 142 came from the simulation cache of earlier runs. This run took 40 s of wall time at -j 2.
 
 ## Failed edges
 

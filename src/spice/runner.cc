@@ -91,17 +91,6 @@ std::string read_all(const fs::path& path) {
   return text.str();
 }
 
-void write_atomic(const fs::path& path, const std::string& text) {
-  fs::create_directories(path.parent_path());
-  fs::path temporary = path;
-  temporary += ".tmp" + std::to_string(::getpid()) + "_" + std::to_string(std::hash<std::thread::id>()(std::this_thread::get_id()));
-  {
-    std::ofstream out(temporary, std::ios::binary);
-    out << text;
-    if (!out) throw std::runtime_error(temporary.string() + ": cannot write");
-  }
-  fs::rename(temporary, path);
-}
 
 double reported_seconds(const std::string& output, const std::string& label) {
   double total = 0;
@@ -123,6 +112,18 @@ int count_of(const std::string& output, const std::string& marker) {
 }
 
 }  // namespace
+
+void write_atomic(const std::filesystem::path& path, const std::string& text) {
+  if (!path.parent_path().empty()) fs::create_directories(path.parent_path());
+  fs::path temporary = path;
+  temporary += ".tmp" + std::to_string(::getpid()) + "_" + std::to_string(std::hash<std::thread::id>()(std::this_thread::get_id()));
+  {
+    std::ofstream out(temporary, std::ios::binary);
+    out << text;
+    if (!out) throw std::runtime_error(temporary.string() + ": cannot write");
+  }
+  fs::rename(temporary, path);
+}
 
 std::string cache_key(const std::string& deck_text) { return sha256_hex(deck_text); }
 

@@ -1,5 +1,6 @@
 #pragma once
 
+#include <filesystem>
 #include <functional>
 #include <map>
 #include <optional>
@@ -79,6 +80,9 @@ std::string cache_entry_text(const std::string& output);
 
 // the output held by a whole entry; for any other text, nothing, with the fault named
 std::optional<std::string> cache_entry_output(const std::string& text, std::string& fault);
+
+// writes a file under a temporary name in its folder, made where missing, and renames it into place
+void write_atomic(const std::filesystem::path& path, const std::string& text);
 
 // from here on, SIGTERM and SIGINT end the ngspice runs in progress, and then the process by the same signal
 void end_runs_on_signals();

@@ -1,19 +1,18 @@
 #include "variation/sensitivity_command.h"
 
 #include <nlohmann/json.hpp>
-#include <unistd.h>
 
 #include <algorithm>
 #include <chrono>
 #include <cmath>
 #include <cstdio>
 #include <filesystem>
-#include <fstream>
 #include <iostream>
 #include <map>
 #include <stdexcept>
 
 #include "liberty/library.h"
+#include "spice/runner.h"
 
 namespace idelcalc::variation {
 
@@ -48,20 +47,6 @@ nlohmann::json points_json(const std::vector<PointFigures>& points) {
   return out;
 }
 
-void write_text(const fs::path& path, const std::string& text) {
-  fs::create_directories(path.parent_path());
-  fs::path temporary = path;
-  temporary += ".tmp" + std::to_string(::getpid());
-  std::ofstream out(temporary, std::ios::binary | std::ios::trunc);
-  out << text;
-  out.close();
-  if (!out) {
-    std::error_code ignored;
-    fs::remove(temporary, ignored);
-    throw std::runtime_error(temporary.string() + ": cannot write");
-  }
-  fs::rename(temporary, path);
-}
 
 }  // namespace
 
@@ -224,7 +209,7 @@ int sensitivity_command(const SensitivityCommandOptions& options) {
   }
   if (!options.report.empty()) {
     if (options.method.points != PointSet::grid) throw std::runtime_error("--report needs a grid run");
-    write_text(options.report, sensitivity_report(kit, corner, edges, sensitivity.counts(), runner.counts(), options,
+    spice::write_atomic(options.report, sensitivity_report(kit, corner, edges, sensitivity.counts(), runner.counts(), options,
                                                   std::chrono::duration<double>(std::chrono::steady_clock::now() - started).count()));
     std::cout << "report written to " << options.report << "\n";
   }
@@ -255,7 +240,7 @@ int sensitivity_command(const SensitivityCommandOptions& options) {
       json["kit"] = kit.name;
       json["corner"] = corner.name;
       json["step_scale"] = options.method.step_scale;
-      write_text(fs::path(options.results) / (cell + ".json"), json.dump(1) + "\n");
+      spice::write_atomic(fs::path(options.results) / (cell + ".json"), json.dump(1) + "\n");
     }
   }
 

@@ -22,25 +22,10 @@
 
 using namespace idelcalc;
 using namespace idelcalc::variation;
-
-namespace {
-
-constexpr double ps = 1e-12;
-constexpr double ff = 1e-15;
-
-template <typename Call>
-std::string error_of(Call call) {
-  try {
-    call();
-  } catch (const std::exception& error) {
-    return error.what();
-  }
-  return "";
-}
-
-bool has(const std::string& text, const std::string& part) { return text.find(part) != std::string::npos; }
-
-}  // namespace
+using standin::ps;
+using standin::ff;
+using standin::error_of;
+using standin::has;
 
 // combination of the one-sigma runs
 

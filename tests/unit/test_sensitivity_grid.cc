@@ -18,6 +18,10 @@
 
 using namespace idelcalc;
 using namespace idelcalc::variation;
+using standin::ps;
+using standin::ff;
+using standin::error_of;
+using standin::has;
 using standin::edge_of;
 using standin::sigma_n;
 using standin::sigma_p;
@@ -25,21 +29,6 @@ using standin::StandIn;
 using testfiles::replaced;
 
 namespace {
-
-constexpr double ps = 1e-12;
-constexpr double ff = 1e-15;
-
-template <typename Call>
-std::string error_of(Call call) {
-  try {
-    call();
-  } catch (const std::exception& error) {
-    return error.what();
-  }
-  return "";
-}
-
-bool has(const std::string& text, const std::string& part) { return text.find(part) != std::string::npos; }
 
 // the stand-in's model with other shift keys in place of its delvto shift
 std::string model_with(const std::string& shifts) {

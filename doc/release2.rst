@@ -257,11 +257,12 @@ runs the gate-source route at the five named points of every arc edge, and the r
 independent sigma beside the ``delvto`` one. The command prints the counts of arc edges, points,
 decks, transients and model loads.
 
-The committed variation files come from four runs of ``idelcalc sensitivity --points grid
---gate-source`` on 2026-12-20 at commit 04f88f7, each into the simulation cache, which ran as below
-on this 8-core machine while other runs shared it (two of them side by side, and a review's runs on
-three cores). Their files and the reports were then written again from that cache at a later
-commit, whose writer leaves out the mean shift; the reports name that run.
+The committed variation files come from three runs of ``idelcalc sensitivity --points grid
+--gate-source`` on 2026-12-20 at commit 04f88f7 into one simulation cache, made as below on this
+8-core machine while other runs shared it (the sky130 runs overlapped the sg13g2 one, and a review's
+runs held three cores). The files and the reports were then written again from that cache at commit
+add77bd, whose writer leaves out the mean shift, with every sigma unchanged; the reports name that
+run.
 
 .. list-table::
    :header-rows: 1
@@ -297,9 +298,9 @@ commit, whose writer leaves out the mean shift; the reports name that run.
 
 Every unseen point held, 92 of 92 on sg13g2 and 112 of 112 on sky130, some after points were gained.
 Two rise edges of sg13g2 mux2_1 failed in one +σ run (a singular matrix at its internal node
-``net6``), so mux2_1 has no variation file and stands on the pending list. sky130 fa_1, 36 arc edges
-and about 113,000 transients, was not run to its end in the session and stands on the pending list
-as well. The full run was not timed in one piece at ``-j 8`` or at ``-j 2``. The three runs above
+``net6``), so mux2_1 has no variation file and stands on the pending list. The run of sky130 fa_1,
+36 arc edges and about 113,000 transients, was stopped after 30 of its decks, so fa_1 has no
+variation file either and stands on the pending list as well. The full run was not timed in one piece at ``-j 8`` or at ``-j 2``. The three runs above
 sum to 51,042 s of ngspice elapsed time for 123,800 transients, and fa_1 would add about 30,000 s at
 the same rate, so the whole run takes about 81,000 s of ngspice time: about 2.8 hours at ``-j 8``
 and 11 hours at ``-j 2``. That is an estimate from elapsed times measured under load, which

@@ -316,7 +316,7 @@ TEST(SensitivityGateSource, WithoutTheOptionNoGatePointIsRun) {
   EXPECT_EQ(bench.counts.decks, 2);
 }
 
-// the variation tables of a cell from its edges, by hand
+// the variation tables of a cell from its edges, against figures the test builds point by point
 
 namespace {
 

@@ -38,6 +38,21 @@ class Characteriser {
   double measure_capacitance(const CellJob& job, const std::string& input, bool input_rise, double step_scale);
   Point capacitance_point(const CellJob& job, const std::string& input) const;
 
+  // a deck of a stage and what the progress lines count of it
+  struct StageDeck {
+    spice::Deck deck;
+    std::string cell;
+    int transients = 0;
+  };
+
+  // runs one deck for each of count requests as a stage, and again with the settling stretched by
+  // the kit's factor for every request whose read asks for it, at most the kit's number of reruns;
+  // the requests that still ask after that are given up
+  void run_with_reruns(size_t count, const std::string& stage,
+                       const std::function<StageDeck(size_t request, double stop_scale)>& write,
+                       const std::function<bool(size_t request, const spice::Deck&, const spice::DeckResult&)>& read,
+                       const std::function<void(size_t request)>& give_up);
+
   // one arc deck that runs the points once after each setup of control lines, all in one process:
   // point k of run r takes the index r * points.size() + k, and the preamble goes before the first
   std::string arc_runs_deck(const CellJob& job, size_t pair, size_t state, bool output_rise,
@@ -60,20 +75,6 @@ class Characteriser {
     bool input_rise;
   };
 
-  // a deck of a stage and what the progress lines count of it
-  struct StageDeck {
-    spice::Deck deck;
-    std::string cell;
-    int transients = 0;
-  };
-
-  // runs one deck for each of count requests as a stage, and again with the settling stretched by
-  // the kit's factor for every request whose read asks for it, at most the kit's number of reruns;
-  // the requests that still ask after that are given up
-  void run_with_reruns(size_t count, const std::string& stage,
-                       const std::function<StageDeck(size_t request, double stop_scale)>& write,
-                       const std::function<bool(size_t request, const spice::Deck&, const spice::DeckResult&)>& read,
-                       const std::function<void(size_t request)>& give_up);
   void sweep(std::vector<ArcRequest>& requests, double step_scale, const std::string& stage);
   void capacitances(std::vector<CapacitanceRequest>& requests, double step_scale, std::vector<double>& farads);
   void refine(std::vector<CellJob*> jobs);

@@ -43,4 +43,10 @@ std::string fixed(double value, int digits) {
   return text;
 }
 
+std::string format(const char* pattern, double value) {
+  char buffer[64];
+  std::snprintf(buffer, sizeof buffer, pattern, value);
+  return buffer;
+}
+
 }  // namespace idelcalc::spice

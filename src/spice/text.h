@@ -16,4 +16,7 @@ std::string formatted(const char* pattern, double value);
 // a number with a fixed count of decimals
 std::string fixed(double value, int digits);
 
+// one number through a printf pattern, such as "%.4f ps"
+std::string format(const char* pattern, double value);
+
 }  // namespace idelcalc::spice

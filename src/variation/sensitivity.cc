@@ -167,14 +167,13 @@ void Sensitivity::simulate(Decks& cells, std::vector<ArcEdge>& edges, const std:
     size_t request = 0;
     size_t first = 0;
     size_t count = 0;
-    double stop_scale = 1;
   };
   struct Measured {
     std::vector<std::vector<double>> delay;  // [point][run]
     std::vector<std::vector<double>> slew;
   };
 
-  std::vector<DeckJob> pending;
+  std::vector<DeckJob> deck_jobs;
   std::vector<Measured> measured(requests.size());
   for (size_t r = 0; r < requests.size(); ++r) {
     const ArcEdge& edge = edges[requests[r].edge];
@@ -183,7 +182,7 @@ void Sensitivity::simulate(Decks& cells, std::vector<ArcEdge>& edges, const std:
     size_t total = requests[r].points.size();
     measured[r].delay.assign(total, std::vector<double>(runs, NAN));
     measured[r].slew.assign(total, std::vector<double>(runs, NAN));
-    for (size_t first = 0; first < total; first += per_deck) pending.push_back({r, first, std::min(per_deck, total - first), 1});
+    for (size_t first = 0; first < total; first += per_deck) deck_jobs.push_back({r, first, std::min(per_deck, total - first)});
     counts_.points += static_cast<int>(total);
   }
 
@@ -191,7 +190,13 @@ void Sensitivity::simulate(Decks& cells, std::vector<ArcEdge>& edges, const std:
     size_t job = cells.edge_job[request.edge];
     return request.gate_source ? cells.gate[job] : cells.delvto[job];
   };
-  auto write = [&](const DeckJob& deck_job) {
+  auto label_of = [&](const DeckJob& deck_job) {
+    const Request& request = requests[deck_job.request];
+    return edges[request.edge].label() + " points " + std::to_string(deck_job.first) + " to " +
+           std::to_string(deck_job.first + deck_job.count - 1) + " by " + route_name(shift_of(request).route());
+  };
+  auto write = [&](size_t d, double stop_scale) {
+    const DeckJob& deck_job = deck_jobs[d];
     const Request& request = requests[deck_job.request];
     const ArcEdge& edge = edges[request.edge];
     size_t job = cells.edge_job[request.edge];
@@ -199,77 +204,60 @@ void Sensitivity::simulate(Decks& cells, std::vector<ArcEdge>& edges, const std:
     std::vector<Point> points;
     for (size_t k = 0; k < deck_job.count; ++k)
       points.push_back({request.points[deck_job.first + k].slew, request.points[deck_job.first + k].load});
-    std::string label = edge.label() + " points " + std::to_string(deck_job.first) + " to " +
-                        std::to_string(deck_job.first + deck_job.count - 1) + " by " + route_name(shift.route());
-    return spice::Deck{label,
-                       cells.characteriser.arc_runs_deck(request.gate_source ? cells.gate_jobs[job] : cells.jobs[job],
-                                                         edge.pair, edge.state, edge.output_rise, points, shift.preamble(),
-                                                         cells.setups(shift, edge.devices), options_.step_scale,
-                                                         deck_job.stop_scale),
-                       kit_.environment};
+    spice::Deck deck{label_of(deck_job),
+                     cells.characteriser.arc_runs_deck(request.gate_source ? cells.gate_jobs[job] : cells.jobs[job],
+                                                       edge.pair, edge.state, edge.output_rise, points, shift.preamble(),
+                                                       cells.setups(shift, edge.devices), options_.step_scale, stop_scale),
+                     kit_.environment};
+    int transients = static_cast<int>(deck_job.count * (1 + 2 * edge.devices.size()));
+    ++counts_.decks;
+    counts_.transients += transients;
+    return characterise::Characteriser::StageDeck{deck, edge.cell, transients};
   };
 
-  // a deck with a missing measure runs again with a longer settling time, up to the kit's number of reruns
+  // a deck with a missing measure asks to run again with a longer settling time
   double derate = corner_.thresholds.slew_derate;
-  for (int attempt = 0; !pending.empty(); ++attempt) {
-    std::vector<spice::Deck> decks;
-    spice::Stage stage{"sensitivity" + (attempt > 0 ? " rerun " + std::to_string(attempt) : std::string()), {}, {}};
-    for (const auto& deck_job : pending) {
-      const ArcEdge& edge = edges[requests[deck_job.request].edge];
-      decks.push_back(write(deck_job));
-      stage.cells.push_back(edge.cell);
-      stage.transients.push_back(static_cast<int>(deck_job.count * (1 + 2 * edge.devices.size())));
-      counts_.transients += stage.transients.back();
-    }
-    counts_.decks += static_cast<int>(decks.size());
-    auto results = runner_.run(decks, stage);
-
-    std::vector<DeckJob> again;
-    for (size_t d = 0; d < pending.size(); ++d) {
-      const DeckJob& deck_job = pending[d];
-      const Request& request = requests[deck_job.request];
-      ArcEdge& edge = edges[request.edge];
-      if (!edge.failure.empty()) continue;
-      Measured& values = measured[deck_job.request];
-      size_t runs = 1 + 2 * edge.devices.size();
-      bool missing = false;
-      try {
-        auto points = spice::read_points(results[d].output, decks[d].label);
-        shift_of(request).nominal(points, decks[d].label);
-        for (size_t r = 0; r < runs; ++r)
-          for (size_t k = 0; k < deck_job.count; ++k) {
-            int index = static_cast<int>(r * deck_job.count + k);
-            std::string where = decks[d].label + ": run " + std::to_string(r) + " point " + std::to_string(k);
-            auto found = points.find(index);
-            if (found == points.end()) throw std::runtime_error(where + ": ngspice printed nothing");
-            if (!found->second.completed)
-              throw std::runtime_error(where + " failed: " + spice::fault_text(found->second));
-            auto delay = found->second.values.find("delay" + std::to_string(index));
-            auto slew = found->second.values.find("slew" + std::to_string(index));
-            if (delay == found->second.values.end() || slew == found->second.values.end()) {
-              missing = true;
-              continue;
-            }
-            if (!(slew->second > 0)) throw std::runtime_error(where + " measured a slew of zero or less");
-            values.delay[deck_job.first + k][r] = delay->second;
-            values.slew[deck_job.first + k][r] = slew->second / derate;
+  auto read = [&](size_t d, const spice::Deck& deck, const spice::DeckResult& result) {
+    const DeckJob& deck_job = deck_jobs[d];
+    const Request& request = requests[deck_job.request];
+    ArcEdge& edge = edges[request.edge];
+    if (!edge.failure.empty()) return false;
+    Measured& values = measured[deck_job.request];
+    size_t runs = 1 + 2 * edge.devices.size();
+    bool missing = false;
+    try {
+      auto points = spice::read_points(result.output, deck.label);
+      shift_of(request).nominal(points, deck.label);
+      for (size_t r = 0; r < runs; ++r)
+        for (size_t k = 0; k < deck_job.count; ++k) {
+          int index = static_cast<int>(r * deck_job.count + k);
+          std::string where = deck.label + ": run " + std::to_string(r) + " point " + std::to_string(k);
+          auto found = points.find(index);
+          if (found == points.end()) throw std::runtime_error(where + ": ngspice printed nothing");
+          if (!found->second.completed) throw std::runtime_error(where + " failed: " + spice::fault_text(found->second));
+          auto delay = found->second.values.find("delay" + std::to_string(index));
+          auto slew = found->second.values.find("slew" + std::to_string(index));
+          if (delay == found->second.values.end() || slew == found->second.values.end()) {
+            missing = true;
+            continue;
           }
-      } catch (const std::exception& error) {
-        edge.failure = std::string(error.what()) + " (deck kept as " + runner_.keep(decks[d]) + ")";
-        continue;
-      }
-      if (!missing) continue;
-      if (attempt >= kit_.method.reruns) {
-        edge.failure = decks[d].label + ": a delay or slew is still missing after " + std::to_string(kit_.method.reruns) +
-                       " reruns with a longer stop time";
-        continue;
-      }
-      DeckJob next = deck_job;
-      next.stop_scale *= kit_.method.rerun_stop_factor;
-      again.push_back(next);
+          if (!(slew->second > 0)) throw std::runtime_error(where + " measured a slew of zero or less");
+          values.delay[deck_job.first + k][r] = delay->second;
+          values.slew[deck_job.first + k][r] = slew->second / derate;
+        }
+    } catch (const std::exception& error) {
+      edge.failure = std::string(error.what()) + " (deck kept as " + runner_.keep(deck) + ")";
+      return false;
     }
-    pending = again;
-  }
+    return missing;
+  };
+  auto give_up = [&](size_t d) {
+    ArcEdge& edge = edges[requests[deck_jobs[d].request].edge];
+    if (edge.failure.empty())
+      edge.failure = label_of(deck_jobs[d]) + ": a delay or slew is still missing after " +
+                     std::to_string(kit_.method.reruns) + " reruns with a longer stop time";
+  };
+  cells.characteriser.run_with_reruns(deck_jobs.size(), "sensitivity", write, read, give_up);
 
   // the combinations of every point
   for (size_t r = 0; r < requests.size(); ++r) {

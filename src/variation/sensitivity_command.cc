@@ -12,6 +12,7 @@
 #include <stdexcept>
 
 #include "liberty/library.h"
+#include "spice/text.h"
 #include "spice/runner.h"
 
 namespace idelcalc::variation {
@@ -20,11 +21,7 @@ namespace fs = std::filesystem;
 
 namespace {
 
-std::string format(const char* pattern, double value) {
-  char buffer[64];
-  std::snprintf(buffer, sizeof buffer, pattern, value);
-  return buffer;
-}
+using spice::format;
 
 std::string ratio_text(const std::optional<double>& ratio) {
   return ratio ? format("%.2f %%", *ratio * 100) : std::string("none");

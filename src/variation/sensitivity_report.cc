@@ -4,17 +4,14 @@
 #include <ctime>
 #include <sstream>
 
+#include "spice/text.h"
 #include "variation/sensitivity_command.h"
 
 namespace idelcalc::variation {
 
 namespace {
 
-std::string format(const char* pattern, double value) {
-  char buffer[64];
-  std::snprintf(buffer, sizeof buffer, pattern, value);
-  return buffer;
-}
+using spice::format;
 
 std::string percent(const std::optional<double>& ratio) { return ratio ? format("%.2f %%", *ratio * 100) : "none"; }
 

@@ -24,11 +24,7 @@ using spice::spice_value;
 
 namespace {
 
-std::string format(const char* pattern, double value) {
-  char buffer[64];
-  std::snprintf(buffer, sizeof buffer, pattern, value);
-  return buffer;
-}
+using spice::format;
 
 std::string millivolts(double volts) { return format("%+.3f mV", volts * 1e3); }
 std::string picoseconds(double seconds) { return format("%+.3f ps", seconds * 1e12); }

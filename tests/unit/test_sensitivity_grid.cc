@@ -589,7 +589,8 @@ TEST(SensitivityNamedRun, LibraryWithoutSigmaTablesFailsAtTheGroupLine) {
       << outcome.err;
 }
 
-// the slew sigma missing, and the two sigmas on different grids, fail in the engine at the group's line
+// the slew sigma missing, the two sigmas on different grids and a sigma grid without the kit's last
+// load fail in the engine at the group's line
 TEST(SensitivityNamedRun, SlewSigmaMissingOrOnAnotherGridFailsAtTheGroupLine) {
   StandIn bench("named_slew_tables");
   struct Case {
@@ -598,9 +599,13 @@ TEST(SensitivityNamedRun, SlewSigmaMissingOrOnAnotherGridFailsAtTheGroupLine) {
   std::string other_grid = replaced(with_sigma_tables(near_table, far_table, near_table, far_table),
                                     "        ocv_sigma_rise_transition (grid_3x3) {\n",
                                     "        ocv_sigma_rise_transition (grid_3x3) {\n          index_2 (\"0.001, 0.009, 0.017\");\n");
+  std::string no_kit_load = replaced(with_sigma_tables(near_table, far_table, near_table, far_table),
+                                     "    index_2 (\"0.001, 0.005, 0.017\");\n", "    index_2 (\"0.001, 0.005, 0.012\");\n");
   for (const Case& item : {Case{"no_slew", with_sigma_tables(near_table, far_table, "", ""),
                                 "nokit_inv A to Y rise has no two-axis ocv_sigma_rise_transition"},
-                           Case{"other_grid", other_grid, "the delay and slew sigma of nokit_inv A to Y rise lie on different grids"}}) {
+                           Case{"other_grid", other_grid, "the delay and slew sigma of nokit_inv A to Y rise lie on different grids"},
+                           Case{"no_kit_load", no_kit_load,
+                                "the ocv_sigma_cell_rise of nokit_inv A to Y rise lacks points of the kit grid"}}) {
     SCOPED_TRACE(item.name);
     std::string path = (bench.folder / (item.name + ".lib")).string();
     nokit::write(path, item.text);

@@ -3,7 +3,7 @@
 {{models}}
 {{subckt}}
 .temp {{temperature}}
-.option method=gear reltol=1e-4 num_threads=1
+.option method=gear reltol=1e-4 num_threads=1{{options}}
 {{supplies}}
 {{sources}}
 cload {{output}} 0 1f

@@ -159,7 +159,7 @@ Method read_method(const toml::table& table, const std::string& file) {
              {"ramp_start", "ramp_segments", "longest_step", "edge_step", "ramp_steps", "sharp_edge_steps",
               "least_step_divisor", "settle", "settle_ramps", "settle_at_last_load", "reruns", "rerun_stop_factor",
               "refinement_rounds", "miss_percent", "miss_floor", "logic_margin", "capacitance_margin",
-              "final_level_at"},
+              "final_level_at", "operating_point"},
              file);
 
   auto entry = [&](const std::string& key) -> const toml::node& {
@@ -228,6 +228,12 @@ Method read_method(const toml::table& table, const std::string& file) {
   method.logic_margin = number("logic_margin", 0, 0.5, false);
   method.capacitance_margin = number("capacitance_margin", 0, 0.5, false);
   method.final_level_at = number("final_level_at", 0, 1, true);
+
+  const toml::node& solve = entry("operating_point");
+  auto route = solve.value<std::string>();
+  if (!route || (*route != "newton" && *route != "gmin"))
+    throw std::runtime_error(where(solve, "operating_point") + " must be \"newton\" or \"gmin\"");
+  method.gmin_operating_point = *route == "gmin";
   return method;
 }
 

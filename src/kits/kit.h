@@ -81,6 +81,7 @@ struct Method {
   double logic_margin = 0;        // a truth-table level this near a rail is that rail's
   double capacitance_margin = 0;  // the output of a capacitance run must end this near its rail
   double final_level_at = 0;      // the share of the stop time where that output is read
+  bool gmin_operating_point = false;  // each operating point of a cell deck by gmin stepping alone
 };
 
 // what a chain case and the calculator need of a kit, read without its Liberty files

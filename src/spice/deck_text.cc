@@ -133,8 +133,11 @@ std::map<std::string, std::string> corner_fields(const kits::Kit& kit, const kit
       {"temperature", spice_value(corner.temperature)},
       {"supplies", supplies},
       {"osdi", osdi},
+      {"options", deck_options(kit.method)},
   };
 }
+
+std::string deck_options(const kits::Method& method) { return method.gmin_operating_point ? " noopiter" : ""; }
 
 std::string spice_node(const std::string& pin) { return lower(pin); }
 

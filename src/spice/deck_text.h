@@ -53,8 +53,12 @@ struct StageLoad {
 // on a rerun
 double stop_time(const kits::Method& method, double ramp, const std::vector<StageLoad>& stages, double scale);
 
-// the fields that every deck of a kit corner fills alike: provenance, models, temperature, supplies
-// and osdi; every line of the four line lists ends in a newline
+// the options that a kit's method adds to the option line of a cell deck, each after a space
+std::string deck_options(const kits::Method& method);
+
+// the fields that every deck of a kit corner fills alike: provenance, models, temperature, supplies,
+// osdi and the deck options; every line of the four line lists ends in a newline
+
 std::map<std::string, std::string> corner_fields(const kits::Kit& kit, const kits::Corner& corner,
                                                  const std::string& ngspice_version);
 

@@ -52,7 +52,8 @@ inline const std::string method =
     "miss_floor = \"1ps\"\n"
     "logic_margin = 0.1\n"
     "capacitance_margin = 0.1\n"
-    "final_level_at = 0.995\n";
+    "final_level_at = 0.995\n"
+    "operating_point = \"newton\"\n";
 
 // the kit description, with the model file of the stand-in in its environment
 inline std::string description(const fs::path& model) {

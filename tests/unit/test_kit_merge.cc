@@ -14,6 +14,7 @@
 #include "kits/kit.h"
 #include "liberty/model.h"
 #include "nokit_bench.h"
+#include "spice/deck_text.h"
 #include "testfiles.h"
 
 using namespace idelcalc;
@@ -151,7 +152,7 @@ const std::vector<std::string> method_keys = {
     "ramp_start",   "ramp_segments",       "longest_step", "edge_step",         "ramp_steps",
     "sharp_edge_steps", "least_step_divisor", "settle",     "settle_ramps",      "settle_at_last_load",
     "reruns",       "rerun_stop_factor",   "refinement_rounds", "miss_percent", "miss_floor",
-    "logic_margin", "capacitance_margin",  "final_level_at"};
+    "logic_margin", "capacitance_margin",  "final_level_at", "operating_point"};
 
 // the base description with one line of the method replaced
 std::string method_line(const std::string& key, const std::string& line) {
@@ -185,6 +186,27 @@ TEST(KitReader, MethodIsReadWithItsUnits) {
   EXPECT_EQ(method.logic_margin, 0.1);
   EXPECT_EQ(method.capacitance_margin, 0.1);
   EXPECT_EQ(method.final_level_at, 0.995);
+  EXPECT_FALSE(method.gmin_operating_point);
+}
+
+// gmin takes every operating point of a cell deck straight to gmin stepping, and newton leaves
+// ngspice's own order; the choice reaches the option line of the deck
+TEST(KitReader, OperatingPointRouteReachesTheDeckOptions) {
+  auto folder = nokit::scratch("kit_operating_point");
+  nokit::write(folder / "nokit.toml", method_line("operating_point", "operating_point = \"gmin\""));
+  const Kit gmin = load_kit((folder / "nokit.toml").string());
+  EXPECT_TRUE(gmin.method.gmin_operating_point);
+  EXPECT_EQ(idelcalc::spice::deck_options(gmin.method), " noopiter");
+
+  nokit::write(folder / "nokit.toml", base);
+  const Kit newton = load_kit((folder / "nokit.toml").string());
+  EXPECT_EQ(idelcalc::spice::deck_options(newton.method), "");
+
+  for (const char* line : {"operating_point = \"Gmin\"", "operating_point = \"\"", "operating_point = 1"}) {
+    std::string text = method_line("operating_point", line);
+    expect_kit_error({"garbled_operating_point", text, "method operating_point must be \"newton\" or \"gmin\"",
+                      line_of(text, line)});
+  }
 }
 
 TEST(KitReader, MissingMethodKeyFailsWithItsName) {

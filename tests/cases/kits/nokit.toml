@@ -30,6 +30,7 @@ miss_floor = "1ps"
 logic_margin = 0.1
 capacitance_margin = 0.1
 final_level_at = 0.995
+operating_point = "newton"
 
 [[corner]]
 name = "nokit_low"

@@ -24,8 +24,8 @@ per-cell figures from the last signoff runs, `make bench-liberty` times the Libe
 the calculator against OpenSTA's, and `make shift-check` compares a threshold shift through each
 kit's `delvto` with a gate source (`doc/release2.rst`; it fails on the sky130 pfet_hvt).
 `make sensitivity` runs every arc of both kits with each transistor's threshold at plus and minus its
-sigma, writes each cell's variation tables (`lib/<kit>/<corner>/<cell>.variation.lib`, independent
-sigma of delay and slew and the mean shift) and the reports `reports/release2_sky130.md` and
+sigma, writes each cell's variation tables (`lib/<kit>/<corner>/<cell>.variation.lib`, the independent
+sigma of delay and slew; no mean shift tables, see `signoff/pending`) and the reports `reports/release2_sky130.md` and
 `reports/release2_sg13g2.md`, and merges the libraries (Threshold sensitivity checks, section
 Sensitivity). `make sensitivity-ci` runs the same decks at the five named points of a fixed arc list
 and reads every sigma back from the merged libraries. `make pocv-check` compares OpenSTA's POCV

@@ -144,6 +144,16 @@ follow name the figures by their keys.
      - 0.995
      - above 0, at most 1
      - Share of the stop time at which that output level is read.
+   * - ``operating_point``
+     - ``newton`` (sky130), ``gmin`` (sg13g2)
+     - ``newton`` or ``gmin``
+     - How ngspice solves the operating point before each transient of a cell deck. ``newton`` keeps
+       ngspice's own order, ``gmin`` adds ``noopiter`` to the deck's options, so that gmin stepping
+       starts at once. The PSP model of sg13g2, loaded through osdi, leaves a node between two off
+       devices almost without conductance, and Newton started from the last transient's state fails
+       there at nearly every point. After some threshold shifts it first reports a singular matrix
+       (sg13g2 mux2_1, A1 to X when ``A0&S``), which fails the point. Over the 1,000 points of that
+       deck both routes gave the same measures to ngspice's seven printed digits.
 
 Function and arcs
 -----------------

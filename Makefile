@@ -206,9 +206,12 @@ device-sigma-ci:
 	cmake --build $(CMAKE_BUILD) -j $(JOBS) --target idelcalc
 	$(IDELCALC) device-sigma $(SIGMA_KITS) $(SIGMA_CI_CELLS:%=--cell %) -j $(JOBS) --cache $(CACHE) --quiet
 
-# every cell of both kits, written to reports/device_sigma.md with the commit it was run at
+# every cell of both kits, written to reports/device_sigma.md with the commit it was run at; each size is
+# also drawn with SIGMA_LARGER devices at the check's seed and at a second seed, reported and not judged
+SIGMA_LARGER := 1200
 device-sigma: build
-	$(IDELCALC) device-sigma $(SIGMA_KITS) -j $(JOBS) --cache $(CACHE) --quiet --report reports/device_sigma.md \
+	$(IDELCALC) device-sigma $(SIGMA_KITS) -j $(JOBS) --cache $(CACHE) --quiet --larger-sample $(SIGMA_LARGER) \
+	  --report reports/device_sigma.md \
 	  --commit "$$(git rev-parse --short HEAD)$$(test -z "$$(git status --porcelain -- src kits decks)" || echo ', with uncommitted changes')"
 
 # OpenSTA's POCV sigma on one chain per kit against the calculator's stage sigmas, within 1 %; it

@@ -349,6 +349,8 @@ int main(int argc, char** argv) {
   sigma->add_option("--report", sigma_options.report, "write the markdown report");
   sigma->add_option("--commit", sigma_options.commit, "commit of the run, for the report");
   sigma->add_flag("--quiet", sigma_options.quiet, "no progress lines");
+  sigma->add_option("--larger-sample", sigma_options.larger_sample,
+                    "devices of a reported larger sample of each size, at the check's seed and at a second seed");
 
   variation::SensitivityCommandOptions sensitivity_options;
   sensitivity_options.method.decks_folder = std::string(IDELCALC_SOURCE_DIR) + "/decks";

@@ -11,6 +11,7 @@
 #include <iostream>
 #include <sstream>
 #include <stdexcept>
+#include <tuple>
 
 #include "kits/kit.h"
 #include "spice/deck_text.h"
@@ -33,6 +34,13 @@ struct KitRun {
   std::vector<std::string> cells;  // sampled
 };
 
+// a reported sample of more devices than the check's, judged by nothing
+struct LargerSample {
+  std::uint32_t seed = 0;
+  double spread = 0;
+  double error = 0;
+};
+
 struct Sampled {
   size_t run = 0;
   size_t kind = 0;
@@ -42,6 +50,7 @@ struct Sampled {
   double error = 0;
   bool holds = false;
   double ngspice_seconds = 0;
+  std::vector<LargerSample> larger;  // at the check's seed, then at the second seed
 };
 
 bool locate(const KitSigmas& sigmas, const DeviceSize& size, size_t& kind, size_t& index) {
@@ -127,8 +136,47 @@ std::string today() {
   return buffer;
 }
 
+// the scatter of one n-device spread of a normal draw, as a share of its sigma
+double spread_scatter(int devices) { return 1 / std::sqrt(2.0 * (devices - 1)); }
+
+std::string larger_section(const std::vector<KitRun>& runs, const std::vector<Sampled>& sampled, int devices) {
+  std::ostringstream out;
+  out << "\n## Larger samples\n\n"
+      << "Every sampled size was also drawn with " << devices << " devices, once at the check's seed and once at a "
+      << "second seed of the same size. The first " << sample_devices << " devices at the check's seed repeat the "
+      << "check's own draws, which this run confirmed value for value, so that column extends the check's sample. "
+      << "The second seed is independent of it. One " << devices << "-device spread scatters by "
+      << spice::fixed(100 * spread_scatter(devices), 1) << " % and one " << sample_devices << "-device spread by "
+      << spice::fixed(100 * spread_scatter(sample_devices), 1) << " %. These figures come from the run named above "
+      << "and are reported only, so they pass or fail nothing.\n\n"
+      << "| Kit | Device | W (um) | L (um) | m | Used sigma (mV) | " << sample_devices
+      << " at the check's seed (mV) | Error | " << devices << " at the check's seed (mV) | Error | Second seed | "
+      << devices << " at the second seed (mV) | Error |\n"
+      << "|---|---|---|---|---|---|---|---|---|---|---|---|---|\n";
+  // in the order of the size tables above
+  std::vector<const Sampled*> ordered;
+  for (const auto& entry : sampled) ordered.push_back(&entry);
+  std::stable_sort(ordered.begin(), ordered.end(), [](const Sampled* one, const Sampled* other) {
+    return std::tie(one->run, one->kind, one->size) < std::tie(other->run, other->kind, other->size);
+  });
+  for (const Sampled* found : ordered) {
+    const Sampled& entry = *found;
+    const KitRun& run = runs[entry.run];
+    const KindSigma& kind = run.sigmas.kinds[entry.kind];
+    const SizeSigma& size = kind.sizes[entry.size];
+    const LargerSample& same = entry.larger.at(0);
+    const LargerSample& second = entry.larger.at(1);
+    out << "| " << run.kit.name << " | " << kind.kind.name << " | " << number(size.size.width) << " | "
+        << number(size.size.length) << " | " << number(size.size.multiplier) << " | " << millivolts(size.used) << " | "
+        << millivolts(entry.spread) << " | " << signed_percent(entry.error) << " | " << millivolts(same.spread) << " | "
+        << signed_percent(same.error) << " | " << second.seed << " | " << millivolts(second.spread) << " | "
+        << signed_percent(second.error) << " |\n";
+  }
+  return out.str();
+}
+
 std::string report_text(const std::vector<KitRun>& runs, const std::vector<Sampled>& sampled,
-                        const DeviceSigmaOptions& options, double ngspice_seconds) {
+                        const DeviceSigmaOptions& options, double ngspice_seconds, double larger_seconds) {
   std::ostringstream out;
   out << "# Device threshold sigma\n\n"
       << "Every transistor of the characterised cells takes a threshold sigma from its kit's own mismatch "
@@ -144,7 +192,9 @@ std::string report_text(const std::vector<KitRun>& runs, const std::vector<Sampl
          "used sigma lies more than 15 % from the spread.\n\n"
       << "This report was written by `" << options.command << "` on " << today() << " at commit "
       << (options.commit.empty() ? "unknown" : options.commit) << ". The samples took " << spice::fixed(ngspice_seconds, 1)
-      << " ngspice seconds.\n";
+      << " ngspice seconds";
+  if (options.larger_sample > 0) out << ", and the larger samples " << spice::fixed(larger_seconds, 1);
+  out << ".\n";
 
   for (size_t index = 0; index < runs.size(); ++index) {
     const KitRun& run = runs[index];
@@ -187,6 +237,7 @@ std::string report_text(const std::vector<KitRun>& runs, const std::vector<Sampl
       if (!text.empty()) out << "\n" << text << "\n";
     }
   }
+  if (options.larger_sample > 0) out << larger_section(runs, sampled, options.larger_sample);
   return out.str();
 }
 
@@ -210,6 +261,9 @@ int device_sigma_command(const DeviceSigmaOptions& options) {
   if (options.kits.empty()) throw std::runtime_error("device-sigma needs a --kit");
   if (options.kits.size() != options.corners.size())
     throw std::runtime_error("device-sigma takes one --corner for each --kit, in the same order");
+  if (options.larger_sample != 0 && options.larger_sample <= sample_devices)
+    throw std::runtime_error("--larger-sample " + std::to_string(options.larger_sample) + " is not more than the check's " +
+                             std::to_string(sample_devices) + " devices");
 
   std::vector<KitRun> runs;
   for (size_t index = 0; index < options.kits.size(); ++index) {
@@ -252,20 +306,52 @@ int device_sigma_command(const DeviceSigmaOptions& options) {
       sampled.push_back(entry);
     }
   }
+
+  // the larger samples follow the check's decks, two a size
+  const size_t checked = decks.size();
+  if (options.larger_sample > 0)
+    for (auto& entry : sampled) {
+      const KitRun& run = runs[entry.run];
+      const DeviceSize& size = run.sigmas.kinds[entry.kind].sizes[entry.size].size;
+      for (int stream = 1; stream <= 2; ++stream) {
+        LargerSample larger;
+        larger.seed = sample_seed(run.kit.name, size, stream);
+        decks.push_back(sample_deck(run.kit, run.kit.corner(run.corner), run.sigmas.models[entry.kind], size, templates,
+                                    runner.version(), larger.seed, options.larger_sample));
+        entry.larger.push_back(larger);
+      }
+    }
   std::vector<spice::DeckResult> results = runner.run(decks, {"device sigma", {}, {}});
 
-  double ngspice_seconds = 0;
+  double ngspice_seconds = 0, larger_seconds = 0;
   for (size_t index = 0; index < sampled.size(); ++index) {
     Sampled& entry = sampled[index];
     const KitRun& run = runs[entry.run];
     const SizeSigma& size = run.sigmas.kinds[entry.kind].sizes[entry.size];
-    auto values = read_sample(results[index].output, run.sigmas.models[entry.kind].subckt, entry.seed, sample_devices,
-                              decks[index].label + " output");
+    const MismatchSubckt& subckt = run.sigmas.models[entry.kind].subckt;
+    auto values = read_sample(results[index].output, subckt, entry.seed, sample_devices, decks[index].label + " output");
     entry.spread = spread(values);
     entry.error = size.used / entry.spread - 1;
     entry.holds = sample_holds(size.used, entry.spread);
     entry.ngspice_seconds = results[index].cpu_seconds;
     ngspice_seconds += entry.ngspice_seconds;
+
+    for (size_t stream = 0; stream < entry.larger.size(); ++stream) {
+      size_t at = checked + 2 * index + stream;
+      LargerSample& larger = entry.larger[stream];
+      std::string source = decks[at].label + " at seed " + std::to_string(larger.seed) + " output";
+      auto drawn = read_sample(results[at].output, subckt, larger.seed, options.larger_sample, source);
+      larger_seconds += results[at].cpu_seconds;
+
+      // the check's seed must repeat the check's draws, so that its column extends the check's sample
+      if (stream == 0)
+        for (size_t device = 0; device < values.size(); ++device)
+          if (drawn[device] != values[device])
+            throw std::runtime_error(source + ": device " + std::to_string(device + 1) + " drew " + number(drawn[device]) +
+                                     " where the check's sample drew " + number(values[device]) + " at the same seed");
+      larger.spread = spread(drawn);
+      larger.error = size.used / larger.spread - 1;
+    }
   }
 
   // per kit and kind: the source, the fit and each size
@@ -299,6 +385,15 @@ int device_sigma_command(const DeviceSigmaOptions& options) {
           misses.push_back(name + " (" + signed_percent(found->error) + ")");
         }
         std::cout << "\n";
+        if (!found->larger.empty()) {
+          std::cout << "    reported only:";
+          for (size_t stream = 0; stream < found->larger.size(); ++stream)
+            std::cout << (stream ? "," : "") << " " << options.larger_sample << " devices at "
+                      << (stream ? "second seed " : "the check's seed ") << found->larger[stream].seed << " "
+                      << millivolts(found->larger[stream].spread) << " mV, error "
+                      << signed_percent(found->larger[stream].error);
+          std::cout << "\n";
+        }
         errors.push_back(found->error);
         names.push_back(name);
       }
@@ -310,10 +405,12 @@ int device_sigma_command(const DeviceSigmaOptions& options) {
   const auto& counts = runner.counts();
   double wall = std::chrono::duration<double>(std::chrono::steady_clock::now() - started).count();
   std::cout << "decks " << counts.decks << ", cache hits " << counts.cache_hits << ", ngspice seconds of the samples "
-            << spice::fixed(ngspice_seconds, 1) << ", wall seconds " << spice::fixed(wall, 1) << "\n";
+            << spice::fixed(ngspice_seconds, 1);
+  if (options.larger_sample > 0) std::cout << ", of the larger samples " << spice::fixed(larger_seconds, 1);
+  std::cout << ", wall seconds " << spice::fixed(wall, 1) << "\n";
 
   if (!options.report.empty()) {
-    write_report(options.report, report_text(runs, sampled, options, ngspice_seconds));
+    write_report(options.report, report_text(runs, sampled, options, ngspice_seconds, larger_seconds));
     std::cout << "report written to " << options.report << "\n";
   }
 

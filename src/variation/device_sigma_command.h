@@ -17,10 +17,12 @@ struct DeviceSigmaOptions {
   std::string command;  // as typed, for the report
   int jobs = 1;
   bool quiet = false;
+  int larger_sample = 0;  // devices of the reported larger samples of each size, none where 0
 };
 
 // the sigma of every device size, the area-law fit and the check of the used sigma against the kit's
-// sampled spread; 0 when every sampled size holds, 1 otherwise
+// sampled spread; 0 when every sampled size holds, 1 otherwise. A larger sample of each size, at the
+// check's seed and at a second seed, is reported beside the check and decides nothing
 int device_sigma_command(const DeviceSigmaOptions& options);
 
 }  // namespace idelcalc::variation

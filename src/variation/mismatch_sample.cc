@@ -17,9 +17,12 @@ namespace {
 
 }  // namespace
 
-std::uint32_t sample_seed(const std::string& kit, const DeviceSize& size) {
+std::uint32_t sample_seed(const std::string& kit, const DeviceSize& size, int stream) {
+  if (stream < 1) throw std::runtime_error("a sample seed's stream counts from 1, not " + std::to_string(stream));
   std::string name = kit + " " + size.kind + " w=" + spice::formatted("%.6g", size.width) + " l=" + spice::formatted("%.6g", size.length) +
                      " m=" + spice::formatted("%.6g", size.multiplier);
+  // stream 1 keeps the name the check's seeds have always come from
+  if (stream > 1) name += " stream=" + std::to_string(stream);
   auto seed = static_cast<std::uint32_t>(std::stoul(spice::sha256_hex(name).substr(0, 8), nullptr, 16) & 0x7fffffffu);
   return seed == 0 ? 1 : seed;
 }

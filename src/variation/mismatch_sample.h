@@ -14,8 +14,9 @@ namespace idelcalc::variation {
 constexpr int sample_devices = 300;
 
 // the seed of a size's sample follows from the kit, the device kind and the size alone, so that a run
-// over a few cells draws the same devices as a run over all of them
-std::uint32_t sample_seed(const std::string& kit, const DeviceSize& size);
+// over a few cells draws the same devices as a run over all of them; stream 1 is the check's seed, and
+// stream 2 a second, independent seed of the same size for the reported larger samples
+std::uint32_t sample_seed(const std::string& kit, const DeviceSize& size, int stream = 1);
 
 // the name under which ngspice prints the instance parameter of sample device index (1-based)
 std::string sample_vector(const MismatchSubckt& subckt, int index);

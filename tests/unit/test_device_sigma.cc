@@ -9,6 +9,8 @@
 #include <vector>
 
 #include "kits/kit.h"
+#include "spice/deck_text.h"
+#include "spice/runner.h"
 #include "testfiles.h"
 #include "variation/device_sigma.h"
 #include "variation/mismatch.h"
@@ -245,6 +247,107 @@ TEST(DeviceSigma, SeedFollowsTheSize) {
   EXPECT_EQ(sample_seed("sg13g2", one), sample_seed("sg13g2", other));
   other.width = 0.77;
   EXPECT_NE(sample_seed("sg13g2", one), sample_seed("sg13g2", other));
+}
+
+// stream 1 keeps the check's seed of reports/device_sigma.md, stream 2 is another
+TEST(DeviceSigma, SecondSeedOfASize) {
+  DeviceSize size;
+  size.kind = "lv_nmos";
+  size.width = 0.74;
+  size.length = 0.13;
+  EXPECT_EQ(sample_seed("sg13g2", size), 1462396557u);
+  EXPECT_EQ(sample_seed("sg13g2", size, 1), 1462396557u);
+  EXPECT_EQ(sample_seed("sg13g2", size, 2), 941858481u);
+  EXPECT_TRUE(has(error_of([&] { sample_seed("sg13g2", size, 0); }), "counts from 1"));
+}
+
+// the sg13g2 lv_nmos of the cells at one seed in ngspice: m = 2 draws each device's delvto at 1/sqrt(2)
+// of m = 1, as the kit's expression says, and ng = 2 draws the very same values, because the subckt's
+// delvto holds no ng and a given as keeps the same branch
+TEST(DeviceSigma, SampleDrawScalesWithMultiplierNotFingers) {
+  kits::Kit kit = kits::load_kit(source + "/kits/sg13g2.toml");
+  const kits::Corner& corner = kit.corner("typ_1p20V_25C");
+  KitSigmas sigmas = device_sigmas(kit, corner);
+  const SizeSigma* cell = sigmas.find("lv_nmos", 0.74, 0.13, 1);
+  ASSERT_NE(cell, nullptr);
+  const MismatchModel& model = sigmas.models[0];
+  ASSERT_EQ(model.subckt.model, "sg13_lv_nmos");
+
+  auto with = [&](const std::string& key, const std::string& value) {
+    DeviceSize size = cell->size;
+    bool found = false;
+    for (auto& [name, text] : size.parameters)
+      if (name == key) {
+        text = value;
+        found = true;
+      }
+    if (!found) throw std::logic_error("no parameter " + key + " on the cell's device line");
+    return size;
+  };
+  std::vector<DeviceSize> sizes = {cell->size, with("m", "2"), with("ng", "2")};
+  EXPECT_NEAR(kit_sigma(model, sizes[1].parameters).sigma, cell->kit / std::sqrt(2.0), 1e-15);
+  EXPECT_NEAR(kit_sigma(model, sizes[2].parameters).sigma, cell->kit, 1e-15);
+
+  fs::path folder = testfiles::folder("idelcalc_sigma_", "scaling");
+  spice::Runner runner(spice::RunnerOptions{(folder / "cache").string(), (folder / "run").string(), 2, "ngspice", true});
+  spice::DeckTemplates templates(source + "/decks");
+  std::uint32_t seed = sample_seed("sg13g2", cell->size);
+  std::vector<spice::Deck> decks;
+  for (const auto& size : sizes) decks.push_back(sample_deck(kit, corner, model, size, templates, runner.version(), seed));
+  auto results = runner.run(decks);
+  std::vector<std::vector<double>> drawn;
+  for (size_t index = 0; index < decks.size(); ++index)
+    drawn.push_back(read_sample(results[index].output, model.subckt, seed, sample_devices, decks[index].label));
+
+  // ngspice prints six or seven significant digits
+  for (int device = 0; device < sample_devices; ++device) {
+    double one = drawn[0][device];
+    EXPECT_NEAR(drawn[1][device], one / std::sqrt(2.0), 1e-5 * std::fabs(one) + 1e-12) << device;
+    EXPECT_EQ(drawn[2][device], one) << device;
+  }
+  EXPECT_NEAR(spread(drawn[1]), spread(drawn[0]) / std::sqrt(2.0), 1e-5 * spread(drawn[0]));
+}
+
+// inv_1 has one size of each kind; the larger samples of 400 devices stand beside the check's
+TEST(DeviceSigma, LargerSampleIsReported) {
+  fs::path folder = testfiles::folder("idelcalc_sigma_", "larger");
+  Outcome outcome = run_command(folder, sample_arguments(folder, "sg13g2_inv_1") + " --larger-sample 400 --report '" +
+                                         (folder / "report.md").string() + "'");
+  ASSERT_EQ(outcome.status, 0) << outcome.out << outcome.err;
+  EXPECT_TRUE(has(outcome.out, "sample 13.99 mV at seed 1462396557, error -10.1 %")) << outcome.out;
+  EXPECT_TRUE(has(outcome.out, "reported only: 400 devices at the check's seed 1462396557 ")) << outcome.out;
+  EXPECT_TRUE(has(outcome.out, ", 400 devices at second seed 941858481 ")) << outcome.out;
+  EXPECT_TRUE(has(outcome.out, "device-sigma: 2 sampled sizes within 15 %")) << outcome.out;
+  std::string report = testfiles::read(folder / "report.md");
+  EXPECT_TRUE(has(report, "## Larger samples")) << report;
+  EXPECT_TRUE(has(report, "| sg13g2 | lv_nmos | 0.74 | 0.13 | 1 | 12.57 | 13.99 | -10.1 % | ")) << report;
+  EXPECT_TRUE(has(report, " | 941858481 | ")) << report;
+  EXPECT_TRUE(has(report, "One 400-device spread scatters by 3.5 %")) << report;
+}
+
+// the stand-in widens the larger samples far past 15 %, and the check still passes on its own
+TEST(DeviceSigma, LargerSampleDecidesNothing) {
+  fs::path folder = testfiles::folder("idelcalc_sigma_", "larger_wide");
+  Outcome outcome = run_command(folder, sample_arguments(folder, "sg13g2_inv_1") + " --larger-sample 400",
+                                cases + "ngspice_larger", "STANDIN_LARGER=wide");
+  ASSERT_EQ(outcome.status, 0) << outcome.out << outcome.err;
+  EXPECT_TRUE(has(outcome.out, "device-sigma: 2 sampled sizes within 15 %")) << outcome.out;
+  EXPECT_TRUE(has(outcome.out, "1462396557 33.16 mV, error -62.1 %")) << outcome.out;
+  EXPECT_FALSE(has(outcome.out, "missed")) << outcome.out;
+}
+
+TEST(DeviceSigma, LargerSampleFaultsFail) {
+  for (const std::string mode : {"swapped", "cut"}) {
+    fs::path folder = testfiles::folder("idelcalc_sigma_larger_", mode);
+    Outcome outcome = run_command(folder, sample_arguments(folder, "sg13g2_inv_1") + " --larger-sample 400",
+                                  cases + "ngspice_larger", "STANDIN_LARGER=" + mode);
+    EXPECT_EQ(outcome.status, 1) << mode << ": " << outcome.out << outcome.err;
+    EXPECT_TRUE(has(outcome.err, mode == "cut" ? "no @end line" : "where the check's sample drew")) << mode << ": " << outcome.err;
+  }
+  fs::path folder = testfiles::folder("idelcalc_sigma_larger_", "small");
+  Outcome outcome = run_command(folder, sample_arguments(folder, "sg13g2_inv_1") + " --larger-sample 300");
+  EXPECT_EQ(outcome.status, 1);
+  EXPECT_TRUE(has(outcome.err, "is not more than the check's 300")) << outcome.err;
 }
 
 // the kit's 300-device sample of one sg13g2 cell in ngspice, and the report

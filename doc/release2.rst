@@ -204,6 +204,51 @@ from the kit, the device kind and the size. It is set by ``.options seed``, whic
 ``rndseed`` before the deck's parameters are drawn; a ``set rndseed`` in the control section would
 come after the draws.
 
+Larger samples
+^^^^^^^^^^^^^^
+
+``idelcalc device-sigma --larger-sample N`` draws every sampled size again with N devices, once at the
+check's seed and once at a second seed of the size, and reports both spreads beside the check's. They
+pass or fail nothing. The first 300 devices at the check's seed must repeat the check's draws value for
+value, or the run fails, so that this figure extends the check's sample, while the second seed is
+independent of it. ``make device-sigma`` sets N to 1,200, whose spread scatters by 2.0 %.
+
+The check's largest error, −10.1 % for sg13g2 lv_nmos at W 0.74 um and L 0.13 um, belongs to its seed
+and not to the sample deck. The deck writes the cells' device line (``sg13_lv_nmos`` with w, l, ng, ad,
+as, pd, ps and m as the netlist gives them) under the same section ``mos_tt_mismatch``, in which
+``mm_ok`` keeps its default of 1. The deck and the cells therefore take the same branch of the subckt
+and draw ``delvto`` from the same expression, which scales with 1/sqrt(m) and holds no ng. ngspice
+draws it that way: at the check's seed, m = 2 gives every device 1/√2 of its m = 1 value and ng = 2
+the same value (``DeviceSigma.SampleDrawScalesWithMultiplierNotFingers``). The run of ``make
+device-sigma JOBS=2`` at commit 7082097 gave the spreads below against the used 12.57 mV. It took its
+45 decks from the simulation cache, which runs of the same decks at ``-j 2`` had filled the same day.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Devices
+     - Seed
+     - Spread (mV)
+     - Error
+   * - 300 (the check)
+     - 1462396557
+     - 13.99
+     - −10.1 %
+   * - 1,200
+     - 1462396557
+     - 13.68
+     - −8.1 %
+   * - 1,200
+     - 941858481
+     - 12.67
+     - −0.8 %
+
+At the second seed the spread lies 0.4 standard deviations of a 1,200-device spread from the kit's
+value, while the check's seed stays high past its first 300 devices. Every other size of both kits
+lies within 3.4 % of both its 1,200-device spreads, except sky130 nfet_01v8 at W 0.65 um, which lies
++5.5 % from its 1,200 devices at the check's seed and −1.0 % from those at the second seed. The check
+and its 15 % limit are unchanged.
+
 Sensitivity
 -----------
 

@@ -260,7 +260,8 @@ struct Evaluator {
     const std::string& name = node.text;
     auto count = [&](size_t wanted) {
       if (arguments.size() != wanted)
-        fail(name + " takes " + std::to_string(wanted) + " arguments, not " + std::to_string(arguments.size()));
+        fail(name + " takes " + std::to_string(wanted) + (wanted == 1 ? " argument" : " arguments") + ", not " +
+             std::to_string(arguments.size()));
     };
     if (name == "agauss" || name == "gauss") {
       count(3);
@@ -287,11 +288,8 @@ struct Evaluator {
       return std::log10(arguments[0]);
     }
     if (name == "pow") return count(2), checked(std::pow(arguments[0], arguments[1]), "pow");
-    if (name == "pwr") {
-      count(2);
-      double magnitude = std::pow(std::fabs(arguments[0]), arguments[1]);
-      return checked(arguments[0] < 0 ? -magnitude : magnitude, "pwr");
-    }
+    // ngspice's parameter expressions take pwr(x, y) as |x| ** y; sign(x) |x| ** y is B-source only
+    if (name == "pwr") return count(2), checked(std::pow(std::fabs(arguments[0]), arguments[1]), "pwr");
     if (name == "min") return count(2), std::min(arguments[0], arguments[1]);
     if (name == "max") return count(2), std::max(arguments[0], arguments[1]);
     if (name == "floor") return count(1), std::floor(arguments[0]);
@@ -329,7 +327,8 @@ struct Evaluator {
       if (right == 0) fail("division by zero");
       return left / right;
     }
-    if (op == "**") return checked(std::pow(left, right), "power");
+    // as pwr: ngspice's parameter expressions raise the magnitude of a negative base
+    if (op == "**") return checked(std::pow(std::fabs(left), right), "power");
     if (op == "==") return left == right ? 1 : 0;
     if (op == "!=") return left != right ? 1 : 0;
     if (op == "<") return left < right ? 1 : 0;

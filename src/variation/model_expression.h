@@ -22,7 +22,8 @@ class ExpressionContext {
 };
 
 // a parameter expression of a SPICE model card: numbers, names, + - * / ** ^, comparisons, && ||,
-// ?:, and the functions sqrt abs exp log log10 pow pwr min max floor ceil int agauss gauss
+// ?:, and the functions sqrt abs exp log ln log10 pow pwr min max floor ceil int agauss gauss. As in
+// ngspice's parameter expressions, ** ^ and pwr raise the magnitude of a negative base and pow does not
 class ModelExpression {
  public:
   struct Node;

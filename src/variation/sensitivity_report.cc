@@ -144,10 +144,12 @@ std::string sensitivity_report(const kits::Kit& kit, const kits::Corner& corner,
   out << "\n## Extremes\n\n"
       << "Of the independent 3σ/μ at the middle point, the worse edge of each arc and side state:\n\n"
       << "| Rank | Arc | 3σ/μ |\n|---|---|---|\n";
-  size_t shown = std::min<size_t>(3, ranked.size());
-  for (size_t i = 0; i < shown; ++i)
+  // each arc once: the larger half up to three, the rest up to three
+  size_t largest = std::min<size_t>(3, (ranked.size() + 1) / 2);
+  size_t smallest = std::min<size_t>(3, ranked.size() - largest);
+  for (size_t i = 0; i < largest; ++i)
     out << "| largest " << i + 1 << " | " << ranked[i].name << " | " << format("%.2f %%", ranked[i].ratio * 100) << " |\n";
-  for (size_t i = 0; i < shown; ++i) {
+  for (size_t i = 0; i < smallest; ++i) {
     const Ranked& entry = ranked[ranked.size() - 1 - i];
     out << "| smallest " << i + 1 << " | " << entry.name << " | " << format("%.2f %%", entry.ratio * 100) << " |\n";
   }

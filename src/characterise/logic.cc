@@ -39,17 +39,11 @@ std::string SideState::sdf_cond() const {
   return out;
 }
 
-namespace {
+bool Implicant::operator<(const Implicant& other) const {
+  return std::tie(mask, value) < std::tie(other.mask, other.value);
+}
 
-struct Implicant {
-  unsigned value = 0;
-  unsigned mask = 0;  // set bits are don't-care
-  bool operator<(const Implicant& other) const {
-    return std::tie(mask, value) < std::tie(other.mask, other.value);
-  }
-  bool operator==(const Implicant& other) const { return mask == other.mask && value == other.value; }
-  bool covers(unsigned minterm) const { return (minterm & ~mask) == (value & ~mask); }
-};
+namespace {
 
 int literal_count(const Implicant& term, int width) {
   int count = 0;

@@ -27,6 +27,16 @@ struct ArcPair {
   std::vector<SideState> states;
 };
 
+// a product term of the input levels, the key of the minimiser's sets: bit v of value is the level
+// of input v where bit v of mask is clear
+struct Implicant {
+  unsigned value = 0;
+  unsigned mask = 0;  // set bits are don't-care
+  bool operator<(const Implicant& other) const;
+  bool operator==(const Implicant& other) const { return mask == other.mask && value == other.value; }
+  bool covers(unsigned minterm) const { return (minterm & ~mask) == (value & ~mask); }
+};
+
 std::string minimal_sum_of_products(const std::vector<std::string>& inputs, const std::vector<int>& column);
 std::vector<ArcPair> enumerate_arcs(const CellPins& pins, const TruthTable& table);
 

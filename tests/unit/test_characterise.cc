@@ -3,6 +3,7 @@
 #include <cmath>
 #include <filesystem>
 #include <fstream>
+#include <set>
 
 #include "characterise/logic.h"
 #include "characterise/pending.h"
@@ -164,6 +165,31 @@ TEST(Logic, MinimalSumOfProducts) {
   std::vector<int> nor4(16, 0);
   nor4[0] = 1;
   EXPECT_EQ(minimal_sum_of_products({"A", "B", "C", "D"}, nor4), "(!A&!B&!C&!D)");
+}
+
+// terms that share a mask, share a value, or differ in both; the minimiser's sets rely on a strict
+// ordering of them
+TEST(Logic, ImplicantOrderIsStrict) {
+  const std::vector<Implicant> terms = {{0b000, 0b000}, {0b001, 0b000}, {0b010, 0b000}, {0b000, 0b001},
+                                        {0b010, 0b001}, {0b001, 0b010}, {0b000, 0b011}, {0b100, 0b011}};
+  for (size_t i = 0; i < terms.size(); ++i) {
+    Implicant same = terms[i];
+    EXPECT_FALSE(terms[i] < same) << i;
+    EXPECT_FALSE(same < terms[i]) << i;
+    for (size_t j = 0; j < terms.size(); ++j) {
+      if (i == j) continue;
+      EXPECT_NE(terms[i] < terms[j], terms[j] < terms[i]) << i << " against " << j;
+    }
+  }
+
+  for (bool reversed : {false, true}) {
+    SCOPED_TRACE(reversed ? "inserted in reverse" : "inserted in order");
+    std::set<Implicant> set;
+    for (int round = 0; round < 2; ++round)
+      for (size_t i = 0; i < terms.size(); ++i) set.insert(terms[reversed ? terms.size() - 1 - i : i]);
+    EXPECT_EQ(set.size(), terms.size());
+    for (const auto& term : terms) EXPECT_EQ(set.count(term), 1u) << term.value << " " << term.mask;
+  }
 }
 
 TEST(Logic, ArcsOfNor2) {

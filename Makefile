@@ -120,9 +120,23 @@ sensitivity: build
 	  --commit "$(SENSITIVITY_COMMIT)" --cache $(CACHE) --run $(BUILD)/run/sensitivity --quiet || status=1; \
 	$(IDELCALC) sensitivity --kit kits/sg13g2.toml --corner $(SG13G2_CORNER) --points grid --gate-source -j $(JOBS) \
 	  --out lib/sg13g2/$(SG13G2_CORNER) --results $(BUILD)/sensitivity/sg13g2 --report reports/release2_sg13g2.md \
+	  --full-mismatch $(FULL_MISMATCH_FIGURES) \
 	  --commit "$(SENSITIVITY_COMMIT)" --cache $(CACHE) --run $(BUILD)/run/sensitivity --quiet || status=1; \
 	echo "sensitivity: both kits at -j $(JOBS) in $$(( $$(date +%s) - start )) s wall"; \
 	$(MAKE) merge && exit $$status
+
+# a Monte Carlo of sg13g2's full mismatch model on a fixed list of arc edges beside the written sigma of
+# the merged library; the figures are the last section of the sg13g2 sensitivity report. sky130 draws its
+# threshold alone, and a sky130 deck of many kit devices loads too slowly for it
+FULL_MISMATCH_ARCS := sg13g2_buf_8:A:rise 'sg13g2_a21oi_1:A1:fall:A2&!B1' sg13g2_nor3_1:A:fall
+FULL_MISMATCH_FIGURES := reports/full_mismatch_sg13g2.md
+.PHONY: full-mismatch
+full-mismatch: build
+	$(MAKE) merge
+	$(IDELCALC) full-mismatch --kit kits/sg13g2.toml --corner $(SG13G2_CORNER) --library $(SG13G2_LIB) \
+	  $(foreach arc,$(FULL_MISMATCH_ARCS),--arc $(arc)) --figures $(FULL_MISMATCH_FIGURES) \
+	  --report reports/release2_sg13g2.md --commit "$(SENSITIVITY_COMMIT)" -j $(JOBS) --cache $(CACHE) \
+	  --run $(BUILD)/run/full-mismatch --quiet
 
 # the five named points and the unseen point of a fixed list of arcs that covers every cell of the CI
 # sample, read back from the merged libraries' variation tables; nor4_2's A and D arcs both run, so

@@ -21,6 +21,7 @@
 #include "units/units.h"
 #include "variation/shift_check.h"
 #include "variation/device_sigma_command.h"
+#include "variation/full_mismatch.h"
 #include "variation/sensitivity_command.h"
 #include "variation/variation_tables.h"
 
@@ -383,6 +384,36 @@ int main(int argc, char** argv) {
       ->capture_default_str()
       ->check(at_least_one);
   sensitivity->add_flag("--quiet", sensitivity_options.quiet, "no progress lines");
+  sensitivity->add_option("--full-mismatch", sensitivity_options.full_mismatch,
+                          "figures of idelcalc full-mismatch, included as the report's last section");
+
+  variation::FullMismatchOptions full_options;
+  full_options.decks_folder = std::string(IDELCALC_SOURCE_DIR) + "/decks";
+  full_options.jobs = usable_cores();
+  full_options.command = "idelcalc";
+  for (int i = 1; i < argc; ++i) full_options.command += " " + std::string(argv[i]);
+  std::string full_switch = "on";
+  auto* full = app.add_subcommand(
+      "full-mismatch", "Monte Carlo of the kit's full mismatch model on a few arc edges, beside the written sigma");
+  full->add_option("--kit", full_options.kit, "kit description")->required();
+  full->add_option("--corner", full_options.corner, "corner name")->required();
+  full->add_option("--arc", full_options.arcs, "CELL:INPUT:EDGE or CELL:INPUT:EDGE:WHEN, EDGE the output edge")->required();
+  full->add_option("--library", full_options.library, "merged library whose variation tables give the written sigma")
+      ->required();
+  full->add_option("--samples", full_options.samples, "samples of each arc edge")->capture_default_str();
+  full->add_option("--seed", full_options.seed, "seed that setseed gives every deck")->capture_default_str();
+  full->add_option("--switch", full_switch, "the kit's mismatch switch on every instance, on or off")->capture_default_str();
+  full->add_option("--step-scale", full_options.step_scale, "time steps against the tables' (default: the sensitivity decks')");
+  full->add_option("--figures", full_options.figures, "write the figures, the sensitivity report's section");
+  full->add_option("--report", full_options.report, "sensitivity report whose full-mismatch section is replaced or added");
+  full->add_option("--commit", full_options.commit, "commit of the run, for the figures");
+  full->add_option("--decks", full_options.decks_folder, "deck templates")->capture_default_str();
+  full->add_option("--cache", full_options.cache_folder, "simulation cache")->capture_default_str();
+  full->add_option("--run", full_options.run_folder, "run folders")->capture_default_str();
+  full->add_option("-j,--jobs", full_options.jobs, "ngspice runs at once (default: the cores this process may run on)")
+      ->capture_default_str()
+      ->check(at_least_one);
+  full->add_flag("--quiet", full_options.quiet, "no progress lines");
 
   CLI11_PARSE(app, argc, argv);
   try {
@@ -393,6 +424,11 @@ int main(int argc, char** argv) {
     if (*pending) return pending_command(pending_path);
     if (*sigma) return variation::device_sigma_command(sigma_options);
     if (*pocv) return timing::pocv_check_command(pocv_options);
+    if (*full) {
+      if (full_switch != "on" && full_switch != "off") throw std::runtime_error("--switch must be on or off, not " + full_switch);
+      full_options.mismatch_on = full_switch == "on";
+      return variation::full_mismatch_command(full_options);
+    }
     if (*sensitivity) {
       if (sensitivity_points != "grid" && sensitivity_points != "named")
         throw std::runtime_error("--points must be grid or named, not " + sensitivity_points);

@@ -411,10 +411,11 @@ Kit load_kit(const std::string& description_path) {
         auto* mismatch = node->as_table();
         if (!mismatch) throw std::runtime_error(where + ": mismatch of " + kind.name + " must be a table");
         std::string at = place(file, node->source());
-        allow_keys(*mismatch, {"file", "parameter", "coefficient"}, file);
+        allow_keys(*mismatch, {"file", "parameter", "coefficient", "switch"}, file);
         kind.mismatch = DeviceMismatch{expanded(required_text(*mismatch, "file", at), at),
                                        required_text(*mismatch, "parameter", at),
-                                       required_text(*mismatch, "coefficient", at)};
+                                       required_text(*mismatch, "coefficient", at),
+                                       required_text(*mismatch, "switch", at)};
       }
       kit.devices.push_back(kind);
     }

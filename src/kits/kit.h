@@ -20,11 +20,14 @@ struct Supply {
 };
 
 // where the kit states a device's mismatch: the model file that holds its subckt, the instance
-// parameter that carries the draw and the global coefficient that scales it
+// parameter that carries the threshold draw, the global coefficient that scales it, and the kit's
+// mismatch switch, a parameter of the subckt (sg13g2 mm_ok) or a global one (sky130 MC_MM_SWITCH)
+// that gates every mismatch draw of the subckt
 struct DeviceMismatch {
   std::string file;
   std::string parameter;
   std::string coefficient;
+  std::string mismatch_switch;
 };
 
 struct DeviceKind {

@@ -3,6 +3,8 @@
 #include <algorithm>
 #include <cctype>
 #include <cstdio>
+#include <cstdlib>
+#include <filesystem>
 
 namespace idelcalc::spice {
 
@@ -47,6 +49,17 @@ std::string format(const char* pattern, double value) {
   char buffer[64];
   std::snprintf(buffer, sizeof buffer, pattern, value);
   return buffer;
+}
+
+std::string under_pdk_root(std::string text) {
+  const char* root = std::getenv("PDK_ROOT");
+  std::string prefix = root ? std::filesystem::path(root).lexically_normal().string() : "";
+  while (prefix.size() > 1 && prefix.back() == '/') prefix.pop_back();
+  if (prefix.empty() || prefix == "/") return text;
+  prefix += "/";
+  for (size_t at = text.find(prefix); at != std::string::npos; at = text.find(prefix, at))
+    text.replace(at, prefix.size() - 1, "$PDK_ROOT");
+  return text;
 }
 
 }  // namespace idelcalc::spice

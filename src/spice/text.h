@@ -19,4 +19,7 @@ std::string fixed(double value, int digits);
 // one number through a printf pattern, such as "%.4f ps"
 std::string format(const char* pattern, double value);
 
+// kit paths as the reports show them: $PDK_ROOT in place of its value, where it is set
+std::string under_pdk_root(std::string text);
+
 }  // namespace idelcalc::spice

@@ -116,31 +116,40 @@ double used_sigma(const KitSigmas& sigmas, const kits::Kit& kit, const spice::Su
   return found->used;
 }
 
-KitSigmas device_sigmas(const kits::Kit& kit, const kits::Corner& corner) {
+ModelText mismatch_model_text(const kits::Kit& kit, const kits::Corner& corner) {
   if (corner.mismatch_model_lines.empty())
     throw std::runtime_error(kit.description_file + ": corner " + corner.name + " has no mismatch_models");
+  return read_model_text(corner.mismatch_model_lines);
+}
+
+MismatchModel kind_mismatch_model(const kits::Kit& kit, const kits::Corner& corner, const kits::DeviceKind& kind,
+                                  const ModelText& text) {
+  if (!kind.mismatch) throw std::runtime_error(kit.description_file + ": device " + kind.name + " has no mismatch entry");
+  const kits::DeviceMismatch& source = *kind.mismatch;
+  auto read = std::find_if(text.files.begin(), text.files.end(),
+                           [&](const std::string& file) { return normal(file) == normal(source.file); });
+  if (read == text.files.end())
+    throw std::runtime_error(kit.description_file + ": mismatch file " + source.file + " of " + kind.name +
+                             " is not read by the mismatch models of corner " + corner.name);
+  MismatchModel model;
+  model.text = text;
+  model.subckt = read_mismatch_subckt(source.file, kind.model, source.parameter);
+  model.coefficient = source.coefficient;
+  return model;
+}
+
+KitSigmas device_sigmas(const kits::Kit& kit, const kits::Corner& corner) {
+  ModelText text = mismatch_model_text(kit, corner);
   KitSigmas out;
   out.kit = kit.name;
   out.corner = corner.name;
-  ModelText text = read_model_text(corner.mismatch_model_lines);
   out.scale = text.scale;
   out.model_files = text.files;
   std::vector<DeviceSize> sizes = device_sizes(kit, kit.cells, text.scale);
 
   for (const auto& kind : kit.devices) {
-    if (!kind.mismatch)
-      throw std::runtime_error(kit.description_file + ": device " + kind.name + " has no mismatch entry");
+    MismatchModel model = kind_mismatch_model(kit, corner, kind, text);
     const kits::DeviceMismatch& source = *kind.mismatch;
-    auto read = std::find_if(text.files.begin(), text.files.end(),
-                             [&](const std::string& file) { return normal(file) == normal(source.file); });
-    if (read == text.files.end())
-      throw std::runtime_error(kit.description_file + ": mismatch file " + source.file + " of " + kind.name +
-                               " is not read by the mismatch models of corner " + corner.name);
-
-    MismatchModel model;
-    model.text = text;
-    model.subckt = read_mismatch_subckt(source.file, kind.model, source.parameter);
-    model.coefficient = source.coefficient;
 
     KindSigma entry;
     entry.kind = kind;

@@ -77,6 +77,14 @@ struct KitSigmas {
   const SizeSigma* find(const std::string& kind, double width, double length, double multiplier) const;
 };
 
+// the corner's mismatch model text; a corner without mismatch_models fails
+ModelText mismatch_model_text(const kits::Kit& kit, const kits::Corner& corner);
+
+// a device kind's mismatch subckt under the corner's mismatch models, whose text must read the kind's
+// mismatch file
+MismatchModel kind_mismatch_model(const kits::Kit& kit, const kits::Corner& corner, const kits::DeviceKind& kind,
+                                  const ModelText& text);
+
 // the kit's sigma at every device size of its characterised cells, the fit and the choice per size
 KitSigmas device_sigmas(const kits::Kit& kit, const kits::Corner& corner);
 

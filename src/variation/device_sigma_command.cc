@@ -68,16 +68,7 @@ std::string number(double value) {
 std::string millivolts(double volts) { return spice::fixed(1e3 * volts, 2); }
 
 // kit paths as the report shows them, under $PDK_ROOT where they lie there
-std::string shown(std::string text) {
-  const char* root = std::getenv("PDK_ROOT");
-  std::string prefix = root ? fs::path(root).lexically_normal().string() : "";
-  while (prefix.size() > 1 && prefix.back() == '/') prefix.pop_back();
-  if (prefix.empty() || prefix == "/") return text;
-  prefix += "/";
-  for (size_t at = text.find(prefix); at != std::string::npos; at = text.find(prefix, at))
-    text.replace(at, prefix.size() - 1, "$PDK_ROOT");
-  return text;
-}
+std::string shown(const std::string& text) { return spice::under_pdk_root(text); }
 
 // text inside a markdown table cell
 std::string cell_text(std::string text) {

@@ -71,6 +71,12 @@ size_t value_end(const std::string& text, size_t at, const std::string& place) {
   return text.size();
 }
 
+// whether a statement calls agauss or gauss
+bool calls_draw(const std::string& statement) {
+  static const std::regex call("(^|[^A-Za-z0-9_])a?gauss\\s*\\(", std::regex::icase);
+  return std::regex_search(statement, call);
+}
+
 struct Walker {
   ModelText& out;
   std::set<std::pair<std::string, std::string>> seen;
@@ -206,6 +212,24 @@ class SubcktScope : public ExpressionContext {
   std::vector<std::string> seen_;
 };
 
+// the parameters of a subckt, header defaults and .param lines, each parsed once
+std::map<std::string, ModelExpression> local_expressions(const MismatchSubckt& subckt) {
+  std::map<std::string, std::vector<Definition>> grouped;
+  for (const auto& definition : subckt.locals) grouped[lower(definition.name)].push_back(definition);
+  std::map<std::string, ModelExpression> locals;
+  for (const auto& [name, definitions] : grouped)
+    if (name.find('(') == std::string::npos)
+      locals.emplace(name, ModelExpression::parse(single_definition(definitions, name)->text, definitions.front().place));
+  return locals;
+}
+
+std::string listed(const std::vector<std::string>& names) {
+  if (names.empty()) return "nothing";
+  std::string text;
+  for (size_t i = 0; i < names.size(); ++i) text += (i == 0 ? "" : i + 1 == names.size() ? " and " : ", ") + names[i];
+  return text;
+}
+
 struct Sigma {
   double sigma = 0;
   double nominal = 0;
@@ -338,12 +362,26 @@ MismatchSubckt read_mismatch_subckt(const std::string& file, const std::string& 
     if (depth > 1) continue;
     if (keyword == ".param") {
       for (auto& definition : assignments(line, after_first_word(statement))) subckt.locals.push_back(definition);
+    } else if (keyword == ".model") {
+      if (subckt.model_draw_place.empty() && calls_draw(statement)) subckt.model_draw_place = place;
     } else if ((keyword == ".include" || keyword == ".inc") && parts.size() >= 2) {
       std::string included = resolve(parts[1], base);
-      for (const Statement& other : statements(included, "model file"))
-        if (first_word(other.text) == ".param")
+      for (const Statement& other : statements(included, "model file")) {
+        std::string other_keyword = first_word(other.text);
+        if (other_keyword == ".param")
           for (auto& definition : assignments(other, after_first_word(other.text))) subckt.locals.push_back(definition);
+        if (other_keyword == ".model" && subckt.model_draw_place.empty() && calls_draw(other.text))
+          subckt.model_draw_place = other.place();
+      }
     } else if (!keyword.empty() && keyword[0] != '.') {
+      // every name = value pair of the device line, from the first on
+      static const std::regex first_assignment("(^|\\s)[A-Za-z_][A-Za-z0-9_]*\\s*=(?!=)");
+      InnerLine inner{lower(parts[0]), {}, place};
+      std::smatch first;
+      if (std::regex_search(statement, first, first_assignment))
+        inner.parameters = assignments(line, static_cast<size_t>(first.position(0) + first.length(1)));
+      subckt.inner_lines.push_back(inner);
+
       std::smatch match;
       if (!std::regex_search(statement, match, setting)) continue;
       size_t at = static_cast<size_t>(match.position(0) + match.length(0));
@@ -373,12 +411,7 @@ KitSigma kit_sigma(const MismatchModel& model, const std::vector<std::pair<std::
   std::map<std::string, ModelExpression> given;
   for (const auto& [name, text] : instance)
     given.emplace(lower(name), ModelExpression::parse(text, "device parameter " + name));
-  std::map<std::string, std::vector<Definition>> grouped;
-  for (const auto& definition : model.subckt.locals) grouped[lower(definition.name)].push_back(definition);
-  std::map<std::string, ModelExpression> locals;
-  for (const auto& [name, definitions] : grouped)
-    if (name.find('(') == std::string::npos)
-      locals.emplace(name, ModelExpression::parse(single_definition(definitions, name)->text, definitions.front().place));
+  std::map<std::string, ModelExpression> locals = local_expressions(model.subckt);
   ModelExpression target = ModelExpression::parse(model.subckt.expression, model.subckt.expression_place);
 
   Sigma sigma = sigma_of(model, given, locals, target, {});
@@ -403,6 +436,83 @@ KitSigma kit_sigma(const MismatchModel& model, const std::vector<std::pair<std::
 double global_value(const ModelText& text, const std::string& name) {
   GlobalScope scope(text, {});
   return scope.value(lower(name));
+}
+
+SwitchPlace switch_place(const MismatchModel& model, const std::string& mismatch_switch) {
+  std::string name = lower(mismatch_switch);
+  for (const auto& definition : model.subckt.locals)
+    if (lower(definition.name) == name) return SwitchPlace::instance;
+  if (model.text.parameters.count(name)) return SwitchPlace::global;
+  throw std::runtime_error(model.subckt.file + ":" + std::to_string(model.subckt.line) + ": the mismatch switch " +
+                           mismatch_switch + " is neither a parameter of subckt " + model.subckt.model +
+                           " nor a global parameter of the kit's model text");
+}
+
+std::vector<DrawnParameter> drawn_parameters(const MismatchModel& model, const std::string& mismatch_switch) {
+  const MismatchSubckt& subckt = model.subckt;
+  if (!subckt.model_draw_place.empty())
+    throw std::runtime_error(subckt.model_draw_place + ": a .model card inside subckt " + subckt.model +
+                             " draws, and the mismatch reader lists the instance parameters of its device line only");
+  if (subckt.inner_lines.empty())
+    throw std::runtime_error(subckt.file + ":" + std::to_string(subckt.line) + ": subckt " + subckt.model + " has no device line");
+  std::string name = lower(mismatch_switch);
+  SwitchPlace place = switch_place(model, mismatch_switch);
+  std::map<std::string, ModelExpression> locals = local_expressions(subckt);
+
+  // the parameters of a device line that one of their draws moves, with the switch at a value
+  auto moved = [&](const InnerLine& inner, bool on) {
+    std::map<std::string, double> overrides;
+    std::map<std::string, ModelExpression> instance;
+    if (place == SwitchPlace::global)
+      overrides[name] = on ? 1 : 0;
+    else
+      instance.emplace(name, ModelExpression::parse(on ? "1" : "0", "the mismatch switch " + mismatch_switch));
+    GlobalScope global(model.text, overrides);
+    std::vector<std::string> out;
+    for (const auto& definition : inner.parameters) {
+      std::string parameter = lower(definition.name);
+      if (std::find(out.begin(), out.end(), parameter) != out.end()) continue;
+      ModelExpression target = ModelExpression::parse(definition.text, definition.place);
+      std::vector<std::string> ids;
+      auto evaluate = [&](const std::map<std::string, double>& draws) {
+        SubcktScope scope(global, instance, locals, draws);
+        double value = target.evaluate(scope, parameter);
+        if (draws.empty()) ids = scope.seen();
+        return value;
+      };
+      double nominal = evaluate({});
+      bool moves = false;
+      for (const auto& id : ids) moves = moves || evaluate({{id, 1.0}}) != nominal;
+      if (moves) out.push_back(parameter);
+    }
+    return out;
+  };
+
+  const InnerLine& first = subckt.inner_lines.front();
+  std::vector<std::string> names = moved(first, true);
+  for (const auto& inner : subckt.inner_lines) {
+    if (inner.device != first.device)
+      throw std::runtime_error(inner.place + ": subckt " + subckt.model + " holds device " + inner.device + " besides " +
+                               first.device + " at " + first.place + ", and the mismatch reader reads one device");
+    std::vector<std::string> here = moved(inner, true);
+    if (here != names)
+      throw std::runtime_error(inner.place + ": " + inner.device + " draws " + listed(here) + ", unlike the line at " +
+                               first.place + ", which draws " + listed(names));
+    std::vector<std::string> off = moved(inner, false);
+    if (!off.empty())
+      throw std::runtime_error(inner.place + ": " + listed(off) + " of " + inner.device + " in subckt " + subckt.model +
+                               " still drawn with the mismatch switch " + mismatch_switch +
+                               " at 0, so the switch does not gate every draw");
+  }
+
+  std::vector<DrawnParameter> result;
+  for (const auto& parameter : names)
+    for (const auto& definition : first.parameters)
+      if (lower(definition.name) == parameter) {
+        result.push_back({parameter, definition.text, definition.place});
+        break;
+      }
+  return result;
 }
 
 }  // namespace idelcalc::variation

@@ -33,6 +33,14 @@ using spice::statements;
 // the name = value pairs of a statement from offset on, with braces and quotes kept
 std::vector<Definition> assignments(const Statement& statement, size_t offset);
 
+// one device line inside a model subckt with its name = value pairs; a conditional subckt holds one
+// such line per branch
+struct InnerLine {
+  std::string device;  // in lower case
+  std::vector<Definition> parameters;
+  std::string place;
+};
+
 // the subckt of one device model and the expression of the instance parameter that carries its mismatch draw
 struct MismatchSubckt {
   std::string model;
@@ -43,6 +51,8 @@ struct MismatchSubckt {
   std::string expression;  // its text on the inner device line
   std::string expression_place;
   std::string inner_device;  // the name of the inner device line, in lower case
+  std::vector<InnerLine> inner_lines;  // every device line of the subckt, in order
+  std::string model_draw_place;  // the first .model card inside the subckt that calls agauss or gauss
 };
 
 MismatchSubckt read_mismatch_subckt(const std::string& file, const std::string& model, const std::string& parameter);
@@ -67,5 +77,26 @@ KitSigma kit_sigma(const MismatchModel& model, const std::vector<std::pair<std::
 
 // the value of a global parameter of the model text
 double global_value(const ModelText& text, const std::string& name);
+
+// an instance parameter of the inner device line that carries a mismatch draw
+struct DrawnParameter {
+  std::string name;  // in lower case
+  std::string expression;  // its text on the first inner device line
+  std::string place;
+};
+
+// where a subckt's mismatch switch lives: a parameter of the subckt, set on each instance, or a global
+// parameter of the model text, set by the kit's mismatch section
+enum class SwitchPlace { instance, global };
+SwitchPlace switch_place(const MismatchModel& model, const std::string& mismatch_switch);
+
+// the instance parameters of the subckt's inner device line that carry a mismatch draw of the subckt's
+// own text (agauss or gauss, in the line itself or in a parameter of the subckt) that moves the parameter
+// while the switch is 1 and leaves it at its nominal while the switch is 0, in the order of the line. A
+// draw in a global parameter is one value for the whole circuit and no mismatch. The reader fails on a
+// draw that moves a parameter with the switch at 0, on branches of a conditional subckt that draw
+// different parameters or name different devices, on a .model card inside the subckt that draws, and on
+// a switch that is neither a parameter of the subckt nor a global parameter of the model text.
+std::vector<DrawnParameter> drawn_parameters(const MismatchModel& model, const std::string& mismatch_switch);
 
 }  // namespace idelcalc::variation

@@ -264,8 +264,10 @@ struct Evaluator {
     };
     if (name == "agauss" || name == "gauss") {
       count(3);
-      if (arguments[2] == 0) fail(name + " with a sigma argument of zero");
       double z = context.draw(owner + "#" + std::to_string(node.draw));
+      // ngspice 45 gives the nominal for a sigma argument of zero, which is how sg13g2 turns its
+      // mismatch off (mm_ok=0 makes the argument 0)
+      if (arguments[2] == 0) return arguments[0];
       if (name == "agauss") return arguments[0] + arguments[1] / arguments[2] * z;
       return arguments[0] * (1 + arguments[1] / arguments[2] * z);
     }

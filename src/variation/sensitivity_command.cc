@@ -14,6 +14,8 @@
 #include "liberty/library.h"
 #include "spice/text.h"
 #include "spice/runner.h"
+#include "variation/full_mismatch.h"
+#include "variation/mismatch_scope.h"
 
 namespace idelcalc::variation {
 
@@ -103,6 +105,14 @@ int sensitivity_command(const SensitivityCommandOptions& options) {
     std::error_code error;
     fs::create_directories(options.out, error);
     if (error) throw std::runtime_error("--out " + options.out + ": cannot create the folder: " + error.message());
+  }
+
+  // what the tables carry, from the kit's mismatch models, and the full-mismatch section, before the first deck
+  std::string scope = scope_sentence(mismatch_scope(kit, corner));
+  std::string full_mismatch;
+  if (!options.full_mismatch.empty()) {
+    if (options.report.empty()) throw std::runtime_error("--full-mismatch names a section of the report, so it needs --report");
+    full_mismatch = read_section(options.full_mismatch);
   }
 
   spice::RunnerOptions runner_options;
@@ -200,14 +210,15 @@ int sensitivity_command(const SensitivityCommandOptions& options) {
         left_out.push_back("idelcalc:sensitivity:" + kit.name + "/" + cell + "  " + reason);
         continue;
       }
-      std::string written = write_variation(options.out, corner, cell_variation_of(edges, cell), options.written_by);
+      std::string written = write_variation(options.out, corner, cell_variation_of(edges, cell), options.written_by, scope);
       std::cout << cell << ": variation tables written to " << written << "\n";
     }
   }
   if (!options.report.empty()) {
     if (options.method.points != PointSet::grid) throw std::runtime_error("--report needs a grid run");
     spice::write_atomic(options.report, sensitivity_report(kit, corner, edges, sensitivity.counts(), runner.counts(), options,
-                                                  std::chrono::duration<double>(std::chrono::steady_clock::now() - started).count()));
+                                                  std::chrono::duration<double>(std::chrono::steady_clock::now() - started).count(),
+                                                  scope, full_mismatch));
     std::cout << "report written to " << options.report << "\n";
   }
 

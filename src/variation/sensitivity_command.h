@@ -22,6 +22,7 @@ struct SensitivityCommandOptions {
   std::string results;  // folder for the per-cell results in JSON
   std::string library;  // merged Liberty whose variation tables are read back at the named points
   std::string report;   // markdown report, grid runs only
+  std::string full_mismatch;  // figures of idelcalc full-mismatch that the report includes as a section
   std::string commit;   // for the report
   std::string command;  // as typed, for the report
   std::string written_by;  // the arguments that shape the variation files, for their comment
@@ -50,10 +51,12 @@ std::optional<double> value_at_index(const liberty::Table& table, double slew, d
 
 bool read_back_holds(double written, double deck);
 
-// the markdown report of a grid run
+// the markdown report of a grid run; scope says what the tables carry (scope_sentence), and a
+// full-mismatch section, where not empty, ends the report
 std::string sensitivity_report(const kits::Kit& kit, const kits::Corner& corner, const std::vector<ArcEdge>& edges,
                                const SensitivityCounts& counts, const spice::RunnerCounts& runs,
-                               const SensitivityCommandOptions& options, double wall_seconds);
+                               const SensitivityCommandOptions& options, double wall_seconds, const std::string& scope,
+                               const std::string& full_mismatch = "");
 
 int sensitivity_command(const SensitivityCommandOptions& options);
 

@@ -5,6 +5,7 @@
 #include <sstream>
 
 #include "spice/text.h"
+#include "variation/full_mismatch.h"
 #include "variation/sensitivity_command.h"
 
 namespace idelcalc::variation {
@@ -36,7 +37,8 @@ std::string cell_name(const kits::Kit& kit, const std::string& cell) {
 
 std::string sensitivity_report(const kits::Kit& kit, const kits::Corner& corner, const std::vector<ArcEdge>& edges,
                                const SensitivityCounts& counts, const spice::RunnerCounts& runs,
-                               const SensitivityCommandOptions& options, double wall_seconds) {
+                               const SensitivityCommandOptions& options, double wall_seconds, const std::string& scope,
+                               const std::string& full_mismatch) {
   std::vector<ArcRow> rows;
   for (const auto& edge : edges) {
     auto found = std::find_if(rows.begin(), rows.end(), [&](const ArcRow& row) {
@@ -62,6 +64,10 @@ std::string sensitivity_report(const kits::Kit& kit, const kits::Corner& corner,
          "least 10 ps. At the decks' step the summed second-order shift can be off by a few tenths of a picosecond "
          "(the review of the sensitivity step, finding T1), so the mean shift column carries that error and no "
          "mean shift is written to the variation files.\n\n"
+      << scope
+      << (full_mismatch.empty() ? "" : " The last section sets a Monte Carlo of the kit's full mismatch model beside "
+                                       "the written sigma on a few arcs.")
+      << "\n\n"
       << "This report was written by `" << options.command << "` on " << today() << " at commit "
       << (options.commit.empty() ? std::string("(not given)") : options.commit) << ", corner " << corner.name
       << ", with time steps " << format("%g", options.method.step_scale) << " times those of the tables. The run held "
@@ -177,7 +183,7 @@ std::string sensitivity_report(const kits::Kit& kit, const kits::Corner& corner,
   }
   out << "\n" << held << " edges hold at their unseen point and " << missed << " miss; " << gained
       << " edges gained points on their sigma grid.\n";
-  return out.str();
+  return full_mismatch.empty() ? out.str() : with_section(out.str(), full_mismatch);
 }
 
 }  // namespace idelcalc::variation

@@ -143,12 +143,19 @@ bool is_variation_file(const std::string& path) {
   return name.size() > suffix.size() && name.compare(name.size() - suffix.size(), suffix.size(), suffix) == 0;
 }
 
-Group variation_library(const kits::Corner& corner, const CellVariation& variation, const std::string& command) {
+Group variation_library(const kits::Corner& corner, const CellVariation& variation, const std::string& command,
+                        const std::string& scope) {
   if (variation.cell.empty()) throw std::invalid_argument("a cell variation needs the cell's name");
   if (variation.groups.empty()) throw std::invalid_argument(variation.cell + ": a cell variation holds no group");
   for (const VariationGroup& group : variation.groups) check_group(variation.cell, group);
+  if (scope.empty() || scope.find_first_of("\"\\\n") != std::string::npos)
+    throw std::invalid_argument(variation.cell + ": a variation file says what its tables carry, in text that can "
+                                "stand in a Liberty string");
 
+  // the comment names the command and the tables' scope
   Group library = characterise::library_header(corner, command);
+  for (liberty::Attribute& attribute : library.attributes)
+    if (attribute.name == "comment") attribute.values = {{characterise::generated_by(command) + ". " + scope, true}};
   Group cell;
   cell.type = "cell";
   cell.names = {variation.cell};
@@ -179,9 +186,9 @@ Group variation_library(const kits::Corner& corner, const CellVariation& variati
 }
 
 std::string write_variation(const std::string& folder, const kits::Corner& corner, const CellVariation& variation,
-                            const std::string& command) {
+                            const std::string& command, const std::string& scope) {
   std::string path = (std::filesystem::path(folder) / variation_file_name(variation.cell)).string();
-  liberty::write_file(path, variation_library(corner, variation, command));
+  liberty::write_file(path, variation_library(corner, variation, command, scope));
   return path;
 }
 

@@ -41,14 +41,16 @@ std::string variation_file_name(const std::string& cell);
 bool is_variation_file(const std::string& path);
 
 // the cell's variation file: the NLDM file's header, a template per grid and the cell's output pins
-// with their timing groups and ocv tables, in library units. A table off its grid's shape, a negative
-// or non-finite sigma, or a delay sigma without the mean shift of its edge (or the reverse) is refused.
+// with their timing groups and ocv tables, in library units. Its comment names the command and then
+// gives scope, what the tables carry (scope_sentence of variation/mismatch_scope.h). A table off its
+// grid's shape, a negative or non-finite sigma, a mean shift without the delay sigma of its edge, or an
+// empty scope is refused.
 liberty::Group variation_library(const kits::Corner& corner, const CellVariation& variation,
-                                 const std::string& command);
+                                 const std::string& command, const std::string& scope);
 
 // writes folder/<cell>.variation.lib and returns its path
 std::string write_variation(const std::string& folder, const kits::Corner& corner, const CellVariation& variation,
-                            const std::string& command);
+                            const std::string& command, const std::string& scope);
 
 // the one cell of a variation file read by liberty::read_library, in seconds and farads; errors name
 // the file and line

@@ -81,7 +81,7 @@ struct StandIn {
                         const std::string& cell_model) {
     using testfiles::replaced;
     std::string models = variation_cases + "/nokit_sensitivity_models.spice";
-    std::string mismatch = "mismatch = { file = \"" + models + "\", parameter = \"delvto\", coefficient = \"nokit_mm\" }\n";
+    std::string mismatch = "mismatch = { file = \"" + models + "\", parameter = \"delvto\", coefficient = \"nokit_mm\", switch = \"mm_ok\" }\n";
     std::string text = nokit::description(folder / "model.json");
     text = replaced(text, "delvto_sign = 1\n", "delvto_sign = 1\ndelvto_instance = \"Nnokit_nmos\"\n" + mismatch);
     text = replaced(text, "delvto_sign = -1\n", "delvto_sign = -1\ndelvto_instance = \"Nnokit_pmos\"\n" + mismatch);

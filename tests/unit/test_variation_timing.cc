@@ -366,7 +366,7 @@ TEST(PocvCheck, MergedSky130CellReadByOpenSta) {
     made.groups.push_back(group);
   }
   ASSERT_EQ(made.groups.size(), 4u);
-  std::string variation_path = variation::write_variation(folder.string(), corner, made, "idelcalc test");
+  std::string variation_path = variation::write_variation(folder.string(), corner, made, "idelcalc test", "The ocv tables carry made-up variation only.");
 
   fs::path merged = folder / "merged.lib";
   std::string merge_output = (folder / "merge.txt").string();

@@ -185,8 +185,9 @@ the kit expression alone cannot see. One 300-device sigma scatters by 4.1 %, so 
 three and a half standard deviations.
 
 The check is built as ``idelcalc device-sigma``. The kit description names, per device kind, the
-model file that holds its subckt, the instance parameter that carries the draw (``delvto``) and the
-global coefficient that scales it, and per corner the kit's own mismatch section: sky130 ``tt_mm``,
+model file that holds its subckt, the instance parameter that carries the draw (``delvto``), the
+global coefficient that scales it and the kit's mismatch switch (``switch``), and per corner the
+kit's own mismatch section: sky130 ``tt_mm``,
 which sets ``MC_MM_SWITCH=1``, and sg13g2 ``mos_tt_mismatch``, whose subckts default to
 ``mm_ok=1``. The parameter values are read from those model files at run time. The sigma of
 ``delvto`` at a size is its change per unit of each ``agauss`` draw of the subckt, added in
@@ -351,9 +352,10 @@ Variation files
 The sensitivity engine writes the variation of a cell to a file of its own, ``<cell>.variation.lib``,
 beside the cell's NLDM file in ``lib/<kit>/<corner>/``. The file holds the NLDM file's header (built
 from the kit and corner in the same way), one ``lu_table_template`` per grid, named like the NLDM
-templates, and the cell with its output pins only. Each timing group carries the ``related_pin``,
-``timing_sense``, ``timing_type``, ``when`` and ``sdf_cond`` of the NLDM group it belongs to, the
-default group without ``when``, and per output edge the tables below. They lie on the arc's sigma
+templates, and the cell with its output pins only. Its comment names the writing command and then
+says what the tables carry, as the next section describes. Each timing group carries the
+``related_pin``, ``timing_sense``, ``timing_type``, ``when`` and ``sdf_cond`` of the NLDM group it
+belongs to, the default group without ``when``, and per output edge the tables below. They lie on the arc's sigma
 grid (the kit's own index grid with the points gained between grid points) with ``index_1`` the input
 slew and ``index_2`` the load, in the library's units (1 ns and 1 pF).
 
@@ -390,6 +392,123 @@ written. The other readers of ``lib/`` name their files or glob the JSON summari
 ``abc -liberty`` maps both designs onto a copy of the sky130 library with ocv tables in every timing
 group, and OpenSTA reads that copy without a warning (a run of ``synth/mapping.py`` and
 ``sta/read_liberty.tcl`` on a copy with the sigma and mean shift tables derived from the NLDM ones).
+
+Scope of the tables
+-------------------
+
+The tables carry threshold variation only, the sigma of each device's ``delvto`` draw. The kit's
+mismatch model can draw more per instance, so the comment of every variation file and the opening
+paragraphs of each sensitivity report name what the kit draws besides. ``idelcalc sensitivity``
+reads this from the kit's model files before its first deck (``src/variation/mismatch_scope.*``). A
+name = value pair of the device line inside a device subckt counts as drawn where an ``agauss`` or
+``gauss`` of the subckt's own text moves it while the switch is 1 and leaves it at its nominal while
+the switch is 0. A draw in a global parameter is one value for the whole circuit and does not count.
+The switch is a parameter of the subckt on sg13g2 and a global parameter on sky130.
+
+.. list-table:: Per-instance draws of the kits' mismatch models
+   :header-rows: 1
+
+   * - Kit
+     - Devices
+     - Switch
+     - Drawn per instance
+   * - sky130
+     - nfet_01v8, pfet_01v8_hvt
+     - ``MC_MM_SWITCH``, 1 in ``tt_mm``
+     - ``delvto``
+   * - sg13g2
+     - lv_nmos, lv_pmos
+     - ``mm_ok``, 1 by default in each subckt
+     - ``w`` (σ 4 nm), ``l`` (σ 2 nm), ``delvto`` and ``factuo``
+
+On sky130 the tables therefore cover every per-instance draw of the kit's model. On sg13g2 they
+leave out width, length and mobility. The length term does not shrink with width, so it weighs most
+on wide devices such as those of buf_8. An ``agauss`` whose sigma argument is 0 gives its nominal,
+as in ngspice 45, which is how ``mm_ok=0`` turns the sg13g2 draws off.
+
+The reader fails on a draw that moves a parameter with the switch at 0, on branches of a
+conditional subckt that draw different parameters or name different devices, on a ``.model`` card
+inside the subckt that draws, and on a switch that is neither a subckt parameter nor a global one.
+A corner whose mismatch models cannot be read, a device kind that draws nothing, and one whose draws
+leave out ``delvto`` fail the command with the kit description and the device kind, and the writer
+refuses a variation file without the scope text.
+
+Full mismatch model
+^^^^^^^^^^^^^^^^^^^
+
+``idelcalc full-mismatch`` measures what the sg13g2 tables leave out on a fixed list of arc edges.
+One deck per edge holds the cell under the kit's mismatch section (``mismatch_models``) with
+``mm_ok=1`` on every instance. Before each of its 100 samples ngspice's ``mc_source`` reloads the
+cell and draws every device afresh, and one ``setseed 1`` before the first sample fixes the draws.
+A ``.options seed`` in the deck would be applied again at every reload and give each sample the same
+draws, so the deck sets none. The deck runs in one ngspice process with one thread, measures delay
+at the thresholds of the tables' decks, and steps as the sensitivity decks do. The sigma is the
+samples' standard deviation with the n − 1 divisor, which scatters by about 7 % at 100 samples. The
+written sigma is read from the merged library by cell, pins, ``when`` and index values at the same
+slew and load. No bound is set on the ratio. A missing delay reruns the deck with the longer
+settling time, and a failed point, a garbled value or an unconfirmed seed fails the command.
+
+``make full-mismatch`` runs sg13g2 buf_8 A rise, a21oi_1 A1 fall when ``A2&!B1`` and nor3_1 A fall
+at the middle of the kit grid and at the last slew with the first load, writes the figures file
+``reports/full_mismatch_sg13g2.md`` and puts it into the sg13g2 sensitivity report as its last
+section. ``make sensitivity`` includes the same file when it rewrites that report. The command
+refuses a kit whose switch is a global parameter, which is sky130's case, because the decks set the
+switch per instance. sky130 draws ``delvto`` alone, so its tables already cover its model. CI does
+not run the target.
+
+.. list-table:: Full-model sigma of 100 samples against the written sigma (sg13g2)
+   :header-rows: 1
+
+   * - Arc edge
+     - Point
+     - Full-model σ (ps)
+     - Written σ (ps)
+     - Ratio
+   * - buf_8 A to X rise
+     - middle
+     - 6.293
+     - 3.169
+     - 1.986
+   * - buf_8 A to X rise
+     - last slew, first load
+     - 20.751
+     - 17.926
+     - 1.158
+   * - a21oi_1 A1 to Y when ``A2&!B1`` fall
+     - middle
+     - 10.398
+     - 9.200
+     - 1.130
+   * - a21oi_1 A1 to Y when ``A2&!B1`` fall
+     - last slew, first load
+     - 31.953
+     - 29.754
+     - 1.074
+   * - nor3_1 A to Y when ``!B&!C`` fall
+     - middle
+     - 6.603
+     - 6.472
+     - 1.020
+   * - nor3_1 A to Y when ``!B&!C`` fall
+     - last slew, first load
+     - 30.959
+     - 32.148
+     - 0.963
+
+The figures are from ``make full-mismatch JOBS=2`` at commit 90d2ca4 with ngspice-45 on the
+committed libraries (3 decks, 600 transients, 141 s of wall time and 231 s of ngspice's elapsed
+time). A timing engineer who reads the sg13g2 tables as the kit's local variation under-reads buf_8
+A rise by half at the middle of the grid. On a21oi_1 and nor3_1 the two agree within 13 %, and the
+nor3_1 figures lie within the sample scatter of 1.
+
+Tests: the sample sigma of a made-up list against a hand calculation with the n − 1 divisor; a
+missing measure, a garbled one, a failed point and a missing or other seed; the reader on made-up
+models under a subckt switch and a global one, with an ungated draw, uneven branches and a drawing
+``.model`` card; the real kit files, where sky130 nfet_01v8 and pfet_01v8_hvt draw ``delvto`` alone
+and sg13g2 lv_nmos and lv_pmos draw ``w``, ``l``, ``delvto`` and ``factuo``; a kit whose mismatch
+models cannot be read or that draws nothing; the scope text of a made-up kit in the comment of a
+written variation file and in a report; and a four-sample ngspice run of sg13g2 inv_1 whose spread is
+exactly zero with ``mm_ok=0`` and non-zero with ``mm_ok=1``.
 
 Path mean and sigma
 -------------------

@@ -181,29 +181,35 @@ chains-ci: build
 	$(MAKE) merge
 	$(IDELCALC) chains $(SKY130_LIB) $(SG13G2_LIB) $(CHAIN_CI_CASES) -j $(JOBS) --cache $(CACHE) --run $(BUILD)/run/chains --quiet
 
-# a threshold shift under each kit's delvto against the gate source, at DC and on one arc's delay,
-# on the cell of each kit's list with the fewest transistors; both kits run, and the target fails when
-# either misses
+# the command alone; a build folder that belongs to another checkout, as in a copy of the project made
+# for a fault, is configured afresh
+define command_build
+	@if [ -f $(CMAKE_BUILD)/CMakeCache.txt ] && \
+	  ! grep -qxF 'CMAKE_HOME_DIRECTORY:INTERNAL=$(CURDIR)' $(CMAKE_BUILD)/CMakeCache.txt; then \
+	  echo "$@: $(CMAKE_BUILD) was configured for another checkout and is built afresh"; \
+	  rm -rf $(CMAKE_BUILD); \
+	fi
+	cmake -S . -B $(CMAKE_BUILD) -DCMAKE_BUILD_TYPE=Release
+	cmake --build $(CMAKE_BUILD) -j $(JOBS) --target idelcalc
+endef
+
+# a threshold shift under each kit's delvto against the gate source and against each device kind's
+# delvto_dc_ratio, at DC and on one arc's delay, on the cell of each kit's list with the fewest
+# transistors; both kits run, and the target fails when either misses
 .PHONY: shift-check
-shift-check: build
+shift-check:
+	$(command_build)
 	status=0; \
 	$(IDELCALC) shift-check --kit kits/sky130.toml --corner $(SKY130_CORNER) -j $(JOBS) --run $(BUILD)/run/shift --pending signoff/pending || status=1; \
 	$(IDELCALC) shift-check --kit kits/sg13g2.toml --corner $(SG13G2_CORNER) -j $(JOBS) --run $(BUILD)/run/shift --pending signoff/pending || status=1; \
 	exit $$status
 # the device-sigma check on the devices of the CI sample cells, sky130 inv_8 and nor4_2 and sg13g2 nor3_1
-# and buf_8; the fit takes every cell of each kit. It builds only the command, and configures afresh a
-# build folder that belongs to another checkout, as in a copy of the project made for a fault
+# and buf_8; the fit takes every cell of each kit
 SIGMA_KITS := --kit kits/sky130.toml --corner $(SKY130_CORNER) --kit kits/sg13g2.toml --corner $(SG13G2_CORNER)
 SIGMA_CI_CELLS := sky130_fd_sc_hd__inv_8 sky130_fd_sc_hd__nor4_2 sg13g2_nor3_1 sg13g2_buf_8
 .PHONY: device-sigma device-sigma-ci
 device-sigma-ci:
-	@if [ -f $(CMAKE_BUILD)/CMakeCache.txt ] && \
-	  ! grep -qxF 'CMAKE_HOME_DIRECTORY:INTERNAL=$(CURDIR)' $(CMAKE_BUILD)/CMakeCache.txt; then \
-	  echo "device-sigma-ci: $(CMAKE_BUILD) was configured for another checkout and is built afresh"; \
-	  rm -rf $(CMAKE_BUILD); \
-	fi
-	cmake -S . -B $(CMAKE_BUILD) -DCMAKE_BUILD_TYPE=Release
-	cmake --build $(CMAKE_BUILD) -j $(JOBS) --target idelcalc
+	$(command_build)
 	$(IDELCALC) device-sigma $(SIGMA_KITS) $(SIGMA_CI_CELLS:%=--cell %) -j $(JOBS) --cache $(CACHE) --quiet
 
 # every cell of both kits, written to reports/device_sigma.md with the commit it was run at

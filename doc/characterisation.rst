@@ -8,8 +8,9 @@ A kit description in ``kits/`` names the kit, the prefix of its library names an
 names, the kit netlist, the LEF, the supply pins with their level and ``pg_type``, the device kinds,
 the figures of the simulation method (see Method) and, per corner, the kit's Liberty files and the
 model lines. Each device kind gives its model, its channel, the instance inside the model that
-carries ``delvto`` and the sign that ``delvto`` needs for a threshold shift (see Threshold
-sensitivity checks, Threshold shift). These descriptions are the only place where a kit is named,
+carries ``delvto``, the sign that ``delvto`` needs for a threshold shift and the measured ratio of the
+DC shift under ``delvto`` to the shift (see Threshold sensitivity checks, Threshold shift and Shift
+check). These descriptions are the only place where a kit is named,
 and the calculator and ``idelcalc chains`` find a chain case's kit among them. The
 corner's voltage, temperature, thresholds, slew derate and units are read from the header of its
 first Liberty file and written back with their numbers in the written form (see Tables and
@@ -18,10 +19,10 @@ refinement). The Library model page describes how the files are read and combine
 
 The description is read strictly. An unknown key, a supply level that is neither ``vdd`` nor a
 voltage, a ``pg_type`` that Liberty does not define, a missing ``delvto_sign`` or one other than +1
-or −1, a second corner of one name, an empty cell list, a cell of the list that does not begin with
-``cell_prefix``, or a supply list without exactly one
-``primary_power`` and one ``primary_ground`` stops the run with the file and, where toml++ reports
-one, the line.
+or −1, a ``delvto_dc_ratio`` that is not a finite number above zero, a second corner of one name,
+an empty cell list, a cell of the list that does not begin with ``cell_prefix``, or a supply list
+without exactly one ``primary_power`` and one ``primary_ground`` stops the run with the file and,
+where toml++ reports one, the line.
 
 .. list-table::
    :header-rows: 1

@@ -19,8 +19,10 @@ own value is therefore kept (the sky130 pfet_hvt carries −14.0 mV at W 1 um an
 W 0.42 um), and nominal, +σ_i and −σ_i runs share one ngspice process. A nominal that ngspice cannot
 read fails the deck. The code is in ``src/variation/shift.*``.
 
-Each ``[devices.X]`` of a kit description names the instance and the sign. A missing
-``delvto_sign``, or any value but +1 and −1, stops the read with the file, the line and the key.
+Each ``[devices.X]`` of a kit description names the instance, the sign and the measured ratio of its
+DC ``delvto`` shift to δ (``delvto_dc_ratio``, see Shift check). A missing ``delvto_sign``, or any
+value but +1 and −1, stops the read with the file, the line and the key, and so does a
+``delvto_dc_ratio`` that is not a finite number above zero.
 
 .. list-table::
    :header-rows: 1
@@ -59,6 +61,11 @@ already uses stops the transform. Because the source lies outside the model, thi
 model, including one without a threshold parameter, and it is the reference against which the
 ``delvto`` signs are checked.
 
+The decks keep ``delvto`` unscaled on every device. It is the paper's own definition of a threshold
+shift and the parameter through which both kits draw their mismatch, so a one-sigma ``delvto`` moves a
+device exactly as a one-sigma draw of the kit does, mobility term included. On the sky130 pfet_hvt
+this shift differs from that of the gate source (Shift check).
+
 The sensitivity and Monte Carlo decks step at 0.3 times the tables' steps (``release2_step_scale``: a
 first step of 15 ps, the ramp in 33 segments, reruns of sharp edges at a sixty-seventh of their slew).
 At the 50 ps step of the tables the slew sigma errs by up to a fifth (finding S1 of the review of the
@@ -72,11 +79,12 @@ Shift check
 
 ``idelcalc shift-check --kit kits/sky130.toml --corner tt_025C_1v80`` compares the two routes on the
 cell of the kit's list with the fewest transistors (inv_1 on both kits), on the first device of each
-channel type. The command exits 1 when any pair of delay changes moves in opposite directions, or when a DC
-shift misses its limit and its device does not stand on the pending list named by ``--pending`` as
-``idelcalc:gate-source:KIT/DEVICE_KIND``. A row of that form whose device does not miss fails the
-run too, and a run that fails or lacks a measure fails the check. ``make shift-check`` runs it on
-both kits with ``signoff/pending`` and fails when either kit fails. From an empty cache the two kits
+channel type. The command exits 1 when any pair of delay changes moves in opposite directions, when
+a DC shift misses its 2 % limit and its device does not stand on the pending list named by
+``--pending`` as ``idelcalc:gate-source:KIT/DEVICE_KIND``, or when a ``delvto`` DC shift misses the
+ratio check below, whether its device is listed or not. A gate-source row whose device does not miss
+fails the run too, and a run that fails or lacks a measure fails the check. ``make shift-check`` runs
+it on both kits with ``signoff/pending`` and fails when either kit fails. From an empty cache the two kits
 took 24 s of wall time with ``-j 2`` on two cores, while other runs held the rest of the machine.
 ``--shift``, ``--current``, ``--drain`` and ``--step`` change δ and the DC definition below, and
 ``--step-scale`` the time step of the delay runs.
@@ -85,7 +93,16 @@ At DC the device is simulated alone with source and bulk at 0 V and 0.1 V across
 (−0.1 V for a p-channel device). Its threshold is the gate voltage at which the drain current
 reaches 100 nA times W/L, interpolated on the logarithm of the current over a sweep in 1 mV steps.
 The nominal sweep is followed, in the same process, by one sweep per route at δ = +10 mV and at
-δ = −10 mV. Each measured shift must lie within 2 % of δ.
+δ = −10 mV. Each measured shift must lie within 2 % of δ, which is the agreement of the two routes.
+
+The ratio check holds each ``delvto`` DC shift to the ratio that its device kind records: it fails when
+the shift lies more than 0.5 % of δ from ``delvto_dc_ratio`` times δ, at either sign. The pending
+list excuses only the 2 % agreement, so a device on the list is held to its own measured shift all
+the same. A device kind without a ratio fails the run with the name of the kit description, and so
+does a kind of the kit that no probe measures. The ratios hold at 100 nA times W/L and 0.1 V, so a
+run with another ``--current`` or ``--drain`` judges no ratio and fails. On both kits
+the probed inv_1 holds every device kind of the description. The command prints, below each DC shift,
+the ratio times δ and the distance of the ``delvto`` shift from it in percent of δ.
 
 The delay is that of the cell's first arc and side state, with the output falling for the
 n-channel device and rising for the p-channel one. It is simulated at two named points, the middle
@@ -94,29 +111,34 @@ nominal and then once per route and shift. These runs step as the sensitivity de
 delay change, and the two changes must have the same sign. At the tables' own step
 (``--step-scale 1``) every ratio stays within 0.001 of the figures below.
 
-.. list-table:: DC shift under ``delvto`` (the gate source gives exactly δ on every device)
+.. list-table:: DC shift under ``delvto`` and the ratio of the kit description, the mean of both shifts over δ (the gate source gives exactly δ on every device)
    :header-rows: 1
 
    * - Device
      - Threshold
      - δ = +10 mV
      - δ = −10 mV
+     - ``delvto_dc_ratio``
    * - sky130 nfet_01v8, inv_1 X0
      - 680.760 mV
      - +10.110 mV (+1.10 %)
      - −10.105 mV (+1.05 %)
+     - 1.01075
    * - sky130 pfet_01v8_hvt, inv_1 X1
      - −871.730 mV
      - +9.261 mV (−7.39 %, past 2 %)
      - −9.277 mV (−7.23 %, past 2 %)
+     - 0.92690
    * - sg13g2 lv_nmos, inv_1 XN0
      - 444.026 mV
      - +10.000 mV (0.00 %)
      - −10.000 mV (0.00 %)
+     - 1.00000
    * - sg13g2 lv_pmos, inv_1 XP0
      - −434.888 mV
      - +10.044 mV (+0.44 %)
      - −10.044 mV (+0.44 %)
+     - 1.00440
 
 .. list-table:: Ratio of the gate-source to the ``delvto`` delay change, at +10 mV and at −10 mV
    :header-rows: 1
@@ -137,8 +159,9 @@ delay change, and the two changes must have the same sign. At the tables' own st
      - 0.991, 0.991
      - 0.993, 0.993
 
-The figures are from a run of ``make shift-check`` with ngspice-45 at the decks' step (0.3), which
-prints them.
+The figures are from ``make shift-check JOBS=2`` with ngspice-45 at commit ceb23fe, at the decks'
+step (0.3), which prints them. Every ``delvto`` shift of that run lies within 0.08 % of δ from its
+ratio times δ.
 
 The routes differ because the mobility term of the model sees the threshold and not a gate offset.
 BSIM4 with mobility model 0, which every sky130 bin uses, takes the vertical field from the gate
@@ -151,25 +174,29 @@ No choice of the constant current brings the pfet_hvt within 2 %. With ``--curre
 100 nA and 1 µA and ``--drain`` at 0.1 V and 1.8 V (a run of ``idelcalc shift-check`` on sky130 for
 each pair, at δ = +10 mV), its ``delvto`` shift lies between 8.39 and 9.29 mV, while the nfet's lies
 between 10.09 and 10.19 mV. A sweep in 0.25 mV steps (``--step 0.25mV``) gives the same shifts to
-1 µV. The ``delvto`` route of sky130 p-channel devices therefore does not meet the DC rule, and the
-pfet_hvt stands on the pending list with its measured shifts. The decks keep ``delvto`` for this device all the
-same. The kit's own mismatch draw acts through ``delvto``, and the sigma the product uses is the spread
-of that draw (the device-sigma section), so a shift through ``delvto`` moves the device exactly as a
-one-sigma draw of the kit's mismatch model does, mobility term included. Scaling the pfet_hvt's shift
-by 1 / 0.926 to meet the DC rule would put about 8 % more variation on every pfet_hvt than the
-kit's own draw, and no choice of the constant current gives one scale (the shifts above span 8.39 to
-9.29 mV). The DC rule is therefore a property of the kit's BSIM4 pfet_hvt that the method does not
-change, and its row stays on the pending list. The sg13g2 PSP devices follow the gate source within
+1 µV. The ``delvto`` route of the sky130 pfet_hvt therefore misses the 2 % agreement with the gate
+source, and ``delvto``'s miss stands on the pending list with its measured shifts. The decks keep
+``delvto`` unscaled on this device as on every other (Threshold shift). The sigma the product uses is
+the spread of the kit's own draw through ``delvto`` (Device sigma), and scaling the pfet_hvt's shift
+by 1 / 0.927 would put about 8 % more variation on every pfet_hvt than that draw, while no choice of
+the constant current gives one scale (the shifts above span 8.39 to 9.29 mV). The ratio check holds
+the pfet_hvt's ``delvto`` shift within 0.5 % of δ from 0.9269 times δ, so a change of the applied
+shift fails the run although the row stands. The sg13g2 PSP devices follow the gate source within
 0.5 % at DC and 1 % in delay.
 
 Tests: a zero shift after a shift reproduces the nominal delay to the last digit on both kits and
 both routes; a positive δ with the kit's sign raises the DC threshold of each kit's n- and
 p-channel device and, with the sign flipped, lowers it; a positive δ slows the n-channel output
-fall and speeds the p-channel output rise; the 2 % limit has cases just inside and just past it on
-both sides of a positive and a negative δ; the transform moves every MOS gate behind one source of
-its own and leaves the other devices alone; a missing or garbled sign fails with the file, the line
-and the key; and the command fails on a flipped sign, an unreadable ``delvto`` and a cell outside the
-kit's list.
+fall and speeds the p-channel output rise; the 2 % limit and the 0.5 % limit of the ratio check have
+cases just inside and just past them on both sides of a positive and a negative δ; the transform
+moves every MOS gate behind one source of its own and leaves the other devices alone; a missing or
+garbled sign, and a ratio that is text, a list, negative, zero or not finite, fail with the file, the
+line and the key, and a kind without a ratio fails naming the file; and the command fails on a
+flipped sign, an unreadable ``delvto``, a cell outside the kit's list, a shift off its kind's ratio,
+a kind without a ratio, a kind that no probe measures, another ``--current``, and a pfet_hvt ratio at
+half its measured value while its row stands on the pending list. The fault ``pfet_double_shift`` of
+the ``sky130_hd`` signoff doubles the shift that ``delvto`` gives every sky130 p-channel device, and
+``make shift-check`` must fail on it with the ratio check's message.
 
 Device sigma
 ------------

@@ -5,6 +5,7 @@
 #include "units/units.h"
 
 #include <algorithm>
+#include <cmath>
 #include <cstdlib>
 #include <filesystem>
 #include <fstream>
@@ -119,6 +120,17 @@ int delvto_sign(const toml::table& entry, const std::string& file, const std::st
     throw std::runtime_error(place(file, node->source()) + ": 'delvto_sign' of device " + device +
                              " must be +1 or -1");
   return static_cast<int>(*value);
+}
+
+// a finite number above zero, where the description gives one
+std::optional<double> delvto_dc_ratio(const toml::table& entry, const std::string& file, const std::string& device) {
+  const toml::node* node = entry.get("delvto_dc_ratio");
+  if (!node) return std::nullopt;
+  auto value = node->value<double>();
+  if (!value || !std::isfinite(*value) || !(*value > 0))
+    throw std::runtime_error(place(file, node->source()) + ": 'delvto_dc_ratio' of device " + device +
+                             " must be a number above zero");
+  return *value;
 }
 
 // one path or a list of paths
@@ -398,7 +410,7 @@ Kit load_kit(const std::string& description_path) {
       std::string where = place(file, name.source());
       auto* entry = value.as_table();
       if (!entry) throw std::runtime_error(where + ": device " + std::string(name.str()) + " must be a table");
-      allow_keys(*entry, {"model", "channel", "delvto_sign", "delvto_instance", "mismatch"}, file);
+      allow_keys(*entry, {"model", "channel", "delvto_sign", "delvto_instance", "delvto_dc_ratio", "mismatch"}, file);
       DeviceKind kind;
       kind.name = std::string(name.str());
       kind.model = required_text(*entry, "model", where);
@@ -406,6 +418,7 @@ Kit load_kit(const std::string& description_path) {
       if (channel != "n" && channel != "p") throw std::runtime_error(where + ": channel must be n or p");
       kind.channel = channel[0];
       kind.delvto_sign = delvto_sign(*entry, file, where, kind.name);
+      kind.delvto_dc_ratio = delvto_dc_ratio(*entry, file, kind.name);
       if (entry->get("delvto_instance")) kind.delvto_instance = required_text(*entry, "delvto_instance", where);
       if (const toml::node* node = entry->get("mismatch")) {
         auto* mismatch = node->as_table();

@@ -36,6 +36,11 @@ struct DeviceKind {
   // delvto_instance inside the model subckt, or on the netlist's own M line where that is empty
   int delvto_sign = 1;
   std::string delvto_instance;
+
+  // the measured DC threshold shift under delvto over the shift itself (the shift check's
+  // delvto_dc_ratio, at its default definition of the threshold); empty where the description gives
+  // none, which the shift check fails
+  std::optional<double> delvto_dc_ratio;
   std::optional<DeviceMismatch> mismatch;
 };
 

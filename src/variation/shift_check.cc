@@ -79,6 +79,33 @@ ShiftAgreement judge_shift(double applied, double measured_shift, double limit) 
   return agreement;
 }
 
+RatioAgreement judge_ratio(double ratio, double applied, double measured_shift, double limit) {
+  if (!std::isfinite(ratio) || !(ratio > 0))
+    throw std::invalid_argument("a delvto ratio of " + spice_value(ratio) + " cannot be judged");
+  if (!std::isfinite(applied) || applied == 0) throw std::invalid_argument("a shift of " + spice_value(applied) + " V cannot be judged");
+  RatioAgreement agreement;
+  agreement.ratio = ratio;
+  agreement.applied = applied;
+  agreement.expected = ratio * applied;
+  agreement.measured = measured_shift;
+  agreement.error = (measured_shift - agreement.expected) / applied;
+  agreement.within = std::isfinite(measured_shift) && std::abs(measured_shift - agreement.expected) <= limit * std::abs(applied);
+  return agreement;
+}
+
+double delvto_dc_ratio(const kits::Kit& kit, const kits::DeviceKind& kind) {
+  if (!kind.delvto_dc_ratio)
+    throw std::runtime_error(kit.description_file + ": device " + kind.name +
+                             " has no 'delvto_dc_ratio', the measured DC shift under delvto over the shift");
+  return *kind.delvto_dc_ratio;
+}
+
+bool ratio_definition(const ThresholdDefinition& definition) {
+  const ThresholdDefinition measured_at;
+  auto same = [](double one, double other) { return std::abs(one - other) <= 1e-9 * std::abs(other); };
+  return same(definition.current_per_square, measured_at.current_per_square) && same(definition.drain, measured_at.drain);
+}
+
 DelayAgreement judge_delay(double delvto_change, double gate_change) {
   DelayAgreement agreement;
   agreement.delvto_change = delvto_change;
@@ -286,16 +313,30 @@ int shift_check_command(const ShiftCheckOptions& options) {
             << " nA x W/L with |Vds| = " << format("%g", options.threshold.drain) << " V, source and bulk at 0 V, in "
             << format("%g", options.threshold.step * 1e3) << " mV steps\n"
             << "delay: time steps " << format("%g", options.step_scale) << " times those of the tables\n";
-  int shifts_judged = 0, shifts_missed = 0, delays_judged = 0, delays_missed = 0;
-  std::vector<std::string> missed_keys;
+  int shifts_judged = 0, shifts_missed = 0, delays_judged = 0, delays_missed = 0, ratios_judged = 0,
+      ratios_missed = 0;
+  std::vector<std::string> missed_keys, ratio_faults;
+  std::set<std::string> measured_kinds;
+  bool judge_ratios = ratio_definition(definition);
   for (size_t d = 0; d < devices.size(); ++d) {
     const spice::Device& device = *devices[d];
     const kits::DeviceKind& kind = device_kind(kit, job.subckt, device);
     DcProbe::Result at_dc = dc[d].read(results[d].output);
     DelayProbe::Result delays = delay[d].read(results[devices.size() + d].output);
+    measured_kinds.insert(kind.name);
+    std::string key = kit.name + "/" + kind.name;
+
+    double ratio = NAN;
+    try {
+      ratio = delvto_dc_ratio(kit, kind);
+    } catch (const std::runtime_error& error) {
+      ratio_faults.push_back(error.what());
+    }
 
     std::cout << device.name << " " << kind.name << " (" << kind.channel << "-channel, delvto sign "
-              << (kind.delvto_sign > 0 ? "+1" : "-1") << ", W/L " << format("%.4g", squares(job.subckt, device))
+              << (kind.delvto_sign > 0 ? "+1" : "-1") << ", delvto DC ratio "
+              << (std::isnan(ratio) ? std::string("none") : format("%g", ratio)) << ", W/L "
+              << format("%.4g", squares(job.subckt, device))
               << ", nominal delvto " << millivolts(at_dc.nominal_delvto) << "): threshold " << millivolts(at_dc.threshold)
               << " at " << format("%.4g", options.threshold.current_per_square * squares(job.subckt, device) * 1e9)
               << " nA\n";
@@ -311,6 +352,17 @@ int shift_check_command(const ShiftCheckOptions& options) {
                   << format("%+.2f %%", agreement.error * 100) << (agreement.within ? "" : ", past 2 %") << ")";
       }
       std::cout << "\n";
+      if (!judge_ratios || std::isnan(ratio)) continue;
+      RatioAgreement against = judge_ratio(ratio, options.shifts[i], at_dc.delvto_shifts[i]);
+      ++ratios_judged;
+      ratios_missed += !against.within;
+      std::string off = format("%+.2f %%", against.error * 100);
+      std::cout << "    delvto against " << format("%g", ratio) << " times the shift: " << millivolts(against.expected)
+                << " expected, " << off << " of the shift off (" << (against.within ? "within" : "past") << " 0.5 %)\n";
+      if (!against.within)
+        ratio_faults.push_back("delvto moves " + key + " by " + millivolts(against.measured) + " at " +
+                               millivolts(against.applied) + ", " + off + " of the shift from " + format("%g", ratio) +
+                               " times it, past 0.5 % of its delvto_dc_ratio in " + kit.description_file);
     }
     const auto& named = delay[d].points();
     for (size_t k = 0; k < named.size(); ++k) {
@@ -337,11 +389,27 @@ int shift_check_command(const ShiftCheckOptions& options) {
   for (const auto& key : listing.unlisted) std::cout << "miss " << key << " is not on the pending list\n";
   for (const auto& key : listing.stale)
     std::cout << "row " << key << " of " << options.pending << " stands, but its device does not miss here\n";
-  bool pass = listing.unlisted.empty() && listing.stale.empty() && delays_missed == 0;
+
+  // a kind that no probe reaches has no measured shift to hold against its ratio
+  for (const auto& kind : kit.devices)
+    if (!measured_kinds.count(kind.name))
+      ratio_faults.push_back("device " + kind.name + " of " + kit.description_file + " is not measured: no device of " +
+                             cell + " uses it, so its delvto shift is not judged");
+  if (!judge_ratios) {
+    const ThresholdDefinition measured_at;
+    ratio_faults.push_back("the delvto_dc_ratio of every device of " + kit.description_file + " holds at " +
+                           format("%g nA x W/L and ", measured_at.current_per_square * 1e9) +
+                           format("%g V", measured_at.drain) +
+                           ", so no ratio is judged at this --current and --drain");
+  }
+  for (const auto& fault : ratio_faults) std::cout << fault << "\n";
+
+  bool pass = listing.unlisted.empty() && listing.stale.empty() && delays_missed == 0 && ratio_faults.empty();
   std::cout << "shift check " << kit.name << ": " << shifts_judged - shifts_missed << " of " << shifts_judged
             << " DC shifts within 2 %, " << delays_judged - delays_missed << " of " << delays_judged
-            << " delay changes in one direction, " << format("%.1f", wall) << " s wall: " << (pass ? "pass" : "FAIL")
-            << "\n";
+            << " delay changes in one direction, " << ratios_judged - ratios_missed << " of " << ratios_judged
+            << " delvto DC shifts within 0.5 % of their ratio, " << format("%.1f", wall)
+            << " s wall: " << (pass ? "pass" : "FAIL") << "\n";
   return pass ? 0 : 1;
 }
 

@@ -35,6 +35,26 @@ struct ShiftAgreement {
 };
 ShiftAgreement judge_shift(double applied, double measured, double limit = shift_limit);
 
+// a delvto DC shift must lie within 0.5 % of the shift from the device kind's measured ratio times the
+// shift, whether or not its device stands on the pending list
+constexpr double ratio_limit = 0.005;
+
+struct RatioAgreement {
+  double ratio = 0;
+  double applied = 0;
+  double expected = 0;  // ratio times applied
+  double measured = 0;
+  double error = 0;     // (measured - expected) / applied, negative where the measured shift is smaller
+  bool within = false;
+};
+RatioAgreement judge_ratio(double ratio, double applied, double measured, double limit = ratio_limit);
+
+// the kind's delvto_dc_ratio; fails naming the kit description where the kind has none
+double delvto_dc_ratio(const kits::Kit& kit, const kits::DeviceKind& kind);
+
+// the ratios of the kit descriptions hold at the default threshold definition only, at any step
+bool ratio_definition(const ThresholdDefinition& definition);
+
 // the delay change under the gate source over that under delvto; both must move the delay one way
 struct DelayAgreement {
   double delvto_change = 0;
@@ -133,7 +153,8 @@ struct ShiftCheckOptions {
 };
 
 // prints every figure; 0 when every DC shift is within its limit or its device stands on the pending
-// list, and every delay change agrees in direction, 1 otherwise
+// list, every delvto DC shift follows its kind's ratio, every kind of the kit is measured and every
+// delay change agrees in direction, 1 otherwise
 int shift_check_command(const ShiftCheckOptions& options);
 
 }  // namespace idelcalc::variation

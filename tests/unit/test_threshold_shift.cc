@@ -67,6 +67,55 @@ TEST(ShiftJudgement, TwoPercentJustInsideAndJustPast) {
   EXPECT_THROW(judge_shift(NAN, 10e-3), std::invalid_argument);
 }
 
+// the 0.5 % limit of a delvto DC shift against the kind's ratio times the shift, on both sides of a
+// positive and a negative shift
+
+TEST(ShiftJudgement, RatioHalfPercentJustInsideAndJustPast) {
+  const double ratio = 0.9269;
+  for (double applied : {10e-3, -10e-3}) {
+    SCOPED_TRACE(applied);
+    double expected = ratio * applied, step = std::abs(applied);
+    EXPECT_TRUE(judge_ratio(ratio, applied, expected + 0.00499 * step).within);
+    EXPECT_FALSE(judge_ratio(ratio, applied, expected + 0.00501 * step).within);
+    EXPECT_TRUE(judge_ratio(ratio, applied, expected - 0.00499 * step).within);
+    EXPECT_FALSE(judge_ratio(ratio, applied, expected - 0.00501 * step).within);
+    EXPECT_NEAR(judge_ratio(ratio, applied, expected).expected, applied * 0.9269, 1e-15);
+
+    // a shift the gate source would give, and a doubled one
+    EXPECT_FALSE(judge_ratio(ratio, applied, applied).within);
+    RatioAgreement doubled = judge_ratio(ratio, applied, 2 * expected);
+    EXPECT_FALSE(doubled.within);
+    EXPECT_NEAR(doubled.error, ratio, 1e-12);
+  }
+
+  // the pfet_hvt figures of the shift check: 0.9269 x 10 mV = 9.269 mV, (9.261 - 9.269) / 10 = -0.08 %
+  // and (-9.277 + 9.269) / -10 = +0.08 %
+  RatioAgreement plus = judge_ratio(ratio, 10e-3, 9.261e-3);
+  EXPECT_NEAR(plus.expected, 9.269e-3, 1e-15);
+  EXPECT_NEAR(plus.error, -0.0008, 1e-12);
+  EXPECT_TRUE(plus.within);
+  RatioAgreement minus = judge_ratio(ratio, -10e-3, -9.277e-3);
+  EXPECT_NEAR(minus.error, 0.0008, 1e-12);
+  EXPECT_TRUE(minus.within);
+
+  EXPECT_FALSE(judge_ratio(ratio, 10e-3, NAN).within);
+  for (double garbled : {0.0, -0.9269, double(NAN), double(INFINITY)})
+    EXPECT_THROW(judge_ratio(garbled, 10e-3, 9.269e-3), std::invalid_argument) << garbled;
+  EXPECT_THROW(judge_ratio(ratio, 0, 0), std::invalid_argument);
+}
+
+TEST(ShiftJudgement, RatiosHoldAtTheirOwnDefinition) {
+  ThresholdDefinition definition;
+  EXPECT_TRUE(ratio_definition(definition));
+  definition.step = 0.25e-3;
+  EXPECT_TRUE(ratio_definition(definition));
+  definition.current_per_square = 10e-9;
+  EXPECT_FALSE(ratio_definition(definition));
+  definition = ThresholdDefinition{};
+  definition.drain = 1.8;
+  EXPECT_FALSE(ratio_definition(definition));
+}
+
 TEST(ShiftJudgement, DelayChangesMustMoveOneWay) {
   EXPECT_TRUE(judge_delay(1e-12, 0.9e-12).same_direction);
   EXPECT_NEAR(judge_delay(1e-12, 0.9e-12).ratio, 0.9, 1e-12);
@@ -233,10 +282,12 @@ TEST(ThresholdShift, SignsOfBothKitsArePinned) {
     std::string kit, device;
     int sign;
     std::string instance;
+    double ratio;
   };
-  for (const Pin& pin : {Pin{"sky130", "nfet_01v8", 1, "Msky130_fd_pr__nfet_01v8"},
-                         Pin{"sky130", "pfet_01v8_hvt", 1, "Msky130_fd_pr__pfet_01v8_hvt"},
-                         Pin{"sg13g2", "lv_nmos", 1, "Nsg13_lv_nmos"}, Pin{"sg13g2", "lv_pmos", -1, "Nsg13_lv_pmos"}}) {
+  for (const Pin& pin : {Pin{"sky130", "nfet_01v8", 1, "Msky130_fd_pr__nfet_01v8", 1.01075},
+                         Pin{"sky130", "pfet_01v8_hvt", 1, "Msky130_fd_pr__pfet_01v8_hvt", 0.9269},
+                         Pin{"sg13g2", "lv_nmos", 1, "Nsg13_lv_nmos", 1.0},
+                         Pin{"sg13g2", "lv_pmos", -1, "Nsg13_lv_pmos", 1.0044}}) {
     SCOPED_TRACE(pin.kit + " " + pin.device);
     kits::Kit kit = kits::load_kit(nokit::source + "/kits/" + pin.kit + ".toml");
     const kits::DeviceKind* found = nullptr;
@@ -245,6 +296,8 @@ TEST(ThresholdShift, SignsOfBothKitsArePinned) {
     ASSERT_NE(found, nullptr);
     EXPECT_EQ(found->delvto_sign, pin.sign);
     EXPECT_EQ(found->delvto_instance, pin.instance);
+    ASSERT_TRUE(found->delvto_dc_ratio.has_value());
+    EXPECT_EQ(*found->delvto_dc_ratio, pin.ratio);
   }
 }
 
@@ -278,6 +331,45 @@ TEST(ThresholdShift, MissingOrGarbledSignFailsWithFileAndKey) {
       EXPECT_EQ(std::string(error.what()), path.string() + ":" + std::to_string(item.line) + ": " + item.message);
     }
   }
+}
+
+TEST(ThresholdShift, GarbledRatioFailsWithFileAndKey) {
+  auto folder = nokit::scratch("shift_ratio");
+  std::string base = replaced(nokit_description(folder), "delvto_sign = -1\n", "delvto_sign = -1\ndelvto_dc_ratio = 0.9269\n");
+  nokit::write(folder / "good.toml", base);
+  kits::Kit kit = kits::load_kit((folder / "good.toml").string());
+  EXPECT_EQ(kit.devices[1].delvto_dc_ratio, 0.9269);
+  EXPECT_FALSE(kit.devices[0].delvto_dc_ratio.has_value());
+
+  int line = line_of(base, "delvto_dc_ratio = 0.9269");
+  for (std::string value : {"\"0.9269\"", "-0.9269", "0", "0.0", "nan", "inf", "[0.9269]"}) {
+    SCOPED_TRACE(value);
+    auto path = folder / "garbled.toml";
+    nokit::write(path, replaced(base, "delvto_dc_ratio = 0.9269", "delvto_dc_ratio = " + value));
+    try {
+      kits::load_kit(path.string());
+      ADD_FAILURE() << "the description was read";
+    } catch (const std::runtime_error& error) {
+      EXPECT_EQ(std::string(error.what()),
+                path.string() + ":" + std::to_string(line) + ": 'delvto_dc_ratio' of device pmos must be a number above zero");
+    }
+  }
+}
+
+TEST(ThresholdShift, MissingRatioFailsNamingTheFile) {
+  auto folder = nokit::scratch("shift_no_ratio");
+  nokit::write(folder / "nokit.toml", nokit_description(folder));
+  kits::Kit kit = kits::load_kit((folder / "nokit.toml").string());
+  try {
+    delvto_dc_ratio(kit, kit.devices[0]);
+    FAIL() << "a kind without a ratio gave one";
+  } catch (const std::runtime_error& error) {
+    EXPECT_EQ(std::string(error.what()), (folder / "nokit.toml").string() +
+                                             ": device nmos has no 'delvto_dc_ratio', the measured DC shift under "
+                                             "delvto over the shift");
+  }
+  kit.devices[1].delvto_dc_ratio = 0.9269;
+  EXPECT_EQ(delvto_dc_ratio(kit, kit.devices[1]), 0.9269);
 }
 
 // ngspice on both kits: the sign of each kit's delvto, and a zero shift
@@ -413,9 +505,58 @@ TEST(ShiftCheckCommand, Sg13g2PassesAndPrintsEveryFigure) {
   std::string output;
   EXPECT_EQ(shift_check(folder, nokit::source + "/kits/sg13g2.toml", "", output), 0) << output;
   EXPECT_NE(output.find("on sg13g2_inv_1"), std::string::npos) << output;
-  EXPECT_NE(output.find("8 of 8 DC shifts within 2 %, 8 of 8 delay changes in one direction"), std::string::npos) << output;
-  for (const char* fragment : {"XN0 lv_nmos", "XP0 lv_pmos", "at the middle of the kit grid", "at the last slew with the first load"})
+  EXPECT_NE(output.find("8 of 8 DC shifts within 2 %, 8 of 8 delay changes in one direction, 4 of 4 delvto DC shifts "
+                        "within 0.5 % of their ratio"),
+            std::string::npos)
+      << output;
+  // 1.0044 x 10 mV = 10.044 mV
+  for (const char* fragment : {"XN0 lv_nmos", "XP0 lv_pmos", "delvto DC ratio 1.0044", "at the middle of the kit grid",
+                               "at the last slew with the first load",
+                               "delvto against 1.0044 times the shift: +10.044 mV expected",
+                               "delvto against 1.0044 times the shift: -10.044 mV expected"})
     EXPECT_NE(output.find(fragment), std::string::npos) << fragment;
+}
+
+// a shift off its kind's ratio, a kind without a ratio, a kind that no probe measures and a threshold
+// definition other than the ratios' own each fail the run
+TEST(ShiftCheckCommand, ARatioMissOrAnUnjudgedKindFails) {
+  auto folder = nokit::scratch("shift_command_ratio");
+  std::string text = testfiles::read(nokit::source + "/kits/sg13g2.toml");
+  std::string output;
+
+  // (10.044 - 10.15) / 10 = -1.06 %
+  auto path = folder / "off.toml";
+  nokit::write(path, replaced(text, "delvto_dc_ratio = 1.00440", "delvto_dc_ratio = 1.015"));
+  EXPECT_EQ(shift_check(folder, path.string(), "", output), 1) << output;
+  EXPECT_NE(output.find("delvto moves sg13g2/lv_pmos by +10.044 mV at +10.000 mV, -1.06 % of the shift from 1.015 times it, "
+                        "past 0.5 % of its delvto_dc_ratio in " + path.string()),
+            std::string::npos)
+      << output;
+  EXPECT_NE(output.find("delvto moves sg13g2/lv_pmos by -10.044 mV at -10.000 mV, -1.06 % of the shift"), std::string::npos)
+      << output;
+  EXPECT_NE(output.find("8 of 8 DC shifts within 2 %, 8 of 8 delay changes in one direction, 2 of 4 delvto DC shifts"),
+            std::string::npos)
+      << output;
+
+  path = folder / "missing.toml";
+  nokit::write(path, replaced(text, "delvto_dc_ratio = 1.00000  # +10.000 mV and -10.000 mV\n", ""));
+  EXPECT_EQ(shift_check(folder, path.string(), "", output), 1) << output;
+  EXPECT_NE(output.find("delvto DC ratio none"), std::string::npos) << output;
+  EXPECT_NE(output.find(path.string() + ": device lv_nmos has no 'delvto_dc_ratio'"), std::string::npos) << output;
+
+  path = folder / "unmeasured.toml";
+  nokit::write(path, replaced(text, "[method]", "[devices.hv_nmos]\nmodel = \"sg13_hv_nmos\"\nchannel = \"n\"\n"
+                                                "delvto_instance = \"Nsg13_hv_nmos\"\ndelvto_sign = +1\n"
+                                                "delvto_dc_ratio = 1.0\n\n[method]"));
+  EXPECT_EQ(shift_check(folder, path.string(), "", output), 1) << output;
+  EXPECT_NE(output.find("device hv_nmos of " + path.string() + " is not measured: no device of sg13g2_inv_1 uses it"),
+            std::string::npos)
+      << output;
+
+  EXPECT_EQ(shift_check(folder, nokit::source + "/kits/sg13g2.toml", "--shift 10mV --current 1uA", output), 1) << output;
+  EXPECT_NE(output.find("holds at 100 nA x W/L and 0.1 V, so no ratio is judged at this --current and --drain"),
+            std::string::npos)
+      << output;
 }
 
 TEST(ShiftCheckCommand, AFlippedSignFailsTheDcShift) {
@@ -430,15 +571,16 @@ TEST(ShiftCheckCommand, AFlippedSignFailsTheDcShift) {
 }
 
 // the sky130 pfet_hvt misses 2 % at DC; it passes only while it stands on the pending list, and a
-// row whose device does not miss fails the run
+// row whose device does not miss fails the run. The row never excuses a shift off the kind's ratio.
 TEST(ShiftCheckCommand, AListedMissPassesAndAStaleRowFails) {
   auto folder = nokit::scratch("shift_command_listed");
   nokit::write(folder / "pending", "idelcalc:gate-source:sky130/pfet_01v8_hvt  the miss of this test\n");
   nokit::write(folder / "empty", "");
+  std::string kit_path = nokit::source + "/kits/sky130.toml";
   auto sky130 = [&](const std::string& pending, std::string& output) {
     std::string log = (folder / "log").string();
-    std::string command = std::string(IDELCALC_BINARY) + " shift-check --kit '" + nokit::source +
-                          "/kits/sky130.toml' --corner tt_025C_1v80 --shift 10mV -j 2 --cache '" +
+    std::string command = std::string(IDELCALC_BINARY) + " shift-check --kit '" + kit_path +
+                          "' --corner tt_025C_1v80 --shift 10mV -j 2 --cache '" +
                           (folder / "cache").string() + "' --run '" + (folder / "run").string() + "' --pending '" +
                           (folder / pending).string() + "' > '" + log + "' 2>&1";
     int status = std::system(command.c_str());
@@ -448,9 +590,24 @@ TEST(ShiftCheckCommand, AListedMissPassesAndAStaleRowFails) {
   std::string output;
   EXPECT_EQ(sky130("pending", output), 0) << output;
   EXPECT_NE(output.find("listed miss idelcalc:gate-source:sky130/pfet_01v8_hvt"), std::string::npos) << output;
+  // 0.9269 x 10 mV = 9.269 mV
+  EXPECT_NE(output.find("delvto against 0.9269 times the shift: +9.269 mV expected"), std::string::npos) << output;
+  EXPECT_NE(output.find("2 of 2 delvto DC shifts within 0.5 % of their ratio"), std::string::npos) << output;
   EXPECT_EQ(sky130("empty", output), 1) << output;
   EXPECT_NE(output.find("miss idelcalc:gate-source:sky130/pfet_01v8_hvt is not on the pending list"), std::string::npos)
       << output;
+
+  // half the kit's ratio reads the measured shift as a doubled one would read against the kit's own
+  std::string text = testfiles::read(kit_path);
+  kit_path = (folder / "sky130.toml").string();
+  nokit::write(kit_path, replaced(text, "delvto_dc_ratio = 0.92690", "delvto_dc_ratio = 0.46345"));
+  EXPECT_EQ(sky130("pending", output), 1) << output;
+  EXPECT_NE(output.find("listed miss idelcalc:gate-source:sky130/pfet_01v8_hvt"), std::string::npos) << output;
+  EXPECT_NE(output.find("delvto moves sky130/pfet_01v8_hvt by +9.261 mV at +10.000 mV"), std::string::npos) << output;
+  EXPECT_NE(output.find("of the shift from 0.46345 times it, past 0.5 % of its delvto_dc_ratio in " + kit_path),
+            std::string::npos)
+      << output;
+  EXPECT_NE(output.find("1 of 2 delvto DC shifts within 0.5 % of their ratio"), std::string::npos) << output;
 
   nokit::write(folder / "stale", "idelcalc:gate-source:sg13g2/lv_pmos  a row of this test\n");
   std::string pending = "--shift 10mV --pending '" + (folder / "stale").string() + "'";

@@ -57,7 +57,8 @@ std::string report(const std::vector<ArcEdge>& edges) {
   corner.name = "tt";
   SensitivityCommandOptions options;
   options.command = "idelcalc sensitivity";
-  return sensitivity_report(kit, corner, edges, SensitivityCounts{}, spice::RunnerCounts{}, options, 1);
+  return sensitivity_report(kit, corner, edges, SensitivityCounts{}, spice::RunnerCounts{}, options, 1,
+                            "The tables carry the threshold variation of the nokit devices only.");
 }
 
 std::vector<std::string> lines_of(const std::string& text) {

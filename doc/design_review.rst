@@ -636,3 +636,117 @@ reference.
        rounding. Measured.
      - low
      - Noted. It lies under the 0.04 ps floor of the step test.
+
+Review of release 2's first landings
+------------------------------------
+
+A review ran the project on cases that no project test used: new random table points, unseen chain
+edges, an independent Monte Carlo of the written sigma tables with its own decks and seed, a SIGTERM
+probe and random mutants of ``src/``. The table points, chains and threshold-only sigma tables held.
+The findings below were each fixed at their cause or measured and stated, with no bound eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - A patch that doubles the ``delvto`` shift of sky130 p-channel devices (the pfet_hvt then
+       reads +18.506 and −18.571 mV at ±10 mV) left ``make shift-check`` passing, because the
+       pfet_hvt's row on the pending list excused its 2 % miss against the gate source at any
+       reading (finding W1 of the review of the shift-check decision).
+     - high
+     - Each device kind records ``delvto_dc_ratio``, its measured DC ``delvto`` shift over δ
+       (sky130 nfet_01v8 1.01075, pfet_01v8_hvt 0.92690, sg13g2 lv_nmos 1.00000, lv_pmos 1.00440,
+       from ``make shift-check JOBS=2`` with ngspice-45 at commit ceb23fe). The shift check fails
+       when a ``delvto`` shift lies more than 0.5 % of δ from the ratio times δ, at either sign,
+       listed or not, and on a missing or garbled ratio, a kind it does not measure, or another
+       ``--current`` or ``--drain``. The pending row excuses only the 2 % agreement with the gate
+       source, and the decks keep ``delvto`` unscaled.
+     - ``ShiftJudgement.RatioHalfPercentJustInsideAndJustPast``,
+       ``ShiftJudgement.RatiosHoldAtTheirOwnDefinition``,
+       ``ThresholdShift.GarbledRatioFailsWithFileAndKey``,
+       ``ThresholdShift.MissingRatioFailsNamingTheFile``,
+       ``ShiftCheckCommand.ARatioMissOrAnUnjudgedKindFails``; the fault ``pfet_double_shift`` of
+       ``signoff/sky130_hd.toml``, which ``make shift-check`` catches.
+   * - L2
+     - The sg13g2 variation tables carry the sigma of ``delvto`` alone, while the kit's mismatch
+       model (``mm_ok``) also draws ``w`` (σ 4 nm), ``l`` (σ 2 nm) and ``factuo`` on every instance.
+       Read as local variation they under-read buf_8 A rise at the middle of the kit grid by half
+       (6.293 ps under the full model against 3.169 ps written, 100 samples) and a21oi_1 and
+       nor3_1 by up to 13 %. sky130 draws ``delvto`` alone.
+     - high
+     - Stated and measured. The kit's model files are read for the parameters each device kind
+       draws, and every variation file's comment, both release 2 reports and the release 2 page say
+       that the tables carry threshold variation only and name the other draws. ``make
+       full-mismatch`` gives the full model's sigma beside the written one for three sg13g2 arcs at
+       two points. A written sigma of the full model is not built.
+     - ``MismatchDraws.*``, ``MismatchScopeKit.UnreadableOrEmptyFails``,
+       ``VariationFile.CommentNamesTheCommandAndTheScope``,
+       ``SensitivityGridRun.CommentAndReportSayWhatTheTablesCarry``,
+       ``FullMismatchSigma.SampleSigmaByHand``,
+       ``FullMismatchRead.MissingOrGarbledMeasureFails``,
+       ``FullMismatchSpice.SpreadOnlyWithTheSwitchOn``; the figures in
+       ``reports/full_mismatch_sg13g2.md``.
+   * - L3
+     - The 300-device sample of sg13g2 lv_nmos at W 0.74 um spreads 13.99 mV against the used
+       12.57 mV (−10.1 %, 2.7 sampling standard deviations), and the report cannot tell a rare
+       seed from a sigma error.
+     - medium
+     - The sample deck writes the cells' own device line under the kit's mismatch section and so
+       draws what the cells draw, scaling with 1/√m and not with ng. The spread belongs to the
+       check's seed: 1,200 devices give 13.68 mV at that seed and 12.67 mV (−0.8 %) at a second
+       seed. ``make device-sigma`` reports both larger samples beside the check, judging nothing;
+       the 15 % check is unchanged.
+     - ``DeviceSigma.SampleDrawScalesWithMultiplierNotFingers``,
+       ``DeviceSigma.LargerSampleIsReported``, ``DeviceSigma.LargerSampleDecidesNothing``,
+       ``DeviceSigma.LargerSampleFaultsFail``; ``reports/device_sigma.md``, section Larger samples.
+   * - L4
+     - The model-expression evaluator's ``pwr`` and argument counts had no test. ``pwr`` gave
+       sign(x)·|x|^y, the rule of ngspice's B sources, and ``**`` took C's ``pow``, while ngspice 45's
+       parameter expressions give |x|^y (``pwr(-2,3)`` and ``(-2)**3`` are 8). No kit file feeds a
+       negative base.
+     - low
+     - ``pwr``, ``**`` and ``^`` raise |x|, ``pow`` stays C's ``pow``, a result that is not finite
+       fails, and a wrong argument count fails naming the function and both counts.
+     - ``ModelExpression.EveryFunctionAgainstItsClosedForm``,
+       ``ModelExpression.WrongArgumentCountFailsWithItsCounts``,
+       ``ModelExpression.NegativeBaseAsNgspiceParameters``, ``ModelExpression.DrawsAgainstTheirClosedForm``.
+   * - L5
+     - The release 2 report's gate-source column could show the ``delvto`` sigma unnoticed, and no
+       test read the report.
+     - medium
+     - Made-up edges give the two routes different figures, and each column is checked against
+       its own route in both edge orders.
+     - ``Release2Report.EveryArcColumnFromItsOwnRoute``.
+   * - L6
+     - With fewer than six arcs the report's table of extremes listed one arc as both largest and
+       smallest, and an off-by-one in its index from the end read past the list.
+     - low
+     - Each arc is listed once, the larger half (up to three) as largest and the rest (up to three)
+       as smallest.
+     - ``Release2Report.ExtremesOfOneTwoThreeAndSevenArcsInBothOrders`` (one to four and seven
+       arcs, both orders).
+   * - L7
+     - The ordering of the minimiser's implicants (the key of its sets in ``characterise/logic``)
+       could lose its strictness unnoticed, because the minimised function does not change.
+     - low
+     - The implicant is declared in ``logic.h`` and tested as a strict ordering.
+     - ``Logic.ImplicantOrderIsStrict`` (equal keys false both ways, unequal keys true one way, a
+       set holding each term once).
+   * - L8
+     - The README said that the variation files carry the mean shift and that ``make shift-check``
+       fails on the sky130 pfet_hvt, neither of which holds.
+     - low
+     - The README says what the files carry and when the shift check fails.
+     - Read.
+   * - L9
+     - After ``make lib`` on a clean clone, Python's ``__pycache__`` folders under ``reports/`` and
+       ``synth/`` stood untracked.
+     - low
+     - ``.gitignore`` holds ``__pycache__/``.
+     - Read.

@@ -22,7 +22,10 @@ run on, which is also the default of `-j` in `idelcalc characterise` and `idelca
 `make bench-lib` times every cell of both kits from an empty cache, `make reports` writes the
 per-cell figures from the last signoff runs, `make bench-liberty` times the Liberty read of
 the calculator against OpenSTA's, and `make shift-check` compares a threshold shift through each
-kit's `delvto` with a gate source (`doc/release2.rst`; it fails on the sky130 pfet_hvt).
+kit's `delvto` with a gate source (`doc/release2.rst`). It fails when a `delvto` shift lies more than
+0.5 % of the shift from its device kind's measured ratio, and when a shift misses the gate source by
+more than 2 % on a device that `signoff/pending` does not list; the sky130 pfet_hvt stands there,
+7.4 % short.
 `make sensitivity` runs every arc of both kits with each transistor's threshold at plus and minus its
 sigma, writes each cell's variation tables (`lib/<kit>/<corner>/<cell>.variation.lib`, the independent
 sigma of delay and slew; no mean shift tables, see `signoff/pending`) and the reports `reports/release2_sky130.md` and
@@ -39,8 +42,17 @@ script takes ABC's classic `map`. All three libraries map both designs.
 `make device-sigma` evaluates each kit's own threshold-mismatch expression at every device size of
 the characterised cells, fits one area-law coefficient per kit and device kind, compares the sigma
 used at each size with a 300-device ngspice sample of the kit's mismatch models and writes
-`reports/device_sigma.md` (Threshold sensitivity checks, section Device sigma). `make device-sigma-ci` runs the same check on the
-devices of the CI sample cells and exits 1 when a size lies more than 15 % from its sampled spread.
+`reports/device_sigma.md` (Threshold sensitivity checks, section Device sigma). It also reports,
+without judging them, 1,200-device samples of each size at the check's seed and at a second seed.
+`make device-sigma-ci` runs the same check on the devices of the CI sample cells and exits 1 when a
+size lies more than 15 % from its sampled spread.
+
+The variation tables carry the threshold variation alone. sky130's mismatch model draws only the
+threshold of each device, while sg13g2's also draws its width, length and mobility factor (`factuo`).
+`make full-mismatch` runs a 100-sample Monte Carlo of sg13g2's full mismatch model on three arcs and
+writes it beside the written sigma into `reports/full_mismatch_sg13g2.md`, which the sg13g2 report
+includes: on buf_8 A rise at the middle of the grid the full model gives 1.99 times the written sigma
+(Threshold sensitivity checks, section Scope of the tables).
 
 `idelcalc delay LIB CHAIN` times a chain case (`tests/cases/chains/`) through a merged library and
 prints every stage's arc, sense, input slew, load, delay and output slew with the path delay, for

@@ -97,7 +97,11 @@ TEST(ModelExpression, DrawsAgainstTheirClosedForm) {
   EXPECT_DOUBLE_EQ(evaluate("agauss(1.5, 0.3, 3) + gauss(2, 0.3, 3)", context),
                    1.5 - 0.3 / 3 * 1.5 + 2 * (1 - 0.3 / 3 * 1.5));
   EXPECT_EQ(context.drawn, (std::vector<std::string>{"x1.m1#0", "x1.m1#0", "x1.m1#0", "x1.m1#1"}));
-  EXPECT_TRUE(has(error_of("agauss(1, 0.1, 0)"), "agauss with a sigma argument of zero"));
+
+  // a sigma argument of zero gives the nominal, as ngspice 45 does where a kit's switch is off
+  context.z = 2;
+  EXPECT_DOUBLE_EQ(evaluate("agauss(1, 0.1, 0)", context), 1);
+  EXPECT_DOUBLE_EQ(evaluate("gauss(2, 0.3, 0)", context), 2);
 }
 
 // a wrong count fails before any argument is read

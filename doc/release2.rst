@@ -471,7 +471,7 @@ Scope of the tables
 The tables carry threshold variation only, the sigma of each device's ``delvto`` draw. The kit's
 mismatch model can draw more per instance, so the comment of every variation file and the opening
 paragraphs of each sensitivity report name what the kit draws besides. ``idelcalc sensitivity``
-reads this from the kit's model files before its first deck (``src/variation/mismatch_scope.*``). A
+reads this from the kit's model files before its first deck (``src/kits/mismatch_scope.*``). A
 name = value pair of the device line inside a device subckt counts as drawn where an ``agauss`` or
 ``gauss`` of the subckt's own text moves it while the switch is 1 and leaves it at its nominal while
 the switch is 0. A draw in a global parameter is one value for the whole circuit and does not count.

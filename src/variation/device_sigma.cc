@@ -2,7 +2,6 @@
 
 #include <algorithm>
 #include <cmath>
-#include <filesystem>
 #include <stdexcept>
 
 #include "spice/netlist.h"
@@ -11,21 +10,17 @@
 
 namespace idelcalc::variation {
 
-namespace fs = std::filesystem;
-
 namespace {
 
 bool same(double one, double other) { return std::fabs(one - other) <= 1e-9 * std::max(std::fabs(one), std::fabs(other)); }
 
 double device_number(const spice::Device& device, const std::string& key, const std::string& where) {
   std::string text = device.parameter(key);
-  auto value = spice_number(text);
+  auto value = kits::spice_number(text);
   if (!value || *value <= 0)
     throw std::runtime_error(where + ": " + device.name + " has no readable " + key + " ('" + text + "')");
   return *value;
 }
-
-std::string normal(const std::string& path) { return fs::absolute(path).lexically_normal().string(); }
 
 DeviceSize size_of(const kits::Kit& kit, const spice::Subckt& subckt, const spice::Device& device, double scale) {
   std::string where = subckt.file + ":" + std::to_string(device.line);
@@ -116,30 +111,8 @@ double used_sigma(const KitSigmas& sigmas, const kits::Kit& kit, const spice::Su
   return found->used;
 }
 
-ModelText mismatch_model_text(const kits::Kit& kit, const kits::Corner& corner) {
-  if (corner.mismatch_model_lines.empty())
-    throw std::runtime_error(kit.description_file + ": corner " + corner.name + " has no mismatch_models");
-  return read_model_text(corner.mismatch_model_lines);
-}
-
-MismatchModel kind_mismatch_model(const kits::Kit& kit, const kits::Corner& corner, const kits::DeviceKind& kind,
-                                  const ModelText& text) {
-  if (!kind.mismatch) throw std::runtime_error(kit.description_file + ": device " + kind.name + " has no mismatch entry");
-  const kits::DeviceMismatch& source = *kind.mismatch;
-  auto read = std::find_if(text.files.begin(), text.files.end(),
-                           [&](const std::string& file) { return normal(file) == normal(source.file); });
-  if (read == text.files.end())
-    throw std::runtime_error(kit.description_file + ": mismatch file " + source.file + " of " + kind.name +
-                             " is not read by the mismatch models of corner " + corner.name);
-  MismatchModel model;
-  model.text = text;
-  model.subckt = read_mismatch_subckt(source.file, kind.model, source.parameter);
-  model.coefficient = source.coefficient;
-  return model;
-}
-
 KitSigmas device_sigmas(const kits::Kit& kit, const kits::Corner& corner) {
-  ModelText text = mismatch_model_text(kit, corner);
+  kits::ModelText text = kits::mismatch_model_text(kit, corner);
   KitSigmas out;
   out.kit = kit.name;
   out.corner = corner.name;
@@ -148,12 +121,12 @@ KitSigmas device_sigmas(const kits::Kit& kit, const kits::Corner& corner) {
   std::vector<DeviceSize> sizes = device_sizes(kit, kit.cells, text.scale);
 
   for (const auto& kind : kit.devices) {
-    MismatchModel model = kind_mismatch_model(kit, corner, kind, text);
+    kits::MismatchModel model = kits::kind_mismatch_model(kit, corner, kind, text);
     const kits::DeviceMismatch& source = *kind.mismatch;
 
     KindSigma entry;
     entry.kind = kind;
-    entry.coefficient = global_value(text, source.coefficient);
+    entry.coefficient = kits::global_value(text, source.coefficient);
     entry.coefficient_place = text.parameters.at(spice::lower(source.coefficient)).front().place;
     entry.expression = model.subckt.expression;
     entry.expression_place = model.subckt.expression_place;
@@ -163,7 +136,7 @@ KitSigmas device_sigmas(const kits::Kit& kit, const kits::Corner& corner) {
       if (size.kind != kind.name) continue;
       SizeSigma sigma;
       sigma.size = size;
-      KitSigma kit_value = kit_sigma(model, size.parameters);
+      kits::KitSigma kit_value = kits::kit_sigma(model, size.parameters);
       sigma.kit = kit_value.sigma;
       sigma.draws = kit_value.draws;
       implied.push_back(sigma.kit * std::sqrt(size.area()));

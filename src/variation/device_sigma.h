@@ -5,8 +5,8 @@
 #include <vector>
 
 #include "kits/kit.h"
+#include "kits/mismatch.h"
 #include "spice/netlist.h"
-#include "variation/mismatch.h"
 
 namespace idelcalc::variation {
 
@@ -72,18 +72,10 @@ struct KitSigmas {
   double scale = 1;
   std::vector<std::string> model_files;
   std::vector<KindSigma> kinds;
-  std::vector<MismatchModel> models;  // one a kind, in the same order
+  std::vector<kits::MismatchModel> models;  // one a kind, in the same order
 
   const SizeSigma* find(const std::string& kind, double width, double length, double multiplier) const;
 };
-
-// the corner's mismatch model text; a corner without mismatch_models fails
-ModelText mismatch_model_text(const kits::Kit& kit, const kits::Corner& corner);
-
-// a device kind's mismatch subckt under the corner's mismatch models, whose text must read the kind's
-// mismatch file
-MismatchModel kind_mismatch_model(const kits::Kit& kit, const kits::Corner& corner, const kits::DeviceKind& kind,
-                                  const ModelText& text);
 
 // the kit's sigma at every device size of its characterised cells, the fit and the choice per size
 KitSigmas device_sigmas(const kits::Kit& kit, const kits::Corner& corner);

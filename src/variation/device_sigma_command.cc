@@ -319,7 +319,7 @@ int device_sigma_command(const DeviceSigmaOptions& options) {
     Sampled& entry = sampled[index];
     const KitRun& run = runs[entry.run];
     const SizeSigma& size = run.sigmas.kinds[entry.kind].sizes[entry.size];
-    const MismatchSubckt& subckt = run.sigmas.models[entry.kind].subckt;
+    const kits::MismatchSubckt& subckt = run.sigmas.models[entry.kind].subckt;
     auto values = read_sample(results[index].output, subckt, entry.seed, sample_devices, decks[index].label + " output");
     entry.spread = spread(values);
     entry.error = size.used / entry.spread - 1;

@@ -12,13 +12,13 @@
 
 #include "characterise/characteriser.h"
 #include "kits/kit.h"
+#include "kits/mismatch_scope.h"
 #include "liberty/library.h"
 #include "spice/deck_text.h"
 #include "spice/measure.h"
 #include "spice/runner.h"
 #include "spice/text.h"
 #include "variation/mismatch_sample.h"
-#include "variation/mismatch_scope.h"
 #include "variation/sensitivity.h"
 #include "variation/sensitivity_command.h"
 
@@ -223,9 +223,9 @@ int full_mismatch_command(const FullMismatchOptions& options) {
 
   kits::Kit kit = kits::load_kit(options.kit);
   const kits::Corner& corner = kit.corner(options.corner);
-  MismatchScope scope = mismatch_scope(kit, corner);
+  kits::MismatchScope scope = kits::mismatch_scope(kit, corner);
   for (const auto& kind : scope.kinds)
-    if (kind.switch_place != SwitchPlace::instance)
+    if (kind.switch_place != kits::SwitchPlace::instance)
       throw std::runtime_error(kit.description_file + ": full-mismatch sets the mismatch switch on every instance, and " +
                                kind.mismatch_switch + " of " + kind.kind +
                                " is a global parameter of the kit's model text, not a parameter of its subckt");
@@ -400,7 +400,7 @@ int full_mismatch_command(const FullMismatchOptions& options) {
   run.corner = corner.name;
   for (size_t i = 0; i < corner.mismatch_model_lines.size(); ++i)
     run.models += (i ? ", " : "") + std::string("`") + spice::under_pdk_root(corner.mismatch_model_lines[i]) + "`";
-  run.scope = scope_sentence(scope);
+  run.scope = kits::scope_sentence(scope);
   std::vector<std::string> switches;
   for (const auto& kind : scope.kinds) {
     std::string text = "`" + kind.mismatch_switch + "=" + (options.mismatch_on ? "1" : "0") + "`";

@@ -27,12 +27,12 @@ std::uint32_t sample_seed(const std::string& kit, const DeviceSize& size, int st
   return seed == 0 ? 1 : seed;
 }
 
-std::string sample_vector(const MismatchSubckt& subckt, int index) {
+std::string sample_vector(const kits::MismatchSubckt& subckt, int index) {
   return "@" + subckt.inner_device.substr(0, 1) + ".x" + std::to_string(index) + "." + subckt.inner_device + "[" +
          subckt.parameter + "]";
 }
 
-spice::Deck sample_deck(const kits::Kit& kit, const kits::Corner& corner, const MismatchModel& model,
+spice::Deck sample_deck(const kits::Kit& kit, const kits::Corner& corner, const kits::MismatchModel& model,
                         const DeviceSize& size, spice::DeckTemplates& templates, const std::string& ngspice_version,
                         std::uint32_t seed, int count) {
   kits::Corner mismatch = corner;
@@ -60,7 +60,7 @@ spice::Deck sample_deck(const kits::Kit& kit, const kits::Corner& corner, const 
   return deck;
 }
 
-std::vector<double> read_sample(const std::string& output, const MismatchSubckt& subckt, std::uint32_t seed, int count,
+std::vector<double> read_sample(const std::string& output, const kits::MismatchSubckt& subckt, std::uint32_t seed, int count,
                                 const std::string& source) {
   static const std::regex draw_line("^(@\\S+) = (\\S+)$");
   std::map<std::string, int> expected;

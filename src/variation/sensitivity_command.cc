@@ -11,11 +11,11 @@
 #include <map>
 #include <stdexcept>
 
+#include "kits/mismatch_scope.h"
 #include "liberty/library.h"
 #include "spice/text.h"
 #include "spice/runner.h"
 #include "variation/full_mismatch.h"
-#include "variation/mismatch_scope.h"
 
 namespace idelcalc::variation {
 
@@ -108,7 +108,7 @@ int sensitivity_command(const SensitivityCommandOptions& options) {
   }
 
   // what the tables carry, from the kit's mismatch models, and the full-mismatch section, before the first deck
-  std::string scope = scope_sentence(mismatch_scope(kit, corner));
+  std::string scope = kits::scope_sentence(kits::mismatch_scope(kit, corner));
   std::string full_mismatch;
   if (!options.full_mismatch.empty()) {
     if (options.report.empty()) throw std::runtime_error("--full-mismatch names a section of the report, so it needs --report");

@@ -42,7 +42,7 @@ bool is_variation_file(const std::string& path);
 
 // the cell's variation file: the NLDM file's header, a template per grid and the cell's output pins
 // with their timing groups and ocv tables, in library units. Its comment names the command and then
-// gives scope, what the tables carry (scope_sentence of variation/mismatch_scope.h). A table off its
+// gives scope, what the tables carry (scope_sentence of kits/mismatch_scope.h). A table off its
 // grid's shape, a negative or non-finite sigma, a mean shift without the delay sigma of its edge, or an
 // empty scope is refused.
 liberty::Group variation_library(const kits::Corner& corner, const CellVariation& variation,

@@ -9,15 +9,16 @@
 #include <vector>
 
 #include "kits/kit.h"
+#include "kits/mismatch.h"
+#include "kits/model_expression.h"
 #include "spice/deck_text.h"
 #include "spice/runner.h"
 #include "testfiles.h"
 #include "variation/device_sigma.h"
-#include "variation/mismatch.h"
 #include "variation/mismatch_sample.h"
-#include "variation/model_expression.h"
 
 using namespace idelcalc;
+using namespace idelcalc::kits;
 using namespace idelcalc::variation;
 namespace fs = std::filesystem;
 

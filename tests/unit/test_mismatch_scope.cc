@@ -5,13 +5,12 @@
 #include <vector>
 
 #include "kits/kit.h"
+#include "kits/mismatch.h"
+#include "kits/mismatch_scope.h"
 #include "testfiles.h"
-#include "variation/device_sigma.h"
-#include "variation/mismatch.h"
-#include "variation/mismatch_scope.h"
 
 using namespace idelcalc;
-using namespace idelcalc::variation;
+using namespace idelcalc::kits;
 
 namespace {
 

@@ -6,9 +6,9 @@
 #include <string>
 #include <vector>
 
-#include "variation/model_expression.h"
+#include "kits/model_expression.h"
 
-using namespace idelcalc::variation;
+using namespace idelcalc::kits;
 
 namespace {
 

@@ -1,12 +1,11 @@
-#include "variation/mismatch_scope.h"
+#include "kits/mismatch_scope.h"
 
 #include <algorithm>
 #include <stdexcept>
 
 #include "spice/text.h"
-#include "variation/device_sigma.h"
 
-namespace idelcalc::variation {
+namespace idelcalc::kits {
 
 namespace {
 
@@ -43,7 +42,7 @@ const KindScope& MismatchScope::kind(const std::string& name) const {
   throw std::runtime_error("kit " + kit + " has no device kind " + name + " in its mismatch scope");
 }
 
-MismatchScope mismatch_scope(const kits::Kit& kit, const kits::Corner& corner) {
+MismatchScope mismatch_scope(const Kit& kit, const Corner& corner) {
   MismatchScope scope;
   scope.kit = kit.name;
   scope.corner = corner.name;
@@ -109,4 +108,4 @@ std::string scope_sentence(const MismatchScope& scope) {
   return text + " The tables leave those out, so they are not the kit's full local variation.";
 }
 
-}  // namespace idelcalc::variation
+}  // namespace idelcalc::kits

@@ -4,9 +4,9 @@
 #include <vector>
 
 #include "kits/kit.h"
-#include "variation/mismatch.h"
+#include "kits/mismatch.h"
 
-namespace idelcalc::variation {
+namespace idelcalc::kits {
 
 // what one device kind's mismatch model draws per instance, read from the kit's model files
 struct KindScope {
@@ -32,10 +32,10 @@ struct MismatchScope {
 // every device kind of the kit under the corner's mismatch models. A corner without mismatch_models, a
 // kind without a mismatch entry, a model file that cannot be read, a kind that draws no instance
 // parameter or whose draws leave out the carried one fails, naming the kit description and the kind.
-MismatchScope mismatch_scope(const kits::Kit& kit, const kits::Corner& corner);
+MismatchScope mismatch_scope(const Kit& kit, const Corner& corner);
 
 // the tables' scope in one paragraph, for the comment of every variation file and the reports: that
 // they carry the threshold parameter alone, and which other parameters the kit's mismatch model draws
 std::string scope_sentence(const MismatchScope& scope);
 
-}  // namespace idelcalc::variation
+}  // namespace idelcalc::kits

@@ -1,11 +1,11 @@
-#include "variation/model_expression.h"
+#include "kits/model_expression.h"
 
 #include <cctype>
 #include <cmath>
 #include <cstdlib>
 #include <stdexcept>
 
-namespace idelcalc::variation {
+namespace idelcalc::kits {
 
 struct ModelExpression::Node {
   enum class Kind { number, name, unary, binary, ternary, call };
@@ -375,4 +375,4 @@ double ModelExpression::evaluate(ExpressionContext& context, const std::string& 
   return evaluator.run(*root_);
 }
 
-}  // namespace idelcalc::variation
+}  // namespace idelcalc::kits

@@ -1,4 +1,4 @@
-#include "variation/mismatch.h"
+#include "kits/mismatch.h"
 
 #include <algorithm>
 #include <cctype>
@@ -11,7 +11,7 @@
 
 #include "spice/text.h"
 
-namespace idelcalc::variation {
+namespace idelcalc::kits {
 
 namespace fs = std::filesystem;
 
@@ -38,6 +38,8 @@ size_t after_first_word(const std::string& text) {
   size_t next = text.find_first_not_of(" \t", end);
   return next == std::string::npos ? text.size() : next;
 }
+
+std::string normal(const std::string& path) { return fs::absolute(path).lexically_normal().string(); }
 
 std::string resolve(const std::string& name, const fs::path& base) {
   fs::path path(name);
@@ -515,4 +517,25 @@ std::vector<DrawnParameter> drawn_parameters(const MismatchModel& model, const s
   return result;
 }
 
-}  // namespace idelcalc::variation
+ModelText mismatch_model_text(const Kit& kit, const Corner& corner) {
+  if (corner.mismatch_model_lines.empty())
+    throw std::runtime_error(kit.description_file + ": corner " + corner.name + " has no mismatch_models");
+  return read_model_text(corner.mismatch_model_lines);
+}
+
+MismatchModel kind_mismatch_model(const Kit& kit, const Corner& corner, const DeviceKind& kind, const ModelText& text) {
+  if (!kind.mismatch) throw std::runtime_error(kit.description_file + ": device " + kind.name + " has no mismatch entry");
+  const DeviceMismatch& source = *kind.mismatch;
+  auto read = std::find_if(text.files.begin(), text.files.end(),
+                           [&](const std::string& file) { return normal(file) == normal(source.file); });
+  if (read == text.files.end())
+    throw std::runtime_error(kit.description_file + ": mismatch file " + source.file + " of " + kind.name +
+                             " is not read by the mismatch models of corner " + corner.name);
+  MismatchModel model;
+  model.text = text;
+  model.subckt = read_mismatch_subckt(source.file, kind.model, source.parameter);
+  model.coefficient = source.coefficient;
+  return model;
+}
+
+}  // namespace idelcalc::kits

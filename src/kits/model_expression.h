@@ -5,7 +5,7 @@
 #include <string>
 #include <vector>
 
-namespace idelcalc::variation {
+namespace idelcalc::kits {
 
 // a SPICE number with an optional scale suffix (1e-3, 130.00n, 650000u, 2meg); letters after the
 // suffix are a unit and are ignored, as ngspice does
@@ -43,4 +43,4 @@ class ModelExpression {
   std::string where_;
 };
 
-}  // namespace idelcalc::variation
+}  // namespace idelcalc::kits

@@ -6,10 +6,11 @@
 #include <utility>
 #include <vector>
 
+#include "kits/kit.h"
+#include "kits/model_expression.h"
 #include "spice/statements.h"
-#include "variation/model_expression.h"
 
-namespace idelcalc::variation {
+namespace idelcalc::kits {
 
 struct Definition {
   std::string name;
@@ -64,6 +65,13 @@ struct MismatchModel {
   std::string coefficient;  // the global parameter that scales the draw
 };
 
+// the corner's mismatch model text; a corner without mismatch_models fails
+ModelText mismatch_model_text(const Kit& kit, const Corner& corner);
+
+// a device kind's mismatch subckt under the corner's mismatch models, whose text must read the kind's
+// mismatch file
+MismatchModel kind_mismatch_model(const Kit& kit, const Corner& corner, const DeviceKind& kind, const ModelText& text);
+
 struct KitSigma {
   double sigma = 0;  // volts
   double nominal = 0;  // the parameter with every draw at zero
@@ -99,4 +107,4 @@ SwitchPlace switch_place(const MismatchModel& model, const std::string& mismatch
 // a switch that is neither a parameter of the subckt nor a global parameter of the model text.
 std::vector<DrawnParameter> drawn_parameters(const MismatchModel& model, const std::string& mismatch_switch);
 
-}  // namespace idelcalc::variation
+}  // namespace idelcalc::kits

@@ -130,7 +130,7 @@ with apt-get. Every named package is served by Debian 13.
 |---|---|
 | `src/liberty/` | flex lexer, bison grammar, the library model with its tables and lookup, writer |
 | `src/units/` | the one parser of times, capacitances and voltages |
-| `src/kits/` | kit descriptions with their corners, supplies and index grids |
+| `src/kits/` | kit descriptions with their corners, supplies and index grids, the model files' parameters and expressions, mismatch subckts and their draws |
 | `src/spice/` | kit netlist import, pin classes, deck text and templates, ngspice runner and cache, measure reader |
 | `src/timing/` | arc choice, chain propagation, OpenSTA scripts, runs, report reader and comparison |
 | `src/chains/` | transistor-level chain decks and their comparison with the calculator |

@@ -138,7 +138,92 @@ std::vector<SensitivityDevice> Sensitivity::devices(const spice::Subckt& cell) c
   return out;
 }
 
-// the prepared cells, each on both routes, and the lines that set its thresholds run after run
+std::vector<Shifts> device_runs(const std::vector<SensitivityDevice>& devices) {
+  std::vector<Shifts> runs = {Shifts{}};
+  for (const auto& device : devices) {
+    runs.push_back({{device.name, device.sigma}});
+    runs.push_back({{device.name, -device.sigma}});
+  }
+  return runs;
+}
+
+std::vector<PlannedDeck> plan_decks(const std::vector<ArcEdge>& edges, const std::vector<SensitivityRequest>& requests,
+                                    int deck_transients) {
+  if (deck_transients < 1) throw std::runtime_error("a deck must hold at least one transient");
+  std::vector<PlannedDeck> decks;
+  for (size_t r = 0; r < requests.size(); ++r) {
+    const SensitivityRequest& request = requests[r];
+    const ArcEdge& edge = edges.at(request.edge);
+    std::vector<Shifts> runs = device_runs(edge.devices);
+    size_t per_deck = std::max<size_t>(1, static_cast<size_t>(deck_transients) / runs.size());
+    std::string route = route_name(request.gate_source ? Route::gate_source : Route::delvto);
+    for (size_t first = 0; first < request.points.size(); first += per_deck) {
+      size_t count = std::min(per_deck, request.points.size() - first);
+      PlannedDeck deck;
+      deck.request = r;
+      deck.first = first;
+      deck.points.assign(request.points.begin() + first, request.points.begin() + first + count);
+      deck.runs = runs;
+      deck.label = edge.label() + " points " + std::to_string(first) + " to " + std::to_string(first + count - 1) +
+                   " by " + route;
+      decks.push_back(std::move(deck));
+    }
+  }
+  return decks;
+}
+
+RunFigures read_deck(const std::string& output, const PlannedDeck& deck, const ThresholdShift& shift, double derate) {
+  size_t count = deck.points.size(), runs = deck.runs.size();
+  RunFigures figures;
+  figures.delay.assign(count, std::vector<double>(runs, NAN));
+  figures.slew.assign(count, std::vector<double>(runs, NAN));
+  auto points = spice::read_points(output, deck.label);
+  shift.nominal(points, deck.label);
+  for (size_t r = 0; r < runs; ++r)
+    for (size_t k = 0; k < count; ++k) {
+      int index = static_cast<int>(r * count + k);
+      std::string where = deck.label + ": run " + std::to_string(r) + " point " + std::to_string(k);
+      auto found = points.find(index);
+      if (found == points.end()) throw std::runtime_error(where + ": ngspice printed nothing");
+      if (!found->second.completed) throw std::runtime_error(where + " failed: " + spice::fault_text(found->second));
+      auto delay = found->second.values.find("delay" + std::to_string(index));
+      auto slew = found->second.values.find("slew" + std::to_string(index));
+      if (delay == found->second.values.end() || slew == found->second.values.end()) {
+        figures.missing = true;
+        continue;
+      }
+      if (!(slew->second > 0)) throw std::runtime_error(where + " measured a slew of zero or less");
+      figures.delay[k][r] = delay->second;
+      figures.slew[k][r] = slew->second / derate;
+    }
+  return figures;
+}
+
+std::vector<PointFigures> combine_runs(const std::vector<NamedPoint>& points,
+                                       const std::vector<SensitivityDevice>& devices, const RunFigures& runs) {
+  size_t per_point = 1 + 2 * devices.size();
+  if (runs.delay.size() != points.size() || runs.slew.size() != points.size())
+    throw std::logic_error("run figures of " + std::to_string(runs.delay.size()) + " points for " +
+                           std::to_string(points.size()) + " points");
+  std::vector<PointFigures> out;
+  for (size_t k = 0; k < points.size(); ++k) {
+    const std::vector<double>& delay = runs.delay[k];
+    const std::vector<double>& slew = runs.slew[k];
+    if (delay.size() != per_point || slew.size() != per_point)
+      throw std::logic_error("point " + std::to_string(k) + " has " + std::to_string(delay.size()) + " runs, not " +
+                             std::to_string(per_point));
+    std::vector<DeviceRuns> delays, slews;
+    for (size_t i = 0; i < devices.size(); ++i) {
+      char channel = devices[i].channel;
+      delays.push_back({channel, delay[1 + 2 * i], delay[2 + 2 * i]});
+      slews.push_back({channel, slew[1 + 2 * i], slew[2 + 2 * i]});
+    }
+    out.push_back({points[k], combine(delay[0], delays), combine(slew[0], slews)});
+  }
+  return out;
+}
+
+// the prepared cells, each on both routes
 class Sensitivity::Decks {
  public:
   Decks(const kits::Kit& kit, const kits::Corner& corner, spice::Runner& runner, const std::string& decks_folder)
@@ -151,128 +236,81 @@ class Sensitivity::Decks {
   std::vector<CellJob> gate_jobs;
   std::vector<size_t> edge_job;  // the job of each edge
 
-  std::vector<std::string> setups(const ThresholdShift& shift, const std::vector<SensitivityDevice>& list) const {
-    std::vector<std::string> out = {shift.apply({})};
-    for (const auto& device : list) {
-      out.push_back(shift.apply({{device.name, device.sigma}}));
-      out.push_back(shift.apply({{device.name, -device.sigma}}));
-    }
-    return out;
+  const ThresholdShift& shift(const SensitivityRequest& request) const {
+    size_t job = edge_job[request.edge];
+    return request.gate_source ? gate[job] : delvto[job];
+  }
+
+  // the deck text of a planned deck, its runs set one after another in one ngspice process
+  std::string text(const PlannedDeck& planned, const SensitivityRequest& request, const ArcEdge& edge,
+                   double step_scale, double stop_scale) {
+    size_t job = edge_job[request.edge];
+    const ThresholdShift& route = shift(request);
+    std::vector<Point> points;
+    for (const auto& point : planned.points) points.push_back({point.slew, point.load});
+    std::vector<std::string> setups;
+    for (const auto& run : planned.runs) setups.push_back(route.apply(run));
+    return characteriser.arc_runs_deck(request.gate_source ? gate_jobs[job] : jobs[job], edge.pair, edge.state,
+                                       edge.output_rise, points, route.preamble(), setups, step_scale, stop_scale);
   }
 };
 
-void Sensitivity::simulate(Decks& cells, std::vector<ArcEdge>& edges, const std::vector<Request>& requests) {
-  // one deck: the nominal run and each device at +sigma and -sigma over some points of one request
-  struct DeckJob {
-    size_t request = 0;
-    size_t first = 0;
-    size_t count = 0;
-  };
-  struct Measured {
-    std::vector<std::vector<double>> delay;  // [point][run]
-    std::vector<std::vector<double>> slew;
-  };
-
-  std::vector<DeckJob> deck_jobs;
-  std::vector<Measured> measured(requests.size());
+void Sensitivity::simulate(Decks& cells, std::vector<ArcEdge>& edges, const std::vector<SensitivityRequest>& requests) {
+  std::vector<PlannedDeck> plan = plan_decks(edges, requests, options_.deck_transients);
+  std::vector<RunFigures> measured(requests.size());
   for (size_t r = 0; r < requests.size(); ++r) {
-    const ArcEdge& edge = edges[requests[r].edge];
-    size_t runs = 1 + 2 * edge.devices.size();
-    size_t per_deck = std::max<size_t>(1, static_cast<size_t>(options_.deck_transients) / runs);
+    size_t runs = 1 + 2 * edges[requests[r].edge].devices.size();
     size_t total = requests[r].points.size();
     measured[r].delay.assign(total, std::vector<double>(runs, NAN));
     measured[r].slew.assign(total, std::vector<double>(runs, NAN));
-    for (size_t first = 0; first < total; first += per_deck) deck_jobs.push_back({r, first, std::min(per_deck, total - first)});
     counts_.points += static_cast<int>(total);
   }
 
-  auto shift_of = [&](const Request& request) -> const ThresholdShift& {
-    size_t job = cells.edge_job[request.edge];
-    return request.gate_source ? cells.gate[job] : cells.delvto[job];
-  };
-  auto label_of = [&](const DeckJob& deck_job) {
-    const Request& request = requests[deck_job.request];
-    return edges[request.edge].label() + " points " + std::to_string(deck_job.first) + " to " +
-           std::to_string(deck_job.first + deck_job.count - 1) + " by " + route_name(shift_of(request).route());
-  };
   auto write = [&](size_t d, double stop_scale) {
-    const DeckJob& deck_job = deck_jobs[d];
-    const Request& request = requests[deck_job.request];
+    const PlannedDeck& planned = plan[d];
+    const SensitivityRequest& request = requests[planned.request];
     const ArcEdge& edge = edges[request.edge];
-    size_t job = cells.edge_job[request.edge];
-    const ThresholdShift& shift = shift_of(request);
-    std::vector<Point> points;
-    for (size_t k = 0; k < deck_job.count; ++k)
-      points.push_back({request.points[deck_job.first + k].slew, request.points[deck_job.first + k].load});
-    spice::Deck deck{label_of(deck_job),
-                     cells.characteriser.arc_runs_deck(request.gate_source ? cells.gate_jobs[job] : cells.jobs[job],
-                                                       edge.pair, edge.state, edge.output_rise, points, shift.preamble(),
-                                                       cells.setups(shift, edge.devices), options_.step_scale, stop_scale),
+    spice::Deck deck{planned.label, cells.text(planned, request, edge, options_.step_scale, stop_scale),
                      kit_.environment};
-    int transients = static_cast<int>(deck_job.count * (1 + 2 * edge.devices.size()));
     ++counts_.decks;
-    counts_.transients += transients;
-    return characterise::Characteriser::StageDeck{deck, edge.cell, transients};
+    counts_.transients += planned.transients();
+    return characterise::Characteriser::StageDeck{deck, edge.cell, planned.transients()};
   };
 
   // a deck with a missing measure asks to run again with a longer settling time
   double derate = corner_.thresholds.slew_derate;
   auto read = [&](size_t d, const spice::Deck& deck, const spice::DeckResult& result) {
-    const DeckJob& deck_job = deck_jobs[d];
-    const Request& request = requests[deck_job.request];
+    const PlannedDeck& planned = plan[d];
+    const SensitivityRequest& request = requests[planned.request];
     ArcEdge& edge = edges[request.edge];
     if (!edge.failure.empty()) return false;
-    Measured& values = measured[deck_job.request];
-    size_t runs = 1 + 2 * edge.devices.size();
-    bool missing = false;
+    RunFigures figures;
     try {
-      auto points = spice::read_points(result.output, deck.label);
-      shift_of(request).nominal(points, deck.label);
-      for (size_t r = 0; r < runs; ++r)
-        for (size_t k = 0; k < deck_job.count; ++k) {
-          int index = static_cast<int>(r * deck_job.count + k);
-          std::string where = deck.label + ": run " + std::to_string(r) + " point " + std::to_string(k);
-          auto found = points.find(index);
-          if (found == points.end()) throw std::runtime_error(where + ": ngspice printed nothing");
-          if (!found->second.completed) throw std::runtime_error(where + " failed: " + spice::fault_text(found->second));
-          auto delay = found->second.values.find("delay" + std::to_string(index));
-          auto slew = found->second.values.find("slew" + std::to_string(index));
-          if (delay == found->second.values.end() || slew == found->second.values.end()) {
-            missing = true;
-            continue;
-          }
-          if (!(slew->second > 0)) throw std::runtime_error(where + " measured a slew of zero or less");
-          values.delay[deck_job.first + k][r] = delay->second;
-          values.slew[deck_job.first + k][r] = slew->second / derate;
-        }
+      figures = read_deck(result.output, planned, cells.shift(request), derate);
     } catch (const std::exception& error) {
       edge.failure = std::string(error.what()) + " (deck kept as " + runner_.keep(deck) + ")";
       return false;
     }
-    return missing;
+    for (size_t k = 0; k < planned.points.size(); ++k) {
+      measured[planned.request].delay[planned.first + k] = figures.delay[k];
+      measured[planned.request].slew[planned.first + k] = figures.slew[k];
+    }
+    return figures.missing;
   };
   auto give_up = [&](size_t d) {
-    ArcEdge& edge = edges[requests[deck_jobs[d].request].edge];
+    ArcEdge& edge = edges[requests[plan[d].request].edge];
     if (edge.failure.empty())
-      edge.failure = label_of(deck_jobs[d]) + ": a delay or slew is still missing after " +
-                     std::to_string(kit_.method.reruns) + " reruns with a longer stop time";
+      edge.failure = plan[d].label + ": a delay or slew is still missing after " + std::to_string(kit_.method.reruns) +
+                     " reruns with a longer stop time";
   };
-  cells.characteriser.run_with_reruns(deck_jobs.size(), "sensitivity", write, read, give_up);
+  cells.characteriser.run_with_reruns(plan.size(), "sensitivity", write, read, give_up);
 
   // the combinations of every point
   for (size_t r = 0; r < requests.size(); ++r) {
     ArcEdge& edge = edges[requests[r].edge];
     if (!edge.failure.empty()) continue;
     auto& list = requests[r].gate_source ? edge.gate_points : edge.points;
-    for (size_t k = 0; k < requests[r].points.size(); ++k) {
-      std::vector<DeviceRuns> delays, slews;
-      for (size_t i = 0; i < edge.devices.size(); ++i) {
-        char channel = edge.devices[i].channel;
-        delays.push_back({channel, measured[r].delay[k][1 + 2 * i], measured[r].delay[k][2 + 2 * i]});
-        slews.push_back({channel, measured[r].slew[k][1 + 2 * i], measured[r].slew[k][2 + 2 * i]});
-      }
-      list.push_back({requests[r].points[k], combine(measured[r].delay[k][0], delays), combine(measured[r].slew[k][0], slews)});
-    }
+    for (auto& figures : combine_runs(requests[r].points, edge.devices, measured[r])) list.push_back(std::move(figures));
   }
 }
 
@@ -372,7 +410,7 @@ std::vector<ArcEdge> Sensitivity::run(const std::vector<std::string>& cells) {
   counts_.arc_edges = static_cast<int>(edges.size());
 
   // the first points: the grid or the named points, the unseen point, and the gate-source route
-  std::vector<Request> requests;
+  std::vector<SensitivityRequest> requests;
   for (size_t e = 0; e < edges.size(); ++e) {
     const ArcEdge& edge = edges[e];
     std::vector<NamedPoint> list = options_.points == PointSet::grid ? grid_points(edge.kit_grid) : named_points(edge.kit_grid);

@@ -112,6 +112,48 @@ struct SensitivityCounts {
   int transients = 0;
 };
 
+// points of one arc edge to run on one route
+struct SensitivityRequest {
+  size_t edge = 0;
+  bool gate_source = false;
+  std::vector<NamedPoint> points;
+};
+
+// one deck: some points of one request, each under every run of the edge's devices
+struct PlannedDeck {
+  size_t request = 0;
+  size_t first = 0;  // the request's index of the deck's first point
+  std::vector<NamedPoint> points;
+  std::vector<Shifts> runs;  // the nominal run, then each device at +sigma and at -sigma
+  std::string label;
+
+  int transients() const { return static_cast<int>(points.size() * runs.size()); }
+};
+
+// the runs of an edge's devices: none shifted, then each device at +sigma and at -sigma
+std::vector<Shifts> device_runs(const std::vector<SensitivityDevice>& devices);
+
+// the decks of the requests in order, each request's points split into decks of at most
+// deck_transients transients, whole points at a time, and at least one point
+std::vector<PlannedDeck> plan_decks(const std::vector<ArcEdge>& edges, const std::vector<SensitivityRequest>& requests,
+                                    int deck_transients);
+
+// the delay and slew of each point under each run, in seconds
+struct RunFigures {
+  std::vector<std::vector<double>> delay;  // [point][run], NAN where not measured
+  std::vector<std::vector<double>> slew;   // the measured slew over the corner's slew derate
+  bool missing = false;                    // a delay or slew measure is missing, so the deck runs again
+};
+
+// one deck's ngspice output, where point k of run r carries the index r * points + k. A deck without
+// the nominal delvto of its route, a point that ngspice did not print or did not finish, an unreadable
+// value and a slew of zero or less fail, naming the deck's label.
+RunFigures read_deck(const std::string& output, const PlannedDeck& deck, const ThresholdShift& shift, double derate);
+
+// the combination at each point of a request from its runs, in the order of device_runs
+std::vector<PointFigures> combine_runs(const std::vector<NamedPoint>& points,
+                                       const std::vector<SensitivityDevice>& devices, const RunFigures& runs);
+
 class Sensitivity {
  public:
   Sensitivity(const kits::Kit& kit, const kits::Corner& corner, spice::Runner& runner, SensitivityOptions options);
@@ -125,13 +167,8 @@ class Sensitivity {
   std::vector<SensitivityDevice> devices(const spice::Subckt& cell) const;
 
  private:
-  struct Request {
-    size_t edge = 0;
-    bool gate_source = false;
-    std::vector<NamedPoint> points;
-  };
   class Decks;
-  void simulate(Decks& decks, std::vector<ArcEdge>& edges, const std::vector<Request>& requests);
+  void simulate(Decks& decks, std::vector<ArcEdge>& edges, const std::vector<SensitivityRequest>& requests);
 
   const kits::Kit& kit_;
   const kits::Corner& corner_;

@@ -13,6 +13,7 @@
 #include "nokit_bench.h"
 #include "sensitivity_standin.h"
 #include "spice/measure.h"
+#include "spice/netlist.h"
 #include "testfiles.h"
 #include "variation/combine.h"
 #include "variation/sensitivity.h"
@@ -266,6 +267,201 @@ TEST(SensitivityPoints, GridOfOneSlewOrOneLoadFails) {
     EXPECT_THROW(unseen_point(grid), std::runtime_error);
     EXPECT_THROW(grid_points(grid), std::runtime_error);
   }
+}
+
+// deck plan, reader and combination
+
+namespace {
+
+// nokit_inv's fall edge with its two devices, without figures
+ArcEdge made_up_edge() {
+  ArcEdge edge;
+  edge.cell = "nokit_inv";
+  edge.input = "A";
+  edge.output = "Y";
+  edge.output_rise = false;
+  edge.devices = {{"XN", "nmos", 'n', 2e-3}, {"XP", "pmos", 'p', 3e-3}};
+  return edge;
+}
+
+// count points at slews of 10, 11, 12 ps and so on
+std::vector<NamedPoint> numbered_points(size_t count) {
+  std::vector<NamedPoint> points;
+  for (size_t k = 0; k < count; ++k) points.push_back({"", (10.0 + k) * ps, 1 * ff});
+  return points;
+}
+
+// ngspice's output for indices 0 to count - 1, delay (10 + index) ps and slew (20 + index) ps, after
+// the nominal delvto of nokit_inv's two devices where preamble is set
+std::string deck_output(size_t count, bool preamble = true) {
+  std::string text = "@begin\n";
+  if (preamble) text += "@point -1\n@tran -1\ndelvto_nominal_0 = 0\ndelvto_nominal_1 = 0\n";
+  for (size_t index = 0; index < count; ++index) {
+    std::string i = std::to_string(index);
+    text += "@point " + i + "\n@tran " + i + "\ndelay" + i + " = " + std::to_string(10 + index) + "e-12\nslew" + i +
+            " = " + std::to_string(20 + index) + "e-12\n";
+  }
+  return text + "@end\n";
+}
+
+}  // namespace
+
+// two devices give five runs a point, so 25 transients hold five points and 24 hold four
+TEST(SensitivityPlan, PointsSplitIntoDecksOfWholePoints) {
+  std::vector<ArcEdge> edges = {made_up_edge()};
+  std::vector<SensitivityRequest> requests = {{0, false, numbered_points(13)}, {0, true, numbered_points(2)}};
+  std::vector<PlannedDeck> decks = plan_decks(edges, requests, 25);
+  ASSERT_EQ(decks.size(), 4u);
+
+  struct Expected {
+    size_t request, first, count;
+    std::string label;
+  };
+  const std::vector<Expected> expected = {{0, 0, 5, "nokit_inv A to Y fall points 0 to 4 by delvto"},
+                                          {0, 5, 5, "nokit_inv A to Y fall points 5 to 9 by delvto"},
+                                          {0, 10, 3, "nokit_inv A to Y fall points 10 to 12 by delvto"},
+                                          {1, 0, 2, "nokit_inv A to Y fall points 0 to 1 by gate source"}};
+  int transients = 0;
+  for (size_t d = 0; d < decks.size(); ++d) {
+    SCOPED_TRACE(d);
+    EXPECT_EQ(decks[d].request, expected[d].request);
+    EXPECT_EQ(decks[d].first, expected[d].first);
+    ASSERT_EQ(decks[d].points.size(), expected[d].count);
+    EXPECT_EQ(decks[d].points.front().slew, requests[expected[d].request].points[expected[d].first].slew);
+    EXPECT_EQ(decks[d].label, expected[d].label);
+    EXPECT_EQ(decks[d].transients(), static_cast<int>(5 * expected[d].count));
+    transients += decks[d].transients();
+  }
+  EXPECT_EQ(transients, 15 * 5);
+
+  const std::vector<Shifts> runs = {{}, {{"XN", 2e-3}}, {{"XN", -2e-3}}, {{"XP", 3e-3}}, {{"XP", -3e-3}}};
+  for (const auto& deck : decks) EXPECT_EQ(deck.runs, runs);
+
+  // 13 points in fours, and at least one point where a deck holds fewer transients than a point's runs
+  EXPECT_EQ(plan_decks(edges, requests, 24).size(), 5u);
+  EXPECT_EQ(plan_decks(edges, requests, 5).size(), 15u);
+  EXPECT_EQ(plan_decks(edges, requests, 4).size(), 15u);
+  EXPECT_EQ(plan_decks(edges, requests, 1000).size(), 2u);
+  EXPECT_TRUE(plan_decks(edges, {{0, false, {}}}, 25).empty());
+}
+
+TEST(SensitivityPlan, NoTransientOrNoSuchEdgeFails) {
+  std::vector<ArcEdge> edges = {made_up_edge()};
+  std::vector<SensitivityRequest> requests = {{0, false, numbered_points(3)}};
+  EXPECT_NO_THROW(plan_decks(edges, requests, 1));
+  EXPECT_THROW(plan_decks(edges, requests, 0), std::runtime_error);
+  EXPECT_THROW(plan_decks(edges, {{1, false, numbered_points(3)}}, 25), std::out_of_range);
+}
+
+// point k of run r is index 2 r + k of a deck of two points
+TEST(SensitivityDeckReader, FiguresOfEveryRunAndPoint) {
+  standin::StandIn bench("reader");
+  spice::Subckt cell = spice::import_subckt(bench.kit.netlist, "nokit_inv");
+  ThresholdShift delvto(bench.kit, cell, Route::delvto);
+  std::vector<ArcEdge> edges = {made_up_edge()};
+  PlannedDeck deck = plan_decks(edges, {{0, false, numbered_points(2)}}, 1000).at(0);
+  ASSERT_EQ(deck.runs.size(), 5u);
+
+  RunFigures figures = read_deck(deck_output(10), deck, delvto, 0.5);
+  EXPECT_FALSE(figures.missing);
+  ASSERT_EQ(figures.delay.size(), 2u);
+  ASSERT_EQ(figures.slew.size(), 2u);
+  for (size_t k = 0; k < 2; ++k)
+    for (size_t r = 0; r < 5; ++r) {
+      double index = static_cast<double>(2 * r + k);
+      EXPECT_NEAR(figures.delay[k][r], (10 + index) * ps, 1e-24) << k << " " << r;
+      EXPECT_NEAR(figures.slew[k][r], (20 + index) * ps / 0.5, 1e-24) << k << " " << r;
+    }
+
+  // the gate-source route prints no nominal delvto
+  ThresholdShift gate(bench.kit, cell, Route::gate_source);
+  EXPECT_FALSE(read_deck(deck_output(10, false), deck, gate, 0.5).missing);
+}
+
+TEST(SensitivityDeckReader, MissingMeasureAsksForARerun) {
+  standin::StandIn bench("reader_missing");
+  spice::Subckt cell = spice::import_subckt(bench.kit.netlist, "nokit_inv");
+  ThresholdShift delvto(bench.kit, cell, Route::delvto);
+  std::vector<ArcEdge> edges = {made_up_edge()};
+  PlannedDeck deck = plan_decks(edges, {{0, false, numbered_points(2)}}, 1000).at(0);
+
+  for (const char* line : {"delay7 = 17e-12\n", "slew7 = 27e-12\n"}) {
+    SCOPED_TRACE(line);
+    RunFigures figures = read_deck(testfiles::replaced(deck_output(10), line, ""), deck, delvto, 0.5);
+    EXPECT_TRUE(figures.missing);
+    EXPECT_TRUE(std::isnan(figures.delay[1][3]));
+    EXPECT_TRUE(std::isnan(figures.slew[1][3]));
+    EXPECT_NEAR(figures.delay[0][3], 16 * ps, 1e-24);
+    EXPECT_NEAR(figures.delay[1][4], 19 * ps, 1e-24);
+  }
+}
+
+TEST(SensitivityDeckReader, GarbledOrAbsentOutputFailsNamingTheDeck) {
+  standin::StandIn bench("reader_damaged");
+  spice::Subckt cell = spice::import_subckt(bench.kit.netlist, "nokit_inv");
+  ThresholdShift delvto(bench.kit, cell, Route::delvto);
+  std::vector<ArcEdge> edges = {made_up_edge()};
+  PlannedDeck deck = plan_decks(edges, {{0, false, numbered_points(2)}}, 1000).at(0);
+  const std::string good = deck_output(10);
+  using testfiles::replaced;
+
+  struct Case {
+    std::string output, message;
+  };
+  const std::vector<Case> cases = {
+      {replaced(good, "delay3 = 13e-12", "delay3 = 1.3.e-12"), "unreadable value 'delay3 = 1.3.e-12'"},
+      {replaced(good, "slew5 = 25e-12", "slew5 = nan"), "unreadable value 'slew5 = nan'"},
+      {replaced(good, "@point 9\n@tran 9\ndelay9 = 19e-12\nslew9 = 29e-12\n", ""), "run 4 point 1: ngspice printed nothing"},
+      {replaced(good, "@tran 4\n", ""), "run 2 point 0 failed"},
+      {replaced(good, "slew4 = 24e-12", "slew4 = 0"), "run 2 point 0 measured a slew of zero or less"},
+      {replaced(good, "slew4 = 24e-12", "slew4 = -1e-30"), "run 2 point 0 measured a slew of zero or less"},
+      {deck_output(10, false), "ngspice printed no nominal delvto"},
+      {"ngspice: cannot open file\n", "the run never reached its first analysis"},
+  };
+  for (const Case& item : cases) {
+    SCOPED_TRACE(item.message);
+    std::string error = error_of([&] { read_deck(item.output, deck, delvto, 0.5); });
+    EXPECT_TRUE(has(error, "nokit_inv A to Y fall points 0 to 1 by delvto")) << error;
+    EXPECT_TRUE(has(error, item.message)) << error;
+  }
+
+  // just past a slew of zero
+  RunFigures tiny = read_deck(replaced(good, "slew4 = 24e-12", "slew4 = 1e-30"), deck, delvto, 0.5);
+  EXPECT_DOUBLE_EQ(tiny.slew[0][2], 2e-30);
+}
+
+TEST(SensitivityCombineRuns, EachPointFromItsNominalAndDeviceRuns) {
+  ArcEdge edge = made_up_edge();
+  std::vector<NamedPoint> points = numbered_points(2);
+  RunFigures runs;
+  runs.delay = {{30 * ps, 32 * ps, 28 * ps, 29 * ps, 31 * ps}, {40 * ps, 43 * ps, 37 * ps, 38 * ps, 42 * ps}};
+  runs.slew = {{20 * ps, 21 * ps, 19 * ps, 19 * ps, 21 * ps}, {25 * ps, 26 * ps, 24 * ps, 23 * ps, 27 * ps}};
+
+  std::vector<PointFigures> figures = combine_runs(points, edge.devices, runs);
+  ASSERT_EQ(figures.size(), 2u);
+  const double delay_deltas[2][2] = {{2, -1}, {3, -2}};
+  const double slew_deltas[2][2] = {{1, -1}, {1, -2}};
+  for (size_t k = 0; k < 2; ++k) {
+    SCOPED_TRACE(k);
+    EXPECT_EQ(figures[k].point.slew, points[k].slew);
+    EXPECT_EQ(figures[k].delay.nominal, runs.delay[k][0]);
+    EXPECT_EQ(figures[k].slew.nominal, runs.slew[k][0]);
+    ASSERT_EQ(figures[k].delay.deltas.size(), 2u);
+    ASSERT_EQ(figures[k].slew.deltas.size(), 2u);
+    for (size_t i = 0; i < 2; ++i) {
+      EXPECT_NEAR(figures[k].delay.deltas[i], delay_deltas[k][i] * ps, 1e-18) << i;
+      EXPECT_NEAR(figures[k].slew.deltas[i], slew_deltas[k][i] * ps, 1e-18) << i;
+    }
+  }
+
+  // a run short, a point short, or a run without a number
+  RunFigures short_run = runs;
+  short_run.slew[1].pop_back();
+  EXPECT_THROW(combine_runs(points, edge.devices, short_run), std::logic_error);
+  EXPECT_THROW(combine_runs(numbered_points(3), edge.devices, runs), std::logic_error);
+  RunFigures unmeasured = runs;
+  unmeasured.delay[0][3] = NAN;
+  EXPECT_THROW(combine_runs(points, edge.devices, unmeasured), std::invalid_argument);
 }
 
 // the sigma grid of an edge

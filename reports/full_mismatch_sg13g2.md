@@ -13,4 +13,4 @@ The table sets the written sigma beside a Monte Carlo of the kit's full mismatch
 | nor3_1 A to Y when `!B&!C` fall | middle | 329.4 | 64.8 | 306.426 | 6.603 | 6.472 | 1.020 |
 | nor3_1 A to Y when `!B&!C` fall | last slew, first load | 2507 | 1 | 251.895 | 30.959 | 32.148 | 0.963 |
 
-This section was written by `idelcalc full-mismatch --kit kits/sg13g2.toml --corner typ_1p20V_25C --library build/lib/sg13g2/typ_1p20V_25C/sg13g2_stdcell.lib --arc sg13g2_buf_8:A:rise --arc sg13g2_a21oi_1:A1:fall:A2&!B1 --arc sg13g2_nor3_1:A:fall --figures reports/full_mismatch_sg13g2.md --report reports/release2_sg13g2.md --commit 90d2ca4 -j 2 --cache build/cache --run build/run/full-mismatch --quiet` on 2026-12-20 at commit 90d2ca4, kit sg13g2, corner typ_1p20V_25C, with ngspice-45. The run held 3 decks of 600 transients. Of all its decks, the truth-table decks included, 0 came from the simulation cache, and the others took ngspice 231 s of its own elapsed time.
+This section was written by `idelcalc full-mismatch --kit kits/sg13g2.toml --corner typ_1p20V_25C --library build/lib/sg13g2/typ_1p20V_25C/sg13g2_stdcell.lib --arc sg13g2_buf_8:A:rise --arc sg13g2_a21oi_1:A1:fall:A2&!B1 --arc sg13g2_nor3_1:A:fall --figures reports/full_mismatch_sg13g2.md --report reports/release2_sg13g2.md --commit 2258543 -j 2 --cache build/cache --run build/run/full-mismatch --quiet` on 2026-12-20 at commit 2258543, kit sg13g2, corner typ_1p20V_25C, with ngspice-45. The run held 3 decks of 600 transients. Of all its decks, the truth-table decks included, 0 came from the simulation cache, and the others took ngspice 349 s of its own elapsed time.

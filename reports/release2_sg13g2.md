@@ -4,14 +4,7 @@ Every arc, side state and output edge of the kit's cells was simulated at every 
 
 The ocv tables carry threshold variation only, the sigma of delvto. The kit's mismatch model (switch mm_ok) also draws, per instance, w, l and factuo on lv_nmos and w, l and factuo on lv_pmos. The tables leave those out, so they are not the kit's full local variation. The last section sets a Monte Carlo of the kit's full mismatch model beside the written sigma on a few arcs.
 
-This report was written by `idelcalc sensitivity --kit kits/sg13g2.toml --corner typ_1p20V_25C --points grid --gate-source -j 2 --out lib/sg13g2/typ_1p20V_25C --results build/sensitivity/sg13g2 --report reports/release2_sg13g2.md --commit add77bd --cache build/cache-sens --run build/run/sensitivity --quiet` on 2026-12-20 at commit add77bd, corner typ_1p20V_25C, with time steps 0.3 times those of the tables. The run held 48 arc edges, 2910 points, 134 decks, 45710 transients. Of all its decks, the truth-table decks included, ngspice ran 0, taking 0 s of its own elapsed time, and 142 came from the simulation cache of earlier runs. This run took 40 s of wall time at -j 2.
-
-## Failed edges
-
-A cell with a failed edge has no variation file and stands on the pending list by name.
-
-- sg13g2_mux2_1 A1 to X when A0&S rise: sg13g2_mux2_1 A1 to X when A0&S rise points 0 to 39 by delvto: run 9 point 0 failed: Warning: singular matrix:  check nodes xdut.net6 and vsupply_vss#branch / Warning: singular matrix:  check nodes xdut.net6 and vsupply_vss#branch (deck kept as build/run/sensitivity/failed/sg13g2_mux2_1_A1_to_X_when_A0_S_rise_points_0_to_39_by_delvto.sp)
-- sg13g2_mux2_1 S to X when A0&!A1 rise: sg13g2_mux2_1 S to X when A0&!A1 rise points 0 to 39 by delvto: run 9 point 0 failed: Warning: singular matrix:  check nodes xdut.net6 and vsupply_vss#branch / Warning: singular matrix:  check nodes xdut.net6 and vsupply_vss#branch (deck kept as build/run/sensitivity/failed/sg13g2_mux2_1_S_to_X_when_A0__A1_rise_points_0_to_39_by_delvto.sp)
+This report was written by `idelcalc sensitivity --kit kits/sg13g2.toml --corner typ_1p20V_25C --points grid --gate-source -j 2 --out lib/sg13g2/typ_1p20V_25C --results build/sensitivity/sg13g2 --report reports/release2_sg13g2.md --full-mismatch reports/full_mismatch_sg13g2.md --commit 2258543 --cache build/cache-sens --run build/run/sensitivity-regen --quiet` on 2026-12-20 at commit 2258543, corner typ_1p20V_25C, with time steps 0.3 times those of the tables. The run held 48 arc edges, 2910 points, 134 decks, 45710 transients. Of all its decks, the truth-table decks included, ngspice ran 0, taking 0 s of its own elapsed time, and 142 came from the simulation cache of earlier runs. This run took 71 s of wall time at -j 2.
 
 ## Arcs
 
@@ -27,18 +20,20 @@ The ratios are of delay. The first two columns are at the middle of the kit grid
 | mux2_1 | A0 to X | `!A1&!S` | rise | 4.93 % | 2.94 % | 26.11 % | 29.17 % | XN1 (lv_nmos, 81 %) | +0.056 | 5.906 and 5.882; 6.035 and 6.007 |
 | mux2_1 | A0 to X | `A1&!S` | rise | 4.95 % | 2.55 % | 27.84 % | 25.82 % | XN1 (lv_nmos, 79 %) | +0.062 | 5.882 and 5.858; 5.725 and 5.698 |
 | mux2_1 | A1 to X | `!A0&S` | rise | 4.93 % | 2.93 % | 26.11 % | 29.17 % | XN3 (lv_nmos, 81 %) | +0.056 | 5.906 and 5.883; 6.035 and 6.007 |
-| mux2_1 | S to X | `!A0&A1` | rise | 5.24 % | 3.23 % | 25.91 % | 29.41 % | XN4 (lv_nmos, 83 %) | +0.058 | 6.284 and 6.262; 5.829 and 5.802 |
-| xnor2_1 | A to Y | `!B` | fall | 6.31 % | 8.82 % | 32.91 % | 40.49 % | XN2 (lv_nmos, 68 %) | +0.222 | 4.935 and 4.887; 8.945 and 8.938 |
-| xnor2_1 | A to Y | `B` | rise | 5.73 % | 3.48 % | 29.08 % | 33.55 % | XN1 (lv_nmos, 85 %) | +0.073 | 6.600 and 6.577; 7.722 and 7.697 |
+| mux2_1 | A1 to X | `A0&S` | rise | 4.95 % | 2.55 % | 27.84 % | 25.83 % | XN3 (lv_nmos, 79 %) | +0.062 | 5.882 and 5.858; 5.727 and 5.699 |
+| mux2_1 | S to X | `A0&!A1` | fall | 6.16 % | 7.44 % | 25.21 % | 28.88 % | XN0 (lv_nmos, 58 %) | +0.180 | 4.179 and 4.135; 7.824 and 7.804 |
+| mux2_1 | S to X | `!A0&A1` | rise | 5.24 % | 3.23 % | 25.91 % | 29.42 % | XN4 (lv_nmos, 83 %) | +0.059 | 6.284 and 6.263; 5.829 and 5.802 |
+| xnor2_1 | A to Y | `!B` | fall | 6.31 % | 8.82 % | 32.91 % | 40.49 % | XN2 (lv_nmos, 68 %) | +0.221 | 4.935 and 4.887; 8.945 and 8.938 |
+| xnor2_1 | A to Y | `B` | rise | 5.73 % | 3.48 % | 29.08 % | 33.55 % | XN1 (lv_nmos, 85 %) | +0.074 | 6.601 and 6.577; 7.722 and 7.697 |
 | xnor2_1 | B to Y | `!A` | fall | 6.30 % | 8.78 % | 43.94 % | 53.89 % | XN4 (lv_nmos, 68 %) | +0.213 | 5.108 and 5.061; 8.771 and 8.764 |
-| xnor2_1 | B to Y | `A` | fall | 5.55 % | 4.38 % | 28.12 % | 32.70 % | XN3 (lv_nmos, 72 %) | +0.278 | 6.093 and 6.067; 7.771 and 7.745 |
+| xnor2_1 | B to Y | `A` | fall | 5.55 % | 4.38 % | 28.12 % | 32.70 % | XN3 (lv_nmos, 72 %) | +0.279 | 6.093 and 6.067; 7.771 and 7.745 |
 | nor3_1 | A to Y | `!B&!C` | fall | 6.34 % | 6.38 % | 38.29 % | 44.91 % | XN0 (lv_nmos, 100 %) | +0.100 | 6.118 and 6.057; 6.472 and 6.468 |
 | nor3_1 | B to Y | `!A&!C` | fall | 6.29 % | 6.32 % | 47.75 % | 55.72 % | XN1 (lv_nmos, 100 %) | +0.096 | 6.106 and 6.045; 6.355 and 6.352 |
 | nor3_1 | C to Y | `!A&!B` | fall | 6.25 % | 6.27 % | 71.79 % | 83.78 % | XN2 (lv_nmos, 100 %) | +0.094 | 6.280 and 6.222; 6.223 and 6.220 |
 | buf_8 | A to X |  | rise | 2.89 % | 2.07 % | 16.19 % | 18.08 % | XN0 (lv_nmos, 92 %) | +0.015 | 3.169 and 3.162; 2.186 and 2.170 |
 | inv_1 | A to Y |  | fall | 6.38 % | 6.39 % | 64.10 % | 88.11 % | XN0 (lv_nmos, 100 %) | +0.100 | 3.273 and 3.244; 6.401 and 6.398 |
 | nand2_1 | A to Y | `B` | fall | 6.44 % | 8.04 % | 55.41 % | 78.15 % | XN0 (lv_nmos, 92 %) | +0.219 | 3.312 and 3.282; 8.889 and 8.884 |
-| nand2_1 | B to Y | `A` | fall | 6.32 % | 8.76 % | 38.48 % | 52.56 % | XN1 (lv_nmos, 69 %) | +0.218 | 3.371 and 3.341; 8.654 and 8.648 |
+| nand2_1 | B to Y | `A` | fall | 6.32 % | 8.76 % | 38.48 % | 52.56 % | XN1 (lv_nmos, 69 %) | +0.219 | 3.371 and 3.341; 8.654 and 8.648 |
 | nor2_1 | A to Y | `!B` | fall | 6.44 % | 6.47 % | 42.83 % | 51.34 % | XN0 (lv_nmos, 100 %) | +0.104 | 4.792 and 4.746; 6.602 and 6.599 |
 | nor2_1 | B to Y | `!A` | fall | 6.40 % | 6.41 % | 64.76 % | 77.45 % | XN1 (lv_nmos, 100 %) | +0.101 | 4.946 and 4.901; 6.466 and 6.463 |
 
@@ -64,10 +59,10 @@ At the midpoints of the intervals just above the middle index of both axes, the 
 | a21oi_1 | B1 to Y when `!A1&!A2` rise | 8 x 8 | 1 | 6.3125, 6.3128 | 4.5497, 4.5507 | yes |
 | a21oi_1 | B1 to Y when `!A1&!A2` fall | 8 x 8 | 1 | 10.0348, 10.3333 | 4.4391, 4.4539 | yes |
 | a21oi_1 | B1 to Y when `A1&!A2` rise | 8 x 8 | 1 | 7.6470, 7.6493 | 6.5668, 6.5141 | yes |
-| a21oi_1 | B1 to Y when `A1&!A2` fall | 8 x 8 | 1 | 10.0681, 10.3606 | 4.5940, 4.6044 | yes |
+| a21oi_1 | B1 to Y when `A1&!A2` fall | 8 x 8 | 1 | 10.0681, 10.3606 | 4.5941, 4.6044 | yes |
 | a21oi_1 | B1 to Y when `!A1&A2` rise | 8 x 8 | 1 | 7.5361, 7.5351 | 6.4239, 6.3944 | yes |
 | a21oi_1 | B1 to Y when `!A1&A2` fall | 8 x 8 | 1 | 10.0487, 10.3455 | 4.4383, 4.4553 | yes |
-| nor3_1 | A to Y when `!B&!C` rise | 8 x 8 | 1 | 9.1041, 9.1191 | 8.6788, 8.6527 | yes |
+| nor3_1 | A to Y when `!B&!C` rise | 8 x 8 | 1 | 9.1041, 9.1190 | 8.6788, 8.6527 | yes |
 | nor3_1 | A to Y when `!B&!C` fall | 8 x 8 | 1 | 9.9128, 10.1868 | 4.3022, 4.3080 | yes |
 | nor3_1 | B to Y when `!A&!C` rise | 8 x 8 | 1 | 9.1240, 9.1330 | 8.6720, 8.6551 | yes |
 | nor3_1 | B to Y when `!A&!C` fall | 8 x 8 | 1 | 9.8038, 10.1052 | 4.1510, 4.1627 | yes |
@@ -80,7 +75,7 @@ At the midpoints of the intervals just above the middle index of both axes, the 
 | nor2_1 | B to Y when `!A` rise | 8 x 8 | 1 | 7.5357, 7.5346 | 6.4166, 6.3943 | yes |
 | nor2_1 | B to Y when `!A` fall | 8 x 8 | 1 | 10.0488, 10.3456 | 4.4382, 4.4552 | yes |
 
-46 edges hold at their unseen point and 0 miss; 18 edges gained points on their sigma grid.
+48 edges hold at their unseen point and 0 miss; 18 edges gained points on their sigma grid.
 
 ## Full mismatch model
 
@@ -97,4 +92,4 @@ The table sets the written sigma beside a Monte Carlo of the kit's full mismatch
 | nor3_1 A to Y when `!B&!C` fall | middle | 329.4 | 64.8 | 306.426 | 6.603 | 6.472 | 1.020 |
 | nor3_1 A to Y when `!B&!C` fall | last slew, first load | 2507 | 1 | 251.895 | 30.959 | 32.148 | 0.963 |
 
-This section was written by `idelcalc full-mismatch --kit kits/sg13g2.toml --corner typ_1p20V_25C --library build/lib/sg13g2/typ_1p20V_25C/sg13g2_stdcell.lib --arc sg13g2_buf_8:A:rise --arc sg13g2_a21oi_1:A1:fall:A2&!B1 --arc sg13g2_nor3_1:A:fall --figures reports/full_mismatch_sg13g2.md --report reports/release2_sg13g2.md --commit 90d2ca4 -j 2 --cache build/cache --run build/run/full-mismatch --quiet` on 2026-12-20 at commit 90d2ca4, kit sg13g2, corner typ_1p20V_25C, with ngspice-45. The run held 3 decks of 600 transients. Of all its decks, the truth-table decks included, 0 came from the simulation cache, and the others took ngspice 231 s of its own elapsed time.
+This section was written by `idelcalc full-mismatch --kit kits/sg13g2.toml --corner typ_1p20V_25C --library build/lib/sg13g2/typ_1p20V_25C/sg13g2_stdcell.lib --arc sg13g2_buf_8:A:rise --arc sg13g2_a21oi_1:A1:fall:A2&!B1 --arc sg13g2_nor3_1:A:fall --figures reports/full_mismatch_sg13g2.md --report reports/release2_sg13g2.md --commit 2258543 -j 2 --cache build/cache --run build/run/full-mismatch --quiet` on 2026-12-20 at commit 2258543, kit sg13g2, corner typ_1p20V_25C, with ngspice-45. The run held 3 decks of 600 transients. Of all its decks, the truth-table decks included, 0 came from the simulation cache, and the others took ngspice 349 s of its own elapsed time.

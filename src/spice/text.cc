@@ -4,6 +4,7 @@
 #include <cctype>
 #include <cstdio>
 #include <cstdlib>
+#include <ctime>
 #include <filesystem>
 
 namespace idelcalc::spice {
@@ -60,6 +61,15 @@ std::string under_pdk_root(std::string text) {
   for (size_t at = text.find(prefix); at != std::string::npos; at = text.find(prefix, at))
     text.replace(at, prefix.size() - 1, "$PDK_ROOT");
   return text;
+}
+
+std::string today() {
+  std::time_t now = std::time(nullptr);
+  std::tm parts{};
+  gmtime_r(&now, &parts);
+  char buffer[16];
+  std::strftime(buffer, sizeof buffer, "%Y-%m-%d", &parts);
+  return buffer;
 }
 
 }  // namespace idelcalc::spice

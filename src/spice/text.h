@@ -22,4 +22,7 @@ std::string format(const char* pattern, double value);
 // kit paths as the reports show them: $PDK_ROOT in place of its value, where it is set
 std::string under_pdk_root(std::string text);
 
+// the date in UTC, as the reports give it
+std::string today();
+
 }  // namespace idelcalc::spice

@@ -118,15 +118,6 @@ std::string departure(const KitRun& run, const KindSigma& kind) {
   return text;
 }
 
-std::string today() {
-  std::time_t now = std::time(nullptr);
-  std::tm parts{};
-  gmtime_r(&now, &parts);
-  char buffer[16];
-  std::strftime(buffer, sizeof buffer, "%Y-%m-%d", &parts);
-  return buffer;
-}
-
 // the scatter of one n-device spread of a normal draw, as a share of its sigma
 double spread_scatter(int devices) { return 1 / std::sqrt(2.0 * (devices - 1)); }
 
@@ -181,7 +172,7 @@ std::string report_text(const std::vector<KitRun>& runs, const std::vector<Sampl
          "the standard deviation, about the sample mean, of the delvto that ngspice prints for each drawn "
          "device, which is the very parameter that carries the kit's threshold draw. The check fails where the "
          "used sigma lies more than 15 % from the spread.\n\n"
-      << "This report was written by `" << options.command << "` on " << today() << " at commit "
+      << "This report was written by `" << options.command << "` on " << spice::today() << " at commit "
       << (options.commit.empty() ? "unknown" : options.commit) << ". The samples took " << spice::fixed(ngspice_seconds, 1)
       << " ngspice seconds";
   if (options.larger_sample > 0) out << ", and the larger samples " << spice::fixed(larger_seconds, 1);

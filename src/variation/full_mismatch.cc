@@ -35,15 +35,6 @@ std::string stripped(const std::string& text) {
   return out;
 }
 
-std::string today() {
-  std::time_t now = std::time(nullptr);
-  std::tm parts{};
-  gmtime_r(&now, &parts);
-  char buffer[16];
-  std::strftime(buffer, sizeof buffer, "%Y-%m-%d", &parts);
-  return buffer;
-}
-
 std::string picoseconds(double seconds) { return format("%.3f", seconds * 1e12); }
 
 std::string read_text(const std::string& path, const std::string& what) {
@@ -393,7 +384,7 @@ int full_mismatch_command(const FullMismatchOptions& options) {
 
   FullMismatchRun run;
   run.command = options.command;
-  run.date = today();
+  run.date = spice::today();
   run.commit = options.commit;
   run.ngspice = runner.version();
   run.kit = kit.name;

@@ -16,13 +16,6 @@ using spice::format;
 
 std::string percent(const std::optional<double>& ratio) { return ratio ? format("%.2f %%", *ratio * 100) : "none"; }
 
-std::string today() {
-  std::time_t now = std::time(nullptr);
-  char buffer[16];
-  std::strftime(buffer, sizeof buffer, "%Y-%m-%d", std::gmtime(&now));
-  return buffer;
-}
-
 // the rise and fall edges of one arc and side state
 struct ArcRow {
   const ArcEdge* rise = nullptr;
@@ -68,7 +61,7 @@ std::string sensitivity_report(const kits::Kit& kit, const kits::Corner& corner,
       << (full_mismatch.empty() ? "" : " The last section sets a Monte Carlo of the kit's full mismatch model beside "
                                        "the written sigma on a few arcs.")
       << "\n\n"
-      << "This report was written by `" << options.command << "` on " << today() << " at commit "
+      << "This report was written by `" << options.command << "` on " << spice::today() << " at commit "
       << (options.commit.empty() ? std::string("(not given)") : options.commit) << ", corner " << corner.name
       << ", with time steps " << format("%g", options.method.step_scale) << " times those of the tables. The run held "
       << counts.arc_edges << " arc edges, " << counts.points << " points, " << counts.decks << " decks, "

@@ -4,7 +4,7 @@ Every arc, side state and output edge of the kit's cells was simulated at every 
 
 The ocv tables carry threshold variation only, the sigma of delvto. The kit's mismatch model (switch MC_MM_SWITCH) draws delvto alone on nfet_01v8 and pfet_01v8_hvt, so the tables cover every instance parameter that it draws.
 
-This report was written by `idelcalc sensitivity --kit kits/sky130.toml --corner tt_025C_1v80 --cell sky130_fd_sc_hd__inv_8 --cell sky130_fd_sc_hd__nor4_2 --cell sky130_fd_sc_hd__inv_1 --cell sky130_fd_sc_hd__nand2_1 --cell sky130_fd_sc_hd__nor2_1 --cell sky130_fd_sc_hd__a2bb2oi_1 --cell sky130_fd_sc_hd__mux2i_2 --points grid --gate-source -j 2 --out lib/sky130/tt_025C_1v80 --results build/sensitivity/sky130 --report reports/release2_sky130.md --commit add77bd --cache build/cache-sens --run build/run/sensitivity --quiet` on 2026-12-20 at commit add77bd, corner tt_025C_1v80, with time steps 0.3 times those of the tables. The run held 56 arc edges, 3354 points, 176 decks, 78090 transients. Of all its decks, the truth-table decks included, ngspice ran 0, taking 0 s of its own elapsed time, and 183 came from the simulation cache of earlier runs. This run took 80 s of wall time at -j 2.
+This report was written by `idelcalc sensitivity --kit kits/sky130.toml --corner tt_025C_1v80 --cell sky130_fd_sc_hd__inv_8 --cell sky130_fd_sc_hd__nor4_2 --cell sky130_fd_sc_hd__inv_1 --cell sky130_fd_sc_hd__nand2_1 --cell sky130_fd_sc_hd__nor2_1 --cell sky130_fd_sc_hd__a2bb2oi_1 --cell sky130_fd_sc_hd__mux2i_2 --points grid --gate-source -j 8 --out lib/sky130/tt_025C_1v80 --results build/sensitivity/sky130 --report reports/release2_sky130.md --commit 2258543 --cache build/cache-sens --run build/run/sensitivity` on 2026-12-20 at commit 2258543, corner tt_025C_1v80, with time steps 0.3 times those of the tables. The run held 56 arc edges, 3354 points, 176 decks, 78090 transients. Of all its decks, the truth-table decks included, ngspice ran 176, taking 18035 s of its own elapsed time, and 7 came from the simulation cache of earlier runs. This run took 2331 s of wall time at -j 8.
 
 This run did not cover fa_1 of the kit's list. That cell has no variation tables from this run.
 

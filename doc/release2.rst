@@ -330,12 +330,13 @@ runs the gate-source route at the five named points of every arc edge, and the r
 independent sigma beside the ``delvto`` one. The command prints the counts of arc edges, points,
 decks, transients and model loads.
 
-The committed variation files come from three runs of ``idelcalc sensitivity --points grid
---gate-source`` on 2026-12-20 at commit 04f88f7 into one simulation cache, made as below on this
-8-core machine while other runs shared it (the sky130 runs overlapped the sg13g2 one, and a review's
-runs held three cores). The files and the reports were then written again from that cache at commit
-add77bd, whose writer leaves out the mean shift, with every sigma unchanged; the reports name that
-run.
+The committed variation files come from two runs of ``idelcalc sensitivity --points grid
+--gate-source -j 8`` on 2026-12-20 into one simulation cache, each timed in one piece on this 8-core
+machine while other runs held three to four of its cores (load averages of 10 to 17): sg13g2 at the
+decks of the ``gmin`` operating point (commit a651068) and sky130 at commit 2258543, whose decks are
+those of the earlier sky130 files, so that every sky130 sigma came out unchanged to the byte. The
+sg13g2 files and report were then written again from that cache at commit 2258543, all 142 decks
+from the cache, so that their comment and report carry the scope of the tables.
 
 .. list-table::
    :header-rows: 1
@@ -352,32 +353,24 @@ run.
      - 48
      - 134
      - 45,710
-     - 30,953
-     - 3,928
-   * - sky130, ``-j 4``
-     - inv_8, nor4_2, inv_1, nand2_1, nor2_1
-     - 20
-     - 62
-     - 24,060
-     - 6,129
-     - 1,573
+     - 23,924
+     - 3,046
    * - sky130, ``-j 8``
-     - a2bb2oi_1, mux2i_2
-     - 36
-     - 114
-     - 54,030
-     - 13,960
-     - 1,869
+     - every cell of the kit but fa_1
+     - 56
+     - 176
+     - 78,090
+     - 18,035
+     - 2,332
 
-Every unseen point held, 92 of 92 on sg13g2 and 112 of 112 on sky130, some after points were gained.
-Two rise edges of sg13g2 mux2_1 failed in one +σ run (a singular matrix at its internal node
-``net6``), so mux2_1 has no variation file and stands on the pending list. The run of sky130 fa_1,
-36 arc edges and about 113,000 transients, was stopped after 30 of its decks, so fa_1 has no
-variation file either and stands on the pending list as well. The full run was not timed in one piece at ``-j 8`` or at ``-j 2``. The three runs above
-sum to 51,042 s of ngspice elapsed time for 123,800 transients, and fa_1 would add about 30,000 s at
-the same rate, so the whole run takes about 81,000 s of ngspice time: about 2.8 hours at ``-j 8``
-and 11 hours at ``-j 2``. That is an estimate from elapsed times measured under load, which
-overstate the time on an idle machine, not a run.
+Every unseen point held, 96 of 96 on sg13g2 and 112 of 112 on sky130, some after points were gained.
+sg13g2 mux2_1, whose two rise edges had failed at the ``newton`` operating point (a singular matrix at
+its internal node ``net6``), ran in full. The run of sky130 fa_1, 36 arc edges and about 113,000
+transients, is not made yet, so fa_1 has no variation file and stands on the pending list. The whole
+run was therefore not timed in one piece at ``-j 8`` or at ``-j 2``. The two runs above took 5,378 s
+of wall time at ``-j 8`` for 123,800 transients, 0.34 ngspice-s a transient, and at that rate fa_1
+adds about 38,000 ngspice-s, so the whole run takes about 80,000 ngspice-s: about 2.8 hours at ``-j 8``
+and 11 hours at ``-j 2``, an estimate from elapsed times measured under load and not a run.
 
 ``make sensitivity-ci`` runs the five named points (the four corners of the kit grid and its middle)
 and the unseen point of a fixed list of arcs: sky130 inv_8 A, nor4_2 A and nor4_2 D, and sg13g2

@@ -1,5 +1,6 @@
 #include "characterise/characteriser.h"
 
+#include <algorithm>
 #include <cmath>
 #include <map>
 
@@ -36,6 +37,12 @@ std::string Characteriser::arc_deck(const CellJob& job, size_t pair, size_t stat
   const PairTables& tables = job.tables[pair];
   std::string blocks = preamble;
   size_t runs = std::max<size_t>(1, setups.size());
+
+  // the runs of a sensitivity deck stop once their edge is measured, and the first run of each point
+  // decides for every later run whether and how finely it is refined
+  bool first_run_decides = !setups.empty() && step_scale < 1;
+  double input_percent = input_rise ? t.input_rise : t.input_fall;
+  double crossing = input_rise ? input_percent / 100 : 1 - input_percent / 100;
   for (size_t index = 0; index < runs * points.size(); ++index) {
     size_t k = index % points.size();
     auto [slew, load] = points[k];
@@ -89,7 +96,19 @@ std::string Characteriser::arc_deck(const CellJob& job, size_t pair, size_t stat
     fields["sharp_edge"] = spice_value(method.sharp_edge_steps * method.longest_step);
     fields["edge_steps"] = spice_value(method.sharp_edge_steps / step_scale);
     fields["least_step"] = spice_value(spice::edge_step(method, ramp) * step_scale / method.least_step_divisor);
-    blocks += fill_template(deck_template("arc_point.sp"), fields, "arc_point.sp");
+    if (!first_run_decides) {
+      blocks += fill_template(deck_template("arc_point.sp"), fields, "arc_point.sp");
+      continue;
+    }
+
+    // a run stops at the first time point past its second slew threshold and past the ramp corner
+    // after the input's threshold crossing, so that a time point closes each measured crossing
+    int after = std::min(segments, static_cast<int>(std::floor(crossing * segments)) + 1);
+    fields["point"] = std::to_string(k);
+    fields["past"] = output_rise ? ">" : "<";
+    fields["measured_after"] = spice_value(method.ramp_start + ramp * after / segments);
+    std::string name = index < points.size() ? "arc_run_first.sp" : "arc_run_next.sp";
+    blocks += fill_template(deck_template(name), fields, name);
   }
 
   std::string when = side.when().empty() ? "" : " when " + side.when();

@@ -154,6 +154,41 @@ sensitivity-ci: build
 	  -j $(JOBS) --cache $(CACHE) --run $(BUILD)/run/sensitivity --quiet || status=1; \
 	exit $$status
 
+# a fixed set of sensitivity decks from an empty cache of its own: both edges of sky130 inv_8 A and
+# nor4_2 A and of sg13g2 buf_8 A and nor3_1 A at the five named points and the unseen point, then
+# ngspice's counts summed over the arc decks' cache entries; a benchmark, not a test, so the
+# read-back against the merged libraries may miss without failing it
+BENCH_SENSITIVITY := $(BUILD)/bench-sensitivity
+BENCH_SENSITIVITY_SKY130 := sky130_fd_sc_hd__inv_8:A sky130_fd_sc_hd__nor4_2:A
+BENCH_SENSITIVITY_SG13G2 := sg13g2_buf_8:A sg13g2_nor3_1:A
+.PHONY: bench-sensitivity
+bench-sensitivity: build
+	$(MAKE) merge
+	rm -rf $(BENCH_SENSITIVITY)
+	@for kit in sky130 sg13g2; do \
+	  if [ $$kit = sky130 ]; then corner=$(SKY130_CORNER); library=$(SKY130_LIB); arcs="$(BENCH_SENSITIVITY_SKY130)"; \
+	  else corner=$(SG13G2_CORNER); library=$(SG13G2_LIB); arcs="$(BENCH_SENSITIVITY_SG13G2)"; fi; \
+	  selection=; for arc in $$arcs; do selection="$$selection --cell $${arc%%:*} --arc $$arc"; done; \
+	  out=$$($(IDELCALC) sensitivity --kit kits/$$kit.toml --corner $$corner --points named --library $$library $$selection \
+	    -j $(JOBS) --cache $(BENCH_SENSITIVITY)/cache --run $(BENCH_SENSITIVITY)/run --quiet); \
+	  echo "$$out" | grep -e "^sensitivity $$kit " -e '^read-back: '; \
+	  echo "$$out" | grep -q "^sensitivity $$kit: 0 arc edges failed" || { echo "bench-sensitivity: an arc edge of $$kit failed"; exit 1; }; \
+	done
+	@awk 'FNR == 1 { arc = 0 } \
+	  /^Circuit: .* output (rise|fall) at / { arc = 1; decks++ } \
+	  arc && /^@tran [0-9]/ { transients++ } \
+	  arc && /^Transient timepoints =/ { points += $$NF } \
+	  arc && /^Accepted timepoints =/ { accepted += $$NF } \
+	  arc && /^Rejected timepoints =/ { rejected += $$NF } \
+	  arc && /^Transient iterations =/ { iterations += $$NF } \
+	  arc && /^Total elapsed time/ { seconds += $$NF } \
+	  END { if (!transients) { print "bench-sensitivity: no arc deck in the cache"; exit 1 } \
+	    printf "bench-sensitivity: %d arc decks (a model load each), %d transients, %d timepoints (%d accepted, %d rejected), %d iterations, %.1f ngspice s\n", \
+	      decks, transients, points, accepted, rejected, iterations, seconds; \
+	    printf "bench-sensitivity: a transient takes %.0f timepoints, %.0f iterations and %.4f ngspice s\n", \
+	      points / transients, iterations / transients, seconds / transients }' \
+	  $(BENCH_SENSITIVITY)/cache/*/*.out
+
 # the calculator's Liberty read and OpenSTA's read_liberty on the kit's sky130_fd_sc_hd library,
 # five runs each, taken in turn
 BENCH_LIBERTY ?= $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib

@@ -173,7 +173,7 @@ Decks
 The templates in ``decks/`` are plain ngspice text with named fields in double braces.
 ``cell.sp`` holds the circuit and its ``.control`` block, and ``arc_point.sp``,
 ``pincap_point.sp`` and ``truth_point.sp`` one point each. The sensitivity and Monte Carlo decks
-take ``arc_run_first.sp`` and ``arc_run_next.sp`` for their points instead (Threshold sensitivity
+take ``arc_run.sp``, whose runs halt once their edge is measured, for their points instead (Threshold sensitivity
 checks, section Threshold shift). One arc deck covers one cell, arc, side
 state and output edge and sweeps its points in one process.
 

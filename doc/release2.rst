@@ -74,21 +74,17 @@ second-order shift does not, so no mean shift is written (the review of the sens
 T5). A step scale whose ramp would have more than 400 segments is refused, because ngspice 45's
 ``alter`` of the ramp's PWL source takes no more.
 
-At a step scale below 1 these decks run their points through ``arc_run_first.sp`` and
-``arc_run_next.sp`` in place of the tables' point. Every run is halted by ngspice's ``stop when`` at
-the first time point past the second slew threshold of its output edge and past the first ramp
-corner after the input's threshold crossing, because nothing later is measured. Up to that point
-the run is the one that goes on to the stop time, so its measures are the same. The first run of
-each point, the nominal in a sensitivity deck and the first sample in a Monte Carlo deck, decides
-for every later run of the point. Where its output slew lies under the sharp-edge limit, every
-later run is a finer run at its finer step from the start, and elsewhere every later run steps as
-the first run did, so the +σ_i and −σ_i runs of a point step alike. A finer run still steps finely from time 0 to its
-edge, which on a slow ramp is most of its cost. ngspice 45 cannot change the step cap within an
-analysis, because ``resume`` keeps the cap of the analysis it continues. At step scale 1, and in
-every deck of the tables, the tables' point is kept and the deck text is unchanged. A
-characterisation of inv_1 of each kit with the command of commit 7fd4b6a took all 11 decks of the
-cell from a cache that the command of commit cf37591 had just filled, and wrote the same Liberty
-file.
+At a step scale below 1 these decks run their points through ``arc_run.sp`` in place of the tables'
+point. Every run and its finer rerun are halted by ngspice's ``stop when`` at the first time point
+past the second slew threshold of the output edge and past the first ramp corner after the input's
+threshold crossing, because nothing later is measured. Up to that point a run is the one that goes on
+to the stop time, so its measures are the same, and each run still decides on its own whether and how
+finely it is run again. A finer run still steps finely from time 0 to its edge, which on a slow ramp
+is most of its cost. ngspice 45 cannot change the step cap within an analysis, because ``resume``
+keeps the cap of the analysis it continues. At step scale 1, and in every deck of the tables, the
+tables' point is kept and the deck text is unchanged. A characterisation of inv_1 of each kit with
+the command of commit 7fd4b6a took all 11 decks of the cell from a cache that the command of commit
+cf37591 had just filled, and wrote the same Liberty file.
 
 Shift check
 -----------
@@ -164,7 +160,7 @@ delay change, and the two changes must have the same sign. At the tables' own st
      - Last slew, first load
    * - sky130 nfet_01v8, A to Y fall
      - 0.907, 0.909
-     - 0.980, 0.980
+     - 0.980, 0.981
    * - sky130 pfet_01v8_hvt, A to Y rise
      - 0.956, 0.948
      - 1.142, 1.137
@@ -175,12 +171,9 @@ delay change, and the two changes must have the same sign. At the tables' own st
      - 0.991, 0.991
      - 0.993, 0.993
 
-The figures are from ``make shift-check JOBS=2`` with ngspice-45 at commit 7fd4b6a, at the decks'
+The figures are from ``make shift-check JOBS=2`` with ngspice-45 at commit ceb23fe, at the decks'
 step (0.3), which prints them. Every ``delvto`` shift of that run lies within 0.08 % of δ from its
-ratio times δ. The command of commit cf37591, whose decks run every run to its stop time and refine
-each run on its own, gives 0.981 for the nfet at the last slew and −10 mV, as the run at commit
-ceb23fe did, and every other ratio alike. Its delay changes lie within 0.001 ps of the present ones
-(a gate-source change of −10.443 ps against −10.442 ps there).
+ratio times δ. The halted runs of the decks print the same figures.
 
 The routes differ because the mobility term of the model sees the threshold and not a gate offset.
 BSIM4 with mobility model 0, which every sky130 bin uses, takes the vertical field from the gate
@@ -394,10 +387,9 @@ and 11 hours at ``-j 2``, an estimate from elapsed times measured under load and
 ``make bench-sensitivity`` runs both edges of sky130 inv_8 A and nor4_2 A and of sg13g2 buf_8 A and
 nor3_1 A at the five named points and the unseen point, from an empty cache of its own under
 ``build/bench-sensitivity``, and prints ngspice's counts summed over the arc decks. It is a
-benchmark and no part of CI. The runs below were made at ``JOBS=1`` while other runs held most of
-the machine. The earlier decks ran through the target of commit 7fd4b6a with ``IDELCALC`` set to the
-command built at commit cf37591, and the present decks ran at commit 7fd4b6a, started with it and
-then once more, so that they ran beside the whole earlier run.
+benchmark and no part of CI. The two runs below were made one after the other at ``JOBS=3`` while
+other runs held two to four cores: the earlier decks through the target with ``IDELCALC`` set to the
+command of commit 2258543, and the halted runs with the command of the commit that brought them.
 
 .. list-table::
    :header-rows: 1
@@ -409,33 +401,32 @@ then once more, so that they ran beside the whole earlier run.
      - Iterations
      - ngspice elapsed (s)
      - Per transient
-   * - cf37591
+   * - run to the stop time
      - 8
      - 1,056
      - 1,275,101
      - 3,422,610
-     - 199.7
-     - 1,207 timepoints, 0.189 s
-   * - 7fd4b6a
+     - 206.2
+     - 1,207 timepoints, 0.195 s
+   * - halted
      - 8
      - 1,056
-     - 505,391
-     - 1,440,853
-     - 89.5 and 90.2
-     - 479 timepoints, 0.085 s
+     - 651,953
+     - 1,875,016
+     - 119.3
+     - 617 timepoints, 0.113 s
 
-A transient takes 2.5 times fewer timepoints, 2.4 times fewer iterations and 2.2 times less of
-ngspice's elapsed time. The counts repeat exactly from run to run, and the times move with the
-load. Each arc deck loads the models once, in 0.40 s on sky130 and 0.03 s on sg13g2, and the
-operating points take 1.0 % of the iterations on sky130 and 2.8 % on sg13g2, where every one is
+A transient takes 1.96 times fewer timepoints, 1.83 times fewer iterations and 1.73 times less of
+ngspice's elapsed time, short of half. The counts repeat exactly from run to run, and the times move
+with the load. Each arc deck loads the models once, in 0.40 s on sky130 and 0.03 s on sg13g2, and
+the operating points take 1.0 % of the iterations on sky130 and 2.8 % on sg13g2, where every one is
 found by gmin stepping. Most of the remaining cost lies in the finer runs of sharp edges, which step
-finely from time 0 to the end of their edge (Threshold shift). The benchmark's 96 independent sigmas
-of delay and slew were compared with runs of the same arcs at step scale 0.03 with the decks of
-commit cf37591 (``idelcalc sensitivity --points named --step-scale 0.03`` built at that commit).
-At both commits every sigma lies within 0.18 of the step test's bound of that reference, the
-largest distance being sky130 inv_8 rise slew at the first slew and last load (10.824 ps against
-10.805 ps at both). The present decks at step scale 0.03 give the reference within 0.005 of the
-bound. A full run with the present decks was not made.
+finely from time 0 to the end of their edge. Letting the nominal run of a point decide the finer
+step of its ±σ_i runs, so that every run of a sharp point is one finer run, brought the same
+benchmark to 0.085 s a transient with the command of commit 7fd4b6a (2.2 times less, at ``JOBS=1``),
+with every sigma of the benchmark within 0.18 of the step test's bound of runs at step scale 0.03. It moves small slew sigmas by up to 0.53 %
+(sky130 inv_8 fall at the last slew and first load, 0.00865 ps to 0.00933 ps), past the 0.1 % of
+the read-back, so it waits for a full run that writes every variation file again.
 
 ``make sensitivity-ci`` runs the five named points (the four corners of the kit grid and its middle)
 and the unseen point of a fixed list of arcs: sky130 inv_8 A, nor4_2 A and nor4_2 D, and sg13g2
@@ -444,16 +435,6 @@ arcs show. Each named sigma of delay and slew is read back from the merged libra
 pin, related pin, sense and ``when`` and by its index values, and must lie within 0.1 % of the deck's.
 The unseen point of the written sigma grid is judged against the written table. A missing table, a
 named point that is not on the written index, or a miss fails the target.
-
-The committed variation files were written with the decks before commit b166ac4. With the present
-decks the later runs of a point step at the first run's finer step instead of their own, which moves
-a small slew sigma by more than the read-back's 0.1 %. ``make sensitivity-ci JOBS=2`` at commit
-7fd4b6a reads back 89 of its 100 named sigmas within 0.1 % and fails, while the command of commit
-cf37591 reads back all 100. The 11 misses are all slew sigmas, which move by between 0.10 % and
-0.53 % and by at most 0.006 ps, except sky130 inv_8 fall at the last slew and first load, which
-moves from 0.00865 ps to 0.00933 ps against 0.0045 ps at step scale 0.03. The files must be
-written again by a full run with the present decks before the target can pass, and that run was not
-made.
 
 Monte Carlo draws
 -----------------
@@ -639,10 +620,7 @@ The figures are from ``make full-mismatch JOBS=2`` at commit 90d2ca4 with ngspic
 committed libraries (3 decks, 600 transients, 141 s of wall time and 231 s of ngspice's elapsed
 time). A timing engineer who reads the sg13g2 tables as the kit's local variation under-reads buf_8
 A rise by half at the middle of the grid. On a21oi_1 and nor3_1 the two agree within 13 %, and the
-nor3_1 figures lie within the sample scatter of 1. The same arcs at commit 7fd4b6a, through
-``idelcalc full-mismatch`` with the figures written under ``build/``, gave every figure of the table
-alike except the full-model σ of a21oi_1 at the middle, 10.400 ps (600 transients, 91 s of ngspice's
-elapsed time at ``-j 3``).
+nor3_1 figures lie within the sample scatter of 1.
 
 Tests: the sample sigma of a made-up list against a hand calculation with the n − 1 divisor; a
 missing measure, a garbled one, a failed point and a missing or other seed; the reader on made-up

@@ -38,9 +38,8 @@ std::string Characteriser::arc_deck(const CellJob& job, size_t pair, size_t stat
   std::string blocks = preamble;
   size_t runs = std::max<size_t>(1, setups.size());
 
-  // the runs of a sensitivity deck stop once their edge is measured, and the first run of each point
-  // decides for every later run whether and how finely it is refined
-  bool first_run_decides = !setups.empty() && step_scale < 1;
+  // the runs of a sensitivity deck stop once their edge is measured
+  bool halted = !setups.empty() && step_scale < 1;
   double input_percent = input_rise ? t.input_rise : t.input_fall;
   double crossing = input_rise ? input_percent / 100 : 1 - input_percent / 100;
   for (size_t index = 0; index < runs * points.size(); ++index) {
@@ -96,7 +95,7 @@ std::string Characteriser::arc_deck(const CellJob& job, size_t pair, size_t stat
     fields["sharp_edge"] = spice_value(method.sharp_edge_steps * method.longest_step);
     fields["edge_steps"] = spice_value(method.sharp_edge_steps / step_scale);
     fields["least_step"] = spice_value(spice::edge_step(method, ramp) * step_scale / method.least_step_divisor);
-    if (!first_run_decides) {
+    if (!halted) {
       blocks += fill_template(deck_template("arc_point.sp"), fields, "arc_point.sp");
       continue;
     }
@@ -104,11 +103,9 @@ std::string Characteriser::arc_deck(const CellJob& job, size_t pair, size_t stat
     // a run stops at the first time point past its second slew threshold and past the ramp corner
     // after the input's threshold crossing, so that a time point closes each measured crossing
     int after = std::min(segments, static_cast<int>(std::floor(crossing * segments)) + 1);
-    fields["point"] = std::to_string(k);
     fields["past"] = output_rise ? ">" : "<";
     fields["measured_after"] = spice_value(method.ramp_start + ramp * after / segments);
-    std::string name = index < points.size() ? "arc_run_first.sp" : "arc_run_next.sp";
-    blocks += fill_template(deck_template(name), fields, name);
+    blocks += fill_template(deck_template("arc_run.sp"), fields, "arc_run.sp");
   }
 
   std::string when = side.when().empty() ? "" : " when " + side.when();

@@ -62,9 +62,8 @@ double stop_time_of(const std::string& block) {
 
 }  // namespace
 
-// three runs of two points: the first run of each point decides the finer step for the later runs,
-// and every run stops after its edge
-TEST(ArcRunsDeck, FirstRunDecidesAndEveryRunStopsAfterItsEdge) {
+// three runs of two points: every run stops after its edge, and each refines on its own
+TEST(ArcRunsDeck, EveryRunStopsAfterItsEdge) {
   RunsBench bench("text");
   std::vector<characterise::Point> points = {{bench.grid().slews.front(), bench.grid().loads.front()},
                                              {bench.grid().slews.back(), bench.grid().loads.back()}};
@@ -76,21 +75,19 @@ TEST(ArcRunsDeck, FirstRunDecidesAndEveryRunStopsAfterItsEdge) {
 
     // slew thresholds of 20 % and 80 % of 1.8 V, the second one past the edge
     std::string stop = rise ? "stop when v(y) > 1.44 when time > " : "stop when v(y) < 0.36 when time > ";
-    EXPECT_EQ(count(deck, stop), 2 * 2 + 2 * 2);
-    EXPECT_EQ(count(deck, "delete all\n"), 2 * 2 + 2 * 2);
+    EXPECT_EQ(count(deck, stop), 3 * 2 * 2);
+    EXPECT_EQ(count(deck, "delete all\n"), 3 * 2 * 2);
     EXPECT_EQ(count(deck, rise ? "v(y) < " : "v(y) > "), 0);
+    EXPECT_EQ(count(deck, "finer_stop"), 0);
     for (int k = 0; k < 2; ++k) {
-      std::string variable = "finer_step_" + std::to_string(k);
       std::string first = point_block(deck, k);
-      EXPECT_EQ(count(first, "set " + variable + " = 0\n"), 1);
-      EXPECT_EQ(count(first, "set " + variable + " = \"$&finer\"\n"), 1);
-      EXPECT_EQ(count(first, "echo @finer " + std::to_string(k) + "\n"), 1);
-      for (int run = 1; run < 3; ++run) {
-        std::string later = point_block(deck, run * 2 + k);
-        EXPECT_EQ(count(later, "if $" + variable + " > 0\ntran $" + variable), 1) << run;
-        EXPECT_EQ(count(later, "let finer"), 0) << run;
-        EXPECT_EQ(count(later, "@finer"), 0) << run;
-        EXPECT_EQ(stop_time_of(later), stop_time_of(first)) << run;
+      for (int run = 0; run < 3; ++run) {
+        std::string block = point_block(deck, run * 2 + k);
+        EXPECT_EQ(count(block, "* run " + std::to_string(run) + "\n"), k == 0 ? 1 : 0) << run;
+        EXPECT_EQ(count(block, "let finer = slew" + std::to_string(run * 2 + k) + " / "), 1) << run;
+        EXPECT_EQ(count(block, "tran $&finer "), 1) << run;
+        EXPECT_EQ(count(block, "echo @finer " + std::to_string(run * 2 + k) + "\n"), 1) << run;
+        EXPECT_EQ(stop_time_of(block), stop_time_of(first)) << run;
       }
 
       // the input crosses 0.9 V half way through its ramp of 33 segments, so a run stops after the
@@ -105,19 +102,19 @@ TEST(ArcRunsDeck, FirstRunDecidesAndEveryRunStopsAfterItsEdge) {
   }
 }
 
-// the tables' step keeps the tables' point, which neither stops early nor shares its finer step
+// the tables' step keeps the tables' point, which does not stop early
 TEST(ArcRunsDeck, TablesStepKeepsTheTablesPoint) {
   RunsBench bench("tables");
   std::vector<characterise::Point> points = {{bench.grid().slews.front(), bench.grid().loads.front()}};
   std::string deck = bench.characteriser.arc_runs_deck(bench.job, 0, 0, false, points, "", {"", ""}, 1);
   EXPECT_EQ(count(deck, "stop when"), 0);
-  EXPECT_EQ(count(deck, "finer_step_"), 0);
   EXPECT_EQ(count(deck, "tran $&finer $&finer_stop 0 $&finer\n"), 2);
 
   // one setup at the decks' step is a deck of runs all the same
   std::string one = bench.characteriser.arc_runs_deck(bench.job, 0, 0, false, points, "", {""},
                                                       variation::release2_step_scale);
   EXPECT_EQ(count(one, "stop when"), 2);
+  EXPECT_EQ(count(one, "tran $&finer "), 1);
 }
 
 // a later run with the same setup repeats the first run to the last printed digit, on a refined edge
@@ -135,7 +132,7 @@ TEST(ArcRunsDeck, LaterRunRepeatsTheFirstAndTheRunToTheStopTime) {
   const std::string& output = results[0].output;
   EXPECT_EQ(count(output, "\n@finer 0\n"), 1) << "the middle is refined";
   EXPECT_EQ(count(output, "\n@finer 1\n"), 0) << "the largest load is not";
-  EXPECT_EQ(count(output, "condition met"), 2 + 1 + 2) << "every run stops at its edge";
+  EXPECT_EQ(count(output, "condition met"), 2 + 1 + 2 + 1) << "every run stops at its edge";
 
   auto measured = spice::read_points(output, deck.label);
   auto tables = bench.characteriser.measure_arc(bench.job, 0, 0, true, points, scale);

@@ -19,7 +19,8 @@ The cell files are committed under `lib/` and merged into one library per kit an
 run on, which is also the default of `-j` in `idelcalc characterise` and `idelcalc chains`). Other targets:
 `make sample` characterises the CI sample into `build/cells/` without touching `lib/`,
 `make merge` merges the committed cell files, `make pending` prints the open items,
-`make bench-lib` times every cell of both kits from an empty cache, `make reports` writes the
+`make bench-lib` times every cell of both kits from an empty cache, `make bench-sensitivity` counts
+ngspice's timepoints, iterations and seconds over a fixed set of sensitivity decks, `make reports` writes the
 per-cell figures from the last signoff runs, `make bench-liberty` times the Liberty read of
 the calculator against OpenSTA's, and `make shift-check` compares a threshold shift through each
 kit's `delvto` with a gate source (`doc/release2.rst`). It fails when a `delvto` shift lies more than

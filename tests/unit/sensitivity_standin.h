@@ -21,16 +21,7 @@ namespace fs = std::filesystem;
 constexpr double ps = 1e-12;
 constexpr double ff = 1e-15;
 
-// the message of what a call throws, or nothing
-template <typename Call>
-std::string error_of(Call call) {
-  try {
-    call();
-  } catch (const std::exception& error) {
-    return error.what();
-  }
-  return "";
-}
+using testfiles::error_of;
 
 inline bool has(const std::string& text, const std::string& part) { return text.find(part) != std::string::npos; }
 using namespace idelcalc;

@@ -37,15 +37,7 @@ MismatchModel nokit_model(const std::string& subckt, const std::string& coeffici
   return model;
 }
 
-template <typename Call>
-std::string error_of(Call call) {
-  try {
-    call();
-  } catch (const std::exception& error) {
-    return error.what();
-  }
-  return "";
-}
+using testfiles::error_of;
 
 struct Outcome {
   int status = -1;

@@ -26,15 +26,7 @@ constexpr double ps = 1e-12;
 
 bool has(const std::string& text, const std::string& part) { return text.find(part) != std::string::npos; }
 
-template <typename Call>
-std::string error_of(Call call) {
-  try {
-    call();
-  } catch (const std::exception& error) {
-    return error.what();
-  }
-  return "";
-}
+using testfiles::error_of;
 
 // a deck's output with the delays in ps, sample by sample and point by point
 std::string output_of(const std::vector<std::vector<std::string>>& samples, const std::string& seed = "7") {

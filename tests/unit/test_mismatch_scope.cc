@@ -20,15 +20,7 @@ const std::string draws_file = cases + "nokit_mismatch_draws.spice";
 
 bool has(const std::string& text, const std::string& part) { return text.find(part) != std::string::npos; }
 
-template <typename Call>
-std::string error_of(Call call) {
-  try {
-    call();
-  } catch (const std::exception& error) {
-    return error.what();
-  }
-  return "";
-}
+using testfiles::error_of;
 
 MismatchModel made_up(const std::string& subckt) {
   MismatchModel model;

@@ -3,6 +3,7 @@
 #include <unistd.h>
 
 #include <algorithm>
+#include <exception>
 #include <filesystem>
 #include <fstream>
 #include <sstream>
@@ -10,6 +11,17 @@
 #include <string>
 
 namespace testfiles {
+
+// the message of what a call throws, or nothing
+template <typename Call>
+std::string error_of(Call call) {
+  try {
+    call();
+  } catch (const std::exception& error) {
+    return error.what();
+  }
+  return "";
+}
 
 // an empty folder under the temporary folder, named by the test and this process
 inline std::filesystem::path folder(const std::string& prefix, const std::string& name) {

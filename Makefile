@@ -51,11 +51,12 @@ sample: build extract
 	$(IDELCALC) characterise --kit kits/sky130.toml --corner $(SKY130_CORNER) --out $(BUILD)/cells/sky130_extracted/$(SKY130_CORNER) -j $(JOBS) \
 	  --netlist $(BUILD)/extract/{cell}.spice $(EXTRACTED_SAMPLE:%=--cell %)
 
-# each corner folder holds the NLDM file of every cell and, from release 2, its *.variation.lib
+# each corner folder holds the NLDM file of every cell and, from release 2, its *.variation.toml
 merge:
-	$(IDELCALC) merge --out $(SKY130_LIB) lib/sky130/$(SKY130_CORNER)/*.lib
-	$(IDELCALC) merge --out $(SG13G2_LIB) lib/sg13g2/$(SG13G2_CORNER)/*.lib
-	$(IDELCALC) merge --out $(EXTRACTED_LIB) lib/sky130_extracted/$(SKY130_CORNER)/*.lib
+	$(IDELCALC) merge --out $(SKY130_LIB) $(wildcard lib/sky130/$(SKY130_CORNER)/*.lib lib/sky130/$(SKY130_CORNER)/*.variation.toml)
+	$(IDELCALC) merge --out $(SG13G2_LIB) $(wildcard lib/sg13g2/$(SG13G2_CORNER)/*.lib lib/sg13g2/$(SG13G2_CORNER)/*.variation.toml)
+	$(IDELCALC) merge --out $(EXTRACTED_LIB) $(wildcard lib/sky130_extracted/$(SKY130_CORNER)/*.lib \
+	  lib/sky130_extracted/$(SKY130_CORNER)/*.variation.toml)
 
 # the calculator's tests read the merged libraries
 test: build
@@ -103,8 +104,9 @@ fault-nor4_2:
 	$(BUILD)/fault/cmake/idelcalc characterise --kit kits/sky130.toml --corner $(SKY130_CORNER) -j $(JOBS) \
 	  --cell sky130_fd_sc_hd__nor4_2 --out $(FAULT_CELLS) --cache $(BUILD)/fault/cache --run $(BUILD)/fault/run
 	$(BUILD)/fault/cmake/idelcalc merge --out $(SKY130_LIB) $(FAULT_CELLS)/sky130_fd_sc_hd__nor4_2.lib \
-	  $$(test -f $(FAULT_CELLS)/sky130_fd_sc_hd__nor4_2.variation.lib && echo $(FAULT_CELLS)/sky130_fd_sc_hd__nor4_2.variation.lib) \
-	  $(filter-out %/sky130_fd_sc_hd__nor4_2.lib %/sky130_fd_sc_hd__nor4_2.variation.lib,$(wildcard lib/sky130/$(SKY130_CORNER)/*.lib))
+	  $$(test -f $(FAULT_CELLS)/sky130_fd_sc_hd__nor4_2.variation.toml && echo $(FAULT_CELLS)/sky130_fd_sc_hd__nor4_2.variation.toml) \
+	  $(filter-out %/sky130_fd_sc_hd__nor4_2.lib %/sky130_fd_sc_hd__nor4_2.variation.toml,$(wildcard lib/sky130/$(SKY130_CORNER)/*.lib \
+	  lib/sky130/$(SKY130_CORNER)/*.variation.toml))
 
 clean:
 	rm -rf $(BUILD)

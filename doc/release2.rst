@@ -470,46 +470,68 @@ reproduce the committed per-point sigmas to the printed digits.
 Variation files
 ---------------
 
-The sensitivity engine writes the variation of a cell to a file of its own, ``<cell>.variation.lib``,
-beside the cell's NLDM file in ``lib/<kit>/<corner>/``. The file holds the NLDM file's header (built
-from the kit and corner in the same way), one ``lu_table_template`` per grid, named like the NLDM
-templates, and the cell with its output pins only. Its comment names the writing command and then
-says what the tables carry, as the next section describes. Each timing group carries the
-``related_pin``, ``timing_sense``, ``timing_type``, ``when`` and ``sdf_cond`` of the NLDM group it
-belongs to, the default group without ``when``, and per output edge the tables below. They lie on the arc's sigma
-grid (the kit's own index grid with the points gained between grid points) with ``index_1`` the input
-slew and ``index_2`` the load, in the library's units (1 ns and 1 pF).
+The sensitivity engine writes the variation of a cell to a file of its own, ``<cell>.variation.toml``,
+beside the cell's NLDM file in ``lib/<kit>/<corner>/``. The file is TOML and not Liberty, because it
+holds only the ocv tables, and a Liberty reader takes such a file for a library whose timing groups
+lack their delay tables and name pins that it does not declare. The merged library, which holds both,
+is the one that timing tools read. The file uses Liberty's names, and its numbers are in the units it
+states (1 ns and 1 pF as written).
 
 .. list-table::
    :header-rows: 1
 
-   * - Liberty group
+   * - Key
+     - Contents
+   * - ``comment``
+     - the writing command, then what the tables carry, as the next section describes
+   * - ``library``
+     - the corner's library name, which must be that of the NLDM files it is merged with
+   * - ``time_unit``, ``capacitive_load_unit``
+     - the units of the tables' times and loads
+   * - ``cell``
+     - the cell
+   * - ``[[timing]]``
+     - one entry per timing group, with the ``pin``, ``related_pin``, ``timing_sense``,
+       ``timing_type``, ``when`` and ``sdf_cond`` of the NLDM group it belongs to (the default group
+       without ``when``) and a table per quantity below
+   * - ``[timing.QUANTITY]``
+     - ``index_1`` the input slew, ``index_2`` the load and ``values`` one list per slew, on the arc's
+       sigma grid (the kit's own index grid with the points gained between grid points), and
+       ``sigma_type = "early_and_late"`` on a sigma table
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
      - Contents
    * - ``ocv_sigma_cell_rise``, ``ocv_sigma_cell_fall``
-     - independent sigma of the delay, with ``sigma_type : early_and_late``
+     - independent sigma of the delay
    * - ``ocv_sigma_rise_transition``, ``ocv_sigma_fall_transition``
-     - independent sigma of the output slew, with ``sigma_type : early_and_late``
+     - independent sigma of the output slew
    * - ``ocv_mean_shift_cell_rise``, ``ocv_mean_shift_cell_fall``
      - mean shift of the delay, read where present; the engine does not write it yet (the pending
        row ``idelcalc:plan:mean-shift``)
 
 The engine fills a ``variation::CellVariation`` and writes it with ``write_variation``, and
-``read_variation`` reads a file back through the library reader (``src/variation/variation_tables.*``).
-The writer refuses a negative or non-finite sigma, a table whose values do not fill its grid, a grid
-that is not increasing, an NLDM quantity, and a mean shift without the delay sigma of its edge.
+``read_variation`` reads a file back (``src/variation/variation_tables.*``). The writer refuses a
+negative or non-finite sigma, a table whose values do not fill its grid, a grid that is not
+increasing, an NLDM quantity, and a mean shift without the delay sigma of its edge. The reader
+refuses the same, and fails with the file's name and line on a TOML syntax error, an unknown key, a
+missing one, a value that is not a number, a unit it cannot read, and a ``sigma_type`` other than
+``early_and_late`` or on a mean shift.
 
-``idelcalc merge`` takes a file named ``*.variation.lib`` as a variation file. Each of its timing
+``idelcalc merge`` takes a file named ``*.variation.toml`` as a variation file. Each of its timing
 groups joins the one NLDM timing group of the same cell, output pin, ``related_pin``, ``when``,
-``timing_sense`` and ``timing_type``, its tables are appended to that group, and its templates join
-the merged header. The ``when`` is compared without spaces and a missing ``timing_type`` counts as
-combinational. The sense is part of the match because a binate arc has one default group per sense.
-The merge fails with the variation file's name and line on a cell whose NLDM file is not in the
-list, a group with no match or with two, a table that the NLDM group already holds, a second variation
-file of one cell, a template name that stands for another grid, a table whose own index differs from
-its template's, and a header unlike the NLDM files'. ``make merge`` globs each corner folder and so
-takes the variation files with the NLDM files. The fault build of nor4_2 leaves out the committed
-nor4_2 variation file together with its NLDM file and takes the fault build's own where one is
-written. The other readers of ``lib/`` name their files or glob the JSON summaries. Yosys with
+``timing_sense`` and ``timing_type``, and its tables are written into that group in the merged
+library's units, on a ``lu_table_template`` of their grid that is named like the NLDM templates and
+placed ahead of the cells. The ``when`` is compared without spaces and a missing ``timing_type``
+counts as combinational. The sense is part of the match because a binate arc has one default group
+per sense. The merge fails with the variation file's name and line on a library name unlike the NLDM
+files', a cell whose NLDM file is not in the list, a group with no match or with two, a table that
+the NLDM group already holds, and a second variation file of one cell. ``make merge`` takes every
+``*.lib`` and ``*.variation.toml`` file of each corner folder. The fault build of nor4_2 leaves out
+the committed nor4_2 variation file together with its NLDM file and takes the fault build's own where
+one is written. The other readers of ``lib/`` name their files or glob the JSON summaries. Yosys with
 ``abc -liberty`` maps both designs onto a copy of the sky130 library with ocv tables in every timing
 group, and OpenSTA reads that copy without a warning (a run of ``synth/mapping.py`` and
 ``sta/read_liberty.tcl`` on a copy with the sigma and mean shift tables derived from the NLDM ones).

@@ -198,17 +198,22 @@ int characterise_command(const std::string& kit_path, const std::string& corner_
   return failed.empty() ? 0 : 1;
 }
 
-// a *.variation.lib file adds its ocv tables to the cell of an NLDM file of the list
+// a *.variation.toml file adds its ocv tables to the cell of an NLDM file of the list
 int merge_command(const std::vector<std::string>& files, const std::string& out_path) {
-  std::vector<liberty::Library> libraries, variations;
-  for (const auto& file : files)
-    (variation::is_variation_file(file) ? variations : libraries).push_back(liberty::read_library(file));
+  std::vector<liberty::Library> libraries;
+  std::vector<variation::VariationFile> variations;
+  for (const auto& file : files) {
+    if (variation::is_variation_file(file))
+      variations.push_back(variation::read_variation(file));
+    else
+      libraries.push_back(liberty::read_library(file));
+  }
   if (libraries.empty() && !variations.empty())
     throw std::runtime_error(variations.front().path + ": a variation file needs its cell's NLDM file in the merge");
   std::string command = "idelcalc merge";
   for (const auto& file : files) command += " " + shown_path(file);
   liberty::Group merged = characterise::merge_libraries(libraries, command);
-  variation::join_variation(merged, variations);
+  variation::join_variation(merged, libraries.front().time_unit, libraries.front().capacitance_unit, variations);
   fs::create_directories(fs::path(out_path).parent_path());
   liberty::write_file(out_path, merged);
   std::cout << "merged " << libraries.size() << " cells into " << out_path;
@@ -256,7 +261,7 @@ int main(int argc, char** argv) {
   std::vector<std::string> files;
   std::string merged_path;
   auto* merge = app.add_subcommand("merge", "merge cell files of one kit and corner into one library");
-  merge->add_option("files", files, "cell Liberty files and their *.variation.lib files")->required();
+  merge->add_option("files", files, "cell Liberty files and their *.variation.toml files")->required();
   merge->add_option("--out", merged_path, "merged library")->required();
 
   std::string pending_path;

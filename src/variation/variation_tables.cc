@@ -9,7 +9,11 @@
 #include <sstream>
 #include <stdexcept>
 
+#include <toml++/toml.hpp>
+
 #include "characterise/writer.h"
+#include "spice/runner.h"
+#include "units/units.h"
 
 namespace idelcalc::variation {
 
@@ -21,9 +25,7 @@ using liberty::Group;
 using liberty::Location;
 using liberty::Quantity;
 
-const std::string suffix = ".variation.lib";
-
-Location at(const Group& group) { return group.where; }
+const std::string suffix = ".variation.toml";
 
 std::string describe(const std::string& cell, const VariationGroup& group) {
   std::string text = cell + " " + group.output + " from " + group.related_pin;
@@ -84,13 +86,6 @@ liberty::Table grid_table(const VariationTable& table) {
   return liberty::Table::on_grid(table.slews, table.loads, std::move(values));
 }
 
-std::vector<double> index_values(const Group& group, const char* name) {
-  const liberty::Attribute* index = group.attribute(name);
-  if (!index) return {};
-  if (index->values.size() != 1) throw Error(index->where, std::string(name) + " needs one list of numbers");
-  return liberty::number_list(index->values.front(), index->where);
-}
-
 std::string stripped(const std::string& text) {
   std::string out;
   for (char c : text)
@@ -105,26 +100,118 @@ std::vector<std::string> words(const std::string& text) {
   return out;
 }
 
-std::string timing_type_of(const Group& timing) {
-  std::string type = timing.text("timing_type");
-  return type.empty() ? "combinational" : type;
-}
+std::string type_or_combinational(const std::string& type) { return type.empty() ? "combinational" : type; }
 
-// the same output, related pins, when, sense and type
-bool same_arc(const Group& nldm, const Group& variation) {
-  return words(nldm.text("related_pin")) == words(variation.text("related_pin")) &&
-         stripped(nldm.text("when")) == stripped(variation.text("when")) &&
-         nldm.text("timing_sense") == variation.text("timing_sense") &&
-         timing_type_of(nldm) == timing_type_of(variation);
+// the same related pins, when, sense and type
+bool same_arc(const Group& nldm, const VariationGroup& group) {
+  return words(nldm.text("related_pin")) == words(group.related_pin) && stripped(nldm.text("when")) == stripped(group.when) &&
+         nldm.text("timing_sense") == group.timing_sense &&
+         type_or_combinational(nldm.text("timing_type")) == type_or_combinational(group.timing_type);
 }
 
 std::string place(const Group& group) { return group.where.file + ":" + std::to_string(group.where.line); }
 
-std::string written(const Group& group) {
-  std::ostringstream text;
-  liberty::write(text, group);
-  return text.str();
+// TOML text
+std::string quoted(const std::string& text) {
+  std::string out = "\"";
+  for (char c : text) {
+    if (c == '\n') {
+      out += "\\n";
+      continue;
+    }
+    if (c == '"' || c == '\\') out += '\\';
+    out += c;
+  }
+  return out + "\"";
 }
+
+std::string number_list(const std::vector<double>& values, double unit) {
+  std::string out;
+  for (double value : values) out += (out.empty() ? "" : ", ") + characterise::written_number(value / unit);
+  return "[" + out + "]";
+}
+
+// the unit text of a header attribute: time_unit : "1ns" and capacitive_load_unit (1, pf)
+std::string unit_text(const Group& header, const char* name) {
+  const liberty::Attribute* attribute = header.attribute(name);
+  if (!attribute || attribute->values.empty() || attribute->values.size() > 2)
+    throw std::invalid_argument("the corner's header has no " + std::string(name));
+  std::string text;
+  for (const liberty::Value& value : attribute->values) text += value.text;
+  return text;
+}
+
+// reading
+
+Location at(const std::string& path, const toml::source_region& source) {
+  return Location{path, static_cast<int>(source.begin.line)};
+}
+
+struct Reader {
+  std::string path;
+
+  [[noreturn]] void fail(const toml::node& node, const std::string& message) const {
+    throw Error(at(path, node.source()), message);
+  }
+
+  const toml::node& required(const toml::table& table, const std::string& key, const toml::node& owner) const {
+    const toml::node* node = table.get(key);
+    if (!node) fail(owner, "missing '" + key + "'");
+    return *node;
+  }
+
+  std::string text(const toml::node& node, const std::string& key) const {
+    auto value = node.value<std::string>();
+    if (!value) fail(node, "'" + key + "' must be text");
+    return *value;
+  }
+
+  std::string optional_text(const toml::table& table, const std::string& key) const {
+    const toml::node* node = table.get(key);
+    return node ? text(*node, key) : std::string();
+  }
+
+  double unit(const toml::node& node, const std::string& key, units::Dimension dimension) const {
+    try {
+      return units::parse(text(node, key), dimension, units::Unit::required);
+    } catch (const units::Error& error) {
+      fail(node, key + ": " + error.what());
+    }
+  }
+
+  std::vector<double> numbers(const toml::node& node, const std::string& what, double scale) const {
+    const toml::array* array = node.as_array();
+    if (!array) fail(node, what + " must be a list of numbers");
+    std::vector<double> out;
+    for (const toml::node& element : *array) {
+      auto value = element.value<double>();
+      if (!value || !element.is_number()) fail(element, what + " holds a value that is not a number");
+      out.push_back(*value * scale);
+    }
+    return out;
+  }
+
+  VariationTable table(const toml::table& group, Quantity quantity, double time_unit, double capacitance_unit) const {
+    const std::string name = liberty::group_name(quantity);
+    for (const auto& [key, value] : group) {
+      std::string_view word = key.str();
+      if (word != "index_1" && word != "index_2" && word != "values" && word != "sigma_type")
+        throw Error(at(path, key.source()), name + ": unknown key '" + std::string(word) + "'");
+    }
+    if (const toml::node* type = group.get("sigma_type")) {
+      if (!liberty::sigma_quantity(quantity)) fail(*type, name + " carries no sigma_type");
+      if (text(*type, "sigma_type") != "early_and_late") fail(*type, name + ": only early_and_late is read");
+    }
+    VariationTable table;
+    table.slews = numbers(required(group, "index_1", group), name + " index_1", time_unit);
+    table.loads = numbers(required(group, "index_2", group), name + " index_2", capacitance_unit);
+    const toml::node& values = required(group, "values", group);
+    const toml::array* rows = values.as_array();
+    if (!rows) fail(values, name + " values must be a list of rows");
+    for (const toml::node& row : *rows) table.values.push_back(numbers(row, name + " values", time_unit));
+    return table;
+  }
+};
 
 }  // namespace
 
@@ -143,181 +230,173 @@ bool is_variation_file(const std::string& path) {
   return name.size() > suffix.size() && name.compare(name.size() - suffix.size(), suffix.size(), suffix) == 0;
 }
 
-Group variation_library(const kits::Corner& corner, const CellVariation& variation, const std::string& command,
-                        const std::string& scope) {
+std::string variation_text(const kits::Corner& corner, const CellVariation& variation, const std::string& command,
+                           const std::string& scope) {
   if (variation.cell.empty()) throw std::invalid_argument("a cell variation needs the cell's name");
   if (variation.groups.empty()) throw std::invalid_argument(variation.cell + ": a cell variation holds no group");
   for (const VariationGroup& group : variation.groups) check_group(variation.cell, group);
   if (scope.empty() || scope.find_first_of("\"\\\n") != std::string::npos)
-    throw std::invalid_argument(variation.cell + ": a variation file says what its tables carry, in text that can "
-                                "stand in a Liberty string");
+    throw std::invalid_argument(variation.cell + ": a variation file says what its tables carry, in one line of "
+                                "plain text");
 
-  // the comment names the command and the tables' scope
-  Group library = characterise::library_header(corner, command);
-  for (liberty::Attribute& attribute : library.attributes)
-    if (attribute.name == "comment") attribute.values = {{characterise::generated_by(command) + ". " + scope, true}};
-  Group cell;
-  cell.type = "cell";
-  cell.names = {variation.cell};
+  std::ostringstream out;
+  out << "comment = " << quoted(characterise::generated_by(command) + ". " + scope) << "\n";
+  out << "library = " << quoted(corner.header.name()) << "\n";
+  out << "time_unit = " << quoted(unit_text(corner.header, "time_unit")) << "\n";
+  out << "capacitive_load_unit = " << quoted(unit_text(corner.header, "capacitive_load_unit")) << "\n";
+  out << "cell = " << quoted(variation.cell) << "\n";
 
-  // output pins in the order the groups first name them
+  // one [[timing]] per group; the tables of each edge in the order of the NLDM file's
   for (const VariationGroup& group : variation.groups) {
-    Group* pin = cell.child("pin", group.output);
-    if (!pin) {
-      pin = &cell.add_group("pin", {group.output});
-      pin->set("direction", "output", false);
-    }
-    Group& timing = pin->add_group("timing");
-    timing.set("related_pin", group.related_pin, true);
-    if (!group.timing_sense.empty()) timing.set("timing_sense", group.timing_sense, false);
-    if (!group.timing_type.empty()) timing.set("timing_type", group.timing_type, false);
-    if (!group.when.empty()) timing.set("when", group.when, true);
-    if (!group.sdf_cond.empty()) timing.set("sdf_cond", group.sdf_cond, true);
+    out << "\n[[timing]]\npin = " << quoted(group.output) << "\nrelated_pin = " << quoted(group.related_pin) << "\n";
+    if (!group.timing_sense.empty()) out << "timing_sense = " << quoted(group.timing_sense) << "\n";
+    if (!group.timing_type.empty()) out << "timing_type = " << quoted(group.timing_type) << "\n";
+    if (!group.when.empty()) out << "when = " << quoted(group.when) << "\n";
+    if (!group.sdf_cond.empty()) out << "sdf_cond = " << quoted(group.sdf_cond) << "\n";
     for (Edge edge : {Edge::rise, Edge::fall})
       for (Quantity quantity : liberty::edge_quantities(edge)) {
         auto table = group.tables.find(quantity);
         if (table == group.tables.end()) continue;
-        std::string name = characterise::grid_template(library, table->second.slews, table->second.loads, corner);
-        characterise::add_grid_table(timing, quantity, grid_table(table->second), corner, name);
+        out << "\n[timing." << liberty::group_name(quantity) << "]\n";
+        if (liberty::sigma_quantity(quantity)) out << "sigma_type = \"early_and_late\"\n";
+        out << "index_1 = " << number_list(table->second.slews, corner.time_unit) << "\n";
+        out << "index_2 = " << number_list(table->second.loads, corner.capacitance_unit) << "\n";
+        out << "values = [\n";
+        for (const auto& row : table->second.values) out << "  " << number_list(row, corner.time_unit) << ",\n";
+        out << "]\n";
       }
   }
-  library.groups.push_back(std::move(cell));
-  return library;
+  return out.str();
 }
 
 std::string write_variation(const std::string& folder, const kits::Corner& corner, const CellVariation& variation,
                             const std::string& command, const std::string& scope) {
   std::string path = (std::filesystem::path(folder) / variation_file_name(variation.cell)).string();
-  liberty::write_file(path, variation_library(corner, variation, command, scope));
+  spice::write_atomic(path, variation_text(corner, variation, command, scope));
   return path;
 }
 
-void check_table_grid(const Group& library, const Group& table) {
-  const Group* shape = library.child("lu_table_template", table.name());
-  if (!shape)
-    throw Error(at(table), table.type + " names lu_table_template " + table.name() + ", which is missing");
-  for (const char* name : {"index_1", "index_2"}) {
-    std::vector<double> own = index_values(table, name);
-    std::vector<double> given = index_values(*shape, name);
-    if (given.empty())
-      throw Error(at(*shape), "lu_table_template " + shape->name() + " has no " + name + ", a variation grid needs it");
-    if (!own.empty() && own != given)
-      throw Error(at(table), table.type + " " + name + " differs from the one of its lu_table_template " +
-                                 shape->name() + " at line " + std::to_string(shape->where.line));
+VariationFile read_variation(const std::string& path) {
+  toml::table document;
+  try {
+    document = toml::parse_file(path);
+  } catch (const toml::parse_error& error) {
+    throw Error(at(path, error.source()), std::string(error.description()));
   }
-}
+  Reader reader{path};
+  for (const auto& [key, value] : document) {
+    std::string_view word = key.str();
+    if (word != "comment" && word != "library" && word != "time_unit" && word != "capacitive_load_unit" &&
+        word != "cell" && word != "timing")
+      throw Error(at(path, key.source()), "unknown key '" + std::string(word) + "'");
+  }
 
-CellVariation cell_variation(const liberty::Library& library) {
-  const Group& tree = library.tree;
-  std::vector<const Group*> cells = tree.children("cell");
-  if (cells.size() != 1 || library.cells.size() != 1)
-    throw Error(Location{library.path, tree.where.line},
-                "a variation file holds one cell, this one holds " + std::to_string(cells.size()));
-  const Group& cell_group = *cells.front();
-  const liberty::Cell& cell = library.cells.front();
+  VariationFile file;
+  file.path = path;
+  file.comment = reader.text(reader.required(document, "comment", document), "comment");
+  const toml::node& library = reader.required(document, "library", document);
+  file.library = reader.text(library, "library");
+  file.library_line = at(path, library.source()).line;
+  double time_unit = reader.unit(reader.required(document, "time_unit", document), "time_unit", units::Dimension::time);
+  double capacitance_unit = reader.unit(reader.required(document, "capacitive_load_unit", document),
+                                        "capacitive_load_unit", units::Dimension::capacitance);
+  const toml::node& cell = reader.required(document, "cell", document);
+  file.cell.cell = reader.text(cell, "cell");
+  file.cell_line = at(path, cell.source()).line;
 
-  CellVariation result;
-  result.cell = cell.name;
-  std::vector<const Group*> pins = cell_group.children("pin");
-  if (pins.size() != cell.pins.size())
-    throw Error(at(cell_group), "a pin group of a variation file names one pin");
-  for (std::size_t p = 0; p < pins.size(); ++p) {
-    const Group& pin_group = *pins[p];
-    std::vector<const Group*> timings = pin_group.children("timing");
-    const liberty::Pin& pin = cell.pins[p];
-    for (std::size_t t = 0; t < timings.size(); ++t) {
-      const Group& timing = *timings[t];
-      VariationGroup group;
-      group.output = pin.name;
-      group.related_pin = timing.text("related_pin");
-      group.when = timing.text("when");
-      group.sdf_cond = timing.text("sdf_cond");
-      group.timing_sense = timing.text("timing_sense");
-      group.timing_type = timing.text("timing_type");
+  const toml::node& timings = reader.required(document, "timing", document);
+  const toml::array* groups = timings.as_array();
+  if (!groups || groups->empty()) reader.fail(timings, "a variation file needs [[timing]] groups");
+  for (const toml::node& node : *groups) {
+    const toml::table* timing = node.as_table();
+    if (!timing) reader.fail(node, "a [[timing]] entry must be a table");
+    VariationGroup group;
+    group.output = reader.text(reader.required(*timing, "pin", node), "pin");
+    group.related_pin = reader.text(reader.required(*timing, "related_pin", node), "related_pin");
+    group.timing_sense = reader.optional_text(*timing, "timing_sense");
+    group.timing_type = reader.optional_text(*timing, "timing_type");
+    group.when = reader.optional_text(*timing, "when");
+    group.sdf_cond = reader.optional_text(*timing, "sdf_cond");
 
-      for (const Group& table : timing.groups) {
-        std::optional<Quantity> quantity = liberty::find_quantity(table.type);
-        if (!quantity || !variation_quantity(*quantity))
-          throw Error(at(table), "a variation file holds only ocv_sigma and ocv_mean_shift tables, not " + table.type);
-        check_table_grid(tree, table);
-        const liberty::Table& read = pin.timing.at(t).tables.at(*quantity);
-        if (read.axes.size() != 2 || read.axes[0].variable != liberty::Variable::input_slew ||
-            read.axes[1].variable != liberty::Variable::load)
-          throw Error(at(table), table.type + " needs input slew then load as its variables");
-        VariationTable values;
-        values.slews = read.axes[0].points;
-        values.loads = read.axes[1].points;
-        for (std::size_t i = 0; i < values.slews.size(); ++i) {
-          auto row = read.values.begin() + i * values.loads.size();
-          values.values.emplace_back(row, row + values.loads.size());
-        }
-        group.tables.emplace(*quantity, std::move(values));
-      }
-      if (group.tables.empty()) throw Error(at(timing), "timing group of a variation file without a table");
-      result.groups.push_back(std::move(group));
+    std::map<Quantity, int> lines;
+    for (const auto& [key, value] : *timing) {
+      std::string word(key.str());
+      if (word == "pin" || word == "related_pin" || word == "timing_sense" || word == "timing_type" || word == "when" ||
+          word == "sdf_cond")
+        continue;
+      std::optional<Quantity> quantity = liberty::find_quantity(word);
+      if (!quantity) throw Error(at(path, key.source()), "unknown key '" + word + "'");
+      if (!variation_quantity(*quantity))
+        throw Error(at(path, key.source()), "a variation file holds only ocv_sigma and ocv_mean_shift tables, not " + word);
+      const toml::table* table = value.as_table();
+      if (!table) throw Error(at(path, key.source()), word + " must be a table");
+      group.tables.emplace(*quantity, reader.table(*table, *quantity, time_unit, capacitance_unit));
+      lines.emplace(*quantity, at(path, key.source()).line);
     }
+    try {
+      check_group(file.cell.cell, group);
+    } catch (const std::invalid_argument& error) {
+      reader.fail(node, error.what());
+    }
+    file.group_lines.push_back(at(path, node.source()).line);
+    file.table_lines.push_back(std::move(lines));
+    file.cell.groups.push_back(std::move(group));
   }
-  if (result.groups.empty()) throw Error(at(cell_group), "variation file without a timing group");
-  return result;
+  return file;
 }
 
-CellVariation read_variation(const std::string& path) { return cell_variation(liberty::read_library(path)); }
-
-void join_variation(Group& merged, const std::vector<liberty::Library>& variations) {
-  std::string header = characterise::header_text(merged);
+void join_variation(Group& merged, double time_unit, double capacitance_unit, const std::vector<VariationFile>& variations) {
+  kits::Corner units;
+  units.time_unit = time_unit;
+  units.capacitance_unit = capacitance_unit;
   std::map<std::string, std::string> joined;  // cell to the file that gave its tables
 
-  for (const liberty::Library& variation : variations) {
-    cell_variation(variation);
-    const Group& tree = variation.tree;
-    const Group& cell = *tree.children("cell").front();
-    if (characterise::header_text(tree) != header)
-      throw Error(Location{variation.path, tree.where.line}, "the header differs from the one of the NLDM files");
+  for (const VariationFile& variation : variations) {
+    const std::string& name = variation.cell.cell;
+    if (variation.library != merged.name())
+      throw Error(Location{variation.path, variation.library_line},
+                  "library " + variation.library + " is not the one of the NLDM files, " + merged.name());
+    Location cell_line{variation.path, variation.cell_line};
+    if (!merged.child("cell", name)) throw Error(cell_line, "cell " + name + " has no NLDM file among the merged files");
+    auto [first, added] = joined.emplace(name, variation.path);
+    if (!added) throw Error(cell_line, "second variation file of cell " + name + ", the first is " + first->second);
 
-    // cell
-    Group* target = merged.child("cell", cell.name());
-    if (!target) throw Error(at(cell), "cell " + cell.name() + " has no NLDM file among the merged files");
-    auto [first, added] = joined.emplace(cell.name(), variation.path);
-    if (!added) throw Error(at(cell), "second variation file of cell " + cell.name() + ", the first is " + first->second);
-
-    // templates, ahead of the cells
-    for (const Group* shape : tree.children("lu_table_template")) {
-      if (const Group* known = merged.child("lu_table_template", shape->name())) {
-        if (written(*known) != written(*shape))
-          throw Error(at(*shape), "lu_table_template " + shape->name() + " differs from the one at " + place(*known));
-        continue;
-      }
-      auto first_cell = std::find_if(merged.groups.begin(), merged.groups.end(),
-                                     [](const Group& group) { return group.type == "cell"; });
-      merged.groups.insert(first_cell, *shape);
-      target = merged.child("cell", cell.name());
-    }
-
-    // each timing group joins the one NLDM group of its arc
-    for (const Group* pin : cell.children("pin")) {
-      for (const Group* timing : pin->children("timing")) {
-        std::vector<Group*> matches;
-        for (Group& nldm_pin : target->groups) {
-          if (nldm_pin.type != "pin" ||
-              std::find(nldm_pin.names.begin(), nldm_pin.names.end(), pin->name()) == nldm_pin.names.end())
+    // each group joins the one NLDM group of its arc
+    for (std::size_t g = 0; g < variation.cell.groups.size(); ++g) {
+      const VariationGroup& group = variation.cell.groups[g];
+      auto matches = [&] {
+        std::vector<Group*> found;
+        for (Group& pin : merged.child("cell", name)->groups) {
+          if (pin.type != "pin" || std::find(pin.names.begin(), pin.names.end(), group.output) == pin.names.end())
             continue;
-          for (Group& nldm : nldm_pin.groups)
-            if (nldm.type == "timing" && same_arc(nldm, *timing)) matches.push_back(&nldm);
+          for (Group& nldm : pin.groups)
+            if (nldm.type == "timing" && same_arc(nldm, group)) found.push_back(&nldm);
         }
-        std::string arc = cell.name() + " " + pin->name() + " related_pin \"" + timing->text("related_pin") +
-                          "\", when \"" + timing->text("when") + "\", timing_sense " + timing->text("timing_sense") +
-                          ", timing_type " + timing_type_of(*timing);
-        if (matches.empty()) throw Error(at(*timing), "no NLDM timing group of " + arc);
-        if (matches.size() > 1)
-          throw Error(at(*timing), "two NLDM timing groups of " + arc + ", at " + place(*matches[0]) + " and " +
-                                       place(*matches[1]));
-        Group& nldm = *matches.front();
-        for (const Group& table : timing->groups) {
-          if (!nldm.children(table.type).empty())
-            throw Error(at(table), "the NLDM timing group at " + place(nldm) + " already holds " + table.type);
-          nldm.groups.push_back(table);
+        return found;
+      };
+      std::vector<Group*> found = matches();
+      Location group_line{variation.path, variation.group_lines.at(g)};
+      std::string arc = name + " " + group.output + " related_pin \"" + group.related_pin + "\", when \"" + group.when +
+                        "\", timing_sense " + group.timing_sense + ", timing_type " + type_or_combinational(group.timing_type);
+      if (found.empty()) throw Error(group_line, "no NLDM timing group of " + arc);
+      if (found.size() > 1)
+        throw Error(group_line, "two NLDM timing groups of " + arc + ", at " + place(*found[0]) + " and " + place(*found[1]));
+      std::string nldm_place = place(*found.front());
+
+      // a new template goes ahead of the cells and moves them, so the group is found again
+      for (Edge edge : {Edge::rise, Edge::fall})
+        for (Quantity quantity : liberty::edge_quantities(edge)) {
+          auto table = group.tables.find(quantity);
+          if (table == group.tables.end()) continue;
+          std::string template_name =
+              characterise::grid_template(merged, table->second.slews, table->second.loads, units);
+          Group* nldm = matches().front();
+          std::string table_name = liberty::group_name(quantity);
+          if (!nldm->children(table_name).empty())
+            throw Error(Location{variation.path, variation.table_lines.at(g).at(quantity)},
+                        "the NLDM timing group at " + nldm_place + " already holds " + table_name);
+          characterise::add_grid_table(*nldm, quantity, grid_table(table->second), units, template_name);
         }
-      }
     }
   }
 }

@@ -36,33 +36,44 @@ struct CellVariation {
 // the ocv_sigma and ocv_mean_shift quantities, the only ones a variation file holds
 bool variation_quantity(liberty::Quantity quantity);
 
-// <cell>.variation.lib, beside the cell's <cell>.lib
+// <cell>.variation.toml, beside the cell's <cell>.lib
 std::string variation_file_name(const std::string& cell);
 bool is_variation_file(const std::string& path);
 
-// the cell's variation file: the NLDM file's header, a template per grid and the cell's output pins
-// with their timing groups and ocv tables, in library units. Its comment names the command and then
-// gives scope, what the tables carry (scope_sentence of kits/mismatch_scope.h). A table off its
-// grid's shape, a negative or non-finite sigma, a mean shift without the delay sigma of its edge, or an
+// the cell's variation file, in TOML and not in Liberty, so that no Liberty reader takes it for a
+// library: the corner's library name and units, the cell, and per timing group its match keys and
+// ocv tables in library units, with Liberty's names. The comment names the command and then gives
+// scope, what the tables carry (scope_sentence of kits/mismatch_scope.h). A table off its grid's
+// shape, a negative or non-finite sigma, a mean shift without the delay sigma of its edge, or an
 // empty scope is refused.
-liberty::Group variation_library(const kits::Corner& corner, const CellVariation& variation,
-                                 const std::string& command, const std::string& scope);
+std::string variation_text(const kits::Corner& corner, const CellVariation& variation, const std::string& command,
+                           const std::string& scope);
 
-// writes folder/<cell>.variation.lib and returns its path
+// writes folder/<cell>.variation.toml and returns its path
 std::string write_variation(const std::string& folder, const kits::Corner& corner, const CellVariation& variation,
                             const std::string& command, const std::string& scope);
 
-// the one cell of a variation file read by liberty::read_library, in seconds and farads; errors name
-// the file and line
-CellVariation cell_variation(const liberty::Library& library);
-CellVariation read_variation(const std::string& path);
+// a variation file as read, in seconds and farads, with the line of each part for the merge's errors
+struct VariationFile {
+  std::string path;
+  std::string comment;
+  std::string library;
+  CellVariation cell;
+  int library_line = 0;
+  int cell_line = 0;
+  std::vector<int> group_lines;
+  std::vector<std::map<liberty::Quantity, int>> table_lines;
+};
 
-// a table whose own index differs from its template's fails at the table's line
-void check_table_grid(const liberty::Group& library, const liberty::Group& table);
+// errors name the file and line
+VariationFile read_variation(const std::string& path);
 
-// appends the tables of each variation file to the timing groups of a merged NLDM library and its
-// templates to the merged header. A cell without an NLDM file in the merge, a group with no match or
-// two, a second file for one cell or a header unlike the merged one fails at the variation file's line.
-void join_variation(liberty::Group& merged, const std::vector<liberty::Library>& variations);
+// appends the tables of each variation file to the timing groups of a merged NLDM library, on
+// templates of their grids ahead of the cells, in the library's units (seconds and farads per unit).
+// A library name unlike the merged one, a cell without an NLDM file in the merge, a group with no
+// match or two, a table the NLDM group already holds or a second file for one cell fails at the
+// variation file's line.
+void join_variation(liberty::Group& merged, double time_unit, double capacitance_unit,
+                    const std::vector<VariationFile>& variations);
 
 }  // namespace idelcalc::variation

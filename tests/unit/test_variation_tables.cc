@@ -28,6 +28,8 @@ const std::string scope = "The ocv tables carry made-up variation only.";
 
 fs::path scratch(const std::string& name) { return testfiles::folder("idelcalc_variation_", name); }
 
+bool has(const std::string& text, const std::string& part) { return text.find(part) != std::string::npos; }
+
 void write(const fs::path& path, const std::string& text) { std::ofstream(path, std::ios::binary) << text; }
 
 int run(const std::string& line) {
@@ -176,37 +178,52 @@ int nth_line_of(const std::string& text, const std::string& fragment, int n) {
   return 1 + static_cast<int>(std::count(text.begin(), text.begin() + at, '\n'));
 }
 
-std::vector<liberty::Library> read_all(const std::vector<fs::path>& paths) {
-  std::vector<liberty::Library> libraries;
-  for (const fs::path& path : paths) libraries.push_back(liberty::read_library(path.string()));
-  return libraries;
-}
-
 // the NLDM files merged with the variation files, as the merge command does
 liberty::Group merged(const std::vector<fs::path>& nldm, const std::vector<fs::path>& variation) {
-  liberty::Group library = characterise::merge_libraries(read_all(nldm), "idelcalc merge");
-  join_variation(library, read_all(variation));
+  std::vector<liberty::Library> libraries;
+  for (const fs::path& path : nldm) libraries.push_back(liberty::read_library(path.string()));
+  std::vector<VariationFile> files;
+  for (const fs::path& path : variation) files.push_back(read_variation(path.string()));
+  liberty::Group library = characterise::merge_libraries(libraries, "idelcalc merge");
+  join_variation(library, libraries.front().time_unit, libraries.front().capacitance_unit, files);
   return library;
+}
+
+// a copy of the gate's variation file with one change, and the line of a fragment of the copy
+struct Spoiled {
+  fs::path path;
+  std::string text;
+  int line(const std::string& fragment) const { return testfiles::line_of(text, fragment); }
+};
+
+Spoiled spoiled(const GateFiles& files, const std::string& name, const std::string& from, const std::string& to) {
+  Spoiled copy{files.variation.parent_path() / (name + ".variation.toml"),
+               testfiles::replaced(testfiles::read(files.variation), from, to)};
+  write(copy.path, copy.text);
+  return copy;
 }
 
 }  // namespace
 
 TEST(VariationFile, NameBesideTheCellFile) {
-  EXPECT_EQ(variation_file_name("sky130_fd_sc_hd__inv_1"), "sky130_fd_sc_hd__inv_1.variation.lib");
-  EXPECT_TRUE(is_variation_file("lib/sky130/tt_025C_1v80/sky130_fd_sc_hd__inv_1.variation.lib"));
+  EXPECT_EQ(variation_file_name("sky130_fd_sc_hd__inv_1"), "sky130_fd_sc_hd__inv_1.variation.toml");
+  EXPECT_TRUE(is_variation_file("lib/sky130/tt_025C_1v80/sky130_fd_sc_hd__inv_1.variation.toml"));
   EXPECT_FALSE(is_variation_file("lib/sky130/tt_025C_1v80/sky130_fd_sc_hd__inv_1.lib"));
-  EXPECT_FALSE(is_variation_file("lib/variation.lib/inv_1.lib"));
-  EXPECT_FALSE(is_variation_file(".variation.lib"));
+  EXPECT_FALSE(is_variation_file("lib/sky130/tt_025C_1v80/sky130_fd_sc_hd__inv_1.variation.lib"));
+  EXPECT_FALSE(is_variation_file("lib/variation.toml/inv_1.lib"));
+  EXPECT_FALSE(is_variation_file(".variation.toml"));
 }
 
 // every table, index value and group attribute of a written file reads back
 TEST(VariationFile, WriterThenReaderRoundTrip) {
   fs::path folder = scratch("round_trip");
   GateFiles files = gate_files(folder);
-  EXPECT_EQ(files.variation, folder / "nokit_gate.variation.lib");
+  EXPECT_EQ(files.variation, folder / "nokit_gate.variation.toml");
   ASSERT_EQ(files.cell.groups.size(), 3u);
 
-  CellVariation read = read_variation(files.variation.string());
+  VariationFile file = read_variation(files.variation.string());
+  const CellVariation& read = file.cell;
+  EXPECT_EQ(file.library, "nokit_typical");
   EXPECT_EQ(read.cell, "nokit_gate");
   ASSERT_EQ(read.groups.size(), files.cell.groups.size());
   for (std::size_t g = 0; g < read.groups.size(); ++g) {
@@ -225,34 +242,34 @@ TEST(VariationFile, WriterThenReaderRoundTrip) {
   EXPECT_EQ(read.groups[0].when, "!B");
   EXPECT_EQ(read.groups[1].when, "B");
   EXPECT_EQ(read.groups[2].when, "");
-  EXPECT_EQ(read.groups[0].sdf_cond, files.cell.groups[0].sdf_cond);
   EXPECT_FALSE(read.groups[0].sdf_cond.empty());
 
-  // the NLDM file's header, index_1 the slew and index_2 the load in ns and pF, sigma_type on the sigmas
-  liberty::Group tree = liberty::read_file(files.variation.string());
-  EXPECT_EQ(characterise::header_text(tree), characterise::header_text(liberty::read_file(files.nldm.string())));
-  const liberty::Group* timing = tree.child("cell", "nokit_gate")->child("pin", "Y")->children("timing").front();
-  const liberty::Group* sigma = timing->children("ocv_sigma_cell_rise").front();
-  EXPECT_EQ(sigma->text("sigma_type"), "early_and_late");
-  EXPECT_EQ(sigma->attribute("index_1")->values.at(0).text, "0.01, 0.08, 0.5");
-  EXPECT_EQ(sigma->attribute("index_2")->values.at(0).text, "0.0005, 0.012, 0.04");
-  EXPECT_EQ(sigma->attribute("values")->values.at(0).text, "0.01, 0.01011, 0.01022");
-  EXPECT_EQ(timing->children("ocv_sigma_fall_transition").front()->text("sigma_type"), "early_and_late");
-  EXPECT_EQ(timing->children("ocv_mean_shift_cell_rise").front()->attribute("sigma_type"), nullptr);
-  EXPECT_EQ(tree.child("lu_table_template", sigma->name())->attribute("index_1")->values.at(0).text, "0.01, 0.08, 0.5");
-  EXPECT_EQ(timing->children("cell_rise").size(), 0u);
+  // the corner's library name and units, index_1 the slew and index_2 the load in ns and pF, sigma_type
+  // on the sigmas, and no NLDM table
+  std::string text = testfiles::read(files.variation);
+  EXPECT_TRUE(has(text, "\nlibrary = \"nokit_typical\"\ntime_unit = \"1ns\"\ncapacitive_load_unit = \"1pf\"\n")) << text;
+  std::string rise = text.substr(text.find("[timing.ocv_sigma_cell_rise]"));
+  EXPECT_EQ(rise.substr(0, rise.find("]\n\n") + 2),
+            "[timing.ocv_sigma_cell_rise]\nsigma_type = \"early_and_late\"\nindex_1 = [0.01, 0.08, 0.5]\n"
+            "index_2 = [0.0005, 0.012, 0.04]\nvalues = [\n  [0.01, 0.01011, 0.01022],\n  [0.0107, 0.010823, "
+            "0.010946],\n  [0.0114, 0.011536, 0.011672],\n]\n");
+  std::size_t shift = text.find("[timing.ocv_mean_shift_cell_rise]");
+  std::string shift_table = text.substr(shift, text.find("[timing.", shift + 1) - shift);
+  EXPECT_FALSE(has(shift_table, "sigma_type")) << shift_table;
+  EXPECT_FALSE(has(text, "[timing.cell_rise]"));
+  EXPECT_FALSE(has(text, "library ("));
 }
 
 // the writer refuses what the calculator or the merge could not read
 TEST(VariationFile, WriterRefusesBadTables) {
   CellVariation good{"nokit_gate", {VariationGroup{"Y", "A", "", "", "negative_unate", "combinational", edge_tables(1e-12)}}};
-  EXPECT_NO_THROW(variation_library(nokit_corner(), good, command, scope));
+  EXPECT_NO_THROW(variation_text(nokit_corner(), good, command, scope));
 
   auto refused = [&](const std::function<void(CellVariation&)>& spoil, const std::string& words) {
     CellVariation bad = good;
     spoil(bad);
     try {
-      variation_library(nokit_corner(), bad, command, scope);
+      variation_text(nokit_corner(), bad, command, scope);
       ADD_FAILURE() << "written: " << words;
     } catch (const std::invalid_argument& error) {
       EXPECT_NE(std::string(error.what()).find(words), std::string::npos) << error.what();
@@ -260,7 +277,7 @@ TEST(VariationFile, WriterRefusesBadTables) {
   };
   CellVariation unshifted = good;
   unshifted.groups[0].tables.erase(Quantity::ocv_mean_shift_cell_fall);
-  EXPECT_NO_THROW(variation_library(nokit_corner(), unshifted, command, scope)) << "a sigma without its mean shift is written";
+  EXPECT_NO_THROW(variation_text(nokit_corner(), unshifted, command, scope)) << "a sigma without its mean shift is written";
   refused([](CellVariation& v) { v.groups[0].tables.erase(Quantity::ocv_sigma_cell_rise); },
           "ocv_mean_shift_cell_rise without ocv_sigma_cell_rise");
   refused([](CellVariation& v) { v.groups[0].tables.at(Quantity::ocv_sigma_cell_rise).values[2][1] = -1e-15; },
@@ -282,22 +299,20 @@ TEST(VariationFile, WriterRefusesBadTables) {
   // a mean shift may be negative
   CellVariation negative = good;
   negative.groups[0].tables.at(Quantity::ocv_mean_shift_cell_rise).values[0][0] = -2e-12;
-  EXPECT_NO_THROW(variation_library(nokit_corner(), negative, command, scope));
+  EXPECT_NO_THROW(variation_text(nokit_corner(), negative, command, scope));
 }
 
 // the comment names the command and then says what the tables carry
 TEST(VariationFile, CommentNamesTheCommandAndTheScope) {
   fs::path folder = scratch("comment");
   GateFiles files = gate_files(folder);
-  liberty::Group tree = liberty::read_file(files.variation.string());
-  EXPECT_EQ(tree.attributes.front().name, "comment");
-  EXPECT_EQ(tree.text("comment"), "Generated by " + command + ". " + scope);
-  EXPECT_EQ(tree.attributes_named("comment").size(), 1u);
+  EXPECT_EQ(testfiles::read(files.variation).rfind("comment = \"Generated by " + command + ". " + scope + "\"\n", 0), 0u);
+  EXPECT_EQ(read_variation(files.variation.string()).comment, "Generated by " + command + ". " + scope);
 
   CellVariation good{"nokit_gate", {VariationGroup{"Y", "A", "", "", "negative_unate", "combinational", edge_tables(1e-12)}}};
   for (const std::string bad : {"", "a \"quoted\" scope", "two\nlines"}) {
     try {
-      variation_library(nokit_corner(), good, command, bad);
+      variation_text(nokit_corner(), good, command, bad);
       ADD_FAILURE() << "written with the scope '" << bad << "'";
     } catch (const std::invalid_argument& error) {
       EXPECT_NE(std::string(error.what()).find("says what its tables carry"), std::string::npos) << error.what();
@@ -305,42 +320,76 @@ TEST(VariationFile, CommentNamesTheCommandAndTheScope) {
   }
 }
 
-TEST(VariationFile, ReaderRefusesTablesOutsideTheVariationQuantities) {
+// each fault of a file fails at its line
+TEST(VariationFile, ReaderRefusesAtTheLine) {
   fs::path folder = scratch("reader_refuses");
   GateFiles files = gate_files(folder);
+  ASSERT_NO_THROW(read_variation(files.variation.string()));
+
+  Spoiled nldm = spoiled(files, "nldm_table", "[timing.ocv_mean_shift_cell_fall]", "[timing.cell_fall]");
+  expect_error_at([&] { read_variation(nldm.path.string()); }, nldm.path.string(), nldm.line("[timing.cell_fall]"),
+                  "only ocv_sigma and ocv_mean_shift tables, not cell_fall");
+
+  Spoiled unknown = spoiled(files, "unknown", "sdf_cond = ", "sdf_condition = ");
+  expect_error_at([&] { read_variation(unknown.path.string()); }, unknown.path.string(), unknown.line("sdf_condition"),
+                  "unknown key 'sdf_condition'");
+
+  Spoiled garbled = spoiled(files, "garbled", "index_2 = [0.0005, 0.012, 0.04]", "index_2 = [0.0005, 0.012, 0.04");
+  expect_error_at([&] { read_variation(garbled.path.string()); }, garbled.path.string(),
+                  garbled.line("index_2 = [0.0005, 0.012, 0.04\n") + 1, "");
+
+  Spoiled word = spoiled(files, "word", "  [0.01, 0.01011, 0.01022],", "  [0.01, \"0.01011\", 0.01022],");
+  expect_error_at([&] { read_variation(word.path.string()); }, word.path.string(), word.line("\"0.01011\""),
+                  "ocv_sigma_cell_rise values holds a value that is not a number");
+
+  Spoiled short_row = spoiled(files, "short_row", "  [0.01, 0.01011, 0.01022],", "  [0.01, 0.01011],");
+  expect_error_at([&] { read_variation(short_row.path.string()); }, short_row.path.string(),
+                  short_row.line("[[timing]]"), "a row of 2 values for 3 loads");
+
+  Spoiled negative = spoiled(files, "negative", "  [0.01, 0.01011, 0.01022],", "  [0.01, -0.01011, 0.01022],");
+  expect_error_at([&] { read_variation(negative.path.string()); }, negative.path.string(),
+                  negative.line("[[timing]]"), "a sigma is negative");
+
+  Spoiled unit = spoiled(files, "unit", "time_unit = \"1ns\"", "time_unit = \"1nF\"");
+  expect_error_at([&] { read_variation(unit.path.string()); }, unit.path.string(), unit.line("time_unit"), "time_unit: ");
+
+  Spoiled nameless = spoiled(files, "nameless", "cell = \"nokit_gate\"\n", "");
+  expect_error_at([&] { read_variation(nameless.path.string()); }, nameless.path.string(), 1, "missing 'cell'");
+
+  // a mean shift without the delay sigma of its edge
   std::string text = testfiles::read(files.variation);
+  std::size_t from = text.find("[timing.ocv_sigma_cell_rise]");
+  std::size_t to = text.find("[timing.", from + 1);
+  Spoiled lone{folder / "lone_shift.variation.toml", text.substr(0, from) + text.substr(to)};
+  write(lone.path, lone.text);
+  expect_error_at([&] { read_variation(lone.path.string()); }, lone.path.string(), lone.line("[[timing]]"),
+                  "ocv_mean_shift_cell_rise without ocv_sigma_cell_rise");
 
-  // an NLDM table in a variation file
-  fs::path nldm_table = folder / "nldm_table.variation.lib";
-  std::string spoiled = testfiles::replaced(text, "ocv_mean_shift_cell_fall (", "cell_fall (");
-  write(nldm_table, spoiled);
-  expect_error_at([&] { read_variation(nldm_table.string()); }, nldm_table.string(),
-                  testfiles::line_of(spoiled, "        cell_fall ("), "only ocv_sigma and ocv_mean_shift tables, not cell_fall");
-
-  // a table whose own index differs from its template's
-  fs::path off_grid = folder / "off_grid.variation.lib";
-  std::string moved = testfiles::replaced(text, "early_and_late;\n          index_1 (\"0.01, 0.08, 0.5\")",
-                                          "early_and_late;\n          index_1 (\"0.01, 0.09, 0.5\")");
-  write(off_grid, moved);
-  expect_error_at([&] { read_variation(off_grid.string()); }, off_grid.string(),
-                  testfiles::line_of(moved, "ocv_sigma_cell_rise ("), "index_1 differs from the one of its lu_table_template");
+  fs::path missing = folder / "missing.variation.toml";
+  EXPECT_TRUE(has(testfiles::error_of([&] { read_variation(missing.string()); }), missing.string()));
 }
 
-// the sigma groups carry early_and_late or nothing; early or late alone fails at its line
+// the sigma tables carry early_and_late; early or late alone, or a sigma_type on a mean shift, fails at its line
 TEST(VariationFile, SigmaTypeOtherThanEarlyAndLateFails) {
   fs::path folder = scratch("sigma_type");
   GateFiles files = gate_files(folder);
-  std::string text = testfiles::read(files.variation);
-  EXPECT_NO_THROW(liberty::read_library(files.variation.string()));
-
-  for (const std::string type : {"early", "late", "\"early\"", "early_or_late"}) {
+  for (const std::string type : {"early", "late", "early_or_late"}) {
     SCOPED_TRACE(type);
-    fs::path path = folder / "wrong_sigma_type.variation.lib";
-    std::string spoiled = testfiles::replaced(text, "sigma_type : early_and_late;", "sigma_type : " + type + ";");
-    write(path, spoiled);
-    expect_error_at([&] { liberty::read_library(path.string()); }, path.string(),
-                    testfiles::line_of(spoiled, "sigma_type : " + type), "only early_and_late is read");
+    Spoiled copy = spoiled(files, "sigma_type", "sigma_type = \"early_and_late\"", "sigma_type = \"" + type + "\"");
+    expect_error_at([&] { read_variation(copy.path.string()); }, copy.path.string(), copy.line("\"" + type + "\""),
+                    "only early_and_late is read");
   }
+  Spoiled shift = spoiled(files, "shift_type", "[timing.ocv_mean_shift_cell_rise]\n",
+                          "[timing.ocv_mean_shift_cell_rise]\nsigma_type = \"early_and_late\"\n");
+  expect_error_at([&] { read_variation(shift.path.string()); }, shift.path.string(),
+                  shift.line("[timing.ocv_mean_shift_cell_rise]") + 1, "ocv_mean_shift_cell_rise carries no sigma_type");
+}
+
+// a file that a Liberty reader is given fails there: it holds no library group
+TEST(VariationFile, IsNoLibertyFile) {
+  fs::path folder = scratch("no_liberty");
+  GateFiles files = gate_files(folder);
+  EXPECT_THROW(liberty::read_library(files.variation.string()), std::exception);
 }
 
 // each table joins the NLDM group of its own arc: the two conditional groups and the default
@@ -372,32 +421,59 @@ TEST(VariationMerge, TablesJoinTheirOwnGroups) {
     EXPECT_NE(timing.delay(Edge::rise), nullptr);
   }
 
-  // the variation grid's template stands ahead of the cell beside the NLDM one
+  // the variation grid's template stands ahead of the cell beside the NLDM one, and the table's text is
+  // the file's
   liberty::Group tree = liberty::read_file(out.string());
   std::vector<const liberty::Group*> templates = tree.children("lu_table_template");
   EXPECT_EQ(templates.size(), 2u);
   std::size_t first_cell = 0;
   while (tree.groups[first_cell].type != "cell") ++first_cell;
   for (std::size_t k = first_cell; k < tree.groups.size(); ++k) EXPECT_EQ(tree.groups[k].type, "cell");
+  const liberty::Group* timing = tree.child("cell", "nokit_gate")->child("pin", "Y")->children("timing").front();
+  const liberty::Group* sigma = timing->children("ocv_sigma_cell_rise").front();
+  EXPECT_EQ(sigma->text("sigma_type"), "early_and_late");
+  EXPECT_EQ(sigma->attribute("index_1")->values.at(0).text, "0.01, 0.08, 0.5");
+  EXPECT_EQ(sigma->attribute("index_2")->values.at(0).text, "0.0005, 0.012, 0.04");
+  EXPECT_EQ(sigma->attribute("values")->values.at(0).text, "0.01, 0.01011, 0.01022");
+  EXPECT_EQ(tree.child("lu_table_template", sigma->name())->attribute("index_1")->values.at(0).text, "0.01, 0.08, 0.5");
+  EXPECT_EQ(timing->children("ocv_mean_shift_cell_rise").front()->attribute("sigma_type"), nullptr);
+}
+
+// a file in ps and fF joins the library's ns and pF tables with the same values: 10 ps is 0.01 ns
+TEST(VariationMerge, FileUnitsAreTheFilesOwn) {
+  fs::path folder = scratch("merge_units");
+  GateFiles files = gate_files(folder);
+  std::string text = testfiles::read(files.variation);
+  for (const auto& [from, to] : std::vector<std::pair<std::string, std::string>>{
+           {"time_unit = \"1ns\"", "time_unit = \"1ps\""},
+           {"capacitive_load_unit = \"1pf\"", "capacitive_load_unit = \"1ff\""},
+           {"index_1 = [0.01, 0.08, 0.5]", "index_1 = [10, 80, 500]"},
+           {"index_2 = [0.0005, 0.012, 0.04]", "index_2 = [0.5, 12, 40]"},
+           {"  [0.01, 0.01011, 0.01022],", "  [10, 10.11, 10.22],"}})
+    text = testfiles::replaced(text, from, to);
+  fs::path picoseconds = folder / "ps.variation.toml";
+  write(picoseconds, text);
+  liberty::Group library = merged({files.nldm}, {picoseconds});
+  const liberty::Group* timing = library.child("cell", "nokit_gate")->child("pin", "Y")->children("timing").front();
+  const liberty::Group* sigma = timing->children("ocv_sigma_cell_rise").front();
+  EXPECT_EQ(sigma->attribute("index_1")->values.at(0).text, "0.01, 0.08, 0.5");
+  EXPECT_EQ(sigma->attribute("index_2")->values.at(0).text, "0.0005, 0.012, 0.04");
+  EXPECT_EQ(sigma->attribute("values")->values.at(0).text, "0.01, 0.01011, 0.01022");
 }
 
 TEST(VariationMerge, GroupWithoutMatchFails) {
   fs::path folder = scratch("merge_unmatched");
   GateFiles files = gate_files(folder);
-  std::string text = testfiles::read(files.variation);
-
   for (const auto& [from, to] : std::vector<std::pair<std::string, std::string>>{
-           {"when : \"!B\";", "when : \"!B&B\";"},
-           {"related_pin : \"A\";", "related_pin : \"B\";"},
-           {"timing_sense : negative_unate;", "timing_sense : positive_unate;"},
-           {"timing_type : combinational;", "timing_type : rising_edge;"},
-           {"pin (\"Y\")", "pin (\"Z\")"}}) {
+           {"when = \"!B\"", "when = \"!B&B\""},
+           {"related_pin = \"A\"", "related_pin = \"B\""},
+           {"timing_sense = \"negative_unate\"", "timing_sense = \"positive_unate\""},
+           {"timing_type = \"combinational\"", "timing_type = \"rising_edge\""},
+           {"pin = \"Y\"", "pin = \"Z\""}}) {
     SCOPED_TRACE(to);
-    fs::path path = folder / "unmatched.variation.lib";
-    std::string spoiled = testfiles::replaced(text, from, to);
-    write(path, spoiled);
-    int line = testfiles::line_of(spoiled, "timing ()");
-    expect_error_at([&] { merged({files.nldm}, {path}); }, path.string(), line, "no NLDM timing group of nokit_gate");
+    Spoiled copy = spoiled(files, "unmatched", from, to);
+    expect_error_at([&] { merged({files.nldm}, {copy.path}); }, copy.path.string(), copy.line("[[timing]]"),
+                    "no NLDM timing group of nokit_gate");
   }
 }
 
@@ -410,7 +486,7 @@ TEST(VariationMerge, GroupWithTwoMatchesFails) {
   write(files.nldm, doubled);
   std::string text = testfiles::read(files.variation);
   expect_error_at([&] { merged({files.nldm}, {files.variation}); }, files.variation.string(),
-                  testfiles::line_of(text, "timing ()"),
+                  testfiles::line_of(text, "[[timing]]"),
                   "two NLDM timing groups of nokit_gate Y related_pin \"A\", when \"!B\"");
 }
 
@@ -426,7 +502,7 @@ TEST(VariationMerge, VariationWithoutItsNldmFileFails) {
 
   std::string text = testfiles::read(files.variation);
   expect_error_at([&] { merged({other_nldm}, {files.variation}); }, files.variation.string(),
-                  testfiles::line_of(text, "cell (\"nokit_gate\")"), "cell nokit_gate has no NLDM file among the merged");
+                  testfiles::line_of(text, "cell = \"nokit_gate\""), "cell nokit_gate has no NLDM file among the merged");
 
   // the command, with no NLDM file at all
   fs::path out = folder / "merged.lib";
@@ -444,46 +520,31 @@ TEST(VariationMerge, SecondVariationFileOfACellFails) {
   GateFiles files = gate_files(folder);
   fs::path copy = folder / "copy";
   fs::create_directories(copy);
-  fs::path second = copy / "nokit_gate.variation.lib";
+  fs::path second = copy / "nokit_gate.variation.toml";
   fs::copy_file(files.variation, second);
   std::string text = testfiles::read(second);
   expect_error_at([&] { merged({files.nldm}, {files.variation, second}); }, second.string(),
-                  testfiles::line_of(text, "cell (\"nokit_gate\")"),
+                  testfiles::line_of(text, "cell = \"nokit_gate\""),
                   "second variation file of cell nokit_gate, the first is " + files.variation.string());
 }
 
-// a variation table that the NLDM group already holds, a template of another grid under the same name
-// and a header of another corner fail at the variation file's line
+// a variation table that the NLDM group already holds and a library of another corner fail at the
+// variation file's line
 TEST(VariationMerge, ClashesWithTheNldmFilesFail) {
   fs::path folder = scratch("merge_clash");
   GateFiles files = gate_files(folder);
   std::string text = testfiles::read(files.variation);
 
   // the first group twice over: the second copy's first table is already there
-  fs::path twice = folder / "twice.variation.lib";
-  std::size_t first = text.find("      timing ()");
-  std::size_t second = text.find("      timing ()", first + 1);
+  fs::path twice = folder / "twice.variation.toml";
+  std::size_t first = text.find("[[timing]]");
+  std::size_t second = text.find("[[timing]]", first + 1);
   std::string repeated = text.substr(0, second) + text.substr(first, second - first) + text.substr(second);
   write(twice, repeated);
   expect_error_at([&] { merged({files.nldm}, {twice}); }, twice.string(),
-                  nth_line_of(repeated, "ocv_sigma_cell_rise (", 2), "already holds ocv_sigma_cell_rise");
+                  nth_line_of(repeated, "[timing.ocv_sigma_cell_rise]", 2), "already holds ocv_sigma_cell_rise");
 
-  // a template whose name is taken by another grid in the NLDM files
-  std::string name = text.substr(text.find("lu_table_template (\"") + 20);
-  name = name.substr(0, name.find('"'));
-  std::string nldm = testfiles::read(files.nldm);
-  std::string nldm_template = nldm.substr(nldm.find("lu_table_template (\"") + 20);
-  nldm_template = nldm_template.substr(0, nldm_template.find('"'));
-  fs::path renamed = folder / "renamed.variation.lib";
-  std::string taken = text;
-  while (taken.find(name) != std::string::npos) taken.replace(taken.find(name), name.size(), nldm_template);
-  write(renamed, taken);
-  expect_error_at([&] { merged({files.nldm}, {renamed}); }, renamed.string(),
-                  testfiles::line_of(taken, "lu_table_template"), "lu_table_template " + nldm_template + " differs");
-
-  // another header
-  fs::path header = folder / "header.variation.lib";
-  std::string other = testfiles::replaced(text, "time_unit : \"1ns\";", "time_unit : \"1ps\";");
-  write(header, other);
-  expect_error_at([&] { merged({files.nldm}, {header}); }, header.string(), 1, "header differs");
+  Spoiled other = spoiled(files, "other_corner", "library = \"nokit_typical\"", "library = \"nokit_slow\"");
+  expect_error_at([&] { merged({files.nldm}, {other.path}); }, other.path.string(), other.line("library = "),
+                  "library nokit_slow is not the one of the NLDM files, nokit_typical");
 }

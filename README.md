@@ -28,11 +28,13 @@ kit's `delvto` with a gate source (`doc/release2.rst`). It fails when a `delvto`
 more than 2 % on a device that `signoff/pending` does not list; the sky130 pfet_hvt stands there,
 7.4 % short.
 `make sensitivity` runs every arc of both kits with each transistor's threshold at plus and minus its
-sigma, writes each cell's variation tables (`lib/<kit>/<corner>/<cell>.variation.lib`, the independent
+sigma, writes each cell's variation tables (`lib/<kit>/<corner>/<cell>.variation.toml`, the independent
 sigma of delay and slew; no mean shift tables, see `signoff/pending`) and the reports `reports/release2_sky130.md` and
 `reports/release2_sg13g2.md`, and merges the libraries (Threshold sensitivity checks, section
 Sensitivity). `make sensitivity-ci` runs the same decks at the five named points of a fixed arc list
-and reads every sigma back from the merged libraries. `make pocv-check` compares OpenSTA's POCV
+and reads every sigma back from the merged libraries. The variation files are TOML and not Liberty:
+`make merge` writes their tables into the timing groups of the merged libraries, which are the ones
+that OpenSTA and Yosys read (section Variation files). `make pocv-check` compares OpenSTA's POCV
 sigma with the calculator's on one chain per kit (section OpenSTA POCV check).
 
 `make mapping` maps a 4-bit adder and a 4-to-1 mux (`synth/`) onto each merged library with Yosys
@@ -76,7 +78,7 @@ in the round.
 $ build/cmake/idelcalc characterise --kit kits/sky130.toml --corner tt_025C_1v80 --cell sky130_fd_sc_hd__inv_1 --out build/example -j 2
 sky130_fd_sc_hd__inv_1: 1 arcs, 21 index values added, written to build/example/sky130_fd_sc_hd__inv_1.lib
 
-$ build/cmake/idelcalc merge --out build/lib/sky130/tt_025C_1v80/sky130_fd_sc_hd.lib lib/sky130/tt_025C_1v80/*.lib
+$ build/cmake/idelcalc merge --out build/lib/sky130/tt_025C_1v80/sky130_fd_sc_hd.lib lib/sky130/tt_025C_1v80/*.lib lib/sky130/tt_025C_1v80/*.variation.toml
 merged 8 cells into build/lib/sky130/tt_025C_1v80/sky130_fd_sc_hd.lib, with the variation tables of 7
 
 $ build/cmake/idelcalc delay build/lib/sky130/tt_025C_1v80/sky130_fd_sc_hd.lib tests/cases/chains/sky130_gates.chain
@@ -143,7 +145,7 @@ with apt-get. Every named package is served by Debian 13.
 | `extract/` | Magic extraction of sky130 cells |
 | `sta/` | OpenSTA Tcl |
 | `synth/` | mapping designs, Yosys script and mapping check |
-| `lib/` | committed Liberty, one NLDM file and one variation file per cell, kit and corner |
+| `lib/` | committed cell files per kit and corner: the NLDM Liberty file and the TOML variation file of each cell |
 | `signoff/` | signoff configurations, their locked limits and the pending list |
 | `tests/` | unit tests, `cases/`, `faults/` |
 | `doc/` | reference manual: characterisation, library model, calculator, chains, release 2 checks, design review |

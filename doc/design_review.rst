@@ -750,3 +750,21 @@ The findings below were each fixed at their cause or measured and stated, with n
      - low
      - ``.gitignore`` holds ``__pycache__/``.
      - Read.
+
+Findings after release 2's first landings
+-----------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M2
+     - The manual called the path sigma exact and implied that slew sigma interpolates anywhere.
+     - low
+     - The manual says the path sigma reads low and the slowest slew interval fails.
+     - Read.

@@ -322,7 +322,12 @@ Points between grid points
 
 Each arc edge is also run at its unseen point, the midpoints of the intervals just above the middle
 index of both axes, and the interpolated independent sigma of delay and of slew must lie within 5 %
-or 0.2 ps of the deck's. Where any edge of an arc misses, the unseen point's slew and load join that
+or 0.2 ps of the deck's. The check judges this one point of each arc edge. Between the two slowest
+input slews the slew sigma is far from bilinear, and interpolated slew sigmas there fail a Monte
+Carlo of the kit's mismatch model by far more than 15 %, while the delay sigma holds. A 200-sample
+Monte Carlo of sky130 tt_025C_1v80 with the kit netlists, an ideal ramp and a lumped load missed 15 %
+or 0.5 ps at 15 of 144 points between sigma grid points, eleven in the last slew interval and four in
+the one before, all on the slew sigma. Where any edge of an arc misses, the unseen point's slew and load join that
 arc's sigma grid, the new grid lines are simulated for every edge of the arc, and the unseen point of
 the new grid is judged, for at most the kit's ``refinement_rounds`` (3). The slew sigma is where this
 happens: it passes through zero where the output slew stops following the input slew, and the root
@@ -507,7 +512,8 @@ states (1 ns and 1 pF as written).
    * - ``ocv_sigma_cell_rise``, ``ocv_sigma_cell_fall``
      - independent sigma of the delay
    * - ``ocv_sigma_rise_transition``, ``ocv_sigma_fall_transition``
-     - independent sigma of the output slew
+     - independent sigma of the output slew, which does not interpolate between the two slowest input
+       slews (section Points between grid points)
    * - ``ocv_mean_shift_cell_rise``, ``ocv_mean_shift_cell_fall``
      - mean shift of the delay, read where present; the engine does not write it yet (the pending
        row ``idelcalc:plan:mean-shift``)
@@ -661,8 +667,10 @@ edge, ``idelcalc delay`` adds three columns to each stage: the mean shift, the m
 independent sigma, each looked up at the stage's own input slew and load with the calculator's
 table lookup. The mean is the NLDM delay plus the ``ocv_mean_shift`` value where the group holds one,
 and the NLDM delay itself where it does not (the shift column then reads ``none``), which is the case
-for every library the engine writes now. The path mean is the sum of the stage means and the path
-sigma the root-sum-square of the stage sigmas, because the stages are independent. The marks
+for every library the engine writes now. The path mean is the sum of the stage means. The path sigma
+is the root-sum-square of the stage sigmas. It leaves out the variation that reaches a stage through
+its input edge, whose slew and arrival carry the driver's mismatch, so it is lower than the sigma of
+a Monte Carlo of the whole path. The marks
 ``shift:`` and ``sigma:`` flag those lookups off their grid. A group with a mean shift but no sigma of
 that edge fails with the library's file and the group's line. A library without the tables prints as
 before, and where only some stages hold them a line names the others.

@@ -29,7 +29,8 @@ more than 2 % on a device that `signoff/pending` does not list; the sky130 pfet_
 7.4 % short.
 `make sensitivity` runs every arc of both kits with each transistor's threshold at plus and minus its
 sigma, writes each cell's variation tables (`lib/<kit>/<corner>/<cell>.variation.toml`, the independent
-sigma of delay and slew; no mean shift tables, see `signoff/pending`) and the reports `reports/release2_sky130.md` and
+sigma of delay and slew, where the slew sigma between the two slowest input slews does not
+interpolate; no mean shift tables, see `signoff/pending`) and the reports `reports/release2_sky130.md` and
 `reports/release2_sg13g2.md`, and merges the libraries (Threshold sensitivity checks, section
 Sensitivity). `make sensitivity-ci` runs the same decks at the five named points of a fixed arc list
 and reads every sigma back from the merged libraries. The variation files are TOML and not Liberty:
@@ -88,7 +89,9 @@ path delay 1338.5498 ps
 The delay command prints the path delay for the rising input first and 1678.1163 ps for the falling
 input after it. Because every cell of the chain carries variation tables, each stage also shows its
 mean and independent sigma, and the path gets a line of its own (`path mean 1338.5498 ps (the delay;
-no mean shift tables), sigma 22.4507 ps` for the rising input). Its stage table marks every lookup off a table's grid and every negative stage
+no mean shift tables), sigma 22.4507 ps` for the rising input). That path sigma is the root-sum-square of
+the stage sigmas. It leaves out the variation that reaches a stage through its input edge, so it is
+lower than the sigma of a Monte Carlo of the whole path. Its stage table marks every lookup off a table's grid and every negative stage
 delay, and a line after the table counts them. `idelcalc characterise` exits 1 when a cell fails and names every failed cell in
 its last lines. A failed cell leaves its Liberty file and summary of an earlier run in place and
 writes the reason to `CELL.failed` beside them.

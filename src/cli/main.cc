@@ -17,6 +17,7 @@
 #include "liberty/library.h"
 #include "spice/runner.h"
 #include "timing/command.h"
+#include "timing/liberty_read.h"
 #include "timing/pocv_check.h"
 #include "units/units.h"
 #include "variation/shift_check.h"
@@ -285,6 +286,12 @@ int main(int argc, char** argv) {
   pocv->add_option("--kits", pocv_options.kits_folder, "kit descriptions")->capture_default_str();
   pocv->add_option("--run", pocv_options.run_folder, "folder for the netlists, scripts and reports")->capture_default_str();
 
+  timing::LibertyReadOptions read_options;
+  auto* liberty_read = app.add_subcommand(
+      "liberty-read", "read each Liberty file alone in OpenSTA and print every warning and error it gives");
+  liberty_read->add_option("files", read_options.files, "Liberty files");
+  liberty_read->add_option("--run", read_options.run_folder, "folder for the scripts and logs")->capture_default_str();
+
   chains::ChainsOptions chains_options;
   chains_options.kits_folder = std::string(IDELCALC_SOURCE_DIR) + "/kits";
   chains_options.decks_folder = std::string(IDELCALC_SOURCE_DIR) + "/decks";
@@ -426,6 +433,7 @@ int main(int argc, char** argv) {
     if (*pending) return pending_command(pending_path);
     if (*sigma) return variation::device_sigma_command(sigma_options);
     if (*pocv) return timing::pocv_check_command(pocv_options);
+    if (*liberty_read) return timing::liberty_read_command(read_options);
     if (*full) {
       if (full_switch != "on" && full_switch != "off") throw std::runtime_error("--switch must be on or off, not " + full_switch);
       full_options.mismatch_on = full_switch == "on";

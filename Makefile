@@ -279,3 +279,11 @@ pocv-check: build
 	$(IDELCALC) pocv-check $(SKY130_LIB) tests/cases/chains/sky130_gates.chain --run $(BUILD)/run/pocv || status=1; \
 	$(IDELCALC) pocv-check $(SG13G2_LIB) tests/cases/chains/sg13g2_gates.chain --run $(BUILD)/run/pocv || status=1; \
 	exit $$status
+
+# each Liberty file of the committed corner folders read alone in OpenSTA, every warning and error a
+# finding; signoff reads the figures that it prints, so the command line is not echoed
+LIBERTY_READ ?= lib/sky130/*/*.lib lib/sg13g2/*/*.lib lib/sky130_extracted/*/*.lib
+.PHONY: liberty-read
+liberty-read:
+	$(command_build)
+	@$(IDELCALC) liberty-read --run $(BUILD)/run/liberty-read $(LIBERTY_READ)

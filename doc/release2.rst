@@ -514,6 +514,16 @@ written. The other readers of ``lib/`` name their files or glob the JSON summari
 group, and OpenSTA reads that copy without a warning (a run of ``synth/mapping.py`` and
 ``sta/read_liberty.tcl`` on a copy with the sigma and mean shift tables derived from the NLDM ones).
 
+``idelcalc liberty-read`` (``make liberty-read``) reads each Liberty file of a configuration's
+committed corner folders (``lib/sky130/*/*.lib``, ``lib/sg13g2/*/*.lib`` or
+``lib/sky130_extracted/*/*.lib``) alone in a fresh OpenSTA process, because two cell files of one
+corner carry the same library name. Every line that OpenSTA prints, other than the line the script
+prints after ``read_liberty``, is a finding, and the row ``liberty_files_read_clean`` of each sign-off
+configuration fails on any error or warning. A file that OpenSTA does not read to its end, a missing
+file and a missing ``sta`` fail the command without a figure. The glob also takes the variation files,
+on which OpenSTA warns (1311, 1294, 1216 and 1130), so the sky130 and sg13g2 rows stand on the pending
+list.
+
 Scope of the tables
 -------------------
 

@@ -19,6 +19,7 @@ The cell files are committed under `lib/` and merged into one library per kit an
 run on, which is also the default of `-j` in `idelcalc characterise` and `idelcalc chains`). Other targets:
 `make sample` characterises the CI sample into `build/cells/` without touching `lib/`,
 `make merge` merges the committed cell files, `make pending` prints the open items,
+`make liberty-read` reads each committed Liberty file alone in OpenSTA and counts its warnings and errors,
 `make bench-lib` times every cell of both kits from an empty cache, `make bench-sensitivity` counts
 ngspice's timepoints, iterations and seconds over a fixed set of sensitivity decks, `make reports` writes the
 per-cell figures from the last signoff runs, `make bench-liberty` times the Liberty read of

@@ -287,3 +287,11 @@ LIBERTY_READ ?= lib/sky130/*/*.lib lib/sg13g2/*/*.lib lib/sky130_extracted/*/*.l
 liberty-read:
 	$(command_build)
 	@$(IDELCALC) liberty-read --run $(BUILD)/run/liberty-read $(LIBERTY_READ)
+
+# build step of the writer fault: idelcalc of the patched sources writes the committed sky130 nor4_2
+# cell file again, from the simulation cache that make sample filled
+.PHONY: fault-cell-file
+fault-cell-file:
+	$(command_build)
+	$(IDELCALC) characterise --kit kits/sky130.toml --corner $(SKY130_CORNER) --cell sky130_fd_sc_hd__nor4_2 \
+	  --out lib/sky130/$(SKY130_CORNER) -j $(JOBS) --quiet

@@ -281,3 +281,19 @@ pocv-check: build
 	$(IDELCALC) pocv-check $(SKY130_LIB) tests/cases/chains/sky130_gates.chain --run $(BUILD)/run/pocv || status=1; \
 	$(IDELCALC) pocv-check $(SG13G2_LIB) tests/cases/chains/sg13g2_gates.chain --run $(BUILD)/run/pocv || status=1; \
 	exit $$status
+
+# each Liberty file of the committed corner folders read alone in OpenSTA, every warning and error a
+# finding; signoff reads the figures that it prints, so the command line is not echoed
+LIBERTY_READ ?= lib/sky130/*/*.lib lib/sg13g2/*/*.lib lib/sky130_extracted/*/*.lib
+.PHONY: liberty-read
+liberty-read:
+	$(command_build)
+	@$(IDELCALC) liberty-read --run $(BUILD)/run/liberty-read $(LIBERTY_READ)
+
+# build step of the writer fault: idelcalc of the patched sources writes the committed sky130 nor4_2
+# cell file again, from the simulation cache that make sample filled
+.PHONY: fault-cell-file
+fault-cell-file:
+	$(command_build)
+	$(IDELCALC) characterise --kit kits/sky130.toml --corner $(SKY130_CORNER) --cell sky130_fd_sc_hd__nor4_2 \
+	  --out lib/sky130/$(SKY130_CORNER) -j $(JOBS) --quiet

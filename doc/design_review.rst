@@ -763,6 +763,11 @@ Findings after release 2's first landings
      - Severity
      - Fix
      - Covered by
+   * - M1
+     - Each variation file was a Liberty library of ocv tables alone, read with warnings by OpenSTA.
+     - medium
+     - The files are TOML, joined by the merge.
+     - ``liberty_files_read_clean`` rows, ``VariationFile.*``, ``VariationMerge.*``.
    * - M2
      - The manual called the path sigma exact and implied that slew sigma interpolates anywhere.
      - low

@@ -548,9 +548,8 @@ committed corner folders (``lib/sky130/*/*.lib``, ``lib/sg13g2/*/*.lib`` or
 corner carry the same library name. Every line that OpenSTA prints, other than the line the script
 prints after ``read_liberty``, is a finding, and the row ``liberty_files_read_clean`` of each sign-off
 configuration fails on any error or warning. A file that OpenSTA does not read to its end, a missing
-file and a missing ``sta`` fail the command without a figure. The glob also takes the variation files,
-on which OpenSTA warns (1311, 1294, 1216 and 1130), so the sky130 and sg13g2 rows stand on the pending
-list.
+file and a missing ``sta`` fail the command without a figure. The merged libraries are left to
+sign-off's own Liberty check.
 
 Scope of the tables
 -------------------

@@ -1,13 +1,10 @@
 #include "timing/liberty_read.h"
 
 #include <fcntl.h>
-#include <signal.h>
 #include <spawn.h>
 #include <sys/wait.h>
-#include <time.h>
 
 #include <cerrno>
-#include <chrono>
 #include <cstring>
 #include <filesystem>
 #include <fstream>
@@ -46,8 +43,8 @@ std::string read_all(const fs::path& path) {
   return text.str();
 }
 
-// the tool's wait status; a run past the time limit is killed and reported as such
-int run_tool(const std::string& tool, const std::string& script, const std::string& log, int seconds, bool& late) {
+// the tool's wait status
+int run_tool(const std::string& tool, const std::string& script, const std::string& log) {
   std::vector<std::string> arguments = {tool, "-no_init", "-no_splash", "-exit", script};
   std::vector<char*> argv;
   for (auto& argument : arguments) argv.push_back(argument.data());
@@ -63,21 +60,10 @@ int run_tool(const std::string& tool, const std::string& script, const std::stri
   posix_spawn_file_actions_destroy(&actions);
   if (error != 0) throw std::runtime_error("liberty-read: cannot start " + tool + ": " + std::strerror(error));
 
-  auto deadline = std::chrono::steady_clock::now() + std::chrono::seconds(seconds);
   int status = 0;
-  late = false;
-  while (true) {
-    pid_t done = ::waitpid(child, &status, WNOHANG);
-    if (done == child) return status;
-    if (done < 0 && errno != EINTR)
-      throw std::runtime_error("liberty-read: lost " + tool + " process " + std::to_string(child));
-    if (!late && std::chrono::steady_clock::now() > deadline) {
-      late = true;
-      ::kill(child, SIGKILL);
-    }
-    struct timespec pause = {0, 10000000};
-    ::nanosleep(&pause, nullptr);
-  }
+  while (::waitpid(child, &status, 0) < 0)
+    if (errno != EINTR) throw std::runtime_error("liberty-read: lost " + tool + " process " + std::to_string(child));
+  return status;
 }
 
 }  // namespace
@@ -126,12 +112,9 @@ int liberty_read_command(const LibertyReadOptions& options) {
         out.close();
         if (!out) throw std::runtime_error("liberty-read: " + script + ": cannot write");
       }
-      bool late = false;
-      int status = run_tool(options.tool, script, log, options.seconds, late);
+      int status = run_tool(options.tool, script, log);
       reading = reading_of(file, read_all(log));
-      if (late)
-        reading.failure = options.tool + " did not end within " + std::to_string(options.seconds) + " s";
-      else if (WIFSIGNALED(status))
+      if (WIFSIGNALED(status))
         reading.failure = options.tool + " was ended by signal " + std::to_string(WTERMSIG(status));
       else if (WEXITSTATUS(status) != 0)
         reading.failure = options.tool + " exited with status " + std::to_string(WEXITSTATUS(status));

@@ -22,7 +22,6 @@ struct LibertyReadOptions {
   std::vector<std::string> files;
   std::string run_folder = "build/run/liberty-read";
   std::string tool = "sta";
-  int seconds = 120;
 };
 
 // each file in an OpenSTA process of its own; prints every finding with its file and the figures

@@ -12,12 +12,6 @@ namespace idelcalc::characterise {
 
 namespace {
 
-std::string joined(const std::vector<double>& values, double scale) {
-  std::string out;
-  for (double value : values) out += (out.empty() ? "" : ", ") + written_number(value / scale);
-  return out;
-}
-
 // the index of a pair's tables as template index text
 struct TemplateIndex {
   std::string slews;
@@ -112,6 +106,12 @@ std::string pg_pin_of(const Kit& kit, const std::string& type) {
 }
 
 }  // namespace
+
+std::string joined(const std::vector<double>& values, double scale) {
+  std::string out;
+  for (double value : values) out += (out.empty() ? "" : ", ") + written_number(value / scale);
+  return out;
+}
 
 std::string written_number(double value) {
   if (!std::isfinite(value)) throw std::runtime_error("a number of a written library is not finite");

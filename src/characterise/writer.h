@@ -37,6 +37,9 @@ liberty::Group merge_libraries(const std::vector<liberty::Library>& libraries, c
 // every number of a written library: seven significant digits, as ngspice prints its measures
 std::string written_number(double value);
 
+// values over scale in the written form, separated by ", "
+std::string joined(const std::vector<double>& values, double scale);
+
 // the library-level comment of a written file
 std::string generated_by(const std::string& command);
 

@@ -126,9 +126,7 @@ std::string quoted(const std::string& text) {
 }
 
 std::string number_list(const std::vector<double>& values, double unit) {
-  std::string out;
-  for (double value : values) out += (out.empty() ? "" : ", ") + characterise::written_number(value / unit);
-  return "[" + out + "]";
+  return "[" + characterise::joined(values, unit) + "]";
 }
 
 // the unit text of a header attribute: time_unit : "1ns" and capacitive_load_unit (1, pf)

@@ -534,7 +534,8 @@ placed ahead of the cells. The ``when`` is compared without spaces and a missing
 counts as combinational. The sense is part of the match because a binate arc has one default group
 per sense. The merge fails with the variation file's name and line on a library name unlike the NLDM
 files', a cell whose NLDM file is not in the list, a group with no match or with two, a table that
-the NLDM group already holds, and a second variation file of one cell. ``make merge`` takes every
+the NLDM group already holds, and a second variation file of one cell. A template of the merged
+files whose name stands for another grid fails at its own line. ``make merge`` takes every
 ``*.lib`` and ``*.variation.toml`` file of each corner folder. The fault build of nor4_2 leaves out
 the committed nor4_2 variation file together with its NLDM file and takes the fault build's own where
 one is written. The other readers of ``lib/`` name their files or glob the JSON summaries. Yosys with

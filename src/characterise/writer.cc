@@ -140,7 +140,17 @@ std::string grid_template(liberty::Group& library, const std::vector<double>& sl
   TemplateIndex index{joined(slews, corner.time_unit), joined(loads, corner.capacitance_unit), slews.size(),
                       loads.size()};
   std::string name = template_name(index);
-  if (library.child("lu_table_template", name)) return name;
+
+  // a name taken by another grid, as a merged file may bring, would put the tables on the wrong index
+  if (const liberty::Group* known = library.child("lu_table_template", name)) {
+    const liberty::Attribute* slew_index = known->attribute("index_1");
+    const liberty::Attribute* load_index = known->attribute("index_2");
+    if (!slew_index || !load_index || slew_index->values.size() != 1 || load_index->values.size() != 1 ||
+        slew_index->values[0].text != index.slews || load_index->values[0].text != index.loads)
+      throw liberty::Error(known->where, "lu_table_template " + name + " stands for another grid than (" + index.slews +
+                                             "; " + index.loads + ")");
+    return name;
+  }
 
   // templates go ahead of the cells
   liberty::Group lookup_template;

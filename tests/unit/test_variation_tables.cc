@@ -529,7 +529,7 @@ TEST(VariationMerge, SecondVariationFileOfACellFails) {
 }
 
 // a variation table that the NLDM group already holds and a library of another corner fail at the
-// variation file's line
+// variation file's line, and a template name taken by another grid at the template's
 TEST(VariationMerge, ClashesWithTheNldmFilesFail) {
   fs::path folder = scratch("merge_clash");
   GateFiles files = gate_files(folder);
@@ -543,6 +543,24 @@ TEST(VariationMerge, ClashesWithTheNldmFilesFail) {
   write(twice, repeated);
   expect_error_at([&] { merged({files.nldm}, {twice}); }, twice.string(),
                   nth_line_of(repeated, "[timing.ocv_sigma_cell_rise]", 2), "already holds ocv_sigma_cell_rise");
+
+  // an NLDM template under the name of the variation grid's, on another grid
+  liberty::Group joined = merged({files.nldm}, {files.variation});
+  std::string nldm = testfiles::read(files.nldm);
+  std::string nldm_name = nldm.substr(nldm.find("lu_table_template (\"") + 20);
+  nldm_name = nldm_name.substr(0, nldm_name.find('"'));
+  std::string variation_name;
+  for (const liberty::Group* shape : joined.children("lu_table_template"))
+    if (shape->name() != nldm_name) variation_name = shape->name();
+  ASSERT_FALSE(variation_name.empty());
+  std::string taken = nldm;
+  while (taken.find(nldm_name) != std::string::npos) taken.replace(taken.find(nldm_name), nldm_name.size(), variation_name);
+  fs::path renamed = folder / "renamed" / "nokit_gate.lib";
+  fs::create_directories(renamed.parent_path());
+  write(renamed, taken);
+  expect_error_at([&] { merged({renamed}, {files.variation}); }, renamed.string(),
+                  testfiles::line_of(taken, "lu_table_template"),
+                  "lu_table_template " + variation_name + " stands for another grid");
 
   Spoiled other = spoiled(files, "other_corner", "library = \"nokit_typical\"", "library = \"nokit_slow\"");
   expect_error_at([&] { merged({files.nldm}, {other.path}); }, other.path.string(), other.line("library = "),

@@ -771,5 +771,6 @@ Findings after release 2's first landings
    * - M2
      - The manual called the path sigma exact and implied that slew sigma interpolates anywhere.
      - low
-     - The manual says the path sigma reads low and the slowest slew interval fails.
+     - The manual says the path sigma reads low and the slew sigma fails in the two slowest
+       input-slew intervals.
      - Read.

@@ -322,20 +322,17 @@ Points between grid points
 
 Each arc edge is also run at its unseen point, the midpoints of the intervals just above the middle
 index of both axes, and the interpolated independent sigma of delay and of slew must lie within 5 %
-or 0.2 ps of the deck's. The check judges this one point of each arc edge. Between the two slowest
-input slews the slew sigma is far from bilinear, and interpolated slew sigmas there fail a Monte
-Carlo of the kit's mismatch model by far more than 15 %, while the delay sigma holds. A 200-sample
-Monte Carlo of sky130 tt_025C_1v80 with the kit netlists, an ideal ramp and a lumped load missed 15 %
-or 0.5 ps at 15 of 144 points between sigma grid points, eleven in the last slew interval and four in
-the one before, all on the slew sigma. Where any edge of an arc misses, the unseen point's slew and load join that
-arc's sigma grid, the new grid lines are simulated for every edge of the arc, and the unseen point of
-the new grid is judged, for at most the kit's ``refinement_rounds`` (3). The slew sigma is where this
-happens: it passes through zero where the output slew stops following the input slew, and the root
-of a sum of squares bends sharply there. An arc that still misses after the last round leaves its
-cell's variation file out of the written library, and the cell stands on ``signoff/pending`` as
-``idelcalc:sensitivity:KIT/CELL`` with its measured figures. The unseen check itself is an accuracy
-gate, so a row of its own (``idelcalc:unseen:...``) fails ``make pending``, as do ``read-back`` and
-``pocv`` rows.
+or 0.2 ps of the deck's. The check judges this one point of each arc edge. In the two slowest
+input-slew intervals the slew sigma is far from bilinear, and interpolated slew sigmas there fail a
+Monte Carlo of the kit's mismatch model by far more than 15 %, while the delay sigma holds. Where any
+edge of an arc misses, the unseen point's slew and load join that arc's sigma grid, the new grid
+lines are simulated for every edge of the arc, and the unseen point of the new grid is judged, for at
+most the kit's ``refinement_rounds`` (3). The slew sigma is where this happens: it passes through
+zero where the output slew stops following the input slew, and the root of a sum of squares bends
+sharply there. An arc that still misses after the last round leaves its cell's variation file out of
+the written library, and the cell stands on ``signoff/pending`` as ``idelcalc:sensitivity:KIT/CELL``
+with its measured figures. The unseen check itself is an accuracy gate, so a row of its own
+(``idelcalc:unseen:...``) fails ``make pending``, as do ``read-back`` and ``pocv`` rows.
 
 Runs
 ^^^^
@@ -512,8 +509,8 @@ states (1 ns and 1 pF as written).
    * - ``ocv_sigma_cell_rise``, ``ocv_sigma_cell_fall``
      - independent sigma of the delay
    * - ``ocv_sigma_rise_transition``, ``ocv_sigma_fall_transition``
-     - independent sigma of the output slew, which does not interpolate between the two slowest input
-       slews (section Points between grid points)
+     - independent sigma of the output slew, which does not interpolate in the two slowest
+       input-slew intervals (section Points between grid points)
    * - ``ocv_mean_shift_cell_rise``, ``ocv_mean_shift_cell_fall``
      - mean shift of the delay, read where present; the engine does not write it yet (the pending
        row ``idelcalc:plan:mean-shift``)

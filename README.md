@@ -30,8 +30,8 @@ more than 2 % on a device that `signoff/pending` does not list; the sky130 pfet_
 7.4 % short.
 `make sensitivity` runs every arc of both kits with each transistor's threshold at plus and minus its
 sigma, writes each cell's variation tables (`lib/<kit>/<corner>/<cell>.variation.toml`, the independent
-sigma of delay and slew, where the slew sigma between the two slowest input slews does not
-interpolate; no mean shift tables, see `signoff/pending`) and the reports `reports/release2_sky130.md` and
+sigma of delay and slew, where the slew sigma does not interpolate in the two slowest input-slew
+intervals; no mean shift tables, see `signoff/pending`) and the reports `reports/release2_sky130.md` and
 `reports/release2_sg13g2.md`, and merges the libraries (Threshold sensitivity checks, section
 Sensitivity). `make sensitivity-ci` runs the same decks at the five named points of a fixed arc list
 and reads every sigma back from the merged libraries. The variation files are TOML and not Liberty:

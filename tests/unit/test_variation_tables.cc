@@ -562,6 +562,20 @@ TEST(VariationMerge, ClashesWithTheNldmFilesFail) {
                   testfiles::line_of(taken, "lu_table_template"),
                   "lu_table_template " + variation_name + " stands for another grid");
 
+  // a template under that name with the variation grid's index_1 and no index_2
+  std::string slews = joined.child("lu_table_template", variation_name)->attribute("index_1")->values.at(0).text;
+  std::string lacking = nldm;
+  lacking.insert(lacking.find("  lu_table_template"), "  lu_table_template (\"" + variation_name +
+                                                           "\") {\n    variable_1 : input_net_transition;\n"
+                                                           "    variable_2 : total_output_net_capacitance;\n"
+                                                           "    index_1 (\"" + slews + "\");\n  }\n");
+  fs::path without = folder / "without" / "nokit_gate.lib";
+  fs::create_directories(without.parent_path());
+  write(without, lacking);
+  expect_error_at([&] { merged({without}, {files.variation}); }, without.string(),
+                  testfiles::line_of(lacking, "lu_table_template"),
+                  "lu_table_template " + variation_name + " stands for another grid");
+
   Spoiled other = spoiled(files, "other_corner", "library = \"nokit_typical\"", "library = \"nokit_slow\"");
   expect_error_at([&] { merged({files.nldm}, {other.path}); }, other.path.string(), other.line("library = "),
                   "library nokit_slow is not the one of the NLDM files, nokit_typical");

@@ -553,14 +553,17 @@ TEST(VariationMerge, ClashesWithTheNldmFilesFail) {
   for (const liberty::Group* shape : joined.children("lu_table_template"))
     if (shape->name() != nldm_name) variation_name = shape->name();
   ASSERT_FALSE(variation_name.empty());
+  // an NLDM file of that text in a folder of its own fails the merge at its first template
+  auto fails_at_template = [&](const std::string& subfolder, const std::string& text) {
+    fs::path path = folder / subfolder / "nokit_gate.lib";
+    fs::create_directories(path.parent_path());
+    write(path, text);
+    expect_error_at([&] { merged({path}, {files.variation}); }, path.string(), testfiles::line_of(text, "lu_table_template"),
+                    "lu_table_template " + variation_name + " stands for another grid");
+  };
   std::string taken = nldm;
   while (taken.find(nldm_name) != std::string::npos) taken.replace(taken.find(nldm_name), nldm_name.size(), variation_name);
-  fs::path renamed = folder / "renamed" / "nokit_gate.lib";
-  fs::create_directories(renamed.parent_path());
-  write(renamed, taken);
-  expect_error_at([&] { merged({renamed}, {files.variation}); }, renamed.string(),
-                  testfiles::line_of(taken, "lu_table_template"),
-                  "lu_table_template " + variation_name + " stands for another grid");
+  fails_at_template("renamed", taken);
 
   // a template under that name with the variation grid's index_1 and no index_2
   std::string slews = joined.child("lu_table_template", variation_name)->attribute("index_1")->values.at(0).text;
@@ -569,12 +572,7 @@ TEST(VariationMerge, ClashesWithTheNldmFilesFail) {
                                                            "\") {\n    variable_1 : input_net_transition;\n"
                                                            "    variable_2 : total_output_net_capacitance;\n"
                                                            "    index_1 (\"" + slews + "\");\n  }\n");
-  fs::path without = folder / "without" / "nokit_gate.lib";
-  fs::create_directories(without.parent_path());
-  write(without, lacking);
-  expect_error_at([&] { merged({without}, {files.variation}); }, without.string(),
-                  testfiles::line_of(lacking, "lu_table_template"),
-                  "lu_table_template " + variation_name + " stands for another grid");
+  fails_at_template("without", lacking);
 
   Spoiled other = spoiled(files, "other_corner", "library = \"nokit_typical\"", "library = \"nokit_slow\"");
   expect_error_at([&] { merged({files.nldm}, {other.path}); }, other.path.string(), other.line("library = "),
